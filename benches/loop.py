@@ -1,0 +1,382 @@
+#!/usr/bin/env python3
+"""girdclk closed loop on transistors."""
+
+import argparse
+import math
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from girdclk import spice  # noqa: E402
+from girdclk.measure import MeasureError  # noqa: E402
+from girdclk.netlist import drop, hbt_terminals, instances_of  # noqa: E402
+from girdclk.phase import drift, largest_vce, mean_power, phase_errors, start_error  # noqa: E402
+
+ROOT = spice.ROOT
+REFERENCE_HZ = 1.25e9
+TARGET_HZ = 10e9
+SETTLE_CYCLES = 20
+VCM_NOMINAL = 0.6
+REF_PEAK = 0.3
+WEIGHTS = {0: 1.0, 1: 0.707, 3: -0.707, 4: -1.0, 5: -0.707, 7: 0.707}
+
+# sequence, ns
+T_SUPPLY_RAMP = 0.3
+T_KICK = 12.0
+T_DIVIDER_RESET = 1.0
+T_RUN = 18.0
+T_CLOSE = 26.0
+T_LOOP = 130.0
+
+
+def behavioural_blocks(names):
+    """Subcircuits of the behavioural library named, with its models."""
+    text = (ROOT / "model" / "behavioural.sp").read_text()
+    from girdclk.netlist import subcircuits
+    everything = set(subcircuits(text))
+    keep = set(names) | {"bh_sampler"}
+    return drop(text, everything - keep)
+
+
+def control(name, net, edges, vdd, series=200):
+    """A vdd-level control through a source resistance, with 50 ps edges."""
+    points = ["0", "0" if edges[0][1] == 0 else str(vdd)]
+    level = edges[0][1]
+    for when, new in edges[1:]:
+        points += [f"{when}n", str(vdd * level), f"{when + 0.05}n", str(vdd * new)]
+        level = new
+    return (f"v{name} {net}_source 0 pwl({' '.join(points)})\n"
+            f"r{name} {net}_source {net} {series}")
+
+
+def frequency_of(band, vctrl, swapped):
+    """Oscillator frequency at this corner from the oscillator bench's decks."""
+    if "dco" in swapped:
+        code = band
+        return (9.2e9 + 52e6 * code + 145e6 * (vctrl - 0.625))
+    sys.path.insert(0, str(ROOT / "benches"))
+    import dco
+    return dco.frequency(band, vctrl) * 1e9
+
+
+def pick_band(swapped):
+    """Band code and vctrl that put the oscillator at 10 GHz."""
+    low, high = 0, 31
+    while low < high:
+        middle = (low + high + 1) // 2
+        f = frequency_of(middle, 0.625, swapped)
+        print(f"band {middle}: {f / 1e9:.4f} GHz at 0.625 V", flush=True)
+        if f <= TARGET_HZ:
+            low = middle
+        else:
+            high = middle - 1
+    band = low
+    f_low = frequency_of(band, 0.45, swapped)
+    f_high = frequency_of(band, 0.85, swapped)
+    kvco = (f_high - f_low) / 0.4
+    vctrl = 0.45 + (TARGET_HZ - f_low) / kvco
+    print(f"band {band}: Kvco {kvco / 1e6:.1f} MHz/V, 10 GHz at {vctrl:.3f} V", flush=True)
+    if not 0.3 <= vctrl <= 0.95:
+        print(f"warning: 10 GHz needs vctrl {vctrl:.3f} V in band {band}", flush=True)
+    return band, min(max(vctrl, 0.3), 0.95), kvco
+
+
+def deck_text(corner, band, vctrl, ref_delay_ps, swapped, hbts, t_stop_ns, sampler_ics, uic=False):
+    vdd, vcc = corner["vdd"], corner["vcc"]
+    bits = [(band >> i) & 1 for i in range(5)]
+    # ramp the supplies, because the whole deck has no operating point that
+    # ngspice finds and so starts from uic
+    ramp = f"{T_SUPPLY_RAMP}n"
+    lines = [
+        f"vvdd vdd 0 pwl(0 0 {ramp} {vdd})" if uic else f"vvdd vdd 0 {vdd}",
+        f"vvcc vcc 0 pwl(0 0 {ramp} {vcc})" if uic else f"vvcc vcc 0 {vcc}",
+        "vvss vss 0 0",
+        # reference: 600 mV peak behind 50 ohm, ac coupled
+        f"vref ref_source 0 sin(0 {2 * REF_PEAK} {REFERENCE_HZ} {ref_delay_ps}p 0)",
+        "cref_block ref_source ref_block 200p",
+        "rref_source ref_block ref 50",
+        # lane load
+        "rload clk_p clk_n 100",
+        f"vvpreset vpreset 0 {vctrl}",
+    ]
+    for i, bit in enumerate(bits):
+        lines.append(control(f"band{i}", f"band{i}", [(0, bit)], vdd))
+    lines += [
+        control("osc_on", "osc_on", [(0, 1)], vdd),
+        control("driver_on", "driver_on", [(0, 1)], vdd),
+        control("helper_on", "helper_on", [(0, 1)], vdd),
+        control("div_rst", "div_rst", [(0, 1), (T_DIVIDER_RESET, 0)], vdd),
+        control("run_req", "run_req", [(0, 0), (T_RUN, 1)], vdd),
+        control("preset_on", "preset_on", [(0, 1), (T_CLOSE, 0)], vdd),
+        control("loop_on", "loop_on", [(0, 0), (T_CLOSE, 1)], vdd),
+        control("flag_clear", "flag_clear", [(0, 1), (T_CLOSE + 5, 0)], vdd),
+        "xchip ref clk_p clk_n band0 band1 band2 band3 band4 osc_on run_req loop_on preset_on",
+        "+ vpreset helper_on driver_on flag_clear div_rst flag_up flag_dn ref16 vdd vcc vss girdclk_analog",
+        # kick the tank into oscillation and start the filter at its preset
+        f"ikick xchip.tank_n xchip.tank_p pulse(0 2m {T_KICK}n 10p 10p 50p 1)",
+    ]
+    lines += [f".ic v({node})={value:.5g}" for node, value in sampler_ics]
+    saved = {"ref", "xchip.vcm", "xchip.phi0", "xchip.vctrl", "flag_up", "flag_dn",
+             "xchip.up", "xchip.dn", "xchip.run", "xchip.tank_p", "xchip.tank_n",
+             "xchip.ref4", "xchip.osc32", "xchip.s0"}
+    for _, collector, emitter in hbts:
+        saved |= {collector, emitter}
+    saved = sorted(saved - {"0"})
+    vectors = " ".join(f"v({n})" for n in saved) + " i(vvdd) i(vvcc)"
+    lines += [
+        ".option method=trap",
+        ".control",
+        spice.WRDATA_SETUP,
+        f"save {vectors}",
+        f"tran 1p {t_stop_ns}n 0 2p" + (" uic" if uic else ""),
+        f"wrdata loop.txt {vectors}",
+        "rusage time",
+        ".endc",
+    ]
+    return "\n".join(lines), saved
+
+
+def netlist_for(corner, swapped):
+    """Cells as transistors, less the blocks swapped for behavioural ones."""
+    cells = Path(corner["netlist"]).read_text()
+    text = drop(cells, swapped) + behavioural_blocks(swapped)
+    parents = ["girdclk_analog"]
+    if "phase_array" not in swapped:
+        parents = ["johnson_counter", "phase_array"] + parents
+    for name in parents:
+        text += (ROOT / "spice" / f"{name}.sp").read_text() + "\n"
+    return text
+
+
+PRERUN_NS = 12.0
+PRERUN_RUN_NS = 2.0
+AC_PHASES = (1, 3, 4, 5, 7)
+
+
+def prerun_text(corner, shift_ps):
+    """Phase array alone, clocked from a 10 GHz source shifted by shift_ps."""
+    vdd, vcc = corner["vdd"], corner["vcc"]
+    degrees = -360.0 * TARGET_HZ * shift_ps * 1e-12
+    run_at = PRERUN_RUN_NS + shift_ps * 1e-3
+    lines = [
+        f"vvdd vdd 0 {vdd}",
+        f"vvcc vcc 0 {vcc}",
+        "xbias ibias_dco ibias_buf ibias_pa ibias_sampler ibias_pump ibias_ref ibias_hp ibias_drv vdd vcc 0 bias",
+        "xload_dco ibias_dco ibias_dco 0 0 sg13_hv_nmos w=2u l=0.5u",
+        "xload_hp ibias_hp ibias_hp 0 0 sg13_hv_nmos w=2u l=0.5u",
+        "xload_drv ibias_drv ibias_drv 0 0 sg13_hv_nmos w=2u l=0.5u",
+        # tank stand-in behind the tank's impedance
+        f"vtank_p tank_source_p 0 sin({vcc} 0.4 {TARGET_HZ} 0 0 {degrees})",
+        f"vtank_n tank_source_n 0 sin({vcc} 0.4 {TARGET_HZ} 0 0 {degrees + 180})",
+        "rtank_p tank_source_p tank_p 150",
+        "rtank_n tank_source_n tank_n 150",
+        f"ven en_source 0 {vcc}",
+        "ren en_source en 1k",
+        "xbuffer tank_p tank_n ck_p ck_n en ibias_buf vcc 0 cml_buffer",
+        f"vref ref_source 0 sin(0 {2 * REF_PEAK} {REFERENCE_HZ} 0 0)",
+        "cref_block ref_source ref_block 200p",
+        "rref_source ref_block ref 50",
+        "xref ref vcm ibias_ref vdd 0 ref_input",
+        f"vrun run_source 0 pwl(0 0 {run_at}n 0 {run_at + 0.05}n {vdd})",
+        "rrun run_source run 200",
+        "xphases ck_p ck_n ref vcm run s0 s1 s3 s4 s5 s7 phi0 ibias_pa ibias_sampler vcc vdd 0 phase_array",
+        "xw_phi0 phi0 0 cparasitic c=12f",
+        # the pump's inputs load the samplers
+        f"vout out 0 0.625",
+        "vloop loop_on 0 0",
+        "xpump s0 s1 s3 s4 s5 s7 vcm out loop_on ibias_pump vdd 0 pump",
+    ]
+    holds = [f"xphases.xsample{k}.hold" for k in AC_PHASES]
+    vectors = " ".join(f"v({n})" for n in ["ref", "vcm", "phi0", "s0"] + holds)
+    lines += [
+        ".option method=trap",
+        ".control",
+        spice.WRDATA_SETUP,
+        f"save {vectors}",
+        f"tran 1p {PRERUN_NS}n 0 2p",
+        f"wrdata prerun.txt {vectors}",
+        ".endc",
+    ]
+    return "\n".join(lines), holds
+
+
+def sampler_lock_values(corner, netlist, reuse=False):
+    """Held voltages of the ac-coupled samplers with phase 0 at the lock point.
+
+    The coupling capacitors take microseconds to charge, so the closed-loop
+    run starts them with .ic at these values. A first run finds where phase
+    0 falls against the reference; a second, with the clock shifted by that
+    much, samples at the lock point.
+    """
+    shift = 0.0
+    for attempt in range(2):
+        body, holds = prerun_text(corner, shift)
+        name = f"prerun{attempt}"
+        text = f"* girdclk sampler prerun\n.include \"{corner['header']}\"\n{netlist}\n{body}\n.end\n"
+        if not reuse:
+            spice.run(text, name, timeout_s=15 * 60)
+        data = spice.read_wrdata(corner["dir"] / name / "prerun.txt")
+        t = data["time"]
+        _, errors = phase_errors(t, data["v(ref)"], data["v(vcm)"], data["v(phi0)"],
+                                 corner["vdd"] / 2, t_from=(PRERUN_NS - 4) * 1e-9)
+        error_ps = float(np.mean(errors)) * 1e12
+        print(f"prerun {attempt}: phase 0 falls {error_ps:.1f} ps after the zero crossing", flush=True)
+        if attempt == 0:
+            shift -= error_ps
+    if abs(error_ps) > 10:
+        raise MeasureError(f"prerun left phase 0 {error_ps:.1f} ps from the zero crossing")
+    values = {}
+    slope = 2 * math.pi * REFERENCE_HZ * REF_PEAK * 1e-12
+    for k, node in zip(AC_PHASES, holds):
+        # take out the residual error along the sine's ideal slope
+        held = float(data[f"v({node})"][-1]) - slope * math.cos(k * math.pi / 4) * error_ps
+        values[k] = held
+        print(f"phase {k}: held {held:.4f} V at the lock point", flush=True)
+    print(f"vcm {data['v(vcm)'][-1]:.4f} V", flush=True)
+    vcm = float(data["v(vcm)"][-1])
+    held = [(f"xchip.xphases.xsample{k}.hold", v) for k, v in values.items()]
+    coupled = [(f"xchip.s{k}", vcm) for k in AC_PHASES]
+    return held + coupled + [("xchip.vcm", vcm)]
+
+
+OP_SWAPPED = ["helper_pfd", "phase_array"]
+# only nodes with no HBT on them: under uic an HBT's inner nodes start from
+# ground, and a started terminal then drives amperes through its emitter resistor
+STARTED_BLOCKS = ("xchip.xref.", "xchip.xfilter.", "xchip.vcm", "xchip.vctrl")
+
+
+def starting_point(corner, band, vctrl):
+    """Node voltages to start the transistor deck from.
+
+    ngspice finds no operating point for the whole deck, so the closed-loop
+    run starts with uic. The deck with the PFD and the phase array
+    behavioural does converge, and its node voltages start the large
+    capacitors of the reference input and the filter, which would otherwise
+    take microseconds to charge. The bias, oscillator and counter start up
+    from ground with the supplies ramped, as on the chip.
+    """
+    netlist = netlist_for(corner, OP_SWAPPED)
+    body, _ = deck_text(corner, band, vctrl, 0.0, OP_SWAPPED, [], 1.0, [])
+    body = re.sub(r"\.control.*\.endc", ".control\nop\nprint all\n.endc", body, flags=re.S)
+    text = f"* girdclk operating point\n.include \"{corner['header']}\"\n{netlist}\n{body}\n.end\n"
+    log = spice.run(text, "operating_point", timeout_s=10 * 60)
+    voltages = {}
+    for name, value in re.findall(r"^([a-z0-9_.]+) = ([-+0-9.e]+)$", log, re.M):
+        if name.startswith(STARTED_BLOCKS):
+            voltages[name] = float(value)
+    if len(voltages) < 5:
+        raise MeasureError(f"only {len(voltages)} node voltages in the operating point")
+    print(f"operating point: {len(voltages)} node voltages", flush=True)
+    return voltages
+
+
+def with_capacitor_nodes(netlist, voltages):
+    """Add the inner node of each cap_cmim whose plate is started.
+
+    Under uic a node's initial value does not reach the capacitor behind the
+    kit's 55 mOhm series resistor, which would then discharge the node at
+    once, so the capacitor's inner node gets the same value.
+    """
+    started = dict(voltages)
+    for instance, (plus, minus) in instances_of(netlist, "girdclk_analog", "xchip", ["cap_cmim"]):
+        if plus in voltages:
+            started[f"{instance}.1"] = voltages[plus]
+    return started
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--behavioural", default="",
+                        help="comma-separated blocks to run as behavioural models")
+    parser.add_argument("--ref-delay-ps", type=float, default=None)
+    parser.add_argument("--loop-ns", type=float, default=T_LOOP)
+    parser.add_argument("--reuse-prerun", action="store_true",
+                        help="read the sampler preruns left in the run folder")
+    parser.add_argument("--band", type=int, default=None, help="skip the band search")
+    parser.add_argument("--vctrl", type=float, default=None)
+    args = parser.parse_args()
+    swapped = [b for b in args.behavioural.split(",") if b]
+    if swapped == ["all"]:
+        swapped = ["coil", "dco", "cml_buffer", "phase_array", "pump", "loop_filter", "ref_input",
+                   "ref_squarer", "squarer_replica", "tspc_div4", "restart_sync", "helper_pfd",
+                   "helper_pump", "bias", "cml_driver", "level_up"]
+    corner = spice.corner()
+    print(f"loop bench at {corner['name']}, behavioural: {', '.join(swapped) or 'none'}", flush=True)
+
+    if args.band is None:
+        band, vctrl, kvco = pick_band(swapped)
+        print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
+    else:
+        band, vctrl = args.band, args.vctrl
+    netlist = netlist_for(corner, swapped)
+    hbts = hbt_terminals(netlist, "girdclk_analog", "xchip")
+    print(f"{len(hbts)} HBTs in the deck", flush=True)
+    deck_body = netlist + "\n"
+    header = f'.include "{corner["header"]}"\n'
+
+    ref_delay = args.ref_delay_ps if args.ref_delay_ps is not None else 0.0
+    t_stop = T_CLOSE + args.loop_ns
+    if "phase_array" in swapped:
+        ics = [(f"xchip.xphases.h{k}", VCM_NOMINAL + REF_PEAK * math.sin(k * math.pi / 4))
+               for k in AC_PHASES]
+    else:
+        ics = sampler_lock_values(corner, netlist, args.reuse_prerun)
+    start = {} if swapped else starting_point(corner, band, vctrl)
+    start.update(dict(ics))
+    start["xchip.vctrl"] = vctrl
+    start["xchip.xfilter.top"] = vctrl
+    if not swapped:
+        start = with_capacitor_nodes(netlist, start)
+    body, saved = deck_text(corner, band, vctrl, ref_delay, swapped, hbts, t_stop,
+                            list(start.items()), uic=not swapped)
+    text = f"* girdclk closed loop\n{header}{deck_body}{body}\n.end\n"
+    started = time.process_time()
+    wall = time.time()
+    log = spice.run(text, "loop", timeout_s=44 * 60)
+    print(f"loop run took {(time.time() - wall) / 60:.1f} min of wall time", flush=True)
+    cpu = re.search(r"Total elapsed time.*?=\s*([0-9.]+)", log) or re.search(r"cpu time.*?=\s*([0-9.]+)", log, re.I)
+    data = spice.read_wrdata(corner["dir"] / "loop" / "loop.txt")
+    t = data["time"]
+
+    t_from = (T_CLOSE + 1) * 1e-9
+    _, errors = phase_errors(t, data["v(ref)"], data["v(xchip.vcm)"], data["v(xchip.phi0)"],
+                             corner["vdd"] / 2, t_from=T_CLOSE * 1e-9)
+    print("phase error per reference cycle, ps:")
+    print(" ".join(f"{e * 1e12:.1f}" for e in errors), flush=True)
+    lock_window = t[-1] - SETTLE_CYCLES / REFERENCE_HZ
+    power = mean_power(t, [(data["i(vvdd)"], corner["vdd"]), (data["i(vvcc)"], corner["vcc"])],
+                       lock_window, t[-1])
+    flags = 0
+    for name in ("v(xchip.up)", "v(xchip.dn)"):
+        from girdclk.measure import crossings
+        flags += crossings(t, data[name], corner["vdd"] / 2, "rise", lock_window).size
+    voltages = {n: data[f"v({n})"] for n in saved}
+    vce, where = largest_vce(t, hbts, voltages, t_from=t_from) if hbts else (None, None)
+
+    print(f"band = {band}")
+    print(f"vpreset_v = {vctrl:.4f}")
+    print(f"lock_point_ps = {np.mean(errors[-SETTLE_CYCLES:]) * 1e12:.2f}")
+    print(f"lock_drift_ps = {drift(errors, SETTLE_CYCLES) * 1e12:.3f}")
+    print(f"start_error_ps = {start_error(errors, SETTLE_CYCLES) * 1e12:.2f}")
+    print(f"power_mw = {power * 1e3:.2f}")
+    print(f"helper_flags = {flags}")
+    if vce is not None:
+        print(f"vce_max_v = {vce:.3f}")
+        print(f"vce_max_device: {where}")
+    print(f"vctrl_final_v = {data['v(xchip.vctrl)'][-1]:.4f}")
+    if cpu:
+        print(f"cpu_minutes = {float(cpu.group(1)) / 60:.2f}")
+    print(f"bench_cpu_minutes = {(time.process_time() - started) / 60:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, MeasureError) as failure:
+        print(f"loop bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

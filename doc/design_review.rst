@@ -1,0 +1,110 @@
+Design review findings
+======================
+
+The plan was reviewed before design work by reviewers who saw only the
+requirements and the plan. Each finding below is a failing case worked by hand
+through the plan, with its fix and the bench or run that now covers it. A
+cover marked *planned* belongs to a part that is not built yet (the model, the
+logic, the sampler and spur benches) and is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - After calibration, or on wake, the pivot captures a zero crossing 800 to
+       2400 ps away from the helper's zero, so the helper pumps on every cycle,
+       holds the loop 10 to 21 ps off and lock never asserts.
+     - high
+     - The Johnson counter and the osc/32 divider share one asynchronous reset,
+       released by ``restart_sync`` on a ref/4 edge, at every search window,
+       before the preset is released, on wake and after loss of lock.
+     - Loop bench: the loop starts through ``restart_sync`` and counts the
+       helper's pulses in the last 20 reference cycles. Helper bench:
+       ``restart_skew_ps``. Model wake and cold start from each divider state
+       and the logic's restart in every window: *planned*.
+   * - R2
+     - A search window that starts with osc/32 2.5 ns early and the oscillator
+       20 MHz slow sees only DN pulses and steps the wrong way.
+     - high
+     - Every search window starts from a restart, so the phase starts near zero
+       and walks with the frequency error.
+     - Logic bench with a start phase and a frequency error of each sign, and
+       model calibration at each corner: *planned*.
+   * - R3
+     - The varactor's slope gives Kvco from 52 to 181 MHz/V across vctrl, and
+       a bandwidth of 13 to 44 MHz.
+     - high
+     - Ac-coupled varactor slices biased at staggered offsets through rppd.
+     - Oscillator bench prints Kvco across vctrl and its spread at each corner.
+       Bandwidth and peaking rows of the model: *planned*.
+   * - R4
+     - A top-fed core leaves the buffer's emitter followers no headroom, so the
+       counter gets no clock.
+     - high
+     - Bottom-tail core with the coil's centre tap at vcc and the bases coupled
+       through cap_cmim and biased from vcc.
+     - Oscillator bench: pushing on vcc and vdd and the largest HBT Vce. Loop
+       bench: the largest HBT Vce in the whole deck. Supply rows of the model:
+       *planned*.
+   * - R5
+     - With C2 of 0.6 pF the spreads give 30.1 to 35 MHz of bandwidth and
+       1.41 dB of peaking.
+     - high
+     - Unit gm 0.32 mS, Kvco 145 MHz/V, C1 30 pF and C2 0.4 pF.
+     - Bandwidth and peaking rows of the model at each corner: *planned*.
+   * - R6
+     - The squarer's delay sits only in the helper's reference path, 85 ps at
+       typical and 180 ps at the slow corner, against a 40 ps skew budget.
+     - high
+     - A replica of the squarer sits ahead of the osc/32 divider.
+     - Helper bench rows ``helper_deadzone`` and ``helper_capture`` at each
+       corner.
+   * - R7
+     - At the slow corner the smallest band overlap falls to 13.5 MHz, and at
+       the fast corner the lowest band sits at 9.80 GHz.
+     - high
+     - Typical range of 9.2 to 10.8 GHz and a varactor reach of about 95 MHz.
+     - Oscillator bench rows ``range_low``, ``range_high`` and
+       ``band_overlap`` over all 31 pairs at each corner.
+   * - R8
+     - If the reference stops, the logic stops with lock asserted, and a later
+       loss of lock goes unseen with the helper off.
+     - high
+     - A monitor clocked from the oscillator side clears lock and flags the
+       lost reference. The helper's PFD and flags keep running.
+     - Logic bench cases: *planned*.
+   * - R9
+     - BAND_SET crosses to the loop clock bit by bit and can show 31 or 0 for
+       one cycle.
+     - medium
+     - Whole-word crossing with a toggle and acknowledge, STATUS from a
+       snapshot.
+     - Logic bench write across 15 to 16: *planned*.
+   * - R10
+     - A 5 mA driver with 50 ohm pull-ups gives 250 mVppd, and its tail falls
+       at the fast corner.
+     - high
+     - 6 mA into 100 ohm rppd pull-ups, with the tail from a reference over
+       rppd.
+     - Driver bench rows ``output_swing`` and ``output_duty``, and the loop
+       bench's ``power`` row.
+   * - R11
+     - The ac-coupled sampler nodes settle in 2.7 to 27 us, far beyond a
+       one-minute sampler bench.
+     - medium
+     - Two runs a sample, the second started from the first's held voltages.
+     - Sampler bench: *planned*. The loop bench starts the held nodes at their
+       lock values with ``.ic`` for the same reason.
+   * - R12
+     - A fault on a lock row reruns the 30-minute loop bench at three corners.
+     - medium
+     - Circuit faults aim at short benches, the loop bench gets 45 minutes and
+       a lock-row fault stays a make target.
+     - The loop bench's ``minutes`` in ``signoff/girdclk.toml`` and the CI wall
+       time in the README.

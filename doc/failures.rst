@@ -1,0 +1,140 @@
+Design failures
+===============
+
+Each failure met while the first loop was built, with its cause and fix.
+
+Oscillator
+----------
+
+Range far too high
+   The first tank came out at 12 to 18 GHz, because the core and its loads were
+   far below the 434 fF budget. A fixed 302 fF capacitor across the tank and a
+   bank scaled to 0.85 brought the range to 9.14 to 10.82 GHz at the typical
+   corner.
+
+Band code backwards
+   A high bit closed its switch, so code 31 gave the lowest frequency. Each
+   switch gate now goes through an inverter, and a second inverter on tap 0
+   biases the open switch nodes so they neither forward-bias nor exceed 1.5 V
+   to the gate.
+
+Uneven band steps
+   The LSB step was 18% short at code 15 to 16, because a small switch adds
+   relatively more off capacitance. The bit 0 and bit 1 capacitors were
+   enlarged.
+
+Start-up kick stopped the simulation
+   Forcing the tank nodes with ``.ic`` drove 0.1 A through the coil and ended
+   in "timestep too small". The benches now start the tank with a 2 mA, 50 ps
+   current pulse across it.
+
+vdd pushing from the tap current sink
+   The cascode of the varactor tap sink had its gate on vdd and left the sink
+   0.28 V of headroom. The cascode gate now sits on the base bias.
+
+Clock path
+----------
+
+Counter did not toggle
+   Wide thick-oxide current sinks put about 45 fF on the clock lines and latch
+   tails, so the clock reached only +/- 0.09 V. Small high-overdrive sinks and
+   thin-oxide latch tails replaced them.
+
+Limiting pair over its Vce rating when cold
+   The buffer's limiting pair sees two Vbe at the crossing, about 1.65 V at
+   the fast corner. It is an npn13G2v, rated 2.2 V.
+
+Slow, lopsided phase converter
+   A self-biased complementary amplifier with its input at 0.8 V took 350 ps
+   at 40% duty. A two-Vbe level shift into an NMOS pair with a mirror load and
+   three inverters replaced it, with 100 uA level-shift sinks for the falling
+   edge.
+
+Counter kept running in reset
+   The thin-oxide reset sink carried less than the tail current. An npn13G2v
+   with its base at vdd over a sink driven from run now forces the latch.
+
+Detector chain
+--------------
+
+Sampler tracked late and kicked the track node
+   A 4 um/8 um transmission gate on 150 fF lagged about 60 ps, and its charge
+   kicked the track node by 60 mV, putting the pivot's zero at +157 ps. The
+   track switch is now a 16 um NMOS with a half-size dummy, driven through a
+   three-inverter chain whose delay offsets the tracking lag. The ac-coupled
+   samplers keep a 32 um PMOS because phases 3 to 5 track near the sine's
+   peak.
+
+Pump offset at mid-range
+   The NMOS mirror diode sat at 0.42 V against an output at 0.625 V, giving
+   -10.9 uA of offset. Narrower, 2 um long mirrors put the diode near
+   mid-range, and the offset is now 0.1 uA.
+
+Low transconductance
+   The unit pair gave 0.244 mS. A mirror gain of 2, 16 uA per tail side and a
+   4.5 kOhm degeneration resistor give 0.32 mS at the typical corner.
+
+Coupling corner too low
+   The replica PMOS of the pseudo-resistor bias was 60 um wide and set a
+   13 kHz corner. At 10 um the corner is 45 kHz at the typical corner.
+
+Helper path
+-----------
+
+Divider lost its first edge
+   Releasing reset 36 ps before a clock edge lost that edge at the slow
+   corner. The reset now also forces the first node low, so a release while
+   the clock is high cannot toggle, and restart_sync releases a few hundred ps
+   after an edge.
+
+Replica 119 ps slower than the squarer
+   The first stage's input capacitance slowed the replica's ramp to
+   0.97 mV/ps against 2.24 mV/ps. The ramp capacitor was cut, the ramp's swing
+   matched to the sine after the input lag, and the squarer's series resistor
+   raised to 2 kOhm so both paths carry the same lag.
+
+Dead-zone gate swallowed every pulse
+   An AND of the flip-flop outputs with an RC-delayed copy lost pulses under
+   about 100 ps, so no pulse passed even at 219 ps. Each side is now a kit
+   latch that stays open until the other side's edge arrives.
+
+False up pulse at every restart
+   With the PFD enabled from osc_on, the up flip-flop set on the first ref/4
+   edge while osc/32 was held in reset. The PFD is enabled from restart_sync's
+   run output instead.
+
+Bias and driver
+---------------
+
+Slow enable
+   Switching the tail gate line through a pass switch took about 90 ns,
+   because 20 uA charged 2 pF of gates. A x15 copy stage drives the gate line
+   and a pull-down holds it off, so the driver comes up in about 6 ns.
+
+Pre-stage near its Vce limit
+   The pre-stage reached 1.56 V at the fast corner. A 400 ohm common load drop
+   brought it to 1.37 to 1.40 V.
+
+Whole deck
+----------
+
+Behavioural divider stuck
+   The XSPICE flip-flops of the first behavioural loop divided by 88 instead
+   of 8. Their output delays default to 1 ns, longer than the 100 ps clock
+   period, and were set to 5 ps.
+
+No operating point for the whole deck
+   ngspice's gmin stepping, source stepping and transient operating point all
+   failed on the whole transistor deck, although every part converged on its
+   own. The bias block's HBTs had self-heating switched off, which leaves the
+   VBIC thermal node without a conductance, and the PFD's flip-flops and the
+   phase array made the rest of the matrix hard to solve. Self-heating is back
+   on in the bias block, and the closed-loop bench now starts from uic with
+   the supplies ramped and the analog nodes started from the operating point
+   of the deck with the PFD and phase array behavioural.
+
+Initial conditions lost behind the MIM resistor
+   Under uic an ``.ic`` on a capacitor's plate does not reach the kit
+   cap_cmim's inner node behind its 55 mOhm series resistor, so the node was
+   discharged at once and the large current stopped the first time point. The
+   bench starts each such inner node at the plate's value.

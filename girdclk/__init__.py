@@ -1,0 +1,1 @@
+"""girdclk bench support."""

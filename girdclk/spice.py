@@ -1,0 +1,142 @@
+"""ngspice runs for the command benches."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+osdi {osdi}/psp103.osdi
+osdi {osdi}/psp103_nqs.osdi
+osdi {osdi}/r3_cmc.osdi
+osdi {osdi}/mosvar.osdi
+"""
+
+ERROR_PATTERNS = (
+    re.compile(r"^\s*error", re.I | re.M),
+    re.compile(r"timestep too small", re.I),
+    re.compile(r"singular matrix", re.I),
+    re.compile(r"could not find a valid modelname", re.I),
+    re.compile(r"unknown subckt", re.I),
+    re.compile(r"no such vector", re.I),
+)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner():
+    """Corner name, supplies and temperature of the signoff run."""
+    try:
+        return {
+            "name": os.environ["SIGNOFF_CORNER"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "vcc": float(os.environ["SIGNOFF_VCC"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "dir": Path(os.environ["SIGNOFF_DIR"]),
+        }
+    except KeyError as missing:
+        raise SimulationError(
+            f"{missing} is not set: run the bench through "
+            "'signoff sim signoff/girdclk.toml BENCH --corner typ'") from None
+
+
+def parents(*names):
+    """Include lines for the parent subcircuits, which signoff does not list."""
+    lines = []
+    for name in names:
+        path = ROOT / "spice" / f"{name}.sp"
+        if not path.exists():
+            raise SimulationError(f"missing parent netlist {path}")
+        lines.append(f'.include "{path}"')
+    return "\n".join(lines)
+
+
+def deck(title, body, parent_blocks=(), header=True):
+    """A whole deck: title line, corner header, cells, parents and body."""
+    where = corner()
+    lines = [f"* {title}"]
+    if header:
+        lines.append(f'.include "{where["header"]}"')
+        lines.append(f'.include "{where["netlist"]}"')
+    if parent_blocks:
+        lines.append(parents(*parent_blocks))
+    lines.append(body.strip())
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def run(text, name, folder=None, timeout_s=1800):
+    """Run one deck in batch mode in its own folder and return its log text.
+
+    The run fails on a non-zero exit, a time-out or an error line in the
+    log, so a bench never reads figures from a broken simulation.
+    """
+    folder = Path(folder) if folder else corner()["dir"] / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(
+        SPICEINIT.format(osdi=PDK / "libs.tech" / "ngspice" / "osdi"))
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    print(f"running {path}", flush=True)
+    try:
+        done = subprocess.run(
+            ["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+            text=True, timeout=timeout_s)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: time-out after {timeout_s} s") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {done.returncode}; see {folder}/{name}.log")
+    for pattern in ERROR_PATTERNS:
+        hit = pattern.search(log)
+        if hit:
+            line = log[hit.start():].splitlines()[0]
+            raise SimulationError(f"{name}: {line.strip()}; see {folder}/{name}.log")
+    return log
+
+
+def read_wrdata(path):
+    """Vectors written by 'wrdata' with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"missing waveform file {path}")
+    with path.open() as handle:
+        names = handle.readline().split()
+        if not names:
+            raise SimulationError(f"{path}: no header line")
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as garbled:
+            raise SimulationError(f"{path}: {garbled}") from None
+    if data.size == 0 or data.shape[1] != len(names):
+        raise SimulationError(f"{path}: {data.shape[1] if data.size else 0} columns for {len(names)} names")
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path}: values that are not finite")
+    return {name: data[:, i] for i, name in enumerate(names)}
+
+
+def measures(log):
+    """Values of .meas and print lines ('name = number') in a log."""
+    found = {}
+    for match in re.finditer(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", log, re.M):
+        try:
+            found[match.group(1).lower()] = float(match.group(2))
+        except ValueError:
+            continue
+    return found
+
+
+WRDATA_SETUP = "set wr_singlescale\nset wr_vecnames\noption numdgt=10"
