@@ -3,8 +3,9 @@
 PYTHON := build/venv/bin/python
 CORNER ?= typ
 JOBS ?= $(shell nproc)
+SIM := build/signoff/girdclk.sim
 
-.PHONY: all setup test signoff loop dco driver helper behavioural clean
+.PHONY: all setup test signoff loop dco driver helper clean
 
 all: loop
 
@@ -18,16 +19,17 @@ test: $(PYTHON)
 	$(PYTHON) -m pytest -v tests
 
 signoff: $(PYTHON)
-	for config in signoff/girdclk.toml; do signoff run $$config -j $(JOBS) || exit 1; done
+	signoff run signoff/girdclk.toml -j $(JOBS)
 	cat signoff/pending
 
-# one bench at one corner, with its plots
-loop dco driver helper: $(PYTHON)
-	signoff sim signoff/girdclk.toml $@ --corner $(CORNER)
-	$(PYTHON) scripts/plots.py $@ build/signoff/girdclk.sim.$@/spec/$@/$(CORNER)
+# closed loop on transistors at one corner, with its lock transient
+loop: $(PYTHON)
+	signoff sim signoff/girdclk.toml loop --corner $(CORNER)
+	$(PYTHON) scripts/plot_loop.py $(SIM).loop/spec/loop/$(CORNER) doc/lock_transient_$(CORNER).png \
+	    "Closed loop on transistors, schematic, $(CORNER) corner (make loop)"
 
-behavioural: $(PYTHON)
-	$(PYTHON) scripts/behavioural_loop.py $(CORNER)
+dco driver helper: $(PYTHON)
+	signoff sim signoff/girdclk.toml $@ --corner $(CORNER)
 
 clean:
 	rm -rf build/signoff

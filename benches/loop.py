@@ -241,13 +241,16 @@ def sampler_lock_values(corner, netlist, reuse=False):
     vcm = float(data["v(vcm)"][-1])
     held = [(f"xchip.xphases.xsample{k}.hold", v) for k, v in values.items()]
     coupled = [(f"xchip.s{k}", vcm) for k in AC_PHASES]
-    return held + coupled + [("xchip.vcm", vcm)]
+    # the reference's dc block charges to vcm, or it would drain vcm at the start
+    reference = [("xchip.vcm", vcm), ("ref", vcm), ("ref_block", vcm)]
+    return held + coupled + reference
 
 
 OP_SWAPPED = ["helper_pfd", "phase_array"]
-# only nodes with no HBT on them: under uic an HBT's inner nodes start from
-# ground, and a started terminal then drives amperes through its emitter resistor
-STARTED_BLOCKS = ("xchip.xref.", "xchip.xfilter.", "xchip.vcm", "xchip.vctrl")
+STARTED_BLOCKS = ("xchip.xref.", "xchip.xfilter.", "xchip.vcm", "xchip.vctrl", "xchip.ibias_",
+                  "xchip.xbias.nb", "xchip.xbias.nr", "xchip.xbias.nc", "xchip.xbias.nhp",
+                  "xchip.xdco.tail_gate")
+UNSTARTED_BLOCKS = ("xchip.xphases.", "xchip.xpfd.")
 
 
 def starting_point(corner, band, vctrl):
@@ -255,10 +258,11 @@ def starting_point(corner, band, vctrl):
 
     ngspice finds no operating point for the whole deck, so the closed-loop
     run starts with uic. The deck with the PFD and the phase array
-    behavioural does converge, and its node voltages start the large
-    capacitors of the reference input and the filter, which would otherwise
-    take microseconds to charge. The bias, oscillator and counter start up
-    from ground with the supplies ramped, as on the chip.
+    behavioural does converge, and its node voltages start the bias core and
+    mirror lines, the oscillator's tail gate, the reference input and the
+    filter, which would otherwise take tens of nanoseconds to microseconds to
+    charge. Nets on an HBT, the phase array and the PFD start from ground and
+    come up with the ramped supplies.
     """
     netlist = netlist_for(corner, OP_SWAPPED)
     body, _ = deck_text(corner, band, vctrl, 0.0, OP_SWAPPED, [], 1.0, [])
@@ -266,8 +270,15 @@ def starting_point(corner, band, vctrl):
     text = f"* girdclk operating point\n.include \"{corner['header']}\"\n{netlist}\n{body}\n.end\n"
     log = spice.run(text, "operating_point", timeout_s=10 * 60)
     voltages = {}
+    # skip nets on an HBT: under uic its inner nodes start from ground, and a
+    # started terminal would then drive amperes through its emitter resistor
+    on_hbt = set()
+    for _, collector, emitter in hbt_terminals(netlist, "girdclk_analog", "xchip"):
+        on_hbt |= {collector, emitter}
+    for _, nets in instances_of(netlist, "girdclk_analog", "xchip", ["npn13g2", "npn13g2v", "npn13g2l"]):
+        on_hbt |= set(nets)
     for name, value in re.findall(r"^([a-z0-9_.]+) = ([-+0-9.e]+)$", log, re.M):
-        if name.startswith(STARTED_BLOCKS):
+        if name.startswith(STARTED_BLOCKS) and not name.startswith(UNSTARTED_BLOCKS) and name not in on_hbt:
             voltages[name] = float(value)
     if len(voltages) < 5:
         raise MeasureError(f"only {len(voltages)} node voltages in the operating point")

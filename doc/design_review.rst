@@ -108,3 +108,70 @@ logic, the sampler and spur benches) and is listed in ``signoff/pending``.
        a lock-row fault stays a make target.
      - The loop bench's ``minutes`` in ``signoff/girdclk.toml`` and the CI wall
        time in the README.
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification raised six more cases. They
+were found by reading, with no simulation. Each is kept here with the state of
+its cover. The ones that wait for unbuilt parts are listed in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The band search tests each code at mid-range vctrl and stops at the
+       sign change, so the error it leaves is one-sided and can approach a
+       whole band step, beyond the varactor's reach at the slow corner.
+     - high
+     - Preset vctrl half a band step off mid-range during the search, on the
+       side that centres the final error, and test targets across a whole
+       step.
+     - The search belongs to the logic: *planned*.
+   * - S2
+     - After calibration at one temperature and vcc extreme, drift to the
+       other can need more than the varactor's 0.3 to 0.95 V.
+     - high
+     - A compensating temperature slope on the varactor's gate bias, and a
+       row that fixes the band at one extreme and needs 10 GHz within range
+       at the other.
+     - Not yet simulated. The oscillator bench does not have this row yet.
+   * - S3
+     - An ac-coupled, self-biased replica can miss its first edges after a
+       long static phi0, leaving osc/32 one reference cycle off while the
+       pivot locks.
+     - high
+     - The replica is dc-coupled to the CMOS phi0 through an RC at the
+       sine's slope.
+     - Fixed in ``squarer_replica``. Helper bench ``restart_skew_ps`` after
+       200 ns of static phi0 (within 1 ps of the steady skew at every corner,
+       with phi0 from a stand-in).
+   * - S4
+     - C1 leaks through its open switch in a long standby, so wake misses
+       5 ps in 300 ns.
+     - medium
+     - Hold vctrl as a code in a small DAC during standby, and include leakage
+       and an unlimited standby in the model's wake case.
+     - Standby and the model are not built: *planned*.
+   * - S5
+     - Both sticky flags can be set in one search window, so the sign is
+       ambiguous.
+     - high
+     - Read and clear the flags every loop-clock cycle and take the majority
+       direction over the window; run the logic bench from -300 and +300 ps
+       with both signs of frequency error.
+     - The logic is not built: *planned*.
+   * - S6
+     - STATUS is a snapshot taken in the loop-clock domain, so with the
+       reference stopped it keeps showing lock.
+     - medium
+     - Synchronise the monitor's reference-lost bit straight into reg_clk
+       and let it force the lock bit low.
+     - The logic is not built: *planned*.

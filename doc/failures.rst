@@ -138,3 +138,14 @@ Initial conditions lost behind the MIM resistor
    cap_cmim's inner node behind its 55 mOhm series resistor, so the node was
    discharged at once and the large current stopped the first time point. The
    bench starts each such inner node at the plate's value.
+
+Reference dc block drained vcm
+   The bench's 200 pF dc block started empty under uic and took its charge
+   from the 40 pF vcm decoupling, pulling vcm from 0.55 V to 0.1 V. The bench
+   now starts the dc block and the reference pin at vcm.
+
+Preset frequency off in the whole deck
+   The band and vctrl chosen from the oscillator bench put the whole deck
+   about 65 MHz high, so the first closed loop ran vctrl down to 0.32 V while
+   it pulled in. This is open: the preset must come from the oscillator as
+   loaded in the whole deck.
