@@ -13,8 +13,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from girdclk import spice  # noqa: E402
-from girdclk.measure import MeasureError  # noqa: E402
-from girdclk.netlist import drop, hbt_terminals, instances_of  # noqa: E402
+from girdclk.measure import MeasureError, crossings  # noqa: E402
+from girdclk.netlist import HBT_MODELS, drop, hbt_terminals, instances_of, subcircuits  # noqa: E402
 from girdclk.phase import drift, largest_vce, mean_power, phase_errors, start_error  # noqa: E402
 
 ROOT = spice.ROOT
@@ -37,7 +37,6 @@ T_LOOP = 130.0
 def behavioural_blocks(names):
     """Subcircuits of the behavioural library named, with its models."""
     text = (ROOT / "model" / "behavioural.sp").read_text()
-    from girdclk.netlist import subcircuits
     everything = set(subcircuits(text))
     keep = set(names) | {"bh_sampler"}
     return drop(text, everything - keep)
@@ -187,7 +186,7 @@ def prerun_text(corner, shift_ps):
         "xphases ck_p ck_n ref vcm run s0 s1 s3 s4 s5 s7 phi0 ibias_pa ibias_sampler vcc vdd 0 phase_array",
         "xw_phi0 phi0 0 cparasitic c=12f",
         # the pump's inputs load the samplers
-        f"vout out 0 0.625",
+        "vout out 0 0.625",
         "vloop loop_on 0 0",
         "xpump s0 s1 s3 s4 s5 s7 vcm out loop_on ibias_pump vdd 0 pump",
     ]
@@ -273,9 +272,7 @@ def starting_point(corner, band, vctrl):
     # skip nets on an HBT: under uic its inner nodes start from ground, and a
     # started terminal would then drive amperes through its emitter resistor
     on_hbt = set()
-    for _, collector, emitter in hbt_terminals(netlist, "girdclk_analog", "xchip"):
-        on_hbt |= {collector, emitter}
-    for _, nets in instances_of(netlist, "girdclk_analog", "xchip", ["npn13g2", "npn13g2v", "npn13g2l"]):
+    for _, nets in instances_of(netlist, "girdclk_analog", "xchip", HBT_MODELS):
         on_hbt |= set(nets)
     for name, value in re.findall(r"^([a-z0-9_.]+) = ([-+0-9.e]+)$", log, re.M):
         if name.startswith(STARTED_BLOCKS) and not name.startswith(UNSTARTED_BLOCKS) and name not in on_hbt:
@@ -346,11 +343,10 @@ def main():
     body, saved = deck_text(corner, band, vctrl, ref_delay, swapped, hbts, t_stop,
                             list(start.items()), uic=not swapped)
     text = f"* girdclk closed loop\n{header}{deck_body}{body}\n.end\n"
-    started = time.process_time()
     wall = time.time()
     log = spice.run(text, "loop", timeout_s=44 * 60)
     print(f"loop run took {(time.time() - wall) / 60:.1f} min of wall time", flush=True)
-    cpu = re.search(r"Total elapsed time.*?=\s*([0-9.]+)", log) or re.search(r"cpu time.*?=\s*([0-9.]+)", log, re.I)
+    cpu = re.search(r"Total analysis time \(seconds\) = ([0-9.]+)", log)
     data = spice.read_wrdata(corner["dir"] / "loop" / "loop.txt")
     t = data["time"]
 
@@ -364,7 +360,6 @@ def main():
                        lock_window, t[-1])
     flags = 0
     for name in ("v(xchip.up)", "v(xchip.dn)"):
-        from girdclk.measure import crossings
         flags += crossings(t, data[name], corner["vdd"] / 2, "rise", lock_window).size
     voltages = {n: data[f"v({n})"] for n in saved}
     vce, where = largest_vce(t, hbts, voltages, t_from=t_from) if hbts else (None, None)
@@ -382,7 +377,6 @@ def main():
     print(f"vctrl_final_v = {data['v(xchip.vctrl)'][-1]:.4f}")
     if cpu:
         print(f"cpu_minutes = {float(cpu.group(1)) / 60:.2f}")
-    print(f"bench_cpu_minutes = {(time.process_time() - started) / 60:.2f}")
 
 
 if __name__ == "__main__":

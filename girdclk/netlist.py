@@ -1,6 +1,5 @@
 """SPICE netlist reading for the benches."""
 
-import re
 
 HBT_MODELS = ("npn13g2", "npn13g2l", "npn13g2v")
 
@@ -100,24 +99,4 @@ def hbt_terminals(text, top, path):
     girdclk_analog as xchip), wired to nets named as its ports. Inner nets
     come back as ngspice names such as xchip.xdco.tail.
     """
-    circuits = subcircuits(text)
-    top = top.lower()
-    if top not in circuits:
-        raise NetlistError(f"no subcircuit {top}")
-    found = []
-
-    def walk(name, prefix, mapping):
-        for instance, nodes, child in circuits[name]["instances"]:
-            full = [mapping.get(n, f"{prefix}.{n}") for n in nodes]
-            if child in HBT_MODELS:
-                found.append((f"{prefix}.{instance}", full[0], full[2]))
-            elif child in circuits:
-                ports = circuits[child]["ports"]
-                if len(ports) != len(full):
-                    raise NetlistError(
-                        f"{prefix}.{instance}: {len(full)} nodes for {len(ports)} ports of {child}")
-                walk(child, f"{prefix}.{instance}", dict(zip(ports, full)))
-
-    ports = circuits[top]["ports"]
-    walk(top, path.lower(), {p: p for p in ports} | {"0": "0"})
-    return found
+    return [(name, nets[0], nets[2]) for name, nets in instances_of(text, top, path, HBT_MODELS)]

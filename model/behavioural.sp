@@ -23,8 +23,9 @@ rleak ct vss 1e9
 .param fnominal=10e9 fbottom=9.2e9 fstep=52e6 kvco=145e6 vmid=0.625 amplitude=0.4
 bcode code 0 v='u(v(band0)-0.6) + 2*u(v(band1)-0.6) + 4*u(v(band2)-0.6) + 8*u(v(band3)-0.6) + 16*u(v(band4)-0.6)'
 bfrequency freq 0 v='(fbottom + fstep*v(code) + kvco*(v(vctrl)-vmid))*1e-9'
-* error node in ps, so the solver's tolerances act on picoseconds
-berror 0 error i='1e12*(v(freq)*1e9/fnominal - 1)'
+* error node in ps, so the solver's tolerances act on picoseconds; the
+* integrator starts at time zero, so the operating point leaves it at zero
+berror 0 error i='(time > 1e-15)*1e12*(v(freq)*1e9/fnominal - 1)'
 cerror error 0 1
 rerror error 0 1e15
 bp tank_p 0 v='v(vcc) + amplitude*u(v(osc_on)-0.6)*sin(2*pi*fnominal*(time + v(error)*1e-12))'
@@ -68,6 +69,7 @@ r4 s4 vcm {rac}
 r5 s5 vcm {rac}
 r7 s7 vcm {rac}
 bphi phi0 0 v='v(ph0)'
+rsampler ibias_sampler vss 30k
 rbias ibias vss 30k
 .ends phase_array
 
