@@ -149,3 +149,10 @@ Preset frequency off in the whole deck
    about 65 MHz high, so the first closed loop ran vctrl down to 0.32 V while
    it pulled in. This is open: the preset must come from the oscillator as
    loaded in the whole deck.
+
+Behavioural loop lost its operating point
+   Two faults of the behavioural blocks broke the behavioural loop deck: the
+   phase array's new sampler bias pin had no dc path, and the oscillator's
+   time-error integrator, leaked by a 1e15 ohm resistor, took a huge value at
+   the operating point whenever the preset missed 10 GHz. The pin now has its
+   load, and the integrator only runs after time zero.
