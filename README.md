@@ -57,17 +57,29 @@ the phase array. The oscillator bench also prints Kvco across vctrl (136, 139
 and 159 MHz/V at typ, slow and fast, within 9, 4 and 11%) and the largest HBT
 Vce (1.82 V on an npn13G2v, rated 2.2 V).
 
-The closed loop runs on the whole transistor deck (every block above,
-about 800 devices with 106 HBTs) from a preset band and vctrl, starting through
-restart_sync. In its first run at the typical corner (`benches/loop.py`,
-66 ns, 14 min of wall time) the loop pulled the phase from +163 ps through
--123 ps and was still settling at -94 ps when the run ended, with vctrl down at
-0.32 V, because the whole deck runs about 65 MHz faster than the oscillator
-bench predicts at the same band and vctrl. Its power was 43.3 mW against the
-55 mW limit, and the largest HBT Vce 1.86 V (npn13G2v, rated 2.2 V). The loop
-is not yet locked on transistors, so the rows lock_typ, lock and lock_step are
-open in `signoff/pending`. The full 156 ns run takes about 30 minutes of CPU a
-corner, within the bench's 45 minutes.
+The closed loop runs on the whole transistor deck (every block above, about
+800 devices with 106 HBTs) from a preset band and vctrl, starting through
+restart_sync, for 156 ns with trap at 2 ps steps (`benches/loop.py`, CI run
+of `signoff run`, schematic):
+
+| Figure | Limit | typ | slow | fast |
+|---|---|---|---|---|
+| lock_drift_ps, last 20 cycles | at most 2 | 0.73 | 2.37 | no run |
+| start_error_ps | at least 50 | 173.9 | 97.1 | no run |
+| power_mw | at most 55 (typ) | 45.3 | 36.7 | no run |
+| lock point (ps) | | -10.3 | -8.6 | |
+| largest HBT Vce (V) | 2.2 (npn13G2v) | 1.86 | 1.65 | |
+| helper pulses, last 20 cycles | | 5 | 0 | |
+| wall time of the closed-loop run (min) | | 33.5 | 31.0 | |
+
+The loop locks on transistors at the typical corner. At the slow corner it is
+still settling when the run ends. At the fast corner the auxiliary operating
+point that starts the run fails, so the run does not start. The helper still
+pumps five times in the last 20 cycles at the typical corner, which needs the
+skew between its path and the pivot's to be checked with the real phase array.
+The behavioural loop deck (`model/behavioural.sp`, run with
+`benches/loop.py --behavioural all`) locks too (model, 2.4 ps of drift that
+includes about 1 ps of XSPICE bridge jitter).
 
 Every row that is not met, and every part of the specification not yet built,
 is listed with its reason in `signoff/pending`.
@@ -99,4 +111,5 @@ Run the tests:
 `.ci/run` installs the packages it uses, builds the Python environment, runs
 `make test` and then `signoff run` whole on every configuration in
 `signoff/`, and prints `signoff/pending`. Its wall time is printed at the end
-of each run.
+of each run; the last full run on a clean clone took about 45 minutes, most of
+it the closed-loop bench at three corners in parallel.
