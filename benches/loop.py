@@ -31,7 +31,7 @@ T_KICK = 12.0
 T_DIVIDER_RESET = 1.0
 T_RUN = 18.0
 T_CLOSE = 26.0
-T_LOOP = 130.0
+T_LOOP = 110.0
 
 
 def behavioural_blocks(names):

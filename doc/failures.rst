@@ -144,11 +144,11 @@ Reference dc block drained vcm
    from the 40 pF vcm decoupling, pulling vcm from 0.55 V to 0.1 V. The bench
    now starts the dc block and the reference pin at vcm.
 
-Preset frequency off in the whole deck
-   The band and vctrl chosen from the oscillator bench put the whole deck
-   about 65 MHz high, so the first closed loop ran vctrl down to 0.32 V while
-   it pulled in. This is open: the preset must come from the oscillator as
-   loaded in the whole deck.
+Closed-loop run too short to settle
+   A 40 ns closed-loop run at the typical corner ended while the loop was
+   still pulling in, with vctrl dipping to 0.32 V, which first looked like a
+   preset far off frequency. The full run settles at vctrl 0.75 V, close to
+   the 0.79 V preset, so the run length, not the preset, was at fault.
 
 Behavioural loop lost its operating point
    Two faults of the behavioural blocks broke the behavioural loop deck: the

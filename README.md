@@ -59,8 +59,9 @@ Vce (1.82 V on an npn13G2v, rated 2.2 V).
 
 The closed loop runs on the whole transistor deck (every block above, about
 800 devices with 106 HBTs) from a preset band and vctrl, starting through
-restart_sync, for 156 ns with trap at 2 ps steps (`benches/loop.py`, CI run
-of `signoff run`, schematic):
+restart_sync, with trap at 2 ps steps (`benches/loop.py`, clean-clone run of
+`signoff run` with the loop closed for 130 ns, schematic; the bench now closes
+it for 110 ns to stay inside its 45 minutes):
 
 | Figure | Limit | typ | slow | fast |
 |---|---|---|---|---|
