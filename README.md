@@ -73,7 +73,11 @@ it for 110 ns to stay inside its 45 minutes):
 | helper pulses, last 20 cycles | | 5 | 0 | |
 | wall time of the closed-loop run (min) | | 33.5 | 31.0 | |
 
-The loop locks on transistors at the typical corner. At the slow corner it is
+![Lock transient at the typical corner](doc/lock_transient_typ.png)
+
+The loop locks on transistors at the typical corner (plot made by
+`scripts/plot_loop.py` from that run's waveforms). vctrl still carries a
+ripple of about 30 mV in lock, which the helper's pulses may cause. At the slow corner it is
 still settling when the run ends. At the fast corner the auxiliary operating
 point that starts the run fails, so the run does not start. The helper still
 pumps five times in the last 20 cycles at the typical corner, which needs the
