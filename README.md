@@ -58,7 +58,7 @@ and 159 MHz/V at typ, slow and fast, within 9, 4 and 11%) and the largest HBT
 Vce (1.82 V on an npn13G2v, rated 2.2 V).
 
 The closed loop runs on the whole transistor deck (every block above, about
-800 devices with 106 HBTs) from a preset band and vctrl, starting through
+900 devices with 106 HBTs) from a preset band and vctrl, starting through
 restart_sync, with trap at 2 ps steps (`benches/loop.py`, clean-clone run of
 `signoff run` with the loop closed for 130 ns, schematic; the bench now closes
 it for 110 ns to stay inside its 45 minutes):
