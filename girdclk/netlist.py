@@ -1,6 +1,5 @@
 """SPICE netlist reading for the benches."""
 
-
 HBT_MODELS = ("npn13g2", "npn13g2l", "npn13g2v")
 
 
