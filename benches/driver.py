@@ -19,7 +19,7 @@ TANK_OHMS = 150
 # suffix, tank amplitude (V), enable edge (ns, none for enabled from the start), stop (ns)
 RUNS = [("", 0.4, 0.2, 12.0), ("_low_drive", 0.25, None, 4.0), ("_high_drive", 0.6, None, 4.0)]
 SETTLED_NS = 2.0
-VCE_LIMITS = {"npn13g2": 1.6, "npn13g2v": 2.2}
+VCE_LIMITS = {"npn13g2_5t": 1.6, "npn13g2v_5t": 2.2}
 STEP_PS = 0.5
 
 # every block in the deck, with the bench nets on its ports

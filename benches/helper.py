@@ -27,21 +27,23 @@ PARALLEL_RUNS = 2
 STANDIN_DELAY = 30e-12
 
 # The ref dividers leave reset between the squarer edges of crossings 2 and 3, so ref/4 rises
-# on crossings 6, 10, 14 and so on. A run request made 1.6 ns ahead of crossing n (n = 2 mod 4)
-# is taken by that ref/4 edge, and the stand-in's first falling edge then sits on crossing n + 1.
+# on crossings 5, 9, 13 and so on. A run request made 1.6 ns ahead of crossing n (n = 1 mod 4)
+# is taken by that ref/4 edge. The counter's first falling edge comes about 1.5 ns after
+# crossing n, so the stand-in's first falling edge sits on crossing n + 2.
 DIVIDER_RELEASE = 2.2e-9
 REQUEST_LEAD = 1.6e-9
+FIRST_EDGE = 2
 
 # restart run with a short burst, 200 ns of standby and the judged restart
-FIRST_RUN = 10
+FIRST_RUN = 9
 FIRST_STOP = 18
-RESTART = 270
+RESTART = 269
 RESTART_CYCLES = 10
 SETTLED_CYCLES = 6
 FLAG_CYCLES = 20
 
 # dead-zone runs that ramp the offset one way after two settled cycles
-SWEEP_RUN = 10
+SWEEP_RUN = 9
 SWEEP_HOLD = 18
 OFFSET_START = 50e-12
 OFFSET_END = 220e-12
@@ -244,13 +246,13 @@ def compares(found):
 
 def restart_run(where):
     vdd = where["vdd"]
-    first = [(k, 0.0) for k in range(FIRST_RUN + 1, FIRST_STOP + 1)]
+    first = [(k, 0.0) for k in range(FIRST_RUN + FIRST_EDGE, FIRST_STOP + 1)]
     judged_end = RESTART + 4 * (RESTART_CYCLES + SETTLED_CYCLES) + 2
     stop = crossing_time(judged_end) + 0.6e-9
-    again = [(k, 0.0) for k in range(RESTART + 1, judged_end + 1)]
+    again = [(k, 0.0) for k in range(RESTART + FIRST_EDGE, judged_end + 1)]
     request = [crossing_time(FIRST_RUN) - REQUEST_LEAD, crossing_time(FIRST_STOP) + 0.2e-9,
                crossing_time(RESTART) - REQUEST_LEAD]
-    standby = crossing_time(RESTART + 1) - PERIOD / 2 - crossing_time(FIRST_STOP)
+    standby = crossing_time(RESTART + FIRST_EDGE) - PERIOD / 2 - crossing_time(FIRST_STOP)
     print(f"restart run: phi0 static for {standby * 1e9:.1f} ns before the restart", flush=True)
     window = stop - FLAG_CYCLES * PERIOD
     control = controls(vdd, request, window - 0.2e-9, stop)
@@ -283,7 +285,7 @@ def sweep_run(where, sign):
     ramp = int(np.ceil((OFFSET_END - OFFSET_START) / OFFSET_STEP))
     last = SWEEP_HOLD + ramp
     stop = crossing_time(last) + 1.0e-9
-    segment = [(k, 0.0) for k in range(SWEEP_RUN + 1, SWEEP_HOLD + 1)]
+    segment = [(k, 0.0) for k in range(SWEEP_RUN + FIRST_EDGE, SWEEP_HOLD + 1)]
     segment += [(SWEEP_HOLD + i, sign * (OFFSET_START + (i - 1) * OFFSET_STEP))
                 for i in range(1, ramp + 1)]
     print(f"dead-zone run {side}: phi0 offset swept to {sign * OFFSET_END * 1e12:+.0f} ps",

@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from girdclk import spice  # noqa: E402
 from girdclk.measure import MeasureError, crossings  # noqa: E402
-from girdclk.netlist import HBT_MODELS, drop, hbt_terminals, instances_of, subcircuits  # noqa: E402
+from girdclk.netlist import drop, hbt_terminals, subcircuits  # noqa: E402
 from girdclk.phase import drift, largest_vce, mean_power, phase_errors, start_error  # noqa: E402
 
 ROOT = spice.ROOT
@@ -26,12 +26,15 @@ REF_PEAK = 0.3
 WEIGHTS = {0: 1.0, 1: 0.707, 3: -0.707, 4: -1.0, 5: -0.707, 7: 0.707}
 
 # sequence, ns
-T_SUPPLY_RAMP = 0.3
-T_KICK = 12.0
+T_KICK = 0.2
 T_DIVIDER_RESET = 1.0
-T_RUN = 18.0
-T_CLOSE = 26.0
-T_LOOP = 110.0
+T_RUN = 10.0
+T_CLOSE = 16.0
+T_LOOP = 60.0
+
+# phase step: the reference moves so that phase 0 starts this late on it
+T_STEP = T_CLOSE - 1.0
+STEP_PS = 80.0
 
 
 def behavioural_blocks(names):
@@ -85,18 +88,19 @@ def pick_band(swapped):
     return band, min(max(vctrl, 0.3), 0.95), kvco
 
 
-def deck_text(corner, band, vctrl, ref_delay_ps, swapped, hbts, t_stop_ns, sampler_ics, uic=False):
+def deck_text(corner, band, vctrl, swapped, hbts, t_stop_ns, sampler_ics, nodesets=()):
     vdd, vcc = corner["vdd"], corner["vcc"]
     bits = [(band >> i) & 1 for i in range(5)]
-    # ramp the supplies, because the whole deck has no operating point that
-    # ngspice finds and so starts from uic
-    ramp = f"{T_SUPPLY_RAMP}n"
     lines = [
-        f"vvdd vdd 0 pwl(0 0 {ramp} {vdd})" if uic else f"vvdd vdd 0 {vdd}",
-        f"vvcc vcc 0 pwl(0 0 {ramp} {vcc})" if uic else f"vvcc vcc 0 {vcc}",
+        f"vvdd vdd 0 {vdd}",
+        f"vvcc vcc 0 {vcc}",
         "vvss vss 0 0",
-        # reference: 600 mV peak behind 50 ohm, ac coupled
-        f"vref ref_source 0 sin(0 {2 * REF_PEAK} {REFERENCE_HZ} {ref_delay_ps}p 0)",
+        # reference: 600 mV peak behind 50 ohm, ac coupled, delayed by
+        # v(ref_phase) in ns, which eases to its new value in about 50 ps
+        "vref_phase_source ref_phase_source 0 0",
+        "rref_phase ref_phase_source ref_phase 1k",
+        "cref_phase ref_phase 0 50f",
+        f"bref ref_source 0 v = {2 * REF_PEAK}*sin({2 * math.pi * REFERENCE_HZ}*(time - v(ref_phase)*1e-9))",
         "cref_block ref_source ref_block 200p",
         "rref_source ref_block ref 50",
         # lane load
@@ -112,15 +116,18 @@ def deck_text(corner, band, vctrl, ref_delay_ps, swapped, hbts, t_stop_ns, sampl
         control("div_rst", "div_rst", [(0, 1), (T_DIVIDER_RESET, 0)], vdd),
         control("run_req", "run_req", [(0, 0), (T_RUN, 1)], vdd),
         control("preset_on", "preset_on", [(0, 1), (T_CLOSE, 0)], vdd),
-        control("loop_on", "loop_on", [(0, 0), (T_CLOSE, 1)], vdd),
+        # the pump starts while the preset still holds vctrl, so its start-up
+        # transient is not integrated
+        control("loop_on", "loop_on", [(0, 0), (T_RUN, 1)], vdd),
         control("flag_clear", "flag_clear", [(0, 1), (T_CLOSE + 5, 0)], vdd),
         "xchip ref clk_p clk_n band0 band1 band2 band3 band4 osc_on run_req loop_on preset_on",
         "+ vpreset helper_on driver_on flag_clear div_rst flag_up flag_dn ref16 vdd vcc vss girdclk_analog",
-        # kick the tank into oscillation and start the filter at its preset
+        # kick the tank out of its balanced operating point
         f"ikick xchip.tank_n xchip.tank_p pulse(0 2m {T_KICK}n 10p 10p 50p 1)",
     ]
+    lines += [f".nodeset v({node})={value:.6g}" for node, value in nodesets]
     lines += [f".ic v({node})={value:.5g}" for node, value in sampler_ics]
-    saved = {"ref", "xchip.vcm", "xchip.phi0", "xchip.vctrl", "flag_up", "flag_dn",
+    saved = {"ref", "vdd", "xchip.vcm", "xchip.phi0", "xchip.vctrl", "flag_up", "flag_dn",
              "xchip.up", "xchip.dn", "xchip.run", "xchip.tank_p", "xchip.tank_n",
              "xchip.ref4", "xchip.osc32", "xchip.s0"}
     for _, collector, emitter in hbts:
@@ -132,7 +139,19 @@ def deck_text(corner, band, vctrl, ref_delay_ps, swapped, hbts, t_stop_ns, sampl
         ".control",
         spice.WRDATA_SETUP,
         f"save {vectors}",
-        f"tran 1p {t_stop_ns}n 0 2p" + (" uic" if uic else ""),
+        # stop before the loop closes, find where phase 0 fell against the
+        # reference after the restart, and move the reference by the step
+        f"stop when time > {T_STEP}n",
+        f"tran 1p {t_stop_ns}n 0 2p",
+        f"meas tran phi_fall when v(xchip.phi0)={vdd / 2} fall=LAST",
+        "meas tran ref_rise when v(ref)=v(xchip.vcm) rise=LAST",
+        "let restart_error = phi_fall - ref_rise",
+        f"let restart_error = restart_error - {1 / REFERENCE_HZ}*floor(restart_error*{REFERENCE_HZ} + 0.5)",
+        "print restart_error",
+        f"let reference_shift = restart_error*1e9 - {STEP_PS * 1e-3}",
+        "alter vref_phase_source dc = $&reference_shift",
+        "delete all",
+        "resume",
         f"wrdata loop.txt {vectors}",
         "rusage time",
         ".endc",
@@ -158,10 +177,15 @@ AC_PHASES = (1, 3, 4, 5, 7)
 
 
 def prerun_text(corner, shift_ps):
-    """Phase array alone, clocked from a 10 GHz source shifted by shift_ps."""
+    """Phase array alone, with the reference moved shift_ps earlier against its clock."""
     vdd, vcc = corner["vdd"], corner["vcc"]
-    degrees = -360.0 * TARGET_HZ * shift_ps * 1e-12
-    run_at = PRERUN_RUN_NS + shift_ps * 1e-3
+    # start the clock at a peak and move the reference instead: with the tank
+    # balanced, the counter's operating point fails at the slow corner
+    degrees = 90.0
+    # delay rather than phase, so the dc block starts without a charge to lose
+    period_ps = 1e12 / REFERENCE_HZ
+    reference_delay_ps = (-shift_ps) % period_ps
+    run_at = PRERUN_RUN_NS
     lines = [
         f"vvdd vdd 0 {vdd}",
         f"vvcc vcc 0 {vcc}",
@@ -177,7 +201,7 @@ def prerun_text(corner, shift_ps):
         f"ven en_source 0 {vcc}",
         "ren en_source en 1k",
         "xbuffer tank_p tank_n ck_p ck_n en ibias_buf vcc 0 cml_buffer",
-        f"vref ref_source 0 sin(0 {2 * REF_PEAK} {REFERENCE_HZ} 0 0)",
+        f"vref ref_source 0 sin(0 {2 * REF_PEAK} {REFERENCE_HZ} {reference_delay_ps}p 0)",
         "cref_block ref_source ref_block 200p",
         "rref_source ref_block ref 50",
         "xref ref vcm ibias_ref vdd 0 ref_input",
@@ -209,7 +233,7 @@ def sampler_lock_values(corner, netlist, reuse=False):
 
     The coupling capacitors take microseconds to charge, so the closed-loop
     run starts them with .ic at these values. A first run finds where phase
-    0 falls against the reference; a second, with the clock shifted by that
+    0 falls against the reference; a second, with the reference moved by that
     much, samples at the lock point.
     """
     shift = 0.0
@@ -245,63 +269,44 @@ def sampler_lock_values(corner, netlist, reuse=False):
     return held + coupled + reference
 
 
-OP_SWAPPED = ["helper_pfd", "phase_array"]
-STARTED_BLOCKS = ("xchip.xref.", "xchip.xfilter.", "xchip.vcm", "xchip.vctrl", "xchip.ibias_",
-                  "xchip.xbias.nb", "xchip.xbias.nr", "xchip.xbias.nc", "xchip.xbias.nhp",
-                  "xchip.xdco.tail_gate")
-UNSTARTED_BLOCKS = ("xchip.xphases.", "xchip.xpfd.")
+# options that help ngspice to the operating point, tried in turn
+OP_AIDS = ("rshunt=1e10 gmin=1e-11", "rshunt=1e10", "rshunt=1e10 gmin=1e-10")
 
 
-def starting_point(corner, band, vctrl):
-    """Node voltages to start the transistor deck from.
+def operating_point(corner, netlist, band, vctrl):
+    """Node voltages of the whole deck at its starting point.
 
-    ngspice finds no operating point for the whole deck, so the closed-loop
-    run starts with uic. The deck with the PFD and the phase array
-    behavioural does converge, and its node voltages start the bias core and
-    mirror lines, the oscillator's tail gate, the reference input and the
-    filter, which would otherwise take tens of nanoseconds to microseconds to
-    charge. Nets on an HBT, the phase array and the PFD start from ground and
-    come up with the ramped supplies.
+    A plain operating point of the whole deck fails in ngspice at some
+    corners (gmin and source stepping both end in NaN on the vcc mirrors).
+    With a 10 GOhm shunt on every node and a slightly larger gmin it
+    converges, and its node voltages then serve as .nodeset for the
+    closed-loop run, whose own operating point is solved without either aid.
+    The sampler hold nodes are left free here, because forcing them stopped
+    this operating point at the slow corner.
     """
-    netlist = netlist_for(corner, OP_SWAPPED)
-    body, _ = deck_text(corner, band, vctrl, 0.0, OP_SWAPPED, [], 1.0, [])
-    body = re.sub(r"\.control.*\.endc", ".control\nop\nprint all\n.endc", body, flags=re.S)
-    text = f"* girdclk operating point\n.include \"{corner['header']}\"\n{netlist}\n{body}\n.end\n"
-    log = spice.run(text, "operating_point", timeout_s=10 * 60)
-    voltages = {}
-    # skip nets on an HBT: under uic its inner nodes start from ground, and a
-    # started terminal would then drive amperes through its emitter resistor
-    on_hbt = set()
-    for _, nets in instances_of(netlist, "girdclk_analog", "xchip", HBT_MODELS):
-        on_hbt |= set(nets)
-    for name, value in re.findall(r"^([a-z0-9_.]+) = ([-+0-9.e]+)$", log, re.M):
-        if name.startswith(STARTED_BLOCKS) and not name.startswith(UNSTARTED_BLOCKS) and name not in on_hbt:
-            voltages[name] = float(value)
-    if len(voltages) < 5:
-        raise MeasureError(f"only {len(voltages)} node voltages in the operating point")
-    print(f"operating point: {len(voltages)} node voltages", flush=True)
-    return voltages
-
-
-def with_capacitor_nodes(netlist, voltages):
-    """Add the inner node of each cap_cmim whose plate is started.
-
-    Under uic a node's initial value does not reach the capacitor behind the
-    kit's 55 mOhm series resistor, which would then discharge the node at
-    once, so the capacitor's inner node gets the same value.
-    """
-    started = dict(voltages)
-    for instance, (plus, minus) in instances_of(netlist, "girdclk_analog", "xchip", ["cap_cmim"]):
-        if plus in voltages:
-            started[f"{instance}.1"] = voltages[plus]
-    return started
+    body, _ = deck_text(corner, band, vctrl, [], [], 1.0, [])
+    for attempt, aid in enumerate(OP_AIDS):
+        control = f".option {aid}\n.control\nop\nprint all\n.endc"
+        text = (f"* girdclk operating point\n.include \"{corner['header']}\"\n{netlist}\n"
+                + re.sub(r"\.control.*\.endc", control, body, flags=re.S) + "\n.end\n")
+        try:
+            log = spice.run(text, f"operating_point{attempt}", timeout_s=10 * 60)
+        except spice.SimulationError as failure:
+            print(f"operating point with {aid} failed: {failure}", flush=True)
+            continue
+        voltages = {name: float(value)
+                    for name, value in re.findall(r"^([a-z0-9_.]+) = ([-+0-9.e]+)$", log, re.M)}
+        if len(voltages) < 100:
+            raise MeasureError(f"only {len(voltages)} node voltages in the operating point")
+        print(f"operating point with {aid}: {len(voltages)} node voltages", flush=True)
+        return voltages
+    raise MeasureError(f"no operating point with any of {', '.join(OP_AIDS)}")
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--behavioural", default="",
                         help="comma-separated blocks to run as behavioural models")
-    parser.add_argument("--ref-delay-ps", type=float, default=None)
     parser.add_argument("--loop-ns", type=float, default=T_LOOP)
     parser.add_argument("--reuse-prerun", action="store_true",
                         help="read the sampler preruns left in the run folder")
@@ -327,28 +332,27 @@ def main():
     deck_body = netlist + "\n"
     header = f'.include "{corner["header"]}"\n'
 
-    ref_delay = args.ref_delay_ps if args.ref_delay_ps is not None else 0.0
     t_stop = T_CLOSE + args.loop_ns
     if "phase_array" in swapped:
         ics = [(f"xchip.xphases.h{k}", VCM_NOMINAL + REF_PEAK * math.sin(k * math.pi / 4))
                for k in AC_PHASES]
     else:
         ics = sampler_lock_values(corner, netlist, args.reuse_prerun)
-    start = {} if swapped else starting_point(corner, band, vctrl)
-    start.update(dict(ics))
-    start["xchip.vctrl"] = vctrl
-    start["xchip.xfilter.top"] = vctrl
-    if not swapped:
-        start = with_capacitor_nodes(netlist, start)
-    body, saved = deck_text(corner, band, vctrl, ref_delay, swapped, hbts, t_stop,
-                            list(start.items()), uic=not swapped)
+    start = {} if swapped else operating_point(corner, netlist, band, vctrl)
+    body, saved = deck_text(corner, band, vctrl, swapped, hbts, t_stop, ics,
+                            list(start.items()))
     text = f"* girdclk closed loop\n{header}{deck_body}{body}\n.end\n"
     wall = time.time()
     log = spice.run(text, "loop", timeout_s=44 * 60)
     print(f"loop run took {(time.time() - wall) / 60:.1f} min of wall time", flush=True)
-    cpu = re.search(r"Total analysis time \(seconds\) = ([0-9.]+)", log)
+    cpu = re.findall(r"Total analysis time \(seconds\) = ([0-9.]+)", log)
+    restart = re.search(r"^restart_error = ([-+0-9.e]+)", log, re.M)
+    if not restart:
+        raise MeasureError("the loop run printed no restart error")
     data = spice.read_wrdata(corner["dir"] / "loop" / "loop.txt")
     t = data["time"]
+    if t[-1] < (t_stop - 0.01) * 1e-9:
+        raise MeasureError(f"the loop run ended at {t[-1] * 1e9:.2f} ns, not {t_stop} ns")
 
     t_from = (T_CLOSE + 1) * 1e-9
     _, errors = phase_errors(t, data["v(ref)"], data["v(xchip.vcm)"], data["v(xchip.phi0)"],
@@ -375,8 +379,9 @@ def main():
         print(f"vce_max_v = {vce:.3f}")
         print(f"vce_max_device: {where}")
     print(f"vctrl_final_v = {data['v(xchip.vctrl)'][-1]:.4f}")
+    print(f"restart_error_ps = {float(restart.group(1)) * 1e12:.1f}")
     if cpu:
-        print(f"cpu_minutes = {float(cpu.group(1)) / 60:.2f}")
+        print(f"cpu_minutes = {sum(float(c) for c in cpu) / 60:.2f}")
 
 
 if __name__ == "__main__":

@@ -23,7 +23,11 @@ logic, the sampler and spur benches) and is listed in ``signoff/pending``.
      - high
      - The Johnson counter and the osc/32 divider share one asynchronous reset,
        released by ``restart_sync`` on a ref/4 edge, at every search window,
-       before the preset is released, on wake and after loss of lock.
+       before the preset is released, on wake and after loss of lock. The
+       counter's first falling edge comes two reference cycles after that
+       ref/4 edge, so the divider rises on the third phi0 edge after release.
+       With the fourth, the transistor loop locked one cycle off and the
+       helper pumped in every ref/4 cycle.
      - Loop bench: the loop starts through ``restart_sync`` and counts the
        helper's pulses in the last 20 reference cycles. Helper bench:
        ``restart_skew_ps``. Model wake and cold start from each divider state

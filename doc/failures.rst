@@ -103,6 +103,16 @@ False up pulse at every restart
    edge while osc/32 was held in reset. The PFD is enabled from restart_sync's
    run output instead.
 
+osc/32 one reference cycle late in the closed loop
+   Once the whole deck started from its operating point, phi0's first
+   falling edge came about 1.5 ns after the crossing whose ref/4 edge
+   released the counter, one crossing later than the helper bench's stand-in
+   assumed. The pivot locked onto that crossing, osc/32 rose 0.77 ns after
+   ref/4, and the helper pumped up for about 640 ps in every ref/4 cycle,
+   holding the lock point at -14 ps. The TSPC divider now resets with its
+   first stage high and rises on the third clock edge after release, and the
+   stand-in's first falling edge sits two crossings after the releasing one.
+
 Bias and driver
 ---------------
 
@@ -126,12 +136,14 @@ Behavioural divider stuck
 No operating point for the whole deck
    ngspice's gmin stepping, source stepping and transient operating point all
    failed on the whole transistor deck, although every part converged on its
-   own. The bias block's HBTs had self-heating switched off, which leaves the
-   VBIC thermal node without a conductance, and the PFD's flip-flops and the
-   phase array made the rest of the matrix hard to solve. Self-heating is back
-   on in the bias block, and the closed-loop bench now starts from uic with
-   the supplies ramped and the analog nodes started from the operating point
-   of the deck with the PFD and phase array behavioural.
+   own. Two causes were found. With self-heating off through the model's
+   selft parameter, the VBIC thermal node is left without a conductance, and
+   with it on, VBIC's temperature limit received NaN during the iterations.
+   Every HBT now uses the kit's five-terminal model with its thermal node on
+   vss. The whole deck then converges at the typical and fast corners. At the
+   slow corner it converges with a 10 GOhm shunt on every node, and the
+   closed-loop bench uses that solution as ``.nodeset`` for the run's own
+   operating point, which is solved without the shunt.
 
 Initial conditions lost behind the MIM resistor
    Under uic an ``.ic`` on a capacitor's plate does not reach the kit
@@ -142,7 +154,45 @@ Initial conditions lost behind the MIM resistor
 Reference dc block drained vcm
    The bench's 200 pF dc block started empty under uic and took its charge
    from the 40 pF vcm decoupling, pulling vcm from 0.55 V to 0.1 V. The bench
-   now starts the dc block and the reference pin at vcm.
+   then started the dc block and the reference pin at vcm. Both faults went
+   away when the run began to start from the operating point.
+
+Pivot locked two reference cycles from the helper's zero
+   The closed-loop run started from uic with the bias core's nodes partly
+   started, so the bias and the buffer's tail came up over about 40 ns. When
+   restart_sync released the counter, the clock at the counter was 95 mV,
+   the first phase 0 periods were up to 1.06 ns, and phase 0 ended 1.6 ns
+   (two reference cycles) away from the osc/32 edge that the helper expects.
+   The helper then pumped up in every ref/4 cycle, vctrl rippled by 30 mV,
+   the lock point crept to -10 ps, and lock_drift was 5.8 ps in a 110 ns run.
+   The run now starts from the whole deck's operating point, so the bias is
+   settled before the oscillator is kicked.
+
+Counter operating point at the slow corner
+   With the tank balanced at time zero, the counter's latches sit at their
+   metastable point and the sampler prerun's operating point failed at the
+   slow corner. The prerun's clock now starts at a peak, and the prerun moves
+   the reference instead of the clock to find the lock point.
+
+Recovered singular matrix read as a failure
+   The oscillator bench stopped at the fast corner on a singular-matrix
+   warning that gmin stepping had already got past. The benches now fail on
+   error lines and stopped analyses only.
+
+Restart left phase 0 up to 240 ps off
+   After a restart, phase 0's first falling edge sat -235 ps from its
+   crossing at the typical corner and +171 ps at the slow corner, because the
+   path from the reference through the squarer, ref/4, restart_sync and the
+   counter's start moves by about 400 ps over the corners. From -235 ps the
+   loop was still settling 110 ns after it closed. The restart error is a
+   property of the design and is printed by the loop bench, which then moves
+   the reference so that every corner starts from the same 80 ps step.
+
+Pump start-up integrated as a phase error
+   With loop_on and the preset released together, vctrl first fell by 19 mV
+   for about 10 ns while the pump's tails came up, then overshot to 1.05 V.
+   The pump is now turned on at the restart, while the preset still holds
+   vctrl.
 
 Closed-loop run too short to settle
    A 40 ns closed-loop run at the typical corner ended while the loop was

@@ -1,6 +1,6 @@
 """SPICE netlist reading for the benches."""
 
-HBT_MODELS = ("npn13g2", "npn13g2l", "npn13g2v")
+HBT_MODELS = ("npn13g2", "npn13g2l", "npn13g2v", "npn13g2_5t", "npn13g2l_5t", "npn13g2v_5t")
 
 
 class NetlistError(ValueError):

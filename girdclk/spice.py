@@ -23,11 +23,15 @@ osdi {osdi}/mosvar.osdi
 ERROR_PATTERNS = (
     re.compile(r"^\s*error", re.I | re.M),
     re.compile(r"timestep too small", re.I),
-    re.compile(r"singular matrix", re.I),
+    re.compile(r"^doAnalyses:", re.M),
     re.compile(r"could not find a valid modelname", re.I),
     re.compile(r"unknown subckt", re.I),
     re.compile(r"no such vector", re.I),
 )
+
+
+GAP = r"(?:(?:[ \t]*|[^\n]*OSDI[^\n]*)\n){0,3}"
+PAUSE = re.compile(rf"condition met: stop[^\n]*\n{GAP}doAnalyses:[^\n]*\n{GAP}[a-z]* ?simulation interrupted\n")
 
 
 class SimulationError(RuntimeError):
@@ -100,12 +104,26 @@ def run(text, name, folder=None, timeout_s=1800):
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {done.returncode}; see {folder}/{name}.log")
+    line = first_error(log)
+    if line:
+        raise SimulationError(f"{name}: {line}; see {folder}/{name}.log")
+    return log
+
+
+def first_error(log):
+    """The first line of a log that reports a failed analysis, or None.
+
+    A singular matrix that gmin stepping gets past is only a warning, and an
+    analysis that it stops ends in an error or a time step too small.
+    """
+    # a stop in the control block pauses the analysis with a doAnalyses line
+    log = PAUSE.sub("\n", log)
     for pattern in ERROR_PATTERNS:
         hit = pattern.search(log)
         if hit:
-            line = log[hit.start():].splitlines()[0]
-            raise SimulationError(f"{name}: {line.strip()}; see {folder}/{name}.log")
-    return log
+            start = log.rfind("\n", 0, hit.start()) + 1
+            return log[start:].splitlines()[0].strip()
+    return None
 
 
 def read_wrdata(path):

@@ -19,7 +19,9 @@ def main():
     print(f"reading {run_folder / 'loop' / 'loop.txt'}", flush=True)
     data = spice.read_wrdata(run_folder / "loop" / "loop.txt")
     t = data["time"]
-    times, errors = phase_errors(t, data["v(ref)"], data["v(xchip.vcm)"], data["v(xchip.phi0)"], 0.6)
+    threshold = float(data["v(vdd)"][-1]) / 2
+    times, errors = phase_errors(t, data["v(ref)"], data["v(xchip.vcm)"], data["v(xchip.phi0)"],
+                                 threshold)
 
     # draw phase error and vctrl
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=100)

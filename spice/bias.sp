@@ -22,18 +22,19 @@ xpump ibias_pump nhp vcc vcc sg13_hv_pmos w=16u l=2u ; 1:1 copy of the diode
 xref ibias_ref nhp vcc vcc sg13_hv_pmos w=16u l=2u ; 1:1 copy of the diode
 xhp ibias_hp nhp vcc vcc sg13_hv_pmos w=16u l=2u ; 1:1 copy of the diode
 
+* HBT thermal nodes are tied to vss: with self-heating on, the operating point failed at the fast corner.
 * generate the PTAT current
 xpta n1 n2 vcc vcc sg13_hv_pmos w=16u l=2u ; matched pair forcing equal currents, 20 uA
 xptb n2 n2 vcc vcc sg13_hv_pmos w=16u l=2u ; matched pair forcing equal currents, 20 uA
-xqa n1 n1 vss vss npn13G2v Nx=1 le=1u ; unit emitter of the 8:1 pair
-xqb n2 n1 ne vss npn13G2v Nx=1 le=1u m=8 ; eight units, 54 mV of delta Vbe, 2.2 V Vce rating
+xqa n1 n1 vss vss vss npn13G2v_5t Nx=1 le=1u ; unit emitter of the 8:1 pair
+xqb n2 n1 ne vss vss npn13G2v_5t Nx=1 le=1u m=8 ; eight units, 54 mV of delta Vbe, 2.2 V Vce rating
 xrp ne vss vss rppd w=1u l=10.2u ; 2.7 kohm, 20 uA from 54 mV
 
 * generate the Vbe over R current
 xcta n3 n3 vcc vcc sg13_hv_pmos w=16u l=2u ; matched pair, 20 uA
 xctb n4 n3 vcc vcc sg13_hv_pmos w=16u l=2u ; matched pair, 20 uA
-xq3 n4 n5 vss vss npn13G2v Nx=1 le=1u ; its Vce is two Vbe, so the 2.2 V device
-xq4 n3 n4 n5 vss npn13G2 Nx=1 ; follower, Vce below 1 V
+xq3 n4 n5 vss vss vss npn13G2v_5t Nx=1 le=1u ; its Vce is two Vbe, so the 2.2 V device
+xq4 n3 n4 n5 vss vss npn13G2_5t Nx=1 ; follower, Vce below 1 V
 xrc n5 vss vss rppd w=0.5u l=75.6u ; 39 kohm, 20 uA from one Vbe
 
 * sum both into the driver reference

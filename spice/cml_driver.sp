@@ -18,24 +18,25 @@ xmirn gate mirror vcc vcc sg13_hv_pmos w=15u l=0.5u m=3 ; 300 uA into the gate l
 xgate gate gate vss vss sg13_hv_nmos w=1u l=0.5u m=15 ; 300 uA charges the 350 um gate line within a few ns
 xoff gate en_n vss vss sg13_hv_nmos w=2u l=0.5u ; holds every tail off with en low
 
+* HBT thermal nodes are tied to vss: with self-heating on, the operating point failed at the fast corner.
 * follow the tank
 * The tank rises up to 0.6 V above vcc, so these collectors see brief forward bias at the peaks.
-xfp vcc in_p fol_p vss npn13G2v Nx=1 le=1u ; shortest emitter for a light tank load, 2.2 V Vce rating
-xfn vcc in_n fol_n vss npn13G2v Nx=1 le=1u ; shortest emitter for a light tank load, 2.2 V Vce rating
+xfp vcc in_p fol_p vss vss npn13G2v_5t Nx=1 le=1u ; shortest emitter for a light tank load, 2.2 V Vce rating
+xfn vcc in_n fol_n vss vss npn13G2v_5t Nx=1 le=1u ; shortest emitter for a light tank load, 2.2 V Vce rating
 xsfp fol_p gate vss vss sg13_hv_nmos w=1u l=0.5u m=12 ; 240 uA follower sink
 xsfn fol_n gate vss vss sg13_hv_nmos w=1u l=0.5u m=12 ; 240 uA follower sink
 
 * amplify in the pre-stage
-xprep pre_n fol_p pre_tail vss npn13G2 Nx=1 ; one stripe runs 1 mA near peak fT
-xpren pre_p fol_n pre_tail vss npn13G2 Nx=1 ; one stripe runs 1 mA near peak fT
+xprep pre_n fol_p pre_tail vss vss npn13G2_5t Nx=1 ; one stripe runs 1 mA near peak fT
+xpren pre_p fol_n pre_tail vss vss npn13G2_5t Nx=1 ; one stripe runs 1 mA near peak fT
 xspre pre_tail gate vss vss sg13_hv_nmos w=1u l=0.5u m=50 ; 1 mA tail
 xrcm vcc pre_top vss rppd w=2u l=2.82u ; 400 ohm common drop, trades output-pair Vbc for pre-stage Vce
 xrpp pre_top pre_p vss rppd w=2u l=2.04u ; 300 ohm, 300 mV a side at 1 mA
 xrpn pre_top pre_n vss rppd w=2u l=2.04u ; 300 ohm, 300 mV a side at 1 mA
 
 * drive the lane
-xoutp clk_n pre_p out_tail vss npn13G2 Nx=4 ; four stripes carry the 6 mA peak below high injection
-xoutn clk_p pre_n out_tail vss npn13G2 Nx=4 ; four stripes carry the 6 mA peak below high injection
+xoutp clk_n pre_p out_tail vss vss npn13G2_5t Nx=4 ; four stripes carry the 6 mA peak below high injection
+xoutn clk_p pre_n out_tail vss vss npn13G2_5t Nx=4 ; four stripes carry the 6 mA peak below high injection
 xsout out_tail gate vss vss sg13_hv_nmos w=1u l=0.5u m=270 ; 6 mA tail, fewer cells than 300 because its drain sits higher than the reference
 xrlp vcc clk_p vss rppd w=4u l=1.27u ; 100 ohm pull-up, 4 um wide for 6 mA
 xrln vcc clk_n vss rppd w=4u l=1.27u ; 100 ohm pull-up, 4 um wide for 6 mA

@@ -5,17 +5,18 @@
 XRp vcc q_p vss rppd w=0.5u l=1.9u    ; about 1.1 kOhm, 0.3 V swing at 0.27 mA
 XRn vcc q_n vss rppd w=0.5u l=1.9u    ; matches XRp
 
+* HBT thermal nodes are tied to vss: with self-heating on, the operating point failed at the fast corner.
 * Track pair, on while ck_p is high
-XQd1 q_n d_p track vss npn13G2 Nx=1   ; 0.27 mA sits well below peak fT current
-XQd2 q_p d_n track vss npn13G2 Nx=1   ; matches XQd1
+XQd1 q_n d_p track vss vss npn13G2_5t Nx=1   ; 0.27 mA sits well below peak fT current
+XQd2 q_p d_n track vss vss npn13G2_5t Nx=1   ; matches XQd1
 
 * Hold pair
-XQh1 q_n q_p hold vss npn13G2 Nx=1    ; same size as the track pair for equal loading
-XQh2 q_p q_n hold vss npn13G2 Nx=1    ; matches XQh1
+XQh1 q_n q_p hold vss vss npn13G2_5t Nx=1    ; same size as the track pair for equal loading
+XQh2 q_p q_n hold vss vss npn13G2_5t Nx=1    ; matches XQh1
 
 * Clock pair
-XQc1 track ck_p tail vss npn13G2 Nx=1 ; carries the whole tail current
-XQc2 hold ck_n tail vss npn13G2 Nx=1  ; matches XQc1
+XQc1 track ck_p tail vss vss npn13G2_5t Nx=1 ; carries the whole tail current
+XQc2 hold ck_n tail vss vss npn13G2_5t Nx=1  ; matches XQc1
 
 * Tail mirror
 * The eight latches of a counter share the ibias pin, so each diode takes one eighth of the 20 uA.
@@ -26,7 +27,7 @@ XMt tail ibias vss vss sg13_lv_nmos w=10u l=0.5u ng=2    ; 0.27 mA, short to kee
 * Only a latch with run tied low is ever reset. The HBT keeps the thin-oxide sink below 0.8 V, and with its base at vdd its Vce stays near 1.9 V while off.
 XMri run_b run vss vss sg13_lv_nmos w=0.3u l=0.13u       ; small inverter, drives one gate
 XMrp run_b run vdd vdd sg13_lv_pmos w=0.6u l=0.13u       ; pulls up to vdd
-XQr q_p vdd force vss npn13G2v Nx=1                     ; few fF on q_p, Vce rating 2.2 V
+XQr q_p vdd force vss vss npn13G2v_5t Nx=1                     ; few fF on q_p, Vce rating 2.2 V
 XMrc force run_b vss vss sg13_lv_nmos w=2u l=0.5u ng=1   ; at full gate drive sinks well above the tail current
-XQrd q_n vdd vdd vss npn13G2v Nx=1                      ; dummy, loads q_n like q_p
+XQrd q_n vdd vdd vss vss npn13G2v_5t Nx=1                      ; dummy, loads q_n like q_p
 .ends cml_latch

@@ -4,9 +4,10 @@
 * centre tap strap
 xstrap ct vcc vss rsil w=20u l=0.5u ; 0.6 ohm silicided link in place of the metal strap, 2 mV at the core current
 
+* HBT thermal nodes are tied to vss: with self-heating on, the operating point failed at the fast corner.
 * cross-coupled pair
-xq_p tank_p base_p tail vss npn13G2v Nx=4 ; peak ft near 4 mA, above the 3.5 mA each device reaches at the top of the swing
-xq_n tank_n base_n tail vss npn13G2v Nx=4 ; matches xq_p
+xq_p tank_p base_p tail vss vss npn13G2v_5t Nx=4 ; peak ft near 4 mA, above the 3.5 mA each device reaches at the top of the swing
+xq_n tank_n base_n tail vss vss npn13G2v_5t Nx=4 ; matches xq_p
 xcc_p tank_n base_p cap_cmim w=8u l=8u ; 97 fF, about twice the base input capacitance, so most of the swing reaches the base
 xcc_n tank_p base_n cap_cmim w=8u l=8u ; matches xcc_p
 

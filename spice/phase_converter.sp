@@ -1,11 +1,12 @@
 * CML to CMOS phase converter
 .subckt phase_converter in_p in_n out bias vcc vdd vss
 
+* HBT thermal nodes are tied to vss: with self-heating on, the operating point failed at the fast corner.
 * Level shift by two Vbe
-XQf1 vcc in_p shift_p vss npn13G2 Nx=1        ; light load on the counter output
-XQf2 vcc in_n shift_n vss npn13G2 Nx=1        ; matches XQf1
-XQs1 shift_p shift_p low_p vss npn13G2 Nx=1   ; diode, second Vbe drop
-XQs2 shift_n shift_n low_n vss npn13G2 Nx=1   ; matches XQs1
+XQf1 vcc in_p shift_p vss vss npn13G2_5t Nx=1        ; light load on the counter output
+XQf2 vcc in_n shift_n vss vss npn13G2_5t Nx=1        ; matches XQf1
+XQs1 shift_p shift_p low_p vss vss npn13G2_5t Nx=1   ; diode, second Vbe drop
+XQs2 shift_n shift_n low_n vss vss npn13G2_5t Nx=1   ; matches XQs1
 XMs1 low_p bias vss vss sg13_lv_nmos w=4u l=0.5u ng=1   ; 100 uA sets the falling slew into the pair
 XMs2 low_n bias vss vss sg13_lv_nmos w=4u l=0.5u ng=1   ; matches XMs1
 
