@@ -40,51 +40,63 @@ be drawn as one block.
 
 Figures come from the schematic (no layout is drawn yet). Each names the bench
 and the run that made it: `signoff sim signoff/girdclk.toml BENCH --corner C`
-while designing, and `signoff run` in CI.
+while designing, and `signoff run` in CI. The block figures below are from the
+clean-clone run of `.ci/run` on commit 6451e19.
 
 | Row | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
-| range_low (GHz) | at most 9.8 | 9.145 | 8.705 | 9.602 | dco |
-| range_high (GHz) | at least 10.2 | 10.821 | 10.425 | 11.248 | dco |
-| band_overlap (MHz) | at least 20 | 26.7 | 27.5 | 43.0 | dco |
-| output_swing (mVppd) | at least 300 | 452.9 | 387.2 | 554.1 | driver |
+| range_low (GHz) | at most 9.8 | 9.146 | 8.706 | 9.601 | dco |
+| range_high (GHz) | at least 10.2 | 10.821 | 10.426 | 11.246 | dco |
+| band_overlap (MHz) | at least 20 | 26.7 | 27.5 | 43.1 | dco |
+| output_swing (mVppd) | at least 300 | 454.2 | 388.0 | 555.7 | driver |
 | output_duty (%) | 45 to 55 | 50.0 | 50.0 | 50.0 | driver |
-| helper_deadzone (ps) | at least 0 | 75.0 | 104.5 | 61.6 | helper |
-| helper_capture (ps) | at least 0 | 61.1 | 20.1 | 87.4 | helper |
+| helper_deadzone (ps) | at least 0 | 78.7 | 108.3 | 58.8 | helper |
+| helper_capture (ps) | at least 0 | 57.4 | 16.4 | 93.6 | helper |
 
 The helper bench drives phi0 from a CMOS stand-in with real edges, not from
 the phase array. The oscillator bench also prints Kvco across vctrl (136, 139
-and 159 MHz/V at typ, slow and fast, within 9, 4 and 11%) and the largest HBT
-Vce (1.82 V on an npn13G2v, rated 2.2 V).
+and 161 MHz/V at typ, slow and fast, within 9, 4 and 5%), the largest HBT Vce
+(1.82 V on an npn13G2v, rated 2.2 V) and pushing, which is over its budget
+(see `signoff/pending`).
 
 The closed loop runs on the whole transistor deck (every block above, about
-900 devices with 106 HBTs) from a preset band and vctrl, starting through
-restart_sync, with trap at 2 ps steps (`benches/loop.py`, clean-clone run of
-`signoff run` with the loop closed for 130 ns, schematic; the bench now closes
-it for 110 ns to stay inside its 45 minutes):
+900 devices with 106 HBTs) with trap at 2 ps steps (`benches/loop.py`). It
+starts from the deck's own operating point, kicks the tank at 0.2 ns, restarts
+the counter and the osc/32 divider through restart_sync at 10 ns, and turns the
+pump on while the preset still holds vctrl. At 15 ns it measures where phase 0
+fell against the reference after the restart and moves the reference so that
+phase 0 starts 80 ps late on it. The loop closes at 16 ns and runs for 60 ns.
 
 | Figure | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| lock_drift_ps, last 20 cycles | at most 2 | 0.73 | 2.37 | no run |
-| start_error_ps | at least 50 | 173.9 | 97.1 | no run |
-| power_mw | at most 55 (typ) | 45.3 | 36.7 | no run |
-| lock point (ps) | | -10.3 | -8.6 | |
-| largest HBT Vce (V) | 2.2 (npn13G2v) | 1.86 | 1.65 | |
-| helper pulses, last 20 cycles | | 5 | 0 | |
-| wall time of the closed-loop run (min) | | 33.5 | 31.0 | |
+| lock_drift_ps, last 20 cycles | at most 2 | 2.80 | 10.6 | 19.4 |
+| start_error_ps | at least 50 | 102.0 | 102.6 | 105.0 |
+| power_mw | at most 55 (typ) | 45.4 | 37.3 | 49.2 |
+| restart error (ps) | | -234.5 | +170.6 | +311.1 |
+| lock point at the end (ps) | | -25.7 | -22.7 | -25.6 |
+| largest HBT Vce (V) | 2.2 (npn13G2v) | 1.89 | 1.71 | 2.05 |
+| helper pulses, last 20 cycles | | 0 | 0 | 5 |
+| CPU of the closed-loop run (min) | | 23.2 | 22.5 | 31.7 |
+
+These figures are from the clean-clone run of `.ci/run` on commit 6451e19
+(schematic). The lock transient below is that run's typical corner.
 
 ![Lock transient at the typical corner](doc/lock_transient_typ.png)
 
-The loop locks on transistors at the typical corner (plot made by
-`scripts/plot_loop.py` from that run's waveforms). vctrl still carries a
-ripple of about 30 mV in lock, which the helper's pulses may cause. At the slow corner it is
-still settling when the run ends. At the fast corner the auxiliary operating
-point that starts the run fails, so the run does not start. The helper still
-pumps five times in the last 20 cycles at the typical corner, which needs the
-skew between its path and the pivot's to be checked with the real phase array.
+The error falls from the step at every corner, and the helper gives no pulses at
+the end of the typical and slow runs, but the loop does not yet meet lock_typ. After the
+80 ps step the error undershoots by about a third and then returns with a time
+constant near 40 ns, far slower than the planned 21.6 MHz loop. In 85 ns runs
+made while designing (`signoff sim`, schematic) the drift over the last 20
+cycles was 7.26 ps at typ, 12.1 ps at slow and 3.07 ps at fast. The run is
+kept at 60 ns so that the fast corner, at about 20 s of CPU per ns, finishes
+inside the bench's 45 minutes in CI. A restart leaves phase 0 between -235 ps
+(typ) and +311 ps (fast) from its crossing, so the bench's reference move is
+large, and at the fast corner the helper still pumps in lock.
+
 The behavioural loop deck (`model/behavioural.sp`, run with
-`benches/loop.py --behavioural all`) locks too (model, 2.4 ps of drift that
-includes about 1 ps of XSPICE bridge jitter).
+`benches/loop.py --behavioural all`) is the starting point of the fitted model
+and is not run in CI.
 
 Every row that is not met, and every part of the specification not yet built,
 is listed with its reason in `signoff/pending`.
@@ -116,5 +128,8 @@ Run the tests:
 `.ci/run` installs the packages it uses, builds the Python environment, runs
 `make test` and then `signoff run` whole on every configuration in
 `signoff/`, and prints `signoff/pending`. Its wall time is printed at the end
-of each run; the last full run on a clean clone took about 45 minutes, most of
-it the closed-loop bench at three corners in parallel.
+of each run. The last full run on a clean clone (commit 6451e19) took about
+48 minutes, most of it the closed-loop bench at three corners in parallel. It
+ended SIGNOFF FAIL only because two stretch rows, which gate nothing, still had
+rows in `signoff/pending`; they were removed afterwards, and that change was
+not run through `.ci/run` again.
