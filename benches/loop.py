@@ -179,13 +179,9 @@ AC_PHASES = (1, 3, 4, 5, 7)
 def prerun_text(corner, shift_ps):
     """Phase array alone, with the reference moved shift_ps earlier against its clock."""
     vdd, vcc = corner["vdd"], corner["vcc"]
-    # start the clock at a peak and move the reference instead: with the tank
-    # balanced, the counter's operating point fails at the slow corner
-    degrees = 90.0
     # delay rather than phase, so the dc block starts without a charge to lose
     period_ps = 1e12 / REFERENCE_HZ
     reference_delay_ps = (-shift_ps) % period_ps
-    run_at = PRERUN_RUN_NS
     lines = [
         f"vvdd vdd 0 {vdd}",
         f"vvcc vcc 0 {vcc}",
@@ -193,9 +189,11 @@ def prerun_text(corner, shift_ps):
         "xload_dco ibias_dco ibias_dco 0 0 sg13_hv_nmos w=2u l=0.5u",
         "xload_hp ibias_hp ibias_hp 0 0 sg13_hv_nmos w=2u l=0.5u",
         "xload_drv ibias_drv ibias_drv 0 0 sg13_hv_nmos w=2u l=0.5u",
-        # tank stand-in behind the tank's impedance
-        f"vtank_p tank_source_p 0 sin({vcc} 0.4 {TARGET_HZ} 0 0 {degrees})",
-        f"vtank_n tank_source_n 0 sin({vcc} 0.4 {TARGET_HZ} 0 0 {degrees + 180})",
+        # tank stand-in behind the tank's impedance, starting at a peak: with
+        # the tank balanced, the counter's operating point fails at the slow
+        # corner, so the prerun moves the reference instead of the clock
+        f"vtank_p tank_source_p 0 sin({vcc} 0.4 {TARGET_HZ} 0 0 90)",
+        f"vtank_n tank_source_n 0 sin({vcc} 0.4 {TARGET_HZ} 0 0 270)",
         "rtank_p tank_source_p tank_p 150",
         "rtank_n tank_source_n tank_n 150",
         f"ven en_source 0 {vcc}",
@@ -205,7 +203,7 @@ def prerun_text(corner, shift_ps):
         "cref_block ref_source ref_block 200p",
         "rref_source ref_block ref 50",
         "xref ref vcm ibias_ref vdd 0 ref_input",
-        f"vrun run_source 0 pwl(0 0 {run_at}n 0 {run_at + 0.05}n {vdd})",
+        f"vrun run_source 0 pwl(0 0 {PRERUN_RUN_NS}n 0 {PRERUN_RUN_NS + 0.05}n {vdd})",
         "rrun run_source run 200",
         "xphases ck_p ck_n ref vcm run s0 s1 s3 s4 s5 s7 phi0 ibias_pa ibias_sampler vcc vdd 0 phase_array",
         "xw_phi0 phi0 0 cparasitic c=12f",
