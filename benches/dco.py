@@ -1,5 +1,7 @@
 """Oscillator range, gain and pushing"""
 
+import os
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -21,10 +23,13 @@ VCTRL_HIGH = 0.95
 KVCO_VCTRL = (0.3, 0.43, 0.56, 0.69, 0.82, 0.95)
 SUPPLY_STEP = 0.05
 POINTS_PER_DECK = 4
-WORKERS = 4
+WORKERS_VARIABLE = "GIRDCLK_WORKERS"
 
+# Trap at 2 ps a step reads the tank about 0.14% low (13 MHz at 10 GHz) at every point.
+# The base bias and the upper varactor taps settle over tens of ns, so the frequency creeps by up
+# to 2 MHz/ns at the fast corner, and the window must not end before 4.5 ns.
 STEP = 2e-12
-STOP = 5e-9
+STOP = 4.5e-9
 SETTLE = 2.5e-9
 KICK = 2e-3
 LEAST_SWING = 0.1
@@ -78,6 +83,18 @@ class Point:
 
     def key(self):
         return (self.band, round(self.vctrl, 4), round(self.vcc, 4), round(self.vdd, 4))
+
+
+def worker_count():
+    """ngspice runs at once, from GIRDCLK_WORKERS (1 when unset)."""
+    text = os.environ.get(WORKERS_VARIABLE, "1")
+    try:
+        count = int(text)
+    except ValueError:
+        count = 0
+    if count < 1:
+        raise spice.SimulationError(f"{WORKERS_VARIABLE} must be a positive integer, not {text!r}")
+    return count
 
 
 def hbts():
@@ -158,7 +175,8 @@ def measure_point(path, devices):
 
 
 def run_points(points, name, devices=None):
-    """Simulate points in decks of a few each, at most WORKERS at once."""
+    """Simulate points in decks of a few each, at most GIRDCLK_WORKERS at once."""
+    workers = worker_count()
     devices = devices if devices is not None else hbts()
     nets = probe_nets(devices)
     groups = [points[i:i + POINTS_PER_DECK] for i in range(0, len(points), POINTS_PER_DECK)]
@@ -175,7 +193,7 @@ def run_points(points, name, devices=None):
         return found
 
     results = {}
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         for found in pool.map(simulate, range(len(groups))):
             results.update(found)
     return results
@@ -229,7 +247,7 @@ def main():
     vcc, vdd = where["vcc"], where["vdd"]
     print(f"dco bench at {where['name']}: vcc {vcc} V, vdd {vdd} V, {where['temp']} C", flush=True)
     devices = hbts()
-    print(f"{len(devices)} HBTs in the bench", flush=True)
+    print(f"{len(devices)} HBTs in the bench, {worker_count()} ngspice runs at once", flush=True)
 
     # Collect the points
     range_points = [Point(b, v, vcc, vdd) for b in range(BANDS) for v in (VCTRL_LOW, VCTRL_HIGH)]
@@ -246,6 +264,8 @@ def main():
     points = kvco_points + [nominal] + supply_points + range_points
     print(f"simulating {len(points)} points", flush=True)
     results = run_points(points, "dco", devices)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice CPU {(used.ru_utime + used.ru_stime) / 60:.2f} min for {len(points)} points", flush=True)
 
     def f_mhz(band, vctrl, vcc_at=vcc, vdd_at=vdd):
         return results[Point(band, vctrl, vcc_at, vdd_at).key()]["frequency"] / 1e6

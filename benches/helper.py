@@ -21,7 +21,6 @@ STEP_PS = 2
 LARGEST_STEP_PS = 10
 CAPTURE_RANGE_PS = 200.0
 PUMP_VCTRL = 0.625
-PARALLEL_RUNS = 2
 
 # delay of the stand-in's inverter, taken off its source so that phi0 lands on the lock point
 STANDIN_DELAY = 30e-12
@@ -336,7 +335,7 @@ def main():
           "not from the phase array", flush=True)
 
     try:
-        with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+        with ThreadPoolExecutor(max_workers=spice.workers()) as pool:
             restart_job = pool.submit(restart_run, where)
             up_job = pool.submit(sweep_run, where, +1)
             dn_job = pool.submit(sweep_run, where, -1)

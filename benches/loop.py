@@ -2,6 +2,7 @@
 """girdclk closed loop on transistors."""
 
 import argparse
+import functools
 import math
 import re
 import sys
@@ -13,7 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from girdclk import spice  # noqa: E402
-from girdclk.measure import MeasureError, crossings  # noqa: E402
+from girdclk.measure import MeasureError, crossings, frequency  # noqa: E402
 from girdclk.netlist import drop, hbt_terminals, subcircuits  # noqa: E402
 from girdclk.phase import drift, largest_vce, mean_power, phase_errors, start_error  # noqa: E402
 
@@ -22,6 +23,10 @@ REFERENCE_HZ = 1.25e9
 TARGET_HZ = 10e9
 SETTLE_CYCLES = 20
 VCM_NOMINAL = 0.6
+VCTRL_LOW = 0.3
+VCTRL_MID = 0.625
+VCTRL_HIGH = 0.95
+KVCO_SPAN = 0.3
 REF_PEAK = 0.3
 WEIGHTS = {0: 1.0, 1: 0.707, 3: -0.707, 4: -1.0, 5: -0.707, 7: 0.707}
 
@@ -30,7 +35,10 @@ T_KICK = 0.2
 T_DIVIDER_RESET = 1.0
 T_RUN = 10.0
 T_CLOSE = 16.0
-T_LOOP = 60.0
+# closed-loop run after T_CLOSE: the whole deck takes about half a CPU minute
+# a simulated ns at the typical corner and more when cold, so the slow and
+# fast corners run a shorter check of the step's first part
+T_LOOP = {"typ": 60.0, "slow": 30.0, "fast": 30.0}
 
 # phase step: the reference moves so that phase 0 starts this late on it
 T_STEP = T_CLOSE - 1.0
@@ -56,6 +64,7 @@ def control(name, net, edges, vdd, series=200):
             f"r{name} {net}_source {net} {series}")
 
 
+@functools.lru_cache(maxsize=None)
 def frequency_of(band, vctrl, swapped):
     """Oscillator frequency at this corner from the oscillator bench's decks."""
     if "dco" in swapped:
@@ -67,28 +76,39 @@ def frequency_of(band, vctrl, swapped):
 
 
 def pick_band(swapped):
-    """Band code and vctrl that put the oscillator at 10 GHz."""
+    """Band code whose mid-range frequency lies nearest 10 GHz, its gain and vctrl there."""
     low, high = 0, 31
     while low < high:
         middle = (low + high + 1) // 2
-        f = frequency_of(middle, 0.625, swapped)
-        print(f"band {middle}: {f / 1e9:.4f} GHz at 0.625 V", flush=True)
+        f = frequency_of(middle, VCTRL_MID, swapped)
+        print(f"band {middle}: {f / 1e9:.4f} GHz at {VCTRL_MID} V", flush=True)
         if f <= TARGET_HZ:
             low = middle
         else:
             high = middle - 1
     band = low
-    f_low = frequency_of(band, 0.45, swapped)
-    f_high = frequency_of(band, 0.85, swapped)
-    kvco = (f_high - f_low) / 0.4
-    vctrl = 0.45 + (TARGET_HZ - f_low) / kvco
+    if band < 31:
+        below = frequency_of(band, VCTRL_MID, swapped)
+        above = frequency_of(band + 1, VCTRL_MID, swapped)
+        if above - TARGET_HZ < TARGET_HZ - below:
+            band += 1
+    f_low = frequency_of(band, VCTRL_MID - KVCO_SPAN / 2, swapped)
+    f_high = frequency_of(band, VCTRL_MID + KVCO_SPAN / 2, swapped)
+    kvco = (f_high - f_low) / KVCO_SPAN
+    vctrl = VCTRL_MID - KVCO_SPAN / 2 + (TARGET_HZ - f_low) / kvco
     print(f"band {band}: Kvco {kvco / 1e6:.1f} MHz/V, 10 GHz at {vctrl:.3f} V", flush=True)
-    if not 0.3 <= vctrl <= 0.95:
-        print(f"warning: 10 GHz needs vctrl {vctrl:.3f} V in band {band}", flush=True)
-    return band, min(max(vctrl, 0.3), 0.95), kvco
+    return band, clamped(vctrl), kvco
 
 
-def deck_text(corner, band, vctrl, swapped, hbts, t_stop_ns, sampler_ics, nodesets=()):
+def clamped(vctrl):
+    if not VCTRL_LOW <= vctrl <= VCTRL_HIGH:
+        print(f"warning: 10 GHz needs vctrl {vctrl:.3f} V", flush=True)
+    return min(max(vctrl, VCTRL_LOW), VCTRL_HIGH)
+
+
+def deck_text(corner, band, vctrl, swapped, hbts, t_stop_ns, sampler_ics, nodesets=(),
+              open_loop=False):
+    """The closed-loop deck, or with open_loop its start alone, which writes the tank."""
     vdd, vcc = corner["vdd"], corner["vcc"]
     bits = [(band >> i) & 1 for i in range(5)]
     lines = [
@@ -134,10 +154,16 @@ def deck_text(corner, band, vctrl, swapped, hbts, t_stop_ns, sampler_ics, nodese
         saved |= {collector, emitter}
     saved = sorted(saved - {"0"})
     vectors = " ".join(f"v({n})" for n in saved) + " i(vvdd) i(vvcc)"
+    lines += [".option method=trap", ".control", spice.WRDATA_SETUP]
+    if open_loop:
+        lines += [
+            "save v(xchip.tank_p) v(xchip.tank_n)",
+            f"tran 1p {t_stop_ns}n 0 2p",
+            "wrdata tank.txt v(xchip.tank_p) v(xchip.tank_n)",
+            ".endc",
+        ]
+        return "\n".join(lines), saved
     lines += [
-        ".option method=trap",
-        ".control",
-        spice.WRDATA_SETUP,
         f"save {vectors}",
         # stop before the loop closes, find where phase 0 fell against the
         # reference after the restart, and move the reference by the step
@@ -301,11 +327,44 @@ def operating_point(corner, netlist, band, vctrl):
     raise MeasureError(f"no operating point with any of {', '.join(OP_AIDS)}")
 
 
+# The tank starts in about 3 ns, but its bias creeps for tens of ns once it
+# swings, so the window ends as late as the counter's start allows.
+FREQUENCY_FROM_NS = 5.5
+FREQUENCY_TO_NS = T_RUN - 0.5
+
+
+def deck_frequency(corner, netlist, band, vctrl, nodesets):
+    """Oscillator frequency of the whole deck, held at vctrl by the preset, before the restart."""
+    body, _ = deck_text(corner, band, vctrl, [], [], FREQUENCY_TO_NS, [], nodesets, open_loop=True)
+    name = f"frequency_v{int(round(vctrl * 10000)):05d}"
+    text = f"* girdclk open-loop frequency\n.include \"{corner['header']}\"\n{netlist}\n{body}\n.end\n"
+    spice.run(text, name, timeout_s=15 * 60)
+    data = spice.read_wrdata(corner["dir"] / name / "tank.txt")
+    tank = data["v(xchip.tank_p)"] - data["v(xchip.tank_n)"]
+    return frequency(data["time"], tank, 0.0, FREQUENCY_FROM_NS * 1e-9)
+
+
+def preset_from_deck(corner, netlist, band, vctrl, kvco, nodesets):
+    """vctrl that puts the whole deck's own oscillator at 10 GHz.
+
+    The band pick uses the oscillator bench, whose loads differ a little from
+    the deck's, and a preset some MHz off leaves a slow tail after the loop
+    closes. One whole-deck run at the picked vctrl corrects it along Kvco.
+    """
+    f = deck_frequency(corner, netlist, band, vctrl, nodesets)
+    error = f - TARGET_HZ
+    print(f"whole deck at {vctrl:.4f} V: {f / 1e9:.5f} GHz, {error / 1e6:+.2f} MHz from 10 GHz",
+          flush=True)
+    print(f"preset_error_mhz = {error / 1e6:.2f}")
+    return clamped(vctrl - error / kvco)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--behavioural", default="",
                         help="comma-separated blocks to run as behavioural models")
-    parser.add_argument("--loop-ns", type=float, default=T_LOOP)
+    parser.add_argument("--loop-ns", type=float, default=None,
+                        help="closed-loop run, ns (default by corner)")
     parser.add_argument("--reuse-prerun", action="store_true",
                         help="read the sampler preruns left in the run folder")
     parser.add_argument("--band", type=int, default=None, help="skip the band search")
@@ -319,8 +378,10 @@ def main():
     corner = spice.corner()
     print(f"loop bench at {corner['name']}, behavioural: {', '.join(swapped) or 'none'}", flush=True)
 
+    if (args.band is None) != (args.vctrl is None):
+        parser.error("--band and --vctrl go together")
     if args.band is None:
-        band, vctrl, kvco = pick_band(swapped)
+        band, vctrl, kvco = pick_band(tuple(swapped))
         print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
     else:
         band, vctrl = args.band, args.vctrl
@@ -330,18 +391,22 @@ def main():
     deck_body = netlist + "\n"
     header = f'.include "{corner["header"]}"\n'
 
-    t_stop = T_CLOSE + args.loop_ns
+    loop_ns = args.loop_ns if args.loop_ns is not None else T_LOOP.get(corner["name"], max(T_LOOP.values()))
+    print(f"closed-loop run of {loop_ns:.0f} ns", flush=True)
+    t_stop = T_CLOSE + loop_ns
     if "phase_array" in swapped:
         ics = [(f"xchip.xphases.h{k}", VCM_NOMINAL + REF_PEAK * math.sin(k * math.pi / 4))
                for k in AC_PHASES]
     else:
         ics = sampler_lock_values(corner, netlist, args.reuse_prerun)
     start = {} if swapped else operating_point(corner, netlist, band, vctrl)
+    if not swapped and args.vctrl is None:
+        vctrl = preset_from_deck(corner, netlist, band, vctrl, kvco, list(start.items()))
     body, saved = deck_text(corner, band, vctrl, swapped, hbts, t_stop, ics,
                             list(start.items()))
     text = f"* girdclk closed loop\n{header}{deck_body}{body}\n.end\n"
     wall = time.time()
-    log = spice.run(text, "loop", timeout_s=44 * 60)
+    log = spice.run(text, "loop", timeout_s=95 * 60)
     print(f"loop run took {(time.time() - wall) / 60:.1f} min of wall time", flush=True)
     cpu = re.findall(r"Total analysis time \(seconds\) = ([0-9.]+)", log)
     restart = re.search(r"^restart_error = ([-+0-9.e]+)", log, re.M)

@@ -32,6 +32,34 @@ vdd pushing from the tap current sink
    The cascode of the varactor tap sink had its gate on vdd and left the sink
    0.28 V of headroom. The cascode gate now sits on the base bias.
 
+Loop asked vctrl for more than the pump could give
+   With Kvco near 140 MHz/V and a 20 MHz loop, the detector gain times the
+   filter resistor was 7.2 mV/ps, so an 80 ps step asked vctrl for 0.58 V
+   against about 0.3 V of pump headroom above the lock point. vctrl clipped
+   at 1.01 V and C1 wound up. Kvco was doubled (varactor slices and their
+   coupling capacitors scaled together) and the detector gain halved, which
+   keeps the bandwidth and halves the excursion.
+
+Wide varactor lost Q
+   Doubling each varactor as one device with two fingers lowered its Q in
+   the kit's RF model and cut the tank swing by 14%. Each varactor is now two
+   of the old devices (m=2), whose Q is unchanged.
+
+Kvco rose at the top of the range
+   Straight doubling gave 9.9% Kvco spread at the typical corner, because the
+   wider tuning range bends the 1/sqrt(C) curve. The slice widths were
+   retrimmed by -10 to +10%, giving 5.1%.
+
+Top band fell 138 MHz
+   The larger slices added minimum capacitance. The fixed tank capacitor was
+   cut from 302 to 291 fF.
+
+Frequency still creeping at the end of a point
+   The base bias and the upper varactor taps settle over 10 to 12 ns once
+   the tank swings, so windows that end before 4.5 ns move the frequency by
+   more than 0.5 MHz at the fast corner. The oscillator bench runs each point
+   for 4.5 ns and measures over its last 2 ns.
+
 Clock path
 ----------
 

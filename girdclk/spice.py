@@ -56,6 +56,22 @@ def corner():
             "'signoff sim signoff/girdclk.toml BENCH --corner typ'") from None
 
 
+def workers():
+    """ngspice runs a bench may have at once, from GIRDCLK_WORKERS (default 1).
+
+    signoff runs every bench at every corner side by side, so a bench that
+    starts its own pool multiplies the load. CI leaves this at 1.
+    """
+    text = os.environ.get("GIRDCLK_WORKERS", "1")
+    try:
+        count = int(text)
+    except ValueError:
+        count = 0
+    if count < 1:
+        raise SimulationError(f"GIRDCLK_WORKERS must be a positive integer, not {text!r}")
+    return count
+
+
 def parents(*names):
     """Include lines for the parent subcircuits, which signoff does not list."""
     lines = []

@@ -12,7 +12,7 @@ xcc_p tank_n base_p cap_cmim w=8u l=8u ; 97 fF, about twice the base input capac
 xcc_n tank_p base_n cap_cmim w=8u l=8u ; matches xcc_p
 
 * fixed tank capacitance
-xcfixed tank_p tank_n cap_cmim w=14.13u l=14.13u ; 302 fF across the tank puts the top band at 10.8 GHz with the bank open
+xcfixed tank_p tank_n cap_cmim w=13.88u l=13.88u ; 291 fF across the tank puts the top band at 10.8 GHz with the bank open
 
 * base bias below vcc
 xrfeed_p vbase base_p vss rppd w=0.5u l=7.5u ; 4 kOhm, 10 mV of base current drop and light loading of the tank
@@ -47,33 +47,34 @@ xrtap2 tap2 tap1 vss rppd w=0.5u l=26.8u ; matches xrtap1
 xrtap3 tap3 tap2 vss rppd w=0.5u l=26.8u ; matches xrtap1
 
 * varactor slices
-xcv0_p tank_p var0_p cap_cmim w=5.1u l=5.1u ; 40 fF, larger than any slice at full inversion
-xcv0_n tank_n var0_n cap_cmim w=5.1u l=5.1u ; matches xcv0_p
-xrv0_p tap0 var0_p vss rppd w=0.5u l=19u ; 10 kOhm keeps the bias corner near 100 MHz
+* Each varactor is a pair of devices (m=2). In the RF model one device of twice the width with ng=2 has a lower Q.
+xcv0_p tank_p var0_p cap_cmim w=7.23u l=7.23u ; 80 fF, larger than any slice at full inversion
+xcv0_n tank_n var0_n cap_cmim w=7.23u l=7.23u ; matches xcv0_p
+xrv0_p tap0 var0_p vss rppd w=0.5u l=19u ; 10 kOhm puts the bias corner near 150 MHz
 xrv0_n tap0 var0_n vss rppd w=0.5u l=19u ; matches xrv0_p
-xmv0_p vctrl var0_p vctrl vss sg13_lv_nmos w=1.95u l=0.5u rfmode=1 ; sets Kvco at the bottom of the vctrl range
-xmv0_n vctrl var0_n vctrl vss sg13_lv_nmos w=1.95u l=0.5u rfmode=1 ; matches xmv0_p
+xmv0_p vctrl var0_p vctrl vss sg13_lv_nmos w=2.15u l=0.5u m=2 rfmode=1 ; sets Kvco at the bottom of the vctrl range
+xmv0_n vctrl var0_n vctrl vss sg13_lv_nmos w=2.15u l=0.5u m=2 rfmode=1 ; matches xmv0_p
 
-xcv1_p tank_p var1_p cap_cmim w=5.1u l=5.1u ; 40 fF, larger than any slice at full inversion
-xcv1_n tank_n var1_n cap_cmim w=5.1u l=5.1u ; matches xcv1_p
-xrv1_p tap1 var1_p vss rppd w=0.5u l=19u ; 10 kOhm keeps the bias corner near 100 MHz
+xcv1_p tank_p var1_p cap_cmim w=7.23u l=7.23u ; 80 fF, larger than any slice at full inversion
+xcv1_n tank_n var1_n cap_cmim w=7.23u l=7.23u ; matches xcv1_p
+xrv1_p tap1 var1_p vss rppd w=0.5u l=19u ; 10 kOhm puts the bias corner near 150 MHz
 xrv1_n tap1 var1_n vss rppd w=0.5u l=19u ; matches xrv1_p
-xmv1_p vctrl var1_p vctrl vss sg13_lv_nmos w=1.7u l=0.5u rfmode=1 ; trimmed for a flat Kvco between the slices on either side
-xmv1_n vctrl var1_n vctrl vss sg13_lv_nmos w=1.7u l=0.5u rfmode=1 ; matches xmv1_p
+xmv1_p vctrl var1_p vctrl vss sg13_lv_nmos w=1.87u l=0.5u m=2 rfmode=1 ; trimmed for a flat Kvco between the slices on either side
+xmv1_n vctrl var1_n vctrl vss sg13_lv_nmos w=1.87u l=0.5u m=2 rfmode=1 ; matches xmv1_p
 
-xcv2_p tank_p var2_p cap_cmim w=5.1u l=5.1u ; 40 fF, larger than any slice at full inversion
-xcv2_n tank_n var2_n cap_cmim w=5.1u l=5.1u ; matches xcv2_p
-xrv2_p tap2 var2_p vss rppd w=0.5u l=19u ; 10 kOhm keeps the bias corner near 100 MHz
+xcv2_p tank_p var2_p cap_cmim w=7.23u l=7.23u ; 80 fF, larger than any slice at full inversion
+xcv2_n tank_n var2_n cap_cmim w=7.23u l=7.23u ; matches xcv2_p
+xrv2_p tap2 var2_p vss rppd w=0.5u l=19u ; 10 kOhm puts the bias corner near 150 MHz
 xrv2_n tap2 var2_n vss rppd w=0.5u l=19u ; matches xrv2_p
-xmv2_p vctrl var2_p vctrl vss sg13_lv_nmos w=1.85u l=0.5u rfmode=1 ; trimmed for a flat Kvco between the slices on either side
-xmv2_n vctrl var2_n vctrl vss sg13_lv_nmos w=1.85u l=0.5u rfmode=1 ; matches xmv2_p
+xmv2_p vctrl var2_p vctrl vss sg13_lv_nmos w=1.67u l=0.5u m=2 rfmode=1 ; trimmed for a flat Kvco between the slices on either side
+xmv2_n vctrl var2_n vctrl vss sg13_lv_nmos w=1.67u l=0.5u m=2 rfmode=1 ; matches xmv2_p
 
-xcv3_p tank_p var3_p cap_cmim w=5.1u l=5.1u ; 40 fF, larger than any slice at full inversion
-xcv3_n tank_n var3_n cap_cmim w=5.1u l=5.1u ; matches xcv3_p
-xrv3_p tap3 var3_p vss rppd w=0.5u l=19u ; 10 kOhm keeps the bias corner near 100 MHz
+xcv3_p tank_p var3_p cap_cmim w=7.23u l=7.23u ; 80 fF, larger than any slice at full inversion
+xcv3_n tank_n var3_n cap_cmim w=7.23u l=7.23u ; matches xcv3_p
+xrv3_p tap3 var3_p vss rppd w=0.5u l=19u ; 10 kOhm puts the bias corner near 150 MHz
 xrv3_n tap3 var3_n vss rppd w=0.5u l=19u ; matches xrv3_p
-xmv3_p vctrl var3_p vctrl vss sg13_lv_nmos w=4.1u l=0.5u rfmode=1 ; widest, because it also covers the top of the vctrl range alone
-xmv3_n vctrl var3_n vctrl vss sg13_lv_nmos w=4.1u l=0.5u rfmode=1 ; matches xmv3_p
+xmv3_p vctrl var3_p vctrl vss sg13_lv_nmos w=3.8u l=0.5u m=2 rfmode=1 ; widest, because it also covers the top of the vctrl range alone
+xmv3_n vctrl var3_n vctrl vss sg13_lv_nmos w=3.8u l=0.5u m=2 rfmode=1 ; matches xmv3_p
 
 * band bits
 * A high bit opens its switch, so code 31 gives the highest frequency.

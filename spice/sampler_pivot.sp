@@ -1,19 +1,47 @@
 * Pivot sampler
 .subckt sampler_pivot in ck out vdd vss
 
-* clock buffers
-xbuf1 ckb ck vdd vss sg13g2_inv_1 $ light load on the phase converter
-xbuf2 ckd ckb vdd vss sg13g2_inv_4 $ sharp edge on the 16 um switch gate
-xbuf3 ckdb ckd vdd vss sg13g2_inv_2 $ rises after the switch opens, for the dummy
+* clock input
+xi1n ckb ck vss vss sg13_lv_nmos w=2u l=0.13u $ first of two stages to the NMOS gate
+xi1p ckb ck vdd vdd sg13_lv_pmos w=4u l=0.13u
 
-* track switch, closed while ck is high
-xtn in ckd track vss sg13_lv_nmos w=16u l=0.13u $ about 150 ohm near vcm, its lag offsets the clock buffer delay
-xtd track ckdb track vss sg13_lv_nmos w=8u l=0.13u $ half-size dummy takes back the channel charge
-xct track vss cap_cmim w=10u l=10u $ 150 fF keeps kT/C near 0.08 ps at the slow corner
+* track gate drivers
+* The NMOS gate follows two inverters and the PMOS gate an always-on transmission gate and
+* one inverter, so both halves of the switch open within 2 ps of each other. A closing track
+* switch kicks the reference, so both closing edges are slowed through rppd and land well
+* after the opposite phase has sampled.
+xtnn tn ckb vss vss sg13_lv_nmos w=12u l=0.13u ng=2 $ strong, its falling edge is the sampling instant
+xtnp tn ckb tnr vdd sg13_lv_pmos w=4u l=0.13u
+xtnr vdd tnr vss rppd w=1u l=3u $ NMOS half closes about 190 ps after the opposite phase samples
+xdgn ck vdd ckd vss sg13_lv_nmos w=2u l=0.13u $ delay gate in place of the first inverter
+xdgp ck vss ckd vdd sg13_lv_pmos w=4u l=0.13u
+xtpn tp ckd tpr vss sg13_lv_nmos w=3u l=0.13u
+xtpr tpr vss vss rppd w=1u l=1.4u $ PMOS half closes about 130 ps after it
+xtpp tp ckd vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 $ strong rising edge at the sampling instant
 
-* hold switch, closed while ck is low
-xhn track ckdb out vss sg13_lv_nmos w=1u l=0.13u $ small, so its charge on the output stays near 1 mV
-xhp track ckd out vdd sg13_lv_pmos w=2u l=0.13u $ matches the NMOS charge to cancel injection
-xch out vss cap_cmim w=7u l=7u $ 75 fF, half the track capacitor, swamps the pump gate
+* hold gate drivers
+* The hold switch closes only after the track NMOS gate has fallen, and opens on the clock's
+* rising edge, at least 60 ps before the track switch starts to close.
+xhna hn ck vss vss sg13_lv_nmos w=4u l=0.13u
+xhnb hn tn vss vss sg13_lv_nmos w=4u l=0.13u
+xhpa hmid ck vdd vdd sg13_lv_pmos w=8u l=0.13u
+xhpb hn tn hmid vdd sg13_lv_pmos w=8u l=0.13u
+xhpn hp hn vss vss sg13_lv_nmos w=3u l=0.13u
+xhpp hp hn vdd vdd sg13_lv_pmos w=6u l=0.13u
+xhdn hnd hn vss vss sg13_lv_nmos w=0.5u l=0.13u $ dummy drive, turns on after the hold NMOS is off
+xhdp hnd hn vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* track switch
+xsn track tn in vss sg13_lv_nmos w=16u l=0.13u ng=4 $ carries the lower half of the reference
+xsp track tp in vdd sg13_lv_pmos w=32u l=0.13u ng=8 $ carries the upper half, matches the NMOS near vcm
+xdn track tp track vss sg13_lv_nmos w=8u l=0.13u ng=2 $ half-size dummies take back the channel charge
+xdp track tn track vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xct track vss cap_cmim w=6u l=6u $ 55 fF on about 40 fF of open-switch capacitance, against 25 fF on the output
+
+* hold switch
+xhsn track hn out vss sg13_lv_nmos w=2u l=0.13u $ shares the track charge within the hold window at the slow corner
+xhsp track hp out vdd sg13_lv_pmos w=4u l=0.13u
+xhdmn out hnd out vss sg13_lv_nmos w=1u l=0.13u $ half-size dummies on the output side
+xhdmp out hn out vdd sg13_lv_pmos w=2u l=0.13u
 
 .ends sampler_pivot
