@@ -1,6 +1,5 @@
 """Oscillator range, gain and pushing"""
 
-import os
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -23,7 +22,6 @@ VCTRL_HIGH = 0.95
 KVCO_VCTRL = (0.3, 0.43, 0.56, 0.69, 0.82, 0.95)
 SUPPLY_STEP = 0.05
 POINTS_PER_DECK = 4
-WORKERS_VARIABLE = "GIRDCLK_WORKERS"
 
 # Trap at 2 ps a step reads the tank about 0.14% low (13 MHz at 10 GHz) at every point.
 # The base bias and the upper varactor taps settle over tens of ns, so the frequency creeps by up
@@ -83,18 +81,6 @@ class Point:
 
     def key(self):
         return (self.band, round(self.vctrl, 4), round(self.vcc, 4), round(self.vdd, 4))
-
-
-def worker_count():
-    """ngspice runs at once, from GIRDCLK_WORKERS (1 when unset)."""
-    text = os.environ.get(WORKERS_VARIABLE, "1")
-    try:
-        count = int(text)
-    except ValueError:
-        count = 0
-    if count < 1:
-        raise spice.SimulationError(f"{WORKERS_VARIABLE} must be a positive integer, not {text!r}")
-    return count
 
 
 def hbts():
@@ -176,7 +162,7 @@ def measure_point(path, devices):
 
 def run_points(points, name, devices=None):
     """Simulate points in decks of a few each, at most GIRDCLK_WORKERS at once."""
-    workers = worker_count()
+    workers = spice.workers()
     devices = devices if devices is not None else hbts()
     nets = probe_nets(devices)
     groups = [points[i:i + POINTS_PER_DECK] for i in range(0, len(points), POINTS_PER_DECK)]
@@ -247,7 +233,7 @@ def main():
     vcc, vdd = where["vcc"], where["vdd"]
     print(f"dco bench at {where['name']}: vcc {vcc} V, vdd {vdd} V, {where['temp']} C", flush=True)
     devices = hbts()
-    print(f"{len(devices)} HBTs in the bench, {worker_count()} ngspice runs at once", flush=True)
+    print(f"{len(devices)} HBTs in the bench, {spice.workers()} ngspice runs at once", flush=True)
 
     # Collect the points
     range_points = [Point(b, v, vcc, vdd) for b in range(BANDS) for v in (VCTRL_LOW, VCTRL_HIGH)]

@@ -3,7 +3,6 @@
 
 import argparse
 import math
-import os
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -17,7 +16,7 @@ from girdclk import spice  # noqa: E402
 from girdclk.detector import (PHASES, REFERENCE_PERIOD, flatness, ideal_slope_mv_per_ps,  # noqa: E402
                               largest_each_way, local_slope, nearest_phase, periodic_resample,
                               settling_cycles, sine_fit, smallest_gap, switch_edges, window_mean,
-                              worker_count, wrap_degrees, zero_crossing)
+                              wrap_degrees, zero_crossing)
 from girdclk.measure import MeasureError, crossings  # noqa: E402
 
 TANK_HZ = 10e9
@@ -26,7 +25,6 @@ REF_PEAK = 0.3
 VCTRL = 0.625
 VCTRL_RANGE = (0.3, 0.95)
 AC_PHASES = (1, 3, 4, 5, 7)
-WORKERS_VARIABLE = "GIRDCLK_WORKERS"
 MAX_STEP_PS = 5
 
 # counter restart and the two alignment runs, ns
@@ -55,7 +53,7 @@ FIRST_POINT_CYCLES = 5
 SETTLE_TOLERANCE = 0.05
 SLOPE_SPAN_STEPS = 2.2
 
-CIRCUIT = """
+SUPPLIES = """
 * supplies and bias
 vvdd vdd 0 {vdd}
 vvcc vcc 0 {vcc}
@@ -63,7 +61,9 @@ xbias ibias_dco ibias_buf ibias_pa ibias_sampler ibias_pump ibias_ref ibias_hp i
 xload_dco ibias_dco ibias_dco 0 0 sg13_hv_nmos w=2u l=0.5u
 xload_hp ibias_hp ibias_hp 0 0 sg13_hv_nmos w=2u l=0.5u
 xload_drv ibias_drv ibias_drv 0 0 sg13_hv_nmos w=2u l=0.5u
+"""
 
+CIRCUIT = SUPPLIES + """
 * tank stand-in behind the tank's impedance, starting at a peak and delayed by v(tank_delay) in ns
 {tank_delay}
 btank_p tank_source_p 0 v = {vcc} + 0.4*cos({tank_omega}*(time - v(tank_delay)*1e-9))
@@ -94,15 +94,7 @@ vout out 0 {vctrl}
 xpump s0 s1 s3 s4 s5 s7 vcm out loop_on ibias_pump vdd 0 pump
 """
 
-PUMP_CIRCUIT = """
-* supplies and bias
-vvdd vdd 0 {vdd}
-vvcc vcc 0 {vcc}
-xbias ibias_dco ibias_buf ibias_pa ibias_sampler ibias_pump ibias_ref ibias_hp ibias_drv vdd vcc 0 bias
-xload_dco ibias_dco ibias_dco 0 0 sg13_hv_nmos w=2u l=0.5u
-xload_hp ibias_hp ibias_hp 0 0 sg13_hv_nmos w=2u l=0.5u
-xload_drv ibias_drv ibias_drv 0 0 sg13_hv_nmos w=2u l=0.5u
-xload_pa ibias_pa ibias_pa 0 0 sg13_lv_nmos w=2u l=2u
+PUMP_CIRCUIT = SUPPLIES + """xload_pa ibias_pa ibias_pa 0 0 sg13_lv_nmos w=2u l=2u
 xload_sampler ibias_sampler ibias_sampler 0 0 sg13_lv_nmos w=2u l=2u
 xload_ref ibias_ref ibias_ref 0 0 sg13_lv_nmos w=2u l=2u
 xload_buf ibias_buf ibias_buf 0 0 sg13_hv_nmos w=0.6u l=0.45u
@@ -339,7 +331,7 @@ def main():
     parser.add_argument("--no-gates", action="store_true",
                         help="samplers without the tn, tp, hn and hp gate nodes; no overlap figures")
     args = parser.parse_args()
-    workers = worker_count(os.environ.get(WORKERS_VARIABLE))
+    workers = spice.workers()
     corner = spice.corner()
     print(f"detector bench at {corner['name']}, {workers} worker(s)", flush=True)
 

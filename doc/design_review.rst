@@ -179,3 +179,76 @@ its cover. The ones that wait for unbuilt parts are listed in
      - Synchronise the monitor's reference-lost bit straight into reg_clk
        and let it force the lock bit low.
      - The logic is not built: *planned*.
+
+Review of the loop's gain split
+-------------------------------
+
+The first transistor loop clipped vctrl after a phase step, so Kvco was doubled
+(about 280, 286 and 317 MHz/V at the typical, slow and fast corners) and the
+detector gain halved (about 1.5 uA/ps, at most 125 uA each way), with the
+filter unchanged. One reviewer who saw only the specification and the plan,
+with this change stated in numbers, worked it by hand. The cases that held
+were the vctrl excursion for 50 and 80 ps steps from mid-range, the filter
+resistor's noise, the jitter total, band overlap and calibration reach, drift
+after calibration with tracking, and the helper's margins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - At the fast corner Kvco is 13% above typical, and the varactors add
+       120 to 220 fF to the 0.4 pF C2. With gm R and the reference 10% and 5%
+       high and R and C1 at their corners, the bandwidth reaches 29.8 MHz,
+       and 30.1 MHz with Kvco 1% higher.
+     - high
+     - Centre the detector gain over the corners (about 1.45 uA/ps) and cut C2
+       to about 0.25 pF, so C2 and the varactor load stay near 0.4 pF. The
+       varactors sit directly on vctrl, so no bias-resistor pole enters.
+     - Model bandwidth row at every corner: *planned*. The C2 change is not
+       made yet.
+   * - G2
+     - A lock point at the edge of the tracking window (mid-range plus 0.1 V)
+       and an 80 ps step ask vctrl for 1.01 V. After a 300 ps restart the
+       helper's 20 to 50 uA adds to the saturated pump on vctrl for 15 to
+       20 ns.
+     - medium
+     - Feed the helper pump below R, into C1, and narrow the tracking window
+       to about 0.05 V. Measure the pump's compliance and recovery at 0.95
+       and 1.05 V and carry both in the model.
+     - Detector bench prints the pump current against phase error. Model
+       restart case and the helper pump's node: *planned*.
+   * - G3
+     - With half the gain, the pivot alone gives 0.375 uA/ps and at most about
+       26 uA, so a wake after a long standby that re-zeroes the ac paths
+       leaves 4 to 10 ps at 300 ns.
+     - high
+     - Keep the full detector gain during the pull-in, for example a larger
+       pivot tail until the ac paths are released, and narrow the window.
+     - Model wake row after 1 us, 20 us and 10 ms: *planned*.
+   * - G4
+     - The transistor loop now starts within a few MHz of lock, so the pump
+       never reaches its largest current or its compliance on transistors.
+     - medium
+     - Fit the model's pump to the detector bench's large-signal current and
+       add a model case from a mid-range preset with a 300 ps restart.
+     - Model restart case: *planned*.
+   * - G5
+     - The pump's 20 uA/V row costs 0.30 ps with the halved gain, and the
+       varactor load couples vcc into vctrl, which leaves the vcc budget at
+       2.93 to 3.06 ps against 3.
+     - low
+     - Budget the pump's supply sensitivity at 10 uA/V, and measure pushing
+       with vctrl driven through the filter's impedance.
+     - supply_pj_vcc row of the model: *planned*.
+   * - G6
+     - A 10 ms standby leaks C1 by 0.33 V, and the preset from the tune_dac
+       ladder takes about 1 us to settle, far longer than the wake allows.
+     - low
+     - Apply the preset inside standby once the 20 us count has passed.
+     - Logic sequencer and model wake row: *planned*.

@@ -106,6 +106,53 @@ Coupling corner too low
    The replica PMOS of the pseudo-resistor bias was 60 um wide and set a
    13 kHz corner. At 10 um the corner is 45 kHz at the typical corner.
 
+Pump too slow for the loop
+   The first pump's sink side went through three mirrors with 2 um gates of
+   several pF, and a diode whose pair had steered all its tail carried no
+   current. For a 10 ps input step its output moved the wrong way first and
+   reached half its step only after 3.5 ns, a pole near the loop's own
+   bandwidth. Plain 0.4 um PMOS mirrors and a self-cascode sink mirror bring
+   half the step to about 1.5 ns. That is still slow (see
+   ``signoff/pending``).
+
+Reference phase steps moved vcm
+   The detector bench first stepped the reference's phase through its
+   200 pF dc block, which charged the block and moved vcm by up to 50 mV.
+   The bench now moves the phase of the tank stand-in instead.
+
+Track and hold overlapped, and the pivot passed half the slope
+   The hold switch closed on the same edge that opened the track switch, and
+   the lone track NMOS lost its overdrive near vcm, so the pivot passed 0.45
+   of the sine's slope. Both samplers now have a complementary track switch
+   with dummies and a hold switch driven by a NOR of the clock and the track
+   gate, so the two never conduct together.
+
+Sampling instant 130 to 180 ps late
+   A four-stage clock chain put the static offset near -100 ps. Two stages,
+   with an always-on transmission gate matching the extra inverter on the
+   PMOS side, bring it to -3 to -39 ps over the corners.
+
+Incomplete hold transfer at the slow corner
+   A slow hold NOR left only 0.65 of the track charge on the hold node each
+   cycle. The NOR now takes the clock directly and the hold switch is 2 um
+   and 4 um wide.
+
+Closing track switches kicked the shared reference
+   The charge of each closing switch landed on the reference pin while
+   another phase was sampling it, which put phases 4 and 5 17 to 25% off
+   their weights at the typical corner. Both closing edges are slowed
+   through rppd so they land after the opposite phase has sampled. This only
+   partly works, because the timing moves with the corner.
+
+Pump gain fell 25% at the slow corner
+   The tails came from the constant-gm bias, and the pairs' gm fell with
+   temperature. A weak-inversion beta multiplier in the pump now sets the
+   tails.
+
+Pump offset of -5 uA
+   The drain voltages of the sink mirror did not match. The self-cascode
+   sink mirror and an rppd in the copy's drain bring it within about 1 uA.
+
 Helper path
 -----------
 

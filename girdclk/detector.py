@@ -166,16 +166,6 @@ def flatness(currents, middle):
     return float(np.max(np.abs(currents - middle)) / abs(middle))
 
 
-def worker_count(text):
-    """Worker count from the environment's text, 1 when unset."""
-    if text is None:
-        return 1
-    stripped = text.strip()
-    if not stripped.isdigit() or int(stripped) < 1 or stripped != str(int(stripped)):
-        raise MeasureError(f"worker count {text!r} is not a positive integer")
-    return int(stripped)
-
-
 def switch_edges(t, n_gate, p_gate, level, closing, t_from=None, period=REFERENCE_PERIOD):
     """Times a transmission gate closes (first half on) or opens (last half off)."""
     if closing:

@@ -83,26 +83,6 @@ def test_kvco_refuses_missing_or_garbled_input():
         dco.kvco_profile([0.3, 0.6, 0.9], [9000.0, 9030.0])
 
 
-def test_one_worker_by_default(monkeypatch):
-    print("no GIRDCLK_WORKERS gives one ngspice run at a time")
-    monkeypatch.delenv("GIRDCLK_WORKERS", raising=False)
-    assert dco.worker_count() == 1
-
-
-def test_workers_from_the_environment(monkeypatch):
-    print("GIRDCLK_WORKERS=3 gives three runs at once")
-    monkeypatch.setenv("GIRDCLK_WORKERS", "3")
-    assert dco.worker_count() == 3
-
-
-@pytest.mark.parametrize("text", ["0", "-1", "three", "", "2.5"])
-def test_garbled_worker_count_fails(monkeypatch, text):
-    print(f"GIRDCLK_WORKERS={text!r} must fail")
-    monkeypatch.setenv("GIRDCLK_WORKERS", text)
-    with pytest.raises(SimulationError, match="GIRDCLK_WORKERS"):
-        dco.worker_count()
-
-
 def write_point(path, columns):
     names = list(columns)
     rows = np.column_stack([columns[name] for name in names])

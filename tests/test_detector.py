@@ -138,15 +138,6 @@ def test_flatness_is_the_largest_departure():
         detector.flatness([1e-6], 0.0)
 
 
-def test_worker_count_from_the_environment():
-    print("worker counts that are and are not positive integers")
-    assert detector.worker_count(None) == 1
-    assert detector.worker_count("3") == 3
-    for text in ("0", "-1", "two", "2.5", "", "03"):
-        with pytest.raises(MeasureError):
-            detector.worker_count(text)
-
-
 def gates(track_open, hold_close, hold_open, track_close, cycles=6):
     """Switch gates of one sampler, as 1.2 V squares with 10 ps edges."""
     t = np.arange(0, cycles * PERIOD, 1e-12)
