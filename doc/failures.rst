@@ -249,6 +249,14 @@ Counter operating point at the slow corner
    slow corner. The prerun's clock now starts at a peak, and the prerun moves
    the reference instead of the clock to find the lock point.
 
+No operating point at the slow corner after the detector's redesign
+   With the new samplers and pump, the whole deck's operating point at the
+   slow corner ended in NaN with each of the three aids (a 10 GOhm shunt
+   with gmin of 1e-11 or 1e-10, or alone), so the loop bench stopped there.
+   A fourth aid, spice3 gmin stepping, fails in turn but hands over to
+   source stepping, which converges, and its solution again serves as
+   ``.nodeset`` for the run.
+
 Recovered singular matrix read as a failure
    The oscillator bench stopped at the fast corner on a singular-matrix
    warning that gmin stepping had already got past. The benches now fail on

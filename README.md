@@ -41,23 +41,44 @@ be drawn as one block.
 Figures come from the schematic (no layout is drawn yet). Each names the bench
 and the run that made it: `signoff sim signoff/girdclk.toml BENCH --corner C`
 while designing, and `signoff run` in CI. The block figures below are from the
-clean-clone run of `.ci/run` on commit 6451e19.
+clean-clone run of `.ci/run` on commit 36d2e2a.
 
 | Row | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
-| range_low (GHz) | at most 9.8 | 9.146 | 8.706 | 9.601 | dco |
-| range_high (GHz) | at least 10.2 | 10.821 | 10.426 | 11.246 | dco |
-| band_overlap (MHz) | at least 20 | 26.7 | 27.5 | 43.1 | dco |
+| range_low (GHz) | at most 9.8 | 9.067 | 8.648 | 9.512 | dco |
+| range_high (GHz) | at least 10.2 | 10.809 | 10.444 | 11.238 | dco |
+| band_overlap (MHz) | at least 20 | 103.5 | 102.9 | 132.1 | dco |
 | output_swing (mVppd) | at least 300 | 454.2 | 388.0 | 555.7 | driver |
 | output_duty (%) | 45 to 55 | 50.0 | 50.0 | 50.0 | driver |
 | helper_deadzone (ps) | at least 0 | 78.7 | 108.3 | 58.8 | helper |
 | helper_capture (ps) | at least 0 | 57.4 | 16.4 | 93.6 | helper |
 
-The helper bench drives phi0 from a CMOS stand-in with real edges, not from
-the phase array. The oscillator bench also prints Kvco across vctrl (136, 139
-and 161 MHz/V at typ, slow and fast, within 9, 4 and 5%), the largest HBT Vce
-(1.82 V on an npn13G2v, rated 2.2 V) and pushing, which is over its budget
-(see `signoff/pending`).
+The oscillator bench also prints Kvco across vctrl at band 16 (282, 286 and
+317 MHz/V at typ, slow and fast, within 5.1, 4.4 and 6.0%), the largest HBT
+Vce (1.79 V on an npn13G2v, rated 2.2 V) and pushing, which is over its
+budget on vdd (-186, -207 and -241 MHz/V) and on vcc at the fast corner
+(-68 MHz/V); see `signoff/pending`. The helper bench drives phi0 from a CMOS
+stand-in with real edges, not from the phase array.
+
+The detector bench (`benches/detector.py`) drives the phase array from a
+clean 10 GHz tank stand-in through `cml_buffer`, loads the samplers with the
+pump, holds the pump's output at 0.625 V and turns the clock's phase through
+a whole reference cycle. No row uses its figures yet, so `signoff run` does
+not run it; the figures below are from `signoff sim` runs made while
+designing (schematic).
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| detector gain, six paths (uA/ps) | 1.54 | 1.39 | 1.65 |
+| pivot path's dc gain (uA/ps) | 0.415 | 0.388 | 0.436 |
+| largest pump current up and down (uA) | 97.5, 100.0 | 88.1, 92.8 | 99.2, 98.4 |
+| samplers' gains against their cosine weights | 0.83 to 1.15 | 0.80 to 1.35 | 0.64 to 1.10 |
+| static offset of the pivot path (ps) | -16.6 | -38.6 | -3.1 |
+| CPU a corner (min) | 7.7 | 6.7 | 9.5 |
+
+The pump is linear within about 50 ps of phase error and then holds near
+90 to 100 uA, so the filter resistor times its largest current is about
+0.24 V.
 
 The closed loop runs on the whole transistor deck (every block above, about
 900 devices with 106 HBTs) with trap at 2 ps steps (`benches/loop.py`). It
