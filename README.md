@@ -81,39 +81,41 @@ The pump is linear within about 50 ps of phase error and then holds near
 0.24 V.
 
 The closed loop runs on the whole transistor deck (every block above, about
-900 devices with 106 HBTs) with trap at 2 ps steps (`benches/loop.py`). It
-starts from the deck's own operating point, kicks the tank at 0.2 ns, restarts
-the counter and the osc/32 divider through restart_sync at 10 ns, and turns the
-pump on while the preset still holds vctrl. At 15 ns it measures where phase 0
-fell against the reference after the restart and moves the reference so that
-phase 0 starts 80 ps late on it. The loop closes at 16 ns and runs for 60 ns.
+1000 devices with 106 HBTs) with trap at 2 ps steps (`benches/loop.py`). It
+picks the band whose mid-range frequency is nearest 10 GHz on the oscillator
+bench, then corrects the preset from one short run of the whole deck. The run
+starts from the deck's own operating point, kicks the tank at 0.2 ns and
+restarts the counter and the osc/32 divider through restart_sync at 10 ns,
+while the preset holds vctrl. At 15 ns it measures where phase 0 fell against
+the reference after the restart and moves the reference so that phase 0
+starts 80 ps late on it. The loop closes at 16 ns and runs for 60 ns at the
+typical corner and 40 ns at the slow and fast corners, where the whole deck
+would pass 30 minutes of CPU before it settles.
 
 | Figure | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| lock_drift_ps, last 20 cycles | at most 2 | 2.80 | 10.6 | 19.4 |
-| start_error_ps | at least 50 | 102.0 | 102.6 | 105.0 |
-| power_mw | at most 55 (typ) | 45.4 | 37.3 | 49.2 |
-| restart error (ps) | | -234.5 | +170.6 | +311.1 |
-| lock point at the end (ps) | | -25.7 | -22.7 | -25.6 |
-| largest HBT Vce (V) | 2.2 (npn13G2v) | 1.89 | 1.71 | 2.05 |
-| helper pulses, last 20 cycles | | 0 | 0 | 5 |
-| CPU of the closed-loop run (min) | | 23.2 | 22.5 | 31.7 |
+| lock_drift_ps, last 20 cycles | at most 2 | 14.4 | no run | 77.5 |
+| start_error_ps | at least 50 | 111.1 | no run | 45.8 |
+| power_mw | at most 55 (typ) | 47.6 | | 51.9 |
+| preset error before correction (MHz) | | +5.9 | | +10.7 |
+| restart error (ps) | | -209.0 | | +336.2 |
+| lock point at the end (ps) | | -32.6 | | +42.5 |
+| largest HBT Vce (V) | 2.2 (npn13G2v) | 1.89 | | 2.05 |
+| helper pulses, last 20 cycles | | 0 | | 5 |
+| CPU of the closed-loop run (min) | | 32.4 | | 27.3 |
 
-These figures are from the clean-clone run of `.ci/run` on commit 6451e19
-(schematic). The lock transient below is that run's typical corner.
+These figures are from the clean-clone run of `.ci/run` on commit 36d2e2a
+(schematic), whose fast-corner run was 30 ns closed. At the slow corner that
+run found no operating point for the whole deck and gave no figures, so the
+run ended SIGNOFF FAIL. In the same run the pump did nothing for about 10 ns
+after the loop closed: loop_on switched its tail gate line at 10 ns, and the
+line took about 20 ns to recharge. The error then overshot to -43 ps and came
+back slowly, and at the fast corner the loop had not reached its lock point
+by the end, so the start error was measured against a point still moving.
+Commit ec8aec8 keeps the pump's tails biased, starts the bench with the pump
+on from the operating point and adds a fourth aid for the operating point.
 
 ![Lock transient at the typical corner](doc/lock_transient_typ.png)
-
-The error falls from the step at every corner, and the helper gives no pulses at
-the end of the typical and slow runs, but the loop does not yet meet lock_typ. After the
-80 ps step the error undershoots by about a third and then returns with a time
-constant near 40 ns, far slower than the planned 21.6 MHz loop. In 85 ns runs
-made while designing (`signoff sim`, schematic) the drift over the last 20
-cycles was 7.26 ps at typ, 12.1 ps at slow and 3.07 ps at fast. The run is
-kept at 60 ns so that the fast corner, at about 20 s of CPU per ns, finishes
-inside the bench's 45 minutes in CI. A restart leaves phase 0 between -235 ps
-(typ) and +311 ps (fast) from its crossing, so the bench's reference move is
-large, and at the fast corner the helper still pumps in lock.
 
 The behavioural loop deck (`model/behavioural.sp`, run with
 `benches/loop.py --behavioural all`) is the starting point of the fitted model
@@ -148,9 +150,15 @@ Run the tests:
 
 `.ci/run` installs the packages it uses, builds the Python environment, runs
 `make test` and then `signoff run` whole on every configuration in
-`signoff/`, and prints `signoff/pending`. Its wall time is printed at the end
-of each run. The last full run on a clean clone (commit 6451e19) took about
-48 minutes, most of it the closed-loop bench at three corners in parallel. It
-ended SIGNOFF FAIL only because two stretch rows, which gate nothing, still had
-rows in `signoff/pending`; they were removed afterwards, and that change was
-not run through `.ci/run` again.
+`signoff/`, and prints `signoff/pending`. Each bench runs one ngspice run at
+a time unless `GIRDCLK_WORKERS` says more, because `signoff run` already runs
+every bench at every corner side by side. The last full run on a clean clone
+(commit 36d2e2a) took 58 minutes. Its benches took these wall times, and each
+bench's `minutes` is at least twice them:
+
+| Bench | typ | slow | fast | minutes |
+|---|---|---|---|---|
+| loop | 46 | 31 (stopped at the operating point) | 40 | 100 |
+| dco | 23 | 21 | 30 | 60 |
+| helper | 16 | 16 | 16 | 45 |
+| driver | 2 | 2 | 2 | 20 |
