@@ -136,9 +136,9 @@ def deck_text(corner, band, vctrl, swapped, hbts, t_stop_ns, sampler_ics, nodese
         control("div_rst", "div_rst", [(0, 1), (T_DIVIDER_RESET, 0)], vdd),
         control("run_req", "run_req", [(0, 0), (T_RUN, 1)], vdd),
         control("preset_on", "preset_on", [(0, 1), (T_CLOSE, 0)], vdd),
-        # the pump runs from the operating point while the preset holds
-        # vctrl, so its turn-on is not part of the step response
-        control("loop_on", "loop_on", [(0, 1)], vdd),
+        # the pump starts while the preset still holds vctrl, so its start-up
+        # transient is not integrated
+        control("loop_on", "loop_on", [(0, 0), (T_RUN, 1)], vdd),
         control("flag_clear", "flag_clear", [(0, 1), (T_CLOSE + 5, 0)], vdd),
         "xchip ref clk_p clk_n band0 band1 band2 band3 band4 osc_on run_req loop_on preset_on",
         "+ vpreset helper_on driver_on flag_clear div_rst flag_up flag_dn ref16 vdd vcc vss girdclk_analog",

@@ -115,6 +115,15 @@ Pump too slow for the loop
    half the step to about 1.5 ns. That is still slow (see
    ``signoff/pending``).
 
+Pump dead for 10 ns after the loop closed
+   loop_on switches the pump's tail gate line, which the 2.2 uA bias cell
+   recharges in about 20 ns, so with loop_on at the restart the pump gave no
+   current for the first 10 ns of the closed loop and the error overshot to
+   -43 ps. Keeping the tails biased in standby brought a pump-alone turn-on
+   to about 15 ns, but the whole deck then found no operating point at the
+   typical corner with any of the four aids, so the change was taken back.
+   The turn-on is still open.
+
 Reference phase steps moved vcm
    The detector bench first stepped the reference's phase through its
    200 pF dc block, which charged the block and moved vcm by up to 50 mV.

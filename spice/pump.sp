@@ -26,51 +26,52 @@ xsd sense vdd vss vss sg13_lv_nmos w=0.15u l=20u $ a few hundred nA, well below 
 xsi kick sense vdd vss sg13g2_inv_1 $ logic only
 xsk n2 kick vss vss sg13_lv_nmos w=0.5u l=1u
 
-* tail gates
-* The tails stay biased in standby and the clamps at the end turn the pump off. Switching
-* the tail gate line took about 20 ns to recharge it from the cell.
+* tail gate switch
+xgn tbias loop_on tailgate vss sg13_lv_nmos w=0.5u l=0.13u $ gate line only, size is not critical
+xgp tbias loop_off tailgate vdd sg13_lv_pmos w=0.5u l=0.13u $ gate line only
+xgoff tailgate loop_off vss vss sg13_lv_nmos w=0.5u l=0.13u $ grounds the tails in standby
 
 * phase 0, weight 1
 xa0 pa s0 sa0 vss sg13_lv_nmos w=8u l=0.13u $ weak inversion at 7.7 uA, short and narrow to keep the hold node light
 xb0 pb vcm sb0 vss sg13_lv_nmos w=8u l=0.13u $ pair of the device above
 xr0 sa0 sb0 vss rppd w=0.5u l=14u $ 7 kOhm, rppd like the filter resistor, about half of the gain
-xta0 sa0 tbias vss vss sg13_lv_nmos w=2u l=2u $ 7.7 uA
-xtb0 sb0 tbias vss vss sg13_lv_nmos w=2u l=2u $ 7.7 uA
+xta0 sa0 tailgate vss vss sg13_lv_nmos w=2u l=2u $ 7.7 uA
+xtb0 sb0 tailgate vss vss sg13_lv_nmos w=2u l=2u $ 7.7 uA
 
 * phase 1, weight 0.707
 xa1 pa s1 sa1 vss sg13_lv_nmos w=5.66u l=0.13u $ 0.707 of the unit
 xb1 pb vcm sb1 vss sg13_lv_nmos w=5.66u l=0.13u $ 0.707 of the unit
 xr1 sa1 sb1 vss rppd w=0.5u l=19.8u $ unit resistor over 0.707
-xta1 sa1 tbias vss vss sg13_lv_nmos w=1.414u l=2u $ 5.4 uA
-xtb1 sb1 tbias vss vss sg13_lv_nmos w=1.414u l=2u $ 5.4 uA
+xta1 sa1 tailgate vss vss sg13_lv_nmos w=1.414u l=2u $ 5.4 uA
+xtb1 sb1 tailgate vss vss sg13_lv_nmos w=1.414u l=2u $ 5.4 uA
 
 * phase 3, weight -0.707
 xa3 pb s3 sa3 vss sg13_lv_nmos w=5.66u l=0.13u $ 0.707 of the unit, drain swapped for the sign
 xb3 pa vcm sb3 vss sg13_lv_nmos w=5.66u l=0.13u $ 0.707 of the unit
 xr3 sa3 sb3 vss rppd w=0.5u l=19.8u $ unit resistor over 0.707
-xta3 sa3 tbias vss vss sg13_lv_nmos w=1.414u l=2u $ 5.4 uA
-xtb3 sb3 tbias vss vss sg13_lv_nmos w=1.414u l=2u $ 5.4 uA
+xta3 sa3 tailgate vss vss sg13_lv_nmos w=1.414u l=2u $ 5.4 uA
+xtb3 sb3 tailgate vss vss sg13_lv_nmos w=1.414u l=2u $ 5.4 uA
 
 * phase 4, weight -1
 xa4 pb s4 sa4 vss sg13_lv_nmos w=8u l=0.13u $ unit, drain swapped for the sign
 xb4 pa vcm sb4 vss sg13_lv_nmos w=8u l=0.13u $ unit
 xr4 sa4 sb4 vss rppd w=0.5u l=14u $ unit resistor
-xta4 sa4 tbias vss vss sg13_lv_nmos w=2u l=2u $ 7.7 uA
-xtb4 sb4 tbias vss vss sg13_lv_nmos w=2u l=2u $ 7.7 uA
+xta4 sa4 tailgate vss vss sg13_lv_nmos w=2u l=2u $ 7.7 uA
+xtb4 sb4 tailgate vss vss sg13_lv_nmos w=2u l=2u $ 7.7 uA
 
 * phase 5, weight -0.707
 xa5 pb s5 sa5 vss sg13_lv_nmos w=5.66u l=0.13u $ 0.707 of the unit, drain swapped for the sign
 xb5 pa vcm sb5 vss sg13_lv_nmos w=5.66u l=0.13u $ 0.707 of the unit
 xr5 sa5 sb5 vss rppd w=0.5u l=19.8u $ unit resistor over 0.707
-xta5 sa5 tbias vss vss sg13_lv_nmos w=1.414u l=2u $ 5.4 uA
-xtb5 sb5 tbias vss vss sg13_lv_nmos w=1.414u l=2u $ 5.4 uA
+xta5 sa5 tailgate vss vss sg13_lv_nmos w=1.414u l=2u $ 5.4 uA
+xtb5 sb5 tailgate vss vss sg13_lv_nmos w=1.414u l=2u $ 5.4 uA
 
 * phase 7, weight 0.707
 xa7 pa s7 sa7 vss sg13_lv_nmos w=5.66u l=0.13u $ 0.707 of the unit
 xb7 pb vcm sb7 vss sg13_lv_nmos w=5.66u l=0.13u $ 0.707 of the unit
 xr7 sa7 sb7 vss rppd w=0.5u l=19.8u $ unit resistor over 0.707
-xta7 sa7 tbias vss vss sg13_lv_nmos w=1.414u l=2u $ 5.4 uA
-xtb7 sb7 tbias vss vss sg13_lv_nmos w=1.414u l=2u $ 5.4 uA
+xta7 sa7 tailgate vss vss sg13_lv_nmos w=1.414u l=2u $ 5.4 uA
+xtb7 sb7 tailgate vss vss sg13_lv_nmos w=1.414u l=2u $ 5.4 uA
 
 * source side mirror, gain 2
 xpa pa pa vdd vdd sg13_lv_pmos w=40u l=0.4u m=2 $ about 35 uA at balance, short so the mirror pole stays near 1 ns

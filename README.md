@@ -90,7 +90,8 @@ while the preset holds vctrl. At 15 ns it measures where phase 0 fell against
 the reference after the restart and moves the reference so that phase 0
 starts 80 ps late on it. The loop closes at 16 ns and runs for 60 ns at the
 typical corner and 40 ns at the slow and fast corners, where the whole deck
-would pass 30 minutes of CPU before it settles.
+would pass 30 minutes of CPU before it settles. The pump is turned on at the
+restart, while the preset still holds vctrl.
 
 | Figure | Limit | typ | slow | fast |
 |---|---|---|---|---|
@@ -112,8 +113,11 @@ after the loop closed: loop_on switched its tail gate line at 10 ns, and the
 line took about 20 ns to recharge. The error then overshot to -43 ps and came
 back slowly, and at the fast corner the loop had not reached its lock point
 by the end, so the start error was measured against a point still moving.
-Commit ec8aec8 keeps the pump's tails biased, starts the bench with the pump
-on from the operating point and adds a fourth aid for the operating point.
+The pump's turn-on and the slow corner's operating point are listed in
+`signoff/pending`. A fourth aid (spice3 gmin stepping, which hands over to
+source stepping) finds that operating point on the deck of the failed run,
+and the slow and fast corners now run 40 ns closed. Neither change has been
+through a whole closed-loop run.
 
 ![Lock transient at the typical corner](doc/lock_transient_typ.png)
 
