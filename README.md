@@ -116,7 +116,9 @@ by the end, so the start error was measured against a point still moving.
 The pump's turn-on and the slow corner's operating point are listed in
 `signoff/pending`. A fourth aid (spice3 gmin stepping, which hands over to
 source stepping) finds that operating point on the deck of the failed run,
-and the slow and fast corners now run 40 ns closed. Neither change has been
+and the run's own operating point, seeded with it, then converges too (both
+run by hand at the slow corner). The slow and fast corners now run 40 ns
+closed. Neither change has been
 through a whole closed-loop run.
 
 ![Lock transient at the typical corner](doc/lock_transient_typ.png)
