@@ -165,6 +165,6 @@ bench's `minutes` is at least twice them:
 | Bench | typ | slow | fast | minutes |
 |---|---|---|---|---|
 | loop | 46 | 31 (stopped at the operating point) | 40 | 100 |
-| dco | 23 | 21 | 30 | 60 |
+| dco | 23 | 21 | 30 | 70 |
 | helper | 16 | 16 | 16 | 45 |
 | driver | 2 | 2 | 2 | 20 |
