@@ -32,17 +32,18 @@ WEIGHTS = {0: 1.0, 1: 0.707, 3: -0.707, 4: -1.0, 5: -0.707, 7: 0.707}
 
 # sequence, ns
 T_KICK = 0.2
+T_PUMP_ON = 0.5
 T_DIVIDER_RESET = 1.0
 T_RUN = 10.0
 T_CLOSE = 16.0
 # closed-loop run after T_CLOSE: the whole deck takes about half a CPU minute
 # a simulated ns at the typical corner and more when cold, so the slow and
 # fast corners run a shorter check of the step's first part
-T_LOOP = {"typ": 60.0, "slow": 40.0, "fast": 40.0}
+T_LOOP = {"typ": 100.0, "slow": 40.0, "fast": 40.0}
 
-# phase step: the reference moves so that phase 0 starts this late on it
+# phase step: the reference moves so that phase 0 starts this far from it
 T_STEP = T_CLOSE - 1.0
-STEP_PS = 80.0
+STEP_PS = 75.0
 
 
 def behavioural_blocks(names):
@@ -106,6 +107,16 @@ def clamped(vctrl):
     return min(max(vctrl, VCTRL_LOW), VCTRL_HIGH)
 
 
+def step_ps(vctrl):
+    """Signed phase step, positive when phase 0 starts late.
+
+    The step sends vctrl away from the nearer end of its range, because the
+    pump's output clips about 0.25 V above mid-range and its saturated current
+    moves vctrl by about that much through the filter resistor.
+    """
+    return STEP_PS if vctrl <= VCTRL_MID else -STEP_PS
+
+
 def deck_text(corner, band, vctrl, swapped, hbts, t_stop_ns, sampler_ics, nodesets=(),
               open_loop=False):
     """The closed-loop deck, or with open_loop its start alone, which writes the tank."""
@@ -136,9 +147,9 @@ def deck_text(corner, band, vctrl, swapped, hbts, t_stop_ns, sampler_ics, nodese
         control("div_rst", "div_rst", [(0, 1), (T_DIVIDER_RESET, 0)], vdd),
         control("run_req", "run_req", [(0, 0), (T_RUN, 1)], vdd),
         control("preset_on", "preset_on", [(0, 1), (T_CLOSE, 0)], vdd),
-        # the pump starts while the preset still holds vctrl, so its start-up
-        # transient is not integrated
-        control("loop_on", "loop_on", [(0, 0), (T_RUN, 1)], vdd),
+        # the pump starts while the preset still holds vctrl and needs about
+        # 13 ns to settle, so it is on well before the step
+        control("loop_on", "loop_on", [(0, 0), (T_PUMP_ON, 1)], vdd),
         control("flag_clear", "flag_clear", [(0, 1), (T_CLOSE + 5, 0)], vdd),
         "xchip ref clk_p clk_n band0 band1 band2 band3 band4 osc_on run_req loop_on preset_on",
         "+ vpreset helper_on driver_on flag_clear div_rst flag_up flag_dn ref16 vdd vcc vss girdclk_analog",
@@ -174,7 +185,7 @@ def deck_text(corner, band, vctrl, swapped, hbts, t_stop_ns, sampler_ics, nodese
         "let restart_error = phi_fall - ref_rise",
         f"let restart_error = restart_error - {1 / REFERENCE_HZ}*floor(restart_error*{REFERENCE_HZ} + 0.5)",
         "print restart_error",
-        f"let reference_shift = restart_error*1e9 - {STEP_PS * 1e-3}",
+        f"let reference_shift = restart_error*1e9 - ({step_ps(vctrl) * 1e-3:.6g})",
         "alter vref_phase_source dc = $&reference_shift",
         "delete all",
         "resume",
@@ -293,10 +304,28 @@ def sampler_lock_values(corner, netlist, reuse=False):
     return held + coupled + reference
 
 
+ROOM_TEMPERATURE = 27.0
+
 # options that help ngspice to the operating point, tried in turn
 OP_AIDS = ("rshunt=1e10 gmin=1e-11", "rshunt=1e10", "rshunt=1e10 gmin=1e-10",
            # spice3 gmin stepping, which hands over to source stepping when it fails
            "rshunt=1e10 gmin=1e-11 gminsteps=200")
+
+
+def header_at(header, temperature):
+    """Corner header text with its temperature replaced."""
+    text, count = re.subn(r"^\.temp\s+\S+\s*$", f".temp {temperature:g}", header, flags=re.M)
+    if count != 1:
+        raise MeasureError(f"the corner header has {count} .temp lines, not one")
+    return text
+
+
+def node_voltages(log):
+    voltages = {name: float(value)
+                for name, value in re.findall(r"^([a-z0-9_.]+) = ([-+0-9.e]+)$", log, re.M)}
+    if len(voltages) < 100:
+        raise MeasureError(f"only {len(voltages)} node voltages in the operating point")
+    return voltages
 
 
 def operating_point(corner, netlist, band, vctrl):
@@ -309,24 +338,46 @@ def operating_point(corner, netlist, band, vctrl):
     closed-loop run, whose own operating point is solved without either aid.
     The sampler hold nodes are left free here, because forcing them stopped
     this operating point at the slow corner.
+
+    At 105 C the bias block's HBTs can stop every aid. The deck is then
+    solved at 27 C with the same models and supplies first, and that
+    solution seeds the corner's own temperature.
     """
     body, _ = deck_text(corner, band, vctrl, [], [], 1.0, [])
-    for attempt, aid in enumerate(OP_AIDS):
+    header = Path(corner["header"]).read_text()
+    room = header_at(header, ROOM_TEMPERATURE)
+
+    def attempt(name, aid, header_text, seeds=()):
+        nodesets = "".join(f".nodeset v({node})={value:.6g}\n" for node, value in seeds)
         control = f".option {aid}\n.control\nop\nprint all\n.endc"
-        text = (f"* girdclk operating point\n.include \"{corner['header']}\"\n{netlist}\n"
+        text = (f"* girdclk operating point\n{header_text}\n{netlist}\n{nodesets}"
                 + re.sub(r"\.control.*\.endc", control, body, flags=re.S) + "\n.end\n")
         try:
-            log = spice.run(text, f"operating_point{attempt}", timeout_s=10 * 60)
+            log = spice.run(text, name, timeout_s=10 * 60)
         except spice.SimulationError as failure:
-            print(f"operating point with {aid} failed: {failure}", flush=True)
-            continue
-        voltages = {name: float(value)
-                    for name, value in re.findall(r"^([a-z0-9_.]+) = ([-+0-9.e]+)$", log, re.M)}
-        if len(voltages) < 100:
-            raise MeasureError(f"only {len(voltages)} node voltages in the operating point")
-        print(f"operating point with {aid}: {len(voltages)} node voltages", flush=True)
+            print(f"{name} with {aid} failed: {failure}", flush=True)
+            return None
+        voltages = node_voltages(log)
+        print(f"{name} with {aid}: {len(voltages)} node voltages", flush=True)
         return voltages
-    raise MeasureError(f"no operating point with any of {', '.join(OP_AIDS)}")
+
+    voltages = attempt("operating_point0", OP_AIDS[0], header)
+    if voltages:
+        return voltages
+
+    # temperature continuation
+    seeds = attempt("operating_point_room", OP_AIDS[0], room)
+    if seeds:
+        voltages = attempt("operating_point_seeded", OP_AIDS[0], header, seeds.items())
+        if voltages:
+            return voltages
+
+    for k, aid in enumerate(OP_AIDS[1:], 1):
+        voltages = attempt(f"operating_point{k}", aid, header)
+        if voltages:
+            return voltages
+    raise MeasureError(f"no operating point with any of {', '.join(OP_AIDS)}, "
+                       f"nor seeded from {ROOM_TEMPERATURE:g} C")
 
 
 # The tank starts in about 3 ns, but its bias creeps for tens of ns once it
@@ -408,7 +459,7 @@ def main():
                             list(start.items()))
     text = f"* girdclk closed loop\n{header}{deck_body}{body}\n.end\n"
     wall = time.time()
-    log = spice.run(text, "loop", timeout_s=95 * 60)
+    log = spice.run(text, "loop", timeout_s=130 * 60)
     print(f"loop run took {(time.time() - wall) / 60:.1f} min of wall time", flush=True)
     cpu = re.findall(r"Total analysis time \(seconds\) = ([0-9.]+)", log)
     restart = re.search(r"^restart_error = ([-+0-9.e]+)", log, re.M)

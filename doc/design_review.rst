@@ -252,3 +252,77 @@ after calibration with tracking, and the helper's margins.
      - low
      - Apply the preset inside standby once the 20 us count has passed.
      - Logic sequencer and model wake row: *planned*.
+
+Review of the doubled C1
+------------------------
+
+With the faster pump, a 73 ps step at the typical corner left a slow tail
+that drifted 3.7 ps over the last 20 cycles 60 ns after the step, so
+doubling C1 to 60 pF was proposed. One reviewer who saw only the
+specification and the plan, with this change and the measured gains stated in
+numbers, worked it by hand. The same 60 ns run with 60 pF still drifted
+2.5 ps, so after D1 C1 stays at 30 pF, and the typical run is longer and its
+step smaller instead.
+The cases that held were the bandwidth, margin and peaking with the plan's
+lags and the measured pump response (24.0, 25.1 and 28.5 MHz at the typical,
+slow and fast corners, at most 0.5 dB, 68 to 70 degrees, the fast corner
+within 1.5 MHz of the 30 MHz row), a restart 300 ps off with the helper's
+pump, leakage in a short standby, the jitter total, supply coupling through
+vctrl (2.8 ps against 3, narrow), the reference spur and the area (0.02 mm2
+more).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - With 60 pF the loop's slow pole moves from 60 to 133 ns (164 ns with
+       R and C1 10% high) against a 230 ns settling budget on wake. A 300 ps
+       restart leaves about 5.5 to 6 ps at 300 ns, and C1 0.1 V off (the
+       tracking window's edge) leaves 5.4 to 9 ps. The preset cannot restore
+       C1 through R and 60 pF in the time a wake allows.
+     - high
+     - Keep 30 pF and remove the extra lag of D2. Hold C1 at the preset once
+       a standby passes 20 us, narrow the window to about ±40 mV, and release
+       the ac paths within a few tens of ns of closing.
+     - C1 is 30 pF (``spice/loop_filter.sp``). Model wake row with R and C1
+       high, a 300 ps restart and vctrl at the window edge: *planned*.
+   * - D2
+     - The transistor tail is about twice what the measured gains, the
+       samplers' hold and the pump's response predict (15 against 8 ps of
+       overshoot, 3.7 against 1.5 ps of drift at 30 pF). About 3 ns of extra
+       lag reproduces it, and with that lag 30 pF gives about 50 degrees,
+       1.55 to 1.9 dB of peaking and 29.5 to 33.2 MHz, over the 1.5 dB and
+       30 MHz rows. The varactor gates' bias resistors with the slice and
+       coupling capacitance, and the pump's settling beyond 90%, are the
+       candidates.
+     - high
+     - Step vctrl on the oscillator bench and record the frequency against
+       time, record the pump's step to 99%, remove the lag at its source and
+       carry it in the model.
+     - Oscillator bench vctrl step and model_agreement: *planned*.
+   * - D3
+     - The preset settles through the switch, R and tune_dac's ladder into
+       60 pF with a time constant of about 0.2 to 0.57 us. Starting from C1
+       at 0 V, the first 1 us search window sees the oscillator up to 44 to
+       111 MHz low, enough to turn the first bit's decision and end the
+       search one band off.
+     - medium
+     - Hold the preset for at least five time constants before the first
+       window and before the loop closes, in the sequencer.
+     - Logic sequencer and model cases with C1 starting at 0 V and at vdd:
+       *planned*.
+   * - D4
+     - Half a band step is now 86 to 92 mV at the lock point's Kvco. A
+       vpreset tap sized for the old Kvco (about 180 mV below mid-range)
+       leaves the search's residual one-sided, 0 to +52 MHz, and tracking
+       would need 129 MHz against its 110.
+     - low
+     - Size the tap at about 90 mV and check it at every corner on the
+       oscillator bench.
+     - tune_dac and the tracking rows: *planned*.

@@ -116,13 +116,18 @@ Pump too slow for the loop
    ``signoff/pending``).
 
 Pump dead for 10 ns after the loop closed
-   loop_on switches the pump's tail gate line, which the 2.2 uA bias cell
-   recharges in about 20 ns, so with loop_on at the restart the pump gave no
-   current for the first 10 ns of the closed loop and the error overshot to
-   -43 ps. Keeping the tails biased in standby brought a pump-alone turn-on
-   to about 15 ns, but the whole deck then found no operating point at the
-   typical corner with any of the four aids, so the change was taken back.
-   The turn-on is still open.
+   loop_on switched the pump's tail gate line, which the 2.2 uA bias cell
+   recharged in about 20 ns, and standby clamps held the mirror diodes at the
+   rails, which took another 10 to 15 ns to undo. With loop_on at the restart
+   the pump gave no current for the first 10 ns of the closed loop and the
+   error overshot to -43 ps. Keeping the tails biased in standby, with the
+   pump on from the operating point, left the whole deck without an
+   operating point at the typical corner. The tail gate line is now driven
+   from a 46 uA diode through a wider switch and its devices are 1 um long,
+   every mirror diode keeps about 11 uA in standby, and loop_on steers the
+   output currents between vctrl and a dump node instead of clamping the
+   mirrors. A pump-alone turn-on is within 2% after 6.7, 7.8 and 5.9 ns (typ,
+   slow, fast), and the loop bench turns the pump on at 0.5 ns.
 
 Reference phase steps moved vcm
    The detector bench first stepped the reference's phase through its
@@ -278,13 +283,13 @@ Restart left phase 0 up to 240 ps off
    counter's start moves by about 400 ps over the corners. From -235 ps the
    loop was still settling 110 ns after it closed. The restart error is a
    property of the design and is printed by the loop bench, which then moves
-   the reference so that every corner starts from the same 80 ps step.
+   the reference so that every corner starts from the same 90 ps step.
 
 Pump start-up integrated as a phase error
    With loop_on and the preset released together, vctrl first fell by 19 mV
    for about 10 ns while the pump's tails came up, then overshot to 1.05 V.
-   The pump is now turned on at the restart, while the preset still holds
-   vctrl.
+   The pump is now turned on long before the step, while the preset still
+   holds vctrl.
 
 Closed-loop run too short to settle
    A 40 ns closed-loop run at the typical corner ended while the loop was
@@ -298,3 +303,37 @@ Behavioural loop lost its operating point
    time-error integrator, leaked by a 1e15 ohm resistor, took a huge value at
    the operating point whenever the preset missed 10 GHz. The pin now has its
    load, and the integrator only runs after time zero.
+
+An 80 ps step wound up C1
+   With the pump on in time, the typical corner still drifted 9.1 ps over the
+   last 20 cycles (signoff sim, schematic). The step was set from the
+   reference's zero crossing, and the loop's lock point lies about 25 ps
+   early, so the loop saw about 110 ps. The pump stayed saturated for about
+   15 cycles, took about 8 ns to swing from its full sink to its full source
+   current, and vctrl clipped near 0.95 V. C1 wound up, the error overshot
+   to -37 ps and crept back at about 0.5 ps a cycle. The PMOS mirrors are now
+   half as wide and every diode keeps 11 uA, which brings the pump-alone swing
+   from full sink to 90% of full source from 4.1 to 2.4 ns. The step is 90 ps
+   and moves vctrl away from the nearer end of its range, so at the typical
+   corner the loop sees about 65 ps and vctrl stays clear of its clip.
+
+Slow tail after the step
+   With the faster pump and the step away from the clip, the typical corner
+   settled the main part of a 73 ps step (from its lock point) in about 35 ns
+   without saturating vctrl, but overshot the lock point by about 15 ps and
+   returned with a time constant near 50 ns, so the last 20 cycles still
+   drifted 3.7 ps 60 ns after the step (signoff sim, schematic). The
+   samplers' settling and the pump's pole add delay that the hand model of
+   the loop leaves out, and the tail is about twice as large as it predicts.
+   A 60 pF C1 left 2.5 ps in the same run and would slow the wake (design
+   review D1), so C1 stays at 30 pF. The step is now 75 ps from the
+   reference's crossing, about 56 ps from the lock point, and the typical
+   run lasts 100 ns after the loop closes.
+
+No operating point at 105 C
+   With the new pump the whole deck found no operating point at the slow
+   corner with any of the four aids. Each ended at the bias block's HBTs. The
+   same deck solves at 27 C and at 66 C with the slow models and supplies,
+   and either solution, given as .nodeset, leads ngspice to the 105 C
+   operating point. The loop bench now tries this continuation after the
+   first aid fails.

@@ -50,3 +50,88 @@ def test_preset_moves_up_for_a_slow_deck(monkeypatch):
     monkeypatch.setattr(loop, "deck_frequency", lambda *args: 9.995e9)
     vctrl = loop.preset_from_deck(None, None, 16, 0.600, 145e6, [])
     assert vctrl == pytest.approx(0.600 + 5e6 / 145e6, abs=1e-9)
+
+
+@pytest.mark.parametrize("low, high", [(0.45, 0.80), (0.625, 0.626)])
+def test_step_moves_vctrl_away_from_the_nearer_end(low, high):
+    print(f"preset at {low} V and at {high} V")
+    assert loop.step_ps(low) == pytest.approx(loop.STEP_PS)
+    assert loop.step_ps(high) == pytest.approx(-loop.STEP_PS)
+    assert loop.STEP_PS >= 50
+
+
+def test_deck_moves_the_reference_by_the_signed_step():
+    print("deck text at a preset above mid-range")
+    corner = {"vdd": 1.2, "vcc": 2.5, "name": "typ"}
+    body, _ = loop.deck_text(corner, 16, 0.8, [], [], 30.0, [])
+    shift = [line for line in body.splitlines() if "reference_shift =" in line and "let" in line]
+    assert shift == [f"let reference_shift = restart_error*1e9 - ({-loop.STEP_PS * 1e-3:.6g})"]
+    assert loop.STEP_PS == pytest.approx(75.0)
+
+
+HEADER = "* slow\n.lib models.lib mos_ss\n.temp 105\n.param vdd=1.14\n"
+
+
+def test_header_at_room_temperature():
+    print("slow header moved to 27 C")
+    text = loop.header_at(HEADER, 27.0)
+    assert ".temp 27\n" in text
+    assert ".temp 105" not in text
+    assert "mos_ss" in text and "vdd=1.14" in text
+
+
+@pytest.mark.parametrize("header", ["* no temperature\n.param vdd=1.2\n",
+                                    HEADER + ".temp -40\n"])
+def test_header_without_one_temperature_fails(header):
+    print("header with no or two .temp lines")
+    with pytest.raises(loop.MeasureError):
+        loop.header_at(header, 27.0)
+
+
+def fake_runs(monkeypatch, tmp_path, outcomes):
+    """spice.run stand-in: a named run fails or prints node voltages."""
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    decks = {}
+
+    def run(text, name, timeout_s):
+        decks[name] = text
+        if not outcomes[name]:
+            raise loop.spice.SimulationError(f"{name}: no convergence")
+        return "\n".join(f"xchip.n{k} = {outcomes[name] + k * 1e-3:.6e}" for k in range(120))
+
+    monkeypatch.setattr(loop.spice, "run", run)
+    monkeypatch.setattr(loop, "deck_text", lambda *args, **kwargs: (".control\nx\n.endc", []))
+    return {"header": str(header), "name": "slow"}, decks
+
+
+@pytest.mark.parametrize("outcomes, expected, tried, skipped", [
+    # corner fails, 27 C solves, the seeded corner solves
+    ({"operating_point0": 0, "operating_point_room": 0.5, "operating_point_seeded": 0.7},
+     0.7, ["operating_point_room", "operating_point_seeded"], ["operating_point1"]),
+    # corner and 27 C fail, the second aid solves without seeds
+    ({"operating_point0": 0, "operating_point_room": 0, "operating_point1": 0.6},
+     0.6, ["operating_point1"], ["operating_point_seeded"]),
+])
+def test_operating_point_fallbacks(monkeypatch, tmp_path, outcomes, expected, tried, skipped):
+    print(f"attempts: {outcomes}")
+    corner, decks = fake_runs(monkeypatch, tmp_path, outcomes)
+    voltages = loop.operating_point(corner, "* netlist", 16, 0.6)
+    assert voltages["xchip.n0"] == pytest.approx(expected)
+    assert all(name in decks for name in tried)
+    assert not any(name in decks for name in skipped)
+    assert ".temp 27" in decks["operating_point_room"]
+    if "operating_point_seeded" in decks:
+        assert ".temp 105" in decks["operating_point_seeded"]
+        assert ".nodeset v(xchip.n3)=0.503" in decks["operating_point_seeded"]
+    if "operating_point1" in decks:
+        assert ".nodeset" not in decks["operating_point1"]
+
+
+def test_no_operating_point_fails(monkeypatch, tmp_path):
+    print("every attempt fails")
+    names = ["operating_point0", "operating_point_room", "operating_point_seeded"]
+    names += [f"operating_point{k}" for k in range(1, len(loop.OP_AIDS))]
+    corner, decks = fake_runs(monkeypatch, tmp_path, {name: 0 for name in names})
+    with pytest.raises(loop.MeasureError):
+        loop.operating_point(corner, "* netlist", 16, 0.6)

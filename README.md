@@ -69,12 +69,14 @@ designing (schematic).
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| detector gain, six paths (uA/ps) | 1.54 | 1.39 | 1.65 |
-| pivot path's dc gain (uA/ps) | 0.415 | 0.388 | 0.436 |
-| largest pump current up and down (uA) | 97.5, 100.0 | 88.1, 92.8 | 99.2, 98.4 |
-| samplers' gains against their cosine weights | 0.83 to 1.15 | 0.80 to 1.35 | 0.64 to 1.10 |
-| static offset of the pivot path (ps) | -16.6 | -38.6 | -3.1 |
-| CPU a corner (min) | 7.7 | 6.7 | 9.5 |
+| detector gain, six paths (uA/ps) | 1.47 | 1.29 | 1.60 |
+| pivot path's dc gain (uA/ps) | 0.395 | 0.363 | 0.420 |
+| largest pump current up and down (uA) | 97.3, 98.6 | 87.0, 86.2 | 100.0, 99.4 |
+| samplers' gains against their cosine weights | 0.82 to 1.15 | 0.80 to 1.33 | 0.63 to 1.09 |
+| static offset of the pivot path (ps) | -19.5 | -43.6 | -5.1 |
+| pump offset at zero input (uA) | 0.94 | 2.31 | -0.39 |
+| saturated current's largest departure from mid-range, vctrl 0.3 to 0.95 V (up, down) | 10.6%, 6.3% | 14.9%, 9.0% | 10.4%, 6.0% |
+| CPU a corner (min) | 9.0 | 8.1 | 11.2 |
 
 The pump is linear within about 50 ps of phase error and then holds near
 90 to 100 uA, so the filter resistor times its largest current is about
@@ -84,14 +86,23 @@ The closed loop runs on the whole transistor deck (every block above, about
 1000 devices with 106 HBTs) with trap at 2 ps steps (`benches/loop.py`). It
 picks the band whose mid-range frequency is nearest 10 GHz on the oscillator
 bench, then corrects the preset from one short run of the whole deck. The run
-starts from the deck's own operating point, kicks the tank at 0.2 ns and
-restarts the counter and the osc/32 divider through restart_sync at 10 ns,
-while the preset holds vctrl. At 15 ns it measures where phase 0 fell against
-the reference after the restart and moves the reference so that phase 0
-starts 80 ps late on it. The loop closes at 16 ns and runs for 60 ns at the
-typical corner and 40 ns at the slow and fast corners, where the whole deck
-would pass 30 minutes of CPU before it settles. The pump is turned on at the
-restart, while the preset still holds vctrl.
+starts from the deck's own operating point, turns the pump on at 0.5 ns and
+kicks the tank at 0.2 ns, and restarts the counter and the osc/32 divider
+through restart_sync at 10 ns, while the preset holds vctrl. At 15 ns it
+measures where phase 0 fell against the reference after the restart and moves
+the reference by a 75 ps step. The step makes phase 0 late when the preset
+lies below mid-range and early when it lies above, so that vctrl moves away
+from the nearer end of its range, because the pump's saturated current moves
+vctrl by about 0.24 V through the filter resistor and its output clips about
+0.3 V above mid-range. At the typical corner the lock point lies about 19 ps
+early, so the loop sees about 56 ps there. The loop closes at 16 ns and runs
+for 100 ns at the typical corner, about an hour of CPU, because the step
+leaves a slow tail with a time constant near 50 ns. The slow and fast corners
+run 40 ns closed, which shows the step's first part but not its settling.
+
+At 105 C the bias block's HBTs can stop every operating-point aid. The bench
+then solves the deck at 27 C with the slow models and supplies, and seeds the
+105 C operating point with that solution.
 
 | Figure | Limit | typ | slow | fast |
 |---|---|---|---|---|
