@@ -106,31 +106,22 @@ then solves the deck at 27 C with the slow models and supplies, and seeds the
 
 | Figure | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| lock_drift_ps, last 20 cycles | at most 2 | 14.4 | no run | 77.5 |
-| start_error_ps | at least 50 | 111.1 | no run | 45.8 |
-| power_mw | at most 55 (typ) | 47.6 | | 51.9 |
-| preset error before correction (MHz) | | +5.9 | | +10.7 |
-| restart error (ps) | | -209.0 | | +336.2 |
-| lock point at the end (ps) | | -32.6 | | +42.5 |
-| largest HBT Vce (V) | 2.2 (npn13G2v) | 1.89 | | 2.05 |
-| helper pulses, last 20 cycles | | 0 | | 5 |
-| CPU of the closed-loop run (min) | | 32.4 | | 27.3 |
+| lock_drift_ps, last 20 cycles | at most 2 | 0.17 | 5.31 | 12.87 |
+| start_error_ps | at least 50 | 63.8 | 115.5 | 99.8 |
+| power_mw | at most 55 (typ) | 47.7 | 39.3 | 51.9 |
+| band, preset (V) | | 18, 0.719 | 26, 0.519 | 10, 0.526 |
+| Kvco at the band pick (MHz/V) | | 283 | 334 | 295 |
+| preset error before correction (MHz) | | +0.8 | +17.0 | +9.0 |
+| restart error (ps) | | -209.3 | +195.3 | +334.5 |
+| lock point at the end (ps) | | -13.1 | -35.9 | -16.9 |
+| largest HBT Vce (V) | 2.2 (npn13G2v) | 1.89 | 1.71 | 2.05 |
+| helper pulses, last 20 cycles | | 0 | 0 | 5 |
+| CPU of the closed-loop run (min) | | 57.7 | 27.4 | 39.0 |
 
-These figures are from the clean-clone run of `.ci/run` on commit 36d2e2a
-(schematic), whose fast-corner run was 30 ns closed. At the slow corner that
-run found no operating point for the whole deck and gave no figures, so the
-run ended SIGNOFF FAIL. In the same run the pump did nothing for about 10 ns
-after the loop closed: loop_on switched its tail gate line at 10 ns, and the
-line took about 20 ns to recharge. The error then overshot to -43 ps and came
-back slowly, and at the fast corner the loop had not reached its lock point
-by the end, so the start error was measured against a point still moving.
-The pump's turn-on and the slow corner's operating point are listed in
-`signoff/pending`. A fourth aid (spice3 gmin stepping, which hands over to
-source stepping) finds that operating point on the deck of the failed run,
-and the run's own operating point, seeded with it, then converges too (both
-run by hand at the slow corner). The slow and fast corners now run 40 ns
-closed. Neither change has been
-through a whole closed-loop run.
+These figures are from the clean-clone run of `.ci/run` on commit ad09f67
+(schematic). The typical corner meets lock_typ, lock_step and power. The
+slow and fast corners run 40 ns closed, which is too short for the step's
+tail, so the row lock is not met there and is listed in `signoff/pending`.
 
 ![Lock transient at the typical corner](doc/lock_transient_typ.png)
 
@@ -170,12 +161,12 @@ Run the tests:
 `signoff/`, and prints `signoff/pending`. Each bench runs one ngspice run at
 a time unless `GIRDCLK_WORKERS` says more, because `signoff run` already runs
 every bench at every corner side by side. The last full run on a clean clone
-(commit 36d2e2a) took 58 minutes. Its benches took these wall times, and each
-bench's `minutes` is at least twice them:
+(commit ad09f67) took 71 minutes and ended SIGNOFF OPEN. Its benches took
+these wall times, and each bench's `minutes` is at least twice them:
 
 | Bench | typ | slow | fast | minutes |
 |---|---|---|---|---|
-| loop | 46 | 31 (stopped at the operating point) | 40 | 100 |
-| dco | 23 | 21 | 30 | 70 |
-| helper | 16 | 16 | 16 | 45 |
+| loop | 71 | 43 | 54 | 150 |
+| dco | 23 | 21 | 32 | 70 |
+| helper | 15 | 15 | 16 | 45 |
 | driver | 2 | 2 | 2 | 20 |
