@@ -111,7 +111,7 @@ def step_ps(vctrl):
     """Signed phase step, positive when phase 0 starts late.
 
     The step sends vctrl away from the nearer end of its range, because the
-    pump's output clips about 0.25 V above mid-range and its saturated current
+    pump's output clips about 0.3 V above mid-range and its saturated current
     moves vctrl by about that much through the filter resistor.
     """
     return STEP_PS if vctrl <= VCTRL_MID else -STEP_PS
@@ -148,7 +148,7 @@ def deck_text(corner, band, vctrl, swapped, hbts, t_stop_ns, sampler_ics, nodese
         control("run_req", "run_req", [(0, 0), (T_RUN, 1)], vdd),
         control("preset_on", "preset_on", [(0, 1), (T_CLOSE, 0)], vdd),
         # the pump starts while the preset still holds vctrl and needs about
-        # 13 ns to settle, so it is on well before the step
+        # 8 ns to settle, so it is on well before the step
         control("loop_on", "loop_on", [(0, 0), (T_PUMP_ON, 1)], vdd),
         control("flag_clear", "flag_clear", [(0, 1), (T_CLOSE + 5, 0)], vdd),
         "xchip ref clk_p clk_n band0 band1 band2 band3 band4 osc_on run_req loop_on preset_on",
