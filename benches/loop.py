@@ -345,7 +345,6 @@ def operating_point(corner, netlist, band, vctrl):
     """
     body, _ = deck_text(corner, band, vctrl, [], [], 1.0, [])
     header = Path(corner["header"]).read_text()
-    room = header_at(header, ROOM_TEMPERATURE)
 
     def attempt(name, aid, header_text, seeds=()):
         nodesets = "".join(f".nodeset v({node})={value:.6g}\n" for node, value in seeds)
@@ -366,7 +365,7 @@ def operating_point(corner, netlist, band, vctrl):
         return voltages
 
     # temperature continuation
-    seeds = attempt("operating_point_room", OP_AIDS[0], room)
+    seeds = attempt("operating_point_room", OP_AIDS[0], header_at(header, ROOM_TEMPERATURE))
     if seeds:
         voltages = attempt("operating_point_seeded", OP_AIDS[0], header, seeds.items())
         if voltages:
