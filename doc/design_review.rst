@@ -256,8 +256,8 @@ after calibration with tracking, and the helper's margins.
 Review of the doubled C1
 ------------------------
 
-With the faster pump, a 73 ps step at the typical corner left a slow tail
-that drifted 3.7 ps over the last 20 cycles 60 ns after the step, so
+With the faster pump, a 73 ps step at the typical corner (loop bench, signoff
+sim, schematic) left a slow tail that drifted 3.7 ps over the last 20 cycles 60 ns after the step, so
 doubling C1 to 60 pF was proposed. One reviewer who saw only the
 specification and the plan, with this change and the measured gains stated in
 numbers, worked it by hand. The same 60 ns run with 60 pF still drifted

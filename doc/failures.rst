@@ -126,8 +126,9 @@ Pump dead for 10 ns after the loop closed
    from a 46 uA diode through a wider switch and its devices are 1 um long,
    every mirror diode keeps about 11 uA in standby, and loop_on steers the
    output currents between vctrl and a dump node instead of clamping the
-   mirrors. A pump-alone turn-on is within 2% after 6.7, 7.8 and 5.9 ns (typ,
-   slow, fast), and the loop bench turns the pump on at 0.5 ns.
+   mirrors. In a hand deck of the pump alone with ideal inputs (schematic)
+   its turn-on is within 2% after 6.7, 7.8 and 5.9 ns (typ, slow, fast), and
+   the loop bench turns the pump on at 0.5 ns.
 
 Reference phase steps moved vcm
    The detector bench first stepped the reference's phase through its
@@ -312,8 +313,9 @@ An 80 ps step wound up C1
    15 cycles, took about 8 ns to swing from its full sink to its full source
    current, and vctrl clipped near 0.95 V. C1 wound up, the error overshot
    to -37 ps and crept back at about 0.5 ps a cycle. The PMOS mirrors are now
-   half as wide and every diode keeps 11 uA, which brings the pump-alone swing
-   from full sink to 90% of full source from 4.1 to 2.4 ns. The step is 90 ps
+   half as wide and every diode keeps 11 uA, which brings the swing from
+   full sink to 90% of full source from 4.1 to 2.4 ns (pump alone, hand deck,
+   schematic, typ). The step is 90 ps
    and moves vctrl away from the nearer end of its range, so at the typical
    corner the loop sees about 65 ps and vctrl stays clear of its clip.
 
