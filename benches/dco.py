@@ -1,5 +1,6 @@
-"""Oscillator range, gain and pushing"""
+"""Oscillator range, gain, pushing, tracking, drift and start-up"""
 
+import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -12,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from girdclk import measure, netlist, spice  # noqa: E402
 from girdclk.measure import MeasureError  # noqa: E402
-from girdclk.phase import largest_vce  # noqa: E402
+from girdclk.phase import largest_oxide_stress, largest_vce  # noqa: E402
 
 BANDS = 32
 MID_BAND = 16
@@ -21,34 +22,64 @@ VCTRL_MID = 0.625
 VCTRL_HIGH = 0.95
 KVCO_VCTRL = (0.3, 0.43, 0.56, 0.69, 0.82, 0.95)
 SUPPLY_STEP = 0.05
+PUSH_POINTS = ((MID_BAND, VCTRL_MID),)
 POINTS_PER_DECK = 4
 
+# tracking DAC
+TRACK_CODES = 128
+TRACK_LOW = 0.2
+TRACK_HIGH = 1.0
+TRACK_STEP = (TRACK_HIGH - TRACK_LOW) / (TRACK_CODES - 1)
+TRACK_MID = 64
+TRACK_SWEEP = (0, 16, 32, 48, 64, 80, 96, 112, 127)
+
+# drift between the temperature and vcc extremes
+TARGET_MHZ = 10000.0
+WINDOW_LOW = 0.525
+WINDOW_HIGH = 0.725
+COLD = (-40.0, 2.375)
+HOT = (105.0, 2.625)
+BAND_SEARCH_ROUNDS = 4
+
 # Trap at 2 ps a step reads the tank about 0.14% low (13 MHz at 10 GHz) at every point.
-# The base bias and the upper varactor taps settle over tens of ns, so the frequency creeps by up
-# to 2 MHz/ns at the fast corner, and the window must not end before 4.5 ns.
+# The kick puts the tank near full swing at once, so 12 cycles from 1.5 ns read the frequency.
 STEP = 2e-12
-STOP = 4.5e-9
-SETTLE = 2.5e-9
-KICK = 2e-3
+STOP = 2.7e-9
+SETTLE = 1.5e-9
+KICK = 6e-3
 LEAST_SWING = 0.1
 GROUND = {"0", "vss"}
 
+# start-up from standby
+# Noise of 5 uA rms sampled every 10 ps (22 pA/rtHz, a few times the tank's own thermal noise)
+# starts the oscillator. Trap at 5 ps a step is coarse for frequency but reads the envelope within 1%.
+START_AT = 1e-9
+START_STEP = 5e-12
+START_STOP = 18e-9
+START_SETTLED = 3e-9
+START_WINDOW = 150e-12
+START_FRACTION = 0.9
+NOISE = "trnoise(5u 10p 0 0)"
+
 BENCH_CIRCUIT = """
-.subckt dco_bench tank_p tank_n vctrl band0 band1 band2 band3 band4 osc_on vcc_dco vcc vdd vss
+.subckt dco_bench tank_p tank_n vctrl vtrack band0 band1 band2 band3 band4 osc_on vcc_dco vcc vdd vss
 
 * bias and enables
-xbias ibias_dco ibias_buf ibias_pa ibias_sampler ibias_pump ibias_ref ibias_hp ibias_drv vdd vcc vss bias
+xbias ibias_dco ibias_buf ibias_pa ibias_sampler ibias_pump ibias_ref ibias_hp ibias_drv ibias_clk ibias_tune ibias_win vdd vcc vss bias
 rpa ibias_pa vss 30k
 rsampler ibias_sampler vss 30k
 rpump ibias_pump vss 30k
 rref ibias_ref vss 30k
 rhp ibias_hp vss 30k
+rclk ibias_clk vss 30k
+rtune ibias_tune vss 30k
+rwin ibias_win vss 30k
 xlevel_osc osc_on osc_on_hv vdd vcc vss level_up
 xlevel_driver osc_on driver_on_hv vdd vcc vss level_up
 
 * oscillator
 xcoil tank_p tank_n ct vss coil
-xdco tank_p tank_n ct vctrl band0 band1 band2 band3 band4 osc_on ibias_dco vcc_dco vdd vss dco
+xdco tank_p tank_n ct vctrl vtrack band0 band1 band2 band3 band4 osc_on ibias_dco vcc_dco vdd vss dco
 
 * loads on the tank
 xbuffer tank_p tank_n ck_p ck_n osc_on_hv ibias_buf vcc vss cml_buffer
@@ -69,46 +100,93 @@ xw_clk_n clk_n vss cparasitic c=30f
 
 
 class Point:
-    """One transient: band code, vctrl and supplies."""
+    """One transient: band code, vctrl, tracking voltage, supplies and temperature."""
 
-    def __init__(self, band, vctrl, vcc, vdd):
+    def __init__(self, band, vctrl, vcc, vdd, vtrack=None, temp=None):
         if not 0 <= band < BANDS:
             raise ValueError(f"band code {band} outside 0 to {BANDS - 1}")
         self.band = band
         self.vctrl = vctrl
         self.vcc = vcc
         self.vdd = vdd
+        self.vtrack = track_volts(TRACK_MID) if vtrack is None else vtrack
+        self.temp = temp
 
     def key(self):
-        return (self.band, round(self.vctrl, 4), round(self.vcc, 4), round(self.vdd, 4))
+        return (self.band, round(self.vctrl, 4), round(self.vcc, 4), round(self.vdd, 4),
+                round(self.vtrack, 5), self.temp)
+
+
+def track_volts(code):
+    """DAC output for one tracking code."""
+    if not 0 <= code < TRACK_CODES:
+        raise ValueError(f"tracking code {code} outside 0 to {TRACK_CODES - 1}")
+    return TRACK_LOW + code * TRACK_STEP
+
+
+def header_at(header, temperature):
+    """Corner header text with its temperature replaced."""
+    text, count = re.subn(r"^\.temp\s+\S+\s*$", f".temp {temperature:g}", header, flags=re.M)
+    if count != 1:
+        raise MeasureError(f"the corner header has {count} .temp lines, not one")
+    return text
+
+
+def bench_text():
+    return Path(spice.corner()["netlist"]).read_text() + BENCH_CIRCUIT
 
 
 def hbts():
     """Collector and emitter nets of every HBT in the bench circuit."""
-    text = Path(spice.corner()["netlist"]).read_text() + BENCH_CIRCUIT
-    found = netlist.hbt_terminals(text, "dco_bench", "xbench")
+    found = netlist.hbt_terminals(bench_text(), "dco_bench", "xbench")
     if not found:
         raise MeasureError("no HBTs found in the bench circuit")
     return found
 
 
-def probe_nets(devices):
+def oxide_devices():
+    """Terminal nets of every thin-oxide device inside the oscillator."""
+    found = [device for device in netlist.thin_oxide_terminals(bench_text(), "dco_bench", "xbench")
+             if device[0].startswith("xbench.xdco.")]
+    if not found:
+        raise MeasureError("no thin-oxide devices found in the oscillator")
+    return found
+
+
+def probe_nets(devices, oxide=()):
     nets = {"tank_p", "tank_n"}
     for _, collector, emitter in devices:
         nets.update((collector, emitter))
+    for _, *terminals in oxide:
+        nets.update(terminals)
     return sorted(nets - GROUND)
+
+
+def band_sources(band, vdd):
+    return "\n".join(f"vband{k} band{k} 0 dc {vdd if band >> k & 1 else 0}" for k in range(5))
+
+
+def header_include(temp):
+    """Include line of the corner header, rewritten for another temperature if asked."""
+    where = spice.corner()
+    if temp is None:
+        return f'.include "{where["header"]}"'
+    path = where["dir"] / f"header_{temp:+.0f}C.spice"
+    path.write_text(header_at(Path(where["header"]).read_text(), temp))
+    return f'.include "{path}"'
 
 
 def deck_text(points, nets, title):
     """A deck that runs each point in turn and writes its waveforms."""
     first = points[0]
-    bands = "\n".join(
-        f"vband{k} band{k} 0 dc {first.vdd if first.band >> k & 1 else 0}" for k in range(5))
+    if any(point.temp != first.temp for point in points):
+        raise ValueError("every point of one deck must share its temperature")
     saved = " ".join(f"v({net})" for net in nets) + " i(vdco)"
     steps = []
     for i, point in enumerate(points):
         lines = [f"alter vvcc dc = {point.vcc}", f"alter vvdd dc = {point.vdd}",
-                 f"alter vosc dc = {point.vdd}", f"alter vctl dc = {point.vctrl}"]
+                 f"alter vosc dc = {point.vdd}", f"alter vctl dc = {point.vctrl}",
+                 f"alter vtrk dc = {point.vtrack}"]
         lines += [f"alter vband{k} dc = {point.vdd if point.band >> k & 1 else 0}"
                   for k in range(5)]
         lines.append(f"tran {STEP} {STOP} 0 {STEP}")
@@ -116,14 +194,17 @@ def deck_text(points, nets, title):
         lines.append("destroy all")
         steps.append("\n".join(lines))
     body = f"""
+{header_include(first.temp)}
+.include "{spice.corner()["netlist"]}"
 .option method=trap
 vvcc vcc 0 dc {first.vcc}
 vdco vcc vcc_dco dc 0
 vvdd vdd 0 dc {first.vdd}
 vosc osc_on 0 dc {first.vdd}
 vctl vctrl 0 dc {first.vctrl}
-{bands}
-xbench tank_p tank_n vctrl band0 band1 band2 band3 band4 osc_on vcc_dco vcc vdd 0 dco_bench
+vtrk vtrack 0 dc {first.vtrack}
+{band_sources(first.band, first.vdd)}
+xbench tank_p tank_n vctrl vtrack band0 band1 band2 band3 band4 osc_on vcc_dco vcc vdd 0 dco_bench
 {BENCH_CIRCUIT}
 ikick tank_n tank_p pulse(0 {KICK} 20p 10p 10p 50p 1)
 
@@ -132,15 +213,20 @@ ikick tank_n tank_p pulse(0 {KICK} 20p 10p 10p 50p 1)
 {chr(10).join(steps)}
 .endc
 """
-    return spice.deck(title, body)
+    return spice.deck(title, body, header=False)
 
 
-def measure_point(path, devices):
-    """Frequency, swing, largest Vce and dco current of one written point."""
-    waves = spice.read_wrdata(path)
-    t = waves["time"]
+def node_waves(waves, t):
     voltages = {name[2:-1]: values for name, values in waves.items() if name.startswith("v(")}
     voltages.update({net: np.zeros_like(t) for net in GROUND})
+    return voltages
+
+
+def measure_point(path, devices, oxide=()):
+    """Frequency, swing, largest Vce, oxide stress and dco current of one written point."""
+    waves = spice.read_wrdata(path)
+    t = waves["time"]
+    voltages = node_waves(waves, t)
     try:
         tank = voltages["tank_p"] - voltages["tank_n"]
         current = waves["i(vdco)"]
@@ -151,21 +237,27 @@ def measure_point(path, devices):
     if swing < LEAST_SWING:
         raise MeasureError(f"{path}: tank swing {swing * 1e3:.0f} mVpp, the oscillator did not start")
     vce, worst = largest_vce(t, devices, voltages, t_from=SETTLE)
-    return {
+    found = {
         "frequency": measure.frequency(t, tank, 0.0, SETTLE),
         "swing": swing,
         "vce": vce,
         "vce_device": worst,
         "current": float(np.mean(current[window])),
     }
+    if oxide:
+        found["oxide"], found["oxide_device"] = largest_oxide_stress(t, oxide, voltages)
+    return found
 
 
-def run_points(points, name, devices=None):
+def run_points(points, name, devices=None, oxide=()):
     """Simulate points in decks of a few each, at most GIRDCLK_WORKERS at once."""
     workers = spice.workers()
     devices = devices if devices is not None else hbts()
-    nets = probe_nets(devices)
-    groups = [points[i:i + POINTS_PER_DECK] for i in range(0, len(points), POINTS_PER_DECK)]
+    nets = probe_nets(devices, oxide)
+    groups = []
+    for temp in dict.fromkeys(point.temp for point in points):
+        same = [point for point in points if point.temp == temp]
+        groups += [same[i:i + POINTS_PER_DECK] for i in range(0, len(same), POINTS_PER_DECK)]
     folder = spice.corner()["dir"]
 
     def simulate(index):
@@ -174,7 +266,7 @@ def run_points(points, name, devices=None):
         spice.run(deck_text(group, nets, f"dco bench {deck_name}"), deck_name)
         found = {}
         for i, point in enumerate(group):
-            found[point.key()] = measure_point(folder / deck_name / f"point{i}.txt", devices)
+            found[point.key()] = measure_point(folder / deck_name / f"point{i}.txt", devices, oxide)
         print(f"{deck_name}: band {group[0].band}, {len(group)} points done", flush=True)
         return found
 
@@ -191,6 +283,201 @@ def frequency(band, vctrl):
     point = Point(band, vctrl, where["vcc"], where["vdd"])
     found = run_points([point], f"dco_b{band:02d}_v{int(round(vctrl * 1000)):04d}")
     return found[point.key()]["frequency"] / 1e9
+
+
+def startup_deck(nets, vcc, vdd, vctrl):
+    """A deck that holds the oscillator in standby, then enables it once."""
+    saved = " ".join(f"v({net})" for net in nets) + " v(osc_on)"
+    body = f"""
+.include "{spice.corner()["header"]}"
+.include "{spice.corner()["netlist"]}"
+.option method=trap
+vvcc vcc 0 dc {vcc}
+vdco vcc vcc_dco dc 0
+vvdd vdd 0 dc {vdd}
+vosc osc_drive 0 pulse(0 {vdd} {START_AT} 50p 50p 1 2)
+rosc osc_drive osc_on 1k
+vctl vctrl 0 dc {vctrl}
+vtrk vtrack 0 dc {track_volts(TRACK_MID)}
+{band_sources(MID_BAND, vdd)}
+xbench tank_p tank_n vctrl vtrack band0 band1 band2 band3 band4 osc_on vcc_dco vcc vdd 0 dco_bench
+{BENCH_CIRCUIT}
+inoise tank_n tank_p dc 0 {NOISE}
+
+.control
+{spice.WRDATA_SETUP}
+tran {START_STEP} {START_STOP} 0 {START_STEP}
+wrdata startup.txt {saved}
+.endc
+"""
+    return spice.deck("dco bench start-up", body, header=False)
+
+
+def envelope(t, v, window):
+    """Peak-to-peak of v in consecutive windows, with each window's end time."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise MeasureError("an envelope needs equal time and value arrays")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) <= 0):
+        raise MeasureError("an envelope needs finite samples in rising time")
+    edges = np.arange(t[0], t[-1] + window / 2, window)
+    if edges.size < 3:
+        raise MeasureError("the record is shorter than two envelope windows")
+    ends, swings = [], []
+    for start, end in zip(edges[:-1], edges[1:]):
+        inside = (t >= start) & (t <= end)
+        if np.count_nonzero(inside) < 2:
+            raise MeasureError(f"fewer than two samples between {start:.3e} and {end:.3e} s")
+        ends.append(end)
+        swings.append(np.max(v[inside]) - np.min(v[inside]))
+    return np.array(ends), np.array(swings)
+
+
+def startup_time(t, v, t_on, settled_for, window=START_WINDOW, fraction=START_FRACTION):
+    """Time from t_on until the swing first reaches fraction of its settled value.
+
+    The settled swing is the mean envelope over the last settled_for of the record.
+    """
+    ends, swings = envelope(t, v, window)
+    tail = ends > ends[-1] - settled_for
+    if np.count_nonzero(tail) < 2 or ends[-1] - settled_for <= t_on:
+        raise MeasureError("the record ends before the swing can settle")
+    settled = float(np.mean(swings[tail]))
+    if settled < LEAST_SWING:
+        raise MeasureError(f"settled swing {settled * 1e3:.0f} mVpp, the oscillator did not start")
+    after = ends > t_on
+    reached = np.nonzero(after & (swings >= fraction * settled))[0]
+    if reached.size == 0:
+        raise MeasureError("the swing never reaches its settled value")
+    early = np.nonzero(~after)[0]
+    if early.size and np.max(swings[early]) >= fraction * settled:
+        raise MeasureError("the tank already swings before the enable")
+    return float(ends[reached[0]] - t_on), settled
+
+
+def measure_startup(folder, oxide):
+    waves = spice.read_wrdata(folder / "startup.txt")
+    t = waves["time"]
+    voltages = node_waves(waves, t)
+    try:
+        tank = voltages["tank_p"] - voltages["tank_n"]
+        enable = voltages["osc_on"]
+    except KeyError as missing:
+        raise MeasureError(f"{folder}: no waveform {missing}") from None
+    rises = measure.crossings(t, enable, float(np.max(enable)) / 2, "rise")
+    if rises.size != 1:
+        raise MeasureError(f"{rises.size} rising edges of osc_on in the start-up run, not one")
+    delay, settled = startup_time(t, tank, float(rises[0]), START_SETTLED)
+    stress, device = largest_oxide_stress(t, oxide, voltages)
+    return {"delay": delay, "swing": settled, "oxide": stress, "oxide_device": device}
+
+
+def pushing(f_up, f_down, step):
+    """Signed pushing in MHz/V from frequencies in MHz at plus and minus one supply step."""
+    if not step > 0:
+        raise MeasureError("the supply step must be positive")
+    values = np.array([f_up, f_down], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("pushing from frequencies that are not finite")
+    return float((values[0] - values[1]) / (2 * step))
+
+
+def worst_magnitude(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("no finite values to pick the worst from")
+    return float(values[int(np.argmax(np.abs(values)))])
+
+
+def tracking(vtrack, frequencies, mid, step):
+    """Range below and above the mid voltage and the largest step of one code, all in MHz.
+
+    The step is the largest slope between adjacent points times the DAC step,
+    so points a few codes apart read the slope averaged over their span.
+    """
+    vtrack = np.asarray(vtrack, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if vtrack.ndim != 1 or vtrack.shape != frequencies.shape or vtrack.size < 3:
+        raise MeasureError("tracking needs at least three points of vtrack and frequency")
+    if not (np.all(np.isfinite(vtrack)) and np.all(np.isfinite(frequencies))):
+        raise MeasureError("tracking points that are not finite")
+    if np.any(np.diff(vtrack) <= 0):
+        raise MeasureError("vtrack points must rise")
+    at_mid = np.nonzero(np.isclose(vtrack, mid, rtol=0, atol=1e-6))[0]
+    if at_mid.size != 1:
+        raise MeasureError(f"no tracking point at the mid voltage {mid:.4f} V")
+    slopes = np.diff(frequencies) / np.diff(vtrack)
+    if np.any(slopes <= 0):
+        raise MeasureError("frequency does not rise with every step of vtrack")
+    centre = frequencies[at_mid[0]]
+    return (float(centre - frequencies[0]), float(frequencies[-1] - centre),
+            float(np.max(slopes) * step), slopes)
+
+
+def closest_band(frequencies, target):
+    """Band whose frequency lies closest to target, from a {band: MHz} map.
+
+    The answer must not sit at the edge of the bands tried unless that edge is
+    the end of the band code, so the search has bracketed the target.
+    """
+    if not frequencies:
+        raise MeasureError("no bands to choose from")
+    bands = sorted(frequencies)
+    values = np.array([frequencies[b] for b in bands], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("band frequencies that are not finite")
+    if np.any(np.diff(values) <= 0):
+        raise MeasureError("frequency does not rise with the band code")
+    best = bands[int(np.argmin(np.abs(values - target)))]
+    bracketed = (best != bands[0] or best == 0) and (best != bands[-1] or best == BANDS - 1)
+    return best, bracketed
+
+
+def reach_margin(low, high, target):
+    """How far target lies inside the reach from low to high, in MHz (negative when outside)."""
+    values = np.array([low, high], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a reach that is not finite")
+    if not values[1] > values[0]:
+        raise MeasureError("the reach must rise from its low to its high end")
+    return float(min(target - values[0], values[1] - target))
+
+
+def drift_run(cal, run, vdd, devices, name, start_band):
+    """Calibrate the band at one extreme and return the reach margin at the other.
+
+    The tracking loop may settle on any code at the other extreme, so the reach
+    runs from code 0 at the bottom of the vctrl window to code 127 at its top,
+    whatever code calibration chose.
+    """
+    cal_temp, cal_vcc = cal
+    run_temp, run_vcc = run
+    tried = {}
+    bands = [b for b in (start_band - 1, start_band, start_band + 1) if 0 <= b < BANDS]
+    for attempt in range(BAND_SEARCH_ROUNDS):
+        points = [Point(b, VCTRL_MID, cal_vcc, vdd, temp=cal_temp) for b in bands]
+        found = run_points(points, f"{name}_cal{attempt}", devices)
+        tried.update({p.band: found[p.key()]["frequency"] / 1e6 for p in points})
+        band, bracketed = closest_band(tried, TARGET_MHZ)
+        if bracketed:
+            break
+        bands = [band + 1] if band == max(tried) else [band - 1]
+    else:
+        raise MeasureError(f"{name}: no band brackets {TARGET_MHZ:.0f} MHz after {BAND_SEARCH_ROUNDS} rounds")
+    low = Point(band, WINDOW_LOW, run_vcc, vdd, track_volts(0), run_temp)
+    high = Point(band, WINDOW_HIGH, run_vcc, vdd, track_volts(TRACK_CODES - 1), run_temp)
+    found = run_points([low, high], f"{name}_run", devices)
+    f_low = found[low.key()]["frequency"] / 1e6
+    f_high = found[high.key()]["frequency"] / 1e6
+    return {"band": band, "calibrated": tried[band], "low": f_low, "high": f_high,
+            "margin": reach_margin(f_low, f_high, TARGET_MHZ)}
+
+
+def cpu_minutes():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (used.ru_utime + used.ru_stime) / 60
 
 
 def band_overlaps(low, high):
@@ -233,28 +520,29 @@ def main():
     vcc, vdd = where["vcc"], where["vdd"]
     print(f"dco bench at {where['name']}: vcc {vcc} V, vdd {vdd} V, {where['temp']} C", flush=True)
     devices = hbts()
-    print(f"{len(devices)} HBTs in the bench, {spice.workers()} ngspice runs at once", flush=True)
+    oxide = oxide_devices()
+    print(f"{len(devices)} HBTs and {len(oxide)} thin-oxide devices in the bench, "
+          f"{spice.workers()} ngspice runs at once", flush=True)
 
     # Collect the points
     range_points = [Point(b, v, vcc, vdd) for b in range(BANDS) for v in (VCTRL_LOW, VCTRL_HIGH)]
     kvco_points = [Point(MID_BAND, v, vcc, vdd) for v in KVCO_VCTRL if v not in (VCTRL_LOW, VCTRL_HIGH)]
     nominal = Point(MID_BAND, VCTRL_MID, vcc, vdd)
-    supply_points = [
-        Point(MID_BAND, VCTRL_MID, vcc + SUPPLY_STEP, vdd),
-        Point(MID_BAND, VCTRL_MID, vcc - SUPPLY_STEP, vdd),
-        Point(MID_BAND, VCTRL_MID, vcc, vdd + SUPPLY_STEP),
-        Point(MID_BAND, VCTRL_MID, vcc, vdd - SUPPLY_STEP),
-    ]
+    supply_points = []
+    for band, vctrl in PUSH_POINTS:
+        supply_points += [Point(band, vctrl, vcc + SUPPLY_STEP, vdd), Point(band, vctrl, vcc - SUPPLY_STEP, vdd),
+                          Point(band, vctrl, vcc, vdd + SUPPLY_STEP), Point(band, vctrl, vcc, vdd - SUPPLY_STEP)]
+    track_points = [Point(MID_BAND, VCTRL_MID, vcc, vdd, track_volts(code))
+                    for code in TRACK_SWEEP if code != TRACK_MID]
 
     # Simulate every point
-    points = kvco_points + [nominal] + supply_points + range_points
+    points = kvco_points + [nominal] + track_points + supply_points + range_points
     print(f"simulating {len(points)} points", flush=True)
-    results = run_points(points, "dco", devices)
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ngspice CPU {(used.ru_utime + used.ru_stime) / 60:.2f} min for {len(points)} points", flush=True)
+    results = run_points(points, "dco", devices, oxide)
+    print(f"ngspice CPU {cpu_minutes():.2f} min after {len(points)} points", flush=True)
 
-    def f_mhz(band, vctrl, vcc_at=vcc, vdd_at=vdd):
-        return results[Point(band, vctrl, vcc_at, vdd_at).key()]["frequency"] / 1e6
+    def f_mhz(band, vctrl, vcc_at=vcc, vdd_at=vdd, vtrack=None):
+        return results[Point(band, vctrl, vcc_at, vdd_at, vtrack).key()]["frequency"] / 1e6
 
     # Range and overlap
     low = [f_mhz(b, VCTRL_LOW) for b in range(BANDS)]
@@ -271,24 +559,75 @@ def main():
     segments = np.diff(kvco_freqs) / np.diff(KVCO_VCTRL)
     print("Kvco by segment, MHz/V: " + " ".join(f"{s:.1f}" for s in segments), flush=True)
 
-    # Pushing at mid band
-    push_vcc = (f_mhz(MID_BAND, VCTRL_MID, vcc + SUPPLY_STEP) -
-                f_mhz(MID_BAND, VCTRL_MID, vcc - SUPPLY_STEP)) / (2 * SUPPLY_STEP)
-    push_vdd = (f_mhz(MID_BAND, VCTRL_MID, vcc, vdd + SUPPLY_STEP) -
-                f_mhz(MID_BAND, VCTRL_MID, vcc, vdd - SUPPLY_STEP)) / (2 * SUPPLY_STEP)
+    # Tracking at mid band and mid vctrl
+    sweep_volts = [track_volts(code) for code in TRACK_SWEEP]
+    sweep_freqs = [f_mhz(MID_BAND, VCTRL_MID, vtrack=v) for v in sweep_volts]
+    down, up, step_max, slopes = tracking(sweep_volts, sweep_freqs, track_volts(TRACK_MID), TRACK_STEP)
+    gain = (sweep_freqs[-1] - sweep_freqs[0]) / (sweep_volts[-1] - sweep_volts[0])
+    print("tracking by code: " + " ".join(f"{c}:{f:.1f}" for c, f in zip(TRACK_SWEEP, sweep_freqs)), flush=True)
+    print("tracking gain by segment, MHz/V: " + " ".join(f"{s:.1f}" for s in slopes), flush=True)
+    print(f"tracking step from the steepest segment times {TRACK_STEP * 1e3:.2f} mV, "
+          "not from single codes", flush=True)
+
+    # Pushing with the real bias block
+    push_vcc, push_vdd = [], []
+    for band, vctrl in PUSH_POINTS:
+        push_vcc.append(pushing(f_mhz(band, vctrl, vcc + SUPPLY_STEP), f_mhz(band, vctrl, vcc - SUPPLY_STEP),
+                                SUPPLY_STEP))
+        push_vdd.append(pushing(f_mhz(band, vctrl, vcc, vdd + SUPPLY_STEP), f_mhz(band, vctrl, vcc, vdd - SUPPLY_STEP),
+                                SUPPLY_STEP))
+        print(f"pushing at band {band}, vctrl {vctrl} V: vcc {push_vcc[-1]:.2f} MHz/V, "
+              f"vdd {push_vdd[-1]:.2f} MHz/V", flush=True)
+    worst_vcc = worst_magnitude(push_vcc)
+    worst_vdd = worst_magnitude(push_vdd)
+
+    # Start-up from standby
+    nets = probe_nets(devices, oxide)
+    spice.run(startup_deck(nets, vcc, vdd, VCTRL_MID), "startup")
+    start = measure_startup(where["dir"] / "startup", oxide)
+    print(f"start-up to {START_FRACTION:.0%} of {start['swing'] * 1e3:.0f} mVpp", flush=True)
+
+    # Drift between the extremes, both ways
+    start_band = int(np.argmin(np.abs((np.array(low) + np.array(high)) / 2 - TARGET_MHZ)))
+    # Each drift step is a single deck, so two directions at once never exceed two ngspice runs.
+    jobs = {"cold_to_hot": (COLD, HOT), "hot_to_cold": (HOT, COLD)}
+    with ThreadPoolExecutor(max_workers=min(2, spice.workers())) as pool:
+        futures = {name: pool.submit(drift_run, cal, run, vdd, devices, f"drift_{name}", start_band)
+                   for name, (cal, run) in jobs.items()}
+        drifts = {name: future.result() for name, future in futures.items()}
+    for name, found in drifts.items():
+        code = TRACK_MID + (TARGET_MHZ - found["calibrated"]) / (gain * TRACK_STEP)
+        print(f"drift {name.replace('_', ' ')}: band {found['band']} at {found['calibrated']:.1f} MHz, "
+              f"code near {code:.0f}, then reach {found['low']:.1f} to {found['high']:.1f} MHz, "
+              f"margin {found['margin']:.1f} MHz", flush=True)
+    margin = min(found["margin"] for found in drifts.values())
 
     # Stress and operating point
     worst = max(results.values(), key=lambda r: r["vce"])
     print(f"largest Vce in {worst['vce_device']}", flush=True)
+    stressed = max(list(results.values()) + [start], key=lambda r: r["oxide"])
+    print(f"largest thin-oxide stress in {stressed['oxide_device']}", flush=True)
     centre = results[nominal.key()]
+    print(f"ngspice CPU {cpu_minutes():.2f} min for the whole bench", flush=True)
 
     print(f"fmin_ghz = {low[0] / 1e3:.4f}")
     print(f"fmax_ghz = {high[-1] / 1e3:.4f}")
     print(f"overlap_min_mhz = {float(np.min(overlaps)):.2f}")
     print(f"kvco_mhz_per_v = {kvco:.2f}")
     print(f"kvco_spread_pct = {spread:.2f}")
-    print(f"pushing_vcc_mhz_per_v = {push_vcc:.2f}")
-    print(f"pushing_vdd_mhz_per_v = {push_vdd:.2f}")
+    print(f"pushing_vcc_mhz_per_v = {worst_vcc:.2f}")
+    print(f"pushing_vdd_mhz_per_v = {worst_vdd:.2f}")
+    print(f"push_vcc_max_mhzv = {abs(worst_vcc):.2f}")
+    print(f"push_vdd_max_mhzv = {abs(worst_vdd):.2f}")
+    print(f"oxide_max_v = {stressed['oxide']:.3f}")
+    print(f"startup_ns = {start['delay'] * 1e9:.2f}")
+    print(f"track_gain_mhz_per_v = {gain:.1f}")
+    print(f"track_down_mhz = {down:.2f}")
+    print(f"track_up_mhz = {up:.2f}")
+    print(f"track_step_max_mhz = {step_max:.3f}")
+    for name, found in drifts.items():
+        print(f"drift_{name}_mhz = {found['margin']:.2f}")
+    print(f"drift_margin_mhz = {margin:.2f}")
     print(f"vce_max_v = {worst['vce']:.3f}")
     print(f"tank_amplitude_mvpp = {centre['swing'] * 1e3:.1f}")
     print(f"dco_current_ma = {centre['current'] * 1e3:.3f}")
@@ -297,6 +636,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, MeasureError, netlist.NetlistError) as failure:
+    except (spice.SimulationError, MeasureError, netlist.NetlistError, ValueError) as failure:
         print(f"dco bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -25,7 +25,7 @@ STEP_PS = 0.5
 # every block in the deck, with the bench nets on its ports
 BLOCKS = [
     ("xbias", "bias", ["ibias_dco", "ibias_buf", "ibias_pa", "ibias_sampler", "ibias_pump", "ibias_ref",
-                       "ibias_hp", "ibias_drv", "vdd_bias", "vcc_bias", "0"]),
+                       "ibias_hp", "ibias_drv", "ibias_clk", "ibias_tune", "ibias_win", "vdd_bias", "vcc_bias", "0"]),
     ("xlevel_driver", "level_up", ["driver_on", "driver_on_hv", "vdd", "vcc", "0"]),
     ("xlevel_osc", "level_up", ["osc_on", "osc_on_hv", "vdd", "vcc", "0"]),
     ("xdriver", "cml_driver", ["tank_p", "tank_n", "clk_p", "clk_n", "driver_on_hv",
@@ -63,6 +63,9 @@ xload_sampler ibias_sampler ibias_sampler 0 0 sg13_hv_nmos w=2u l=0.5u
 xload_pump ibias_pump ibias_pump 0 0 sg13_hv_nmos w=2u l=0.5u
 xload_ref ibias_ref ibias_ref 0 0 sg13_hv_nmos w=2u l=0.5u
 xload_hp ibias_hp ibias_hp 0 0 sg13_hv_nmos w=2u l=0.5u
+xload_clk ibias_clk ibias_clk 0 0 sg13_hv_nmos w=2u l=0.5u
+xload_tune ibias_tune ibias_tune 0 0 sg13_hv_nmos w=2u l=0.5u
+xload_win ibias_win ibias_win 0 0 sg13_hv_nmos w=2u l=0.5u
 
 * lane and counter clock loads
 rlane clk_p clk_n 100

@@ -45,6 +45,9 @@ T_LOOP = {"typ": 100.0, "slow": 40.0, "fast": 40.0}
 T_STEP = T_CLOSE - 1.0
 STEP_PS = 75.0
 
+# tracking code held at mid-range through the run
+TRACK_MID = 64
+
 
 def behavioural_blocks(names):
     """Subcircuits of the behavioural library named, with its models."""
@@ -136,12 +139,19 @@ def deck_text(corner, band, vctrl, swapped, hbts, t_stop_ns, sampler_ics, nodese
         "rref_source ref_block ref 50",
         # lane load
         "rload clk_p clk_n 100",
-        f"vvpreset vpreset 0 {vctrl}",
     ]
     for i, bit in enumerate(bits):
         lines.append(control(f"band{i}", f"band{i}", [(0, bit)], vdd))
+    for i, bit in enumerate((TRACK_MID >> i) & 1 for i in range(7)):
+        lines.append(control(f"track{i}", f"track{i}", [(0, bit)], vdd))
     lines += [
         control("osc_on", "osc_on", [(0, 1)], vdd),
+        control("clock_on", "clock_on", [(0, 1)], vdd),
+        control("window_on", "window_on", [(0, 1)], vdd),
+        # mid-range preset, frozen samplers released
+        control("preset_sel", "preset_sel", [(0, 0)], vdd),
+        control("freeze", "freeze", [(0, 0)], vdd),
+        control("ac_zero", "ac_zero", [(0, 0)], vdd),
         control("driver_on", "driver_on", [(0, 1)], vdd),
         control("helper_on", "helper_on", [(0, 1)], vdd),
         control("div_rst", "div_rst", [(0, 1), (T_DIVIDER_RESET, 0)], vdd),
@@ -151,8 +161,10 @@ def deck_text(corner, band, vctrl, swapped, hbts, t_stop_ns, sampler_ics, nodese
         # 8 ns to settle, so it is on well before the step
         control("loop_on", "loop_on", [(0, 0), (T_PUMP_ON, 1)], vdd),
         control("flag_clear", "flag_clear", [(0, 1), (T_CLOSE + 5, 0)], vdd),
-        "xchip ref clk_p clk_n band0 band1 band2 band3 band4 osc_on run_req loop_on preset_on",
-        "+ vpreset helper_on driver_on flag_clear div_rst flag_up flag_dn ref16 vdd vcc vss girdclk_analog",
+        "xchip ref clk_p clk_n band0 band1 band2 band3 band4",
+        "+ track0 track1 track2 track3 track4 track5 track6 osc_on clock_on run_req",
+        "+ loop_on preset_on preset_sel freeze ac_zero window_on helper_on driver_on flag_clear div_rst",
+        "+ flag_up flag_dn below above present ref16 vdd vcc vss girdclk_analog",
         # kick the tank out of its balanced operating point
         f"ikick xchip.tank_n xchip.tank_p pulse(0 2m {T_KICK}n 10p 10p 50p 1)",
     ]
@@ -222,10 +234,12 @@ def prerun_text(corner, shift_ps):
     lines = [
         f"vvdd vdd 0 {vdd}",
         f"vvcc vcc 0 {vcc}",
-        "xbias ibias_dco ibias_buf ibias_pa ibias_sampler ibias_pump ibias_ref ibias_hp ibias_drv vdd vcc 0 bias",
+        "xbias ibias_dco ibias_buf ibias_pa ibias_sampler ibias_pump ibias_ref ibias_hp ibias_drv ibias_clk ibias_tune ibias_win vdd vcc 0 bias",
         "xload_dco ibias_dco ibias_dco 0 0 sg13_hv_nmos w=2u l=0.5u",
         "xload_hp ibias_hp ibias_hp 0 0 sg13_hv_nmos w=2u l=0.5u",
         "xload_drv ibias_drv ibias_drv 0 0 sg13_hv_nmos w=2u l=0.5u",
+        "xload_tune ibias_tune ibias_tune 0 0 sg13_hv_nmos w=2u l=0.5u",
+        "xload_win ibias_win ibias_win 0 0 sg13_hv_nmos w=2u l=0.5u",
         # tank stand-in behind the tank's impedance, starting at a peak: with
         # the tank balanced, the counter's operating point fails at the slow
         # corner, so the prerun moves the reference instead of the clock
@@ -242,7 +256,13 @@ def prerun_text(corner, shift_ps):
         "xref ref vcm ibias_ref vdd 0 ref_input",
         f"vrun run_source 0 pwl(0 0 {PRERUN_RUN_NS}n 0 {PRERUN_RUN_NS + 0.05}n {vdd})",
         "rrun run_source run 200",
-        "xphases ck_p ck_n ref vcm run s0 s1 s3 s4 s5 s7 phi0 ibias_pa ibias_sampler vcc vdd 0 phase_array",
+        f"vclock_on clock_on 0 {vdd}",
+        "xlevel_clock clock_on clock_on_hv vdd vcc 0 level_up",
+        "xregulator vclk clock_on_hv ibias_clk vcc 0 clock_regulator",
+        "vfreeze freeze 0 0",
+        "vac_zero ac_zero 0 0",
+        "xphases ck_p ck_n ref vcm run freeze ac_zero s0 s1 s3 s4 s5 s7 phi0 ibias_pa ibias_sampler",
+        "+ vclk vcc vdd 0 phase_array",
         "xw_phi0 phi0 0 cparasitic c=12f",
         # the pump's inputs load the samplers
         "vout out 0 0.625",
@@ -328,6 +348,19 @@ def node_voltages(log):
     return voltages
 
 
+# vclk held by a source in place of the regulator, for a first operating point
+HELD_REGULATOR = """.subckt clock_regulator vclk en ibias vcc vss
+vheld vclk vss 1.2
+rheld ibias vss 30k
+.ends clock_regulator
+"""
+
+
+def held_netlist(netlist):
+    """The deck's cells with clock_regulator replaced by a held vclk."""
+    return drop(netlist, ["clock_regulator"]) + HELD_REGULATOR
+
+
 def operating_point(corner, netlist, band, vctrl):
     """Node voltages of the whole deck at its starting point.
 
@@ -339,17 +372,21 @@ def operating_point(corner, netlist, band, vctrl):
     The sampler hold nodes are left free here, because forcing them stopped
     this operating point at the slow corner.
 
-    At 105 C the bias block's HBTs can stop every aid. The deck is then
-    solved at 27 C with the same models and supplies first, and that
-    solution seeds the corner's own temperature.
+    With clock_regulator in the deck, gmin and source stepping fail at the
+    slow and fast corners, while the same deck with vclk held by a source
+    solves at once. That solution seeds the whole deck first. At 105 C the
+    bias block's HBTs can stop every aid, so the held deck is also tried at
+    27 C with the same models and supplies, seeding the corner's own
+    temperature.
     """
     body, _ = deck_text(corner, band, vctrl, [], [], 1.0, [])
     header = Path(corner["header"]).read_text()
+    held = held_netlist(netlist)
 
-    def attempt(name, aid, header_text, seeds=()):
+    def attempt(name, aid, header_text, seeds=(), cells=netlist):
         nodesets = "".join(f".nodeset v({node})={value:.6g}\n" for node, value in seeds)
         control = f".option {aid}\n.control\nop\nprint all\n.endc"
-        text = (f"* girdclk operating point\n{header_text}\n{netlist}\n{nodesets}"
+        text = (f"* girdclk operating point\n{header_text}\n{cells}\n{nodesets}"
                 + re.sub(r"\.control.*\.endc", control, body, flags=re.S) + "\n.end\n")
         try:
             log = spice.run(text, name, timeout_s=10 * 60)
@@ -360,23 +397,24 @@ def operating_point(corner, netlist, band, vctrl):
         print(f"{name} with {aid}: {len(voltages)} node voltages", flush=True)
         return voltages
 
-    voltages = attempt("operating_point0", OP_AIDS[0], header)
-    if voltages:
-        return voltages
-
-    # temperature continuation
-    seeds = attempt("operating_point_room", OP_AIDS[0], header_at(header, ROOM_TEMPERATURE))
+    # held vclk first, at the corner or from room temperature
+    seeds = attempt("operating_point_held", OP_AIDS[0], header, cells=held)
+    if not seeds:
+        room = attempt("operating_point_held_room", OP_AIDS[0], header_at(header, ROOM_TEMPERATURE),
+                       cells=held)
+        if room:
+            seeds = attempt("operating_point_held_seeded", OP_AIDS[0], header, room.items(), cells=held)
     if seeds:
         voltages = attempt("operating_point_seeded", OP_AIDS[0], header, seeds.items())
         if voltages:
             return voltages
 
-    for k, aid in enumerate(OP_AIDS[1:], 1):
+    for k, aid in enumerate(OP_AIDS):
         voltages = attempt(f"operating_point{k}", aid, header)
         if voltages:
             return voltages
     raise MeasureError(f"no operating point with any of {', '.join(OP_AIDS)}, "
-                       f"nor seeded from {ROOM_TEMPERATURE:g} C")
+                       f"nor seeded from a held vclk")
 
 
 # The tank starts in about 3 ns, but its bias creeps for tens of ns once it
@@ -386,9 +424,9 @@ FREQUENCY_TO_NS = T_RUN - 0.5
 
 
 def deck_frequency(corner, netlist, band, vctrl, nodesets):
-    """Oscillator frequency of the whole deck, held at vctrl by the preset, before the restart."""
+    """Oscillator frequency of the whole deck, held by the preset, before the restart."""
     body, _ = deck_text(corner, band, vctrl, [], [], FREQUENCY_TO_NS, [], nodesets, open_loop=True)
-    name = f"frequency_v{int(round(vctrl * 10000)):05d}"
+    name = f"frequency_band{band:02d}"
     text = f"* girdclk open-loop frequency\n.include \"{corner['header']}\"\n{netlist}\n{body}\n.end\n"
     spice.run(text, name, timeout_s=15 * 60)
     data = spice.read_wrdata(corner["dir"] / name / "tank.txt")
@@ -396,19 +434,31 @@ def deck_frequency(corner, netlist, band, vctrl, nodesets):
     return frequency(data["time"], tank, 0.0, FREQUENCY_FROM_NS * 1e-9)
 
 
-def preset_from_deck(corner, netlist, band, vctrl, kvco, nodesets):
-    """vctrl that puts the whole deck's own oscillator at 10 GHz.
+def band_from_deck(corner, netlist, band, kvco, nodesets):
+    """Band nearest 10 GHz for the whole deck at its mid-range preset, and its 10 GHz vctrl.
 
     The band pick uses the oscillator bench, whose loads differ a little from
-    the deck's, and a preset some MHz off leaves a slow tail after the loop
-    closes. One whole-deck run at the picked vctrl corrects it along Kvco.
+    the deck's. vpreset comes from tune_dac at mid-range, so the loop closes
+    with whatever frequency error that band leaves, as it does after a
+    calibration. One more run on the next band is made when the first is
+    more than half a band step from 10 GHz.
     """
-    f = deck_frequency(corner, netlist, band, vctrl, nodesets)
-    error = f - TARGET_HZ
-    print(f"whole deck at {vctrl:.4f} V: {f / 1e9:.5f} GHz, {error / 1e6:+.2f} MHz from 10 GHz",
-          flush=True)
-    print(f"preset_error_mhz = {error / 1e6:.2f}")
-    return clamped(vctrl - error / kvco)
+    errors = {}
+    for attempt in range(2):
+        f = deck_frequency(corner, netlist, band, VCTRL_MID, nodesets)
+        errors[band] = f - TARGET_HZ
+        print(f"whole deck on band {band} at its preset: {f / 1e9:.5f} GHz, "
+              f"{errors[band] / 1e6:+.2f} MHz from 10 GHz", flush=True)
+        neighbour = band - 1 if errors[band] > 0 else band + 1
+        if attempt or not 0 <= neighbour <= 31 or neighbour in errors:
+            break
+        step = abs(frequency_of(neighbour, VCTRL_MID, ()) - frequency_of(band, VCTRL_MID, ()))
+        if abs(errors[band]) <= step / 2:
+            break
+        band = neighbour
+    band = min(errors, key=lambda b: abs(errors[b]))
+    print(f"preset_error_mhz = {errors[band] / 1e6:.2f}")
+    return band, clamped(VCTRL_MID - errors[band] / kvco)
 
 
 def main():
@@ -453,7 +503,9 @@ def main():
         ics = sampler_lock_values(corner, netlist, args.reuse_prerun)
     start = {} if swapped else operating_point(corner, netlist, band, vctrl)
     if not swapped and args.vctrl is None:
-        vctrl = preset_from_deck(corner, netlist, band, vctrl, kvco, list(start.items()))
+        band, vctrl = band_from_deck(corner, netlist, band, kvco, list(start.items()))
+    if "xchip.vpreset" in start:
+        print(f"vpreset_v = {start['xchip.vpreset']:.4f}")
     body, saved = deck_text(corner, band, vctrl, swapped, hbts, t_stop, ics,
                             list(start.items()))
     text = f"* girdclk closed loop\n{header}{deck_body}{body}\n.end\n"
@@ -484,7 +536,7 @@ def main():
     vce, where = largest_vce(t, hbts, voltages, t_from=t_from) if hbts else (None, None)
 
     print(f"band = {band}")
-    print(f"vpreset_v = {vctrl:.4f}")
+    print(f"vctrl_lock_estimate_v = {vctrl:.4f}")
     print(f"lock_point_ps = {np.mean(errors[-SETTLE_CYCLES:]) * 1e12:.2f}")
     print(f"lock_drift_ps = {drift(errors, SETTLE_CYCLES) * 1e12:.3f}")
     print(f"start_error_ps = {start_error(errors, SETTLE_CYCLES) * 1e12:.2f}")

@@ -326,3 +326,153 @@ more).
      - Size the tap at about 90 mV and check it at every corner on the
        oscillator bench.
      - tune_dac and the tracking rows: *planned*.
+
+Review of the first transistor loop
+-----------------------------------
+
+The first transistor loop was read block by block, its typical-corner run was
+read cycle by cycle, and the tank's drift over temperature was simulated on the
+oscillator bench's circuit. The revised plan then went to one reviewer who saw
+only the requirements, the plan and the netlists. T15 comes from a clean-clone
+CI run. The figures in the last column are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - An 80 ps step drove all six transconductors into saturation. vctrl
+       clipped at the pump's compliance for 15 cycles, C1 wound up and the
+       error overshot to -27 ps, still drifting 2.8 ps after 60 ns. The pivot
+       passed only a third of the sine's slope, because its NMOS track switch
+       lost overdrive as the reference rose.
+     - high
+     - The pump turns on within 8 ns and leaves saturation in 2.4 ns. The
+       step is 75 ps and sends vctrl away from its nearer end. The samplers
+       track through wider transmission gates on a larger track capacitor, and
+       the loop bench takes the band from the whole deck's own frequency at
+       tune_dac's mid-range preset.
+     - Loop bench ``lock_typ``. Sampler bench gains and settling
+       (``sampler_weights``, ``sampler_settling``), not met and listed in
+       ``signoff/pending``. ``model_agreement``: *planned*.
+   * - T2
+     - The phase converters moved the sampling instants by about -200 ps/V
+       of vdd and -120 ps/V of vcc, 4 ps of periodic jitter for 20 mVpp.
+     - high
+     - ``clock_regulator`` makes vclk from vcc through an npn13G2 follower
+       on a filtered two-Vbe reference. The converters and the samplers'
+       clock stages run from vclk, the converters' tail is referenced to
+       vclk over rppd, and the counter's and buffer's tails take the bias
+       block's PTAT plus Vbe/R sum.
+     - Clock bench rows ``clock_vdd_sensitivity``, ``clock_vcc_sensitivity``,
+       ``clock_vclk_rejection``. ``supply_pj_vdd`` and ``supply_pj_vcc``:
+       *planned*.
+   * - T3
+     - vdd pushed the oscillator by -139 to -173 MHz/V, 3.5 times its
+       budget.
+     - high
+     - The oscillator's reference is the PTAT plus Vbe/R sum on vcc, the
+       tail, base sink and tap sink are cascoded, and the band inverters run
+       from a tap.
+     - Oscillator bench rows ``pushing_vdd`` and ``pushing_vcc``.
+   * - T4
+     - The tank drifts 70 MHz from -40 to 105 C at a fixed band and vctrl,
+       more than the main varactor's half range.
+     - high
+     - A three-slice thick-oxide tracking varactor on vtrack, from a 7-bit
+       current-steering DAC in ``tune_dac`` through a 10 kHz low-pass.
+     - Oscillator bench rows ``track_range_down``, ``track_range_up``,
+       ``track_step`` and ``drift_margin``. The model's drift cases:
+       *planned*.
+   * - T5
+     - vpreset was a bench source.
+     - medium
+     - ``tune_dac`` buffers two ladder taps, mid-range and half a band step
+       below it.
+     - Tuning bench row ``tuning_preset_levels``. The loop deck takes vpreset from
+       ``tune_dac``.
+   * - T6
+     - In the ac samplers the hold switch closed while the track switch was
+       still half on, so the hold node saw the live reference for about
+       20 ps, and the gains were far from the cosine weights.
+     - medium
+     - Track and hold gates are interlocked, each switch closing only after
+       both halves of the other are sensed off.
+     - Sampler bench effective phases and ``sampler_weights``, not met and
+       listed in ``signoff/pending``.
+   * - T7
+     - The whole deck ran at about 22 s of CPU a simulated ns, so a settling
+       run at every corner would pass 30 minutes.
+     - medium
+     - The slow and fast corners run a 40 ns check of the step's first
+       part until the fitted model's settling run stands in.
+     - Loop bench CPU in the README. The row ``lock`` at slow and fast stays
+       in ``signoff/pending``.
+   * - T8
+     - A restart left phase 0 up to +311 ps from its crossing at the fast
+       corner, 89 ps from the detector's unstable point.
+     - medium
+     - The logic takes the majority of the flags over a window. The
+       restart offset must stay within 300 ps.
+     - Helper bench restart error (``restart_offset`` in
+       ``signoff/pending``). Logic bench restarts from -300 and +300 ps:
+       *planned*.
+   * - T9
+     - In standby the samplers' switches stopped wherever their gates fell,
+       so the hold nodes drifted toward the reference's mean and a wake
+       began about 10 ps off.
+     - high
+     - freeze opens both switches of every sampler from vdd-level gates,
+       whatever the clock and vclk do. ac_zero holds the ac-coupled outputs
+       at vcm.
+     - Sampler bench ``sampler_freeze_drift``, not yet measured and listed in
+       ``signoff/pending``. Model wake row: *planned*.
+   * - T10
+     - osc_on grounded the tail gate and its 2 pF filter, which took about
+       70 ns to recharge, so the counter was released before the oscillator
+       ran.
+     - high
+     - Standby opens a thick-oxide switch in series with the tail, and the
+       tail gate, its filter, the taps and the base bias stay biased.
+     - Oscillator bench row ``startup``.
+   * - T11
+     - A lost reference went unseen in standby and at power-up, when no clock
+       runs.
+     - medium
+     - ``ref_detect`` pumps on ref/4 into an RC and a comparator, with no
+       clock.
+     - Tuning bench row ``tuning_reference_lost``. Logic bench cases:
+       *planned*.
+   * - T12
+     - Twenty sampler samples at 3 minutes each would take 60 CPU minutes.
+     - medium
+     - Two runs a sample, a short one for the held voltages and a measuring
+       one started there with .ic.
+     - Sampler bench CPU a sample, in the README.
+   * - T13
+     - An hv NMOS follower for vclk would need 2.2 to 2.35 V of gate at the
+       slow corner against 2.375 V of vcc.
+     - medium
+     - The pass device is an npn13G2 follower.
+     - Clock bench row ``clock_headroom``.
+   * - T14
+     - The ac-coupled pump inputs sit on 1.5 to 15 GOhm, so 1 pA of leakage
+       at 105 C offsets them by up to 15 mV, which a run that starts them at
+       vcm cannot show.
+     - medium
+     - The sampler bench takes these nodes from the operating point at the
+       corner's temperature.
+     - Sampler bench at the slow corner and ``static_phase``.
+   * - T15
+     - A clean-clone CI run failed when benches that started their own
+       worker pools overran their minutes on the shared cores.
+     - high
+     - Every bench runs one ngspice run at a time unless GIRDCLK_WORKERS is
+       set, and each bench's minutes are at least twice its time in a whole
+       CI run.
+     - Each bench's time in the README's CI table.

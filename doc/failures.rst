@@ -339,3 +339,89 @@ No operating point at 105 C
    and either solution, given as .nodeset, leads ngspice to the 105 C
    operating point. The loop bench now tries this continuation after the
    first aid fails.
+
+The bias core moved the sampling instants and the oscillator
+   Every tap of the bias block was a copy of the constant-gm core on vdd,
+   whose current moves about 9% for 0.1 V of vdd. Through the oscillator's
+   tail and taps this pushed the oscillator by about -186 MHz/V, and through
+   the counter's and buffer's tails it moved the sampling instants by about
+   48 ps/V (clock bench, signoff sim, typ). The oscillator, counter, buffer
+   and tuning references now take 0.4 of the PTAT current and 0.6 of the
+   Vbe over R current, both on vcc, as the driver's reference did already.
+
+The regulator's reference sagged and followed vcc
+   The first clock_regulator fed its follower's base through a resistor, and
+   at the slow corner the follower's 5 mA load drew half the reference
+   current as base current, so vclk sagged by 0.26 V. A shunt HBT now holds
+   the reference node. Its current copied the PTAT pair's diode, which moves
+   three times as much as the degenerated side when vcc unbalances the PMOS
+   pair, so vclk rejected vcc by only 18 dB at 1 MHz. The copy now comes from
+   the degenerated side (24.6 dB at slow, hand deck, schematic).
+
+The converters followed vdd and vcc through their bias
+   The converters' currents came from the counter's bias pin, which moves
+   0.14 V per volt of vdd, so the converter alone moved its edge by about
+   -85 ps/V although nothing in it ran from vdd. Its tail is now set by rppd
+   from vclk. The two-Vbe level shift left the tail at 0.08 to 0.15 V, so the
+   tail current followed the counter's common mode and vcc. One Vbe and a
+   bypassed rppd divider now pass half of the common-mode change and leave
+   about 0.2 V on the tail.
+
+Thin-oxide varactor slices could not reach the top of vctrl
+   A slice that turns over at vctrl 0.95 V needs about 1.4 V of gate bias,
+   and with the tank's swing its gate to bulk passed 1.5 V. The two upper
+   main slices and the tracking varactor are thick oxide. Wide single-finger
+   thick-oxide varactors have a Q near 2 in the kit's model, which cut the
+   tank swing to 1.08 Vpp, so they are split into fingers of 2 um or less
+   with m. Under the large swing they turn over lower than their
+   small-signal threshold suggests, and their taps were moved up by a
+   quarter and a half step.
+
+A switch-tree DAC would have slowed the loop run by 60%
+   The first vtrack DAC selected one of 128 ladder taps through a tree of
+   about 250 MOS switches. tune_dac with the bias block alone cost 12.6 s of
+   CPU per simulated ns at 2 ps steps, against about 20 s for the whole loop
+   deck, and its floating tree nodes sent operating points into gmin
+   stepping. vtrack now comes from seven cascoded binary current sinks,
+   each one instance with m, whose unit current is a ladder tap over rppd.
+   Its first reference loop rang at about 1 MHz after a code step, from the
+   Miller capacitor's right-half-plane zero, until a 25 kOhm rppd was put in
+   series with it.
+
+The samplers' track switch lags the reference at vcm
+   At vcm, near 0.57 V, a transmission gate driven to 1.2 V has both halves
+   barely above threshold, the NMOS weakened by body effect. The track node
+   lags the reference by about 70 ps at mid-level and less near the peaks,
+   so the 45 degree samplers see another effective phase than the pivot
+   (sampler bench, signoff sim, typ: weights -45% to +35%, settling in 5
+   cycles). This is not fixed. A bootstrapped track gate held below 1.5 V
+   is the next step.
+
+vcc still moves the sampling instants at the slow corner
+   At the slow corner the clock path moves the instants by about 900 ps per
+   volt of vclk, and the regulator passes 0.06 V/V of vcc at dc (24.5 dB), so
+   vcc alone moves them by about 50 ps/V. The bench read 117 ps/V there, with
+   the restart's settling still in its windows (clock bench, signoff sim,
+   schematic). The attempts on the clock rows were a converter biased from
+   the counter's pin (-85 ps/V of vdd at typ), a tail from vclk with a
+   crossed pair (-48.6 ps/V), and a divider level shift with the counter's
+   and buffer's tails on the PTAT plus Vbe/R sum (1.9 ps/V of vdd and
+   15.2 ps/V of vcc at typ). The slow corner needs about 40 dB of dc
+   rejection, or a clock path less sensitive to vclk. The bench's operating
+   point at the fast corner fails in the bias block's HBT start-up at -40 C.
+
+The whole deck's operating point failed with the regulator
+   With clock_regulator in the loop deck, gmin and source stepping failed at
+   the slow and fast corners and the transient operating point ran past its
+   10 minutes. The same deck with vclk held by a source, the regulator taken
+   out, solved at once, and its node voltages given as .nodeset let the whole
+   deck solve by gmin stepping (hand decks, fast corner). The loop bench now
+   solves the held deck first.
+
+One code of the steering DAC solves low
+   In the tuning bench at the typical corner, code 121 of the vtrack DAC
+   solves 16.6 mV low, below code 120, while both of the DAC's amplifiers
+   sit within 1 mV of their taps, and a fresh operating point gives the same
+   value (signoff sim, schematic). The hand decks of the same block, which
+   did not reset vdd before each code, were monotonic at every code. The
+   cause is not found, and the bench stops on it instead of printing a DNL.

@@ -1,6 +1,7 @@
 """SPICE netlist reading for the benches."""
 
 HBT_MODELS = ("npn13g2", "npn13g2l", "npn13g2v", "npn13g2_5t", "npn13g2l_5t", "npn13g2v_5t")
+THIN_OXIDE_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 
 class NetlistError(ValueError):
@@ -99,3 +100,8 @@ def hbt_terminals(text, top, path):
     come back as ngspice names such as xchip.xdco.tail.
     """
     return [(name, nets[0], nets[2]) for name, nets in instances_of(text, top, path, HBT_MODELS)]
+
+
+def thin_oxide_terminals(text, top, path):
+    """Drain, gate, source and bulk nets of every thin-oxide MOS below one instance."""
+    return [(name, *nets[:4]) for name, nets in instances_of(text, top, path, THIN_OXIDE_MODELS)]

@@ -74,3 +74,26 @@ def largest_vce(t, hbts, voltages, t_from=None):
     if where is None:
         raise MeasureError("no HBTs to judge")
     return worst, where
+
+
+def largest_oxide_stress(t, devices, voltages, t_from=None):
+    """Largest voltage between any two terminals of the devices, and which device.
+
+    devices are (name, drain, gate, source, bulk) as thin_oxide_terminals gives them.
+    """
+    t = np.asarray(t, dtype=float)
+    window = np.ones(t.size, bool) if t_from is None else t >= t_from
+    worst, where = -np.inf, None
+    for name, *nets in devices:
+        try:
+            waves = [np.asarray(voltages[net], dtype=float)[window] for net in nets]
+        except KeyError as missing:
+            raise MeasureError(f"no waveform for {missing} of {name}") from None
+        for first in range(len(waves)):
+            for second in range(first + 1, len(waves)):
+                peak = float(np.max(np.abs(waves[first] - waves[second])))
+                if peak > worst:
+                    worst, where = peak, name
+    if where is None:
+        raise MeasureError("no thin-oxide devices to judge")
+    return worst, where

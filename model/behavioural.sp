@@ -19,7 +19,7 @@ rleak ct vss 1e9
 .ends coil
 
 * oscillator as a time-error integrator
-.subckt dco tank_p tank_n ct vctrl band0 band1 band2 band3 band4 osc_on ibias vcc vdd vss
+.subckt dco tank_p tank_n ct vctrl vtrack band0 band1 band2 band3 band4 osc_on ibias vcc vdd vss
 .param fnominal=10e9 fbottom=9.2e9 fstep=52e6 kvco=145e6 vmid=0.625 amplitude=0.4
 bcode code 0 v='u(v(band0)-0.6) + 2*u(v(band1)-0.6) + 4*u(v(band2)-0.6) + 8*u(v(band3)-0.6) + 16*u(v(band4)-0.6)'
 bfrequency freq 0 v='(fbottom + fstep*v(code) + kvco*(v(vctrl)-vmid))*1e-9'
@@ -32,6 +32,7 @@ bp tank_p 0 v='v(vcc) + amplitude*u(v(osc_on)-0.6)*sin(2*pi*fnominal*(time + v(e
 bn tank_n 0 v='v(vcc) - amplitude*u(v(osc_on)-0.6)*sin(2*pi*fnominal*(time + v(error)*1e-12))'
 rbias ibias vss 30k
 rct ct vcc 1
+rtrack vtrack vss 1e9
 .ends dco
 
 .subckt cml_buffer in_p in_n out_p out_n en ibias vcc vss
@@ -41,7 +42,8 @@ rbias ibias vss 30k
 .ends cml_buffer
 
 * Johnson counter, converters and two-stage samplers
-.subckt phase_array ck_p ck_n ref vcm run s0 s1 s3 s4 s5 s7 phi0 ibias ibias_sampler vcc vdd vss
+.subckt phase_array ck_p ck_n ref vcm run freeze ac_zero s0 s1 s3 s4 s5 s7 phi0 ibias ibias_sampler
++ vclk vcc vdd vss
 .param csample=100f cac=1p rac=1meg
 bck ckl 0 v='0.6 + 5*(v(ck_p)-v(ck_n))'
 abck [ckl run] [ckd rund] bh_adc
@@ -149,7 +151,8 @@ bout 0 out i='u(v(en)-0.6)*30u*(u(v(up)-0.6) - u(v(dn)-0.6))'
 rbias ibias vss 30k
 .ends helper_pump
 
-.subckt bias ibias_dco ibias_buf ibias_pa ibias_sampler ibias_pump ibias_ref ibias_hp ibias_drv vdd vcc vss
+.subckt bias ibias_dco ibias_buf ibias_pa ibias_sampler ibias_pump ibias_ref ibias_hp ibias_drv
++ ibias_clk ibias_tune ibias_win vdd vcc vss
 idco vcc ibias_dco 20u
 isampler vcc ibias_sampler 20u
 ibuf vcc ibias_buf 20u
@@ -158,6 +161,9 @@ ipump vcc ibias_pump 20u
 iref vcc ibias_ref 20u
 ihp vcc ibias_hp 20u
 idrv vcc ibias_drv 20u
+iclk vcc ibias_clk 20u
+itune vcc ibias_tune 20u
+iwin vcc ibias_win 20u
 .ends bias
 
 .subckt cml_driver in_p in_n clk_p clk_n en ibias vcc vss

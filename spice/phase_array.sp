@@ -1,5 +1,6 @@
 * Phase array
-.subckt phase_array ck_p ck_n ref vcm run s0 s1 s3 s4 s5 s7 phi0 ibias ibias_sampler vcc vdd vss
+.subckt phase_array ck_p ck_n ref vcm run freeze ac_zero s0 s1 s3 s4 s5 s7 phi0 ibias ibias_sampler
++ vclk vcc vdd vss
 
 * counter
 xcounter ck_p ck_n run p0 p1 p2 p3 p4 p5 p6 p7 ibias vcc vdd vss johnson_counter
@@ -7,20 +8,20 @@ xcounter ck_p ck_n run p0 p1 p2 p3 p4 p5 p6 p7 ibias vcc vdd vss johnson_counter
 * converters
 * Phase 0 is the counter output that rises sixth after run, so a restart puts
 * its falling edge, the pivot's sampling instant, just after a zero crossing.
-xconv0 p6 p2 phi0 ibias vcc vdd vss phase_converter
-xconv1 p7 p3 ph1 ibias vcc vdd vss phase_converter
-xconv3 p1 p5 ph3 ibias vcc vdd vss phase_converter
-xconv4 p2 p6 ph4 ibias vcc vdd vss phase_converter
-xconv5 p3 p7 ph5 ibias vcc vdd vss phase_converter
-xconv7 p5 p1 ph7 ibias vcc vdd vss phase_converter
+xconv0 p6 p2 phi0 ibias vclk vcc vdd vss phase_converter
+xconv1 p7 p3 ph1 ibias vclk vcc vdd vss phase_converter
+xconv3 p1 p5 ph3 ibias vclk vcc vdd vss phase_converter
+xconv4 p2 p6 ph4 ibias vclk vcc vdd vss phase_converter
+xconv5 p3 p7 ph5 ibias vclk vcc vdd vss phase_converter
+xconv7 p5 p1 ph7 ibias vclk vcc vdd vss phase_converter
 
 * samplers
-xpivot ref phi0 s0 vdd vss sampler_pivot
-xsample1 ref ph1 s1 vcm vbp vdd vss sampler_ac
-xsample3 ref ph3 s3 vcm vbp vdd vss sampler_ac
-xsample4 ref ph4 s4 vcm vbp vdd vss sampler_ac
-xsample5 ref ph5 s5 vcm vbp vdd vss sampler_ac
-xsample7 ref ph7 s7 vcm vbp vdd vss sampler_ac
+xpivot ref phi0 s0 freeze vclk vdd vss sampler_pivot
+xsample1 ref ph1 s1 vcm vbp freeze ac_zero vclk vdd vss sampler_ac
+xsample3 ref ph3 s3 vcm vbp freeze ac_zero vclk vdd vss sampler_ac
+xsample4 ref ph4 s4 vcm vbp freeze ac_zero vclk vdd vss sampler_ac
+xsample5 ref ph5 s5 vcm vbp freeze ac_zero vclk vdd vss sampler_ac
+xsample7 ref ph7 s7 vcm vbp freeze ac_zero vclk vdd vss sampler_ac
 xbias vcm vbp ibias_sampler vdd vss sampler_bias
 
 * wire loads

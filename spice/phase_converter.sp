@@ -1,28 +1,37 @@
 * CML to CMOS phase converter
-.subckt phase_converter in_p in_n out bias vcc vdd vss
+.subckt phase_converter in_p in_n out bias vclk vcc vdd vss
 
 * HBT thermal nodes are tied to vss: with self-heating on, the operating point failed at the fast corner.
-* Level shift by two Vbe
+* Level shift
+* The counter's common mode follows vcc one for one. A resistor divider under one Vbe passes
+* only half of that to the pair, and its bypass capacitors pass the whole swing.
 XQf1 vcc in_p shift_p vss vss npn13G2_5t Nx=1        ; light load on the counter output
 XQf2 vcc in_n shift_n vss vss npn13G2_5t Nx=1        ; matches XQf1
-XQs1 shift_p shift_p low_p vss vss npn13G2_5t Nx=1   ; diode, second Vbe drop
-XQs2 shift_n shift_n low_n vss vss npn13G2_5t Nx=1   ; matches XQs1
-XMs1 low_p bias vss vss sg13_lv_nmos w=4u l=0.5u ng=1   ; 100 uA sets the falling slew into the pair
-XMs2 low_n bias vss vss sg13_lv_nmos w=4u l=0.5u ng=1   ; matches XMs1
+XRs1 shift_p low_p vss rppd w=1u l=22u                ; upper half of the divider, about 100 uA through both
+XRs2 shift_n low_n vss rppd w=1u l=22u                ; matches XRs1
+XRb1 low_p vss vss rppd w=1u l=28u                    ; pair inputs near 0.75 V, tail 0.2 V or more above vss
+XRb2 low_n vss vss rppd w=1u l=28u                    ; matches XRb1
+XCs1 shift_p low_p cap_cmim w=8u l=8u                 ; about 100 fF, several times the pair's gate
+XCs2 shift_n low_n cap_cmim w=8u l=8u                 ; matches XCs1
+
+* Tail reference from vclk
+* The counter's bias pin moves by 0.14 V per volt of vdd, which moved the sampling instants by
+* about 80 ps/V, so the tail takes vclk over rppd instead, and bias is left unused.
+XRr vclk tref vss rppd w=0.5u l=130u              ; about 15 uA with 0.8 V across it
+XMrd tref tref vss vss sg13_lv_nmos w=4u l=0.5u   ; weak inversion, Vdsat near 0.1 V for the tail
 
 * Differential pair with mirror load
-* The inputs sit near 0.78 V, so the tail runs close to triode and the pair's own Vgs sets much of the current.
-XMn1 mirror low_n common vss sg13_lv_nmos w=2u l=0.13u    ; minimum length for speed
-XMn2 amp low_p common vss sg13_lv_nmos w=2u l=0.13u       ; matches XMn1
-XMp1 mirror mirror vdd vdd sg13_lv_pmos w=2u l=0.13u      ; mirror diode
-XMp2 amp mirror vdd vdd sg13_lv_pmos w=2u l=0.13u         ; matches XMp1
-XMt common bias vss vss sg13_lv_nmos w=8u l=0.5u ng=2     ; about 120 uA tail
+* The pair's gates are crossed, so the sampling edge of out comes from amp's falling edge, which
+* the pair pulls down directly. The mirror's rising edge is over 100 ps slower.
+XMn1 mirror low_p common vss sg13_lv_nmos w=8u l=0.13u    ; near weak inversion, leaves room for the tail
+XMn2 amp low_n common vss sg13_lv_nmos w=8u l=0.13u       ; matches XMn1
+XMp1 mirror mirror vclk vclk sg13_lv_pmos w=2u l=0.13u    ; mirror diode
+XMp2 amp mirror vclk vclk sg13_lv_pmos w=2u l=0.13u       ; matches XMp1
+XMt common tref vss vss sg13_lv_nmos w=40u l=0.5u ng=4    ; ten times the diode, 0.13 to 0.17 mA over corners
 
-* Output inverters, three stages so out follows in_p
-XMn3 taper amp vss vss sg13_lv_nmos w=0.7u l=0.13u    ; small first stage keeps the amplifier fast
-XMp3 taper amp vdd vdd sg13_lv_pmos w=1.4u l=0.13u    ; twice the NMOS width for equal edges
-XMn4 drive taper vss vss sg13_lv_nmos w=2u l=0.13u    ; fan-out of about 3 a stage
-XMp4 drive taper vdd vdd sg13_lv_pmos w=4u l=0.13u    ; twice the NMOS width for equal edges
-XMn5 out drive vss vss sg13_lv_nmos w=5u l=0.13u      ; 20-80 edge under 40 ps into 25 fF at the slow corner
-XMp5 out drive vdd vdd sg13_lv_pmos w=10u l=0.13u     ; twice the NMOS width for equal edges
+* Output inverters, two stages so out follows in_p
+XMn3 drive amp vss vss sg13_lv_nmos w=1.4u l=0.13u    ; light load on the amplifier
+XMp3 drive amp vclk vclk sg13_lv_pmos w=2.8u l=0.13u  ; twice the NMOS width for equal edges
+XMn5 out drive vss vss sg13_lv_nmos w=6u l=0.13u      ; sampler clock input of about 50 fF and 8 fF of wire
+XMp5 out drive vclk vclk sg13_lv_pmos w=12u l=0.13u   ; twice the NMOS width for equal edges
 .ends phase_converter

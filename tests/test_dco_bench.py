@@ -151,3 +151,177 @@ def test_point_refuses_missing_or_garbled_input(tmp_path):
         handle.write("1e-9 2.5 nan\n")
     with pytest.raises(SimulationError):
         dco.measure_point(tmp_path / "garbled.txt", DEVICES)
+
+
+def test_track_codes_span_the_dac():
+    print("code 0 is 0.2 V, code 127 is 1.0 V, code 64 sits 64 steps up")
+    assert dco.track_volts(0) == pytest.approx(0.2)
+    assert dco.track_volts(127) == pytest.approx(1.0)
+    assert dco.track_volts(64) == pytest.approx(0.2 + 64 * 0.8 / 127)
+    with pytest.raises(ValueError):
+        dco.track_volts(128)
+    with pytest.raises(ValueError):
+        dco.track_volts(-1)
+
+
+def test_header_temperature_is_replaced_once():
+    print("the .temp line is rewritten and nothing else")
+    header = "* typ\n.lib models.lib mos_tt\n.temp 27\n.param vcc=2.5\n"
+    text = dco.header_at(header, -40)
+    assert ".temp -40\n" in text and ".temp 27" not in text
+    assert ".param vcc=2.5" in text
+    with pytest.raises(MeasureError):
+        dco.header_at("* no temperature\n", 105)
+    with pytest.raises(MeasureError):
+        dco.header_at(".temp 27\n.temp 105\n", 105)
+
+
+def test_pushing_of_known_steps():
+    print("10 MHz apart over plus and minus 50 mV is 100 MHz/V, sign kept")
+    assert dco.pushing(10005.0, 9995.0, 0.05) == pytest.approx(100.0)
+    assert dco.pushing(9995.0, 10005.0, 0.05) == pytest.approx(-100.0)
+    with pytest.raises(MeasureError):
+        dco.pushing(10005.0, float("nan"), 0.05)
+    with pytest.raises(MeasureError):
+        dco.pushing(10005.0, 9995.0, 0.0)
+
+
+def test_worst_magnitude_in_either_order():
+    print("the largest magnitude wins whatever its sign or place")
+    assert dco.worst_magnitude([12.0, -35.0, 20.0]) == pytest.approx(-35.0)
+    assert dco.worst_magnitude([20.0, 12.0, -35.0]) == pytest.approx(-35.0)
+    assert dco.worst_magnitude([-5.0, 30.0]) == pytest.approx(30.0)
+    with pytest.raises(MeasureError):
+        dco.worst_magnitude([])
+    with pytest.raises(MeasureError):
+        dco.worst_magnitude([1.0, float("nan")])
+
+
+def sweep(gains):
+    """Tracking frequencies for piecewise gains in MHz/V over the sweep codes."""
+    volts = [dco.track_volts(code) for code in dco.TRACK_SWEEP]
+    freqs = [9900.0]
+    for gain, step in zip(gains, np.diff(volts)):
+        freqs.append(freqs[-1] + gain * step)
+    return volts, freqs
+
+
+def test_tracking_of_a_straight_line():
+    print("300 MHz/V over 0.2 to 1.0 V gives the range each side and 1.89 MHz a code")
+    volts, freqs = sweep([300.0] * 8)
+    mid = dco.track_volts(dco.TRACK_MID)
+    down, up, step, slopes = dco.tracking(volts, freqs, mid, dco.TRACK_STEP)
+    assert down == pytest.approx(300.0 * (mid - 0.2))
+    assert up == pytest.approx(300.0 * (1.0 - mid))
+    assert step == pytest.approx(300.0 * 0.8 / 127)
+    assert np.allclose(slopes, 300.0)
+
+
+def test_tracking_step_picks_the_steepest_segment_anywhere():
+    print("a 600 MHz/V segment sets the step whether it sits low or high")
+    low = dco.tracking(*sweep([600.0] + [300.0] * 7), dco.track_volts(64), dco.TRACK_STEP)
+    high = dco.tracking(*sweep([300.0] * 7 + [600.0]), dco.track_volts(64), dco.TRACK_STEP)
+    assert low[2] == pytest.approx(600.0 * dco.TRACK_STEP)
+    assert high[2] == pytest.approx(600.0 * dco.TRACK_STEP)
+    assert low[0] > high[0] and high[1] > low[1]
+
+
+def test_tracking_refuses_missing_or_garbled_input():
+    print("a falling curve, no mid point, unsorted or short input must fail")
+    volts, freqs = sweep([300.0] * 8)
+    mid = dco.track_volts(64)
+    with pytest.raises(MeasureError):
+        dco.tracking(volts, freqs[::-1], mid, dco.TRACK_STEP)
+    with pytest.raises(MeasureError):
+        dco.tracking(volts, freqs, mid + 0.01, dco.TRACK_STEP)
+    with pytest.raises(MeasureError):
+        dco.tracking(volts[::-1], freqs, mid, dco.TRACK_STEP)
+    with pytest.raises(MeasureError):
+        dco.tracking(volts[:2], freqs[:2], mid, dco.TRACK_STEP)
+    with pytest.raises(MeasureError):
+        dco.tracking(volts, freqs[:-1] + [float("nan")], mid, dco.TRACK_STEP)
+
+
+def test_closest_band_and_its_bracket():
+    print("the band nearest 10 GHz is picked, and an edge answer is not bracketed")
+    assert dco.closest_band({15: 9950.0, 16: 9990.0, 17: 10040.0}, 10000.0) == (16, True)
+    assert dco.closest_band({15: 9900.0, 16: 9950.0, 17: 9990.0}, 10000.0) == (17, False)
+    assert dco.closest_band({15: 10020.0, 16: 10070.0, 17: 10120.0}, 10000.0) == (15, False)
+    assert dco.closest_band({30: 9900.0, 31: 9950.0}, 10000.0) == (31, True)
+    with pytest.raises(MeasureError):
+        dco.closest_band({}, 10000.0)
+    with pytest.raises(MeasureError):
+        dco.closest_band({15: 10040.0, 16: 9990.0}, 10000.0)
+
+
+def test_reach_margin_in_either_direction():
+    print("10 GHz 40 MHz from the top of the reach gives 40, outside gives a negative margin")
+    assert dco.reach_margin(9850.0, 10040.0, 10000.0) == pytest.approx(40.0)
+    assert dco.reach_margin(9960.0, 10200.0, 10000.0) == pytest.approx(40.0)
+    assert dco.reach_margin(10030.0, 10200.0, 10000.0) == pytest.approx(-30.0)
+    with pytest.raises(MeasureError):
+        dco.reach_margin(10040.0, 9850.0, 10000.0)
+    with pytest.raises(MeasureError):
+        dco.reach_margin(float("nan"), 10040.0, 10000.0)
+
+
+def growing_tank(t_on=1e-9, tau=1e-9, amplitude=0.9, stop=14e-9, frequency=10e9):
+    t = np.arange(0.0, stop, 2e-12)
+    envelope = np.where(t > t_on, amplitude * (1 - np.exp(-(t - t_on) / tau)), 0.0)
+    return t, envelope * np.sin(2 * np.pi * frequency * t)
+
+
+def test_startup_of_a_known_envelope():
+    print("1 - exp(-t/1 ns) reaches 90% after 2.3 ns, read within one window")
+    t, v = growing_tank(tau=1e-9)
+    delay, settled = dco.startup_time(t, v, 1e-9, 3e-9)
+    assert settled == pytest.approx(1.8, rel=0.01)
+    assert delay == pytest.approx(np.log(10) * 1e-9, abs=dco.START_WINDOW)
+    slower, _ = dco.startup_time(*growing_tank(tau=2e-9, stop=25e-9), 1e-9, 3e-9)
+    assert slower == pytest.approx(2 * np.log(10) * 1e-9, abs=dco.START_WINDOW)
+
+
+def test_startup_refuses_a_dead_or_early_tank():
+    print("a tank that never swings, or swings before the enable, must fail")
+    t, v = growing_tank(amplitude=0.01)
+    with pytest.raises(MeasureError, match="did not start"):
+        dco.startup_time(t, v, 1e-9, 3e-9)
+    t, v = growing_tank(t_on=0.0)
+    with pytest.raises(MeasureError, match="before the enable"):
+        dco.startup_time(t, v + 0.9 * np.sin(2 * np.pi * 10e9 * t) * (t < 1e-9), 1e-9, 3e-9)
+    with pytest.raises(MeasureError):
+        dco.startup_time(t, v, 1e-9, 20e-9)
+    with pytest.raises(MeasureError):
+        dco.startup_time(t[:-1], v, 1e-9, 3e-9)
+
+
+def test_startup_file_of_a_known_tank(tmp_path):
+    print("a written start-up run gives its delay and the stress of its thin-oxide device")
+    t, v = growing_tank(t_on=1.025e-9, tau=1e-9)
+    enable = np.where(t > 1e-9, 1.2, 0.0)
+    write_point(tmp_path / "startup.txt", {
+        "time": t, "v(tank_p)": 2.5 + v / 2, "v(tank_n)": 2.5 - v / 2,
+        "v(osc_on)": enable, "v(gate)": np.full_like(t, 1.4)})
+    oxide = [("xmsw", "tank_n", "gate", "vss", "vss")]
+    found = dco.measure_startup(tmp_path, oxide)
+    assert found["delay"] == pytest.approx(np.log(10) * 1e-9 + 0.025e-9, abs=dco.START_WINDOW)
+    assert found["oxide"] == pytest.approx(2.5 + 0.45, abs=0.01)
+    with pytest.raises(SimulationError):
+        dco.measure_startup(tmp_path / "absent", oxide)
+
+
+def test_point_reports_the_oxide_stress(tmp_path):
+    print("a gate on the tail, 1.0 V with 0.1 V of ripple, is stressed by 1.1 V")
+    tank_point(tmp_path / "point0.txt")
+    found = dco.measure_point(tmp_path / "point0.txt", DEVICES, [("xmv", "vss", "tail", "vss", "vss")])
+    assert found["oxide"] == pytest.approx(1.1, abs=1e-3)
+    assert found["oxide_device"] == "xmv"
+    with pytest.raises(MeasureError):
+        dco.measure_point(tmp_path / "point0.txt", DEVICES, [("xmv", "vss", "absent", "vss", "vss")])
+
+
+def test_points_of_one_deck_share_a_temperature():
+    print("a deck cannot mix temperatures")
+    points = [dco.Point(16, 0.625, 2.5, 1.2, temp=-40.0), dco.Point(16, 0.625, 2.5, 1.2, temp=105.0)]
+    with pytest.raises(ValueError):
+        dco.deck_text(points, ["tank_p"], "mixed")

@@ -39,17 +39,40 @@ def test_vctrl_clamped_to_its_range(monkeypatch):
     assert vctrl == loop.VCTRL_HIGH
 
 
-def test_preset_moves_against_a_fast_deck(monkeypatch):
-    print("the whole deck runs 12 MHz fast at 0.700 V")
-    monkeypatch.setattr(loop, "deck_frequency", lambda *args: 10.012e9)
-    vctrl = loop.preset_from_deck(None, None, 16, 0.700, 290e6, [])
-    assert vctrl == pytest.approx(0.700 - 12e6 / 290e6, abs=1e-9)
+def deck(errors_mhz):
+    """A made-up whole deck: its error from 10 GHz at the preset, by band."""
+    calls = []
+
+    def deck_frequency(corner, netlist, band, vctrl, nodesets):
+        calls.append(band)
+        return 10e9 + errors_mhz[band] * 1e6
+    return deck_frequency, calls
 
 
-def test_preset_moves_up_for_a_slow_deck(monkeypatch):
-    monkeypatch.setattr(loop, "deck_frequency", lambda *args: 9.995e9)
-    vctrl = loop.preset_from_deck(None, None, 16, 0.600, 145e6, [])
-    assert vctrl == pytest.approx(0.600 + 5e6 / 145e6, abs=1e-9)
+def test_deck_band_kept_within_half_a_step(monkeypatch):
+    print("the whole deck runs 12 MHz fast on band 16")
+    monkeypatch.setattr(loop, "frequency_of", tank(9.2, 52, 290))
+    frequency, calls = deck({16: 12.0})
+    monkeypatch.setattr(loop, "deck_frequency", frequency)
+    band, vctrl = loop.band_from_deck(None, None, 16, 290e6, [])
+    assert (band, calls) == (16, [16])
+    assert vctrl == pytest.approx(0.625 - 12e6 / 290e6, abs=1e-9)
+
+
+@pytest.mark.parametrize("errors, expected", [
+    ({16: 40.0, 15: -12.0}, 15),
+    ({16: -40.0, 17: 12.0}, 17),
+    ({16: 30.0, 15: -33.0}, 16),
+])
+def test_deck_band_moves_toward_10_ghz(monkeypatch, errors, expected):
+    print(f"deck errors {errors} MHz at the preset")
+    monkeypatch.setattr(loop, "frequency_of", tank(9.2, 52, 290))
+    frequency, calls = deck(errors)
+    monkeypatch.setattr(loop, "deck_frequency", frequency)
+    band, vctrl = loop.band_from_deck(None, None, 16, 290e6, [])
+    assert band == expected
+    assert calls == [16, next(b for b in errors if b != 16)]
+    assert vctrl == pytest.approx(0.625 - errors[expected] * 1e6 / 290e6, abs=1e-9)
 
 
 @pytest.mark.parametrize("low, high", [(0.45, 0.80), (0.625, 0.626)])
@@ -105,33 +128,55 @@ def fake_runs(monkeypatch, tmp_path, outcomes):
     return {"header": str(header), "name": "slow"}, decks
 
 
+NETLIST = """* cells
+.subckt clock_regulator vclk en ibias vcc vss
+xfollower vcc base vclk vss vss npn13G2_5t Nx=8
+.ends clock_regulator
+.subckt pump out vss
+.ends pump
+"""
+
+
 @pytest.mark.parametrize("outcomes, expected, tried, skipped", [
-    # corner fails, 27 C solves, the seeded corner solves
-    ({"operating_point0": 0, "operating_point_room": 0.5, "operating_point_seeded": 0.7},
-     0.7, ["operating_point_room", "operating_point_seeded"], ["operating_point1"]),
-    # corner and 27 C fail, the second aid solves without seeds
-    ({"operating_point0": 0, "operating_point_room": 0, "operating_point1": 0.6},
-     0.6, ["operating_point1"], ["operating_point_seeded"]),
+    # held vclk solves at the corner, and seeds the whole deck
+    ({"operating_point_held": 0.4, "operating_point_seeded": 0.7},
+     0.7, ["operating_point_held", "operating_point_seeded"],
+     ["operating_point_held_room", "operating_point0"]),
+    # held vclk solves only from 27 C
+    ({"operating_point_held": 0, "operating_point_held_room": 0.5, "operating_point_held_seeded": 0.45,
+      "operating_point_seeded": 0.8},
+     0.8, ["operating_point_held_room", "operating_point_held_seeded", "operating_point_seeded"],
+     ["operating_point0"]),
+    # the seeded deck fails, and the second plain aid solves
+    ({"operating_point_held": 0.4, "operating_point_seeded": 0, "operating_point0": 0,
+      "operating_point1": 0.6},
+     0.6, ["operating_point0", "operating_point1"], ["operating_point_held_room"]),
 ])
 def test_operating_point_fallbacks(monkeypatch, tmp_path, outcomes, expected, tried, skipped):
     print(f"attempts: {outcomes}")
     corner, decks = fake_runs(monkeypatch, tmp_path, outcomes)
-    voltages = loop.operating_point(corner, "* netlist", 16, 0.6)
+    voltages = loop.operating_point(corner, NETLIST, 16, 0.6)
     assert voltages["xchip.n0"] == pytest.approx(expected)
     assert all(name in decks for name in tried)
     assert not any(name in decks for name in skipped)
-    assert ".temp 27" in decks["operating_point_room"]
-    if "operating_point_seeded" in decks:
-        assert ".temp 105" in decks["operating_point_seeded"]
-        assert ".nodeset v(xchip.n3)=0.503" in decks["operating_point_seeded"]
+    for name, text in decks.items():
+        held = name.startswith("operating_point_held")
+        assert ("vheld vclk vss 1.2" in text) == held
+        assert ("npn13G2_5t" in text) == (not held)
+        assert (".temp 27" in text) == (name == "operating_point_held_room")
+    assert ".nodeset v(xchip.n3)=" in decks["operating_point_seeded"]
+    if "operating_point_held_seeded" in decks:
+        assert ".nodeset v(xchip.n3)=0.503" in decks["operating_point_held_seeded"]
     if "operating_point1" in decks:
         assert ".nodeset" not in decks["operating_point1"]
 
 
 def test_no_operating_point_fails(monkeypatch, tmp_path):
     print("every attempt fails")
-    names = ["operating_point0", "operating_point_room", "operating_point_seeded"]
-    names += [f"operating_point{k}" for k in range(1, len(loop.OP_AIDS))]
+    names = ["operating_point_held", "operating_point_held_room", "operating_point_held_seeded",
+             "operating_point_seeded"]
+    names += [f"operating_point{k}" for k in range(len(loop.OP_AIDS))]
     corner, decks = fake_runs(monkeypatch, tmp_path, {name: 0 for name in names})
     with pytest.raises(loop.MeasureError):
-        loop.operating_point(corner, "* netlist", 16, 0.6)
+        loop.operating_point(corner, NETLIST, 16, 0.6)
+    assert "operating_point_seeded" not in decks

@@ -2,7 +2,7 @@
 
 import pytest
 
-from girdclk.netlist import NetlistError, drop, hbt_terminals, subcircuits
+from girdclk.netlist import NetlistError, drop, hbt_terminals, subcircuits, thin_oxide_terminals
 
 CORE = """* test core
 .subckt core a b vcc vss
@@ -45,3 +45,24 @@ def test_broken_netlists_fail():
         hbt_terminals(CORE, "missing", "x")
     with pytest.raises(NetlistError):
         hbt_terminals(CORE.replace("xcore out_p inner vcc vss core", "xcore out_p inner core"), "top", "x")
+
+
+SWITCH = """* test switch
+.subckt switch in out gate vdd vss
+xn out gate in vss sg13_lv_nmos w=1u l=0.13u
+xp out gate in vdd sg13_lv_pmos w=2u l=0.13u
+xh out gate in vss sg13_hv_nmos w=1u l=0.45u
+.ends switch
+.subckt top a b vdd vss
+xs a b clock vdd vss switch
+.ends top
+"""
+
+
+def test_thin_oxide_nets_map_through_ports():
+    print("finding the thin-oxide devices of a switch")
+    found = thin_oxide_terminals(SWITCH, "top", "xchip")
+    assert found == [
+        ("xchip.xs.xn", "b", "xchip.clock", "a", "vss"),
+        ("xchip.xs.xp", "b", "xchip.clock", "a", "vdd"),
+    ]

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from girdclk.measure import MeasureError
-from girdclk.phase import drift, largest_vce, mean_power, phase_errors, start_error
+from girdclk.phase import drift, largest_oxide_stress, largest_vce, mean_power, phase_errors, start_error
 
 PERIOD = 800e-12
 
@@ -73,3 +73,18 @@ def test_missing_inputs_fail():
         largest_vce(t, [("q1", "c1", "e1")], {})
     with pytest.raises(MeasureError):
         mean_power(t, [], 5, 4)
+    with pytest.raises(MeasureError):
+        largest_oxide_stress(t, [("m1", "d", "g", "s", "b")], {"d": t, "g": t, "s": t})
+    with pytest.raises(MeasureError):
+        largest_oxide_stress(t, [], {})
+
+
+def test_largest_oxide_stress_in_either_order():
+    print("judging the gate-bulk and drain-source stress of two devices")
+    t = np.linspace(0, 1, 5)
+    volts = {"d1": np.full(5, 1.2), "g1": np.array([0, 0, 1.7, 0, 0]), "s1": np.zeros(5), "b1": np.zeros(5),
+             "d2": np.full(5, 1.4), "g2": np.full(5, 0.6), "s2": np.full(5, -0.2), "b2": np.zeros(5)}
+    first = [("m1", "d1", "g1", "s1", "b1"), ("m2", "d2", "g2", "s2", "b2")]
+    assert largest_oxide_stress(t, first, volts) == (pytest.approx(1.7), "m1")
+    assert largest_oxide_stress(t, first[::-1], volts) == (pytest.approx(1.7), "m1")
+    assert largest_oxide_stress(t, first, volts, t_from=0.6)[0] == pytest.approx(1.6)

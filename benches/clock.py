@@ -1,0 +1,433 @@
+#!/usr/bin/env python3
+"""Supply sensitivity of the sampling instants and the clock regulator."""
+
+import math
+import re
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from girdclk import spice  # noqa: E402
+from girdclk.clock import (delays, driver_supply, falling_edges, headroom, largest_magnitude,  # noqa: E402
+                           mean_delay, rejection_db, ripple_pp, sensitivity, sine_ripples_pp)
+from girdclk.measure import MeasureError, crossings  # noqa: E402
+from girdclk.netlist import subcircuits, thin_oxide_terminals  # noqa: E402
+from girdclk.phase import largest_oxide_stress  # noqa: E402
+
+TANK_HZ = 10e9
+TANK_PERIOD = 1 / TANK_HZ
+REFERENCE_PERIOD = 8 * TANK_PERIOD
+TANK_PEAK = 0.4
+REF_SOURCE_PEAK = 0.6
+VCTRL = 0.625
+
+# transient sizes, in steps and periods
+STEPS_PER_TANK_PERIOD = 20
+RUN_AT_PERIODS = 0.25
+RUN_EDGE_STEPS = 25
+SETTLE_PERIODS = 1.5
+STEP_PERIODS = 2
+RIPPLE_HZ = (20e6, 200e6)
+RIPPLE_PERIODS = 0.43
+PRIME_GUESS = 5e-3
+VECTORS_PER_FILE = 60
+
+STEP_V = 0.025
+RIPPLE_VPP = 0.02
+SUPPLIES = ("vdd", "vcc")
+REJECTION_HZ = (1e6, 20e6, 200e6)
+
+PHASES = (0, 1, 3, 4, 5, 7)
+SAMPLERS = {0: ("xpivot", "sampler_pivot")} | {k: (f"xsample{k}", "sampler_ac") for k in PHASES[1:]}
+CONVERTER_OUTPUTS = {0: "phi0"} | {k: f"xphases.ph{k}" for k in PHASES[1:]}
+
+# top-level blocks, wired to these nets
+BLOCKS = (
+    ("xbias", "ibias_dco ibias_buf ibias_pa ibias_sampler ibias_pump ibias_ref ibias_hp ibias_drv ibias_clk "
+              "ibias_tune ibias_win vdd vcc 0", "bias"),
+    ("xlevel_clock", "vdd clock_on vdd vcc 0", "level_up"),
+    ("xlevel_osc", "vdd osc_on vdd vcc 0", "level_up"),
+    ("xregulator", "vclk_out clock_on ibias_clk vcc_regulator 0", "clock_regulator"),
+    ("xbuffer", "tank_p tank_n ck_p ck_n osc_on ibias_buf vcc 0", "cml_buffer"),
+    ("xref", "ref vcm ibias_ref vdd 0", "ref_input"),
+    ("xphases", "ck_p ck_n ref vcm run freeze ac_zero s0 s1 s3 s4 s5 s7 phi0 ibias_pa ibias_sampler vclk vcc vdd 0",
+     "phase_array"),
+    ("xpump", "s0 s1 s3 s4 s5 s7 vcm out loop_on ibias_pump vdd 0", "pump"),
+)
+UNUSED_TAPS = ("ibias_dco", "ibias_hp", "ibias_drv", "ibias_tune", "ibias_win")
+
+SOURCES = """
+* supplies, with probes on the regulator's input and output
+vvdd vdd 0 {vdd}
+vvcc vcc 0 {vcc}
+vregulator_supply vcc vcc_regulator 0
+vclk_probe vclk_out vclk 0
+
+* tank stand-in behind the tank's impedance, centred on vcc and starting at a peak
+btank_p tank_source_p 0 v = v(vcc) + {tank_peak}*cos({tank_omega}*time)
+btank_n tank_source_n 0 v = v(vcc) - {tank_peak}*cos({tank_omega}*time)
+rtank_p tank_source_p tank_p 150
+rtank_n tank_source_n tank_n 150
+
+* reference behind 50 ohm and a dc block
+vref ref_source 0 sin(0 {ref_peak} {ref_hz} 0 0)
+cref_block ref_source ref_block 200p
+rref_source ref_block ref 50
+
+* counter restart through a real edge
+brun run_source 0 v = v(vdd)*min(max((time - {run_at})/{run_edge}, 0), 1)
+rrun run_source run 200
+
+* The counter starts from reset, so vclk's load steps up by several mA at the restart, and the
+* follower takes nanoseconds to follow. A bench current on vclk stands in for the load until then.
+iprime vclk 0 pwl(0 {prime} {run_at} {prime} {prime_end} 0)
+
+* held controls and the pump into a held vctrl
+vfreeze freeze 0 0
+vac_zero ac_zero 0 0
+vloop loop_on 0 0
+vout out 0 {vctrl}
+
+* wire loads
+xw_tank_p tank_p 0 cparasitic c=12f
+xw_tank_n tank_n 0 cparasitic c=12f
+xw_ck_p ck_p 0 cparasitic c=20f
+xw_ck_n ck_n 0 cparasitic c=20f
+xw_ref ref 0 cparasitic c=40f
+xw_vcm vcm 0 cparasitic c=20f
+xw_vclk vclk 0 cparasitic c=40f
+xw_phi0 phi0 0 cparasitic c=12f
+xw_run run 0 cparasitic c=10f
+"""
+
+
+def blocks_text():
+    lines = [f"{name} {nets} {cell}" for name, nets, cell in BLOCKS]
+    lines += [f"xload_{tap} {tap} {tap} 0 0 sg13_hv_nmos w=2u l=0.5u" for tap in UNUSED_TAPS]
+    return "\n".join(lines)
+
+
+def supply_source(level, ripple_hz=None, start=0.0):
+    """DC level, or a sine of RIPPLE_VPP that peaks at start."""
+    if ripple_hz is None:
+        return f"{level:.6f}"
+    phase = (90 - 360 * ripple_hz * start) % 360
+    return f"sin({level:.6f} {RIPPLE_VPP / 2:.6f} {ripple_hz:.6g} 0 0 {phase:.6f})"
+
+
+def netlist_text(corner):
+    """Cells, parents and standard cells as one text, for the oxide walk."""
+    parts = [Path(corner["netlist"]).read_text()]
+    for name in ("johnson_counter", "phase_array"):
+        parts.append((spice.ROOT / "spice" / f"{name}.sp").read_text())
+    library = spice.PDK / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    if not library.exists():
+        raise MeasureError(f"missing standard cell netlist {library}")
+    parts.append(library.read_text())
+    return "\n".join(parts)
+
+
+def oxide_devices(text):
+    """Every thin-oxide MOS of the deck, its nets named as the deck names them."""
+    devices = []
+    for name, nets, cell in BLOCKS:
+        found = thin_oxide_terminals(text, cell, name)
+        ports = subcircuits(text)[cell.lower()]["ports"]
+        mapping = dict(zip(ports, nets.split()))
+        for device, *terminals in found:
+            devices.append((device, *[mapping.get(net, net) for net in terminals]))
+    if not devices:
+        raise MeasureError("no thin-oxide devices in the deck")
+    return devices
+
+
+def instant_nets(text):
+    """Sampling-instant and converter-output nets, each with the supply of its driver."""
+    deck_net = {"vdd": "vdd", "vclk": "vclk"}
+    instants = {}
+    for k, (instance, cell) in SAMPLERS.items():
+        instants[k] = (f"xphases.{instance}.tn", deck_net[driver_supply(text, cell, "tn")])
+    outputs = {k: (net, deck_net[driver_supply(text, "phase_converter", "out")])
+               for k, net in CONVERTER_OUTPUTS.items()}
+    return instants, outputs
+
+
+ROOM_TEMPERATURE = 27.0
+OP_FAILURE = re.compile(r"operating point could not be simulated|transient op failed", re.I)
+
+
+def room_seeds(corner, name, body):
+    """Node voltages of the deck solved at 27 C, to seed a corner whose own operating point fails.
+
+    At -40 C and 105 C the bias block's HBT start-up can stop gmin and source stepping, while the
+    same deck at 27 C solves, as in the closed-loop bench.
+    """
+    header, count = re.subn(r"^\.temp\s+\S+\s*$", f".temp {ROOM_TEMPERATURE:g}",
+                            Path(corner["header"]).read_text(), flags=re.M)
+    if count != 1:
+        raise MeasureError(f"the corner header has {count} .temp lines, not one")
+    parents = spice.parents("johnson_counter", "phase_array")
+    text = (f"* girdclk clock {name} at room temperature\n{header}\n.include \"{corner['netlist']}\"\n"
+            f"{parents}\n{body}\n.option rshunt=1e10\n.control\nop\nprint all\n.endc\n.end\n")
+    log = spice.run(text, f"{name}_room", timeout_s=10 * 60)
+    seeds = {key: float(value) for key, value in re.findall(r"^([a-z0-9_.]+) = ([-+0-9.e]+)$", log, re.M)}
+    if len(seeds) < 100:
+        raise MeasureError(f"{name}: only {len(seeds)} node voltages at room temperature")
+    return seeds
+
+
+def transient(corner, name, vdd, vcc, stop, vectors, prime):
+    max_step = TANK_PERIOD / STEPS_PER_TANK_PERIOD
+    run_at = RUN_AT_PERIODS * REFERENCE_PERIOD
+    body = SOURCES.format(
+        vdd=vdd, vcc=vcc, tank_peak=TANK_PEAK, tank_omega=2 * math.pi * TANK_HZ, ref_peak=REF_SOURCE_PEAK,
+        ref_hz=1 / REFERENCE_PERIOD, run_at=run_at, run_edge=RUN_EDGE_STEPS * max_step, vctrl=VCTRL,
+        prime=f"{prime:.6e}", prime_end=run_at + REFERENCE_PERIOD) + "\n" + blocks_text()
+
+    # write long vector lists in parts, since one line of hundreds of names is fragile
+    parts = [vectors[i:i + VECTORS_PER_FILE] for i in range(0, len(vectors), VECTORS_PER_FILE)]
+    # a 10 GOhm shunt on every node gets the operating point past the bias block's start-up
+    lines = [body, ".option method=trap rshunt=1e10", ".control", spice.WRDATA_SETUP]
+    lines += [f"save {' '.join(part)}" for part in parts]
+    lines.append(f"tran {max_step:.6e} {stop:.6e} 0 {max_step:.6e}")
+    lines += [f"wrdata {name}_{i}.txt {' '.join(part)}" for i, part in enumerate(parts)]
+    lines.append(".endc")
+    text = spice.deck(f"girdclk clock {name}", "\n".join(lines), ("johnson_counter", "phase_array"))
+    try:
+        spice.run(text, name, timeout_s=30 * 60)
+    except spice.SimulationError:
+        log = corner["dir"] / name / f"{name}.log"
+        if not (log.exists() and OP_FAILURE.search(log.read_text())):
+            raise
+        print(f"{name}: no operating point at the corner, seeding it from {ROOM_TEMPERATURE:g} C", flush=True)
+        seeds = room_seeds(corner, name, body)
+        nodesets = "\n".join(f".nodeset v({node})={value:.6g}" for node, value in seeds.items())
+        text = spice.deck(f"girdclk clock {name}", nodesets + "\n" + "\n".join(lines),
+                          ("johnson_counter", "phase_array"))
+        spice.run(text, name, timeout_s=30 * 60)
+    data = {}
+    for i in range(len(parts)):
+        found = spice.read_wrdata(corner["dir"] / name / f"{name}_{i}.txt")
+        if "time" in data and not np.array_equal(found["time"], data["time"]):
+            raise MeasureError(f"{name}: the waveform files disagree on time")
+        data.update(found)
+    return data
+
+
+def wave(data, net):
+    key = f"v({net})"
+    if key not in data:
+        raise MeasureError(f"no waveform {key}")
+    return data[key]
+
+
+def instant_delays(data, nets, t_from, t_to):
+    """Delay of each falling edge of each net from the tank's rising zero crossing."""
+    t = data["time"]
+    tank = wave(data, "tank_p") - wave(data, "tank_n")
+    reference = crossings(t, tank, 0.0, "rise")
+    found = {}
+    for k, (net, supply) in nets.items():
+        edges = falling_edges(t, wave(data, net), wave(data, supply), t_from, t_to)
+        if edges.size < 2:
+            raise MeasureError(f"{edges.size} falling edges of {net} from {t_from:.3e} s to {t_to:.3e} s")
+        found[k] = (edges, delays(edges, reference))
+    return found
+
+
+def window_mean(data, key, t_from, t_to):
+    t = data["time"]
+    if key not in data:
+        raise MeasureError(f"no waveform {key}")
+    inside = (t >= t_from) & (t <= t_to)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"no samples of {key} in the window")
+    return float(np.trapezoid(data[key][inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+
+def regulator_ac(corner, load):
+    """Operating point and supply gains of the regulator with its measured load."""
+    levels = {"vdd": corner["vdd"], "vcc": corner["vcc"]}
+    lines = [
+        "vvdd vdd 0 dc {vdd} ac {ac_vdd}", "vvcc vcc 0 dc {vcc} ac {ac_vcc}",
+        "vregulator_supply vcc vcc_regulator 0",
+        f"{BLOCKS[0][0]} {BLOCKS[0][1]} {BLOCKS[0][2]}",
+        f"{BLOCKS[1][0]} {BLOCKS[1][1]} {BLOCKS[1][2]}",
+        f"{BLOCKS[3][0]} {BLOCKS[3][1]} {BLOCKS[3][2]}",
+        "vclk_probe vclk_out vclk 0",
+        f"iload vclk 0 {load:.6e}",
+        "xw_vclk vclk 0 cparasitic c=40f",
+    ]
+    lines += [f"xload_{tap} {tap} {tap} 0 0 sg13_hv_nmos w=2u l=0.5u"
+              for tap in UNUSED_TAPS + ("ibias_buf", "ibias_pa", "ibias_sampler", "ibias_pump", "ibias_ref")]
+    gains = []
+    for supply in SUPPLIES:
+        control = [".option rshunt=1e10", ".control", "op",
+                   "print v(vclk) v(vcc) v(xregulator.base) v(xregulator.top) i(vregulator_supply)",
+                   "print @n.xregulator.xps.nsg13_hv_pmos[vdss]",
+                   "ac dec 100 100k 1G"]
+        control += [f"meas ac gain_{int(f / 1e6)}mhz find vm(vclk) at={f:.6e}" for f in REJECTION_HZ]
+        control.append(".endc")
+        body = "\n".join(lines).format(vdd=levels["vdd"], vcc=levels["vcc"],
+                                       ac_vdd=1 if supply == "vdd" else 0, ac_vcc=1 if supply == "vcc" else 0)
+        text = spice.deck(f"girdclk clock regulator {supply}", body + "\n" + "\n".join(control))
+        log = spice.run(text, f"regulator_{supply}", timeout_s=5 * 60)
+        found = spice.measures(log) | printed(log)
+        for f in REJECTION_HZ:
+            key = f"gain_{int(f / 1e6)}mhz"
+            if key not in found:
+                raise MeasureError(f"the {supply} ac run printed no {key}")
+            gains.append((f"{supply} at {f / 1e6:g} MHz", found[key]))
+        needed = ("v(vclk)", "v(vcc)", "v(xregulator.base)", "v(xregulator.top)", "i(vregulator_supply)")
+        op = {key: found.get(key) for key in needed}
+        vdss = [value for key, value in found.items() if key.endswith("[vdss]")]
+        if any(value is None for value in op.values()) or len(vdss) != 1:
+            raise MeasureError(f"the {supply} ac run printed an incomplete operating point")
+        op["vdss"] = abs(vdss[0])
+    return op, gains
+
+
+def printed(log):
+    """Values of print lines whose names hold brackets, such as v(vclk) or @n.x[vdss]."""
+    return {name.lower(): float(value)
+            for name, value in re.findall(r"^(\S+) = ([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", log, re.M | re.I)}
+
+
+def main():
+    workers = spice.workers()
+    corner = spice.corner()
+    print(f"clock bench at {corner['name']}, {workers} worker(s)", flush=True)
+    text = netlist_text(corner)
+    instants, outputs = instant_nets(text)
+    for k in PHASES:
+        print(f"phase {k}: instant {instants[k][0]} on {instants[k][1]}, converter {outputs[k][0]} on {outputs[k][1]}")
+    devices = oxide_devices(text)
+
+    # plan the runs
+    period = REFERENCE_PERIOD
+    t_from = (RUN_AT_PERIODS + SETTLE_PERIODS) * period
+    step_stop = t_from + (STEP_PERIODS + 0.1) * period
+    ripple_stop = t_from + (math.ceil(RIPPLE_PERIODS / min(RIPPLE_HZ) / period) + 0.1) * period
+    vectors = ["v(tank_p)", "v(tank_n)", "v(vdd)", "v(vcc)", "v(vclk)", "i(vregulator_supply)", "i(vclk_probe)"]
+    vectors += [f"v({net})" for net, _ in instants.values()] + [f"v({net})" for net, _ in outputs.values()]
+    oxide_nets = [f"v({net})" for net in sorted({net for _, *nets in devices for net in nets} - {"0"})]
+    oxide_vectors = vectors + [v for v in oxide_nets if v not in vectors]
+    steps = []
+    for supply in SUPPLIES:
+        for sign, label in ((1, "up"), (-1, "down")):
+            levels = {"vdd": corner["vdd"], "vcc": corner["vcc"]}
+            levels[supply] += sign * STEP_V
+            steps.append((f"{supply}_{label}", levels["vdd"], levels["vcc"], step_stop, vectors))
+
+    # Each ripple run carries both frequencies, one on each supply, and a joint fit tells them apart.
+    # The fit also lets the window cover a little under half of the slower ripple's period, which
+    # keeps the bench within 10 CPU minutes a corner.
+    ripples = {}
+    for slow_supply, fast_supply in (("vdd", "vcc"), ("vcc", "vdd")):
+        levels = {slow_supply: supply_source(corner[slow_supply], RIPPLE_HZ[0], t_from),
+                  fast_supply: supply_source(corner[fast_supply], RIPPLE_HZ[1], t_from)}
+        saved = oxide_vectors if slow_supply == "vdd" else vectors
+        ripples[f"ripple_{slow_supply}"] = ((slow_supply, fast_supply),
+                                            (levels["vdd"], levels["vcc"], ripple_stop, saved))
+
+    # steps first, whose load over their last period then primes the ripple runs
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = dict(zip([run[0] for run in steps],
+                           pool.map(lambda run: transient(corner, *run, PRIME_GUESS), steps)))
+    load_guess = np.mean([window_mean(results[name], "i(vclk_probe)", step_stop - period, step_stop)
+                          for name in results])
+    print(f"prime_ma = {load_guess * 1e3:.3f}")
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        done = pool.map(lambda item: transient(corner, item[0], *item[1][1], load_guess), ripples.items())
+        results.update(zip(ripples, done))
+
+    # delays and sensitivities from the steps
+    delay = {name: {k: found[1] for k, found in instant_delays(results[name], instants, t_from, step_stop).items()}
+             for name, *_ in steps}
+    converter = {name: {k: found[1] for k, found in instant_delays(results[name], outputs, t_from, step_stop).items()}
+                 for name, *_ in steps}
+    # the spread of each instant inside one step run shows what is left of the restart's settling
+    settling = max(ripple_pp(values, TANK_PERIOD) for run in delay.values() for values in run.values())
+    print(f"step_settling_max_ps = {settling * 1e12:.2f}")
+    for k in PHASES:
+        middle = np.concatenate([delay["vdd_up"][k], delay["vdd_down"][k]])
+        print(f"delay{k}_ps = {mean_delay(middle, TANK_PERIOD) * 1e12:.2f}")
+        middle = np.concatenate([converter["vdd_up"][k], converter["vdd_down"][k]])
+        print(f"converter_delay{k}_ps = {mean_delay(middle, TANK_PERIOD) * 1e12:.2f}")
+    worst = {}
+    for supply in SUPPLIES:
+        instant_figures, converter_figures = {}, {}
+        for k in PHASES:
+            for figures, source, label in ((instant_figures, delay, ""), (converter_figures, converter, "converter_")):
+                up = mean_delay(source[f"{supply}_up"][k], TANK_PERIOD)
+                down = mean_delay(source[f"{supply}_down"][k], TANK_PERIOD)
+                figures[k] = sensitivity(up, down, STEP_V, TANK_PERIOD) * 1e12
+                print(f"{label}{supply}_sensitivity{k}_psv = {figures[k]:.2f}")
+        worst[supply] = largest_magnitude(instant_figures)
+        _, converter_worst = largest_magnitude(converter_figures)
+        print(f"converter_{supply}_sensitivity_max_psv = {converter_worst:.2f}")
+
+    # ripple of the instants, a sine fitted at each ripple frequency
+    for name, (supplies, _) in ripples.items():
+        found = instant_delays(results[name], instants, t_from, ripple_stop)
+        spreads = {supply: {} for supply in supplies}
+        for k, (edges, values) in found.items():
+            for supply, size in zip(supplies, sine_ripples_pp(edges, values, RIPPLE_HZ, TANK_PERIOD)):
+                spreads[supply][k] = size * 1e12
+            print(f"{name}_spread{k}_ps = {ripple_pp(values, TANK_PERIOD) * 1e12:.2f}")
+        for supply, hz in zip(supplies, RIPPLE_HZ):
+            label = f"{supply}_ripple_{int(hz / 1e6)}mhz"
+            for k in PHASES:
+                print(f"{label}{k}_pspp = {spreads[supply][k]:.2f}")
+            print(f"{label}_max_pspp = {max(spreads[supply].values()):.2f}")
+
+    # regulator load, current and rejection
+    load = np.mean([window_mean(results[name], "i(vclk_probe)", t_from, ripple_stop) for name in ripples])
+    supplied = np.mean([window_mean(results[name], "i(vregulator_supply)", t_from, ripple_stop) for name in ripples])
+    vclk = np.mean([window_mean(results[name], "v(vclk)", t_from, ripple_stop) for name in ripples])
+    if load <= 0:
+        raise MeasureError(f"the clock load draws {load:.3e} A")
+    op, gains = regulator_ac(corner, load)
+    rejection, where = rejection_db(gains)
+    for label, gain in gains:
+        print(f"vclk_gain_{label.replace(' at ', '_').replace(' MHz', 'mhz')}_db = {20 * math.log10(gain):.2f}")
+    print(f"vclk_v = {vclk:.4f}")
+    print(f"vclk_op_v = {op['v(vclk)']:.4f}")
+    print(f"vclk_load_ma = {load * 1e3:.3f}")
+    print(f"regulator_current_ma = {supplied * 1e3:.3f}")
+    print(f"regulator_own_ma = {(supplied - load) * 1e3:.4f}")
+
+    # Headroom is the smaller of two margins: the follower's collector above its base, and the
+    # base current source's source-drain voltage above the saturation voltage it needs.
+    room = headroom(op["v(vcc)"], op["v(xregulator.base)"], op["v(vcc)"] - op["v(xregulator.top)"], op["vdss"])
+    print(f"follower_margin_mv = {(op['v(vcc)'] - op['v(xregulator.base)']) * 1e3:.1f}")
+    print(f"source_margin_mv = {(op['v(vcc)'] - op['v(xregulator.top)'] - op['vdss']) * 1e3:.1f}")
+
+    # thin-oxide stress over the run that swings both supplies 10 mV above their levels
+    data = results["ripple_vdd"]
+    voltages = {key[2:-1]: value for key, value in data.items() if key.startswith("v(")}
+    voltages["0"] = np.zeros_like(data["time"])
+    stress, device = largest_oxide_stress(data["time"], devices, voltages)
+    print(f"largest oxide stress on {device}")
+    print(f"largest vdd sensitivity at phase {worst['vdd'][0]}, vcc at phase {worst['vcc'][0]}")
+    print(f"smallest rejection: {where}")
+    print(f"vdd_sensitivity_max_psv = {worst['vdd'][1]:.2f}")
+    print(f"vcc_sensitivity_max_psv = {worst['vcc'][1]:.2f}")
+    print(f"vclk_rejection_min_db = {rejection:.2f}")
+    print(f"headroom_mv = {room * 1e3:.1f}")
+    print(f"oxide_max_v = {stress:.4f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, MeasureError, OSError, KeyError) as failure:
+        print(f"clock bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

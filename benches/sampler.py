@@ -1,0 +1,532 @@
+#!/usr/bin/env python3
+"""Sampler gains, settling, freeze drift and static phase of the phase array."""
+
+import argparse
+import math
+import os
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from girdclk import spice  # noqa: E402
+from girdclk.detector import (REFERENCE_PERIOD, ideal_slope_mv_per_ps, local_slope,  # noqa: E402
+                              nearest_phase, periodic_resample, settling_cycles, sine_fit, window_mean,
+                              wrap_degrees)
+from girdclk.measure import MeasureError, crossings  # noqa: E402
+from girdclk.sampler import (PHASES, cosine_weight, drift, largest, printed_value,  # noqa: E402
+                             static_phase, transconductance, weight_errors)
+
+TANK_HZ = 10e9
+PERIOD = REFERENCE_PERIOD
+REF_PEAK = 0.3
+VCTRL = 0.625
+AC_PHASES = (1, 3, 4, 5, 7)
+STEPS_PER_PERIOD = 128
+MAX_STEP = PERIOD / STEPS_PER_PERIOD
+
+# counter restart and the short run, ns
+RUN_NS = 0.5
+LOOK_NS = 1.3
+
+# The clock, not the reference, is moved, because a step in the reference puts a charge on
+# its dc block that moves vcm for tens of ns. The tank delay only grows, so the counter never
+# sees a short period.
+RAMP_AFTER = 200e-12
+RAMP = 200e-12
+SAMPLE_AFTER = 150e-12
+HELD_AFTER = 0.75 * PERIOD
+
+# static run: lock with the coupling capacitors at their settled charge, then the ac outputs
+# held at vcm, then a phase step that only the pivot path sees
+# The short run reads the held voltages over the same cycle as the static run's lock, so the
+# coupling capacitors are neutral there even while vclk still settles from the start.
+STATIC_LOCK_CYCLES = 4
+STATIC_ZERO_CYCLES = 3
+STATIC_STEP_PS = 20
+STATIC_STEP_CYCLES = 4
+
+# turn schedule: lock, a settling step, then a whole turn back to the step
+START_CYCLES = 3
+STEP_PS = 50
+STEP_CYCLES = 8
+POINT_CYCLES = 2
+NEAR_PS = 50
+NEAR_CYCLES = 3
+FIRST_POINT_CYCLES = 4
+SETTLE_TOLERANCE = 0.05
+SLOPE_SPAN_STEPS = 3.2
+
+# freeze run: a few clocked cycles, then freeze, then the tank stops
+FREEZE_LEAD_CYCLES = 4
+FREEZE_SPAN = 1e-6
+FREEZE_SETTLE = 3e-9
+FREEZE_STEPS = 2000
+
+# pump transconductance sweeps, V
+PUMP_SWEEP = 0.01
+PUMP_POINTS = 5
+
+SUPPLIES = """
+* supplies and bias
+vvdd vdd 0 {vdd}
+vvcc vcc 0 {vcc}
+xbias ibias_dco ibias_buf ibias_pa ibias_sampler ibias_pump ibias_ref ibias_hp ibias_drv ibias_clk ibias_tune ibias_win vdd vcc 0 bias
+xload_dco ibias_dco ibias_dco 0 0 sg13_hv_nmos w=2u l=0.5u
+xload_hp ibias_hp ibias_hp 0 0 sg13_hv_nmos w=2u l=0.5u
+xload_drv ibias_drv ibias_drv 0 0 sg13_hv_nmos w=2u l=0.5u
+xload_tune ibias_tune ibias_tune 0 0 sg13_hv_nmos w=2u l=0.5u
+xload_win ibias_win ibias_win 0 0 sg13_hv_nmos w=2u l=0.5u
+"""
+
+CIRCUIT = SUPPLIES + """
+* tank stand-in behind the tank's impedance, delayed by v(tank_delay) in ns, on while v(tank_on) is 1
+{tank_delay}
+{tank_on}
+btank_p tank_source_p 0 v = {vcc} + 0.4*v(tank_on)*cos({tank_omega}*(time - v(tank_delay)*1e-9))
+btank_n tank_source_n 0 v = {vcc} - 0.4*v(tank_on)*cos({tank_omega}*(time - v(tank_delay)*1e-9))
+rtank_p tank_source_p tank_p 150
+rtank_n tank_source_n tank_n 150
+ven en_source 0 {vcc}
+ren en_source en 1k
+xbuffer tank_p tank_n ck_p ck_n en ibias_buf vcc 0 cml_buffer
+
+* clock supply
+vclock_on clock_on_source 0 {vdd}
+rclock_on clock_on_source clock_on 200
+xlevel clock_on clock_en vdd vcc 0 level_up
+xregulator vclk clock_en ibias_clk vcc 0 clock_regulator
+xw_vclk vclk 0 cparasitic c=40f
+* The whole deck's operating point does not converge with the regulator alone, so vclk is
+* held near its loaded level through 5 ohm for the operating point and let go over the first 0.3 ns.
+vaid aid 0 pwl(0 1 0.1n 1 0.3n 0)
+baid vclk 0 i = (v(vclk) - 1.15)*v(aid)/5
+
+* reference behind 50 ohm and a dc block, delayed by v(ref_delay) in ns
+* It fades in over one period from zero, so the dc block starts and stays charged to vcm.
+vref_delay ref_delay 0 {ref_delay}
+bref ref_source 0 v = {swing}*min(1, time/{fade_in})*sin({ref_omega}*(time - v(ref_delay)*1e-9))
+cref_block ref_source ref_block 200p
+rref_source ref_block ref 50
+xref ref vcm ibias_ref vdd 0 ref_input
+
+* controls at vdd
+{freeze}
+rfreeze freeze_source freeze 200
+{ac_zero}
+rac_zero ac_zero_source ac_zero 200
+
+* phase array, restarted at {run_ns} ns
+vrun run_source 0 pwl(0 0 {run_ns}n 0 {run_end}n {vdd})
+rrun run_source run 200
+xphases ck_p ck_n ref vcm run freeze ac_zero s0 s1 s3 s4 s5 s7 phi0 ibias_pa ibias_sampler vclk vcc vdd 0 phase_array
+xw_phi0 phi0 0 cparasitic c=12f
+
+* pump into a held vctrl
+vloop loop_source 0 {vdd}
+rloop loop_source loop_on 200
+vout out 0 {vctrl}
+xpump s0 s1 s3 s4 s5 s7 vcm out loop_on ibias_pump vdd 0 pump
+"""
+
+PUMP_CIRCUIT = SUPPLIES + """xload_pa ibias_pa ibias_pa 0 0 sg13_lv_nmos w=2u l=2u
+xload_sampler ibias_sampler ibias_sampler 0 0 sg13_lv_nmos w=2u l=2u
+xload_ref ibias_ref ibias_ref 0 0 sg13_lv_nmos w=2u l=2u
+xload_buf ibias_buf ibias_buf 0 0 sg13_hv_nmos w=0.6u l=0.45u
+xload_clk ibias_clk ibias_clk 0 0 sg13_hv_nmos w=2u l=2u
+
+* pump inputs as held voltages
+vvcm vcm 0 {vcm}
+{inputs}
+vloop loop_on 0 {vdd}
+vout out 0 {vctrl}
+xpump s0 s1 s3 s4 s5 s7 vcm out loop_on ibias_pump vdd 0 pump
+"""
+
+
+def hold_node(phase):
+    """Held node ahead of the pump input: the pivot's output, or an ac sampler's hold node."""
+    return "s0" if phase == 0 else f"xphases.xsample{phase}.hold"
+
+
+def vectors(detail=True):
+    names = ["ref", "vcm", "phi0", "vclk", "xphases.xpivot.tn"] + [f"s{k}" for k in PHASES]
+    names += [hold_node(k) for k in AC_PHASES]
+    if not detail:
+        names = ["phi0", "vclk", "s0"] + [hold_node(k) for k in AC_PHASES] + [f"s{k}" for k in AC_PHASES]
+    return " ".join(f"v({n})" for n in names) + (" i(vout)" if detail else "")
+
+
+def level(vdd, changes=()):
+    """A vdd-level control source: a constant, or a pwl through (time, 0 or 1) points."""
+    if not changes:
+        return "0"
+    points = [(0.0, changes[0][1])] + list(changes)
+    return "pwl(" + " ".join(f"{t * 1e9:.6f}n {v * vdd:.4f}" for t, v in points) + ")"
+
+
+def deck(corner, name, control, ref_delay=0.0, tank_delay="vtank_delay tank_delay 0 0",
+         tank_on="vtank_on tank_on 0 1", freeze=(), ac_zero=(), ics=()):
+    vdd = corner["vdd"]
+    body = CIRCUIT.format(
+        vdd=vdd, vcc=corner["vcc"], tank_omega=2 * math.pi * TANK_HZ, tank_delay=tank_delay, tank_on=tank_on,
+        swing=2 * REF_PEAK, fade_in=PERIOD, ref_omega=2 * math.pi / PERIOD, ref_delay=f"{ref_delay * 1e9:.6f}",
+        freeze=f"vfreeze freeze_source 0 {level(vdd, freeze)}",
+        ac_zero=f"vac_zero ac_zero_source 0 {level(vdd, ac_zero)}",
+        run_ns=RUN_NS, run_end=RUN_NS + 0.05, vctrl=VCTRL)
+    lines = [body]
+    lines += [f".ic v({node})={value:.6g}" for node, value in ics]
+    lines += [".option method=trap", ".control", spice.WRDATA_SETUP, control, ".endc"]
+    return spice.deck(f"girdclk sampler {name}", "\n".join(lines), ("johnson_counter", "phase_array"))
+
+
+def transient(stop, max_step=MAX_STEP):
+    return f"tran {max_step / 5 * 1e12:.4f}p {stop * 1e9:.4f}n 0 {max_step * 1e12:.4f}p"
+
+
+def cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def wrap(phase_ps):
+    """Phase error folded into -400 to 400 ps, keeping 400."""
+    folded = (phase_ps + 400) % 800 - 400
+    return 400 if folded == -400 else folded
+
+
+class Schedule:
+    """Tank delays that step phase 0 through a list of phase errors.
+
+    Each segment holds one phase error, unwrapped so that it only grows, for
+    whole cycles. The tank moves RAMP_AFTER past a phi0 falling edge, after
+    the sample of phase 1, over RAMP or longer for a large move.
+    """
+
+    def __init__(self, first_fall, segments):
+        self.first_fall = first_fall
+        self.segments = segments
+        self.starts, self.ramps = [], []
+        cycle, delay = 0, 0.0
+        for phase, cycles in segments:
+            target = phase * 1e-12
+            if target < delay:
+                raise MeasureError(f"the tank delay would fall from {delay * 1e12:.0f} ps")
+            self.starts.append(first_fall + cycle * PERIOD + delay + RAMP_AFTER)
+            self.ramps.append(max(RAMP, 2 * (target - delay)))
+            cycle += cycles
+            delay = target
+        self.end = first_fall + cycle * PERIOD + delay + RAMP_AFTER
+        self.stop = self.end + PERIOD
+
+    def source(self):
+        points = [(0.0, self.segments[0][0] * 1e-12)]
+        for (phase, _), start, ramp in zip(self.segments[1:], self.starts[1:], self.ramps[1:]):
+            points.append((start, points[-1][1]))
+            points.append((start + ramp, phase * 1e-12))
+        text = " ".join(f"{t * 1e9:.6f}n {d * 1e9:.6f}" for t, d in points)
+        return f"vtank_delay tank_delay 0 pwl({text})"
+
+    def windows(self):
+        """Start and end of each segment, from the first sample taken wholly after its ramp."""
+        ends = self.starts[1:] + [self.end]
+        return [(start + (ramp + SAMPLE_AFTER if i else 0.0), end)
+                for i, (start, ramp, end) in enumerate(zip(self.starts, self.ramps, ends))]
+
+
+def turn(step_ps):
+    """Unwrapped phase errors, ps, of a whole turn from one step past the settling step back to it."""
+    if step_ps <= 0 or 800 % step_ps or STEP_PS % step_ps:
+        raise MeasureError(f"a {step_ps} ps step does not divide the period and the settling step")
+    return [STEP_PS + i * step_ps for i in range(1, 800 // step_ps + 1)]
+
+
+def split(points, parts):
+    """Segments of each run: lock, then the settling step in the first, then its share of the turn."""
+    size = math.ceil(len(points) / parts)
+    chunks = [points[i:i + size] for i in range(0, len(points), size)]
+    runs = []
+    for i, chunk in enumerate(chunks):
+        lead = [(0, START_CYCLES), (STEP_PS, STEP_CYCLES)] if i == 0 else \
+            [(0, START_CYCLES), (chunk[0], FIRST_POINT_CYCLES)]
+        rest = chunk if i == 0 else chunk[1:]
+        runs.append(lead + [(phase, NEAR_CYCLES if abs(wrap(phase)) <= NEAR_PS else POINT_CYCLES)
+                            for phase in rest])
+    return runs
+
+
+def edges(data):
+    t = data["time"]
+    half = float(np.mean(data["v(vclk)"])) / 2
+    falls = crossings(t, data["v(phi0)"], half, "fall")
+    rises = crossings(t, data["v(ref)"] - data["v(vcm)"], 0.0, "rise")
+    return t, falls, rises
+
+
+def prerun(corner):
+    """Reference delay that puts phi0 on the rising crossing, the held voltages there,
+    and the ac-coupled outputs' operating point."""
+    stop = (RUN_NS + 1.0) * 1e-9 + STATIC_LOCK_CYCLES * PERIOD + RAMP_AFTER + PERIOD / 4
+    control = "\n".join([
+        transient(LOOK_NS * 1e-9),
+        f"meas tran first_fall when v(phi0)=0.6 fall=1 from={RUN_NS + 0.1}n",
+        f"let ref_delay_ns = (first_fall - {PERIOD:.6e}*floor(first_fall/{PERIOD:.6e} + 0.5))*1e9",
+        "print ref_delay_ns",
+        "alter vref_delay dc = ref_delay_ns",
+        transient(stop),
+        f"wrdata pre.txt {vectors()}"])
+    before = cpu_seconds()
+    log = spice.run(deck(corner, "prerun", control), "prerun", timeout_s=10 * 60)
+    print(f"prerun_cpu_s = {cpu_seconds() - before:.1f}", flush=True)
+    ref_delay = printed_value(log, "ref_delay_ns") * 1e-9
+    data = spice.read_wrdata(corner["dir"] / "prerun" / "pre.txt")
+    t, falls, rises = edges(data)
+    if falls.size < 3:
+        raise MeasureError("phi0 fell fewer than three times in the short run")
+    end = falls[0] + STATIC_LOCK_CYCLES * PERIOD + RAMP_AFTER
+    if end > t[-1]:
+        raise MeasureError("the short run ends before the static run's lock cycle")
+    residual = nearest_phase(rises, falls, end - 2 * PERIOD, end, 0.0)
+    print(f"alignment: reference delayed {ref_delay * 1e12:.1f} ps, residual {residual * 1e12:.2f} ps", flush=True)
+    if abs(residual) > 20e-12:
+        raise MeasureError(f"phi0 sits {residual * 1e12:.1f} ps from the crossing after alignment")
+
+    # mean held voltages over the static run's lock cycle, and the outputs' operating point
+    holds = {k: window_mean(t, data[f"v({hold_node(k)})"], end - PERIOD, end) for k in PHASES}
+    inputs = {k: window_mean(t, data[f"v(s{k})"], end - PERIOD, end) for k in PHASES}
+    rest = {k: float(data[f"v(s{k})"][0]) for k in AC_PHASES}
+    change = 0.0
+    for k in PHASES:
+        node = data[f"v({hold_node(k)})"]
+        change = max(change, abs(window_mean(t, node, end - PERIOD, end)
+                                 - window_mean(t, node, end - 2 * PERIOD, end - PERIOD)))
+    print("prerun holds: " + " ".join(f"{k}:{v:.4f}" for k, v in holds.items()), flush=True)
+    print("ac outputs at the operating point: " + " ".join(f"{k}:{v:.5f}" for k, v in rest.items()), flush=True)
+    print(f"prerun_hold_change_mv = {change * 1e3:.3f}")
+    vcm = window_mean(t, data["v(vcm)"], end - PERIOD, end)
+    return {"first_fall": float(falls[0]), "ref_delay": ref_delay, "residual": residual, "holds": holds,
+            "inputs": inputs, "rest": rest, "vcm": vcm}
+
+
+def initial_conditions(lock):
+    """Coupling capacitors at their settled charge: hold nodes at their mean, outputs at the operating point."""
+    ics = [(hold_node(k), lock["holds"][k]) for k in AC_PHASES]
+    ics += [(f"s{k}", lock["rest"][k]) for k in AC_PHASES]
+    return ics
+
+
+def static_run(corner, lock):
+    """Static phase error, from the neutral current at lock and the pivot path's own dc gain."""
+    schedule = Schedule(lock["first_fall"], [(0, STATIC_LOCK_CYCLES), (0, STATIC_ZERO_CYCLES),
+                                             (STATIC_STEP_PS, STATIC_STEP_CYCLES)])
+    zero_at = schedule.starts[1]
+    control = f"{transient(schedule.end + PERIOD / 8)}\nwrdata static.txt {vectors()}"
+    text = deck(corner, "static", control, lock["ref_delay"], schedule.source(),
+                ac_zero=[(zero_at, 0), (zero_at + 50e-12, 1)], ics=initial_conditions(lock))
+    before = cpu_seconds()
+    spice.run(text, "static", timeout_s=10 * 60)
+    print(f"static_cpu_s = {cpu_seconds() - before:.1f}", flush=True)
+    data = spice.read_wrdata(corner["dir"] / "static" / "static.txt")
+    t, falls, rises = edges(data)
+    half = float(np.mean(data["v(vclk)"])) / 2
+    instants = crossings(t, data["v(xphases.xpivot.tn)"], half, "fall")
+    phases, currents, delays = [], [], []
+    for (nominal, _), (start, end) in zip(schedule.segments, schedule.windows()):
+        phases.append(nearest_phase(rises, falls[falls >= start], end - 2 * PERIOD, end, nominal * 1e-12))
+        currents.append(window_mean(t, data["i(vout)"], end - PERIOD, end))
+        chosen = falls[(falls > end - 2 * PERIOD) & (falls < end)]
+        delays += [instants[instants > fall][0] - fall for fall in chosen if np.any(instants > fall)]
+    if not delays:
+        raise MeasureError("no pivot sampling instant follows a phi0 edge in the static run")
+    phase, gain = static_phase(phases[0], currents[0], currents[1], currents[2], phases[2] - phases[1])
+    delay = float(np.mean(delays))
+    print(f"static_run_phases_ps = {' '.join(f'{p * 1e12:.2f}' for p in phases)}", flush=True)
+    print(f"static_run_currents_ua = {' '.join(f'{c * 1e6:.3f}' for c in currents)}", flush=True)
+    print(f"static_phase_ps = {phase * 1e12:.2f}")
+    print(f"pivot_dc_kpd_ua_per_ps = {gain * 1e6 * 1e-12:.4f}")
+    print(f"sampling_delay_ps = {delay * 1e12:.2f}")
+    print(f"static_instant_ps = {(phase + delay) * 1e12:.2f}")
+    print(f"ac_offset_ps = {(currents[1] - currents[0]) / gain * 1e12:.2f}")
+    return phase
+
+
+def turn_run(corner, name, lock, schedule):
+    control = f"{transient(schedule.stop)}\nwrdata {name}.txt {vectors()}"
+    text = deck(corner, name, control, lock["ref_delay"], schedule.source(), ics=initial_conditions(lock))
+    spice.run(text, name, timeout_s=30 * 60)
+    return spice.read_wrdata(corner["dir"] / name / f"{name}.txt")
+
+
+def segment_figures(schedule, data):
+    """Phase error, mean pump current and each pump input's held samples, by segment."""
+    t, falls, rises = edges(data)
+    rows = []
+    for (unwrapped, _), (start, end) in zip(schedule.segments, schedule.windows()):
+        nominal = wrap(unwrapped)
+        # pair each crossing with an edge after the ramp, which stretches the edges inside it
+        phase = nearest_phase(rises, falls[falls >= start], start + PERIOD / 2, end, nominal * 1e-12)
+        current = window_mean(t, data["i(vout)"], end - PERIOD, end)
+        samples, holds = {}, {}
+        for k in PHASES:
+            sampled = falls + k * PERIOD / 8
+            sampled = sampled[(sampled > start) & (sampled < end)]
+            if sampled.size == 0:
+                raise MeasureError(f"phase {k} took no sample from {start:.4e} s to {end:.4e} s")
+            samples[k] = np.interp(sampled + HELD_AFTER, t, data[f"v(s{k})"])
+            holds[k] = np.interp(sampled + HELD_AFTER, t, data[f"v({hold_node(k)})"])
+        rows.append({"nominal": nominal, "measured": phase, "current": current, "samples": samples,
+                     "holds": holds})
+    return rows
+
+
+def columns(data):
+    """Sweep and pump current of a dc sweep's waveform file."""
+    names = list(data)
+    current = next((n for n in names if n in ("i(vout)", "vout#branch")), None)
+    if current is None or len(names) != 2:
+        raise MeasureError(f"unexpected dc sweep columns {', '.join(names)}")
+    sweep = next(n for n in names if n != current)
+    return data[sweep], data[current]
+
+
+def pump_run(corner, vcm, inputs):
+    """Pump alone: each input's transconductance at the lock point."""
+    sources = "\n".join(f"vs{k} s{k} 0 {inputs[k]:.6f}" for k in PHASES)
+    body = PUMP_CIRCUIT.format(vdd=corner["vdd"], vcc=corner["vcc"], vcm=f"{vcm:.6f}", inputs=sources,
+                               vctrl=VCTRL)
+    step = 2 * PUMP_SWEEP / (PUMP_POINTS - 1)
+    lines = [body, ".control", spice.WRDATA_SETUP]
+    for k in PHASES:
+        lines += [f"dc vs{k} {inputs[k] - PUMP_SWEEP:.6f} {inputs[k] + PUMP_SWEEP:.6f} {step:.6f}",
+                  f"wrdata gm{k}.txt i(vout)"]
+    lines.append(".endc")
+    spice.run(spice.deck("girdclk sampler pump", "\n".join(lines)), "pump", timeout_s=5 * 60)
+    folder = corner["dir"] / "pump"
+    found = {}
+    for k in PHASES:
+        sweep, current = columns(spice.read_wrdata(folder / f"gm{k}.txt"))
+        if sweep.size != PUMP_POINTS:
+            raise MeasureError(f"the sweep of input {k} has {sweep.size} points, not {PUMP_POINTS}")
+        found[k] = transconductance(sweep, current)
+    return found
+
+
+def freeze_run(corner, lock):
+    """Largest drift of a held node over a frozen span with the clock stopped."""
+    frozen = lock["first_fall"] + FREEZE_LEAD_CYCLES * PERIOD + PERIOD / 4
+    start = frozen + FREEZE_SETTLE
+    stop = start + FREEZE_SPAN + PERIOD
+    tank_on = f"vtank_on tank_on 0 pwl(0 1 {(frozen + 1e-9) * 1e9:.6f}n 1 {(frozen + 2e-9) * 1e9:.6f}n 0)"
+    control = f"{transient(stop, FREEZE_SPAN / FREEZE_STEPS)}\nwrdata freeze.txt {vectors(detail=False)}"
+    text = deck(corner, "freeze", control, lock["ref_delay"], tank_on=tank_on,
+                freeze=[(frozen, 0), (frozen + 50e-12, 1)], ics=initial_conditions(lock))
+    spice.run(text, "freeze", timeout_s=20 * 60)
+    data = spice.read_wrdata(corner["dir"] / "freeze" / "freeze.txt")
+    t = data["time"]
+    half = float(np.mean(data["v(vclk)"])) / 2
+    if crossings(t, data["v(phi0)"], half, "fall").size < FREEZE_LEAD_CYCLES - 1:
+        raise MeasureError("the clock did not run ahead of freeze")
+    drifts = {k: drift(t, data[f"v({hold_node(k)})"], start, FREEZE_SPAN) for k in PHASES}
+    for k, value in drifts.items():
+        print(f"freeze_drift{k}_mv = {value * 1e3:.3f}")
+    worst, value = largest(drifts)
+    print(f"freeze_drift_worst_phase = {worst}")
+    print(f"freeze_drift_max_mv = {value * 1e3:.3f}")
+
+
+def nominal(corner, lock, workers, step_ps, locked):
+    """Gains, phases, settling, the pump's characteristic and the freeze drift."""
+    schedules = [Schedule(lock["first_fall"], run) for run in split(turn(step_ps), workers)]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        waves = list(pool.map(lambda item: turn_run(corner, f"turn{item[0]}", lock, item[1]),
+                              enumerate(schedules)))
+    rows = [segment_figures(schedule, data) for schedule, data in zip(schedules, waves)]
+
+    # One offset, the median of the measured against the scheduled phase, serves every segment,
+    # because a crossing at the pin moves wherever a sampler's kick lands on it.
+    offsets = np.array([row["measured"] - row["nominal"] * 1e-12 for part in rows for row in part])
+    offset = float(np.median(offsets))
+    for part in rows:
+        for row in part:
+            row["phase"] = row["nominal"] * 1e-12 + offset
+    print(f"phase_offset_ps = {offset * 1e12:.2f}")
+    print(f"phase_scatter_ps = {np.max(np.abs(offsets - offset)) * 1e12:.2f}")
+
+    lock_row, step_row = rows[0][0], rows[0][1]
+    turn_rows = rows[0][2:] + [row for part in rows[1:] for row in part[1:]]
+    phases = np.array([row["phase"] for row in turn_rows])
+    currents = np.array([row["current"] for row in turn_rows])
+
+    # pump transconductances at the lock point
+    inputs = {k: float(lock_row["samples"][k][-1]) for k in PHASES}
+    gm = pump_run(corner, lock["vcm"], inputs)
+
+    # each path's gain at the pump output at the static lock point, effective phase and settling
+    span = SLOPE_SPAN_STEPS * step_ps
+    slope_ideal = ideal_slope_mv_per_ps(REF_PEAK)
+    gains, settle = {}, {}
+    for k in PHASES:
+        held = np.array([row["samples"][k][-1] for row in turn_rows])
+        slope = local_slope(phases * 1e12, held * 1e3, span, locked * 1e12)
+        gains[k] = slope * gm[k] * 1e-3 * 1e6
+        hold = np.array([row["holds"][k][-1] for row in turn_rows])
+        _, amplitude, angle = sine_fit(phases, hold)
+        effective = wrap_degrees(math.degrees(angle))
+        late = wrap_degrees(k * 45 - effective) / 360 * PERIOD
+        settle[k] = settling_cycles(lock_row["samples"][k][-1], step_row["samples"][k], SETTLE_TOLERANCE)
+        print(f"slope{k}_mv_per_ps = {slope:.4f}")
+        print(f"slope{k}_share = {slope / (slope_ideal * cosine_weight(k)):.3f}")
+        print(f"pump_gm{k}_ua_per_mv = {gm[k] * 1e3:.4f}")
+        print(f"gain{k}_ua_per_ps = {gains[k]:.4f}")
+        print(f"phase{k}_deg = {effective:.2f}")
+        print(f"sample{k}_late_ps = {late * 1e12:.2f}")
+        print(f"amplitude{k}_mv = {amplitude * 1e3:.1f}")
+        print(f"settle{k}_cycles = {settle[k]}")
+    weights, errors, worst, error = weight_errors(gains)
+    for k in PHASES:
+        print(f"weight{k} = {weights[k]:.4f}")
+        print(f"weight_error{k}_pct = {errors[k]:.2f}")
+    print(f"gain_sum_ua_per_ps = {sum(gains.values()):.4f}")
+    print(f"weight_error_worst_phase = {worst}")
+    print(f"weight_error_max_pct = {abs(error):.2f}")
+    print(f"settle_cycles = {max(settle.values())}")
+
+    # pump current against phase error
+    kpd = local_slope(phases * 1e12, currents * 1e6, span, locked * 1e12)
+    print(f"kpd_ua_per_ps = {kpd:.4f}")
+    grid = np.arange(-400, 401, step_ps)
+    for phase, current in zip(grid, periodic_resample(phases, currents, grid * 1e-12)):
+        print(f"pump_ua_{'m' if phase < 0 else 'p'}{abs(phase):03d} = {current * 1e6:.2f}")
+
+    freeze_run(corner, lock)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--step-ps", type=int, default=25, help="phase step of the turn")
+    args = parser.parse_args()
+    workers = spice.workers()
+    corner = spice.corner()
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    print(f"sampler bench at {corner['name']}{f', mismatch sample {seed}' if seed else ''}, "
+          f"{workers} worker(s)", flush=True)
+
+    lock = prerun(corner)
+    locked = static_run(corner, lock)
+
+    # a mismatch sample needs the static phase alone
+    if not seed:
+        nominal(corner, lock, workers, args.step_ps, locked)
+    print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, MeasureError) as failure:
+        print(f"sampler bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)
