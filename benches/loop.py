@@ -375,9 +375,9 @@ def operating_point(corner, netlist, band, vctrl):
     With clock_regulator in the deck, gmin and source stepping fail at the
     slow and fast corners, while the same deck with vclk held by a source
     solves at once. That solution seeds the whole deck first. At 105 C the
-    bias block's HBTs can stop every aid, so the held deck is also tried at
-    27 C with the same models and supplies, seeding the corner's own
-    temperature.
+    bias block's HBTs can stop every aid, so the held deck is solved at 27 C
+    with the corner's models and supplies first, and that solution seeds the
+    corner's own temperature.
     """
     body, _ = deck_text(corner, band, vctrl, [], [], 1.0, [])
     header = Path(corner["header"]).read_text()
@@ -397,13 +397,13 @@ def operating_point(corner, netlist, band, vctrl):
         print(f"{name} with {aid}: {len(voltages)} node voltages", flush=True)
         return voltages
 
-    # held vclk first, at the corner or from room temperature
-    seeds = attempt("operating_point_held", OP_AIDS[0], header, cells=held)
+    # held vclk at room temperature first, then at the corner's own
+    seeds = attempt("operating_point_held_room", OP_AIDS[0], header_at(header, ROOM_TEMPERATURE),
+                    cells=held)
+    if seeds and corner["temp"] != ROOM_TEMPERATURE:
+        seeds = attempt("operating_point_held_seeded", OP_AIDS[0], header, seeds.items(), cells=held)
     if not seeds:
-        room = attempt("operating_point_held_room", OP_AIDS[0], header_at(header, ROOM_TEMPERATURE),
-                       cells=held)
-        if room:
-            seeds = attempt("operating_point_held_seeded", OP_AIDS[0], header, room.items(), cells=held)
+        seeds = attempt("operating_point_held", OP_AIDS[0], header, cells=held)
     if seeds:
         voltages = attempt("operating_point_seeded", OP_AIDS[0], header, seeds.items())
         if voltages:

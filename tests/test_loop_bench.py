@@ -125,7 +125,7 @@ def fake_runs(monkeypatch, tmp_path, outcomes):
 
     monkeypatch.setattr(loop.spice, "run", run)
     monkeypatch.setattr(loop, "deck_text", lambda *args, **kwargs: (".control\nx\n.endc", []))
-    return {"header": str(header), "name": "slow"}, decks
+    return {"header": str(header), "name": "slow", "temp": 105.0}, decks
 
 
 NETLIST = """* cells
@@ -138,19 +138,18 @@ xfollower vcc base vclk vss vss npn13G2_5t Nx=8
 
 
 @pytest.mark.parametrize("outcomes, expected, tried, skipped", [
-    # held vclk solves at the corner, and seeds the whole deck
-    ({"operating_point_held": 0.4, "operating_point_seeded": 0.7},
-     0.7, ["operating_point_held", "operating_point_seeded"],
-     ["operating_point_held_room", "operating_point0"]),
-    # held vclk solves only from 27 C
-    ({"operating_point_held": 0, "operating_point_held_room": 0.5, "operating_point_held_seeded": 0.45,
-      "operating_point_seeded": 0.8},
-     0.8, ["operating_point_held_room", "operating_point_held_seeded", "operating_point_seeded"],
-     ["operating_point0"]),
+    # held vclk solves at 27 C and at the corner, and seeds the whole deck
+    ({"operating_point_held_room": 0.5, "operating_point_held_seeded": 0.45, "operating_point_seeded": 0.7},
+     0.7, ["operating_point_held_room", "operating_point_held_seeded", "operating_point_seeded"],
+     ["operating_point_held", "operating_point0"]),
+    # held vclk solves only at the corner itself
+    ({"operating_point_held_room": 0, "operating_point_held": 0.4, "operating_point_seeded": 0.8},
+     0.8, ["operating_point_held", "operating_point_seeded"],
+     ["operating_point_held_seeded", "operating_point0"]),
     # the seeded deck fails, and the second plain aid solves
-    ({"operating_point_held": 0.4, "operating_point_seeded": 0, "operating_point0": 0,
-      "operating_point1": 0.6},
-     0.6, ["operating_point0", "operating_point1"], ["operating_point_held_room"]),
+    ({"operating_point_held_room": 0.5, "operating_point_held_seeded": 0.45, "operating_point_seeded": 0,
+      "operating_point0": 0, "operating_point1": 0.6},
+     0.6, ["operating_point0", "operating_point1"], ["operating_point_held"]),
 ])
 def test_operating_point_fallbacks(monkeypatch, tmp_path, outcomes, expected, tried, skipped):
     print(f"attempts: {outcomes}")
@@ -167,6 +166,7 @@ def test_operating_point_fallbacks(monkeypatch, tmp_path, outcomes, expected, tr
     assert ".nodeset v(xchip.n3)=" in decks["operating_point_seeded"]
     if "operating_point_held_seeded" in decks:
         assert ".nodeset v(xchip.n3)=0.503" in decks["operating_point_held_seeded"]
+        assert ".temp 105" in decks["operating_point_held_seeded"]
     if "operating_point1" in decks:
         assert ".nodeset" not in decks["operating_point1"]
 
@@ -180,3 +180,13 @@ def test_no_operating_point_fails(monkeypatch, tmp_path):
     with pytest.raises(loop.MeasureError):
         loop.operating_point(corner, NETLIST, 16, 0.6)
     assert "operating_point_seeded" not in decks
+
+
+def test_room_temperature_corner_skips_the_second_held_deck(monkeypatch, tmp_path):
+    print("typical corner at 27 C")
+    outcomes = {"operating_point_held_room": 0.5, "operating_point_seeded": 0.7}
+    corner, decks = fake_runs(monkeypatch, tmp_path, outcomes)
+    corner["temp"] = 27.0
+    voltages = loop.operating_point(corner, NETLIST, 16, 0.6)
+    assert voltages["xchip.n0"] == pytest.approx(0.7)
+    assert sorted(decks) == ["operating_point_held_room", "operating_point_seeded"]
