@@ -17,8 +17,8 @@ from girdclk import spice  # noqa: E402
 from girdclk.detector import (REFERENCE_PERIOD, ideal_slope_mv_per_ps, local_slope,  # noqa: E402
                               nearest_phase, periodic_resample, settling_cycles, sine_fit, window_mean,
                               wrap_degrees)
-from girdclk.measure import MeasureError, crossings  # noqa: E402
-from girdclk.sampler import (PHASES, cosine_weight, drift, largest, printed_value,  # noqa: E402
+from girdclk.measure import MeasureError, crossings, largest_magnitude  # noqa: E402
+from girdclk.sampler import (PHASES, cosine_weight, drift, printed_value,  # noqa: E402
                              static_phase, transconductance, weight_errors)
 
 TANK_HZ = 10e9
@@ -433,7 +433,7 @@ def freeze_run(corner, lock):
     drifts = {k: drift(t, data[f"v({hold_node(k)})"], start, FREEZE_SPAN) for k in PHASES}
     for k, value in drifts.items():
         print(f"freeze_drift{k}_mv = {value * 1e3:.3f}")
-    worst, value = largest(drifts)
+    worst, value = largest_magnitude(drifts)
     print(f"freeze_drift_worst_phase = {worst}")
     print(f"freeze_drift_max_mv = {value * 1e3:.3f}")
 

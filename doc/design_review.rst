@@ -353,10 +353,9 @@ CI run. The figures in the last column are from the schematic.
        lost overdrive as the reference rose.
      - high
      - The pump turns on within 8 ns and leaves saturation in 2.4 ns. The
-       step is 75 ps and sends vctrl away from its nearer end. The samplers
-       track through wider transmission gates on a larger track capacitor, and
-       the loop bench takes the band from the whole deck's own frequency at
-       tune_dac's mid-range preset.
+       step is 75 ps and sends vctrl away from its nearer end. The loop bench
+       takes the band from the whole deck's own frequency at tune_dac's
+       mid-range preset. The samplers' slow tracking is not fixed.
      - Loop bench ``lock_typ``. Sampler bench gains and settling
        (``sampler_weights``, ``sampler_settling``), not met and listed in
        ``signoff/pending``. ``model_agreement``: *planned*.
@@ -401,8 +400,10 @@ CI run. The figures in the last column are from the schematic.
        still half on, so the hold node saw the live reference for about
        20 ps, and the gains were far from the cosine weights.
      - medium
-     - Track and hold gates are interlocked, each switch closing only after
-       both halves of the other are sensed off.
+     - Interlocked track and hold, each switch closing only after both
+       halves of the other are sensed off, was built and taken back, because
+       it stopped the whole deck's operating point at the slow corner. The
+       first-loop samplers stay, with their clock stages on vclk.
      - Sampler bench effective phases and ``sampler_weights``, not met and
        listed in ``signoff/pending``.
    * - T7
@@ -427,10 +428,11 @@ CI run. The figures in the last column are from the schematic.
        so the hold nodes drifted toward the reference's mean and a wake
        began about 10 ps off.
      - high
-     - freeze opens both switches of every sampler from vdd-level gates,
-       whatever the clock and vclk do. ac_zero holds the ac-coupled outputs
-       at vcm.
-     - Sampler bench ``sampler_freeze_drift``, not yet measured and listed in
+     - freeze must open both switches of every sampler from vdd-level
+       gates, whatever the clock and vclk do, and ac_zero must hold the
+       ac-coupled outputs at vcm. The samplers have both pins, but no
+       circuit behind them yet.
+     - Sampler bench ``sampler_freeze_drift``, not measured and listed in
        ``signoff/pending``. Model wake row: *planned*.
    * - T10
      - osc_on grounded the tail gate and its 2 pF filter, which took about

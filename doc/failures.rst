@@ -388,14 +388,19 @@ A switch-tree DAC would have slowed the loop run by 60%
    Miller capacitor's right-half-plane zero, until a 25 kOhm rppd was put in
    series with it.
 
-The samplers' track switch lags the reference at vcm
-   At vcm, near 0.57 V, a transmission gate driven to 1.2 V has both halves
-   barely above threshold, the NMOS weakened by body effect. The track node
-   lags the reference by about 70 ps at mid-level and less near the peaks,
-   so the 45 degree samplers see another effective phase than the pivot
-   (sampler bench, signoff sim, typ: weights -45% to +35%, settling in 5
-   cycles). This is not fixed. A bootstrapped track gate held below 1.5 V
-   is the next step.
+The interlocked samplers tracked slowly and stopped the operating point
+   Samplers with interlocked track and hold, freeze and ac_zero were built
+   on vclk, with a 24u/48u track switch on 150 fF. At vcm, near 0.57 V, a
+   transmission gate driven to 1.2 V has both halves barely above threshold,
+   the NMOS weakened by body effect, so the track node lagged the reference
+   by about 70 ps at mid-level and less near the peaks. The 45 degree
+   samplers then saw another effective phase than the pivot (sampler bench,
+   signoff sim, typ: weights -45% to +35%, settling in 5 cycles). With them
+   the whole deck's operating point failed at the slow corner even at 27 C,
+   while the same deck with the first-loop samplers solved at once (hand
+   decks with vclk held). The first-loop samplers therefore stay, with every
+   clock stage on vclk, and freeze and ac_zero are pins with nothing behind
+   them. A bootstrapped track gate held below 1.5 V is the next step.
 
 vcc still moves the sampling instants at the slow corner
    At the slow corner the clock path moves the instants by about 900 ps per
@@ -425,3 +430,15 @@ One code of the steering DAC solves low
    value (signoff sim, schematic). The hand decks of the same block, which
    did not reset vdd before each code, were monotonic at every code. The
    cause is not found, and the bench stops on it instead of printing a DNL.
+
+No operating point at 105 C with the new blocks
+   With the new oscillator, converters, tuning blocks and bias taps, the
+   whole deck with vclk held solves at 27 C with the slow models and
+   supplies, but not at 105 C, even seeded from that 27 C solution, nor at
+   50, 66 or 80 C seeded the same way (gmin and source stepping fail and the
+   transient operating point runs past 10 to 15 minutes; hand decks and the
+   clean-clone CI run of 5e5e6da). Replacing tune_dac, the oscillator,
+   the converters, the window and the detector one at a time by stand-ins,
+   or returning the three new bias taps to the constant-gm copies, did not
+   help at 80 or 105 C. The loop bench therefore has no operating point at
+   the slow corner, and lock_step fails there. This is not fixed.

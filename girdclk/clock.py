@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from girdclk.measure import MeasureError, crossings
+from girdclk.measure import MeasureError, crossings, largest_magnitude
 from girdclk.netlist import subcircuits
 
 SUPPLY_NETS = ("vdd", "vclk")
@@ -134,17 +134,6 @@ def sine_ripples_pp(times, values, frequencies, period):
         columns += [np.cos(2 * np.pi * hz * times), np.sin(2 * np.pi * hz * times)]
     fit, *_ = np.linalg.lstsq(np.column_stack(columns), folded, rcond=None)
     return [float(2 * np.hypot(fit[1 + 2 * i], fit[2 + 2 * i])) for i in range(len(frequencies))]
-
-
-def largest_magnitude(figures):
-    """Name and value of the figure with the largest magnitude."""
-    if not figures:
-        raise MeasureError("no figures to compare")
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise MeasureError(f"{name} is {value}")
-    name = max(figures, key=lambda key: abs(figures[key]))
-    return name, abs(figures[name])
 
 
 def rejection_db(gains):

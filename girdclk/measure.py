@@ -1,5 +1,7 @@
 """Waveform measurements."""
 
+import math
+
 import numpy as np
 
 
@@ -75,3 +77,14 @@ def edge_delays(t, a, level_a, edge_a, b, level_b, edge_b, t_from=None):
     if not np.any(keep):
         raise MeasureError("no edge of b follows an edge of a")
     return ends[following[keep]] - starts[keep]
+
+
+def largest_magnitude(figures):
+    """Name and value of the figure with the largest magnitude."""
+    if not figures:
+        raise MeasureError("no figures to compare")
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is {value}")
+    name = max(figures, key=lambda key: abs(figures[key]))
+    return name, abs(figures[name])

@@ -100,14 +100,3 @@ def drift(t, v, start, span):
     if span <= 0 or start < t[0] or start + span > t[-1]:
         raise MeasureError(f"{start:.4e} s plus {span:.4e} s lies outside the waveform")
     return float(np.interp(start + span, t, v) - np.interp(start, t, v))
-
-
-def largest(values):
-    """Name and value of the largest magnitude in a mapping."""
-    if not values:
-        raise MeasureError("nothing to pick the largest from")
-    for name, value in values.items():
-        if not math.isfinite(value):
-            raise MeasureError(f"{name} is not finite")
-    name = max(values, key=lambda key: abs(values[key]))
-    return name, abs(values[name])

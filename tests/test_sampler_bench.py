@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from girdclk import sampler
-from girdclk.measure import MeasureError
+from girdclk.measure import MeasureError, largest_magnitude
 
 
 def test_cosine_weights_of_the_six_phases():
@@ -178,14 +178,14 @@ def test_drift_refuses_a_span_outside_the_run():
 
 def test_largest_picks_the_magnitude_in_both_orders():
     print("a negative drift can be the largest")
-    assert sampler.largest({0: 1e-3, 4: -3e-3}) == (4, pytest.approx(3e-3))
-    assert sampler.largest({4: -3e-3, 0: 1e-3}) == (4, pytest.approx(3e-3))
-    assert sampler.largest({1: -1e-3, 7: 2e-3}) == (7, pytest.approx(2e-3))
+    assert largest_magnitude({0: 1e-3, 4: -3e-3}) == (4, pytest.approx(3e-3))
+    assert largest_magnitude({4: -3e-3, 0: 1e-3}) == (4, pytest.approx(3e-3))
+    assert largest_magnitude({1: -1e-3, 7: 2e-3}) == (7, pytest.approx(2e-3))
 
 
 def test_largest_refuses_nothing_and_nan():
     print("refusing an empty mapping and a nan")
     with pytest.raises(MeasureError):
-        sampler.largest({})
+        largest_magnitude({})
     with pytest.raises(MeasureError):
-        sampler.largest({0: math.nan, 1: 1e-3})
+        largest_magnitude({0: math.nan, 1: 1e-3})

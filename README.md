@@ -23,11 +23,15 @@ pivot's capture range.
                 |                     |                                     |
                 |                 helper_pump --+                           |
                 v                               v                           |
-   phase_array: johnson_counter -> 6 samplers -> pump --> loop_filter --> vctrl
-        ^                                                                 |
-        +------ cml_buffer <------ dco (HBT core, coil, bank, varactor) <-+
-                                     |
+   phase_array: johnson_counter -> 6 samplers -> pump --> loop_filter --> vctrl --> vctrl_window
+        ^         (clock stages on vclk)                          ^ vpreset       |
+        |                                                         |               |
+        +------ cml_buffer <------ dco (HBT core, coil, bank, varactor, <---------+
+                                     |  tracking varactor <-- vtrack)
                                      +--> cml_driver --> clk_p, clk_n (100 ohm)
+
+ clock_regulator (vcc) --> vclk          tune_dac --> vpreset, vtrack, window edges
+ ref/4 --> ref_detect --> present        bias feeds every block
 ```
 
 Every block is a hand-written SPICE subcircuit in `spice/`, one block a file,
@@ -36,12 +40,33 @@ connects them with the kit's `cparasitic` wire loads, and
 `spice/phase_array.sp` holds the counter, converters and samplers that will
 be drawn as one block.
 
+The sampling instants must not follow either supply. Every CMOS stage between
+the counter and a sampling switch runs from vclk, about 1.2 V, which
+`clock_regulator` makes from vcc with an npn13G2 follower on a filtered
+two-Vbe reference and about 94 pF of decoupling. The oscillator, counter,
+buffer and tuning references take the bias block's PTAT plus Vbe/R sum on
+vcc, so no vdd path reaches the tank, its taps or the clock path's tails. The
+oscillator's tail is switched off by a thick-oxide device in standby, so its
+gate and filter stay charged and the tank reaches full swing within 10 ns of
+osc_on.
+
+A tracking varactor of three thick-oxide slices takes vtrack from a 7-bit
+current-steering DAC in `tune_dac`, whose unit current is a ladder tap over
+rppd, through a 10 kHz low-pass. The same ladder, fed by the PTAT plus Vbe/R
+current, gives vpreset (0.625 V, or 0.535 V for the band search) through a
+buffer, and the window edges (0.525 and 0.725 V) for `vctrl_window`, whose
+two comparators watch an RC-isolated copy of vctrl. `ref_detect` pumps on
+ref/4 into an RC and reports a stopped reference with no clock.
+
 ## Results
 
 Figures come from the schematic (no layout is drawn yet). Each names the bench
 and the run that made it: `signoff sim signoff/girdclk.toml BENCH --corner C`
 while designing, and `signoff run` in CI. The block figures below are from the
-clean-clone run of `.ci/run` on commit 36d2e2a.
+clean-clone run of `.ci/run` on commit 36d2e2a. The oscillator, bias, clock
+path and tuning blocks have changed since, and these tables are not yet
+renewed from a whole run of the new blocks. The new blocks' own figures are in
+`signoff/pending` and `doc/failures.rst`, each naming its run.
 
 | Row | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -85,7 +110,10 @@ The pump is linear within about 50 ps of phase error and then holds near
 The closed loop runs on the whole transistor deck (every block above, about
 1000 devices with 106 HBTs) with trap at 2 ps steps (`benches/loop.py`). It
 picks the band whose mid-range frequency is nearest 10 GHz on the oscillator
-bench, then corrects the preset from one short run of the whole deck. The run
+bench, then checks it with one short run of the whole deck held at the
+preset. vpreset comes from `tune_dac` at mid-range and the tracking code sits
+at its mid code, so the loop closes with whatever frequency error that band
+leaves (at most half a band step), as it will after a calibration. The run
 starts from the deck's own operating point, turns the pump on at 0.5 ns and
 kicks the tank at 0.2 ns, and restarts the counter and the osc/32 divider
 through restart_sync at 10 ns, while the preset holds vctrl. At 15 ns it
@@ -100,9 +128,11 @@ for 100 ns at the typical corner, about an hour of CPU, because the step
 leaves a slow tail with a time constant near 50 ns. The slow and fast corners
 run 40 ns closed, which shows the step's first part but not its settling.
 
-At 105 C the bias block's HBTs can stop every operating-point aid. The bench
-then solves the deck at 27 C with the slow models and supplies, and seeds the
-105 C operating point with that solution.
+With `clock_regulator` in the deck, gmin and source stepping fail at the
+slow and fast corners. The bench therefore solves the deck with vclk held by
+a source first, at 27 C with the corner's models and supplies and then at the
+corner's own temperature, and seeds the whole deck's operating point with
+that solution.
 
 | Figure | Limit | typ | slow | fast |
 |---|---|---|---|---|
