@@ -402,18 +402,19 @@ The interlocked samplers tracked slowly and stopped the operating point
    clock stage on vclk, and freeze and ac_zero are pins with nothing behind
    them. A bootstrapped track gate held below 1.5 V is the next step.
 
-vcc still moves the sampling instants at the slow corner
-   At the slow corner the clock path moves the instants by about 900 ps per
-   volt of vclk, and the regulator passes 0.06 V/V of vcc at dc (24.5 dB), so
-   vcc alone moves them by about 50 ps/V. The bench read 117 ps/V there, with
-   the restart's settling still in its windows (clock bench, signoff sim,
-   schematic). The attempts on the clock rows were a converter biased from
+vcc still moves the sampling instants
+   The regulator passes about 0.05 V/V of vcc to vclk at dc (24.8 to
+   26.8 dB), and the clock path moves its instants by hundreds of ps per volt
+   of vclk. With the interlocked samplers the bench read 117 ps/V of vcc at
+   the slow corner, with the restart's settling still in its windows (clock
+   bench, signoff sim, schematic). With the first-loop samplers on vclk the
+   clean-clone CI run of 5e5e6da read 31.3, 22.2 and 20.2 ps/V (typ, slow,
+   fast), just over the 30 ps/V row at typ. The attempts on the clock rows were a converter biased from
    the counter's pin (-85 ps/V of vdd at typ), a tail from vclk with a
    crossed pair (-48.6 ps/V), and a divider level shift with the counter's
    and buffer's tails on the PTAT plus Vbe/R sum (1.9 ps/V of vdd and
-   15.2 ps/V of vcc at typ). The slow corner needs about 40 dB of dc
-   rejection, or a clock path less sensitive to vclk. The bench's operating
-   point at the fast corner fails in the bias block's HBT start-up at -40 C.
+   15.2 ps/V of vcc at typ, with the interlocked samplers). About 40 dB of
+   dc rejection, or a clock path less sensitive to vclk, would leave margin.
 
 The whole deck's operating point failed with the regulator
    With clock_regulator in the loop deck, gmin and source stepping failed at
