@@ -438,8 +438,9 @@ No operating point at 105 C with the new blocks
    supplies, but not at 105 C, even seeded from that 27 C solution, nor at
    50, 66 or 80 C seeded the same way (gmin and source stepping fail and the
    transient operating point runs past 10 to 15 minutes; hand decks and the
-   clean-clone CI run of 5e5e6da). Replacing tune_dac, the oscillator,
-   the converters, the window and the detector one at a time by stand-ins,
-   or returning the three new bias taps to the constant-gm copies, did not
-   help at 80 or 105 C. The loop bench therefore has no operating point at
+   clean-clone CI run of 5e5e6da). At 80 C, seeded from 27 C, replacing
+   tune_dac, the oscillator, or the window and the detector by stand-ins,
+   returning the converters or the samplers to their first-loop netlists, or
+   returning the three new bias taps to the constant-gm copies, one at a
+   time, did not help (hand decks). The loop bench therefore has no operating point at
    the slow corner, and lock_step fails there. This is not fixed.
