@@ -442,5 +442,7 @@ No operating point at 105 C with the new blocks
    tune_dac, the oscillator, or the window and the detector by stand-ins,
    returning the converters or the samplers to their first-loop netlists, or
    returning the three new bias taps to the constant-gm copies, one at a
-   time, did not help (hand decks). The loop bench therefore has no operating point at
+   time, did not help (hand decks). The same held deck with no seeds solves
+   at 80 C by gmin stepping, so the 27 C seeds hurt, but at 105 C it fails
+   with no seeds and with seeds from that 80 C solution alike. The loop bench therefore has no operating point at
    the slow corner, and lock_step fails there. This is not fixed.
