@@ -444,5 +444,9 @@ No operating point at 105 C with the new blocks
    returning the three new bias taps to the constant-gm copies, one at a
    time, did not help (hand decks). The same held deck with no seeds solves
    at 80 C by gmin stepping, so the 27 C seeds hurt, but at 105 C it fails
-   with no seeds and with seeds from that 80 C solution alike. The loop bench therefore has no operating point at
+   with no seeds and with seeds from that 80 C solution alike, also with the
+   four tuning and clock-path taps returned to the constant-gm copies. With
+   the second aid, ngspice's transient operating point ends in a time step
+   too small at the bias block's PTAT pair (xbias.xqa), as it did before the
+   27 C continuation was added. The loop bench therefore has no operating point at
    the slow corner, and lock_step fails there. This is not fixed.
