@@ -277,11 +277,12 @@ def run_points(points, name, devices=None, oxide=()):
     return results
 
 
-def frequency(band, vctrl):
-    """Oscillator frequency in GHz at one band code and vctrl, at the bench's corner."""
+def frequency(band, vctrl, code=TRACK_MID):
+    """Oscillator frequency in GHz at one band code, vctrl and tracking code, at the bench's corner."""
     where = spice.corner()
-    point = Point(band, vctrl, where["vcc"], where["vdd"])
-    found = run_points([point], f"dco_b{band:02d}_v{int(round(vctrl * 1000)):04d}")
+    point = Point(band, vctrl, where["vcc"], where["vdd"], track_volts(code))
+    suffix = "" if code == TRACK_MID else f"_t{code:03d}"
+    found = run_points([point], f"dco_b{band:02d}_v{int(round(vctrl * 1000)):04d}{suffix}")
     return found[point.key()]["frequency"] / 1e9
 
 

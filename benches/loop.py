@@ -45,8 +45,12 @@ T_LOOP = {"typ": 100.0, "slow": 40.0, "fast": 40.0}
 T_STEP = T_CLOSE - 1.0
 STEP_PS = 75.0
 
-# tracking code held at mid-range through the run
+# tracking code: mid-range for the band pick, then the one that brings the
+# deck to 10 GHz at the preset, held through the run; the gain per code comes
+# from the oscillator bench TRACK_SPAN codes either side of mid-range
 TRACK_MID = 64
+TRACK_CODES = 128
+TRACK_SPAN = 16
 
 
 def behavioural_blocks(names):
@@ -77,6 +81,27 @@ def frequency_of(band, vctrl, swapped):
     sys.path.insert(0, str(ROOT / "benches"))
     import dco
     return dco.frequency(band, vctrl) * 1e9
+
+
+def tracking_gain(band):
+    """Frequency change per tracking code at this band and mid-range vctrl, Hz."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import dco
+    low = dco.frequency(band, VCTRL_MID, TRACK_MID - TRACK_SPAN) * 1e9
+    high = dco.frequency(band, VCTRL_MID, TRACK_MID + TRACK_SPAN) * 1e9
+    return (high - low) / (2 * TRACK_SPAN)
+
+
+def tracking_code(error_hz, gain_hz):
+    """Tracking code nearest to cancelling a frequency error, and the error it leaves.
+
+    error_hz is the frequency above 10 GHz at the mid code, gain_hz the change
+    per code; the code stays within the DAC's range.
+    """
+    if not (math.isfinite(error_hz) and math.isfinite(gain_hz)) or abs(gain_hz) < 1e3:
+        raise MeasureError(f"no tracking code for {error_hz} Hz at {gain_hz} Hz a code")
+    code = min(max(TRACK_MID - round(error_hz / gain_hz), 0), TRACK_CODES - 1)
+    return code, error_hz + (code - TRACK_MID) * gain_hz
 
 
 def pick_band(swapped):
@@ -121,7 +146,7 @@ def step_ps(vctrl):
 
 
 def deck_text(corner, band, vctrl, swapped, hbts, t_stop_ns, sampler_ics, nodesets=(),
-              open_loop=False):
+              open_loop=False, track=TRACK_MID):
     """The closed-loop deck, or with open_loop its start alone, which writes the tank."""
     vdd, vcc = corner["vdd"], corner["vcc"]
     bits = [(band >> i) & 1 for i in range(5)]
@@ -142,7 +167,7 @@ def deck_text(corner, band, vctrl, swapped, hbts, t_stop_ns, sampler_ics, nodese
     ]
     for i, bit in enumerate(bits):
         lines.append(control(f"band{i}", f"band{i}", [(0, bit)], vdd))
-    for i, bit in enumerate((TRACK_MID >> i) & 1 for i in range(7)):
+    for i, bit in enumerate((track >> i) & 1 for i in range(7)):
         lines.append(control(f"track{i}", f"track{i}", [(0, bit)], vdd))
     lines += [
         control("osc_on", "osc_on", [(0, 1)], vdd),
@@ -374,10 +399,9 @@ def operating_point(corner, netlist, band, vctrl):
 
     With clock_regulator in the deck, gmin and source stepping fail at the
     slow and fast corners, while the same deck with vclk held by a source
-    solves at once. That solution seeds the whole deck first. At 105 C the
-    bias block's HBTs can stop every aid, so the held deck is solved at 27 C
-    with the corner's models and supplies first, and that solution seeds the
-    corner's own temperature.
+    solves at once. That solution seeds the whole deck first. The held deck
+    is solved at 27 C with the corner's models and supplies first, and that
+    solution seeds the corner's own temperature.
     """
     body, _ = deck_text(corner, band, vctrl, [], [], 1.0, [])
     header = Path(corner["header"]).read_text()
@@ -434,13 +458,13 @@ def deck_frequency(corner, netlist, band, vctrl, nodesets):
     return frequency(data["time"], tank, 0.0, FREQUENCY_FROM_NS * 1e-9)
 
 
-def band_from_deck(corner, netlist, band, kvco, nodesets):
-    """Band nearest 10 GHz for the whole deck at its mid-range preset, and its 10 GHz vctrl.
+def band_from_deck(corner, netlist, band, nodesets):
+    """Band nearest 10 GHz for the whole deck at its mid-range preset, and its error there, Hz.
 
     The band pick uses the oscillator bench, whose loads differ a little from
     the deck's. vpreset comes from tune_dac at mid-range, so the loop closes
-    with whatever frequency error that band leaves, as it does after a
-    calibration. One more run on the next band is made when the first is
+    with whatever frequency error that band leaves, as it does after the
+    band search. One more run on the next band is made when the first is
     more than half a band step from 10 GHz.
     """
     errors = {}
@@ -458,7 +482,7 @@ def band_from_deck(corner, netlist, band, kvco, nodesets):
         band = neighbour
     band = min(errors, key=lambda b: abs(errors[b]))
     print(f"preset_error_mhz = {errors[band] / 1e6:.2f}")
-    return band, clamped(VCTRL_MID - errors[band] / kvco)
+    return band, errors[band]
 
 
 def main():
@@ -471,6 +495,7 @@ def main():
                         help="read the sampler preruns left in the run folder")
     parser.add_argument("--band", type=int, default=None, help="skip the band search")
     parser.add_argument("--vctrl", type=float, default=None)
+    parser.add_argument("--track", type=int, default=TRACK_MID, help="tracking code with --band")
     args = parser.parse_args()
     swapped = [b for b in args.behavioural.split(",") if b]
     if swapped == ["all"]:
@@ -502,12 +527,23 @@ def main():
     else:
         ics = sampler_lock_values(corner, netlist, args.reuse_prerun)
     start = {} if swapped else operating_point(corner, netlist, band, vctrl)
+    track = args.track
     if not swapped and args.vctrl is None:
-        band, vctrl = band_from_deck(corner, netlist, band, kvco, list(start.items()))
+        # The band search leaves up to half a band step, and C1 then takes a tail of about
+        # R C1 to charge to the new vctrl: from -17 MHz at typ the last 20 cycles still
+        # drifted 2.1 ps after 100 ns. The bench therefore starts the loop where a
+        # calibration of the tracking code as well would leave it, within half a code.
+        band, error = band_from_deck(corner, netlist, band, list(start.items()))
+        gain = tracking_gain(band)
+        track, residual = tracking_code(error, gain)
+        print(f"tracking_gain_mhz_per_code = {gain / 1e6:.3f}")
+        print(f"track_code = {track}")
+        print(f"preset_error_after_tracking_mhz = {residual / 1e6:.2f}")
+        vctrl = clamped(VCTRL_MID - residual / kvco)
     if "xchip.vpreset" in start:
         print(f"vpreset_v = {start['xchip.vpreset']:.4f}")
     body, saved = deck_text(corner, band, vctrl, swapped, hbts, t_stop, ics,
-                            list(start.items()))
+                            list(start.items()), track=track)
     text = f"* girdclk closed loop\n{header}{deck_body}{body}\n.end\n"
     wall = time.time()
     log = spice.run(text, "loop", timeout_s=130 * 60)

@@ -18,7 +18,7 @@ from girdclk.detector import (REFERENCE_PERIOD, ideal_slope_mv_per_ps, local_slo
                               nearest_phase, periodic_resample, settling_cycles, sine_fit, window_mean,
                               wrap_degrees)
 from girdclk.measure import MeasureError, crossings, largest_magnitude  # noqa: E402
-from girdclk.sampler import (PHASES, cosine_weight, drift, printed_value,  # noqa: E402
+from girdclk.sampler import (PHASES, cosine_weight, drift, printed_value, step_grid,  # noqa: E402
                              static_phase, transconductance, weight_errors)
 
 TANK_HZ = 10e9
@@ -170,7 +170,7 @@ def level(vdd, changes=()):
 
 
 def deck(corner, name, control, ref_delay=0.0, tank_delay="vtank_delay tank_delay 0 0",
-         tank_on="vtank_on tank_on 0 1", freeze=(), ac_zero=(), ics=()):
+         tank_on="vtank_on tank_on 0 1", freeze=(), ac_zero=(), ics=(), extra=()):
     vdd = corner["vdd"]
     body = CIRCUIT.format(
         vdd=vdd, vcc=corner["vcc"], tank_omega=2 * math.pi * TANK_HZ, tank_delay=tank_delay, tank_on=tank_on,
@@ -178,9 +178,11 @@ def deck(corner, name, control, ref_delay=0.0, tank_delay="vtank_delay tank_dela
         freeze=f"vfreeze freeze_source 0 {level(vdd, freeze)}",
         ac_zero=f"vac_zero ac_zero_source 0 {level(vdd, ac_zero)}",
         run_ns=RUN_NS, run_end=RUN_NS + 0.05, vctrl=VCTRL)
-    lines = [body]
+    lines = [body, *extra]
     lines += [f".ic v({node})={value:.6g}" for node, value in ics]
-    lines += [".option method=trap", ".control", spice.WRDATA_SETUP, control, ".endc"]
+    # trtol=1, a seventh of ngspice's default truncation tolerance: with the default, the static run
+    # of mismatch sample 9 ended in a time step too small at the typical corner 0.7 ns in.
+    lines += [".option method=trap trtol=1", ".control", spice.WRDATA_SETUP, control, ".endc"]
     return spice.deck(f"girdclk sampler {name}", "\n".join(lines), ("johnson_counter", "phase_array"))
 
 
@@ -422,8 +424,12 @@ def freeze_run(corner, lock):
     stop = start + FREEZE_SPAN + PERIOD
     tank_on = f"vtank_on tank_on 0 pwl(0 1 {(frozen + 1e-9) * 1e9:.6f}n 1 {(frozen + 2e-9) * 1e9:.6f}n 0)"
     control = f"{transient(stop, FREEZE_SPAN / FREEZE_STEPS)}\nwrdata freeze.txt {vectors(detail=False)}"
+    # The largest step suits the frozen span; a grid keeps the steps short while the tank still runs,
+    # where the long steps alone stopped the run at 0.4 ns. With the grid the run still stops, at about
+    # 9 ns at typ, because the counter runs by itself once the tank stops (doc/failures.rst).
+    grid = step_grid(frozen + FREEZE_SETTLE, MAX_STEP)
     text = deck(corner, "freeze", control, lock["ref_delay"], tank_on=tank_on,
-                freeze=[(frozen, 0), (frozen + 50e-12, 1)], ics=initial_conditions(lock))
+                freeze=[(frozen, 0), (frozen + 50e-12, 1)], ics=initial_conditions(lock), extra=[grid])
     spice.run(text, "freeze", timeout_s=20 * 60)
     data = spice.read_wrdata(corner["dir"] / "freeze" / "freeze.txt")
     t = data["time"]

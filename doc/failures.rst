@@ -448,5 +448,56 @@ No operating point at 105 C with the new blocks
    four tuning and clock-path taps returned to the constant-gm copies. With
    the second aid, ngspice's transient operating point ends in a time step
    too small at the bias block's PTAT pair (xbias.xqa), as it did before the
-   27 C continuation was added. The loop bench therefore has no operating point at
-   the slow corner, and lock_step fails there. This is not fixed.
+   27 C continuation was added. The loop bench therefore had no operating point at
+   the slow corner, and lock_step failed there.
+
+   Cause: the counter's reset latch. A dc sweep of temperature from 80 to
+   105 C on the held deck converges in 23 s, so the 105 C operating point
+   exists, but neither seeds with that exact solution nor a uic start from
+   it get ngspice there, and every attempt ends at xbias.xqa, the first HBT
+   ngspice names, whatever diverged. Replacing blocks by 1 MOhm stand-ins
+   at 105 C (hand decks, slow models) found it: only the phase array's
+   stand-in solved, inside it only the counter's, and inside the counter
+   only removing the reset HBT of the one latch whose run pin is low, or
+   that latch. That HBT's current was set by its thin-oxide sink alone.
+   Fix: about 0.4 kOhm of rppd in its emitter, with the sink widened from 2
+   to 3 um so that the reset holds the latch as firmly as before (m0_p
+   1.875 V against 1.938 V with the old reset, at 105 C). The held deck then
+   solves at 105 C without seeds in about a minute, and the loop bench's own
+   sequence (held deck at 27 C, held deck seeded at 105 C, whole deck
+   seeded) solves at the slow corner (signoff sim, slow, schematic).
+
+The counter runs by itself when the tank stops
+   The sampler bench's freeze run stops the tank and then runs with long
+   steps; it ended in a time step too small at every corner. With steps held
+   at 6.25 ps until 3 ns after the tank stops, the typical run got to 9.3 ns
+   and showed why: once the tank stops, ck_p and ck_n sit together, every
+   latch of the twisted ring is half in track and half in hold, and the ring
+   oscillates by itself with a period of about 1.2 ns (hand run of the
+   bench's freeze deck, typ, schematic). In standby the counter would then
+   keep clocking the samplers and drawing power. It is not fixed: the
+   counter's clock, or its tails, must be forced to a state of their own when
+   the oscillator stops, and the freeze run has no figure until then.
+
+Power over 55 mW at the typical corner
+   The clean-clone CI run of 9672a85 read 55.45 mW in lock at typ, over the
+   55 mW row; the driver alone drew 7.7 mA of vcc in the whole deck's
+   operating point, over its 7.5 mA budget. Its output tail went from 6 to
+   5.4 mA (270 to 243 cells): the driver bench reads 7.24 mA at typ and a
+   swing of 419 and 357 mVppd at typ and slow (signoff sim, schematic).
+
+One mismatch sample stopped the static run
+   The sampler bench's static run of mismatch sample 9 ended in a time step
+   too small at the typical corner 0.7 ns in, at the buffer's input HBT, so
+   static_phase had 19 values. The same deck ran with gear and with trap at
+   trtol=1. Every sampler deck now uses trap with trtol=1, and all 20
+   samples give a figure (signoff sim, 20 samples, typ, schematic).
+
+The loop closed 17 MHz off and C1 took a long tail
+   With the tracking code at mid-range, band 20 left the whole deck
+   17.1 MHz below 10 GHz at the preset. C1 then had to move vctrl by about
+   60 mV through the pump, a tail near R C1, and the last 20 cycles still
+   drifted 2.14 ps after 100 ns closed, over the 2 ps of lock_typ
+   (signoff sim, typ, schematic). The bench now sets the tracking code that
+   cancels the deck's error, from the tracking gain the oscillator bench
+   measures 16 codes either side of mid-range.

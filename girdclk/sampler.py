@@ -100,3 +100,16 @@ def drift(t, v, start, span):
     if span <= 0 or start < t[0] or start + span > t[-1]:
         raise MeasureError(f"{start:.4e} s plus {span:.4e} s lies outside the waveform")
     return float(np.interp(start + span, t, v) - np.interp(start, t, v))
+
+
+def step_grid(until, step):
+    """A source line whose pwl corners every step up to until keep ngspice's steps that short.
+
+    ngspice lands a time point on every corner of a pwl source, so a run whose largest step
+    is long for a quiet span still follows the tank while it runs.
+    """
+    if not (until > 0 and step > 0) or until / step > 100000:
+        raise MeasureError(f"no step grid for {until} s in steps of {step} s")
+    count = int(math.ceil(until / step))
+    corners = " ".join(f"{k * step * 1e9:.6f}n {1e-3 * (k % 2):g}" for k in range(count + 1))
+    return f"vgrid grid 0 pwl({corners})\nrgrid grid 0 1g"

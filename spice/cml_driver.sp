@@ -35,9 +35,11 @@ xrpp pre_top pre_p vss rppd w=2u l=2.04u ; 300 ohm, 300 mV a side at 1 mA
 xrpn pre_top pre_n vss rppd w=2u l=2.04u ; 300 ohm, 300 mV a side at 1 mA
 
 * drive the lane
-xoutp clk_n pre_p out_tail vss vss npn13G2_5t Nx=4 ; four stripes carry the 6 mA peak below high injection
-xoutn clk_p pre_n out_tail vss vss npn13G2_5t Nx=4 ; four stripes carry the 6 mA peak below high injection
-xsout out_tail gate vss vss sg13_hv_nmos w=1u l=0.5u m=270 ; 6 mA tail, fewer cells than 300 because its drain sits higher than the reference
+xoutp clk_n pre_p out_tail vss vss npn13G2_5t Nx=4 ; four stripes carry the 5.4 mA peak below high injection
+xoutn clk_p pre_n out_tail vss vss npn13G2_5t Nx=4 ; four stripes carry the 5.4 mA peak below high injection
+* At 6 mA the driver took 7.7 mA of the 7.5 mA budget and the whole loop 55.5 mW at the typical corner, with
+* 388 mVppd at the slow corner against 300; 5.4 mA leaves about 350 mVppd there.
+xsout out_tail gate vss vss sg13_hv_nmos w=1u l=0.5u m=243 ; 5.4 mA tail, fewer cells than 270 because its drain sits higher than the reference
 xrlp vcc clk_p vss rppd w=4u l=1.27u ; 100 ohm pull-up, 4 um wide for 6 mA
 xrln vcc clk_n vss rppd w=4u l=1.27u ; 100 ohm pull-up, 4 um wide for 6 mA
 

@@ -28,6 +28,9 @@ XMt tail ibias vss vss sg13_lv_nmos w=10u l=0.5u ng=2    ; 0.27 mA, short to kee
 XMri run_b run vss vss sg13_lv_nmos w=0.3u l=0.13u       ; small inverter, drives one gate
 XMrp run_b run vdd vdd sg13_lv_pmos w=0.6u l=0.13u       ; pulls up to vdd
 XQr q_p vdd force vss vss npn13G2v_5t Nx=1                     ; few fF on q_p, Vce rating 2.2 V
-XMrc force run_b vss vss sg13_lv_nmos w=2u l=0.5u ng=1   ; at full gate drive sinks well above the tail current
+* Without the emitter resistor the whole loop deck found no operating point at 105 C: the reset HBT's
+* current was set by the sink alone, and Newton diverged at the reset latch.
+XRe force force_r vss rppd w=1u l=1.2u                     ; about 0.4 kOhm, degenerates the reset HBT
+XMrc force_r run_b vss vss sg13_lv_nmos w=3u l=0.5u ng=1 ; wider than 2 um to keep the reset current over the resistor's drop
 XQrd q_n vdd vdd vss vss npn13G2v_5t Nx=1                      ; dummy, loads q_n like q_p
 .ends cml_latch

@@ -54,9 +54,9 @@ def test_deck_band_kept_within_half_a_step(monkeypatch):
     monkeypatch.setattr(loop, "frequency_of", tank(9.2, 52, 290))
     frequency, calls = deck({16: 12.0})
     monkeypatch.setattr(loop, "deck_frequency", frequency)
-    band, vctrl = loop.band_from_deck(None, None, 16, 290e6, [])
+    band, error = loop.band_from_deck(None, None, 16, [])
     assert (band, calls) == (16, [16])
-    assert vctrl == pytest.approx(0.625 - 12e6 / 290e6, abs=1e-9)
+    assert error == pytest.approx(12e6)
 
 
 @pytest.mark.parametrize("errors, expected", [
@@ -69,10 +69,10 @@ def test_deck_band_moves_toward_10_ghz(monkeypatch, errors, expected):
     monkeypatch.setattr(loop, "frequency_of", tank(9.2, 52, 290))
     frequency, calls = deck(errors)
     monkeypatch.setattr(loop, "deck_frequency", frequency)
-    band, vctrl = loop.band_from_deck(None, None, 16, 290e6, [])
+    band, error = loop.band_from_deck(None, None, 16, [])
     assert band == expected
     assert calls == [16, next(b for b in errors if b != 16)]
-    assert vctrl == pytest.approx(0.625 - errors[expected] * 1e6 / 290e6, abs=1e-9)
+    assert error == pytest.approx(errors[expected] * 1e6)
 
 
 @pytest.mark.parametrize("low, high", [(0.45, 0.80), (0.625, 0.626)])
@@ -190,3 +190,40 @@ def test_room_temperature_corner_skips_the_second_held_deck(monkeypatch, tmp_pat
     voltages = loop.operating_point(corner, NETLIST, 16, 0.6)
     assert voltages["xchip.n0"] == pytest.approx(0.7)
     assert sorted(decks) == ["operating_point_held_room", "operating_point_seeded"]
+
+
+@pytest.mark.parametrize("error_mhz, gain_mhz, code, left_mhz", [
+    (-17.09, 2.47, 71, 0.20),
+    (17.09, 2.47, 57, -0.20),
+    (-17.09, -2.47, 57, 0.20),
+    (3.0, 2.5, 63, 0.5),
+])
+def test_tracking_code_cancels_the_error(error_mhz, gain_mhz, code, left_mhz):
+    print(f"{error_mhz} MHz at the mid code, {gain_mhz} MHz a code")
+    found, left = loop.tracking_code(error_mhz * 1e6, gain_mhz * 1e6)
+    assert found == code
+    assert left / 1e6 == pytest.approx(left_mhz, abs=0.01)
+
+
+def test_tracking_code_stays_in_range():
+    print("an error far beyond the tracking range")
+    assert loop.tracking_code(-500e6, 2.5e6)[0] == 127
+    assert loop.tracking_code(500e6, 2.5e6)[0] == 0
+    assert loop.tracking_code(-500e6, 2.5e6)[1] == pytest.approx(-500e6 + 63 * 2.5e6)
+
+
+@pytest.mark.parametrize("error, gain", [(1e6, 0.0), (float("nan"), 2.5e6), (1e6, float("inf"))])
+def test_tracking_code_refuses_a_dead_or_garbled_gain(error, gain):
+    with pytest.raises(loop.MeasureError):
+        loop.tracking_code(error, gain)
+
+
+def test_deck_sets_the_tracking_bits():
+    print("deck text at tracking code 71")
+    corner = {"vdd": 1.2, "vcc": 2.5, "name": "typ"}
+    body, _ = loop.deck_text(corner, 16, 0.625, [], [], 30.0, [], track=71)
+    levels = {}
+    for i in range(7):
+        line = next(x for x in body.splitlines() if x.startswith(f"vtrack{i} "))
+        levels[i] = line.split()[-1].rstrip(")")
+    assert [levels[i] != "0" for i in range(7)] == [bool((71 >> i) & 1) for i in range(7)]

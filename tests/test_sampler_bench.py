@@ -189,3 +189,19 @@ def test_largest_refuses_nothing_and_nan():
         largest_magnitude({})
     with pytest.raises(MeasureError):
         largest_magnitude({0: math.nan, 1: 1e-3})
+
+
+def test_step_grid_puts_a_corner_every_step():
+    line = sampler.step_grid(1e-9, 0.25e-9)
+    source, load = line.split("\n")
+    assert load == "rgrid grid 0 1g"
+    values = source[source.index("(") + 1:-1].split()
+    times = [float(v[:-1]) for v in values[0::2]]
+    assert times == pytest.approx([0.0, 0.25, 0.5, 0.75, 1.0])
+    assert [float(v) for v in values[1::2]] == [0, 1e-3, 0, 1e-3, 0]
+
+
+def test_step_grid_refuses_a_zero_a_negative_or_a_huge_grid():
+    for until, step in ((0, 1e-12), (1e-9, 0), (-1e-9, 1e-12), (1e-6, 1e-12)):
+        with pytest.raises(MeasureError):
+            sampler.step_grid(until, step)

@@ -111,9 +111,14 @@ The closed loop runs on the whole transistor deck (every block above, about
 1000 devices with 106 HBTs) with trap at 2 ps steps (`benches/loop.py`). It
 picks the band whose mid-range frequency is nearest 10 GHz on the oscillator
 bench, then checks it with one short run of the whole deck held at the
-preset. vpreset comes from `tune_dac` at mid-range and the tracking code sits
-at its mid code, so the loop closes with whatever frequency error that band
-leaves (at most half a band step), as it will after a calibration. The run
+preset. vpreset comes from `tune_dac` at mid-range. That band leaves up to
+half a band step, and from -17 MHz C1 took a tail of about R C1 to charge:
+the last 20 cycles still drifted 2.1 ps after 100 ns closed (signoff sim,
+typ, schematic, tracking code at mid-range). The bench therefore measures
+the tracking varactor's gain on the oscillator bench 16 codes either side of
+mid-range and sets the tracking code that cancels the deck's error, so the
+loop closes within about half a tracking code of 10 GHz. Pull-in from half
+a band step is left to the fitted model, which is not built yet. The run
 starts from the deck's own operating point, turns the pump on at 0.5 ns and
 kicks the tank at 0.2 ns, and restarts the counter and the osc/32 divider
 through restart_sync at 10 ns, while the preset holds vctrl. At 15 ns it
@@ -132,7 +137,8 @@ With `clock_regulator` in the deck, gmin and source stepping fail at the
 slow and fast corners. The bench therefore solves the deck with vclk held by
 a source first, at 27 C with the corner's models and supplies and then at the
 corner's own temperature, and seeds the whole deck's operating point with
-that solution.
+that solution. At 105 C this held deck found no operating point until the
+counter's reset HBT got an emitter resistor (`doc/failures.rst`).
 
 | Figure | Limit | typ | slow | fast |
 |---|---|---|---|---|
