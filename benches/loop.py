@@ -41,9 +41,14 @@ T_CLOSE = 16.0
 # fast corners run a shorter check of the step's first part
 T_LOOP = {"typ": 100.0, "slow": 40.0, "fast": 40.0}
 
-# phase step: the reference moves so that phase 0 starts this far from it
+# phase step: the reference moves so that phase 0 starts this far from its
+# crossing. The lock point lies up to about 30 ps to either side of the
+# crossing, and with the tracking code at the deck's own 10 GHz vctrl sits at
+# mid-range, where the step's sign no longer follows the lock point: a 75 ps
+# step left 48.7 ps at typ against the 50 of lock_step (clean-clone CI run of
+# 4b226f2). 95 ps leaves at least 50 whichever side the lock point lies.
 T_STEP = T_CLOSE - 1.0
-STEP_PS = 75.0
+STEP_PS = 95.0
 
 # tracking code: mid-range for the band pick, then the one that brings the
 # deck to 10 GHz at the preset, held through the run; the gain per code comes

@@ -353,9 +353,11 @@ CI run. The figures in the last column are from the schematic.
        lost overdrive as the reference rose.
      - high
      - The pump turns on within 8 ns and leaves saturation in 2.4 ns. The
-       step is 75 ps and sends vctrl away from its nearer end. The loop bench
+       step is 95 ps and sends vctrl away from its nearer end. The loop bench
        takes the band from the whole deck's own frequency at tune_dac's
-       mid-range preset. The samplers' slow tracking is not fixed.
+       mid-range preset, and then the tracking code that cancels the error
+       that band leaves, so C1 has no long tail to charge. The samplers'
+       slow tracking is not fixed.
      - Loop bench ``lock_typ``. Sampler bench gains and settling
        (``sampler_weights``, ``sampler_settling``), not met and listed in
        ``signoff/pending``. ``model_agreement``: *planned*.
@@ -431,7 +433,9 @@ CI run. The figures in the last column are from the schematic.
      - freeze must open both switches of every sampler from vdd-level
        gates, whatever the clock and vclk do, and ac_zero must hold the
        ac-coupled outputs at vcm. The samplers have both pins, but no
-       circuit behind them yet.
+       circuit behind them yet. Once the tank stops, the counter also
+       oscillates by itself with a period of about 1.2 ns (sampler bench's
+       freeze deck, typ), so its clock or tails need a standby state too.
      - Sampler bench ``sampler_freeze_drift``, not measured and listed in
        ``signoff/pending``. Model wake row: *planned*.
    * - T10

@@ -501,3 +501,12 @@ The loop closed 17 MHz off and C1 took a long tail
    (signoff sim, typ, schematic). The bench now sets the tracking code that
    cancels the deck's error, from the tracking gain the oscillator bench
    measures 16 codes either side of mid-range.
+
+Start error under 50 ps with the loop centred
+   With the tracking code at the deck's own 10 GHz, vctrl's 10 GHz estimate
+   sat 1 mV above mid-range, so the 75 ps step went early, toward the typical
+   corner's lock point 19 ps early, and left a start error of 48.66 ps
+   against the 50 of lock_step, while lock_drift was 0.169 ps and power
+   54.02 mW (clean-clone CI run of 4b226f2, schematic). The step is now
+   95 ps, which leaves at least 50 ps on either side of a lock point up to
+   about 30 ps from the crossing.

@@ -89,7 +89,7 @@ def test_deck_moves_the_reference_by_the_signed_step():
     body, _ = loop.deck_text(corner, 16, 0.8, [], [], 30.0, [])
     shift = [line for line in body.splitlines() if "reference_shift =" in line and "let" in line]
     assert shift == [f"let reference_shift = restart_error*1e9 - ({-loop.STEP_PS * 1e-3:.6g})"]
-    assert loop.STEP_PS == pytest.approx(75.0)
+    assert loop.STEP_PS == pytest.approx(95.0)
 
 
 HEADER = "* slow\n.lib models.lib mos_ss\n.temp 105\n.param vdd=1.14\n"

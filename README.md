@@ -123,7 +123,7 @@ starts from the deck's own operating point, turns the pump on at 0.5 ns and
 kicks the tank at 0.2 ns, and restarts the counter and the osc/32 divider
 through restart_sync at 10 ns, while the preset holds vctrl. At 15 ns it
 measures where phase 0 fell against the reference after the restart and moves
-the reference by a 75 ps step. The step makes phase 0 late when the preset
+the reference by a 95 ps step. The step makes phase 0 late when the preset
 lies below mid-range and early when it lies above, so that vctrl moves away
 from the nearer end of its range, because the pump's saturated current moves
 vctrl by about 0.24 V through the filter resistor and its output clips about
