@@ -510,3 +510,10 @@ Start error under 50 ps with the loop centred
    54.02 mW (clean-clone CI run of 4b226f2, schematic). The step is now
    95 ps, which leaves at least 50 ps on either side of a lock point up to
    about 30 ps from the crossing.
+
+The sampler prerun missed phi0's first fall at the slow corner
+   In the clean-clone CI run of 4b226f2 the sampler bench's prerun at slow
+   looked for phi0's first fall in a run that ends at 1.3 ns, and phi0 first
+   fell at 1.311 ns, so the bench stopped there. The counter leaves reset
+   later since its reset HBT got an emitter resistor and a wider sink. It is
+   not fixed: the look window must reach past the slow corner's first fall.

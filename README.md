@@ -63,49 +63,49 @@ ref/4 into an RC and reports a stopped reference with no clock.
 Figures come from the schematic (no layout is drawn yet). Each names the bench
 and the run that made it: `signoff sim signoff/girdclk.toml BENCH --corner C`
 while designing, and `signoff run` in CI. The block figures below are from the
-clean-clone run of `.ci/run` on commit 36d2e2a. The oscillator, bias, clock
-path and tuning blocks have changed since, and these tables are not yet
-renewed from a whole run of the new blocks. The new blocks' own figures are in
-`signoff/pending` and `doc/failures.rst`, each naming its run.
+clean-clone run of `.ci/run` on commit 4b226f2, whose circuits are those of
+the commit after it; that commit changed only the loop bench's phase step.
 
 | Row | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
-| range_low (GHz) | at most 9.8 | 9.067 | 8.648 | 9.512 | dco |
-| range_high (GHz) | at least 10.2 | 10.809 | 10.444 | 11.238 | dco |
-| band_overlap (MHz) | at least 20 | 103.5 | 102.9 | 132.1 | dco |
-| output_swing (mVppd) | at least 300 | 454.2 | 388.0 | 555.7 | driver |
+| range_low (GHz) | at most 9.8 | 8.986 | 8.631 | 9.339 | dco |
+| range_high (GHz) | at least 10.2 | 10.732 | 10.425 | 10.996 | dco |
+| band_overlap (MHz) | at least 20 | 103.3 | 89.6 | 112.3 | dco |
+| pushing_vdd (MHz/V) | at most 40 | 0.12 | 0.10 | 2.76 | dco |
+| pushing_vcc (MHz/V) | at most 40 | 14.1 | 15.8 | 21.4 | dco |
+| dco_oxide (V) | at most 1.5 | 1.29 | 1.29 | 1.34 | dco |
+| startup (ns) | at most 20 | 7.2 | 9.3 | 6.3 | dco |
+| track_range_down (MHz) | at least 110 | 138.4 | 124.3 | 151.2 | dco |
+| track_range_up (MHz) | at least 110 | 138.9 | 125.0 | 151.2 | dco |
+| track_step (MHz) | at most 3.5 | 2.47 | 2.20 | 2.74 | dco |
+| drift_margin (MHz) | at least 0 | 117.4 | 107.5 | 126.3 | dco |
+| output_swing (mVppd) | at least 300 | 419.1 | 356.9 | 512.7 | driver |
 | output_duty (%) | 45 to 55 | 50.0 | 50.0 | 50.0 | driver |
 | helper_deadzone (ps) | at least 0 | 78.7 | 108.3 | 58.8 | helper |
 | helper_capture (ps) | at least 0 | 57.4 | 16.4 | 93.6 | helper |
+| clock_vdd_sensitivity (ps/V) | at most 30 | 0.46 | 1.38 | 0.28 | clock |
+| clock_vcc_sensitivity (ps/V) | at most 30 | **33.47** | 9.29 | 11.44 | clock |
+| clock_vclk_rejection (dB) | at least 20 | 26.1 | 24.8 | 26.8 | clock |
+| clock_headroom (mV) | at least 150 | 318.6 | 167.6 | 468.4 | clock |
+| clock_oxide (V) | at most 1.5 | 1.36 | 1.35 | 1.38 | clock |
+| tuning_window_edges (mV) | at most 10 | no figure | 2.75 | 0.75 | tuning |
+| tuning_preset_levels (mV) | at most 10 | no figure | 0.70 | 2.35 | tuning |
+| tuning_track_linearity (LSB) | at most 0.5 | no figure | 0.048 | 0.027 | tuning |
+| tuning_kickback (mVpp) | at most 0.1 | no figure | 0.032 | 0.060 | tuning |
+| tuning_reference_lost (ns) | at most 500 | no figure | 287.6 | 187.7 | tuning |
 
-The oscillator bench also prints Kvco across vctrl at band 16 (282, 286 and
-317 MHz/V at typ, slow and fast, within 5.1, 4.4 and 6.0%), the largest HBT
-Vce (1.79 V on an npn13G2v, rated 2.2 V) and pushing, which is over its
-budget on vdd (-186, -207 and -241 MHz/V) and on vcc at the fast corner
-(-68 MHz/V); see `signoff/pending`. The helper bench drives phi0 from a CMOS
-stand-in with real edges, not from the phase array.
-
-The detector bench (`benches/detector.py`) drives the phase array from a
-clean 10 GHz tank stand-in through `cml_buffer`, loads the samplers with the
-pump, holds the pump's output at 0.625 V and turns the clock's phase through
-a whole reference cycle. No row uses its figures yet, so `signoff run` does
-not run it; the figures below are from `signoff sim` runs made while
-designing (schematic).
-
-| Figure | typ | slow | fast |
-|---|---|---|---|
-| detector gain, six paths (uA/ps) | 1.47 | 1.29 | 1.60 |
-| pivot path's dc gain (uA/ps) | 0.395 | 0.363 | 0.420 |
-| largest pump current up and down (uA) | 97.3, 98.6 | 87.0, 86.2 | 100.0, 99.4 |
-| samplers' gains against their cosine weights | 0.82 to 1.15 | 0.80 to 1.33 | 0.63 to 1.09 |
-| static offset of the pivot path (ps) | -19.5 | -43.6 | -5.1 |
-| pump offset at zero input (uA) | 0.94 | 2.31 | -0.39 |
-| saturated current's largest departure from mid-range, vctrl 0.3 to 0.95 V (up, down) | 10.6%, 6.3% | 14.9%, 9.0% | 10.4%, 6.0% |
-| CPU a corner (min) | 9.0 | 8.1 | 11.2 |
-
-The pump is linear within about 50 ps of phase error and then holds near
-90 to 100 uA, so the filter resistor times its largest current is about
-0.24 V.
+Bold figures miss their row, and every miss is listed with its reason in
+`signoff/pending`. At typ the tuning bench stops, because code 121 of the
+vtrack DAC solves below code 120, so no tuning row has a typical figure. The
+sampler bench gave no row figure at any corner in that run: its freeze run
+timed out at typ and fast, and at slow its prerun's look window ended 11 ps
+before phi0's first fall. static_phase, from 20 mismatch samples at typ, is
+-0.76 ps with a sigma of 4.04 ps (mean and three sigma -12.9 to +11.4 ps,
+against 10; `signoff sim` of the sampler bench, 20 samples). The oscillator
+bench also prints Kvco across vctrl at band 16 (276, 259 and 286 MHz/V at typ,
+slow and fast, within 3.5, 5.6 and 7.9%) and the largest HBT Vce (1.61, 1.65
+and 1.64 V). The helper bench drives phi0 from a CMOS stand-in with real edges,
+not from the phase array.
 
 The closed loop runs on the whole transistor deck (every block above, about
 1000 devices with 106 HBTs) with trap at 2 ps steps (`benches/loop.py`). It
@@ -123,15 +123,17 @@ starts from the deck's own operating point, turns the pump on at 0.5 ns and
 kicks the tank at 0.2 ns, and restarts the counter and the osc/32 divider
 through restart_sync at 10 ns, while the preset holds vctrl. At 15 ns it
 measures where phase 0 fell against the reference after the restart and moves
-the reference by a 95 ps step. The step makes phase 0 late when the preset
-lies below mid-range and early when it lies above, so that vctrl moves away
-from the nearer end of its range, because the pump's saturated current moves
-vctrl by about 0.24 V through the filter resistor and its output clips about
-0.3 V above mid-range. At the typical corner the lock point lies about 19 ps
-early, so the loop sees about 56 ps there. The loop closes at 16 ns and runs
-for 100 ns at the typical corner, about an hour of CPU, because the step
-leaves a slow tail with a time constant near 50 ns. The slow and fast corners
-run 40 ns closed, which shows the step's first part but not its settling.
+the reference by a 95 ps step. The step makes phase 0 late when vctrl's
+10 GHz estimate lies at or below mid-range and early when it lies above, so
+that vctrl moves away from the nearer end of its range, because the pump's
+saturated current moves vctrl by about 0.24 V through the filter resistor
+and its output clips about 0.3 V above mid-range. The lock point lies up to
+about 30 ps to either side of the crossing, and with vctrl centred the step's
+sign no longer follows it: a 75 ps step left only 48.7 ps at the typical
+corner, whose lock point lies 19 ps early (clean-clone CI run of 4b226f2),
+so the step is 95 ps. The loop closes at 16 ns and runs for 100 ns at the
+typical corner, about an hour of CPU. The slow and fast corners run 40 ns
+closed, which shows the step's first part but not its settling.
 
 With `clock_regulator` in the deck, gmin and source stepping fail at the
 slow and fast corners. The bench therefore solves the deck with vclk held by
@@ -142,22 +144,27 @@ counter's reset HBT got an emitter resistor (`doc/failures.rst`).
 
 | Figure | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| lock_drift_ps, last 20 cycles | at most 2 | 0.17 | 5.31 | 12.87 |
-| start_error_ps | at least 50 | 63.8 | 115.5 | 99.8 |
-| power_mw | at most 55 (typ) | 47.7 | 39.3 | 51.9 |
-| band, preset (V) | | 18, 0.719 | 26, 0.519 | 10, 0.526 |
-| Kvco at the band pick (MHz/V) | | 283 | 334 | 295 |
-| preset error before correction (MHz) | | +0.8 | +17.0 | +9.0 |
-| restart error (ps) | | -209.3 | +195.3 | +334.5 |
-| lock point at the end (ps) | | -13.1 | -35.9 | -16.9 |
-| largest HBT Vce (V) | 2.2 (npn13G2v) | 1.89 | 1.71 | 2.05 |
-| helper pulses, last 20 cycles | | 0 | 0 | 5 |
-| CPU of the closed-loop run (min) | | 57.7 | 27.4 | 39.0 |
+| lock_drift_ps, last 20 cycles | at most 2 | 0.636 | 8.275 | 19.668 |
+| start_error_ps | at least 50 | 70.33 | 96.70 | 88.98 |
+| power_mw | at most 55 (typ) | 54.02 | 47.89 | 61.09 |
+| band |  | 20 | 26 | 14 |
+| Kvco at the band pick (MHz/V) |  | 292.15 | 301.91 | 279.26 |
+| error at the preset, mid tracking code (MHz) |  | -17.12 | 8.19 | -3.00 |
+| tracking code |  | 71 | 60 | 65 |
+| error left at that code (MHz) |  | -0.22 | -1.11 | -0.50 |
+| restart error (ps) |  | -109.8 | 240.6 | -345.3 |
+| lock point at the end (ps) |  | -17.57 | 12.25 | -2.84 |
+| vctrl at the end (V) |  | 0.5991 | 0.7149 | 0.5877 |
+| largest HBT Vce (V) | 2.2 (npn13G2v) | 1.893 | 1.715 | 2.056 |
+| helper pulses, last 20 cycles |  | 0 | 0 | 0 |
+| CPU of the closed-loop run (min) |  | 62.09 | 28.55 | 40.78 |
 
-These figures are from the clean-clone run of `.ci/run` on commit ad09f67
-(schematic). The typical corner meets lock_typ, lock_step and power. The
-slow and fast corners run 40 ns closed, which is too short for the step's
-tail, so the row lock is not met there and is listed in `signoff/pending`.
+These figures are from the clean-clone run of `.ci/run` on commit a0990b6
+(schematic). The typical corner meets lock_typ, lock_step and power (54.02
+mW, 1.8% under the row). The slow and fast corners run 40 ns closed, which is
+too short for the step's tail, so the row lock is not met there and is listed
+in `signoff/pending`. The plot below is drawn from that run's typical corner
+by `scripts/plot_loop.py`.
 
 ![Lock transient at the typical corner](doc/lock_transient_typ.png)
 
@@ -197,12 +204,18 @@ Run the tests:
 `signoff/`, and prints `signoff/pending`. Each bench runs one ngspice run at
 a time unless `GIRDCLK_WORKERS` says more, because `signoff run` already runs
 every bench at every corner side by side. The last full run on a clean clone
-(commit ad09f67) took 71 minutes and ended SIGNOFF OPEN. Its benches took
-these wall times, and each bench's `minutes` is at least twice them:
+(commit a0990b6) took 92 minutes and ended SIGNOFF OPEN. Its benches took these wall times, and
+each bench's `minutes` is at least twice them. The loop bench at the typical
+corner is the longest path; the sampler bench's time includes its freeze run,
+which timed out after 20 minutes at typ and fast, and at slow it stopped at
+once. Each of the 20 mismatch samples took about 2 minutes.
 
 | Bench | typ | slow | fast | minutes |
 |---|---|---|---|---|
-| loop | 71 | 43 | 54 | 150 |
-| dco | 23 | 21 | 32 | 70 |
-| helper | 15 | 15 | 16 | 45 |
-| driver | 2 | 2 | 2 | 20 |
+| loop | 76 | 45 | 57 | 180 |
+| dco | 19 | 19 | 25 | 100 |
+| helper | 10 | 10 | 11 | 45 |
+| sampler | 27 | 0 | 29 | 60 |
+| clock | 4 | 5 | 7 | 40 |
+| tuning | 3 | 4 | 5 | 30 |
+| driver | 2 | 1 | 2 | 20 |
