@@ -55,7 +55,7 @@ BLOCKS = (
     ("xregulator", "vclk_out clock_on ibias_clk vcc_regulator 0", "clock_regulator"),
     ("xbuffer", "tank_p tank_n ck_p ck_n osc_on ibias_buf vcc 0", "cml_buffer"),
     ("xref", "ref vcm ibias_ref vdd 0", "ref_input"),
-    ("xphases", "ck_p ck_n ref vcm run freeze ac_zero s0 s1 s3 s4 s5 s7 phi0 ibias_pa ibias_sampler vclk vcc vdd 0",
+    ("xphases", "ck_p ck_n ref vcm run freeze ac_zero clock_on s0 s1 s3 s4 s5 s7 phi0 ibias_pa ibias_sampler vclk vcc vdd 0",
      "phase_array"),
     ("xpump", "s0 s1 s3 s4 s5 s7 vcm out loop_on ibias_pump vdd 0", "pump"),
 )

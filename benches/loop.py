@@ -291,7 +291,7 @@ def prerun_text(corner, shift_ps):
         "xregulator vclk clock_on_hv ibias_clk vcc 0 clock_regulator",
         "vfreeze freeze 0 0",
         "vac_zero ac_zero 0 0",
-        "xphases ck_p ck_n ref vcm run freeze ac_zero s0 s1 s3 s4 s5 s7 phi0 ibias_pa ibias_sampler",
+        "xphases ck_p ck_n ref vcm run freeze ac_zero clock_on_hv s0 s1 s3 s4 s5 s7 phi0 ibias_pa ibias_sampler",
         "+ vclk vcc vdd 0 phase_array",
         "xw_phi0 phi0 0 cparasitic c=12f",
         # the pump's inputs load the samplers

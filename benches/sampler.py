@@ -123,7 +123,7 @@ rac_zero ac_zero_source ac_zero 200
 * phase array, restarted at {run_ns} ns
 vrun run_source 0 pwl(0 0 {run_ns}n 0 {run_end}n {vdd})
 rrun run_source run 200
-xphases ck_p ck_n ref vcm run freeze ac_zero s0 s1 s3 s4 s5 s7 phi0 ibias_pa ibias_sampler vclk vcc vdd 0 phase_array
+xphases ck_p ck_n ref vcm run freeze ac_zero clock_en s0 s1 s3 s4 s5 s7 phi0 ibias_pa ibias_sampler vclk vcc vdd 0 phase_array
 xw_phi0 phi0 0 cparasitic c=12f
 
 * pump into a held vctrl

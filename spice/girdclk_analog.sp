@@ -28,7 +28,7 @@ xdriver tank_p tank_n clk_p clk_n driver_on_hv ibias_drv vcc vss cml_driver
 
 * reference and detector
 xref ref vcm ibias_ref vdd vss ref_input
-xphases ck_p ck_n ref vcm run freeze ac_zero s0 s1 s3 s4 s5 s7 phi0 ibias_pa ibias_sampler vclk vcc vdd vss
+xphases ck_p ck_n ref vcm run freeze ac_zero clock_on_hv s0 s1 s3 s4 s5 s7 phi0 ibias_pa ibias_sampler vclk vcc vdd vss
 + phase_array
 xpump s0 s1 s3 s4 s5 s7 vcm vctrl loop_on ibias_pump vdd vss pump
 xfilter vctrl loop_on preset_on vpreset vdd vss loop_filter

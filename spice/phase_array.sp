@@ -1,5 +1,5 @@
 * Phase array
-.subckt phase_array ck_p ck_n ref vcm run freeze ac_zero s0 s1 s3 s4 s5 s7 phi0 ibias ibias_sampler
+.subckt phase_array ck_p ck_n ref vcm run freeze ac_zero clock_en s0 s1 s3 s4 s5 s7 phi0 ibias ibias_sampler
 + vclk vcc vdd vss
 
 * counter
