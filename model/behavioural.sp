@@ -42,7 +42,7 @@ rbias ibias vss 30k
 .ends cml_buffer
 
 * Johnson counter, converters and two-stage samplers
-.subckt phase_array ck_p ck_n ref vcm run freeze ac_zero s0 s1 s3 s4 s5 s7 phi0 ibias ibias_sampler
+.subckt phase_array ck_p ck_n ref vcm run freeze ac_zero clock_en s0 s1 s3 s4 s5 s7 phi0 ibias ibias_sampler
 + vclk vcc vdd vss
 .param csample=100f cac=1p rac=1meg
 bck ckl 0 v='0.6 + 5*(v(ck_p)-v(ck_n))'
