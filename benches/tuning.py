@@ -230,7 +230,10 @@ def largest_error(pairs):
     pairs = list(pairs)
     if not pairs:
         raise MeasureError("no levels to compare")
-    return max(abs(measured - target) for measured, target in pairs)
+    errors = [abs(measured - target) for measured, target in pairs]
+    if not np.all(np.isfinite(errors)):
+        raise MeasureError("a level or target that is not finite")
+    return max(errors)
 
 
 def steps_and_dnl(levels):
@@ -334,6 +337,9 @@ def stop_time(edges, after, delay):
 def worst(*values):
     if not values:
         raise MeasureError("nothing to take the worst of")
+    # refuse NaN, which max() keeps or drops by its place in the list
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a value that is not finite")
     return max(values)
 
 

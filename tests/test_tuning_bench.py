@@ -59,6 +59,16 @@ def test_largest_error_takes_the_worst_in_both_orders():
         bench.largest_error([])
 
 
+def test_largest_error_refuses_nan_in_either_place():
+    print("a level that is not a number, first and then last")
+    with pytest.raises(MeasureError):
+        bench.largest_error([(float("nan"), 0.525), (0.718, 0.725)])
+    with pytest.raises(MeasureError):
+        bench.largest_error([(0.718, 0.725), (float("nan"), 0.525)])
+    with pytest.raises(MeasureError):
+        bench.largest_error([(0.718, 0.725), (0.528, float("nan"))])
+
+
 def test_steps_and_dnl_of_a_known_curve():
     print("a 128-code curve with one step 1.4 times the others")
     lsb = 0.8 / 127
@@ -208,6 +218,14 @@ def test_worst_in_both_orders():
     assert bench.worst(260e-9, 180e-9) == 260e-9
     with pytest.raises(MeasureError):
         bench.worst()
+
+
+def test_worst_refuses_nan_in_either_place():
+    print("a time that is not a number, first and then last")
+    with pytest.raises(MeasureError):
+        bench.worst(float("nan"), 180e-9)
+    with pytest.raises(MeasureError):
+        bench.worst(180e-9, float("nan"))
 
 
 def test_require_fails_on_missing_or_garbled_figures():
