@@ -14,13 +14,14 @@ from girdclk.measure import MeasureError, crossings  # noqa: E402
 
 CODES = 128
 TRACK_BITS = 7
-WINDOW = {"lo": 0.525, "hi": 0.725}
+WINDOW = {"lo": 0.580, "hi": 0.670}
 PRESET = {"mid": 0.625, "search": 0.535}
 VDD_STEP = 0.05
 
-# Every code is solved by its own operating point at the DAC output before the low-pass. The full
-# ladder can send an operating point into gmin stepping and a fallback that stops before the
-# reference loops settle, so each point also reports the error of both loops.
+# Every code is solved by its own operating point at the DAC output before the low-pass. An operating
+# point that ngspice reaches only through its transient fallback can stop before the reference loops
+# or the low-pass settle, so each point also reports both loops' errors and the drop across the
+# low-pass resistor, which carries no current in a true operating point.
 SUPPLY_CODES = (0, 63, 64, 127)
 LOOP_TOLERANCE = 10e-3
 # A fresh rerun is trusted only if it repeats the first level within this share of a step.
@@ -104,7 +105,8 @@ xwin vctrl win_lo win_hi en below above ibias_win vdd_win 0 vctrl_window
 xbelow below_n below vdd 0 sg13g2_inv_1
 xabove above_n above vdd 0 sg13g2_inv_1
 
-.option klu
+* Leave KLU off. With it code 121 found no operating point at typ, and the transient fallback
+* left vtrack's 20 pF at 0.42 V, which pulled the output 16.6 mV low through 800 kOhm.
 .control
 {wrdata_setup}
 {control}
@@ -122,8 +124,8 @@ SETTLE = SUPPLIES + DAC + """xload_win ibias_win ibias_win 0 0 sg13_hv_nmos w=2u
 vpreset_on preset_source 0 pwl(0 0 {preset_at} 0 {preset_end} {{vdd}})
 xpreset preset_on preset_source vdd 0 sg13g2_buf_1
 vloop loop_on 0 0
-xfilter vctrl loop_on preset_on vpreset vdd 0 loop_filter
-.ic v(vctrl)={start} v(xfilter.top)={start}
+xfilter vctrl mid loop_on preset_on vpreset ibias_hp vdd 0 loop_filter
+.ic v(vctrl)={start} v(mid)={start} v(xfilter.top)={start}
 
 .option method=trap
 .control
@@ -138,9 +140,9 @@ KICK = SUPPLIES + DAC + """
 vloop loop_source 0 {{vdd}}
 xloop loop_on loop_source vdd 0 sg13g2_buf_1
 vpreset_on preset_on 0 0
-xfilter vctrl loop_on preset_on vpreset vdd 0 loop_filter
+xfilter vctrl mid loop_on preset_on vpreset ibias_hp vdd 0 loop_filter
 ipump 0 vctrl {current}
-.ic v(vctrl)={start} v(xfilter.top)={start} v(xwin.sense)={start}
+.ic v(vctrl)={start} v(mid)={start} v(xfilter.top)={start} v(xwin.sense)={start}
 
 {window}
 
@@ -373,21 +375,23 @@ SIDES = {"low": -VDD_STEP, "nom": 0.0, "high": VDD_STEP}
 
 
 def point_lines(code, side, vdd):
-    """Control lines that solve one code at vdd less, at or plus one step and print its level and loop errors."""
+    """Control lines that solve one code at vdd less, at or plus one step and print its level and settling errors."""
     name = f"{side}_{code:03d}"
     return code_lines(code, vdd) + [
         f"alter vvdd dc = {vdd + SIDES[side]:.4f}", "op",
         f"let {name}_out = v(xdac.steer_out)",
         f"let {name}_ref_mv = (v(xdac.ref_sense) - v(xdac.n80))*1e3",
         f"let {name}_offset_mv = (v(xdac.offset_sense) - v(xdac.n0))*1e3",
-        f"print {name}_out {name}_ref_mv {name}_offset_mv"]
+        f"let {name}_lowpass_mv = (v(xdac.steer_out) - v(vtrack))*1e3",
+        f"print {name}_out {name}_ref_mv {name}_offset_mv {name}_lowpass_mv"]
 
 
 def read_point(found, code, side, run):
-    """Level and the larger loop error, in volts, of one operating point."""
+    """Level and the largest settling error, in volts, of one operating point."""
     name = f"{side}_{code:03d}"
-    level, reference, offset = require(found, [f"{name}_out", f"{name}_ref_mv", f"{name}_offset_mv"], run)
-    return level, max(abs(reference), abs(offset)) * 1e-3
+    level, reference, offset, lowpass = require(
+        found, [f"{name}_out", f"{name}_ref_mv", f"{name}_offset_mv", f"{name}_lowpass_mv"], run)
+    return level, max(abs(reference), abs(offset), abs(lowpass)) * 1e-3
 
 
 def levels_deck(where, control):
@@ -582,6 +586,7 @@ def main():
 
     # preset into the loop filter
     times = {}
+    c1_times = {}
     for name, case in SETTLE_CASES.items():
         data = settle_run(where, name, case)
         t = data["time"]
@@ -593,9 +598,11 @@ def main():
         vctrl_time = settling_time(t, data["v(vctrl)"], final, SETTLE_TOLERANCE, on)
         c1_time = settling_time(t, data["v(xfilter.top)"], final, SETTLE_TOLERANCE, on)
         times[name] = vctrl_time
+        c1_times[name] = c1_time
         print(f"preset_{name}_settle_ns = {vctrl_time * 1e9:.1f}")
         print(f"preset_{name}_c1_settle_ns = {c1_time * 1e9:.1f}")
     print(f"preset_settle_ns = {worst(*times.values()) * 1e9:.1f}")
+    print(f"preset_settle_us = {worst(*c1_times.values()) * 1e6:.3f}")
 
     # kickback of the window on the closed filter
     with_window = kick_run(where, "on", True)

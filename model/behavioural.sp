@@ -92,9 +92,9 @@ bout 0 out i='u(v(loop_on)-0.6)*itail*(tanh(gm/itail*(v(s0)-v(vcm))) + 0.707*tan
 rbias ibias vss 30k
 .ends pump
 
-.subckt loop_filter vctrl loop_on preset_on vpreset vdd vss
-r1 vctrl top 2.4k
-c1 top vss 30p
+.subckt loop_filter vctrl mid loop_on preset_on vpreset ibias vdd vss
+r1 vctrl mid 2.4k
+c1 mid vss 30p
 c2 vctrl vss 0.4p
 spreset vctrl vpreset preset_on vss bh_switch
 .ends loop_filter

@@ -31,7 +31,7 @@ xref ref vcm ibias_ref vdd vss ref_input
 xphases ck_p ck_n ref vcm run freeze ac_zero clock_on_hv s0 s1 s3 s4 s5 s7 phi0 ibias_pa ibias_sampler vclk vcc vdd vss
 + phase_array
 xpump s0 s1 s3 s4 s5 s7 vcm vctrl loop_on ibias_pump vdd vss pump
-xfilter vctrl loop_on preset_on vpreset vdd vss loop_filter
+xfilter vctrl vctrl_mid loop_on preset_on vpreset ibias_hp vdd vss loop_filter
 
 * helper path
 xsquarer ref ref_square vdd vdd vss ref_squarer
@@ -41,7 +41,7 @@ xreplica phi0 phi0_square osc_on vdd vss squarer_replica
 xosc32 phi0_square osc32_rst osc32 vdd vss tspc_div4
 xrestart run_req ref4 run osc32_rst vdd vss restart_sync
 xpfd ref4 osc32 run flag_clear up dn flag_up flag_dn vdd vss helper_pfd
-xhelper up dn vctrl helper_on ibias_hp vdd vss helper_pump
+xhelper up dn vctrl_mid helper_on ibias_hp vdd vss helper_pump
 
 * wire loads
 xw_tank_p tank_p vss cparasitic c=12f

@@ -1,5 +1,5 @@
 * Loop filter
-.subckt loop_filter vctrl loop_on preset_on vpreset vdd vss
+.subckt loop_filter vctrl mid loop_on preset_on vpreset ibias vdd vss
 
 * switch controls
 xor connect loop_on preset_on vdd vss sg13g2_or2_1 $ logic only
@@ -11,14 +11,31 @@ xr vctrl mid vss rppd w=2u l=17.6u $ 2.4 kOhm, rppd so that it tracks the pump r
 
 * isolation switch and integrating capacitor
 xsn mid connect top vss sg13_lv_nmos w=10u l=0.13u $ about 100 ohm at mid-range, small against the 2.4 kOhm
-xsp mid connect_b top vdd sg13_lv_pmos w=20u l=0.13u $ carries the upper half of the vctrl range
+* The PMOS sits in a well of its own on the hold buffer's output. With the well at vdd its drain
+* junction leaked about 0.2 nA into C1 at 105 C, 77 mV in 10 ms of standby.
+xsp mid connect_b top hold sg13_lv_pmos w=20u l=0.13u $ carries the upper half of the vctrl range
 xc1 top vss cap_cmim w=141.4u l=141.4u $ 30 pF
 
 * ripple capacitor
 xc2 vctrl vss cap_cmim w=16.33u l=16.33u $ 0.4 pF
 
 * preset switch
-xpn vctrl preset_on vpreset vss sg13_lv_nmos w=2u l=0.13u $ 75 ns through R and C1 is well inside a search window
-xpp vctrl preset_b vpreset vdd sg13_lv_pmos w=4u l=0.13u $ twice the NMOS for the upper half of the range
+xpn vctrl preset_on vpreset vss sg13_lv_nmos w=8u l=0.13u $ about 0.45 kOhm with the PMOS, so R sets most of the preset's time constant
+xpp vctrl preset_b vpreset vdd sg13_lv_pmos w=16u l=0.13u $ twice the NMOS for the upper half of the range
+
+* hold buffer bias
+xhtail hold_tail ibias vss vss sg13_lv_nmos w=0.3u l=15u $ a hundredth of the helper pump's diode, about 0.2 uA
+
+* hold buffer
+* It runs at all times, so entering standby moves no charge on its input gate. Its output reaches mid
+* only in standby, when C1's switch is open, and then holds the far side of that switch at C1's voltage.
+xhin1 hold_mirror top hold_tail vss sg13_lv_nmos w=4u l=1u $ weak inversion, so the input works down to about 0.45 V
+xhin2 hold hold hold_tail vss sg13_lv_nmos w=4u l=1u $ matched to xhin1, output fed back
+xhload1 hold_mirror hold_mirror vdd vdd sg13_lv_pmos w=1u l=2u $ long for gain and matching
+xhload2 hold hold_mirror vdd vdd sg13_lv_pmos w=1u l=2u $ matched to xhload1
+
+* hold switch
+xhn hold connect_b mid vss sg13_lv_nmos w=0.5u l=0.13u $ small, it carries only leakage
+xhp hold connect mid vdd sg13_lv_pmos w=1u l=0.13u $ twice the NMOS
 
 .ends loop_filter

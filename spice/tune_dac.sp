@@ -143,14 +143,14 @@ xru126 n126 ibias vss rppd w=2u l=2.49u ; unit
 
 * preset and window taps
 * Each level divides one unit with 100 units, so the step it shunts moves by only 1 %.
-xrwin_lo_a n51 win_lo vss rppd w=0.5u l=41.82u ; 0.594 of unit 51 for 0.525 V
-xrwin_lo_b win_lo n52 vss rppd w=0.5u l=28.53u ; rest of the 36 kOhm divider
+xrwin_lo_a n60 win_lo vss rppd w=0.5u l=22.77u ; 0.325 of unit 60 for 0.580 V
+xrwin_lo_b win_lo n61 vss rppd w=0.5u l=47.58u ; rest of the 36 kOhm divider
 xrsearch_a n53 tap_search vss rppd w=0.5u l=12.57u ; 0.181 of unit 53 for 0.535 V
 xrsearch_b tap_search n54 vss rppd w=0.5u l=57.77u ; rest of the 36 kOhm divider
 xrmid_a n67 tap_mid vss rppd w=0.5u l=32.96u ; 0.469 of unit 67 for 0.625 V
 xrmid_b tap_mid n68 vss rppd w=0.5u l=37.39u ; rest of the 36 kOhm divider
-xrwin_hi_a n83 win_hi vss rppd w=0.5u l=24.09u ; 0.344 of unit 83 for 0.725 V
-xrwin_hi_b win_hi n84 vss rppd w=0.5u l=46.25u ; rest of the 36 kOhm divider
+xrwin_hi_a n74 win_hi vss rppd w=0.5u l=43.13u ; 0.613 of unit 74 for 0.670 V
+xrwin_hi_b win_hi n75 vss rppd w=0.5u l=27.22u ; rest of the 36 kOhm divider
 xcwin_lo win_lo vss cap_cmim w=25.8u l=25.8u ; 1 pF holds the edge against the comparator's kick
 xcwin_hi win_hi vss cap_cmim w=25.8u l=25.8u ; 1 pF holds the edge against the comparator's kick
 

@@ -301,17 +301,23 @@ def test_an_unsettled_rerun_fails():
         bench.judge_rerun(0.6, np.nan, 0.0, 10e-3, 0.8 / 127, 0.05)
 
 
-def test_read_point_takes_the_larger_loop_error():
-    print("code 64 with the offset loop worse, either sign")
-    found = {"nom_064_out": 0.604, "nom_064_ref_mv": 0.9, "nom_064_offset_mv": -5.0}
+def test_read_point_takes_the_largest_settling_error():
+    print("code 64 with the offset loop worse, either sign, then an unsettled low-pass")
+    found = {"nom_064_out": 0.604, "nom_064_ref_mv": 0.9, "nom_064_offset_mv": -5.0, "nom_064_lowpass_mv": 0.01}
     assert bench.read_point(found, 64, "nom", "run") == (0.604, pytest.approx(5e-3))
     found["nom_064_offset_mv"] = 0.5
     assert bench.read_point(found, 64, "nom", "run") == (0.604, pytest.approx(0.9e-3))
+    found["nom_064_lowpass_mv"] = 526.0
+    assert bench.read_point(found, 64, "nom", "run") == (0.604, pytest.approx(0.526))
+    found["nom_064_lowpass_mv"] = -20.0
+    assert bench.read_point(found, 64, "nom", "run") == (0.604, pytest.approx(20e-3))
     with pytest.raises(MeasureError):
         bench.read_point(found, 63, "nom", "run")
     with pytest.raises(MeasureError):
-        bench.read_point({"nom_064_out": 0.604, "nom_064_ref_mv": float("nan"), "nom_064_offset_mv": 0.5},
-                         64, "nom", "run")
+        bench.read_point({"nom_064_out": 0.604, "nom_064_ref_mv": 0.9, "nom_064_offset_mv": 0.5}, 64, "nom", "run")
+    with pytest.raises(MeasureError):
+        bench.read_point({"nom_064_out": 0.604, "nom_064_ref_mv": float("nan"), "nom_064_offset_mv": 0.5,
+                          "nom_064_lowpass_mv": 0.0}, 64, "nom", "run")
 
 
 def test_point_lines_set_code_and_supply():
@@ -319,7 +325,7 @@ def test_point_lines_set_code_and_supply():
     lines = bench.point_lines(63, "low", 1.2)
     assert lines[:9] == bench.code_lines(63, 1.2) + ["alter vvdd dc = 1.1500", "op"]
     assert bench.point_lines(63, "high", 1.2)[7] == "alter vvdd dc = 1.2500"
-    assert lines[-1] == "print low_063_out low_063_ref_mv low_063_offset_mv"
+    assert lines[-1] == "print low_063_out low_063_ref_mv low_063_offset_mv low_063_lowpass_mv"
 
 
 def test_sweep_columns():
