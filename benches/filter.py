@@ -26,7 +26,7 @@ MAX_STEP = 20e-6
 SETTLED_AFTER = 100e-6
 
 # The pump and the window, which are not in this bench, leak onto vctrl in standby.
-# This current stands in for them, several times their junction leakage at 105 C.
+# A 2 nA sink stands in for them, so the hold buffer must carry it through R.
 VCTRL_LEAK = 2e-9
 
 DECK = """

@@ -13,7 +13,7 @@ xr vctrl mid vss rppd w=2u l=17.6u $ 2.4 kOhm, rppd so that it tracks the pump r
 xsn mid connect top vss sg13_lv_nmos w=10u l=0.13u $ about 100 ohm at mid-range, small against the 2.4 kOhm
 * The PMOS sits in a well of its own on the hold buffer's output. With the well at vdd its drain
 * junction leaked about 0.2 nA into C1 at 105 C, 77 mV in 10 ms of standby.
-xsp mid connect_b top hold sg13_lv_pmos w=20u l=0.13u $ carries the upper half of the vctrl range
+xsp mid sp_gate top hold sg13_lv_pmos w=20u l=0.13u $ carries the upper half of the vctrl range
 xc1 top vss cap_cmim w=141.4u l=141.4u $ 30 pF
 
 * ripple capacitor
@@ -24,7 +24,7 @@ xpn vctrl preset_on vpreset vss sg13_lv_nmos w=8u l=0.13u $ about 0.45 kOhm with
 xpp vctrl preset_b vpreset vdd sg13_lv_pmos w=16u l=0.13u $ twice the NMOS for the upper half of the range
 
 * hold buffer bias
-xhtail hold_tail ibias vss vss sg13_lv_nmos w=0.3u l=15u $ a hundredth of the helper pump's diode, about 0.2 uA
+xhtail hold_tail ibias vss vss sg13_lv_nmos w=0.3u l=15u $ from the helper pump's diode, about 0.4 uA
 
 * hold buffer
 * It runs at all times, so entering standby moves no charge on its input gate. Its output reaches mid
@@ -37,5 +37,15 @@ xhload2 hold hold_mirror vdd vdd sg13_lv_pmos w=1u l=2u $ matched to xhload1
 * hold switch
 xhn hold connect_b mid vss sg13_lv_nmos w=0.5u l=0.13u $ small, it carries only leakage
 xhp hold connect mid vdd sg13_lv_pmos w=1u l=0.13u $ twice the NMOS
+
+* PMOS gate in standby
+* The gate rests about 0.4 V above C1 instead of at vdd. At vdd, tunnelling through its overlap
+* moved C1 by 4.8 mV in 10 ms at the fast corner, and at C1's own level the channel leaked at 105 C.
+xlsink lift_mirror ibias vss vss sg13_lv_nmos w=0.3u l=30u $ about 0.2 uA
+xldiode lift_mirror lift_mirror vdd vdd sg13_lv_pmos w=1u l=4u $ long for output resistance
+xlsource lift lift_mirror vdd vdd sg13_lv_pmos w=1u l=4u $ 1:1 copy into the follower
+xlfollow vss hold lift lift sg13_lv_pmos w=1u l=1u $ its own well, so lift sits one threshold above C1
+xclift lift vss cap_cmim w=18.3u l=18.3u $ 0.5 pF supplies the gate's charge at standby entry
+xinvg sp_gate connect lift vss sg13g2_inv_1 $ logic only, its high level is lift
 
 .ends loop_filter
