@@ -59,6 +59,16 @@ def test_largest_error_takes_the_worst_in_both_orders():
         bench.largest_error([])
 
 
+def test_largest_error_refuses_nan_in_either_place():
+    print("a level that is not a number, first and then last")
+    with pytest.raises(MeasureError):
+        bench.largest_error([(float("nan"), 0.525), (0.718, 0.725)])
+    with pytest.raises(MeasureError):
+        bench.largest_error([(0.718, 0.725), (float("nan"), 0.525)])
+    with pytest.raises(MeasureError):
+        bench.largest_error([(0.718, 0.725), (0.528, float("nan"))])
+
+
 def test_steps_and_dnl_of_a_known_curve():
     print("a 128-code curve with one step 1.4 times the others")
     lsb = 0.8 / 127
@@ -210,6 +220,14 @@ def test_worst_in_both_orders():
         bench.worst()
 
 
+def test_worst_refuses_nan_in_either_place():
+    print("a time that is not a number, first and then last")
+    with pytest.raises(MeasureError):
+        bench.worst(float("nan"), 180e-9)
+    with pytest.raises(MeasureError):
+        bench.worst(180e-9, float("nan"))
+
+
 def test_require_fails_on_missing_or_garbled_figures():
     print("a missing name and a value that is not finite")
     assert bench.require({"a": 1.0, "b": 2.0}, ["b", "a"], "run") == [2.0, 1.0]
@@ -283,17 +301,23 @@ def test_an_unsettled_rerun_fails():
         bench.judge_rerun(0.6, np.nan, 0.0, 10e-3, 0.8 / 127, 0.05)
 
 
-def test_read_point_takes_the_larger_loop_error():
-    print("code 64 with the offset loop worse, either sign")
-    found = {"nom_064_out": 0.604, "nom_064_ref_mv": 0.9, "nom_064_offset_mv": -5.0}
+def test_read_point_takes_the_largest_settling_error():
+    print("code 64 with the offset loop worse, either sign, then an unsettled low-pass")
+    found = {"nom_064_out": 0.604, "nom_064_ref_mv": 0.9, "nom_064_offset_mv": -5.0, "nom_064_lowpass_mv": 0.01}
     assert bench.read_point(found, 64, "nom", "run") == (0.604, pytest.approx(5e-3))
     found["nom_064_offset_mv"] = 0.5
     assert bench.read_point(found, 64, "nom", "run") == (0.604, pytest.approx(0.9e-3))
+    found["nom_064_lowpass_mv"] = 526.0
+    assert bench.read_point(found, 64, "nom", "run") == (0.604, pytest.approx(0.526))
+    found["nom_064_lowpass_mv"] = -20.0
+    assert bench.read_point(found, 64, "nom", "run") == (0.604, pytest.approx(20e-3))
     with pytest.raises(MeasureError):
         bench.read_point(found, 63, "nom", "run")
     with pytest.raises(MeasureError):
-        bench.read_point({"nom_064_out": 0.604, "nom_064_ref_mv": float("nan"), "nom_064_offset_mv": 0.5},
-                         64, "nom", "run")
+        bench.read_point({"nom_064_out": 0.604, "nom_064_ref_mv": 0.9, "nom_064_offset_mv": 0.5}, 64, "nom", "run")
+    with pytest.raises(MeasureError):
+        bench.read_point({"nom_064_out": 0.604, "nom_064_ref_mv": float("nan"), "nom_064_offset_mv": 0.5,
+                          "nom_064_lowpass_mv": 0.0}, 64, "nom", "run")
 
 
 def test_point_lines_set_code_and_supply():
@@ -301,7 +325,7 @@ def test_point_lines_set_code_and_supply():
     lines = bench.point_lines(63, "low", 1.2)
     assert lines[:9] == bench.code_lines(63, 1.2) + ["alter vvdd dc = 1.1500", "op"]
     assert bench.point_lines(63, "high", 1.2)[7] == "alter vvdd dc = 1.2500"
-    assert lines[-1] == "print low_063_out low_063_ref_mv low_063_offset_mv"
+    assert lines[-1] == "print low_063_out low_063_ref_mv low_063_offset_mv low_063_lowpass_mv"
 
 
 def test_sweep_columns():
