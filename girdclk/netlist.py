@@ -68,6 +68,10 @@ def drop(text, names):
 
 def instances_of(text, top, path, models):
     """Every instance of the named models below one top-level instance, with its nets."""
+    return [(name, nets) for name, nets, _ in _instances(text, top, path, models)]
+
+
+def _instances(text, top, path, models):
     circuits = subcircuits(text)
     top = top.lower()
     models = {m.lower() for m in models}
@@ -79,7 +83,7 @@ def instances_of(text, top, path, models):
         for instance, nodes, child in circuits[name]["instances"]:
             full = [mapping.get(n, f"{prefix}.{n}") for n in nodes]
             if child in models:
-                found.append((f"{prefix}.{instance}", full))
+                found.append((f"{prefix}.{instance}", full, child))
             elif child in circuits:
                 ports = circuits[child]["ports"]
                 if len(ports) != len(full):
@@ -100,6 +104,11 @@ def hbt_terminals(text, top, path):
     come back as ngspice names such as xchip.xdco.tail.
     """
     return [(name, nets[0], nets[2]) for name, nets in instances_of(text, top, path, HBT_MODELS)]
+
+
+def hbt_models(text, top, path):
+    """Model of every HBT below one top-level instance, by its ngspice name, lower case."""
+    return {name: model for name, _, model in _instances(text, top, path, HBT_MODELS)}
 
 
 def thin_oxide_terminals(text, top, path):

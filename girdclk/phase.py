@@ -11,17 +11,38 @@ def phase_errors(t, ref, vcm, phi0, threshold, t_from=None):
     The error is the time from the reference's rising zero crossing to the
     nearest falling edge of phi0, the pivot's sampling instant, so a late
     oscillator gives a positive error. Returns the crossing times and errors.
+
+    Every reference cycle must hold exactly one fall of phi0 within half a
+    cycle of its crossing, or the counter has stopped or miscounted and the
+    errors mean nothing. Only a crossing within half a cycle of either end of
+    the record may go without one, because its fall can lie outside it.
     """
+    t = np.asarray(t, dtype=float)
     ref_times = crossings(t, np.asarray(ref) - np.asarray(vcm), 0.0, "rise", t_from)
     samples = crossings(t, phi0, threshold, "fall")
     if ref_times.size < 2 or samples.size < 2:
         raise MeasureError(f"{ref_times.size} reference and {samples.size} phi0 edges")
+    period = float(np.median(np.diff(ref_times)))
     nearest = np.clip(np.searchsorted(samples, ref_times), 1, samples.size - 1)
     before, after = samples[nearest - 1], samples[nearest]
     chosen = np.where(ref_times - before < after - ref_times, before, after)
-    period = np.median(np.diff(ref_times))
-    inside = np.abs(chosen - ref_times) <= period / 2
-    return ref_times[inside], (chosen - ref_times)[inside]
+
+    # find cycles with no fall of phi0
+    found = np.abs(chosen - ref_times) <= period / 2
+    at_end = (ref_times - period / 2 < t[0]) | (ref_times + period / 2 > t[-1])
+    lost = ~found & ~at_end
+    if np.any(lost):
+        raise MeasureError(f"{np.count_nonzero(lost)} reference cycles with no fall of phi0, "
+                           f"the first at {ref_times[lost][0]:.4e} s")
+    ref_times, chosen = ref_times[found], chosen[found]
+    if ref_times.size < 2:
+        raise MeasureError(f"only {ref_times.size} reference cycles with a fall of phi0")
+
+    # check one fall a cycle
+    span = (samples >= ref_times[0] - period / 2) & (samples <= ref_times[-1] + period / 2)
+    if np.unique(chosen).size != chosen.size or np.count_nonzero(span) != chosen.size:
+        raise MeasureError(f"{np.count_nonzero(span)} falls of phi0 in {chosen.size} reference cycles")
+    return ref_times, chosen - ref_times
 
 
 def drift(errors, cycles=20):
@@ -42,33 +63,54 @@ def start_error(errors, cycles=20):
     return abs(float(errors[0]) - settled)
 
 
+def _window(t, t_from):
+    """Checked time axis and the samples from t_from on."""
+    t = np.asarray(t, dtype=float)
+    if t.ndim != 1 or t.size < 2 or not np.all(np.isfinite(t)):
+        raise MeasureError("garbled time axis")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time runs backwards")
+    window = np.ones(t.size, bool) if t_from is None else t >= t_from
+    if not np.any(window):
+        raise MeasureError(f"no samples after {t_from:.4e} s, the record ends at {t[-1]:.4e} s")
+    return t, window
+
+
+def _wave(t, values, what):
+    values = np.asarray(values, dtype=float)
+    if values.shape != t.shape:
+        raise MeasureError(f"{what} has {values.shape} samples against {t.shape} times")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{what} has values that are not finite")
+    return values
+
+
 def mean_power(t, currents_and_volts, t_from, t_to):
     """Mean power over a window from (supply current, supply volts) pairs.
 
     Currents are those of the bench's supply sources, negative when the
     source delivers power, as ngspice reports them.
     """
-    t = np.asarray(t, dtype=float)
+    t, _ = _window(t, None)
     window = (t >= t_from) & (t <= t_to)
     if np.count_nonzero(window) < 2:
         raise MeasureError("no samples in the power window")
     power = np.zeros(np.count_nonzero(window))
-    for current, volts in currents_and_volts:
-        power += -np.asarray(current, dtype=float)[window] * volts
+    for k, (current, volts) in enumerate(currents_and_volts):
+        power += -_wave(t, current, f"supply current {k}")[window] * volts
     return float(np.trapezoid(power, t[window]) / (t[window][-1] - t[window][0]))
 
 
 def largest_vce(t, hbts, voltages, t_from=None):
-    """Largest collector-emitter voltage over the HBTs, and which one."""
-    t = np.asarray(t, dtype=float)
-    window = np.ones(t.size, bool) if t_from is None else t >= t_from
+    """Largest collector-emitter voltage over the HBTs from t_from on, and which one."""
+    t, window = _window(t, t_from)
     worst, where = -np.inf, None
     for name, collector, emitter in hbts:
         try:
-            vce = np.asarray(voltages[collector]) - np.asarray(voltages[emitter])
+            waves = [_wave(t, voltages[net], f"v({net})") for net in (collector, emitter)]
         except KeyError as missing:
             raise MeasureError(f"no waveform for {missing} of {name}") from None
-        peak = float(np.max(vce[window]))
+        peak = float(np.max((waves[0] - waves[1])[window]))
         if peak > worst:
             worst, where = peak, name
     if where is None:
@@ -76,17 +118,45 @@ def largest_vce(t, hbts, voltages, t_from=None):
     return worst, where
 
 
+# the kit's vce_max of each HBT, by model family
+VCE_RATINGS = {"npn13g2": 1.6, "npn13g2l": 1.6, "npn13g2v": 2.2}
+
+
+def hbt_family(model):
+    """The family of an HBT model, npn13g2v for npn13G2v_5t."""
+    family = model.lower().removesuffix("_5t")
+    if family not in VCE_RATINGS:
+        raise MeasureError(f"no Vce rating for HBT model {model}")
+    return family
+
+
+def largest_vce_by_family(t, hbts, models, voltages, t_from=None):
+    """Largest Vce of each HBT family, as {family: (vce, device, rating)}.
+
+    models gives each HBT's model by device name, so every family is judged
+    against its own rating.
+    """
+    groups = {}
+    for hbt in hbts:
+        if hbt[0] not in models:
+            raise MeasureError(f"no model for {hbt[0]}")
+        groups.setdefault(hbt_family(models[hbt[0]]), []).append(hbt)
+    if not groups:
+        raise MeasureError("no HBTs to judge")
+    return {family: (*largest_vce(t, group, voltages, t_from), VCE_RATINGS[family])
+            for family, group in sorted(groups.items())}
+
+
 def largest_oxide_stress(t, devices, voltages, t_from=None):
     """Largest voltage between any two terminals of the devices, and which device.
 
     devices are (name, drain, gate, source, bulk) as thin_oxide_terminals gives them.
     """
-    t = np.asarray(t, dtype=float)
-    window = np.ones(t.size, bool) if t_from is None else t >= t_from
+    t, window = _window(t, t_from)
     worst, where = -np.inf, None
     for name, *nets in devices:
         try:
-            waves = [np.asarray(voltages[net], dtype=float)[window] for net in nets]
+            waves = [_wave(t, voltages[net], f"v({net})")[window] for net in nets]
         except KeyError as missing:
             raise MeasureError(f"no waveform for {missing} of {name}") from None
         for first in range(len(waves)):

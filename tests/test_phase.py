@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from girdclk.measure import MeasureError
-from girdclk.phase import drift, largest_oxide_stress, largest_vce, mean_power, phase_errors, start_error
+from girdclk.phase import (drift, largest_oxide_stress, largest_vce, largest_vce_by_family, mean_power,
+                           phase_errors, start_error)
 
 PERIOD = 800e-12
 
@@ -49,6 +50,77 @@ def test_drift_and_start_error():
     assert start_error(errors) * 1e12 == pytest.approx(80 - 4.075, abs=0.1)
 
 
+@pytest.mark.parametrize("where, size_ps", [(10, 2.5), (10, -2.5), (0, 3.0), (0, -3.0), (19, 1.0)])
+def test_drift_catches_an_excursion_anywhere_in_the_window(where, size_ps):
+    print(f"a {size_ps} ps excursion in cycle {where} of the last 20")
+    # first and last cycles equal, so last minus first would read nothing
+    errors = [30.0] * 10 + [4.0] * 20
+    errors[10 + where] += size_ps
+    errors = np.array(errors) * 1e-12
+    assert drift(errors) * 1e12 == pytest.approx(abs(size_ps), abs=1e-9)
+    # an excursion just before the window is not counted
+    errors[9] = 100e-12
+    assert drift(errors) * 1e12 == pytest.approx(abs(size_ps), abs=1e-9)
+
+
+def test_drift_of_a_ramp_through_the_window():
+    print("a ramp of -0.25 ps a cycle, with a 3 ps dip in the middle")
+    errors = 10e-12 - 0.25e-12 * np.arange(30)
+    errors[20] -= 3e-12
+    # from 7.5 ps in the window's first cycle, past 2.75 ps at its end, to the dip at 5 - 3 ps
+    assert drift(errors) * 1e12 == pytest.approx(7.5 - 2.0, abs=1e-9)
+
+
+def stopped(delays, cycles_left):
+    """Waves whose phi0 stands still for the last cycles_left reference cycles."""
+    t, ref, vcm, phi0 = waves(delays)
+    stop = (len(delays) - cycles_left) * PERIOD - PERIOD / 2
+    phi0 = np.where(t > stop, 1.2, phi0)
+    return t, ref, vcm, phi0
+
+
+def test_counter_that_stops_before_the_end_fails():
+    print("phi0 stops 15 cycles before the end of 40")
+    t, ref, vcm, phi0 = stopped([12e-12] * 40, 15)
+    with pytest.raises(MeasureError):
+        phase_errors(t, ref, vcm, phi0, 0.6)
+    # the same waves judged only up to the stop still give 12 ps
+    keep = t <= 24.5 * PERIOD
+    _, errors = phase_errors(t[keep], ref[keep], vcm[keep], phi0[keep], 0.6)
+    assert errors.size == 25
+    assert np.max(np.abs(errors - 12e-12)) < 0.1e-12
+
+
+def test_counter_that_skips_a_cycle_fails():
+    print("phi0 misses one fall in the middle of the run")
+    t, ref, vcm, phi0 = waves([12e-12] * 20)
+    # held high from its rise before the tenth fall to its next rise
+    gap = (t > 9.6 * PERIOD) & (t < 10.55 * PERIOD)
+    phi0 = np.where(gap, 1.2, phi0)
+    with pytest.raises(MeasureError):
+        phase_errors(t, ref, vcm, phi0, 0.6)
+
+
+def test_extra_falls_of_phi0_fail():
+    print("phi0 falls twice in one cycle")
+    t, ref, vcm, phi0 = waves([12e-12] * 20)
+    # a 50 ps glitch 300 ps after the tenth fall
+    glitch = (t > 10 * PERIOD + 312e-12) & (t < 10 * PERIOD + 362e-12)
+    phi0 = np.where(glitch, 1.2, phi0)
+    with pytest.raises(MeasureError):
+        phase_errors(t, ref, vcm, phi0, 0.6)
+
+
+def test_last_crossing_may_lose_its_fall_past_the_record():
+    print("phi0 120 ps late, record ending 60 ps after the last crossing")
+    t, ref, vcm, phi0 = waves([120e-12] * 12)
+    keep = t <= 11 * PERIOD + 60e-12
+    times, errors = phase_errors(t[keep], ref[keep], vcm[keep], phi0[keep], 0.6)
+    assert errors.size == 11
+    assert times[-1] == pytest.approx(10 * PERIOD, abs=1e-13)
+    assert np.max(np.abs(errors - 120e-12)) < 0.1e-12
+
+
 def test_mean_power_of_two_supplies():
     t = np.linspace(0, 10e-9, 101)
     power = mean_power(t, [(np.full_like(t, -10e-3), 1.2), (np.full_like(t, -8e-3), 2.5)], 0, 10e-9)
@@ -61,6 +133,44 @@ def test_largest_vce_in_either_order():
     first = [("q1", "c1", "e1"), ("q2", "c2", "e2")]
     assert largest_vce(t, first, volts) == (pytest.approx(1.8), "q2")
     assert largest_vce(t, first[::-1], volts) == (pytest.approx(1.8), "q2")
+
+
+def test_largest_vce_from_a_time_on():
+    print("a 2.1 V spike before the window and 1.4 V inside it")
+    t = np.linspace(0, 4e-9, 5)
+    volts = {"c": np.array([2.1, 1.4, 1.2, 1.3, 1.0]), "e": np.zeros(5)}
+    assert largest_vce(t, [("q1", "c", "e")], volts) == (pytest.approx(2.1), "q1")
+    assert largest_vce(t, [("q1", "c", "e")], volts, t_from=1e-9) == (pytest.approx(1.4), "q1")
+    assert largest_vce(t, [("q1", "c", "e")], volts, t_from=2e-9)[0] == pytest.approx(1.3)
+
+
+@pytest.mark.parametrize("t_from, volts", [
+    (5e-9, {"c": np.ones(5), "e": np.zeros(5)}),
+    (None, {"c": np.ones(4), "e": np.zeros(5)}),
+    (None, {"c": np.array([1, 1, np.nan, 1, 1]), "e": np.zeros(5)}),
+])
+def test_largest_vce_refuses_an_empty_window_or_a_garbled_wave(t_from, volts):
+    print(f"window from {t_from}, {volts['c'].size} collector samples")
+    t = np.linspace(0, 4e-9, 5)
+    with pytest.raises(MeasureError):
+        largest_vce(t, [("q1", "c", "e")], volts, t_from=t_from)
+
+
+def test_each_hbt_family_against_its_own_rating():
+    print("npn13G2 at 1.7 V and npn13G2v at 1.9 V")
+    t = np.linspace(0, 1, 5)
+    volts = {"c1": np.full(5, 2.4), "e1": np.full(5, 0.7), "c2": np.full(5, 2.5), "e2": np.full(5, 0.6),
+             "c3": np.full(5, 2.5), "e3": np.full(5, 1.2)}
+    hbts = [("q1", "c1", "e1"), ("q2", "c2", "e2"), ("q3", "c3", "e3")]
+    models = {"q1": "npn13g2_5t", "q2": "npn13g2v_5t", "q3": "npn13g2"}
+    for order in (hbts, hbts[::-1]):
+        found = largest_vce_by_family(t, order, models, volts)
+        assert found["npn13g2"] == (pytest.approx(1.7), "q1", 1.6)
+        assert found["npn13g2v"] == (pytest.approx(1.9), "q2", 2.2)
+    with pytest.raises(MeasureError):
+        largest_vce_by_family(t, hbts, {"q1": "npn13g2_5t", "q2": "npn13g2v_5t"}, volts)
+    with pytest.raises(MeasureError):
+        largest_vce_by_family(t, hbts, dict(models, q3="pnpmpa"), volts)
 
 
 def test_missing_inputs_fail():
