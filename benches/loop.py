@@ -12,11 +12,14 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import dco  # noqa: E402
+from dco import TRACK_CODES, TRACK_MID  # noqa: E402
 from girdclk import spice  # noqa: E402
 from girdclk.measure import MeasureError, crossings, frequency  # noqa: E402
-from girdclk.netlist import drop, hbt_terminals, subcircuits  # noqa: E402
-from girdclk.phase import drift, largest_vce, mean_power, phase_errors, start_error  # noqa: E402
+from girdclk.netlist import drop, hbt_models, hbt_terminals, subcircuits  # noqa: E402
+from girdclk.phase import drift, largest_vce_by_family, mean_power, phase_errors, start_error  # noqa: E402
 
 ROOT = spice.ROOT
 REFERENCE_HZ = 1.25e9
@@ -53,8 +56,6 @@ STEP_PS = 95.0
 # tracking code: mid-range for the band pick, then the one that brings the
 # deck to 10 GHz at the preset, held through the run; the gain per code comes
 # from the oscillator bench TRACK_SPAN codes either side of mid-range
-TRACK_MID = 64
-TRACK_CODES = 128
 TRACK_SPAN = 16
 
 
@@ -83,30 +84,39 @@ def frequency_of(band, vctrl, swapped):
     if "dco" in swapped:
         code = band
         return (9.2e9 + 52e6 * code + 145e6 * (vctrl - 0.625))
-    sys.path.insert(0, str(ROOT / "benches"))
-    import dco
     return dco.frequency(band, vctrl) * 1e9
 
 
 def tracking_gain(band):
     """Frequency change per tracking code at this band and mid-range vctrl, Hz."""
-    sys.path.insert(0, str(ROOT / "benches"))
-    import dco
     low = dco.frequency(band, VCTRL_MID, TRACK_MID - TRACK_SPAN) * 1e9
     high = dco.frequency(band, VCTRL_MID, TRACK_MID + TRACK_SPAN) * 1e9
     return (high - low) / (2 * TRACK_SPAN)
 
 
-def tracking_code(error_hz, gain_hz):
-    """Tracking code nearest to cancelling a frequency error, and the error it leaves.
+def predicted_error(error_hz, gain_hz, code):
+    """Frequency error that a tracking code should leave, linear in the code, Hz.
 
-    error_hz is the frequency above 10 GHz at the mid code, gain_hz the change
-    per code; the code stays within the DAC's range.
+    error_hz is the frequency above 10 GHz at the mid code and gain_hz the
+    change per code. The figure is a prediction from the oscillator bench's
+    gain, not a measurement of the deck.
+    """
+    if not (math.isfinite(error_hz) and math.isfinite(gain_hz)) or abs(gain_hz) < 1e3:
+        raise MeasureError(f"no prediction for {error_hz} Hz at {gain_hz} Hz a code")
+    if not 0 <= code < TRACK_CODES:
+        raise MeasureError(f"tracking code {code} outside 0 to {TRACK_CODES - 1}")
+    return error_hz + (code - TRACK_MID) * gain_hz
+
+
+def tracking_code(error_hz, gain_hz):
+    """Tracking code nearest to cancelling a frequency error, and the error it should leave.
+
+    The code stays within the DAC's range.
     """
     if not (math.isfinite(error_hz) and math.isfinite(gain_hz)) or abs(gain_hz) < 1e3:
         raise MeasureError(f"no tracking code for {error_hz} Hz at {gain_hz} Hz a code")
     code = min(max(TRACK_MID - round(error_hz / gain_hz), 0), TRACK_CODES - 1)
-    return code, error_hz + (code - TRACK_MID) * gain_hz
+    return code, predicted_error(error_hz, gain_hz, code)
 
 
 def pick_band(swapped):
@@ -130,7 +140,8 @@ def pick_band(swapped):
     f_high = frequency_of(band, VCTRL_MID + KVCO_SPAN / 2, swapped)
     kvco = (f_high - f_low) / KVCO_SPAN
     vctrl = VCTRL_MID - KVCO_SPAN / 2 + (TARGET_HZ - f_low) / kvco
-    print(f"band {band}: Kvco {kvco / 1e6:.1f} MHz/V, 10 GHz at {vctrl:.3f} V", flush=True)
+    gain = "" if "dco" in swapped else f"Kvco {kvco / 1e6:.1f} MHz/V, "
+    print(f"band {band}: {gain}10 GHz at {vctrl:.3f} V", flush=True)
     return band, clamped(vctrl), kvco
 
 
@@ -354,96 +365,10 @@ def sampler_lock_values(corner, netlist, reuse=False):
     return held + coupled + reference
 
 
-ROOM_TEMPERATURE = 27.0
-
-# options that help ngspice to the operating point, tried in turn
-OP_AIDS = ("rshunt=1e10 gmin=1e-11", "rshunt=1e10", "rshunt=1e10 gmin=1e-10",
-           # spice3 gmin stepping, which hands over to source stepping when it fails
-           "rshunt=1e10 gmin=1e-11 gminsteps=200")
-
-
-def header_at(header, temperature):
-    """Corner header text with its temperature replaced."""
-    text, count = re.subn(r"^\.temp\s+\S+\s*$", f".temp {temperature:g}", header, flags=re.M)
-    if count != 1:
-        raise MeasureError(f"the corner header has {count} .temp lines, not one")
-    return text
-
-
-def node_voltages(log):
-    voltages = {name: float(value)
-                for name, value in re.findall(r"^([a-z0-9_.]+) = ([-+0-9.e]+)$", log, re.M)}
-    if len(voltages) < 100:
-        raise MeasureError(f"only {len(voltages)} node voltages in the operating point")
-    return voltages
-
-
-# vclk held by a source in place of the regulator, for a first operating point
-HELD_REGULATOR = """.subckt clock_regulator vclk en ibias vcc vss
-vheld vclk vss 1.2
-rheld ibias vss 30k
-.ends clock_regulator
-"""
-
-
-def held_netlist(netlist):
-    """The deck's cells with clock_regulator replaced by a held vclk."""
-    return drop(netlist, ["clock_regulator"]) + HELD_REGULATOR
-
-
 def operating_point(corner, netlist, band, vctrl):
-    """Node voltages of the whole deck at its starting point.
-
-    A plain operating point of the whole deck fails in ngspice at some
-    corners (gmin and source stepping both end in NaN on the vcc mirrors).
-    With a 10 GOhm shunt on every node and a slightly larger gmin it
-    converges, and its node voltages then serve as .nodeset for the
-    closed-loop run, whose own operating point is solved without either aid.
-    The sampler hold nodes are left free here, because forcing them stopped
-    this operating point at the slow corner.
-
-    With clock_regulator in the deck, gmin and source stepping fail at the
-    slow and fast corners, while the same deck with vclk held by a source
-    solves at once. That solution seeds the whole deck first. The held deck
-    is solved at 27 C with the corner's models and supplies first, and that
-    solution seeds the corner's own temperature.
-    """
+    """Node voltages of the whole deck at its starting point, through the held-vclk aids."""
     body, _ = deck_text(corner, band, vctrl, [], [], 1.0, [])
-    header = Path(corner["header"]).read_text()
-    held = held_netlist(netlist)
-
-    def attempt(name, aid, header_text, seeds=(), cells=netlist):
-        nodesets = "".join(f".nodeset v({node})={value:.6g}\n" for node, value in seeds)
-        control = f".option {aid}\n.control\nop\nprint all\n.endc"
-        text = (f"* girdclk operating point\n{header_text}\n{cells}\n{nodesets}"
-                + re.sub(r"\.control.*\.endc", control, body, flags=re.S) + "\n.end\n")
-        try:
-            log = spice.run(text, name, timeout_s=10 * 60)
-        except spice.SimulationError as failure:
-            print(f"{name} with {aid} failed: {failure}", flush=True)
-            return None
-        voltages = node_voltages(log)
-        print(f"{name} with {aid}: {len(voltages)} node voltages", flush=True)
-        return voltages
-
-    # held vclk at room temperature first, then at the corner's own
-    seeds = attempt("operating_point_held_room", OP_AIDS[0], header_at(header, ROOM_TEMPERATURE),
-                    cells=held)
-    if seeds and corner["temp"] != ROOM_TEMPERATURE:
-        seeds = attempt("operating_point_held_seeded", OP_AIDS[0], header, seeds.items(), cells=held)
-    if not seeds:
-        seeds = attempt("operating_point_held", OP_AIDS[0], header, cells=held)
-    if seeds:
-        voltages = attempt("operating_point_seeded", OP_AIDS[0], header, seeds.items())
-        if voltages:
-            return voltages
-
-    for k, aid in enumerate(OP_AIDS):
-        voltages = attempt(f"operating_point{k}", aid, header)
-        if voltages:
-            return voltages
-    raise MeasureError(f"no operating point with any of {', '.join(OP_AIDS)}, "
-                       f"nor seeded from a held vclk")
+    return spice.operating_point(corner, netlist, body)
 
 
 # The tank starts in about 3 ns, but its bias creeps for tens of ns once it
@@ -500,25 +425,32 @@ def main():
                         help="read the sampler preruns left in the run folder")
     parser.add_argument("--band", type=int, default=None, help="skip the band search")
     parser.add_argument("--vctrl", type=float, default=None)
-    parser.add_argument("--track", type=int, default=TRACK_MID, help="tracking code with --band")
+    parser.add_argument("--track", type=int, default=None,
+                        help="tracking code held through the run (default: the one that cancels "
+                             "the deck's error, or mid-range with --band or behavioural blocks)")
     args = parser.parse_args()
+    if args.track is not None and not 0 <= args.track < TRACK_CODES:
+        parser.error(f"--track must lie from 0 to {TRACK_CODES - 1}")
     swapped = [b for b in args.behavioural.split(",") if b]
     if swapped == ["all"]:
         swapped = ["coil", "dco", "cml_buffer", "phase_array", "pump", "loop_filter", "ref_input",
                    "ref_squarer", "squarer_replica", "tspc_div4", "restart_sync", "helper_pfd",
                    "helper_pump", "bias", "cml_driver", "level_up"]
+    if (args.band is None) != (args.vctrl is None):
+        parser.error("--band and --vctrl go together")
     corner = spice.corner()
     print(f"loop bench at {corner['name']}, behavioural: {', '.join(swapped) or 'none'}", flush=True)
 
-    if (args.band is None) != (args.vctrl is None):
-        parser.error("--band and --vctrl go together")
     if args.band is None:
         band, vctrl, kvco = pick_band(tuple(swapped))
-        print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
+        # a behavioural oscillator's gain is its own constant, not a figure
+        if "dco" not in swapped:
+            print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
     else:
         band, vctrl = args.band, args.vctrl
     netlist = netlist_for(corner, swapped)
     hbts = hbt_terminals(netlist, "girdclk_analog", "xchip")
+    models = hbt_models(netlist, "girdclk_analog", "xchip")
     print(f"{len(hbts)} HBTs in the deck", flush=True)
     deck_body = netlist + "\n"
     header = f'.include "{corner["header"]}"\n'
@@ -532,7 +464,7 @@ def main():
     else:
         ics = sampler_lock_values(corner, netlist, args.reuse_prerun)
     start = {} if swapped else operating_point(corner, netlist, band, vctrl)
-    track = args.track
+    track = TRACK_MID if args.track is None else args.track
     if not swapped and args.vctrl is None:
         # The band search leaves up to half a band step, and C1 then takes a tail of about
         # R C1 to charge to the new vctrl: from -17 MHz at typ the last 20 cycles still
@@ -540,11 +472,17 @@ def main():
         # calibration of the tracking code as well would leave it, within half a code.
         band, error = band_from_deck(corner, netlist, band, list(start.items()))
         gain = tracking_gain(band)
-        track, residual = tracking_code(error, gain)
+        if args.track is None:
+            track, predicted = tracking_code(error, gain)
+        else:
+            predicted = predicted_error(error, gain, track)
         print(f"tracking_gain_mhz_per_code = {gain / 1e6:.3f}")
         print(f"track_code = {track}")
-        print(f"preset_error_after_tracking_mhz = {residual / 1e6:.2f}")
-        vctrl = clamped(VCTRL_MID - residual / kvco)
+        print(f"preset_error_predicted_mhz = {predicted / 1e6:.2f}")
+        print("preset_error_predicted_mhz is the error at the mid code less the oscillator "
+              "bench's gain times the code's distance from it, not a measurement", flush=True)
+        vctrl = clamped(VCTRL_MID - predicted / kvco)
+    print(f"tracking code {track}", flush=True)
     if "xchip.vpreset" in start:
         print(f"vpreset_v = {start['xchip.vpreset']:.4f}")
     body, saved = deck_text(corner, band, vctrl, swapped, hbts, t_stop, ics,
@@ -562,7 +500,6 @@ def main():
     if t[-1] < (t_stop - 0.01) * 1e-9:
         raise MeasureError(f"the loop run ended at {t[-1] * 1e9:.2f} ns, not {t_stop} ns")
 
-    t_from = (T_CLOSE + 1) * 1e-9
     _, errors = phase_errors(t, data["v(ref)"], data["v(xchip.vcm)"], data["v(xchip.phi0)"],
                              corner["vdd"] / 2, t_from=T_CLOSE * 1e-9)
     print("phase error per reference cycle, ps:")
@@ -574,7 +511,8 @@ def main():
     for name in ("v(xchip.up)", "v(xchip.dn)"):
         flags += crossings(t, data[name], corner["vdd"] / 2, "rise", lock_window).size
     voltages = {n: data[f"v({n})"] for n in saved}
-    vce, where = largest_vce(t, hbts, voltages, t_from=t_from) if hbts else (None, None)
+    # every HBT against its own rating over the whole run, start-up and restart included
+    vce = largest_vce_by_family(t, hbts, models, voltages) if hbts else {}
 
     print(f"band = {band}")
     print(f"vctrl_lock_estimate_v = {vctrl:.4f}")
@@ -583,9 +521,9 @@ def main():
     print(f"start_error_ps = {start_error(errors, SETTLE_CYCLES) * 1e12:.2f}")
     print(f"power_mw = {power * 1e3:.2f}")
     print(f"helper_flags = {flags}")
-    if vce is not None:
-        print(f"vce_max_v = {vce:.3f}")
-        print(f"vce_max_device: {where}")
+    for family, (peak, where, rating) in vce.items():
+        print(f"vce_max_{family}_v = {peak:.3f}")
+        print(f"largest Vce of {family} in {where}, rated {rating} V", flush=True)
     print(f"vctrl_final_v = {data['v(xchip.vctrl)'][-1]:.4f}")
     print(f"restart_error_ps = {float(restart.group(1)) * 1e12:.1f}")
     if cpu:

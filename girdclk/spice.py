@@ -7,6 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
+from girdclk.measure import MeasureError
+from girdclk.netlist import drop
+
 ROOT = Path(__file__).resolve().parent.parent
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
@@ -174,3 +177,92 @@ def measures(log):
 
 
 WRDATA_SETUP = "set wr_singlescale\nset wr_vecnames\noption numdgt=10"
+
+
+ROOM_TEMPERATURE = 27.0
+
+# options that help ngspice to the operating point, tried in turn
+OP_AIDS = ("rshunt=1e10 gmin=1e-11", "rshunt=1e10", "rshunt=1e10 gmin=1e-10",
+           # spice3 gmin stepping, which hands over to source stepping when it fails
+           "rshunt=1e10 gmin=1e-11 gminsteps=200")
+
+# vclk held by a source in place of the regulator, for a first operating point
+HELD_REGULATOR = """.subckt clock_regulator vclk en ibias vcc vss
+vheld vclk vss 1.2
+rheld ibias vss 30k
+.ends clock_regulator
+"""
+
+
+def header_at(header, temperature):
+    """Corner header text with its temperature replaced."""
+    text, count = re.subn(r"^\.temp\s+\S+\s*$", f".temp {temperature:g}", header, flags=re.M)
+    if count != 1:
+        raise MeasureError(f"the corner header has {count} .temp lines, not one")
+    return text
+
+
+def node_voltages(log):
+    voltages = {name: float(value)
+                for name, value in re.findall(r"^([a-z0-9_.]+) = ([-+0-9.e]+)$", log, re.M)}
+    if len(voltages) < 100:
+        raise MeasureError(f"only {len(voltages)} node voltages in the operating point")
+    return voltages
+
+
+def held_netlist(netlist):
+    """The deck's cells with clock_regulator replaced by a held vclk."""
+    return drop(netlist, ["clock_regulator"]) + HELD_REGULATOR
+
+
+def operating_point(where, netlist, body, timeout_s=600):
+    """Node voltages of the whole deck at its starting point.
+
+    body is the deck below its header and cells, with a .control block that
+    is replaced here by an operating point. A plain operating point of the
+    whole deck fails in ngspice at some corners (gmin and source stepping
+    both end in NaN on the vcc mirrors). With a 10 GOhm shunt on every node
+    and a slightly larger gmin it converges, and its node voltages then serve
+    as .nodeset for the deck's own run, which is solved without either aid.
+
+    With clock_regulator in the deck, gmin and source stepping fail at the
+    slow and fast corners, while the same deck with vclk held by a source
+    solves at once. That solution seeds the whole deck first. The held deck
+    is solved at 27 C with the corner's models and supplies first, and that
+    solution seeds the corner's own temperature.
+    """
+    header = Path(where["header"]).read_text()
+    held = held_netlist(netlist)
+
+    def attempt(name, aid, header_text, seeds=(), cells=netlist):
+        nodesets = "".join(f".nodeset v({node})={value:.6g}\n" for node, value in seeds)
+        control = f".option {aid}\n.control\nop\nprint all\n.endc"
+        text = (f"* girdclk operating point\n{header_text}\n{cells}\n{nodesets}"
+                + re.sub(r"\.control.*\.endc", control, body, flags=re.S) + "\n.end\n")
+        try:
+            log = run(text, name, timeout_s=timeout_s)
+        except SimulationError as failure:
+            print(f"{name} with {aid} failed: {failure}", flush=True)
+            return None
+        voltages = node_voltages(log)
+        print(f"{name} with {aid}: {len(voltages)} node voltages", flush=True)
+        return voltages
+
+    # held vclk at room temperature first, then at the corner's own
+    seeds = attempt("operating_point_held_room", OP_AIDS[0], header_at(header, ROOM_TEMPERATURE),
+                    cells=held)
+    if seeds and where["temp"] != ROOM_TEMPERATURE:
+        seeds = attempt("operating_point_held_seeded", OP_AIDS[0], header, seeds.items(), cells=held)
+    if not seeds:
+        seeds = attempt("operating_point_held", OP_AIDS[0], header, cells=held)
+    if seeds:
+        voltages = attempt("operating_point_seeded", OP_AIDS[0], header, seeds.items())
+        if voltages:
+            return voltages
+
+    for k, aid in enumerate(OP_AIDS):
+        voltages = attempt(f"operating_point{k}", aid, header)
+        if voltages:
+            return voltages
+    raise MeasureError(f"no operating point with any of {', '.join(OP_AIDS)}, "
+                       f"nor seeded from a held vclk")

@@ -78,18 +78,33 @@ def test_deck_band_moves_toward_10_ghz(monkeypatch, errors, expected):
 @pytest.mark.parametrize("low, high", [(0.45, 0.80), (0.625, 0.626)])
 def test_step_moves_vctrl_away_from_the_nearer_end(low, high):
     print(f"preset at {low} V and at {high} V")
-    assert loop.step_ps(low) == pytest.approx(loop.STEP_PS)
-    assert loop.step_ps(high) == pytest.approx(-loop.STEP_PS)
-    assert loop.STEP_PS >= 50
+    # late by 95 ps below mid-range, early by 95 ps above it
+    assert loop.step_ps(low) == pytest.approx(95.0)
+    assert loop.step_ps(high) == pytest.approx(-95.0)
 
 
-def test_deck_moves_the_reference_by_the_signed_step():
-    print("deck text at a preset above mid-range")
+def reference_shift_ns(body, restart_error_s):
+    """The deck's reference shift, worked out from its own let line."""
+    line = next(x for x in body.splitlines() if x.startswith("let reference_shift ="))
+    expression = line.split("=", 1)[1].replace("restart_error", repr(restart_error_s))
+    return eval(expression, {"__builtins__": {}})
+
+
+@pytest.mark.parametrize("vctrl, restart_ps, shift_ps, start_ps", [
+    # phase 0 fell 109.8 ps early: above mid-range the reference moves 14.8 ps earlier, so
+    # phase 0 starts 95 ps early; below it the reference moves 204.8 ps earlier, 95 ps late
+    (0.8, -109.8, -14.8, -95.0),
+    (0.5, -109.8, -204.8, 95.0),
+    (0.5, 240.6, 145.6, 95.0),
+])
+def test_deck_moves_the_reference_by_the_signed_step(vctrl, restart_ps, shift_ps, start_ps):
+    print(f"preset {vctrl} V, restart error {restart_ps} ps")
     corner = {"vdd": 1.2, "vcc": 2.5, "name": "typ"}
-    body, _ = loop.deck_text(corner, 16, 0.8, [], [], 30.0, [])
-    shift = [line for line in body.splitlines() if "reference_shift =" in line and "let" in line]
-    assert shift == [f"let reference_shift = restart_error*1e9 - ({-loop.STEP_PS * 1e-3:.6g})"]
-    assert loop.STEP_PS == pytest.approx(95.0)
+    body, _ = loop.deck_text(corner, 16, vctrl, [], [], 30.0, [])
+    shift = reference_shift_ns(body, restart_ps * 1e-12) * 1e3
+    assert shift == pytest.approx(shift_ps, abs=1e-6)
+    # a reference delayed by the shift moves its crossing later by as much
+    assert restart_ps - shift == pytest.approx(start_ps, abs=1e-6)
 
 
 HEADER = "* slow\n.lib models.lib mos_ss\n.temp 105\n.param vdd=1.14\n"
@@ -97,7 +112,7 @@ HEADER = "* slow\n.lib models.lib mos_ss\n.temp 105\n.param vdd=1.14\n"
 
 def test_header_at_room_temperature():
     print("slow header moved to 27 C")
-    text = loop.header_at(HEADER, 27.0)
+    text = loop.spice.header_at(HEADER, 27.0)
     assert ".temp 27\n" in text
     assert ".temp 105" not in text
     assert "mos_ss" in text and "vdd=1.14" in text
@@ -108,7 +123,7 @@ def test_header_at_room_temperature():
 def test_header_without_one_temperature_fails(header):
     print("header with no or two .temp lines")
     with pytest.raises(loop.MeasureError):
-        loop.header_at(header, 27.0)
+        loop.spice.header_at(header, 27.0)
 
 
 def fake_runs(monkeypatch, tmp_path, outcomes):
@@ -175,7 +190,7 @@ def test_no_operating_point_fails(monkeypatch, tmp_path):
     print("every attempt fails")
     names = ["operating_point_held", "operating_point_held_room", "operating_point_held_seeded",
              "operating_point_seeded"]
-    names += [f"operating_point{k}" for k in range(len(loop.OP_AIDS))]
+    names += [f"operating_point{k}" for k in range(len(loop.spice.OP_AIDS))]
     corner, decks = fake_runs(monkeypatch, tmp_path, {name: 0 for name in names})
     with pytest.raises(loop.MeasureError):
         loop.operating_point(corner, NETLIST, 16, 0.6)
@@ -205,6 +220,25 @@ def test_tracking_code_cancels_the_error(error_mhz, gain_mhz, code, left_mhz):
     assert left / 1e6 == pytest.approx(left_mhz, abs=0.01)
 
 
+@pytest.mark.parametrize("error_mhz, gain_mhz, code, predicted_mhz", [
+    # 7 codes up from -17.12 MHz at 2.47 MHz a code leaves +0.17 MHz
+    (-17.12, 2.47, 71, 0.17),
+    (-17.12, 2.47, 60, -27.00),
+    (8.19, 2.20, 60, -0.61),
+    (8.19, -2.20, 60, 16.99),
+])
+def test_predicted_error_at_a_given_code(error_mhz, gain_mhz, code, predicted_mhz):
+    print(f"{error_mhz} MHz at the mid code, {gain_mhz} MHz a code, code {code}")
+    assert loop.predicted_error(error_mhz * 1e6, gain_mhz * 1e6, code) / 1e6 == pytest.approx(
+        predicted_mhz, abs=1e-6)
+
+
+@pytest.mark.parametrize("code", [-1, 128])
+def test_prediction_outside_the_dac_fails(code):
+    with pytest.raises(loop.MeasureError):
+        loop.predicted_error(1e6, 2.5e6, code)
+
+
 def test_tracking_code_stays_in_range():
     print("an error far beyond the tracking range")
     assert loop.tracking_code(-500e6, 2.5e6)[0] == 127
@@ -218,12 +252,65 @@ def test_tracking_code_refuses_a_dead_or_garbled_gain(error, gain):
         loop.tracking_code(error, gain)
 
 
+def track_levels(body):
+    levels = []
+    for i in range(7):
+        line = next(x for x in body.splitlines() if x.startswith(f"vtrack{i} "))
+        levels.append(line.split()[-1].rstrip(")"))
+    return levels
+
+
 def test_deck_sets_the_tracking_bits():
     print("deck text at tracking code 71")
     corner = {"vdd": 1.2, "vcc": 2.5, "name": "typ"}
     body, _ = loop.deck_text(corner, 16, 0.625, [], [], 30.0, [], track=71)
-    levels = {}
-    for i in range(7):
-        line = next(x for x in body.splitlines() if x.startswith(f"vtrack{i} "))
-        levels[i] = line.split()[-1].rstrip(")")
-    assert [levels[i] != "0" for i in range(7)] == [bool((71 >> i) & 1) for i in range(7)]
+    # 71 is 1000111 in binary, so bits 0, 1, 2 and 6 sit at vdd
+    assert track_levels(body) == ["1.2", "1.2", "1.2", "0", "0", "0", "1.2"]
+
+
+class Stop(Exception):
+    pass
+
+
+def behavioural_main(monkeypatch, capsys, argv):
+    """Run the bench's main on the behavioural deck up to its loop run, and return its deck."""
+    decks = {}
+
+    def run(text, name, timeout_s):
+        decks[name] = text
+        raise Stop
+
+    corner = {"name": "typ", "vdd": 1.2, "vcc": 2.5, "temp": 27.0, "header": "h", "netlist": "n",
+              "dir": Path("unused")}
+    monkeypatch.setattr(loop.spice, "corner", lambda: corner)
+    monkeypatch.setattr(loop.spice, "run", run)
+    monkeypatch.setattr(loop, "netlist_for", lambda corner, swapped: ".subckt girdclk_analog a\n.ends\n")
+    monkeypatch.setattr(loop.sys, "argv", ["loop.py", "--behavioural", "all"] + argv)
+    with pytest.raises(Stop):
+        loop.main()
+    return decks["loop"], capsys.readouterr().out
+
+
+def test_behavioural_oscillator_prints_no_kvco(monkeypatch, capsys):
+    print("behavioural loop with the band search")
+    deck, out = behavioural_main(monkeypatch, capsys, [])
+    assert "kvco" not in out.lower()
+    # 9.98 GHz at band 15 lies nearer 10 GHz than 10.032 GHz at band 16
+    assert "band 15: 10 GHz at 0.763 V" in out
+    # mid code 64 is 1000000
+    assert track_levels(deck) == ["0"] * 6 + ["1.2"]
+
+
+def test_track_alone_is_used(monkeypatch, capsys):
+    print("--track 71 with no --band")
+    deck, out = behavioural_main(monkeypatch, capsys, ["--track", "71"])
+    assert "tracking code 71" in out
+    assert track_levels(deck) == ["1.2", "1.2", "1.2", "0", "0", "0", "1.2"]
+
+
+@pytest.mark.parametrize("argv", [["--track", "128"], ["--track", "-1"], ["--band", "16"]])
+def test_bad_arguments_fail_loudly(monkeypatch, argv):
+    print(f"arguments {argv}")
+    monkeypatch.setattr(loop.sys, "argv", ["loop.py"] + argv)
+    with pytest.raises(SystemExit):
+        loop.main()
