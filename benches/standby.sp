@@ -2,8 +2,9 @@
 
 * corner header and cells
 * By hand, run it from a folder that holds the kit's .spiceinit and the corner's header as
-* header.spice (a signoff run leaves one in each corner's folder); the cells are found beside
-* this deck.
+* header.spice (a signoff run leaves one in each corner's folder). The cells are read from
+* spice/ beside benches/. The plain operating point solves at the typical and slow corners,
+* but not at the fast one, where the bench seeds it from a deck with vclk held.
 .include "header.spice"
 .include "../spice/bias.sp"
 .include "../spice/level_up.sp"
