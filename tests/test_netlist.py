@@ -2,7 +2,7 @@
 
 import pytest
 
-from girdclk.netlist import NetlistError, drop, hbt_terminals, subcircuits, thin_oxide_terminals
+from girdclk.netlist import NetlistError, drop, hbt_models, hbt_terminals, subcircuits, thin_oxide_terminals
 
 CORE = """* test core
 .subckt core a b vcc vss
@@ -66,3 +66,8 @@ def test_thin_oxide_nets_map_through_ports():
         ("xchip.xs.xn", "b", "xchip.clock", "a", "vss"),
         ("xchip.xs.xp", "b", "xchip.clock", "a", "vdd"),
     ]
+
+
+def test_hbt_models_by_device():
+    print("models of the two HBTs of the core")
+    assert hbt_models(CORE, "top", "xchip") == {"xchip.xcore.xq1": "npn13g2", "xchip.xcore.xq2": "npn13g2v"}
