@@ -42,10 +42,11 @@ rbias ibias vss 30k
 .ends cml_buffer
 
 * Johnson counter, converters and two-stage samplers
-.subckt phase_array ck_p ck_n ref vcm run freeze ac_zero s0 s1 s3 s4 s5 s7 phi0 ibias ibias_sampler
+.subckt phase_array ck_p ck_n ref vcm run freeze ac_zero clock_en s0 s1 s3 s4 s5 s7 phi0 ibias ibias_sampler
 + vclk vcc vdd vss
 .param csample=100f cac=1p rac=1meg
-bck ckl 0 v='0.6 + 5*(v(ck_p)-v(ck_n))'
+* the counter's clock stops while clock_en is low, as its tails are off
+bck ckl 0 v='u(v(clock_en)-0.6)*(0.6 + 5*(v(ck_p)-v(ck_n)))'
 abck [ckl run] [ckd rund] bh_adc
 abreset rund resetd bh_inv
 aq1 nq4 ckd NULL resetd q1 nq1 bh_dff

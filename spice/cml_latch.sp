@@ -1,5 +1,5 @@
 * HBT CML latch
-.subckt cml_latch d_p d_n ck_p ck_n q_p q_n run ibias vcc vdd vss
+.subckt cml_latch d_p d_n ck_p ck_n q_p q_n run en ibias vcc vdd vss
 
 * Loads
 XRp vcc q_p vss rppd w=0.5u l=1.9u    ; about 1.1 kOhm, 0.3 V swing at 0.27 mA
@@ -21,7 +21,13 @@ XQc2 hold ck_n tail vss vss npn13G2_5t Nx=1  ; matches XQc1
 * Tail mirror
 * The eight latches of a counter share the ibias pin, so each diode takes one eighth of the 20 uA.
 XMd ibias ibias vss vss sg13_lv_nmos w=0.3u l=2u ng=1   ; long and narrow to hold the pin above 0.4 V
-XMt tail ibias vss vss sg13_lv_nmos w=10u l=0.5u ng=2    ; 0.27 mA, short to keep drain capacitance off the tail
+XMt sink ibias vss vss sg13_lv_nmos w=10u l=0.5u ng=2    ; 0.27 mA, short to keep drain capacitance off the tail
+
+* Standby switch
+* The switch opens the tail and leaves the mirror gate biased, so a wake only recharges the tail.
+* In standby the clock pair's emitters float up to about 1.5 V with the buffer off, so the switch
+* is thick oxide and the thin-oxide mirror below it sees none of that.
+XMs tail en sink vss sg13_hv_nmos w=10u l=0.45u ng=2     ; 46 mV at typ and 69 mV at slow, the tail sits over 0.8 V
 
 * Reset when run is low
 * Only a latch with run tied low is ever reset. The HBT keeps the thin-oxide sink below 0.8 V, and with its base at vdd its Vce stays near 1.9 V while off.

@@ -3,17 +3,17 @@
 + vclk vcc vdd vss
 
 * counter
-xcounter ck_p ck_n run p0 p1 p2 p3 p4 p5 p6 p7 ibias vcc vdd vss johnson_counter
+xcounter ck_p ck_n run clock_en p0 p1 p2 p3 p4 p5 p6 p7 ibias vcc vdd vss johnson_counter
 
 * converters
 * Phase 0 is the counter output that rises sixth after run, so a restart puts
 * its falling edge, the pivot's sampling instant, just after a zero crossing.
-xconv0 p6 p2 phi0 ibias vclk vcc vdd vss phase_converter
-xconv1 p7 p3 ph1 ibias vclk vcc vdd vss phase_converter
-xconv3 p1 p5 ph3 ibias vclk vcc vdd vss phase_converter
-xconv4 p2 p6 ph4 ibias vclk vcc vdd vss phase_converter
-xconv5 p3 p7 ph5 ibias vclk vcc vdd vss phase_converter
-xconv7 p5 p1 ph7 ibias vclk vcc vdd vss phase_converter
+xconv0 p6 p2 phi0 clock_en ibias vclk vcc vdd vss phase_converter
+xconv1 p7 p3 ph1 clock_en ibias vclk vcc vdd vss phase_converter
+xconv3 p1 p5 ph3 clock_en ibias vclk vcc vdd vss phase_converter
+xconv4 p2 p6 ph4 clock_en ibias vclk vcc vdd vss phase_converter
+xconv5 p3 p7 ph5 clock_en ibias vclk vcc vdd vss phase_converter
+xconv7 p5 p1 ph7 clock_en ibias vclk vcc vdd vss phase_converter
 
 * samplers
 xpivot ref phi0 s0 freeze vclk vdd vss sampler_pivot

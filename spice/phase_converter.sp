@@ -1,5 +1,5 @@
 * CML to CMOS phase converter
-.subckt phase_converter in_p in_n out bias vclk vcc vdd vss
+.subckt phase_converter in_p in_n out en bias vclk vcc vdd vss
 
 * HBT thermal nodes are tied to vss: with self-heating on, the operating point failed at the fast corner.
 * Level shift
@@ -17,8 +17,19 @@ XCs2 shift_n low_n cap_cmim w=8u l=8u                 ; matches XCs1
 * Tail reference from vclk
 * The counter's bias pin moves by 0.14 V per volt of vdd, which moved the sampling instants by
 * about 80 ps/V, so the tail takes vclk over rppd instead, and bias is left unused.
-XRr vclk tref vss rppd w=0.5u l=130u              ; about 15 uA with 0.8 V across it
+XRr vclk tcut vss rppd w=0.5u l=130u              ; about 15 uA with 0.8 V across it
 XMrd tref tref vss vss sg13_lv_nmos w=4u l=0.5u   ; weak inversion, Vdsat near 0.1 V for the tail
+
+* Standby cut of the reference
+* The tail itself gets no switch, because the pair leaves it only 0.2 V. en is at vcc level, so
+* every device it drives is thick oxide. The reference switch's drop moves with vcc through its
+* gate drive, so it is made wide enough to keep that drop a few mV. amp is held high in standby:
+* held low, it drew current from vclk through the mirror diode and both pair devices.
+XMc tcut en tref vss sg13_hv_nmos w=8u l=0.45u ng=2      ; 4 mV at 15 uA, below 1 percent of the resistor's 0.8 V
+XMz tref en_b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1    ; empties the tail gate in standby
+XMa amp en vclk vclk sg13_hv_pmos w=0.5u l=0.45u ng=1    ; holds amp high with no tail, so no inverter is left at mid-rail
+XMen en_b en vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1     ; enable inverter on vcc
+XMep en_b en vcc vcc sg13_hv_pmos w=1u l=0.5u ng=1       ; enable inverter on vcc
 
 * Differential pair with mirror load
 * The pair's gates are crossed, so the sampling edge of out comes from amp's falling edge, which
