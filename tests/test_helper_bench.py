@@ -61,6 +61,53 @@ def test_dead_zone_is_the_smallest_pulsing_skew():
     assert helper.dead_zone(skews[::-1], fired[::-1]) == pytest.approx(105e-12)
 
 
+def test_dead_zone_needs_a_silent_start():
+    print("refusing a sweep whose smallest skew already fired")
+    skews = np.arange(50e-12, 200e-12, 5e-12)
+    with pytest.raises(MeasureError):
+        helper.dead_zone(skews, skews > 30e-12)
+    with pytest.raises(MeasureError):
+        helper.dead_zone(skews[::-1], np.ones(skews.size, dtype=bool))
+    with pytest.raises(MeasureError):
+        helper.dead_zone(np.append(skews, np.nan), np.append(skews > 102e-12, True))
+
+
+def test_margins_pick_the_right_side_in_either_order():
+    print("dead-zone and capture margins from unequal sides")
+    assert helper.deadzone_margin(80.0, 110.0, 10.0) == pytest.approx(70.0)
+    assert helper.deadzone_margin(110.0, 80.0, -10.0) == pytest.approx(70.0)
+    assert helper.capture_margin(80.0, 110.0, 10.0) == pytest.approx(80.0)
+    assert helper.capture_margin(110.0, 80.0, -10.0) == pytest.approx(80.0)
+    assert helper.deadzone_margin(40.0, 60.0, 55.0) == pytest.approx(-15.0)
+
+
+@pytest.mark.parametrize("pick", ["deadzone_margin", "capture_margin"])
+def test_margins_refuse_missing_input(pick):
+    print(f"{pick} with a missing or not-a-number side")
+    for values in [(np.nan, 80.0, 0.0), (80.0, None, 0.0), (80.0, 90.0, np.inf), (80.0, 90.0, None)]:
+        with pytest.raises(MeasureError):
+            getattr(helper, pick)(*values)
+
+
+def test_largest_error_keeps_the_magnitude():
+    print("largest restart error over tank phases of both signs")
+    assert helper.largest_error([-120e-12, 90e-12, 10e-12]) == pytest.approx(120e-12)
+    assert helper.largest_error([90e-12, -20e-12, 130e-12]) == pytest.approx(130e-12)
+    with pytest.raises(MeasureError):
+        helper.largest_error([])
+    with pytest.raises(MeasureError):
+        helper.largest_error([10e-12, np.nan])
+    with pytest.raises(MeasureError):
+        helper.largest_error([10e-12, None])
+
+
+def test_wrapped_folds_into_one_period():
+    print("folding delays into -400 to 400 ps")
+    assert helper.wrapped(700e-12) == pytest.approx(-100e-12)
+    assert helper.wrapped(-500e-12) == pytest.approx(300e-12)
+    assert helper.wrapped(1650e-12) == pytest.approx(50e-12)
+
+
 def test_dead_zone_fails_without_pulses_or_with_garbled_input():
     print("refusing a sweep with no pulses and mismatched arrays")
     skews = np.arange(50e-12, 200e-12, 5e-12)
