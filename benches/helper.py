@@ -26,11 +26,10 @@ PUMP_VCTRL = 0.625
 # delay of the stand-in's inverter, taken off its source so that phi0 lands on the lock point
 STANDIN_DELAY = 30e-12
 
-# The ref dividers leave reset between the squarer edges of crossings 2 and 3, so ref/4 rises on
-# crossings 5, 9, 13 and so on, and falls at the next falling reference crossing. A run request
-# made 1.6 ns ahead of crossing n (n = 1 mod 4) is taken by the fall of that ref/4 pulse. The
-# counter's first falling edge comes about 1.6 ns after crossing n, so the stand-in's first
-# falling edge sits on crossing n + 2.
+# The ref dividers leave reset between the squarer edges of crossings 2 and 3, so ref/4 rises
+# on crossings 5, 9, 13 and so on. A run request made 1.6 ns ahead of crossing n (n = 1 mod 4)
+# is taken by that ref/4 edge. The counter's first falling edge comes about 1.5 ns after
+# crossing n, so the stand-in's first falling edge sits on crossing n + 2.
 DIVIDER_RELEASE = 2.2e-9
 REQUEST_LEAD = 1.6e-9
 FIRST_EDGE = 2
@@ -53,8 +52,7 @@ OFFSET_STEP = 1.25e-12
 # restart runs of the real counter and converter 0 at four tank phases
 TANK_HZ = 10e9
 TANK_PHASES = (0.0, 25e-12, 50e-12, 75e-12)
-# The request comes after ref/4's first fall from reset, since a request while the dividers'
-# reset still holds ref/4 high is taken by that fall, which no falling ck edge times.
+# The request comes after the dividers leave reset and well ahead of crossing 5's ref/4 edge.
 RESTART_REQUEST = 5
 RESTART_LEAD = 0.6e-9
 RESTART_FALLS = 3

@@ -13,9 +13,11 @@ xn1 first gate foot vss sg13_lv_nmos w=2u l=0.13u ; 3:2 puts the trip at vdd/2 w
 xf1 foot en vss vss sg13_lv_nmos w=4u l=0.13u ; cuts the 40 uA bias current when disabled
 
 * square up
-* One stage after the first leaves the ref/4 edges about 70 ps earlier than three did, which
-* cuts the restart path's corner spread, and the replica drops the same two stages.
-xp4 out first vdd vdd sg13_lv_pmos w=4u l=0.13u ; drives the divider's clock gates and wire
-xn4 out first vss vss sg13_lv_nmos w=2u l=0.13u ; drives the divider's clock gates and wire
+xp2 second first vdd vdd sg13_lv_pmos w=2u l=0.13u ; light load on the first stage
+xn2 second first vss vss sg13_lv_nmos w=1u l=0.13u ; light load on the first stage
+xp3 third second vdd vdd sg13_lv_pmos w=2u l=0.13u ; fan-out of one
+xn3 third second vss vss sg13_lv_nmos w=1u l=0.13u ; fan-out of one
+xp4 out third vdd vdd sg13_lv_pmos w=4u l=0.13u ; drives the divider's clock gates and wire
+xn4 out third vss vss sg13_lv_nmos w=2u l=0.13u ; drives the divider's clock gates and wire
 
 .ends ref_squarer

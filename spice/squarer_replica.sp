@@ -20,7 +20,11 @@ xn1 first ramp foot vss sg13_lv_nmos w=2u l=0.13u ; copy of the squarer's first 
 xf1 foot en vss vss sg13_lv_nmos w=4u l=0.13u ; copy of the squarer's footer
 
 * square up
-xp4 out first vdd vdd sg13_lv_pmos w=4u l=0.13u ; copy of the squarer
-xn4 out first vss vss sg13_lv_nmos w=2u l=0.13u ; copy of the squarer
+xp2 second first vdd vdd sg13_lv_pmos w=2u l=0.13u ; copy of the squarer
+xn2 second first vss vss sg13_lv_nmos w=1u l=0.13u ; copy of the squarer
+xp3 third second vdd vdd sg13_lv_pmos w=2u l=0.13u ; copy of the squarer
+xn3 third second vss vss sg13_lv_nmos w=1u l=0.13u ; copy of the squarer
+xp4 out third vdd vdd sg13_lv_pmos w=4u l=0.13u ; copy of the squarer
+xn4 out third vss vss sg13_lv_nmos w=2u l=0.13u ; copy of the squarer
 
 .ends squarer_replica

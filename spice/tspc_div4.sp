@@ -1,10 +1,9 @@
 * TSPC divide-by-4
 .subckt tspc_div4 ck rst q vdd vss
 
-* Reset holds q high, and q rises on the third rising ck edge after release. q is a pulse that
-* rises with the divider and falls two gates after the next falling ck edge, half a ck cycle
-* later. A restart taken from that fall puts phi0's first falling edge two reference cycles
-* after the ref/4 rise, so the osc/32 divider then rises with the ref/4 edge four cycles later.
+* Reset holds q high, and q rises on the third rising ck edge after release. phi0's first
+* falling edge comes two reference cycles after the ref/4 edge that releases the counter, so
+* the osc/32 divider then rises with the ref/4 edge four cycles after that release.
 
 * toggle on ck
 xa1p1 a1t q1b vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; three-high stack, wide to keep the precharge of a1 fast
@@ -40,24 +39,8 @@ xq2n1 q2b ck2 q2s vss sg13_lv_nmos w=1u l=0.13u ; same as the first stage
 xq2n2 q2s b2 vss vss sg13_lv_nmos w=1u l=0.13u ; same as the first stage
 xq2r q2b rst vss vss sg13_lv_nmos w=0.5u l=0.13u ; reset state low
 
-* catch the divider's output on the falling ck edge
-* The catch node is cleared while the divider's output is low and in reset, so q rises with the
-* divider as before and falls only with the catch.
-xcp1 catch_r rst vdd vdd sg13_lv_pmos w=5u l=0.13u ; three-high stack, static in normal running
-xcp2 catch_t q2b catch_r vdd sg13_lv_pmos w=5u l=0.13u ; three-high stack, static when the edge comes
-xcp3 catch ck catch_t vdd sg13_lv_pmos w=5u l=0.13u ; timed device nearest the node
-xcn catch q2b vss vss sg13_lv_nmos w=0.5u l=0.13u ; clears the catch while the divider's output is low, not timed
-xcr catch rst vss vss sg13_lv_nmos w=0.5u l=0.13u ; clears the catch in reset
-* A weak keeper holds the catch node while ck is high, so a stopped ck leaves every node static.
-xkip catch_n catch vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; keeper's forward inverter
-xkin catch_n catch vss vss sg13_lv_nmos w=0.3u l=0.13u ; keeper's forward inverter
-xkfp catch catch_n vdd vdd sg13_lv_pmos w=0.15u l=1u ; weak, loses to the set and clear devices
-xkfn catch catch_n vss vss sg13_lv_nmos w=0.15u l=1u ; weak, loses to the set and clear devices
-
 * drive the output
-xop1 q_t catch vdd vdd sg13_lv_pmos w=8u l=0.13u ; two-high stack, static when the rising edge comes
-xop2 q q2b q_t vdd sg13_lv_pmos w=8u l=0.13u ; rising edge, drives two dividers or flip-flop clocks and wire
-xon1 q q2b vss vss sg13_lv_nmos w=1u l=0.13u ; clears q in reset and at the divider's fall, not timed
-xon2 q catch vss vss sg13_lv_nmos w=4u l=0.13u ; falling edge, drives the restart's set stack and wire
+xop q q2b vdd vdd sg13_lv_pmos w=2u l=0.13u ; drives two dividers or a flip-flop clock and wire
+xon q q2b vss vss sg13_lv_nmos w=1u l=0.13u ; drives two dividers or a flip-flop clock and wire
 
 .ends tspc_div4
