@@ -14,7 +14,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from girdclk import spice  # noqa: E402
 from girdclk.clock import (delays, driver_supply, falling_edges, headroom, largest_magnitude,  # noqa: E402
-                           mean_delay, rejection_db, ripple_pp, sensitivity, sine_ripples_pp)
+                           largest_ripple, largest_settling, mean_delay, movement, period_means, rejection_db,
+                           ripple_pp, sensitivity, sine_ripples_pp, switch_openings)
 from girdclk.measure import MeasureError, crossings  # noqa: E402
 from girdclk.netlist import subcircuits, thin_oxide_terminals  # noqa: E402
 from girdclk.phase import largest_oxide_stress  # noqa: E402
@@ -37,6 +38,14 @@ RIPPLE_PERIODS = 0.43
 PRIME_GUESS = 5e-3
 VECTORS_PER_FILE = 60
 
+# wake: run 13 ns after the clock path is on, with the instants compared 20 and 300 ns after run
+WAKE_RUN_AT = 13e-9
+WAKE_EARLY = 20e-9
+WAKE_LATE = 300e-9
+WAKE_WINDOW_PERIODS = 3
+# At 5 steps a period the bias block's PTAT HBT stops the run with a time step too small.
+WAKE_STEPS_PER_TANK_PERIOD = 10
+
 STEP_V = 0.025
 RIPPLE_VPP = 0.02
 SUPPLIES = ("vdd", "vcc")
@@ -50,7 +59,7 @@ CONVERTER_OUTPUTS = {0: "phi0"} | {k: f"xphases.ph{k}" for k in PHASES[1:]}
 BLOCKS = (
     ("xbias", "ibias_dco ibias_buf ibias_pa ibias_sampler ibias_pump ibias_ref ibias_hp ibias_drv ibias_clk "
               "ibias_tune ibias_win vdd vcc 0", "bias"),
-    ("xlevel_clock", "vdd clock_on vdd vcc 0", "level_up"),
+    ("xlevel_clock", "clock_on_in clock_on vdd vcc 0", "level_up"),
     ("xlevel_osc", "vdd osc_on vdd vcc 0", "level_up"),
     ("xregulator", "vclk_out clock_on ibias_clk vcc_regulator 0", "clock_regulator"),
     ("xbuffer", "tank_p tank_n ck_p ck_n osc_on ibias_buf vcc 0", "cml_buffer"),
@@ -79,7 +88,9 @@ vref ref_source 0 sin(0 {ref_peak} {ref_hz} 0 0)
 cref_block ref_source ref_block 200p
 rref_source ref_block ref 50
 
-* counter restart through a real edge
+* clock path enable and counter restart through real edges
+bclock_on clock_on_source 0 v = v(vdd)*min(max((time - {clock_on_at})/{run_edge}, 0), 1)
+rclock_on clock_on_source clock_on_in 200
 brun run_source 0 v = v(vdd)*min(max((time - {run_at})/{run_edge}, 0), 1)
 rrun run_source run 200
 
@@ -181,12 +192,16 @@ def room_seeds(corner, name, body):
     return seeds
 
 
-def transient(corner, name, vdd, vcc, stop, vectors, prime):
-    max_step = TANK_PERIOD / STEPS_PER_TANK_PERIOD
-    run_at = RUN_AT_PERIODS * REFERENCE_PERIOD
+def transient(corner, name, vdd, vcc, stop, vectors, prime, run_at=None, steps_per_period=STEPS_PER_TANK_PERIOD):
+    """One run of the clock path, which is on from the start."""
+    max_step = TANK_PERIOD / steps_per_period
+    run_edge = RUN_EDGE_STEPS * TANK_PERIOD / STEPS_PER_TANK_PERIOD
+    if run_at is None:
+        run_at = RUN_AT_PERIODS * REFERENCE_PERIOD
+    clock_on_at = -2 * run_edge
     body = SOURCES.format(
         vdd=vdd, vcc=vcc, tank_peak=TANK_PEAK, tank_omega=2 * math.pi * TANK_HZ, ref_peak=REF_SOURCE_PEAK,
-        ref_hz=1 / REFERENCE_PERIOD, run_at=run_at, run_edge=RUN_EDGE_STEPS * max_step, vctrl=VCTRL,
+        ref_hz=1 / REFERENCE_PERIOD, run_at=run_at, run_edge=run_edge, clock_on_at=clock_on_at, vctrl=VCTRL,
         prime=f"{prime:.6e}", prime_end=run_at + REFERENCE_PERIOD) + "\n" + blocks_text()
 
     # write long vector lists in parts, since one line of hundreds of names is fragile
@@ -240,6 +255,45 @@ def instant_delays(data, nets, t_from, t_to):
     return found
 
 
+def switch_thresholds(text, cell, vdd, level):
+    """Threshold of the track switch's NMOS and PMOS halves with their channel at level, volts."""
+    sizes = {}
+    for device, model in (("xsn", "sg13_lv_nmos"), ("xsp", "sg13_lv_pmos")):
+        found = re.search(rf"^\.subckt {cell}\b.*?^{device} \S+ \S+ \S+ \S+ {model} ([^$;\n]*)",
+                          text, re.M | re.S | re.I)
+        if found is None:
+            raise MeasureError(f"no {device} {model} in {cell}")
+        sizes[device] = found.group(1).strip()
+    body = "\n".join([
+        f"vvdd vdd 0 {vdd:.6f}", f"vlevel level 0 {level:.6f}",
+        f"xsn level vdd level 0 sg13_lv_nmos {sizes['xsn']}",
+        f"xsp level 0 level vdd sg13_lv_pmos {sizes['xsp']}",
+        ".control", "op", "print @n.xsn.nsg13_lv_nmos[vth] @n.xsp.nsg13_lv_pmos[vth]", ".endc"])
+    name = f"threshold_{cell}_{int(round(vdd * 1000))}mv"
+    found = printed(spice.run(spice.deck(f"girdclk clock {name}", body), name, timeout_s=5 * 60))
+    values = [found.get("@n.xsn.nsg13_lv_nmos[vth]"), found.get("@n.xsp.nsg13_lv_pmos[vth]")]
+    if any(value is None or not math.isfinite(value) for value in values):
+        raise MeasureError(f"{name} printed no thresholds")
+    return abs(values[0]), abs(values[1])
+
+
+def opening_delays(data, samplers, thresholds, t_from, t_to):
+    """Delay of each track switch's opening from the tank's rising zero crossing."""
+    t = data["time"]
+    tank = wave(data, "tank_p") - wave(data, "tank_n")
+    reference = crossings(t, tank, 0.0, "rise")
+    signal = wave(data, "ref")
+    found = {}
+    for k, (instance, cell) in samplers.items():
+        vtn, vtp = thresholds[cell]
+        opens = switch_openings(t, wave(data, f"xphases.{instance}.tn"), wave(data, f"xphases.{instance}.tp"),
+                                signal, vtn, vtp, t_from, t_to)
+        if opens.size < 2:
+            raise MeasureError(f"{opens.size} openings of {instance} from {t_from:.3e} s to {t_to:.3e} s")
+        found[k] = (opens, delays(opens, reference))
+    return found
+
+
 def window_mean(data, key, t_from, t_to):
     t = data["time"]
     if key not in data:
@@ -255,7 +309,7 @@ def regulator_ac(corner, load):
     levels = {"vdd": corner["vdd"], "vcc": corner["vcc"]}
     lines = [
         "vvdd vdd 0 dc {vdd} ac {ac_vdd}", "vvcc vcc 0 dc {vcc} ac {ac_vcc}",
-        "vregulator_supply vcc vcc_regulator 0",
+        "vregulator_supply vcc vcc_regulator 0", "vclock_on clock_on_in vdd 0",
         f"{BLOCKS[0][0]} {BLOCKS[0][1]} {BLOCKS[0][2]}",
         f"{BLOCKS[1][0]} {BLOCKS[1][1]} {BLOCKS[1][2]}",
         f"{BLOCKS[3][0]} {BLOCKS[3][1]} {BLOCKS[3][2]}",
@@ -268,8 +322,9 @@ def regulator_ac(corner, load):
     gains = []
     for supply in SUPPLIES:
         control = [".option rshunt=1e10", ".control", "op",
-                   "print v(vclk) v(vcc) v(xregulator.base) v(xregulator.top) i(vregulator_supply)",
-                   "print @n.xregulator.xps.nsg13_hv_pmos[vdss]",
+                   "print v(vclk) v(vcc) v(xregulator.base) i(vregulator_supply)",
+                   "print @n.xregulator.xmo.nsg13_hv_pmos[vdss] @n.xregulator.xmo.nsg13_hv_pmos[vds]",
+                   "print @n.xregulator.xtail.nsg13_lv_nmos[ids] @n.xregulator.xtd.nsg13_lv_nmos[ids]",
                    "ac dec 100 100k 1G"]
         control += [f"meas ac gain_{int(f / 1e6)}mhz find vm(vclk) at={f:.6e}" for f in REJECTION_HZ]
         control.append(".endc")
@@ -283,12 +338,16 @@ def regulator_ac(corner, load):
             if key not in found:
                 raise MeasureError(f"the {supply} ac run printed no {key}")
             gains.append((f"{supply} at {f / 1e6:g} MHz", found[key]))
-        needed = ("v(vclk)", "v(vcc)", "v(xregulator.base)", "v(xregulator.top)", "i(vregulator_supply)")
+        needed = ("v(vclk)", "v(vcc)", "v(xregulator.base)", "i(vregulator_supply)",
+                  "@n.xregulator.xmo.nsg13_hv_pmos[vdss]", "@n.xregulator.xmo.nsg13_hv_pmos[vds]",
+                  "@n.xregulator.xtail.nsg13_lv_nmos[ids]", "@n.xregulator.xtd.nsg13_lv_nmos[ids]")
         op = {key: found.get(key) for key in needed}
-        vdss = [value for key, value in found.items() if key.endswith("[vdss]")]
-        if any(value is None for value in op.values()) or len(vdss) != 1:
+        if any(value is None for value in op.values()):
             raise MeasureError(f"the {supply} ac run printed an incomplete operating point")
-        op["vdss"] = abs(vdss[0])
+        op["vdss"] = abs(op["@n.xregulator.xmo.nsg13_hv_pmos[vdss]"])
+        op["vsd"] = abs(op["@n.xregulator.xmo.nsg13_hv_pmos[vds]"])
+        # the amplifier draws its tail and the tail's reference from vcc
+        op["amplifier"] = abs(op["@n.xregulator.xtail.nsg13_lv_nmos[ids]"]) + abs(op["@n.xregulator.xtd.nsg13_lv_nmos[ids]"])
     return op, gains
 
 
@@ -315,6 +374,8 @@ def main():
     ripple_stop = t_from + (math.ceil(RIPPLE_PERIODS / min(RIPPLE_HZ) / period) + 0.1) * period
     vectors = ["v(tank_p)", "v(tank_n)", "v(vdd)", "v(vcc)", "v(vclk)", "i(vregulator_supply)", "i(vclk_probe)"]
     vectors += [f"v({net})" for net, _ in instants.values()] + [f"v({net})" for net, _ in outputs.values()]
+    switch_gates = [f"v(xphases.{instance}.tp)" for instance, _ in SAMPLERS.values()]
+    vectors += ["v(ref)"] + switch_gates
     oxide_nets = [f"v({net})" for net in sorted({net for _, *nets in devices for net in nets} - {"0"})]
     oxide_vectors = vectors + [v for v in oxide_nets if v not in vectors]
     steps = []
@@ -335,6 +396,15 @@ def main():
         ripples[f"ripple_{slow_supply}"] = ((slow_supply, fast_supply),
                                             (levels["vdd"], levels["vcc"], ripple_stop, saved))
 
+    # The wake starts from the held deck with the clock path already on. With clock_on's edge inside
+    # the run, the converters' start 2.8 ns later stops it at 10 ps steps, and 5 ps steps would cost
+    # about 26 CPU minutes a corner. The coarser step times every instant with the same error at
+    # 20 and at 300 ns, so their difference keeps its accuracy.
+    wake_run_at = WAKE_RUN_AT
+    wake_stop = wake_run_at + WAKE_LATE + 0.1 * period
+    wake_vectors = ["v(tank_p)", "v(tank_n)", "v(vclk)", "v(ref)"] + switch_gates
+    wake_vectors += [f"v({net})" for net, _ in instants.values()]
+
     # steps first, whose load over their last period then primes the ripple runs
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = dict(zip([run[0] for run in steps],
@@ -345,36 +415,62 @@ def main():
     with ThreadPoolExecutor(max_workers=workers) as pool:
         done = pool.map(lambda item: transient(corner, item[0], *item[1][1], load_guess), ripples.items())
         results.update(zip(ripples, done))
+    wake = transient(corner, "wake", corner["vdd"], corner["vcc"], wake_stop, wake_vectors, 0.0,
+                     run_at=wake_run_at, steps_per_period=WAKE_STEPS_PER_TANK_PERIOD)
 
-    # delays and sensitivities from the steps
-    delay = {name: {k: found[1] for k, found in instant_delays(results[name], instants, t_from, step_stop).items()}
+    # switch thresholds at each vdd of the runs, with the channel at the reference's mean
+    level = window_mean(results["vdd_up"], "v(ref)", t_from, step_stop)
+    print(f"reference_mean_v = {level:.4f}")
+    thresholds = {}
+    for vdd in sorted({corner["vdd"] + sign * STEP_V for sign in (-1, 0, 1)}):
+        thresholds[round(vdd, 6)] = {cell: switch_thresholds(text, cell, vdd, level)
+                                     for cell in sorted({cell for _, cell in SAMPLERS.values()})}
+    for vdd, cells in thresholds.items():
+        for cell, (vtn, vtp) in cells.items():
+            print(f"{cell} at vdd {vdd:.3f} V: NMOS threshold {vtn:.4f} V, PMOS {vtp:.4f} V")
+
+    def threshold_at(name):
+        vdd = corner["vdd"] + (STEP_V if name == "vdd_up" else -STEP_V if name == "vdd_down" else 0.0)
+        return thresholds[round(vdd, 6)]
+
+    # delays and sensitivities from the steps, timed at the switches' opening and at their gates
+    delay = {name: {k: found[1] for k, found in
+                    opening_delays(results[name], SAMPLERS, threshold_at(name), t_from, step_stop).items()}
              for name, *_ in steps}
+    gate = {name: {k: found[1] for k, found in instant_delays(results[name], instants, t_from, step_stop).items()}
+            for name, *_ in steps}
     converter = {name: {k: found[1] for k, found in instant_delays(results[name], outputs, t_from, step_stop).items()}
                  for name, *_ in steps}
     # the spread of each instant inside one step run shows what is left of the restart's settling
-    settling = max(ripple_pp(values, TANK_PERIOD) for run in delay.values() for values in run.values())
+    run, k, settling = largest_settling(delay, TANK_PERIOD)
+    print(f"widest settling spread in {run} at phase {k}")
     print(f"step_settling_max_ps = {settling * 1e12:.2f}")
     for k in PHASES:
         middle = np.concatenate([delay["vdd_up"][k], delay["vdd_down"][k]])
         print(f"delay{k}_ps = {mean_delay(middle, TANK_PERIOD) * 1e12:.2f}")
+        middle = np.concatenate([gate["vdd_up"][k], gate["vdd_down"][k]])
+        print(f"gate_delay{k}_ps = {mean_delay(middle, TANK_PERIOD) * 1e12:.2f}")
         middle = np.concatenate([converter["vdd_up"][k], converter["vdd_down"][k]])
         print(f"converter_delay{k}_ps = {mean_delay(middle, TANK_PERIOD) * 1e12:.2f}")
     worst = {}
     for supply in SUPPLIES:
-        instant_figures, converter_figures = {}, {}
+        instant_figures, gate_figures, converter_figures = {}, {}, {}
         for k in PHASES:
-            for figures, source, label in ((instant_figures, delay, ""), (converter_figures, converter, "converter_")):
+            for figures, source, label in ((instant_figures, delay, ""), (gate_figures, gate, "gate_"),
+                                           (converter_figures, converter, "converter_")):
                 up = mean_delay(source[f"{supply}_up"][k], TANK_PERIOD)
                 down = mean_delay(source[f"{supply}_down"][k], TANK_PERIOD)
                 figures[k] = sensitivity(up, down, STEP_V, TANK_PERIOD) * 1e12
                 print(f"{label}{supply}_sensitivity{k}_psv = {figures[k]:.2f}")
         worst[supply] = largest_magnitude(instant_figures)
+        _, gate_worst = largest_magnitude(gate_figures)
+        print(f"gate_{supply}_sensitivity_max_psv = {gate_worst:.2f}")
         _, converter_worst = largest_magnitude(converter_figures)
         print(f"converter_{supply}_sensitivity_max_psv = {converter_worst:.2f}")
 
     # ripple of the instants, a sine fitted at each ripple frequency
     for name, (supplies, _) in ripples.items():
-        found = instant_delays(results[name], instants, t_from, ripple_stop)
+        found = opening_delays(results[name], SAMPLERS, threshold_at(name), t_from, ripple_stop)
         spreads = {supply: {} for supply in supplies}
         for k, (edges, values) in found.items():
             for supply, size in zip(supplies, sine_ripples_pp(edges, values, RIPPLE_HZ, TANK_PERIOD)):
@@ -384,7 +480,31 @@ def main():
             label = f"{supply}_ripple_{int(hz / 1e6)}mhz"
             for k in PHASES:
                 print(f"{label}{k}_pspp = {spreads[supply][k]:.2f}")
-            print(f"{label}_max_pspp = {max(spreads[supply].values()):.2f}")
+            k, size = largest_ripple(spreads[supply])
+            print(f"largest {label} at phase {k}")
+            print(f"{label}_max_pspp = {size:.2f}")
+
+    # wake, vclk and the instants from 20 to 300 ns after run
+    early_from = wake_run_at + WAKE_EARLY
+    late_to = wake_run_at + WAKE_LATE
+    window = WAKE_WINDOW_PERIODS * period
+    early = opening_delays(wake, SAMPLERS, threshold_at("wake"), early_from, early_from + window)
+    late = opening_delays(wake, SAMPLERS, threshold_at("wake"), late_to - window, late_to)
+    moves = {}
+    for k in PHASES:
+        moves[k] = movement(early[k][1], late[k][1], TANK_PERIOD) * 1e12
+        print(f"restart_movement{k}_ps = {moves[k]:.3f}")
+    move_phase, move_worst = largest_magnitude(moves)
+    vclk_held = window_mean(wake, "v(vclk)", wake_run_at - period, wake_run_at)
+    settled = period_means(wake["time"], wave(wake, "vclk"), period, early_from, late_to)
+    restart = period_means(wake["time"], wave(wake, "vclk"), period, wake_run_at, early_from)
+    print(f"vclk_held_v = {vclk_held:.4f}")
+    print(f"vclk_restart_dip_mv = {(vclk_held - restart.min()) * 1e3:.2f}")
+    print(f"vclk_20ns_v = {settled[0]:.5f}")
+    print(f"vclk_300ns_v = {settled[-1]:.5f}")
+    print(f"vclk_wake_settling_mv = {np.max(np.abs(settled - settled[-1])) * 1e3:.3f}")
+    print(f"largest restart movement at phase {move_phase}")
+    print(f"restart_movement_max_ps = {move_worst:.3f}")
 
     # regulator load, current and rejection
     load = np.mean([window_mean(results[name], "i(vclk_probe)", t_from, ripple_stop) for name in ripples])
@@ -403,10 +523,11 @@ def main():
     print(f"regulator_own_ma = {(supplied - load) * 1e3:.4f}")
 
     # Headroom is the smaller of two margins: the follower's collector above its base, and the
-    # base current source's source-drain voltage above the saturation voltage it needs.
-    room = headroom(op["v(vcc)"], op["v(xregulator.base)"], op["v(vcc)"] - op["v(xregulator.top)"], op["vdss"])
+    # amplifier's output PMOS's source-drain voltage above the saturation voltage it needs.
+    room = headroom(op["v(vcc)"], op["v(xregulator.base)"], op["vsd"], op["vdss"])
     print(f"follower_margin_mv = {(op['v(vcc)'] - op['v(xregulator.base)']) * 1e3:.1f}")
-    print(f"source_margin_mv = {(op['v(vcc)'] - op['v(xregulator.top)'] - op['vdss']) * 1e3:.1f}")
+    print(f"source_margin_mv = {(op['vsd'] - op['vdss']) * 1e3:.1f}")
+    print(f"amplifier_ua = {op['amplifier'] * 1e6:.2f}")
 
     # thin-oxide stress over the run that swings both supplies 10 mV above their levels
     data = results["ripple_vdd"]

@@ -162,3 +162,99 @@ def headroom(vcc, base, source_drain, saturation):
     if source_drain < 0 or saturation <= 0:
         raise MeasureError(f"source-drain {source_drain} V and saturation {saturation} V")
     return min(vcc - base, source_drain - saturation)
+
+
+def switch_openings(t, gate_n, gate_p, signal, threshold_n, threshold_p, t_from=None, t_to=None):
+    """Times at which a transmission gate stops conducting.
+
+    The NMOS half conducts while its gate is more than threshold_n above
+    the signal, and the PMOS half while its gate is more than threshold_p
+    below it. The switch opens when the larger of the two overdrives falls
+    through zero, so a half that never turned on at that signal level does
+    not count.
+    """
+    t = np.asarray(t, dtype=float)
+    arrays = [np.asarray(a, dtype=float) for a in (gate_n, gate_p, signal)]
+    if any(a.shape != t.shape for a in arrays):
+        raise MeasureError("gate and signal waveforms do not match the time axis")
+    for label, value in (("NMOS", threshold_n), ("PMOS", threshold_p)):
+        if not math.isfinite(value) or value <= 0:
+            raise MeasureError(f"{label} threshold {value}")
+    gate_n, gate_p, signal = arrays
+    overdrive = np.maximum(gate_n - signal - threshold_n, signal - gate_p - threshold_p)
+    opens = crossings(t, overdrive, 0.0, "fall", t_from)
+    if t_to is not None:
+        opens = opens[opens <= t_to]
+    if opens.size == 0:
+        raise MeasureError("the switch never opens")
+    return opens
+
+
+def checked(figures):
+    """Figures as floats, refusing an empty set, a missing value or NaN."""
+    if not figures:
+        raise MeasureError("no figures to compare")
+    values = {}
+    for name, value in figures.items():
+        if value is None or not math.isfinite(value):
+            raise MeasureError(f"{name} is {value}")
+        values[name] = float(value)
+    return values
+
+
+def largest_ripple(spreads):
+    """Name and value of the largest peak-to-peak ripple over the instants."""
+    values = checked(spreads)
+    if min(values.values()) < 0:
+        raise MeasureError("a negative peak-to-peak ripple")
+    name = max(values, key=values.get)
+    return name, values[name]
+
+
+def largest_settling(runs, period):
+    """Run, instant and spread of the widest spread of delays inside one run.
+
+    runs maps each run to its instants' delays. What spread is left inside
+    a run of constant supplies is the restart's settling.
+    """
+    if not runs:
+        raise MeasureError("no runs to compare")
+    spreads = {}
+    for run, instants in runs.items():
+        if not instants:
+            raise MeasureError(f"run {run} has no instants")
+        for k, values in instants.items():
+            if values is None:
+                raise MeasureError(f"run {run} has no delays for instant {k}")
+            values = np.asarray(values, dtype=float)
+            if not np.all(np.isfinite(values)):
+                raise MeasureError(f"run {run} has a non-finite delay for instant {k}")
+            spreads[(run, k)] = ripple_pp(values, period)
+    (run, k), value = largest_ripple(spreads)
+    return run, k, value
+
+
+def movement(early, late, period):
+    """Change of the mean delay from the early window to the late one, folded into half a period."""
+    for label, values in (("early", early), ("late", late)):
+        values = np.asarray(values, dtype=float)
+        if values.size == 0 or not np.all(np.isfinite(values)):
+            raise MeasureError(f"the {label} window has no usable delays")
+    return float(fold(mean_delay(late, period) - mean_delay(early, period), period, 0.0))
+
+
+def period_means(t, signal, period, t_from, t_to):
+    """Mean of signal over each whole period from t_from to t_to."""
+    t = np.asarray(t, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if signal.shape != t.shape:
+        raise MeasureError(f"{signal.size} samples for {t.size} times")
+    count = int(math.floor((t_to - t_from) / period + 1e-9))
+    if count < 1 or t_from < t[0] or t_from + count * period > t[-1] + 1e-15:
+        raise MeasureError(f"no whole period from {t_from:.3e} s to {t_to:.3e} s in the run")
+    means = []
+    for i in range(count):
+        start, stop = t_from + i * period, t_from + (i + 1) * period
+        grid = np.linspace(start, stop, 65)
+        means.append(float(np.trapezoid(np.interp(grid, t, signal), grid) / period))
+    return np.array(means)

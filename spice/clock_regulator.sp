@@ -2,15 +2,16 @@
 .subckt clock_regulator vclk en ibias vcc vss
 
 * HBT thermal nodes are tied to vss: with self-heating on, the operating point failed at the fast corner.
-* The regulator stays on in standby: with the follower's base pulled low its Vce would reach the
-* whole vcc, above the 1.6 V rating, and a wake would wait for the reference filter to charge.
-* Only the bleeder follows en.
+* The regulator and its bleeder stay on in standby, so en is not used. With the follower's base
+* pulled low its Vce would reach the whole vcc, above the 1.6 V rating, and the bleeder keeps the
+* follower conducting, which the loop needs for its phase margin.
 
 * generate the PTAT current
 * The reference takes its current from its own loop on vcc, because the bias block's constant-gm
 * core sits on vdd and its copies follow vdd.
-xpa n1 n2 vcc vcc sg13_hv_pmos w=40u l=2u ; matched pair forcing equal currents, 5 uA in weak inversion
+xpa na n2 vcc vcc sg13_hv_pmos w=40u l=2u ; matched pair forcing equal currents, 5 uA in weak inversion
 xpb n2 n2 vcc vcc sg13_hv_pmos w=40u l=2u ; matched pair forcing equal currents, 5 uA in weak inversion
+xca n1 casc na vcc sg13_hv_pmos w=40u l=1u ; holds xpa's drain one Vsg under vcc, as xpb's is
 xqa n1 n1 vss vss vss npn13G2v_5t Nx=1 le=1u ; unit emitter of the 8:1 pair
 xqb n2 n1 ne vss vss npn13G2v_5t Nx=1 le=1u m=8 ; eight units, 54 mV of delta Vbe, Vce up to 1.8 V when cold
 xrp ne vss vss rppd w=1u l=40u ; about 10.6 kOhm, 5 uA from 54 mV
@@ -23,22 +24,38 @@ xss sense ibias vss vss sg13_hv_nmos w=0.5u l=4u ; sinks about 2.5 uA
 xsc sense n2 vcc vcc sg13_hv_pmos w=40u l=2u ; 5 uA copy wins, sense sits near vcc
 xkick n1 sense vcc vcc sg13_hv_pmos w=0.5u l=1u ; off once the loop runs
 
-* reference, two Vbe and I times R
-* A shunt HBT takes whatever the follower's base leaves of the source current, so the base
-* current moves the reference by a few VT instead of across the resistor. The PTAT current
-* times rppd rises with temperature about as fast as the one Vbe left over falls.
-xps top n2 vcc vcc sg13_hv_pmos w=40u l=2u m=12 ; 60 uA, over twice the follower's base current at the slow corner
-xrr top shunt vss rppd w=0.5u l=180u ; about 94 kOhm carries the PTAT current
-* The copy is of the degenerated eight, whose current moves a third as much as the diode's when
-* vcc unbalances the PMOS pair.
-xqs shunt n1 se vss vss npn13G2v_5t Nx=1 le=1u m=8 ; copies the PTAT current out of the resistor, Vce near two Vbe
-xrs se vss vss rppd w=1u l=40u ; matches xrp
-xsh top shunt emitter vss vss npn13G2_5t Nx=1 ; shunt, first Vbe
-xd emitter emitter vss vss vss npn13G2_5t Nx=1 ; second Vbe, one cancels the follower's
+* bias the cascodes two Vsg under vcc
+* Every PTAT copy on vcc is cascoded from here, so its current stays put when vcc moves.
+xqc casc n1 vss vss vss npn13G2v_5t Nx=1 le=1u ; copy of the unit emitter, 5 uA
+xdc1 cmid cmid vcc vcc sg13_hv_pmos w=40u l=2u ; as xpb, so xpa's drain sits where xpb's does
+xdc2 casc casc cmid vcc sg13_hv_pmos w=40u l=1u ; as the cascodes
 
-* filter the reference
-xrf top base vss rppd w=1u l=4u ; about 1 kOhm, small against the base current
-xcf base vss cap_cmim w=120u l=120u ; about 21 pF
+* reference, one Vbe and I times R
+* A shunt HBT holds the reference low in impedance, so the pair's base current, which moves with the
+* follower's load, moves it by well under a millivolt and settles in nanoseconds. The PTAT current
+* times rppd rises with temperature about as fast as the Vbe falls.
+xpr nr n2 vcc vcc sg13_hv_pmos w=40u l=2u m=2 ; 10 uA, half into the resistor and half into the shunt
+xcr ref casc nr vcc sg13_hv_pmos w=40u l=1u m=2 ; cascode, its drain near 1.2 V
+xrr ref shunt vss rppd w=0.5u l=180u ; about 94 kOhm carries the PTAT current
+xqs shunt n1 vss vss vss npn13G2v_5t Nx=1 le=1u ; copy of the unit emitter takes 5 uA out of the resistor
+xsh ref shunt vss vss vss npn13G2_5t Nx=1 ; shunt, its Vbe is the reference's
+xcb ref shunt cap_cmim w=30u l=30u ; about 1.4 pF, carries the shunt's base at high frequency
+xcf ref vss cap_cmim w=36u l=36u ; about 2 pF, the shunt loop's dominant pole
+
+* error amplifier
+* A pair of 2.2 V HBTs, because the output collector sits a Vbe over vclk and the tail near 0.4 V.
+xpt tref n2 vcc vcc sg13_hv_pmos w=40u l=2u ; 5 uA copy for the tail
+xct tdiode casc tref vcc sg13_hv_pmos w=40u l=1u
+xtd tdiode tdiode vss vss sg13_lv_nmos w=4u l=1u ; wide, so the tail needs little Vds
+xtail tail tdiode vss vss sg13_lv_nmos w=4u l=1u m=8 ; 40 uA, twice the follower's base current at the slow corner
+xqr mir ref tail vss vss npn13G2v_5t Nx=1 ; reference side
+xqf base vclk tail vss vss npn13G2v_5t Nx=1 ; sensed side, its collector drives the follower
+xmd mir mir vcc vcc sg13_hv_pmos w=80u l=1u ; mirror load, 20 uA each
+xmo base mir vcc vcc sg13_hv_pmos w=80u l=1u
+
+* compensate at the follower's base
+xcc base zero cap_cmim w=30u l=30u ; about 1.4 pF, the loop's dominant pole
+xrz zero vss vss rppd w=1u l=12u ; about 3 kOhm, its zero at 38 MHz damps the light-load step
 
 * follower
 xq vcc base vclk vss vss npn13G2_5t Nx=8 ; the clock load is over 5 mA, Nx=8 keeps its Vbe and base current down
@@ -47,7 +64,6 @@ xq vcc base vclk vss vss npn13G2_5t Nx=8 ; the clock load is over 5 mA, Nx=8 kee
 xcd vclk vss cap_cmim w=250u l=250u ; about 94 pF carries the 1.25 GHz load pulses
 
 * bleeder
-xbl vclk ibias bleed vss sg13_hv_nmos w=1u l=2u ; 10 uA keeps the follower on without a load
-xbe bleed en vss vss sg13_hv_nmos w=1u l=0.5u ; off in standby
+xbl vclk ibias vss vss sg13_hv_nmos w=4u l=2u ; 40 uA keeps the follower's pole near 2.6 MHz in standby
 
 .ends clock_regulator

@@ -9,7 +9,8 @@ import numpy as np
 import pytest
 
 from girdclk.clock import (centre, delays, driver_supply, falling_edges, fold, headroom, largest_magnitude,
-                           mean_delay, rejection_db, ripple_pp, sensitivity, sine_ripples_pp)
+                           largest_ripple, largest_settling, mean_delay, movement, period_means, rejection_db,
+                           ripple_pp, sensitivity, sine_ripples_pp, switch_openings)
 from girdclk.measure import MeasureError
 
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "clock.py"
@@ -220,3 +221,95 @@ def test_instant_delays_on_a_known_waveform():
     assert np.allclose(edges, falls, atol=0.05e-12)
     with pytest.raises(MeasureError):
         bench.instant_delays({"time": t, "v(tank_p)": tank}, {0: ("tn", "vclk")}, 0.5e-9, 4e-9)
+
+
+def test_switch_opens_when_the_later_half_turns_off():
+    print("NMOS gate falls through in + 0.5 V at 0.958 ns, PMOS gate rises through in - 0.4 V at 0.987 ns")
+    t = np.linspace(0, 2e-9, 20001)
+    signal = np.full_like(t, 0.6)
+    gate_n = np.interp(t, [0, 0.95e-9, 1.05e-9, 2e-9], [1.2, 1.2, 0.0, 0.0])
+    gate_p = np.interp(t, [0, 0.97e-9, 1.07e-9, 2e-9], [0.0, 0.0, 1.2, 1.2])
+    opens = switch_openings(t, gate_n, gate_p, signal, 0.5, 0.4)
+    n_off = 0.95e-9 + 0.1e-9 * (1.2 - 1.1) / 1.2
+    p_off = 0.97e-9 + 0.1e-9 * 0.2 / 1.2
+    assert opens == pytest.approx([max(n_off, p_off)], abs=0.02e-12)
+    print("with the halves swapped in time, the NMOS turn-off is the later one")
+    late_n = np.interp(t, [0, 1.05e-9, 1.15e-9, 2e-9], [1.2, 1.2, 0.0, 0.0])
+    opens = switch_openings(t, late_n, gate_p, signal, 0.5, 0.4)
+    assert opens == pytest.approx([1.05e-9 + 0.1e-9 * 0.1 / 1.2], abs=0.02e-12)
+    print("a signal 50 mV higher turns the NMOS half off 4.2 ps earlier")
+    early = switch_openings(t, late_n, gate_p, signal + 0.05, 0.5, 0.4)
+    assert opens[0] - early[0] == pytest.approx(0.1e-9 * 0.05 / 1.2, abs=0.02e-12)
+    print("with the signal too high for the NMOS half, the PMOS half alone opens the switch")
+    high = np.full_like(t, 0.9)
+    alone = switch_openings(t, gate_n, gate_p, high, 0.5, 0.4)
+    assert alone == pytest.approx([0.97e-9 + 0.1e-9 * 0.5 / 1.2], abs=0.02e-12)
+
+
+def test_switch_openings_refuse_bad_input():
+    t = np.linspace(0, 2e-9, 2001)
+    flat = np.full_like(t, 0.6)
+    ramp = np.interp(t, [0, 1e-9, 1.1e-9, 2e-9], [1.2, 1.2, 0.0, 0.0])
+    with pytest.raises(MeasureError):
+        switch_openings(t, flat, flat, flat, 0.5, 0.4)
+    with pytest.raises(MeasureError):
+        switch_openings(t, ramp, 1.2 - ramp, flat, float("nan"), 0.4)
+    with pytest.raises(MeasureError):
+        switch_openings(t, ramp, 1.2 - ramp, flat, 0.5, -0.4)
+    with pytest.raises(MeasureError):
+        switch_openings(t, ramp[:-1], 1.2 - ramp, flat, 0.5, 0.4)
+
+
+def test_largest_ripple_in_both_orders():
+    print("the largest ripple wins in either order")
+    assert largest_ripple({1: 2.5, 4: 7.25, 7: 3.0}) == (4, 7.25)
+    assert largest_ripple({7: 3.0, 4: 7.25, 1: 2.5}) == (4, 7.25)
+    assert largest_ripple({0: 7.5, 1: 7.25}) == (0, 7.5)
+    assert largest_ripple({1: 7.25, 0: 7.5}) == (0, 7.5)
+    for bad in ({}, {0: 1.0, 1: float("nan")}, {0: None, 1: 2.0}, {0: -1.0, 1: 2.0}):
+        with pytest.raises(MeasureError):
+            largest_ripple(bad)
+
+
+def test_largest_settling_in_both_orders():
+    print("a 6 ps spread in one run beats a 2 ps spread in the other, in either order")
+    wide = TANK * 0.3 + np.array([0.0, 6e-12, 3e-12])
+    narrow = TANK * 0.3 + np.array([0.0, 2e-12, 1e-12])
+    run, k, value = largest_settling({"up": {0: narrow, 1: narrow}, "down": {0: narrow, 1: wide}}, TANK)
+    assert (run, k) == ("down", 1) and value == pytest.approx(6e-12)
+    run, k, value = largest_settling({"down": {1: wide, 0: narrow}, "up": {1: narrow, 0: narrow}}, TANK)
+    assert (run, k) == ("down", 1) and value == pytest.approx(6e-12)
+    print("a spread across the wrap is still 6 ps")
+    wrapped = np.array([TANK - 3e-12, 3e-12])
+    assert largest_settling({"up": {0: wrapped}}, TANK)[2] == pytest.approx(6e-12)
+    for bad in ({}, {"up": {}}, {"up": {0: None}}, {"up": {0: np.array([1e-12, np.nan])}}):
+        with pytest.raises(MeasureError):
+            largest_settling(bad, TANK)
+
+
+def test_movement_sign_and_wrap():
+    print("an instant 0.8 ps later at 300 ns reads +0.8 ps, and earlier reads negative")
+    early = np.full(5, 40e-12)
+    assert movement(early, early + 0.8e-12, TANK) == pytest.approx(0.8e-12)
+    assert movement(early + 0.8e-12, early, TANK) == pytest.approx(-0.8e-12)
+    assert movement(np.full(3, TANK - 0.5e-12), np.full(3, 0.5e-12), TANK) == pytest.approx(1e-12)
+    for bad in (np.array([]), np.array([np.nan, 40e-12])):
+        with pytest.raises(MeasureError):
+            movement(early, bad, TANK)
+        with pytest.raises(MeasureError):
+            movement(bad, early, TANK)
+
+
+def test_period_means_of_a_ramp_and_a_ripple():
+    print("a 1.25 GHz ripple averages out, and a ramp averages to its mid-period value")
+    period = 0.8e-9
+    t = np.linspace(0, 10e-9, 100001)
+    ripple = 1.2 + 0.05 * np.sin(2 * np.pi * t / period) + 1e6 * t
+    means = period_means(t, ripple, period, 1e-9, 5e-9)
+    assert means.size == 5
+    expected = 1.2 + 1e6 * (1e-9 + period * (np.arange(5) + 0.5))
+    assert np.allclose(means, expected, atol=1e-6)
+    with pytest.raises(MeasureError):
+        period_means(t, ripple, period, 9.5e-9, 12e-9)
+    with pytest.raises(MeasureError):
+        period_means(t, ripple[:-1], period, 1e-9, 5e-9)
