@@ -169,6 +169,7 @@ def instant_nets(text):
 
 
 ROOM_TEMPERATURE = 27.0
+TIME_STEP_FAILURE = re.compile(r"timestep too small", re.I)
 OP_FAILURE = re.compile(r"operating point could not be simulated|transient op failed", re.I)
 
 
@@ -192,7 +193,8 @@ def room_seeds(corner, name, body):
     return seeds
 
 
-def transient(corner, name, vdd, vcc, stop, vectors, prime, run_at=None, steps_per_period=STEPS_PER_TANK_PERIOD):
+def transient(corner, name, vdd, vcc, stop, vectors, prime, run_at=None, steps_per_period=STEPS_PER_TANK_PERIOD,
+              method="trap"):
     """One run of the clock path, which is on from the start."""
     max_step = TANK_PERIOD / steps_per_period
     run_edge = RUN_EDGE_STEPS * TANK_PERIOD / STEPS_PER_TANK_PERIOD
@@ -207,7 +209,7 @@ def transient(corner, name, vdd, vcc, stop, vectors, prime, run_at=None, steps_p
     # write long vector lists in parts, since one line of hundreds of names is fragile
     parts = [vectors[i:i + VECTORS_PER_FILE] for i in range(0, len(vectors), VECTORS_PER_FILE)]
     # a 10 GOhm shunt on every node gets the operating point past the bias block's start-up
-    lines = [body, ".option method=trap rshunt=1e10", ".control", spice.WRDATA_SETUP]
+    lines = [body, f".option method={method} rshunt=1e10", ".control", spice.WRDATA_SETUP]
     lines += [f"save {' '.join(part)}" for part in parts]
     lines.append(f"tran {max_step:.6e} {stop:.6e} 0 {max_step:.6e}")
     lines += [f"wrdata {name}_{i}.txt {' '.join(part)}" for i, part in enumerate(parts)]
@@ -415,8 +417,18 @@ def main():
     with ThreadPoolExecutor(max_workers=workers) as pool:
         done = pool.map(lambda item: transient(corner, item[0], *item[1][1], load_guess), ripples.items())
         results.update(zip(ripples, done))
-    wake = transient(corner, "wake", corner["vdd"], corner["vcc"], wake_stop, wake_vectors, 0.0,
-                     run_at=wake_run_at, steps_per_period=WAKE_STEPS_PER_TANK_PERIOD)
+    # At the slow corner trap stops the wake at its first steps in the bias block's PTAT HBT, so a
+    # stopped wake runs again with gear.
+    try:
+        wake = transient(corner, "wake", corner["vdd"], corner["vcc"], wake_stop, wake_vectors, 0.0,
+                         run_at=wake_run_at, steps_per_period=WAKE_STEPS_PER_TANK_PERIOD)
+    except spice.SimulationError:
+        log = corner["dir"] / "wake" / "wake.log"
+        if not (log.exists() and TIME_STEP_FAILURE.search(log.read_text())):
+            raise
+        print("wake: time step too small with trap, running it again with gear", flush=True)
+        wake = transient(corner, "wake_gear", corner["vdd"], corner["vcc"], wake_stop, wake_vectors, 0.0,
+                         run_at=wake_run_at, steps_per_period=WAKE_STEPS_PER_TANK_PERIOD, method="gear")
 
     # switch thresholds at each vdd of the runs, with the channel at the reference's mean
     level = window_mean(results["vdd_up"], "v(ref)", t_from, step_stop)
