@@ -289,7 +289,7 @@ def opening_delays(data, samplers, thresholds, t_from, t_to):
     for k, (instance, cell) in samplers.items():
         vtn, vtp = thresholds[cell]
         opens = switch_openings(t, wave(data, f"xphases.{instance}.tn"), wave(data, f"xphases.{instance}.tp"),
-                                signal, vtn, vtp, t_from, t_to)
+                                signal, vtn, vtp, t_from, t_to, min_gap=REFERENCE_PERIOD / 2)
         if opens.size < 2:
             raise MeasureError(f"{opens.size} openings of {instance} from {t_from:.3e} s to {t_to:.3e} s")
         found[k] = (opens, delays(opens, reference))

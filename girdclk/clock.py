@@ -164,7 +164,7 @@ def headroom(vcc, base, source_drain, saturation):
     return min(vcc - base, source_drain - saturation)
 
 
-def switch_openings(t, gate_n, gate_p, signal, threshold_n, threshold_p, t_from=None, t_to=None):
+def switch_openings(t, gate_n, gate_p, signal, threshold_n, threshold_p, t_from=None, t_to=None, min_gap=None):
     """Times at which a transmission gate stops conducting.
 
     The NMOS half conducts while its gate is more than threshold_n above
@@ -183,6 +183,10 @@ def switch_openings(t, gate_n, gate_p, signal, threshold_n, threshold_p, t_from=
     gate_n, gate_p, signal = arrays
     overdrive = np.maximum(gate_n - signal - threshold_n, signal - gate_p - threshold_p)
     opens = crossings(t, overdrive, 0.0, "fall", t_from)
+
+    # keep the last of openings closer than min_gap, since the overdrive can touch zero during track
+    if min_gap is not None and opens.size > 1:
+        opens = opens[np.append(np.diff(opens) >= min_gap, True)]
     if t_to is not None:
         opens = opens[opens <= t_to]
     if opens.size == 0:

@@ -313,3 +313,16 @@ def test_period_means_of_a_ramp_and_a_ripple():
         period_means(t, ripple, period, 9.5e-9, 12e-9)
     with pytest.raises(MeasureError):
         period_means(t, ripple[:-1], period, 1e-9, 5e-9)
+
+
+def test_switch_openings_keep_the_last_of_a_close_pair():
+    print("an overdrive that touches zero 150 ps before the real opening counts once, at the opening")
+    t = np.linspace(0, 2e-9, 20001)
+    signal = np.full_like(t, 0.6)
+    gate_n = np.interp(t, [0, 0.8e-9, 0.85e-9, 0.9e-9, 0.95e-9, 1.0e-9, 1.1e-9, 2e-9],
+                       [1.2, 1.2, 1.0, 1.0, 1.2, 1.2, 0.0, 0.0])
+    gate_p = np.zeros_like(t) + 1.2
+    both = switch_openings(t, gate_n, gate_p, signal, 0.5, 0.4)
+    assert both.size == 2
+    last = switch_openings(t, gate_n, gate_p, signal, 0.5, 0.4, min_gap=0.4e-9)
+    assert last == pytest.approx([1.0e-9 + 0.1e-9 * 0.1 / 1.2], abs=0.02e-12)
