@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Supply sensitivity of the sampling instants and the clock regulator."""
 
+import argparse
 import math
 import re
 import resource
@@ -360,13 +361,27 @@ def printed(log):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--wake", action="store_true",
+                        help="run the wake alone, as its own bench, so the supply steps' fault reruns stay short")
+    args = parser.parse_args()
     workers = spice.workers()
     corner = spice.corner()
-    print(f"clock bench at {corner['name']}, {workers} worker(s)", flush=True)
+    print(f"clock bench at {corner['name']}{', wake' if args.wake else ''}, {workers} worker(s)", flush=True)
     text = netlist_text(corner)
     instants, outputs = instant_nets(text)
     for k in PHASES:
         print(f"phase {k}: instant {instants[k][0]} on {instants[k][1]}, converter {outputs[k][0]} on {outputs[k][1]}")
+    if args.wake:
+        wake_bench(corner, text, instants)
+    else:
+        steps_bench(corner, text, instants, outputs, workers)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
+
+
+def steps_bench(corner, text, instants, outputs, workers):
+    """Supply steps and ripple, the regulator's rejection and headroom, and the oxide stress."""
     devices = oxide_devices(text)
 
     # plan the runs
@@ -398,15 +413,6 @@ def main():
         ripples[f"ripple_{slow_supply}"] = ((slow_supply, fast_supply),
                                             (levels["vdd"], levels["vcc"], ripple_stop, saved))
 
-    # The wake starts from the held deck with the clock path already on. With clock_on's edge inside
-    # the run, the converters' start 2.8 ns later stops it at 10 ps steps, and 5 ps steps would cost
-    # about 26 CPU minutes a corner. The coarser step times every instant with the same error at
-    # 20 and at 300 ns, so their difference keeps its accuracy.
-    wake_run_at = WAKE_RUN_AT
-    wake_stop = wake_run_at + WAKE_LATE + 0.1 * period
-    wake_vectors = ["v(tank_p)", "v(tank_n)", "v(vclk)", "v(ref)"] + switch_gates
-    wake_vectors += [f"v({net})" for net, _ in instants.values()]
-
     # steps first, whose load over their last period then primes the ripple runs
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = dict(zip([run[0] for run in steps],
@@ -417,19 +423,6 @@ def main():
     with ThreadPoolExecutor(max_workers=workers) as pool:
         done = pool.map(lambda item: transient(corner, item[0], *item[1][1], load_guess), ripples.items())
         results.update(zip(ripples, done))
-    # At the slow corner trap stops the wake at its first steps in the bias block's PTAT HBT, so a
-    # stopped wake runs again with gear.
-    try:
-        wake = transient(corner, "wake", corner["vdd"], corner["vcc"], wake_stop, wake_vectors, 0.0,
-                         run_at=wake_run_at, steps_per_period=WAKE_STEPS_PER_TANK_PERIOD)
-    except spice.SimulationError:
-        log = corner["dir"] / "wake" / "wake.log"
-        if not (log.exists() and TIME_STEP_FAILURE.search(log.read_text())):
-            raise
-        print("wake: time step too small with trap, running it again with gear", flush=True)
-        wake = transient(corner, "wake_gear", corner["vdd"], corner["vcc"], wake_stop, wake_vectors, 0.0,
-                         run_at=wake_run_at, steps_per_period=WAKE_STEPS_PER_TANK_PERIOD, method="gear")
-
     # switch thresholds at each vdd of the runs, with the channel at the reference's mean
     level = window_mean(results["vdd_up"], "v(ref)", t_from, step_stop)
     print(f"reference_mean_v = {level:.4f}")
@@ -496,28 +489,6 @@ def main():
             print(f"largest {label} at phase {k}")
             print(f"{label}_max_pspp = {size:.2f}")
 
-    # wake, vclk and the instants from 20 to 300 ns after run
-    early_from = wake_run_at + WAKE_EARLY
-    late_to = wake_run_at + WAKE_LATE
-    window = WAKE_WINDOW_PERIODS * period
-    early = opening_delays(wake, SAMPLERS, threshold_at("wake"), early_from, early_from + window)
-    late = opening_delays(wake, SAMPLERS, threshold_at("wake"), late_to - window, late_to)
-    moves = {}
-    for k in PHASES:
-        moves[k] = movement(early[k][1], late[k][1], TANK_PERIOD) * 1e12
-        print(f"restart_movement{k}_ps = {moves[k]:.3f}")
-    move_phase, move_worst = largest_magnitude(moves)
-    vclk_held = window_mean(wake, "v(vclk)", wake_run_at - period, wake_run_at)
-    settled = period_means(wake["time"], wave(wake, "vclk"), period, early_from, late_to)
-    restart = period_means(wake["time"], wave(wake, "vclk"), period, wake_run_at, early_from)
-    print(f"vclk_held_v = {vclk_held:.4f}")
-    print(f"vclk_restart_dip_mv = {(vclk_held - restart.min()) * 1e3:.2f}")
-    print(f"vclk_20ns_v = {settled[0]:.5f}")
-    print(f"vclk_300ns_v = {settled[-1]:.5f}")
-    print(f"vclk_wake_settling_mv = {np.max(np.abs(settled - settled[-1])) * 1e3:.3f}")
-    print(f"largest restart movement at phase {move_phase}")
-    print(f"restart_movement_max_ps = {move_worst:.3f}")
-
     # regulator load, current and rejection
     load = np.mean([window_mean(results[name], "i(vclk_probe)", t_from, ripple_stop) for name in ripples])
     supplied = np.mean([window_mean(results[name], "i(vregulator_supply)", t_from, ripple_stop) for name in ripples])
@@ -554,8 +525,63 @@ def main():
     print(f"vclk_rejection_min_db = {rejection:.2f}")
     print(f"headroom_mv = {room * 1e3:.1f}")
     print(f"oxide_max_v = {stress:.4f}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
+
+
+def wake_bench(corner, text, instants):
+    """vclk and the six instants from 20 to 300 ns after the counter starts."""
+    period = REFERENCE_PERIOD
+    switch_gates = [f"v(xphases.{instance}.tp)" for instance, _ in SAMPLERS.values()]
+    # The wake starts from the held deck with the clock path already on. With clock_on's edge inside
+    # the run, the converters' start 2.8 ns later stops it at 10 ps steps, and 5 ps steps would cost
+    # about 26 CPU minutes a corner. The coarser step times every instant with the same error at
+    # 20 and at 300 ns, so their difference keeps its accuracy.
+    wake_run_at = WAKE_RUN_AT
+    wake_stop = wake_run_at + WAKE_LATE + 0.1 * period
+    wake_vectors = ["v(tank_p)", "v(tank_n)", "v(vclk)", "v(ref)"] + switch_gates
+    wake_vectors += [f"v({net})" for net, _ in instants.values()]
+
+    # At the slow corner trap stops the wake at its first steps in the bias block's PTAT HBT, so a
+    # stopped wake runs again with gear.
+    try:
+        wake = transient(corner, "wake", corner["vdd"], corner["vcc"], wake_stop, wake_vectors, 0.0,
+                         run_at=wake_run_at, steps_per_period=WAKE_STEPS_PER_TANK_PERIOD)
+    except spice.SimulationError:
+        log = corner["dir"] / "wake" / "wake.log"
+        if not (log.exists() and TIME_STEP_FAILURE.search(log.read_text())):
+            raise
+        print("wake: time step too small with trap, running it again with gear", flush=True)
+        wake = transient(corner, "wake_gear", corner["vdd"], corner["vcc"], wake_stop, wake_vectors, 0.0,
+                         run_at=wake_run_at, steps_per_period=WAKE_STEPS_PER_TANK_PERIOD, method="gear")
+
+    # switch thresholds at the run's vdd, with the channel at the reference's mean
+    level = window_mean(wake, "v(ref)", wake_run_at + WAKE_EARLY, wake_run_at + WAKE_LATE)
+    print(f"reference_mean_v = {level:.4f}")
+    cells = {cell: switch_thresholds(text, cell, corner["vdd"], level)
+             for cell in sorted({cell for _, cell in SAMPLERS.values()})}
+    for cell, (vtn, vtp) in cells.items():
+        print(f"{cell} at vdd {corner['vdd']:.3f} V: NMOS threshold {vtn:.4f} V, PMOS {vtp:.4f} V")
+
+    # wake, vclk and the instants from 20 to 300 ns after run
+    early_from = wake_run_at + WAKE_EARLY
+    late_to = wake_run_at + WAKE_LATE
+    window = WAKE_WINDOW_PERIODS * period
+    early = opening_delays(wake, SAMPLERS, cells, early_from, early_from + window)
+    late = opening_delays(wake, SAMPLERS, cells, late_to - window, late_to)
+    moves = {}
+    for k in PHASES:
+        moves[k] = movement(early[k][1], late[k][1], TANK_PERIOD) * 1e12
+        print(f"restart_movement{k}_ps = {moves[k]:.3f}")
+    move_phase, move_worst = largest_magnitude(moves)
+    vclk_held = window_mean(wake, "v(vclk)", wake_run_at - period, wake_run_at)
+    settled = period_means(wake["time"], wave(wake, "vclk"), period, early_from, late_to)
+    restart = period_means(wake["time"], wave(wake, "vclk"), period, wake_run_at, early_from)
+    print(f"vclk_held_v = {vclk_held:.4f}")
+    print(f"vclk_restart_dip_mv = {(vclk_held - restart.min()) * 1e3:.2f}")
+    print(f"vclk_20ns_v = {settled[0]:.5f}")
+    print(f"vclk_300ns_v = {settled[-1]:.5f}")
+    print(f"vclk_wake_settling_mv = {np.max(np.abs(settled - settled[-1])) * 1e3:.3f}")
+    print(f"largest restart movement at phase {move_phase}")
+    print(f"restart_movement_max_ps = {move_worst:.3f}")
 
 
 if __name__ == "__main__":
