@@ -18,10 +18,12 @@ from girdclk.detector import (REFERENCE_PERIOD, ideal_slope_mv_per_ps, local_slo
                               nearest_phase, periodic_resample, settling_cycles, sine_fit, window_mean,
                               wrap_degrees)
 from girdclk.measure import MeasureError, crossings, largest_magnitude  # noqa: E402
-from girdclk.sampler import (PHASES, cosine_weight, drift, printed_value, step_grid,  # noqa: E402
-                             static_phase, transconductance, weight_errors)
+from girdclk.sampler import (PHASES, cosine_weight, drift, edge_count, most_edges, printed_value,  # noqa: E402
+                             static_phase, step_grid, transconductance, weight_errors, worst_settling,
+                             worst_weight_error)
 
 TANK_HZ = 10e9
+TANK_PERIOD = 1 / TANK_HZ
 PERIOD = REFERENCE_PERIOD
 REF_PEAK = 0.3
 VCTRL = 0.625
@@ -29,9 +31,12 @@ AC_PHASES = (1, 3, 4, 5, 7)
 STEPS_PER_PERIOD = 128
 MAX_STEP = PERIOD / STEPS_PER_PERIOD
 
-# counter restart and the short run, ns
+# counter restart, ns, and the short run's look for phi0's first fall
+# The look spans two reference periods after the restart, because phi0 first falls six tank
+# periods plus the counter's and converter's delays after it, 1.31 ns at the slow corner.
 RUN_NS = 0.5
-LOOK_NS = 1.3
+LOOK_NS = RUN_NS + 2 * PERIOD * 1e9
+EDGE = 50e-12
 
 # The clock, not the reference, is moved, because a step in the reference puts a charge on
 # its dc block that moves vcm for tens of ns. The tank delay only grows, so the counter never
@@ -61,11 +66,19 @@ FIRST_POINT_CYCLES = 4
 SETTLE_TOLERANCE = 0.05
 SLOPE_SPAN_STEPS = 3.2
 
-# freeze run: a few clocked cycles, then freeze, then the tank stops
-FREEZE_LEAD_CYCLES = 4
+# freeze runs: two clocked cycles, then standby in the sequencer's order from each counter
+# state, a frozen span, and a wake
+FREEZE_LEAD_CYCLES = 2
+FREEZE_STATES = 8
+LOOP_OFF_AFTER = 0.4e-9
+RUN_OFF_AFTER = 0.4e-9
+CLOCK_OFF_AFTER = 2 * PERIOD
+TANK_FADE = 1e-9
+FREEZE_SETTLE = 2e-9
 FREEZE_SPAN = 1e-6
-FREEZE_SETTLE = 3e-9
-FREEZE_STEPS = 2000
+FREEZE_STEPS = 500
+WAKE_START = 3e-9
+RELEASE_AFTER = 0.1e-9
 
 # pump transconductance sweeps, V
 PUMP_SWEEP = 0.01
@@ -84,19 +97,21 @@ xload_win ibias_win ibias_win 0 0 sg13_hv_nmos w=2u l=0.5u
 """
 
 CIRCUIT = SUPPLIES + """
-* tank stand-in behind the tank's impedance, delayed by v(tank_delay) in ns, on while v(tank_on) is 1
+* tank stand-in behind the tank's impedance, delayed by v(tank_delay) in ns, its amplitude
+* scaled by v(tank_on)
 {tank_delay}
 {tank_on}
 btank_p tank_source_p 0 v = {vcc} + 0.4*v(tank_on)*cos({tank_omega}*(time - v(tank_delay)*1e-9))
 btank_n tank_source_n 0 v = {vcc} - 0.4*v(tank_on)*cos({tank_omega}*(time - v(tank_delay)*1e-9))
 rtank_p tank_source_p tank_p 150
 rtank_n tank_source_n tank_n 150
-ven en_source 0 {vcc}
-ren en_source en 1k
-xbuffer tank_p tank_n ck_p ck_n en ibias_buf vcc 0 cml_buffer
+vosc_on osc_on_source 0 {osc_on}
+rosc_on osc_on_source osc_on 200
+xlevel_osc osc_on osc_on_hv vdd vcc 0 level_up
+xbuffer tank_p tank_n ck_p ck_n osc_on_hv ibias_buf vcc 0 cml_buffer
 
 * clock supply
-vclock_on clock_on_source 0 {vdd}
+vclock_on clock_on_source 0 {clock_on}
 rclock_on clock_on_source clock_on 200
 xlevel clock_on clock_en vdd vcc 0 level_up
 xregulator vclk clock_en ibias_clk vcc 0 clock_regulator
@@ -115,19 +130,19 @@ rref_source ref_block ref 50
 xref ref vcm ibias_ref vdd 0 ref_input
 
 * controls at vdd
-{freeze}
+vfreeze freeze_source 0 {freeze}
 rfreeze freeze_source freeze 200
-{ac_zero}
+vac_zero ac_zero_source 0 {ac_zero}
 rac_zero ac_zero_source ac_zero 200
 
-* phase array, restarted at {run_ns} ns
-vrun run_source 0 pwl(0 0 {run_ns}n 0 {run_end}n {vdd})
+* phase array
+vrun run_source 0 {run}
 rrun run_source run 200
 xphases ck_p ck_n ref vcm run freeze ac_zero clock_en s0 s1 s3 s4 s5 s7 phi0 ibias_pa ibias_sampler vclk vcc vdd 0 phase_array
 xw_phi0 phi0 0 cparasitic c=12f
 
 * pump into a held vctrl
-vloop loop_source 0 {vdd}
+vloop loop_source 0 {loop_on}
 rloop loop_source loop_on 200
 vout out 0 {vctrl}
 xpump s0 s1 s3 s4 s5 s7 vcm out loop_on ibias_pump vdd 0 pump
@@ -161,23 +176,34 @@ def vectors(detail=True):
     return " ".join(f"v({n})" for n in names) + (" i(vout)" if detail else "")
 
 
-def level(vdd, changes=()):
-    """A vdd-level control source: a constant, or a pwl through (time, 0 or 1) points."""
+def switched(vdd, initial, changes=()):
+    """A vdd-level control: a constant, or a pwl that moves to each (time, 0 or 1) over EDGE."""
     if not changes:
-        return "0"
-    points = [(0.0, changes[0][1])] + list(changes)
+        return f"{initial * vdd:.4f}"
+    points, value = [(0.0, initial)], initial
+    for time, target in sorted(changes):
+        if time <= points[-1][0]:
+            raise MeasureError(f"control changes {time * 1e12:.0f} ps apart, closer than {EDGE * 1e12:.0f} ps")
+        points += [(time, value), (time + EDGE, target)]
+        value = target
     return "pwl(" + " ".join(f"{t * 1e9:.6f}n {v * vdd:.4f}" for t, v in points) + ")"
 
 
 def deck(corner, name, control, ref_delay=0.0, tank_delay="vtank_delay tank_delay 0 0",
-         tank_on="vtank_on tank_on 0 1", freeze=(), ac_zero=(), ics=(), extra=()):
+         tank_on="vtank_on tank_on 0 1", controls=None, ics=(), extra=()):
+    """A sampler deck; controls maps a control to its (time, 0 or 1) changes from its usual level."""
     vdd = corner["vdd"]
+    changes = {"freeze": (0, ()), "ac_zero": (0, ()), "loop_on": (1, ()), "run": (0, [(RUN_NS * 1e-9, 1)]),
+               "osc_on": (1, ()), "clock_on": (1, ())}
+    for key, moves in (controls or {}).items():
+        if key not in changes:
+            raise MeasureError(f"no control {key}")
+        changes[key] = (changes[key][0], moves)
+    levels = {key: switched(vdd, initial, moves) for key, (initial, moves) in changes.items()}
     body = CIRCUIT.format(
         vdd=vdd, vcc=corner["vcc"], tank_omega=2 * math.pi * TANK_HZ, tank_delay=tank_delay, tank_on=tank_on,
         swing=2 * REF_PEAK, fade_in=PERIOD, ref_omega=2 * math.pi / PERIOD, ref_delay=f"{ref_delay * 1e9:.6f}",
-        freeze=f"vfreeze freeze_source 0 {level(vdd, freeze)}",
-        ac_zero=f"vac_zero ac_zero_source 0 {level(vdd, ac_zero)}",
-        run_ns=RUN_NS, run_end=RUN_NS + 0.05, vctrl=VCTRL)
+        vctrl=VCTRL, **levels)
     lines = [body, *extra]
     lines += [f".ic v({node})={value:.6g}" for node, value in ics]
     # trtol=1, a seventh of ngspice's default truncation tolerance: with the default, the static run
@@ -328,7 +354,7 @@ def static_run(corner, lock):
     zero_at = schedule.starts[1]
     control = f"{transient(schedule.end + PERIOD / 8)}\nwrdata static.txt {vectors()}"
     text = deck(corner, "static", control, lock["ref_delay"], schedule.source(),
-                ac_zero=[(zero_at, 0), (zero_at + 50e-12, 1)], ics=initial_conditions(lock))
+                controls={"ac_zero": [(zero_at, 1)]}, ics=initial_conditions(lock))
     before = cpu_seconds()
     spice.run(text, "static", timeout_s=10 * 60)
     print(f"static_cpu_s = {cpu_seconds() - before:.1f}", flush=True)
@@ -417,31 +443,100 @@ def pump_run(corner, vcm, inputs):
     return found
 
 
-def freeze_run(corner, lock):
-    """Largest drift of a held node over a frozen span with the clock stopped."""
-    frozen = lock["first_fall"] + FREEZE_LEAD_CYCLES * PERIOD + PERIOD / 4
-    start = frozen + FREEZE_SETTLE
-    stop = start + FREEZE_SPAN + PERIOD
-    tank_on = f"vtank_on tank_on 0 pwl(0 1 {(frozen + 1e-9) * 1e9:.6f}n 1 {(frozen + 2e-9) * 1e9:.6f}n 0)"
-    control = f"{transient(stop, FREEZE_SPAN / FREEZE_STEPS)}\nwrdata freeze.txt {vectors(detail=False)}"
-    # The largest step suits the frozen span; a grid keeps the steps short while the tank still runs,
-    # where the long steps alone stopped the run at 0.4 ns. With the grid the run still stops, at about
-    # 9 ns at typ, because the counter runs by itself once the tank stops (doc/failures.rst).
-    grid = step_grid(frozen + FREEZE_SETTLE, MAX_STEP)
-    text = deck(corner, "freeze", control, lock["ref_delay"], tank_on=tank_on,
-                freeze=[(frozen, 0), (frozen + 50e-12, 1)], ics=initial_conditions(lock), extra=[grid])
-    spice.run(text, "freeze", timeout_s=20 * 60)
-    data = spice.read_wrdata(corner["dir"] / "freeze" / "freeze.txt")
+class Standby:
+    """Times of one standby and wake, with freeze state tank periods later than the first."""
+
+    def __init__(self, first_fall, state):
+        self.freeze = first_fall + FREEZE_LEAD_CYCLES * PERIOD + state * TANK_PERIOD
+        self.loop_off = self.freeze + LOOP_OFF_AFTER
+        self.run_off = self.loop_off + RUN_OFF_AFTER
+        self.clock_off = self.run_off + CLOCK_OFF_AFTER
+        self.stopped = self.clock_off + EDGE + TANK_FADE
+        self.quiet = self.stopped + FREEZE_SETTLE
+        self.wake = self.quiet + FREEZE_SPAN
+
+        # restart on the same reference phase as the first restart
+        cycles = math.ceil((self.wake + WAKE_START - RUN_NS * 1e-9) / PERIOD)
+        self.restart = RUN_NS * 1e-9 + cycles * PERIOD
+        self.release = self.restart + RELEASE_AFTER
+        self.wake_fall = first_fall + cycles * PERIOD
+        self.stop = self.wake_fall + PERIOD + EDGE
+
+    def controls(self):
+        return {"freeze": [(self.freeze, 1), (self.release, 0)],
+                "loop_on": [(self.loop_off, 0), (self.release, 1)],
+                "run": [(RUN_NS * 1e-9, 1), (self.run_off, 0), (self.restart, 1)],
+                "osc_on": [(self.clock_off, 0), (self.wake, 1)],
+                "clock_on": [(self.clock_off, 0), (self.wake, 1)]}
+
+    def tank_on(self):
+        points = [(0.0, 1), (self.clock_off + EDGE, 1), (self.stopped, 0), (self.wake + EDGE, 0),
+                  (self.wake + EDGE + TANK_FADE, 1)]
+        text = " ".join(f"{t * 1e9:.6f}n {v}" for t, v in points)
+        return f"vtank_on tank_on 0 pwl({text})"
+
+
+def counter_vectors():
+    return " ".join(f"v(xphases.p{k})" for k in range(8))
+
+
+def counter_edges(data, start, end):
+    """Edges of the counter's four differential outputs and of phi0 from start to end."""
     t = data["time"]
-    half = float(np.mean(data["v(vclk)"])) / 2
-    if crossings(t, data["v(phi0)"], half, "fall").size < FREEZE_LEAD_CYCLES - 1:
-        raise MeasureError("the clock did not run ahead of freeze")
-    drifts = {k: drift(t, data[f"v({hold_node(k)})"], start, FREEZE_SPAN) for k in PHASES}
-    for k, value in drifts.items():
-        print(f"freeze_drift{k}_mv = {value * 1e3:.3f}")
-    worst, value = largest_magnitude(drifts)
-    print(f"freeze_drift_worst_phase = {worst}")
+    count = 0
+    for k in range(4):
+        count += edge_count(t, data[f"v(xphases.p{k})"] - data[f"v(xphases.p{k + 4})"], -0.1, 0.1, start, end)
+    vclk = float(np.median(data["v(vclk)"]))
+    return count + edge_count(t, data["v(phi0)"], 0.3 * vclk, 0.7 * vclk, start, end)
+
+
+def freeze_run(corner, lock, state):
+    """One standby from one counter state: hold drift, counter edges and the wake's first current."""
+    plan = Standby(lock["first_fall"], state)
+    name = f"freeze{state}"
+    control = (f"{transient(plan.stop, FREEZE_SPAN / FREEZE_STEPS)}\n"
+               f"wrdata {name}.txt {vectors(detail=False)} {counter_vectors()} i(vout)")
+    # Long steps serve once the tank has stopped, and a grid keeps them short while it runs.
+    grid = step_grid([(0.0, plan.quiet), (plan.wake, plan.stop)], MAX_STEP)
+    text = deck(corner, name, control, lock["ref_delay"], tank_on=plan.tank_on(), controls=plan.controls(),
+                ics=initial_conditions(lock), extra=[grid])
+    spice.run(text, name, timeout_s=10 * 60)
+    data = spice.read_wrdata(corner["dir"] / name / f"{name}.txt")
+    t = data["time"]
+    half = float(np.median(data["v(vclk)"])) / 2
+    if crossings(t, data["v(phi0)"], half, "fall", plan.freeze - FREEZE_LEAD_CYCLES * PERIOD).size < 1:
+        raise MeasureError(f"{name}: the clock did not run ahead of freeze")
+    drifts = {k: drift(t, data[f"v({hold_node(k)})"], plan.quiet, FREEZE_SPAN) for k in PHASES}
+    edges_after = counter_edges(data, plan.stopped, plan.wake)
+    before = window_mean(t, data["i(vout)"], plan.freeze - PERIOD, plan.freeze)
+    after = window_mean(t, data["i(vout)"], plan.wake_fall, plan.wake_fall + PERIOD)
+    return drifts, edges_after, before, after
+
+
+def standby_runs(corner, lock):
+    """Freeze drift, counter edges and wake current from each of the eight counter states."""
+    worst_drift, edges, wake_change = {}, {}, {}
+    for state in range(FREEZE_STATES):
+        before_cpu = cpu_seconds()
+        drifts, edges[state], before, after = freeze_run(corner, lock, state)
+        phase, worst_drift[state] = largest_magnitude(drifts)
+        wake_change[state] = after - before
+        print(f"freeze{state}_cpu_s = {cpu_seconds() - before_cpu:.1f}", flush=True)
+        print(f"freeze{state}_drift_mv = " + " ".join(f"{k}:{v * 1e3:.3f}" for k, v in drifts.items()))
+        print(f"freeze{state}_drift_max_mv = {worst_drift[state] * 1e3:.3f} (phase {phase})")
+        print(f"freeze{state}_counter_edges = {edges[state]}")
+        print(f"freeze{state}_pump_before_ua = {before * 1e6:.3f}")
+        print(f"freeze{state}_wake_pump_ua = {after * 1e6:.3f}")
+        print(f"freeze{state}_wake_change_ua = {(after - before) * 1e6:.3f}", flush=True)
+    state, value = largest_magnitude(worst_drift)
+    print(f"freeze_drift_worst_state = {state}")
     print(f"freeze_drift_max_mv = {value * 1e3:.3f}")
+    state, count = most_edges(edges)
+    print(f"counter_edges_worst_state = {state}")
+    print(f"counter_edges_max = {count}")
+    state, change = largest_magnitude(wake_change)
+    print(f"wake_change_worst_state = {state}")
+    print(f"wake_change_max_ua = {change * 1e6:.3f}")
 
 
 def nominal(corner, lock, workers, step_ps, locked):
@@ -492,14 +587,17 @@ def nominal(corner, lock, workers, step_ps, locked):
         print(f"sample{k}_late_ps = {late * 1e12:.2f}")
         print(f"amplitude{k}_mv = {amplitude * 1e3:.1f}")
         print(f"settle{k}_cycles = {settle[k]}")
-    weights, errors, worst, error = weight_errors(gains)
+    weights, errors = weight_errors(gains)
+    worst, error = worst_weight_error(errors)
+    slowest, cycles = worst_settling(settle)
     for k in PHASES:
         print(f"weight{k} = {weights[k]:.4f}")
         print(f"weight_error{k}_pct = {errors[k]:.2f}")
     print(f"gain_sum_ua_per_ps = {sum(gains.values()):.4f}")
     print(f"weight_error_worst_phase = {worst}")
-    print(f"weight_error_max_pct = {abs(error):.2f}")
-    print(f"settle_cycles = {max(settle.values())}")
+    print(f"weight_error_max_pct = {error:.2f}")
+    print(f"settle_worst_phase = {slowest}")
+    print(f"settle_cycles = {cycles}")
 
     # pump current against phase error
     kpd = local_slope(phases * 1e12, currents * 1e6, span, locked * 1e12)
@@ -508,7 +606,7 @@ def nominal(corner, lock, workers, step_ps, locked):
     for phase, current in zip(grid, periodic_resample(phases, currents, grid * 1e-12)):
         print(f"pump_ua_{'m' if phase < 0 else 'p'}{abs(phase):03d} = {current * 1e6:.2f}")
 
-    freeze_run(corner, lock)
+    standby_runs(corner, lock)
 
 
 def main():

@@ -70,8 +70,7 @@ def weight_errors(gains):
     ideal contribution of phase k is the pivot's times cos(k pi/4) squared,
     because the sampler's slope and the pump's weight both follow the
     cosine. Each error is in percent of the path's own ideal contribution.
-    Returns the effective weights (ideal cos(k pi/4)), the errors, and the
-    phase and error of the worst.
+    Returns the effective weights (ideal cos(k pi/4)) and the errors.
     """
     if 0 not in gains:
         raise MeasureError("no pivot gain to refer the weights to")
@@ -85,8 +84,64 @@ def weight_errors(gains):
             raise MeasureError(f"the gain of phase {phase} is not finite")
         weights[phase] = gain / (pivot * ideal)
         errors[phase] = 100 * (gain / (pivot * ideal * ideal) - 1)
-    worst = max(errors, key=lambda phase: abs(errors[phase]))
-    return weights, errors, worst, errors[worst]
+    return weights, errors
+
+
+def _checked_figures(figures, what):
+    if not figures:
+        raise MeasureError(f"no {what} to compare")
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"the {what} of {name} is {value}")
+
+
+def worst_weight_error(errors):
+    """Phase and magnitude of the largest weight error, in percent."""
+    _checked_figures(errors, "weight errors")
+    phase = max(errors, key=lambda key: abs(errors[key]))
+    return phase, abs(errors[phase])
+
+
+def worst_settling(cycles):
+    """Phase and count of the slowest sampler to settle."""
+    _checked_figures(cycles, "settling counts")
+    phase = max(cycles, key=lambda key: cycles[key])
+    return phase, cycles[phase]
+
+
+def most_edges(counts):
+    """Counter state and count of the run with the most counter edges after the tank stopped."""
+    _checked_figures(counts, "edge counts")
+    if any(value < 0 for value in counts.values()):
+        raise MeasureError("a negative edge count")
+    state = max(counts, key=lambda key: counts[key])
+    return state, counts[state]
+
+
+def edge_count(t, v, low, high, start, end):
+    """Swings of v from below low to above high or back, from start to end.
+
+    The two levels give hysteresis, so a node resting near one threshold
+    counts no edges from numerical noise.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1 or t.size < 2:
+        raise MeasureError("time and value shapes differ or hold fewer than two samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("samples that are not finite")
+    if not high > low:
+        raise MeasureError(f"upper level {high} is not above lower level {low}")
+    if not end > start or start < t[0] or end > t[-1]:
+        raise MeasureError(f"{start:.4e} s to {end:.4e} s lies outside the waveform")
+    inside = v[(t >= start) & (t <= end)]
+    state, count = None, 0
+    for value in inside:
+        now = "high" if value > high else "low" if value < low else state
+        if state is not None and now != state:
+            count += 1
+        state = now
+    return count
 
 
 def drift(t, v, start, span):
@@ -102,14 +157,19 @@ def drift(t, v, start, span):
     return float(np.interp(start + span, t, v) - np.interp(start, t, v))
 
 
-def step_grid(until, step):
-    """A source line whose pwl corners every step up to until keep ngspice's steps that short.
+def step_grid(spans, step):
+    """A source line whose pwl corners every step through each span keep ngspice's steps that short.
 
     ngspice lands a time point on every corner of a pwl source, so a run whose largest step
     is long for a quiet span still follows the tank while it runs.
     """
-    if not (until > 0 and step > 0) or until / step > 100000:
-        raise MeasureError(f"no step grid for {until} s in steps of {step} s")
-    count = int(math.ceil(until / step))
-    corners = " ".join(f"{k * step * 1e9:.6f}n {1e-3 * (k % 2):g}" for k in range(count + 1))
+    times = []
+    for start, end in spans:
+        if not (end > start >= 0 and step > 0) or (times and start <= times[-1]):
+            raise MeasureError(f"no step grid from {start} s to {end} s in steps of {step} s")
+        count = int(math.ceil((end - start) / step))
+        times += [start + k * step for k in range(count + 1)]
+    if not times or len(times) > 100000:
+        raise MeasureError(f"a step grid of {len(times)} corners")
+    corners = " ".join(f"{time * 1e9:.6f}n {1e-3 * (k % 2):g}" for k, time in enumerate(times))
     return f"vgrid grid 0 pwl({corners})\nrgrid grid 0 1g"

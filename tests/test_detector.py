@@ -58,6 +58,16 @@ def test_local_slope_of_a_sine():
     assert detector.local_slope(x, y, 55) == pytest.approx(2.356, rel=1e-3)
 
 
+
+def test_local_slope_away_from_zero():
+    print("slope of a bent curve at 12 ps and of a sine at 100 ps")
+    x = np.arange(-400, 401, 25) + 3.0
+    bent = 2.0 * x + 0.02 * x ** 2
+    assert detector.local_slope(x, bent, 80, 12.0) == pytest.approx(2.48, rel=1e-6)
+    sine = 300 * np.sin(2 * math.pi * x / 800)
+    expected = 2 * math.pi * 300 / 800 * math.cos(2 * math.pi * 100 / 800)
+    assert detector.local_slope(x, sine, 55, 100.0) == pytest.approx(expected, rel=2e-3)
+
 def test_local_slope_needs_points_on_both_sides():
     print("refusing a slope from one side or too few points")
     x = np.arange(0, 200, 25.0)
