@@ -32,10 +32,11 @@ STEPS_PER_PERIOD = 128
 MAX_STEP = PERIOD / STEPS_PER_PERIOD
 
 # counter restart, ns, and the short run's look for phi0's first fall
-# The look spans two reference periods after the restart, because phi0 first falls six tank
-# periods plus the counter's and converter's delays after it, 1.31 ns at the slow corner.
+# phi0 first falls six tank periods plus the counter's and converter's delays after the restart,
+# 1.31 ns at the slow corner. The look may span two reference periods, and it stops at that fall.
 RUN_NS = 0.5
 LOOK_NS = RUN_NS + 2 * PERIOD * 1e9
+PHI0_LEVEL = 0.6
 EDGE = 50e-12
 
 # The clock, not the reference, is moved, because a step in the reference puts a charge on
@@ -70,14 +71,15 @@ SLOPE_SPAN_STEPS = 3.2
 # state, a frozen span, and a wake
 FREEZE_LEAD_CYCLES = 2
 FREEZE_STATES = 8
-LOOP_OFF_AFTER = 0.4e-9
-RUN_OFF_AFTER = 0.4e-9
-CLOCK_OFF_AFTER = 2 * PERIOD
-TANK_FADE = 1e-9
+LOOP_OFF_AFTER = 0.2e-9
+RUN_OFF_AFTER = 0.2e-9
+CLOCK_OFF_AFTER = 0.6e-9
+TANK_FADE = 0.5e-9
 FREEZE_SETTLE = 2e-9
 FREEZE_SPAN = 1e-6
-FREEZE_STEPS = 500
-WAKE_START = 3e-9
+FREEZE_STEPS = 100
+WAKE_START = 1e-9
+GRID_STEP = 4 * MAX_STEP
 RELEASE_AFTER = 0.1e-9
 
 # pump transconductance sweeps, V
@@ -121,10 +123,11 @@ xw_vclk vclk 0 cparasitic c=40f
 vaid aid 0 pwl(0 1 0.1n 1 0.3n 0)
 baid vclk 0 i = (v(vclk) - 1.15)*v(aid)/5
 
-* reference behind 50 ohm and a dc block, delayed by v(ref_delay) in ns
+* reference behind 50 ohm and a dc block, delayed by v(ref_delay) in ns, its amplitude scaled by v(ref_on)
 * It fades in over one period from zero, so the dc block starts and stays charged to vcm.
 vref_delay ref_delay 0 {ref_delay}
-bref ref_source 0 v = {swing}*min(1, time/{fade_in})*sin({ref_omega}*(time - v(ref_delay)*1e-9))
+{ref_on}
+bref ref_source 0 v = {swing}*v(ref_on)*min(1, time/{fade_in})*sin({ref_omega}*(time - v(ref_delay)*1e-9))
 cref_block ref_source ref_block 200p
 rref_source ref_block ref 50
 xref ref vcm ibias_ref vdd 0 ref_input
@@ -190,7 +193,7 @@ def switched(vdd, initial, changes=()):
 
 
 def deck(corner, name, control, ref_delay=0.0, tank_delay="vtank_delay tank_delay 0 0",
-         tank_on="vtank_on tank_on 0 1", controls=None, ics=(), extra=()):
+         tank_on="vtank_on tank_on 0 1", ref_on="vref_on ref_on 0 1", controls=None, ics=(), extra=()):
     """A sampler deck; controls maps a control to its (time, 0 or 1) changes from its usual level."""
     vdd = corner["vdd"]
     changes = {"freeze": (0, ()), "ac_zero": (0, ()), "loop_on": (1, ()), "run": (0, [(RUN_NS * 1e-9, 1)]),
@@ -203,7 +206,7 @@ def deck(corner, name, control, ref_delay=0.0, tank_delay="vtank_delay tank_dela
     body = CIRCUIT.format(
         vdd=vdd, vcc=corner["vcc"], tank_omega=2 * math.pi * TANK_HZ, tank_delay=tank_delay, tank_on=tank_on,
         swing=2 * REF_PEAK, fade_in=PERIOD, ref_omega=2 * math.pi / PERIOD, ref_delay=f"{ref_delay * 1e9:.6f}",
-        vctrl=VCTRL, **levels)
+        ref_on=ref_on, vctrl=VCTRL, **levels)
     lines = [body, *extra]
     lines += [f".ic v({node})={value:.6g}" for node, value in ics]
     # trtol=1, a seventh of ngspice's default truncation tolerance: with the default, the static run
@@ -300,11 +303,13 @@ def prerun(corner):
     and the ac-coupled outputs' operating point."""
     stop = (RUN_NS + 1.0) * 1e-9 + STATIC_LOCK_CYCLES * PERIOD + RAMP_AFTER + PERIOD / 4
     control = "\n".join([
+        f"stop when time > {RUN_NS + 0.1}n when v(phi0) < {PHI0_LEVEL}",
         transient(LOOK_NS * 1e-9),
-        f"meas tran first_fall when v(phi0)=0.6 fall=1 from={RUN_NS + 0.1}n",
+        f"meas tran first_fall when v(phi0)={PHI0_LEVEL} fall=1 from={RUN_NS + 0.1}n",
         f"let ref_delay_ns = (first_fall - {PERIOD:.6e}*floor(first_fall/{PERIOD:.6e} + 0.5))*1e9",
         "print ref_delay_ns",
         "alter vref_delay dc = ref_delay_ns",
+        "delete all",
         transient(stop),
         f"wrdata pre.txt {vectors()}"])
     before = cpu_seconds()
@@ -447,7 +452,8 @@ class Standby:
     """Times of one standby and wake, with freeze state tank periods later than the first."""
 
     def __init__(self, first_fall, state):
-        self.freeze = first_fall + FREEZE_LEAD_CYCLES * PERIOD + state * TANK_PERIOD
+        self.locked = first_fall + FREEZE_LEAD_CYCLES * PERIOD
+        self.freeze = self.locked + state * TANK_PERIOD
         self.loop_off = self.freeze + LOOP_OFF_AFTER
         self.run_off = self.loop_off + RUN_OFF_AFTER
         self.clock_off = self.run_off + CLOCK_OFF_AFTER
@@ -468,6 +474,15 @@ class Standby:
                 "run": [(RUN_NS * 1e-9, 1), (self.run_off, 0), (self.restart, 1)],
                 "osc_on": [(self.clock_off, 0), (self.wake, 1)],
                 "clock_on": [(self.clock_off, 0), (self.wake, 1)]}
+
+    def ref_on(self):
+        # The reference fades out over whole periods once the tank has stopped and is back before
+        # the restart. A running reference limits ngspice's steps to about 80 ps, and the frozen
+        # span would then cost eight minutes a state.
+        points = [(0.0, 1), (self.stopped, 1), (self.stopped + PERIOD, 0), (self.wake, 0),
+                  (self.wake + PERIOD, 1)]
+        text = " ".join(f"{t * 1e9:.6f}n {v}" for t, v in points)
+        return f"vref_on ref_on 0 pwl({text})"
 
     def tank_on(self):
         points = [(0.0, 1), (self.clock_off + EDGE, 1), (self.stopped, 0), (self.wake + EDGE, 0),
@@ -497,8 +512,11 @@ def freeze_run(corner, lock, state):
     control = (f"{transient(plan.stop, FREEZE_SPAN / FREEZE_STEPS)}\n"
                f"wrdata {name}.txt {vectors(detail=False)} {counter_vectors()} i(vout)")
     # Long steps serve once the tank has stopped, and a grid keeps them short while it runs.
-    grid = step_grid([(0.0, plan.quiet), (plan.wake, plan.stop)], MAX_STEP)
-    text = deck(corner, name, control, lock["ref_delay"], tank_on=plan.tank_on(), controls=plan.controls(),
+    # ngspice cuts its step to a tenth after each corner, so a corner every four of the turn
+    # runs' steps gives about their density.
+    grid = step_grid([(0.0, plan.stopped), (plan.wake, plan.stop)], GRID_STEP)
+    text = deck(corner, name, control, lock["ref_delay"], tank_on=plan.tank_on(), ref_on=plan.ref_on(),
+                controls=plan.controls(),
                 ics=initial_conditions(lock), extra=[grid])
     spice.run(text, name, timeout_s=10 * 60)
     data = spice.read_wrdata(corner["dir"] / name / f"{name}.txt")
@@ -508,7 +526,7 @@ def freeze_run(corner, lock, state):
         raise MeasureError(f"{name}: the clock did not run ahead of freeze")
     drifts = {k: drift(t, data[f"v({hold_node(k)})"], plan.quiet, FREEZE_SPAN) for k in PHASES}
     edges_after = counter_edges(data, plan.stopped, plan.wake)
-    before = window_mean(t, data["i(vout)"], plan.freeze - PERIOD, plan.freeze)
+    before = window_mean(t, data["i(vout)"], plan.locked - PERIOD, plan.locked)
     after = window_mean(t, data["i(vout)"], plan.wake_fall, plan.wake_fall + PERIOD)
     return drifts, edges_after, before, after
 
