@@ -193,7 +193,7 @@ def switched(vdd, initial, changes=()):
 
 
 def deck(corner, name, control, ref_delay=0.0, tank_delay="vtank_delay tank_delay 0 0",
-         tank_on="vtank_on tank_on 0 1", ref_on="vref_on ref_on 0 1", controls=None, ics=(), extra=()):
+         tank_on="vtank_on tank_on 0 1", ref_on="vref_on ref_on 0 1", controls=None, ics=(), extra=(), method="trap"):
     """A sampler deck; controls maps a control to its (time, 0 or 1) changes from its usual level."""
     vdd = corner["vdd"]
     changes = {"freeze": (0, ()), "ac_zero": (0, ()), "loop_on": (1, ()), "run": (0, [(RUN_NS * 1e-9, 1)]),
@@ -211,7 +211,7 @@ def deck(corner, name, control, ref_delay=0.0, tank_delay="vtank_delay tank_dela
     lines += [f".ic v({node})={value:.6g}" for node, value in ics]
     # trtol=1, a seventh of ngspice's default truncation tolerance: with the default, the static run
     # of mismatch sample 9 ended in a time step too small at the typical corner 0.7 ns in.
-    lines += [".option method=trap trtol=1", ".control", spice.WRDATA_SETUP, control, ".endc"]
+    lines += [f".option method={method} trtol=1", ".control", spice.WRDATA_SETUP, control, ".endc"]
     return spice.deck(f"girdclk sampler {name}", "\n".join(lines), ("johnson_counter", "phase_array"))
 
 
@@ -512,11 +512,11 @@ def freeze_run(corner, lock, state):
     control = (f"{transient(plan.stop, FREEZE_SPAN / FREEZE_STEPS)}\n"
                f"wrdata {name}.txt {vectors(detail=False)} {counter_vectors()} i(vout)")
     # Long steps serve once the tank has stopped, and a grid keeps them short while it runs.
-    # ngspice cuts its step to a tenth after each corner, so a corner every four of the turn
-    # runs' steps gives about their density.
     grid = step_grid([(0.0, plan.stopped), (plan.wake, plan.stop)], GRID_STEP)
+    # gear, because with trap the slow corner's wake ended in a time step too small at the bias
+    # block's PTAT pair
     text = deck(corner, name, control, lock["ref_delay"], tank_on=plan.tank_on(), ref_on=plan.ref_on(),
-                controls=plan.controls(),
+                controls=plan.controls(), method="gear",
                 ics=initial_conditions(lock), extra=[grid])
     spice.run(text, name, timeout_s=10 * 60)
     data = spice.read_wrdata(corner["dir"] / name / f"{name}.txt")
