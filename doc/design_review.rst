@@ -482,3 +482,143 @@ CI run. The figures in the last column are from the schematic.
        set, and each bench's minutes are at least twice its time in a whole
        CI run.
      - Each bench's time in the README's CI table.
+
+Review of standby, the lock point and pushing
+---------------------------------------------
+
+The blocks added for supply rejection and tuning were read with the whole
+deck, the benches and the pending list, and the typical loop's waveforms from a
+clean-clone CI run were read cycle by cycle. The revised plan was then read by
+a second reviewer, whose faults are U10 to U12. U13 comes from the oscillator
+bench's circuit run by hand with a sine on vcc. The figures are from the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - ac_zero had no circuit, so the static run divided by the whole
+       detector's gain after four cycles (0.61 to 1.02 uA/ps), not the
+       pivot's own, and understated the static error 1.6 to 2.7 times. The
+       whole deck settled 17.6 ps early at typ with no mismatch.
+     - high
+     - ac_zero holds each ac-coupled output at vcm through a switch, and the
+       static run divides by the pivot path's own dc gain. The pivot's gate
+       chain is trimmed so that the nominal lock point falls on the crossing.
+     - Sampler bench static run with ac_zero held, divided by the pivot path's
+       own gain (``static_phase``, 20 samples). The trim is not made
+       (``lock_point_trim`` in ``signoff/pending``).
+   * - U2
+     - Standby gated neither the counter nor the converters, and once the
+       tank stopped the counter oscillated by itself at about 1.2 ns. The
+       counter's reset also shifts zeros in, so from three of its eight states
+       phases 3 to 5 sample one to three periods early before it halts.
+     - high
+     - A thick-oxide switch in series with each latch's tail and the
+       buffer's, the converters' tail reference cut by clock_on, and freeze
+       opening both switches of every sampler. Standby is entered as freeze,
+       then the pumps off, then run low, then the oscillator and clock path
+       off.
+     - Sampler bench freeze decks from each of the eight counter states
+       (``sampler_counter_edges``, ``sampler_freeze_drift``, the pump's
+       current at wake). Standby bench (``standby_power``,
+       ``standby_oxide``). ``sampler_freeze_drift`` is not met and
+       listed.
+   * - U3
+     - The error left at the chosen tracking code was arithmetic from the
+       oscillator bench's gain, printed as if simulated.
+     - medium
+     - The loop bench prints it as a prediction. Pull-in from a half band
+       step and from a window edge belongs to the fitted model.
+     - Loop bench prints ``preset_error_predicted_mhz`` and says it is a
+       prediction. Model cases: *planned*.
+   * - U4
+     - With the window at mid-range ± 0.1 V, a restart at the window's edge
+       drives vctrl past the pump's compliance.
+     - medium
+     - The window is mid-range ± 45 mV.
+     - Tuning bench ``tuning_window_edges`` at the new edges. The pump's clip
+       and the jump: *planned* (``pump_saturation``).
+   * - U5
+     - A restart put phase 0 -345 ps from its crossing at fast, 55 ps from
+       the detector's turnover.
+     - medium
+     - The restart path's corner spread is cut so that phi0 lands within
+       ±250 ps, the tank's phase included.
+     - Helper bench ``helper_restart`` at four tank phases 25 ps apart. Not met
+       and listed, with five attempts in ``doc/failures.rst``.
+   * - U6
+     - Several figures in the README and the pending list were from older
+       runs or measured something else (the HBT count, Vce against one
+       rating, the restart figures, the bandwidth of the doubled Kvco).
+     - medium
+     - Each figure names the run that made it and what it measures.
+     - Loop bench prints the largest Vce of each HBT family against its own
+       rating, and the clock bench times the track switch's opening.
+       README and ``signoff/pending`` name their runs.
+   * - U7
+     - vpreset did not settle within 2 us at slow and -40 C, limited by the
+       loop filter's preset switch.
+     - medium
+     - A wider preset switch, with a settling row of at most 1 us.
+     - Tuning bench ``tuning_preset_settling`` at every corner, once at slow
+       and -40 C.
+   * - U8
+     - vcc moved the sampling instants by 33.5 ps/V at typ, because the
+       open-loop follower passed about 0.05 V/V of vcc to vclk.
+     - medium
+     - An error amplifier in ``clock_regulator`` gives about 40 dB of dc
+       rejection.
+     - Clock bench ``clock_vcc_sensitivity``, not met and listed: with the
+       regulator closed, vcc reaches vclk at about -48 dB at dc, and the
+       rest comes from the counter's and converters' own levels on vcc.
+   * - U9
+     - vclk fell 54 mV within 6 ns when the counter started and crept 8 mV
+       more, so the lock point crept after it had settled and every wake
+       repeats the step.
+     - high
+     - The regulator's error amplifier brings vclk within 1 mV of its final
+       value 20 ns after the counter starts.
+     - Clock wake bench ``clock_restart_movement`` and the printed settling of
+       vclk.
+   * - U10
+     - A wake that presets C1 cannot settle in 300 ns, and C1 leaks about
+       0.3 V over 10 ms at 105 C.
+     - high
+     - In standby a unity-gain copy of C1's voltage drives the far side of its
+       open switch, and the helper pump feeds the vctrl side of that switch.
+     - Filter bench ``filter_hold_drift`` (10 ms of standby at each window
+       edge, every corner). Model wake cases: *planned*.
+   * - U11
+     - The band search leaves up to half a band step, so the loop locks
+       outside the ±45 mV window, and the pump's PTAT tails make a restart's
+       jump about 0.30 V at 105 C.
+     - medium
+     - Calibration ends with a search of the tracking code at mid-range. The
+       pump's saturated current gets a limit that does not rise with
+       temperature.
+     - Logic bench and model cases: *planned* (``pump_saturation``,
+       ``band_search_offset``).
+   * - U12
+     - A dummy load switched by clock_on cannot remove U9's step, because the
+       clock path's current is switching current that flows only once the
+       counter toggles.
+     - medium
+     - No dummy load. The error amplifier of U9 answers it.
+     - Clock wake bench, as U9.
+   * - U13
+     - A 20 MHz sine on vcc pushed the oscillator about 360 MHz/V where dc
+       steps read 14, because the ac-coupled bias nodes on the tank follow
+       the tank's common mode above their RC corners.
+     - high
+     - Pushing is measured with 20 mVpp tones at 5, 20, 50 and 200 MHz on each
+       supply, with the real bias block, and the row takes the worst
+       over the tones and the dc steps. No circuit fix is in yet.
+     - Oscillator bench ``pushing_vdd`` and ``pushing_vcc``; ``pushing_vcc`` is
+       not met and listed.

@@ -515,5 +515,185 @@ The sampler prerun missed phi0's first fall at the slow corner
    In the clean-clone CI run of 4b226f2 the sampler bench's prerun at slow
    looked for phi0's first fall in a run that ends at 1.3 ns, and phi0 first
    fell at 1.311 ns, so the bench stopped there. The counter leaves reset
-   later since its reset HBT got an emitter resistor and a wider sink. It is
-   not fixed: the look window must reach past the slow corner's first fall.
+   later since its reset HBT got an emitter resistor and a wider sink. The
+   look now spans up to two reference periods and stops at phi0's first
+   fall, so it costs no more than before (sampler bench, signoff sim, slow,
+   schematic).
+
+Standby, restart and pushing
+----------------------------
+
+A DAC code read low through a failed operating point
+   Code 121 of the vtrack DAC read 16.6 mV low, below code 120, at the
+   typical corner. With KLU the levels deck found no operating point for
+   that code, and ngspice's transient fallback left vtrack's 20 pF at
+   0.42 V, so 0.66 uA through the 800 kOhm low-pass pulled the output down.
+   The circuit's own operating point is right (0.96305 V, one 6.29 mV step
+   above code 120, hand deck with and without KLU). The levels deck now runs
+   without KLU and checks that the low-pass carries no current at each code.
+
+The preset settled slowly through single-finger PMOS switches
+   C1 took 0.76 us at typ and 1.30 us at slow to reach vpreset, and at slow
+   and -40 C the tuning bench stopped. The 2u/4u preset switch was in series
+   with R, and the kit's model gives one 20 um PMOS finger with its well at
+   vdd about three times the resistance of four 5 um devices, up to 29 kOhm
+   at slow and -40 C. Both PMOS switches are now four 5 um devices with their
+   wells on their own terminals, and the preset switch is four times wider.
+   C1 settles in at most 0.874 us (tuning bench, schematic).
+
+C1 leaked through its switch's well and gate
+   With the far side of C1's switch held by the hold buffer, C1 still moved
+   77 mV in 10 ms at 105 C, through the drain junction of the switch's PMOS
+   in a well at vdd (about 0.2 nA). Its well is now on the held side. With
+   the same PMOS's gate at vdd, gate tunnelling moved C1 by 4.8 mV in 10 ms
+   at fast, so the gate now rests on a follower about 0.4 V above C1
+   (filter bench, 1.26 mV at fast, schematic).
+
+No operating point with every enable already in standby
+   The standby deck found no operating point with every enable at its
+   standby level at t = 0, even with vclk held, and an ``.ic`` on
+   ref_detect's hold node also stopped it. The deck now starts in the loop's
+   presetting state, which solves, and enters standby in the plan's order
+   during the transient, so the isolated nodes keep real charge.
+
+A stopped counter read as zero drift
+   ``phase_errors`` dropped reference cycles with no phi0 fall, so a counter
+   that stopped 15 cycles early read 0.000 ps of drift. It now raises on a
+   missing, shared or extra fall.
+
+A converter held low in standby drew current
+   With its tail reference cut and the amplifier output pulled low, each
+   converter drew about 85 uA from vclk through the mirror diode and both
+   pair devices. The output is now held high by a thick-oxide PMOS, and the
+   phase array draws 7.7 uA from vclk in standby (hand deck, typ).
+
+A frozen hold node followed vclk
+   Through the hold PMOS's overlap and the output dummy's channel, a frozen
+   hold node moved by about 79 mV per volt of vclk, and vclk rises 0.1 to
+   0.18 V when the clock path turns off. In freeze the hold PMOS gate is held
+   from vdd and the dummy's gate from vss.
+
+The zero switch was too weak at slow
+   A 4 um ac_zero switch (1.7 kOhm at slow) left the held output 5 to 6 mV
+   below vcm, because each cycle's charge kick did not decay within the
+   cycle. An 8 um, two-finger switch leaves 2 to 3 mV and leaks 0.87 pA at
+   105 C with its dummy, against the pseudo-resistor's 1.74 pA.
+
+Wide buffer tail switches shrank the counter clock
+   Thick-oxide standby switches of 16 um in the buffer's follower tails cut
+   the counter's clock swing by about 15%. They are 6 um, two fingers.
+
+The counter's tail switch delays every phase by 4 ps
+   The thick-oxide switch under each latch's tail moved every sampling
+   instant about 4 ps later (clock bench delay0 72.8 to 76.6 ps, typ), and
+   the shift does not change with the switch's width. All phases move alike,
+   so only the lock point moves.
+
+The dead zone could not read below the sweep's start
+   ``dead_zone`` returned the smallest skew tried even when that skew had
+   already fired, so a dead zone below the sweep's 50 ps start read as
+   50 ps and the margin could not go clearly negative. It now raises unless
+   the sweep brackets the threshold.
+
+The restart path spreads over the corners
+   A restart put phi0 -145, +202 and -375 ps from its crossing (typ, slow,
+   fast, hand deck with the real counter at one tank phase, schematic). The
+   release runs through the squarer, the ref/4 divider's rising path and a
+   kit flip-flop, about 730 ps of CMOS at typ that moves by about 430 ps over
+   the corners, and the counter's own run inverter adds 120 to 228 ps.
+   Releasing from a falling-edge ref/4 pulse through one PMOS stack, with two
+   squarer stages dropped, left 40, 284 and 217 ps on the helper bench, but
+   the pulsed ref/4 made the divider's reset too slow for the tuning bench's
+   reference-lost check at slow, so the original path was restored. Five
+   attempts are listed in ``signoff/pending`` under ``helper_restart``.
+
+Dc steps hid the oscillator's pushing
+   The centre tap is strapped to vcc, so the tank's common mode follows vcc
+   ripple, and every ac-coupled bias node follows it above its RC corner. The
+   tap ladder has no decoupling, so the taps follow from a few MHz up. Dc
+   steps held those nodes and read 14 MHz/V, while 5 to 200 MHz ripple gives
+   about -312 to -387 MHz/V at typ (band 20, hand run of the oscillator
+   bench's ripple deck, schematic). The bench now measures pushing with
+   ripple tones on each supply. A current-fed, decoupled centre tap reached
+   -60 MHz/V at 5 MHz and under 16 MHz/V from 20 to 200 MHz, but it lowered
+   the tank's common mode by about 0.5 V, which put the driver's first pair
+   at 1.81 V of Vce against 1.6 V and the buffer's limiting pair at 2.07 V,
+   so it is not in. The attempts, all at typ on band 20 (hand decks and one
+   oscillator bench run, schematic):
+
+   1. A PMOS source (1725/1 um) feeds most of the core current into the
+      centre tap, 700 ohm from vcc carries the rest, and 30 pF decouples the
+      tap: 32 MHz/V at 200 MHz but 121 at 50 MHz.
+   2. As 1 with 1.2 kOhm, 1.5 to 3 pF on each tap of the ladder, and a local
+      vtrack node matched to the slices' 3 ns corner: 6.3 MHz/V at 50 MHz,
+      12.8 at 200 and 40.7 at 20.
+   3. As 2 with 45 pF on the centre tap: -60.4, 12.4, 8.3 and 15.7 MHz/V at
+      5, 20, 50 and 200 MHz (oscillator bench, signoff sim), every other
+      oscillator row met, but the HBT ratings above broken.
+
+A settling bias network read as ripple
+   The first ripple fits of a decoupled tank read 52 MHz/V at 50 MHz when a
+   run without ripple read 54, because the bias network was still settling
+   from the start-up kick. The bench now subtracts the frequency of a run
+   without ripple.
+
+The freeze run timed out
+   With run high and the tails on, the counter ran by itself once the tank
+   stopped, and the 1 us freeze run timed out at typ and fast. The sampler
+   bench now enters standby in the sequencer's order from each of the eight
+   counter states, each a short deck with 10 ns steps over the frozen span,
+   and counts no counter edge once the tank has stopped (signoff sim, typ
+   and slow, schematic).
+
+A running reference slowed the frozen span
+   The 1.25 GHz reference held ngspice to about 80 ps steps over the frozen
+   span, about 8 minutes a state. It now fades out over the frozen span and
+   returns before the wake. A hand run at typ (one state, before freeze had
+   a circuit) read the same drifts within 0.2 mV with the reference on.
+
+Trap stopped the slow corner's wake
+   After 1 us of standby at slow, trap ended in a time step too small at the
+   bias block's PTAT HBT 0.17 ns after the restart, with 10 ns and with 2 ns
+   steps. The freeze decks use gear. The clock bench's wake run, which stops
+   the same way, runs again with gear when trap stops.
+
+The regulator's reference moved with the load
+   The first closed regulator compared vclk with a reference of 94 kOhm
+   source impedance, and the amplifier pair's base current, which moves with
+   the follower's load, moved that reference by about 3 mV with a 130 ns time
+   constant at slow (hand deck). A shunt HBT now holds the reference at about
+   5 kOhm.
+
+An MOS input pair left a static error in the regulator
+   A thick-oxide NMOS input pair removed the base current but left the
+   follower's base current over its small transconductance as an error of
+   33 mV at typ and 106 mV at slow, and its dc rejection of vcc fell to 31 to
+   34 dB. The HBT pair was kept.
+
+The shunt reference peaked near 20 MHz
+   The shunt reference's own loop peaked near 20 MHz, so vcc rejection at
+   20 MHz fell to 17.6 dB at fast. A 1.4 pF capacitor across the 94 kOhm
+   resistor carries the shunt's base at high frequency and restores 33.6 dB
+   (hand deck).
+
+The regulator rings in standby
+   With a 10 uA bleeder the follower's pole sat near 650 kHz in standby, far
+   below the loop's crossover, and the loop rang at 10 MHz. A 40 uA bleeder
+   and 3 kOhm in series with the compensation capacitor reduce the ringing
+   but do not remove it (hand deck). Switching part of the amplifier's tail
+   off in standby damped it but left 3.4 mV 20 ns after run at slow, so it
+   was taken back.
+
+The regulator did not cure the vcc sensitivity
+   With the closed regulator vclk moves only 0.2 mV between the vcc steps
+   (about -48 dB), yet the converters' outputs still move 21 ps/V and the
+   track switches' opening 33.5 ps/V at typ (clock bench, signoff sim,
+   schematic). The sensitivity comes from the counter's and converters' own
+   levels on vcc, not from vclk. This is the fourth attempt on
+   clock_vcc_sensitivity, after the three above, and the row stays listed.
+
+A switch's opening was timed twice in a cycle
+   The clock bench times each track switch's opening where the larger of its
+   two overdrives falls through zero. At slow, phase 3's overdrive touched
+   zero about 156 ps before the real opening, which read 88.8 ps/V of vdd.
+   Only the last opening in each reference cycle is now kept.
