@@ -57,6 +57,7 @@ xw_s4 s4 vss cparasitic c=4f
 xw_s5 s5 vss cparasitic c=4f
 xw_s7 s7 vss cparasitic c=4f
 xw_vctrl vctrl vss cparasitic c=25f
+xw_vctrl_mid vctrl_mid vss cparasitic c=10f
 xw_vpreset vpreset vss cparasitic c=10f
 xw_vtrack vtrack vss cparasitic c=10f
 xw_vclk vclk vss cparasitic c=40f

@@ -42,19 +42,31 @@ be drawn as one block.
 
 The sampling instants must not follow either supply. Every CMOS stage between
 the counter and a sampling switch runs from vclk, about 1.2 V, which
-`clock_regulator` makes from vcc with an npn13G2 follower on a filtered
-two-Vbe reference and about 94 pF of decoupling. The oscillator, counter,
-buffer and tuning references take the bias block's PTAT plus Vbe/R sum on
-vcc, so no vdd path reaches the tank, its taps or the clock path's tails. The
-oscillator's tail is switched off by a thick-oxide device in standby, so its
-gate and filter stay charged and the tank reaches full swing within 10 ns of
-osc_on.
+`clock_regulator` makes from vcc with an npn13G2 follower and about 94 pF
+of decoupling. An HBT error amplifier drives the follower's base, comparing
+vclk with a shunt reference of one Vbe plus a PTAT current over rppd, so vclk
+follows vcc at about -48 dB at dc and recovers within about 20 ns when the
+counter starts. The oscillator, counter, buffer and tuning references take the
+bias block's PTAT plus Vbe/R sum on vcc, so no vdd path reaches the tank, its
+taps or the clock path's tails.
+
+In standby every block that carries the loop's state keeps it. A thick-oxide
+switch in series with each tail turns off the oscillator, the buffer and each
+counter latch, and clock_on cuts each converter's tail reference, while the
+mirror gates stay biased, so the tank reaches full swing within 10 ns of
+osc_on. freeze opens both switches of every sampler, whatever the clocks and
+vclk do, and ac_zero holds each ac-coupled output at vcm. With loop_on and
+preset_on low a follower of C1's own voltage drives the far side of C1's open
+switch, so C1 leaks only through junctions, and the helper pump feeds the
+vctrl side of that switch. The regulator stays on with its bleeder. Standby
+is entered as freeze, then the pumps off, then run low, then osc_on and
+clock_on low.
 
 A tracking varactor of three thick-oxide slices takes vtrack from a 7-bit
 current-steering DAC in `tune_dac`, whose unit current is a ladder tap over
 rppd, through a 10 kHz low-pass. The same ladder, fed by the PTAT plus Vbe/R
 current, gives vpreset (0.625 V, or 0.535 V for the band search) through a
-buffer, and the window edges (0.525 and 0.725 V) for `vctrl_window`, whose
+buffer, and the window edges (0.580 and 0.670 V) for `vctrl_window`, whose
 two comparators watch an RC-isolated copy of vctrl. `ref_detect` pumps on
 ref/4 into an RC and reports a stopped reference with no clock.
 
