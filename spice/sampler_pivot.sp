@@ -4,7 +4,7 @@
 * clock input
 * Every stage from ck to the switch gates runs from vclk, so the sampling instant does not follow vdd.
 xi1n ckb ck vss vss sg13_lv_nmos w=2u l=0.13u $ first of two stages to the NMOS gate
-xi1p ckb ck vclk vclk sg13_lv_pmos w=4u l=0.13u
+xi1p ckb ck vclk vclk sg13_lv_pmos w=10u l=0.13u $ wide, its rising edge times the sampling instant
 
 * freeze drive
 * freeze_b is made on vclk, so the PMOS that it drives sees no gate voltage while freeze is low.
@@ -20,8 +20,8 @@ xtnn tn ckb vss vss sg13_lv_nmos w=12u l=0.13u ng=2 $ strong, its falling edge i
 xtnp tn ckb tnr vclk sg13_lv_pmos w=4u l=0.13u
 xtnc tnc freeze vclk vclk sg13_lv_pmos w=16u l=0.13u $ wide, adds little to the slowed closing edge
 xtnr tnc tnr vss rppd w=1u l=2.6u $ shortened for xtnc, NMOS half still closes about 190 ps after the opposite phase samples
-xdgn ck vclk ckd vss sg13_lv_nmos w=2u l=0.13u $ delay gate in place of the first inverter
-xdgp ck vss ckd vclk sg13_lv_pmos w=4u l=0.13u
+xdgn ck vclk ckd vss sg13_lv_nmos w=5u l=0.13u $ delay gate in place of the first inverter
+xdgp ck vss ckd vclk sg13_lv_pmos w=10u l=0.13u
 xtpn tp ckd tpr vss sg13_lv_nmos w=3u l=0.13u
 xtpr tpr tpc vss rppd w=1u l=1.4u $ PMOS half closes about 130 ps after it
 xtpc tpc freeze_b vss vss sg13_lv_nmos w=8u l=0.13u $ wide, adds little to the slowed closing edge
