@@ -23,6 +23,14 @@ VCTRL_HIGH = 0.95
 KVCO_VCTRL = (0.3, 0.43, 0.56, 0.69, 0.82, 0.95)
 SUPPLY_STEP = 0.05
 PUSH_POINTS = ((MID_BAND, VCTRL_MID),)
+
+# supply ripple
+# Each supply carries all four tones at once for one period of the slowest, 10 mV peak each.
+# The tones are whole multiples of 5 MHz, so their sines are orthogonal over that period,
+# and no sum or difference of two of them lands on a third.
+RIPPLE_TONES = (5e6, 20e6, 50e6, 200e6)
+RIPPLE_AMPLITUDE = 0.01
+RIPPLE_SUPPLIES = ("vcc", "vdd")
 POINTS_PER_DECK = 4
 
 # tracking DAC
@@ -286,6 +294,132 @@ def frequency(band, vctrl, code=TRACK_MID):
     return found[point.key()]["frequency"] / 1e9
 
 
+def supply_chain(name, node, level, rippled):
+    """Source lines that hold node at level, with one series source a tone when it is rippled.
+
+    An ngspice source takes one transient function, so the tones are stacked in series.
+    """
+    if not rippled:
+        return f"v{name} {node} 0 dc {level}"
+    lines = [f"v{name} {node} {name}_tone0 dc {level}"]
+    for i, tone in enumerate(RIPPLE_TONES):
+        below = f"{name}_tone{i + 1}" if i + 1 < len(RIPPLE_TONES) else "0"
+        lines.append(f"v{name}_tone{i} {name}_tone{i} {below} dc 0 sin(0 {RIPPLE_AMPLITUDE} {tone:g} {SETTLE:g})")
+    return "\n".join(lines)
+
+
+def ripple_deck(band, vctrl, vcc, vdd, rippled):
+    """A deck that ripples one supply (or none, for the reference) with every tone at once after the tank settles.
+
+    Band bits and osc_on are logic highs at vdd, so they are wired to vdd and carry its ripple.
+    """
+    if rippled is not None and rippled not in RIPPLE_SUPPLIES:
+        raise ValueError(f"no supply named {rippled!r} to ripple")
+    bands = "\n".join(f"rband{k} band{k} {'vdd' if band >> k & 1 else '0'} 1" for k in range(5))
+    stop = SETTLE + 1 / min(RIPPLE_TONES)
+    body = f"""
+.include "{spice.corner()["header"]}"
+.include "{spice.corner()["netlist"]}"
+.option method=trap
+{supply_chain("vcc", "vcc", vcc, rippled == "vcc")}
+vdco vcc vcc_dco dc 0
+{supply_chain("vdd", "vdd", vdd, rippled == "vdd")}
+rosc osc_on vdd 1
+vctl vctrl 0 dc {vctrl}
+vtrk vtrack 0 dc {track_volts(TRACK_MID)}
+{bands}
+xbench tank_p tank_n vctrl vtrack band0 band1 band2 band3 band4 osc_on vcc_dco vcc vdd 0 dco_bench
+{BENCH_CIRCUIT}
+ikick tank_n tank_p pulse(0 {KICK} 20p 10p 10p 50p 1)
+
+.control
+{spice.WRDATA_SETUP}
+save v(tank_p) v(tank_n)
+tran {STEP} {stop:.6e} 0 {STEP}
+wrdata ripple.txt v(tank_p) v(tank_n)
+.endc
+"""
+    return spice.deck(f"dco bench ripple on {rippled or 'no supply'}", body, header=False)
+
+
+def instant_frequency(t, v, t_start, t_end):
+    """Instantaneous frequency of v from its rising zero crossings between t_start and t_end."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 3:
+        raise MeasureError("a frequency record needs equal time and value arrays")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) <= 0):
+        raise MeasureError("a frequency record needs finite samples in rising time")
+    if t[-1] < t_end * (1 - 1e-9):
+        raise MeasureError(f"the record ends {(t_end - t[-1]) * 1e9:.2f} ns before a whole ripple period")
+    rises = measure.crossings(t, v, 0.0, "rise", t_start)
+    rises = rises[rises <= t_end]
+    if rises.size < 3:
+        raise MeasureError(f"{rises.size} tank periods in the ripple window")
+    return (rises[1:] + rises[:-1]) / 2, 1 / np.diff(rises)
+
+
+def ripple_gains(t, v, t_start, tones, amplitude, reference=None):
+    """Pushing at each ripple tone in MHz/V, with its phase against the supply in degrees.
+
+    The tones are sines of the given peak amplitude that start at t_start. A sine
+    and a cosine of each tone, a constant and a slope are fitted to the
+    instantaneous frequency of v over one period of the slowest tone. The bias
+    network still settles from the kick then, so reference, the (t, v) of the
+    same run without ripple, is subtracted first when given. A signed figure
+    keeps the sign of the part in phase with the supply, so a frequency that
+    falls as the supply rises reads negative.
+    """
+    tones = np.asarray(tones, dtype=float)
+    if tones.ndim != 1 or tones.size == 0 or not np.all(np.isfinite(tones)) or np.any(tones <= 0):
+        raise MeasureError("ripple needs positive tone frequencies")
+    if np.unique(tones).size != tones.size:
+        raise MeasureError("ripple tones must differ")
+    if not amplitude > 0:
+        raise MeasureError("the ripple amplitude must be positive")
+    t_end = t_start + 1 / np.min(tones)
+    middle, instant = instant_frequency(t, v, t_start, t_end)
+    # Ask for ten samples a period of the fastest tone, at least.
+    least = int(10 * np.max(tones) / np.min(tones)) + 2
+    if middle.size < least:
+        raise MeasureError(f"{middle.size} tank periods in the ripple window, fewer than {least}")
+    if reference is not None:
+        ref_middle, ref_instant = instant_frequency(*reference, t_start, t_end)
+        if ref_middle.size < least or abs(np.median(ref_instant) / np.median(instant) - 1) > 0.01:
+            raise MeasureError("the reference run does not match the rippled one")
+        instant = instant - np.interp(middle, ref_middle, ref_instant)
+    since = middle - t_start
+    columns = [np.ones_like(since), since - np.mean(since)]
+    for tone in tones:
+        columns += [np.sin(2 * np.pi * tone * since), np.cos(2 * np.pi * tone * since)]
+    fit, *_ = np.linalg.lstsq(np.column_stack(columns), instant, rcond=None)
+    gains = {}
+    for i, tone in enumerate(tones):
+        in_phase, quadrature = fit[2 + 2 * i], fit[3 + 2 * i]
+        size = float(np.hypot(in_phase, quadrature) / amplitude / 1e6)
+        gains[float(tone)] = (size if in_phase >= 0 else -size,
+                              float(np.degrees(np.arctan2(quadrature, in_phase))))
+    return gains
+
+
+def tank_record(path):
+    waves = spice.read_wrdata(path)
+    try:
+        tank = waves["v(tank_p)"] - waves["v(tank_n)"]
+    except KeyError as missing:
+        raise MeasureError(f"{path}: no waveform {missing}") from None
+    window = waves["time"] >= SETTLE
+    swing = float(np.max(tank[window]) - np.min(tank[window]))
+    if swing < LEAST_SWING:
+        raise MeasureError(f"{path}: tank swing {swing * 1e3:.0f} mVpp, the oscillator did not start")
+    return waves["time"], tank
+
+
+def measure_ripple(path, reference_path, tones=RIPPLE_TONES, amplitude=RIPPLE_AMPLITUDE):
+    """Gains at each tone of one rippled run, against the run without ripple."""
+    return ripple_gains(*tank_record(path), SETTLE, tones, amplitude, reference=tank_record(reference_path))
+
+
 def startup_deck(nets, vcc, vdd, vctrl):
     """A deck that holds the oscillator in standby, then enables it once."""
     saved = " ".join(f"v({net})" for net in nets) + " v(osc_on)"
@@ -390,6 +524,30 @@ def worst_magnitude(values):
     if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
         raise MeasureError("no finite values to pick the worst from")
     return float(values[int(np.argmax(np.abs(values)))])
+
+
+def largest_of(records, key):
+    """The record whose figure under key is largest."""
+    return _pick(records, key, max)
+
+
+def smallest_of(records, key):
+    """The record whose figure under key is smallest."""
+    return _pick(records, key, min)
+
+
+def _pick(records, key, choose):
+    records = list(records)
+    if not records:
+        raise MeasureError(f"no records to pick the {key} from")
+    for record in records:
+        try:
+            value = float(record[key])
+        except KeyError:
+            raise MeasureError(f"a record has no {key}") from None
+        if not np.isfinite(value):
+            raise MeasureError(f"a record's {key} is {value}")
+    return choose(records, key=lambda record: float(record[key]))
 
 
 def tracking(vtrack, frequencies, mid, step):
@@ -506,12 +664,18 @@ def kvco_profile(vctrl, frequencies):
     frequencies = np.asarray(frequencies, dtype=float)
     if vctrl.ndim != 1 or vctrl.shape != frequencies.shape or vctrl.size < 3:
         raise MeasureError("Kvco needs at least three points of vctrl and frequency")
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(frequencies))):
+        raise MeasureError("Kvco points that are not finite")
     if np.any(np.diff(vctrl) <= 0):
         raise MeasureError("vctrl points must rise")
     mean = (frequencies[-1] - frequencies[0]) / (vctrl[-1] - vctrl[0])
     if not mean > 0:
         raise MeasureError("frequency does not rise with vctrl")
     segments = np.diff(frequencies) / np.diff(vctrl)
+    # A segment that falls turns the loop's feedback over there, so it is no spread to report.
+    if np.any(segments <= 0):
+        raise MeasureError(f"frequency falls with vctrl between {vctrl[int(np.argmin(segments))]:.3f} V "
+                           "and the next point")
     spread = float(np.max(np.abs(segments - mean)) / mean * 100)
     return float(mean), spread
 
@@ -570,15 +734,30 @@ def main():
     print(f"tracking step from the steepest segment times {TRACK_STEP * 1e3:.2f} mV, "
           "not from single codes", flush=True)
 
-    # Pushing with the real bias block
+    # Pushing by dc steps, which stand for 1 MHz and below
     push_vcc, push_vdd = [], []
     for band, vctrl in PUSH_POINTS:
         push_vcc.append(pushing(f_mhz(band, vctrl, vcc + SUPPLY_STEP), f_mhz(band, vctrl, vcc - SUPPLY_STEP),
                                 SUPPLY_STEP))
         push_vdd.append(pushing(f_mhz(band, vctrl, vcc, vdd + SUPPLY_STEP), f_mhz(band, vctrl, vcc, vdd - SUPPLY_STEP),
                                 SUPPLY_STEP))
-        print(f"pushing at band {band}, vctrl {vctrl} V: vcc {push_vcc[-1]:.2f} MHz/V, "
+        print(f"dc pushing at band {band}, vctrl {vctrl} V: vcc {push_vcc[-1]:.2f} MHz/V, "
               f"vdd {push_vdd[-1]:.2f} MHz/V", flush=True)
+
+    # Pushing by ripple at the band nearest the target, with the real bias block
+    ripple_band = int(np.argmin(np.abs((np.array(low) + np.array(high)) / 2 - TARGET_MHZ)))
+    spice.run(ripple_deck(ripple_band, VCTRL_MID, vcc, vdd, None), "ripple_none")
+    ripple = {}
+    for supply in RIPPLE_SUPPLIES:
+        name = f"ripple_{supply}"
+        spice.run(ripple_deck(ripple_band, VCTRL_MID, vcc, vdd, supply), name)
+        ripple[supply] = measure_ripple(where["dir"] / name / "ripple.txt",
+                                        where["dir"] / "ripple_none" / "ripple.txt")
+        print(f"ripple on {supply} at band {ripple_band}, vctrl {VCTRL_MID} V: " + ", ".join(
+            f"{tone / 1e6:g} MHz {gain:.2f} MHz/V at {phase:.0f} deg"
+            for tone, (gain, phase) in ripple[supply].items()), flush=True)
+    push_vcc += [gain for gain, _ in ripple["vcc"].values()]
+    push_vdd += [gain for gain, _ in ripple["vdd"].values()]
     worst_vcc = worst_magnitude(push_vcc)
     worst_vdd = worst_magnitude(push_vdd)
 
@@ -589,7 +768,7 @@ def main():
     print(f"start-up to {START_FRACTION:.0%} of {start['swing'] * 1e3:.0f} mVpp", flush=True)
 
     # Drift between the extremes, both ways
-    start_band = int(np.argmin(np.abs((np.array(low) + np.array(high)) / 2 - TARGET_MHZ)))
+    start_band = ripple_band
     # Each drift step is a single deck, so two directions at once never exceed two ngspice runs.
     jobs = {"cold_to_hot": (COLD, HOT), "hot_to_cold": (HOT, COLD)}
     with ThreadPoolExecutor(max_workers=min(2, spice.workers())) as pool:
@@ -601,12 +780,12 @@ def main():
         print(f"drift {name.replace('_', ' ')}: band {found['band']} at {found['calibrated']:.1f} MHz, "
               f"code near {code:.0f}, then reach {found['low']:.1f} to {found['high']:.1f} MHz, "
               f"margin {found['margin']:.1f} MHz", flush=True)
-    margin = min(found["margin"] for found in drifts.values())
+    margin = smallest_of(drifts.values(), "margin")["margin"]
 
     # Stress and operating point
-    worst = max(results.values(), key=lambda r: r["vce"])
+    worst = largest_of(results.values(), "vce")
     print(f"largest Vce in {worst['vce_device']}", flush=True)
-    stressed = max(list(results.values()) + [start], key=lambda r: r["oxide"])
+    stressed = largest_of(list(results.values()) + [start], "oxide")
     print(f"largest thin-oxide stress in {stressed['oxide_device']}", flush=True)
     centre = results[nominal.key()]
     print(f"ngspice CPU {cpu_minutes():.2f} min for the whole bench", flush=True)
@@ -618,6 +797,9 @@ def main():
     print(f"kvco_spread_pct = {spread:.2f}")
     print(f"pushing_vcc_mhz_per_v = {worst_vcc:.2f}")
     print(f"pushing_vdd_mhz_per_v = {worst_vdd:.2f}")
+    for supply in RIPPLE_SUPPLIES:
+        for tone, (gain, _) in ripple[supply].items():
+            print(f"ripple_{supply}_{tone / 1e6:g}mhz_mhz_per_v = {gain:.2f}")
     print(f"push_vcc_max_mhzv = {abs(worst_vcc):.2f}")
     print(f"push_vdd_max_mhzv = {abs(worst_vdd):.2f}")
     print(f"oxide_max_v = {stressed['oxide']:.3f}")

@@ -325,3 +325,166 @@ def test_points_of_one_deck_share_a_temperature():
     points = [dco.Point(16, 0.625, 2.5, 1.2, temp=-40.0), dco.Point(16, 0.625, 2.5, 1.2, temp=105.0)]
     with pytest.raises(ValueError):
         dco.deck_text(points, ["tank_p"], "mixed")
+
+
+def modulated_tank(gains, phases=None, stop=None, step=2e-12, carrier=10e9, t_start=1.5e-9):
+    """A tank whose frequency follows each ripple tone with a known gain in MHz/V and phase."""
+    tones = dco.RIPPLE_TONES
+    phases = phases or [0.0] * len(tones)
+    stop = stop or t_start + 1 / min(tones)
+    t = np.arange(0.0, stop + step / 2, step)
+    since = np.clip(t - t_start, 0.0, None)
+    phase = carrier * t
+    for tone, gain, shift in zip(tones, gains, phases):
+        peak = gain * 1e6 * dco.RIPPLE_AMPLITUDE
+        shift = np.radians(shift)
+        phase = phase + peak / (2 * np.pi * tone) * (np.cos(shift) - np.cos(2 * np.pi * tone * since + shift))
+    return t, 0.9 * np.sin(2 * np.pi * phase)
+
+
+def test_ripple_gains_of_a_known_tank():
+    print("-360, 40, 25 and -12 MHz/V at 5, 20, 50 and 200 MHz come back with their signs")
+    gains = [-360.0, 40.0, 25.0, -12.0]
+    t, v = modulated_tank(gains)
+    found = dco.ripple_gains(t, v, 1.5e-9, dco.RIPPLE_TONES, dco.RIPPLE_AMPLITUDE)
+    for tone, gain in zip(dco.RIPPLE_TONES, gains):
+        assert found[tone][0] == pytest.approx(gain, rel=0.03, abs=0.5)
+    assert abs(found[5e6][1]) == pytest.approx(180.0, abs=3.0)
+    assert found[20e6][1] == pytest.approx(0.0, abs=3.0)
+
+
+def test_ripple_gains_keep_the_phase_and_the_amplitude():
+    print("a lag of 60 degrees reads as such, and half the amplitude doubles the gain")
+    t, v = modulated_tank([80.0, 0.0, 0.0, 0.0], phases=[-60.0, 0, 0, 0])
+    found = dco.ripple_gains(t, v, 1.5e-9, dco.RIPPLE_TONES, dco.RIPPLE_AMPLITUDE)
+    assert found[5e6][0] == pytest.approx(80.0, rel=0.03)
+    assert found[5e6][1] == pytest.approx(-60.0, abs=3.0)
+    assert abs(found[200e6][0]) < 1.0
+    halved = dco.ripple_gains(t, v, 1.5e-9, dco.RIPPLE_TONES, dco.RIPPLE_AMPLITUDE / 2)
+    assert halved[5e6][0] == pytest.approx(160.0, rel=0.03)
+
+
+def test_ripple_gains_refuse_missing_or_garbled_input():
+    print("a short record, a dead tank, NaN samples or bad tones must fail")
+    t, v = modulated_tank([100.0, 0.0, 0.0, 0.0])
+    with pytest.raises(MeasureError, match="before a whole ripple period"):
+        dco.ripple_gains(t[: t.size // 2], v[: t.size // 2], 1.5e-9, dco.RIPPLE_TONES, 0.01)
+    with pytest.raises(MeasureError):
+        dco.ripple_gains(t, np.zeros_like(v), 1.5e-9, dco.RIPPLE_TONES, 0.01)
+    garbled = v.copy()
+    garbled[1000] = np.nan
+    with pytest.raises(MeasureError):
+        dco.ripple_gains(t, garbled, 1.5e-9, dco.RIPPLE_TONES, 0.01)
+    with pytest.raises(MeasureError):
+        dco.ripple_gains(t, v, 1.5e-9, (5e6, 5e6), 0.01)
+    with pytest.raises(MeasureError):
+        dco.ripple_gains(t, v, 1.5e-9, (), 0.01)
+    with pytest.raises(MeasureError):
+        dco.ripple_gains(t, v, 1.5e-9, dco.RIPPLE_TONES, 0.0)
+
+
+def settling_tank(gains, drift=4e6, tau=40e-9):
+    """A modulated tank whose frequency also settles by drift with time constant tau."""
+    t, _ = modulated_tank([0.0] * len(dco.RIPPLE_TONES))
+    t_start = 1.5e-9
+    since = np.clip(t - t_start, 0.0, None)
+    phase = 10e9 * t - drift * tau * (1 - np.exp(-since / tau)) + drift * since
+    for tone, gain in zip(dco.RIPPLE_TONES, gains):
+        peak = gain * 1e6 * dco.RIPPLE_AMPLITUDE
+        phase = phase + peak / (2 * np.pi * tone) * (1 - np.cos(2 * np.pi * tone * since))
+    return t, 0.9 * np.sin(2 * np.pi * phase)
+
+
+def test_ripple_reference_removes_the_settling():
+    print("a 4 MHz settling over 40 ns swamps 6 MHz/V at 50 MHz, and the reference run removes it")
+    gains = [0.0, 0.0, 6.0, 0.0]
+    t, v = settling_tank(gains)
+    t_ref, v_ref = settling_tank([0.0] * 4)
+    alone = dco.ripple_gains(t, v, 1.5e-9, dco.RIPPLE_TONES, dco.RIPPLE_AMPLITUDE)
+    assert abs(alone[5e6][0]) > 20.0
+    found = dco.ripple_gains(t, v, 1.5e-9, dco.RIPPLE_TONES, dco.RIPPLE_AMPLITUDE, reference=(t_ref, v_ref))
+    assert found[50e6][0] == pytest.approx(6.0, abs=0.3)
+    for tone in (5e6, 20e6, 200e6):
+        assert abs(found[tone][0]) < 0.3
+
+
+def test_ripple_refuses_a_reference_of_another_tank():
+    print("a reference 2% off in frequency, or too short, must fail")
+    t, v = modulated_tank([100.0, 0.0, 0.0, 0.0])
+    t_other, v_other = modulated_tank([0.0] * 4, carrier=10.2e9)
+    with pytest.raises(MeasureError, match="reference"):
+        dco.ripple_gains(t, v, 1.5e-9, dco.RIPPLE_TONES, 0.01, reference=(t_other, v_other))
+    with pytest.raises(MeasureError):
+        dco.ripple_gains(t, v, 1.5e-9, dco.RIPPLE_TONES, 0.01, reference=(t[:1000], v[:1000]))
+
+
+def test_ripple_file_of_a_known_tank(tmp_path):
+    print("a written ripple run and its reference give the gains, and a missing column fails")
+    t, v = settling_tank([-200.0, 30.0, 0.0, 0.0])
+    t_ref, v_ref = settling_tank([0.0] * 4)
+    write_point(tmp_path / "ripple.txt", {"time": t, "v(tank_p)": 2.5 + v / 2, "v(tank_n)": 2.5 - v / 2})
+    write_point(tmp_path / "none.txt", {"time": t_ref, "v(tank_p)": 2.5 + v_ref / 2, "v(tank_n)": 2.5 - v_ref / 2})
+    found = dco.measure_ripple(tmp_path / "ripple.txt", tmp_path / "none.txt")
+    assert found[5e6][0] == pytest.approx(-200.0, rel=0.03)
+    assert found[20e6][0] == pytest.approx(30.0, rel=0.05)
+    write_point(tmp_path / "no_tank.txt", {"time": t, "v(tank_p)": 2.5 + v / 2})
+    with pytest.raises(MeasureError):
+        dco.measure_ripple(tmp_path / "no_tank.txt", tmp_path / "none.txt")
+    with pytest.raises(SimulationError):
+        dco.measure_ripple(tmp_path / "ripple.txt", tmp_path / "absent.txt")
+
+
+def test_supply_chain_stacks_one_source_a_tone():
+    print("a rippled supply has its dc source and one series sine a tone, ending at ground")
+    plain = dco.supply_chain("vcc", "vcc", 2.5, False)
+    assert plain == "vvcc vcc 0 dc 2.5"
+    lines = dco.supply_chain("vdd", "vdd", 1.2, True).splitlines()
+    assert len(lines) == 1 + len(dco.RIPPLE_TONES)
+    assert lines[0].startswith("vvdd vdd vdd_tone0 dc 1.2")
+    assert lines[-1].split()[2] == "0"
+    for line, tone in zip(lines[1:], dco.RIPPLE_TONES):
+        assert f"sin(0 {dco.RIPPLE_AMPLITUDE} {tone:g} " in line
+    with pytest.raises(ValueError):
+        dco.ripple_deck(16, 0.625, 2.5, 1.2, "vbias")
+
+
+def test_modulated_tank_helper_gives_its_carrier():
+    print("the unmodulated test tank runs at its 10 GHz carrier")
+    t, v = modulated_tank([0.0] * 4)
+    middle, instant = dco.instant_frequency(t, v, 1.5e-9, 51.5e-9)
+    assert np.median(instant) == pytest.approx(10e9, rel=1e-6)
+
+
+def test_largest_and_smallest_in_either_order():
+    print("the largest oxide stress and the smallest drift margin win wherever they sit")
+    first, second = {"oxide": 1.29, "name": "a"}, {"oxide": 1.34, "name": "b"}
+    assert dco.largest_of([first, second], "oxide")["name"] == "b"
+    assert dco.largest_of([second, first], "oxide")["name"] == "b"
+    cold, hot = {"margin": 117.4}, {"margin": -3.0}
+    assert dco.smallest_of([cold, hot], "margin")["margin"] == pytest.approx(-3.0)
+    assert dco.smallest_of([hot, cold], "margin")["margin"] == pytest.approx(-3.0)
+
+
+def test_picks_refuse_missing_or_garbled_input():
+    print("NaN in either place, a missing key or no records must fail")
+    for records in ([{"oxide": float("nan")}, {"oxide": 1.3}], [{"oxide": 1.3}, {"oxide": float("nan")}]):
+        with pytest.raises(MeasureError):
+            dco.largest_of(records, "oxide")
+        with pytest.raises(MeasureError):
+            dco.smallest_of(records, "oxide")
+    with pytest.raises(MeasureError):
+        dco.largest_of([{"oxide": 1.3}, {"vce": 1.6}], "oxide")
+    with pytest.raises(MeasureError):
+        dco.smallest_of([], "margin")
+
+
+def test_kvco_refuses_a_falling_segment():
+    print("a segment that falls while the ends rise must fail, not read as a spread")
+    with pytest.raises(MeasureError, match="falls"):
+        dco.kvco_profile([0.3, 0.5, 0.7, 0.9], [9000.0, 9100.0, 9050.0, 9200.0])
+
+
+def test_kvco_refuses_nan_inside():
+    print("a NaN between finite ends must fail, not give a NaN spread")
+    with pytest.raises(MeasureError):
+        dco.kvco_profile([0.3, 0.6, 0.9], [9000.0, float("nan"), 9090.0])
