@@ -754,10 +754,10 @@ def main():
         ripple[supply] = measure_ripple(where["dir"] / name / "ripple.txt",
                                         where["dir"] / "ripple_none" / "ripple.txt")
         print(f"ripple on {supply} at band {ripple_band}, vctrl {VCTRL_MID} V: " + ", ".join(
-            f"{tone / 1e6:g} MHz {gain:.2f} MHz/V at {phase:.0f} deg"
-            for tone, (gain, phase) in ripple[supply].items()), flush=True)
-    push_vcc += [gain for gain, _ in ripple["vcc"].values()]
-    push_vdd += [gain for gain, _ in ripple["vdd"].values()]
+            f"{tone / 1e6:g} MHz {value:.2f} MHz/V at {phase:.0f} deg"
+            for tone, (value, phase) in ripple[supply].items()), flush=True)
+    push_vcc += [value for value, _ in ripple["vcc"].values()]
+    push_vdd += [value for value, _ in ripple["vdd"].values()]
     worst_vcc = worst_magnitude(push_vcc)
     worst_vdd = worst_magnitude(push_vdd)
 
@@ -798,8 +798,8 @@ def main():
     print(f"pushing_vcc_mhz_per_v = {worst_vcc:.2f}")
     print(f"pushing_vdd_mhz_per_v = {worst_vdd:.2f}")
     for supply in RIPPLE_SUPPLIES:
-        for tone, (gain, _) in ripple[supply].items():
-            print(f"ripple_{supply}_{tone / 1e6:g}mhz_mhz_per_v = {gain:.2f}")
+        for tone, (value, _) in ripple[supply].items():
+            print(f"ripple_{supply}_{tone / 1e6:g}mhz_mhz_per_v = {value:.2f}")
     print(f"push_vcc_max_mhzv = {abs(worst_vcc):.2f}")
     print(f"push_vdd_max_mhzv = {abs(worst_vdd):.2f}")
     print(f"oxide_max_v = {stressed['oxide']:.3f}")
