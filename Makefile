@@ -5,7 +5,7 @@ CORNER ?= typ
 JOBS ?= $(shell nproc)
 SIM := build/signoff/girdclk.sim
 
-.PHONY: all setup test signoff loop dco driver helper clock sampler tuning clean
+.PHONY: all setup test signoff loop dco driver helper clock clock_wake sampler tuning filter standby clean
 
 all: loop
 
@@ -28,7 +28,7 @@ loop: $(PYTHON)
 	$(PYTHON) scripts/plot_loop.py $(SIM).loop/spec/loop/$(CORNER) doc/lock_transient_$(CORNER).png \
 	    "Closed loop on transistors, schematic, $(CORNER) corner (make loop)"
 
-dco driver helper clock sampler tuning: $(PYTHON)
+dco driver helper clock clock_wake sampler tuning filter standby: $(PYTHON)
 	signoff sim signoff/girdclk.toml $@ --corner $(CORNER)
 
 clean:

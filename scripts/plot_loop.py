@@ -11,6 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from girdclk import spice  # noqa: E402
+from girdclk.measure import MeasureError, crossings  # noqa: E402
 from girdclk.phase import phase_errors  # noqa: E402
 
 
@@ -20,8 +21,13 @@ def main():
     data = spice.read_wrdata(run_folder / "loop" / "loop.txt")
     t = data["time"]
     threshold = float(data["v(vdd)"][-1]) / 2
+
+    # start at phi0's first fall, since the counter is held until its restart
+    falls = crossings(t, data["v(xchip.phi0)"], threshold, "fall")
+    if falls.size == 0:
+        raise MeasureError("phi0 never falls in the run")
     times, errors = phase_errors(t, data["v(ref)"], data["v(xchip.vcm)"], data["v(xchip.phi0)"],
-                                 threshold)
+                                 threshold, t_from=falls[0])
 
     # draw phase error and vctrl
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=100)

@@ -75,52 +75,69 @@ ref/4 into an RC and reports a stopped reference with no clock.
 Figures come from the schematic (no layout is drawn yet). Each names the bench
 and the run that made it: `signoff sim signoff/girdclk.toml BENCH --corner C`
 while designing, and `signoff run` in CI. The block figures below are from the
-clean-clone run of `.ci/run` on commit 4b226f2, whose circuits are those of
-the commit after it; that commit changed only the loop bench's phase step.
+clean-clone run of `.ci/run` on commit 895cc34.
 
 | Row | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
-| range_low (GHz) | at most 9.8 | 8.986 | 8.631 | 9.339 | dco |
-| range_high (GHz) | at least 10.2 | 10.732 | 10.425 | 10.996 | dco |
-| band_overlap (MHz) | at least 20 | 103.3 | 89.6 | 112.3 | dco |
-| pushing_vdd (MHz/V) | at most 40 | 0.12 | 0.10 | 2.76 | dco |
-| pushing_vcc (MHz/V) | at most 40 | 14.1 | 15.8 | 21.4 | dco |
-| dco_oxide (V) | at most 1.5 | 1.29 | 1.29 | 1.34 | dco |
-| startup (ns) | at most 20 | 7.2 | 9.3 | 6.3 | dco |
-| track_range_down (MHz) | at least 110 | 138.4 | 124.3 | 151.2 | dco |
-| track_range_up (MHz) | at least 110 | 138.9 | 125.0 | 151.2 | dco |
-| track_step (MHz) | at most 3.5 | 2.47 | 2.20 | 2.74 | dco |
-| drift_margin (MHz) | at least 0 | 117.4 | 107.5 | 126.3 | dco |
-| output_swing (mVppd) | at least 300 | 419.1 | 356.9 | 512.7 | driver |
-| output_duty (%) | 45 to 55 | 50.0 | 50.0 | 50.0 | driver |
-| helper_deadzone (ps) | at least 0 | 78.7 | 108.3 | 58.8 | helper |
-| helper_capture (ps) | at least 0 | 57.4 | 16.4 | 93.6 | helper |
-| clock_vdd_sensitivity (ps/V) | at most 30 | 0.46 | 1.38 | 0.28 | clock |
-| clock_vcc_sensitivity (ps/V) | at most 30 | **33.47** | 9.29 | 11.44 | clock |
-| clock_vclk_rejection (dB) | at least 20 | 26.1 | 24.8 | 26.8 | clock |
-| clock_headroom (mV) | at least 150 | 318.6 | 167.6 | 468.4 | clock |
-| clock_oxide (V) | at most 1.5 | 1.36 | 1.35 | 1.38 | clock |
-| tuning_window_edges (mV) | at most 10 | no figure | 2.75 | 0.75 | tuning |
-| tuning_preset_levels (mV) | at most 10 | no figure | 0.70 | 2.35 | tuning |
-| tuning_track_linearity (LSB) | at most 0.5 | no figure | 0.048 | 0.027 | tuning |
-| tuning_kickback (mVpp) | at most 0.1 | no figure | 0.032 | 0.060 | tuning |
-| tuning_reference_lost (ns) | at most 500 | no figure | 287.6 | 187.7 | tuning |
+| range_low (GHz) | at most 9.8 | 8.985 | 8.63 | 9.336 | dco |
+| range_high (GHz) | at least 10.2 | 10.73 | 10.42 | 10.99 | dco |
+| band_overlap (MHz) | at least 20 | 103.2 | 89.58 | 112.1 | dco |
+| pushing_vdd (MHz/V) | at most 40 | 0.46 | 0.41 | 5.36 | dco |
+| pushing_vcc (MHz/V) | at most 40 | **385** | **359.7** | **432** | dco |
+| dco_oxide (V) | at most 1.5 | 1.284 | 1.285 | 1.338 | dco |
+| startup (ns) | at most 20 | 7.21 | 9.16 | 6.16 | dco |
+| track_range_down (MHz) | at least 110 | 138.4 | 124.4 | 152 | dco |
+| track_range_up (MHz) | at least 110 | 138.8 | 125 | 150.5 | dco |
+| track_step (MHz) | at most 3.5 | 2.468 | 2.206 | 2.708 | dco |
+| drift_margin (MHz) | at least 0 | 116.2 | 106.5 | 129.4 | dco |
+| output_swing (mV) | at least 300 | 418.8 | 356.9 | 512.3 | driver |
+| output_duty (%) | 45 to 55 | 50 | 50 | 50 | driver |
+| helper_deadzone (ps) | at least 0 | 78.72 | 108.3 | 58.84 | helper |
+| helper_capture (ps) | at least 0 | 57.45 | 16.39 | 93.58 | helper |
+| helper_restart (ps) | at most 250 | 193.5 | 228.3 | **396** | helper |
+| clock_vdd_sensitivity (ps/V) | at most 30 | 6.03 | 28.54 | 4.92 | clock |
+| clock_vcc_sensitivity (ps/V) | at most 30 | **33.31** | 7.68 | **31.92** | clock |
+| clock_vclk_rejection (dB) | at least 20 | 22.54 | 24.54 | 23.42 | clock |
+| clock_headroom (mV) | at least 150 | 308.2 | 171 | 453 | clock |
+| clock_oxide (V) | at most 1.5 | 1.358 | 1.373 | 1.387 | clock |
+| clock_restart_movement (ps) | at most 1 | 0.157 | 0.399 | 0.038 | clock_wake |
+| tuning_window_edges (mV) | at most 10 | 0.806 | 2.635 | 1.241 | tuning |
+| tuning_preset_levels (mV) | at most 10 | 1.435 | 0.696 | 2.287 | tuning |
+| tuning_preset_settling (us) | at most 1 | 0.429 | 0.572 | 0.347 | tuning |
+| tuning_track_linearity (LSB) | at most 0.5 | 0.0312 | 0.0479 | 0.0265 | tuning |
+| tuning_kickback (mVpp) | at most 0.1 | 0.0529 | 0.0337 | 0.0731 | tuning |
+| tuning_reference_lost (ns) | at most 500 | 235.5 | 287.6 | 187.7 | tuning |
+| filter_hold_drift (mV) | at most 5 | 0.506 | 1.69 | 1.256 | filter |
+| sampler_weights (%) | at most 15 | **25.05** | **134.2** | **26.2** | sampler |
+| sampler_settling (cycles) | at most 2 | **3** | **4** | **3** | sampler |
+| sampler_freeze_drift (mV) | at most 2 | **52.06** | **54.73** | **46.62** | sampler |
+| sampler_counter_edges (edges) | at most 0 | 0 | 0 | 0 | sampler |
+| standby_oxide (V) | at most 1.5 | 1.434 | 1.363 | **1.501** | standby |
+| standby_power (mW) | at most 1.0 | **6.757** | **5.556** | **8.153** | standby |
 
 Bold figures miss their row, and every miss is listed with its reason in
-`signoff/pending`. At typ the tuning bench stops, because code 121 of the
-vtrack DAC solves below code 120, so no tuning row has a typical figure. The
-sampler bench gave no row figure at any corner in that run: its freeze run
-timed out at typ and fast, and at slow its prerun's look window ended 11 ps
-before phi0's first fall. static_phase, from 20 mismatch samples at typ, is
--0.76 ps with a sigma of 4.04 ps (mean and three sigma -12.9 to +11.4 ps,
-against 10; `signoff sim` of the sampler bench, 20 samples). The oscillator
-bench also prints Kvco across vctrl at band 16 (276, 259 and 286 MHz/V at typ,
-slow and fast, within 3.5, 5.6 and 7.9%) and the largest HBT Vce (1.61, 1.65
-and 1.64 V). The helper bench drives phi0 from a CMOS stand-in with real edges,
-not from the phase array.
+`signoff/pending`. Pushing is the worst over dc steps of 25 mV and 20 mVpp
+tones at 5, 20, 50 and 200 MHz on each supply, with the real bias block. The
+tank's common mode follows vcc through the centre tap, and every ac-coupled
+bias node on the tank follows it above its RC corner, so vcc ripple pushes the
+oscillator by several hundred MHz/V where dc steps read about 14. The clock
+rows time each track switch's opening, where the larger of its two overdrives
+falls through zero. The regulator now passes vcc to vclk at about -48 dB at
+dc, so the remaining vcc sensitivity comes from the counter's and converters'
+own levels on vcc. The clock wake bench starts the counter with the clock path
+already on and compares the instants 20 and 300 ns after run. The sampler
+bench's static run holds the ac-coupled outputs at vcm with ac_zero and
+divides by the pivot path's own dc gain, about 0.3 uA/ps, so mismatch moves
+the static phase much more than the plan's 0.76 uA/ps would. Its freeze decks
+enter standby in the plan's order from each of the eight counter states, and
+the reference fades out over the frozen 1 us to keep the steps long (a hand
+run at one state read the same drifts within 0.2 mV with it on). The helper
+bench restarts the real counter at four tank phases 25 ps apart. The standby
+bench enters standby in order from the loop's presetting state and averages
+the supply currents over one ref/16 period.
 
 The closed loop runs on the whole transistor deck (every block above, about
-1000 devices with 106 HBTs) with trap at 2 ps steps (`benches/loop.py`). It
+1000 devices with 103 HBTs) with trap at 2 ps steps (`benches/loop.py`). It
 picks the band whose mid-range frequency is nearest 10 GHz on the oscillator
 bench, then checks it with one short run of the whole deck held at the
 preset. vpreset comes from `tune_dac` at mid-range. That band leaves up to
@@ -156,27 +173,32 @@ counter's reset HBT got an emitter resistor (`doc/failures.rst`).
 
 | Figure | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| lock_drift_ps, last 20 cycles | at most 2 | 0.636 | 8.275 | 19.668 |
-| start_error_ps | at least 50 | 70.33 | 96.70 | 88.98 |
-| power_mw | at most 55 (typ) | 54.02 | 47.89 | 61.09 |
+| lock_drift_ps, last 20 cycles | at most 2 | 1.444 | 20.853 | 33.232 |
+| start_error_ps | at least 50 | 87.66 | 88.19 | 100.73 |
+| power_mw | at most 55 (typ) | 54.15 | 47.67 | 61.41 |
 | band |  | 20 | 26 | 14 |
-| Kvco at the band pick (MHz/V) |  | 292.15 | 301.91 | 279.26 |
-| error at the preset, mid tracking code (MHz) |  | -17.12 | 8.19 | -3.00 |
-| tracking code |  | 71 | 60 | 65 |
-| error left at that code (MHz) |  | -0.22 | -1.11 | -0.50 |
-| restart error (ps) |  | -109.8 | 240.6 | -345.3 |
-| lock point at the end (ps) |  | -17.57 | 12.25 | -2.84 |
-| vctrl at the end (V) |  | 0.5991 | 0.7149 | 0.5877 |
-| largest HBT Vce (V) | 2.2 (npn13G2v) | 1.893 | 1.715 | 2.056 |
+| Kvco at the band pick (MHz/V) |  | 291.72 | 302.04 | 279.35 |
+| error at the preset, mid tracking code (MHz) |  | -17.37 | 6.87 | -3.88 |
+| tracking code |  | 71 | 61 | 66 |
+| error predicted at that code from the oscillator bench's gain (MHz, arithmetic) |  | -0.48 | -0.11 | 1.10 |
+| restart error (ps) |  | -84.5 | 267.5 | -327.9 |
+| lock point at the end (ps) |  | -7.23 | 3.88 | -6.03 |
+| vctrl at the end (V) |  | 0.6150 | 0.6730 | 0.6386 |
+| largest npn13G2 Vce (V) | 1.6 | 1.334 | 1.234 | 1.487 |
+| largest npn13G2v Vce (V) | 2.2 | 1.986 | 1.830 | 2.124 |
 | helper pulses, last 20 cycles |  | 0 | 0 | 0 |
-| CPU of the closed-loop run (min) |  | 62.09 | 28.55 | 40.78 |
+| CPU of the loop bench (min) |  | 65.49 | 35.30 | 44.55 |
 
-These figures are from the clean-clone run of `.ci/run` on commit a0990b6
-(schematic). The typical corner meets lock_typ, lock_step and power (54.02
-mW, 1.8% under the row). The slow and fast corners run 40 ns closed, which is
+These figures are from the clean-clone run of `.ci/run` on commit 895cc34
+(schematic). The typical corner meets lock_typ, lock_step and power (54.15
+mW, 1.5% under the row). The slow and fast corners run 40 ns closed, which is
 too short for the step's tail, so the row lock is not met there and is listed
-in `signoff/pending`. The plot below is drawn from that run's typical corner
-by `scripts/plot_loop.py`.
+in `signoff/pending`. The tracking code is chosen from the oscillator bench's
+gain, so the error left at that code is arithmetic on the bench's figures, not
+a simulation. The lock point at the end lies 6.2 ps earlier than the sampler
+bench's nominal static phase at typ (-1.03 ps), a difference not explained
+yet. The plot below is drawn from that run's typical corner by
+`scripts/plot_loop.py`.
 
 ![Lock transient at the typical corner](doc/lock_transient_typ.png)
 
@@ -206,28 +228,24 @@ Run the tests:
 
     make test
 
-`make signoff` runs the whole sign-off, `make dco CORNER=slow` (or `driver`,
-`helper`, `loop`) runs one bench at one corner.
+`make signoff` runs the whole sign-off, and `make dco CORNER=slow` (or
+`driver`, `helper`, `clock`, `clock_wake`, `sampler`, `tuning`, `filter`,
+`standby`, `loop`) runs one bench at one corner.
 
 ## CI
 
 `.ci/run` installs the packages it uses, builds the Python environment, runs
 `make test` and then `signoff run` whole on every configuration in
-`signoff/`, and prints `signoff/pending`. Each bench runs one ngspice run at
-a time unless `GIRDCLK_WORKERS` says more, because `signoff run` already runs
-every bench at every corner side by side. The last full run on a clean clone
-(commit a0990b6) took 92 minutes and ended SIGNOFF OPEN. Its benches took these wall times, and
-each bench's `minutes` is at least twice them. The loop bench at the typical
-corner is the longest path; the sampler bench's time includes its freeze run,
-which timed out after 20 minutes at typ and fast, and at slow it stopped at
-once. Each of the 20 mismatch samples took about 2 minutes.
+`signoff/`, prints `signoff/pending`, and ends with the run's wall time and
+the CPU time of everything it ran. Each bench runs one ngspice run at a time
+unless `GIRDCLK_WORKERS` says more, because `signoff run` already runs every
+bench at every corner side by side. The last full run on a clean clone
+(commit 895cc34) took CI_WALL minutes of wall time and CI_CPU minutes of CPU, and
+ended SIGNOFF OPEN. Its benches took these wall times, and each bench's
+`minutes` is at least twice them. The loop bench at the typical corner is the
+longest path. The oscillator bench's three ripple runs take about 10 CPU
+minutes each, and the clock wake bench about 20 a corner, so the whole run's
+CPU is well over the 200 minutes that a 2-core machine can give CI, and has
+to come down.
 
-| Bench | typ | slow | fast | minutes |
-|---|---|---|---|---|
-| loop | 76 | 45 | 57 | 180 |
-| dco | 19 | 19 | 25 | 100 |
-| helper | 10 | 10 | 11 | 45 |
-| sampler | 27 | 0 | 29 | 60 |
-| clock | 4 | 5 | 7 | 40 |
-| tuning | 3 | 4 | 5 | 30 |
-| driver | 2 | 1 | 2 | 20 |
+CI_TABLE
