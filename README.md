@@ -240,12 +240,31 @@ Run the tests:
 the CPU time of everything it ran. Each bench runs one ngspice run at a time
 unless `GIRDCLK_WORKERS` says more, because `signoff run` already runs every
 bench at every corner side by side. The last full run on a clean clone
-(commit 895cc34) took CI_WALL minutes of wall time and CI_CPU minutes of CPU, and
-ended SIGNOFF OPEN. Its benches took these wall times, and each bench's
+(commit 895cc34) took 113 minutes of wall time and 743.5 minutes of CPU. Its benches took these wall times, and each bench's
 `minutes` is at least twice them. The loop bench at the typical corner is the
 longest path. The oscillator bench's three ripple runs take about 10 CPU
 minutes each, and the clock wake bench about 20 a corner, so the whole run's
 CPU is well over the 200 minutes that a 2-core machine can give CI, and has
 to come down.
 
-CI_TABLE
+| Bench | typ | slow | fast | minutes |
+|---|---|---|---|---|
+| loop | 84 | 56 | 73 | 180 |
+| dco | 59 | 57 | 81 | 170 |
+| sampler | 24 | 22 | 29 | 60 |
+| clock_wake | 20 | 20 | 27 | 100 |
+| helper | 17 | 16 | 18 | 45 |
+| standby | 11 | 15 | 9 | 30 |
+| clock | 6 | 8 | 9 | 40 |
+| tuning | 5 | 7 | 7 | 30 |
+| driver | 2 | 2 | 2 | 20 |
+| filter | 0 | 0 | 0 | 5 |
+
+That run ended SIGNOFF FAIL, not OPEN: the planted fault converter_on_vdd
+failed clock_vdd_sensitivity at slow and fast, but at typ the patched deck
+found no operating point, so the fault was not counted as caught. It is now
+listed in `signoff/pending`, and the commits after 895cc34 (this README, the
+pending list, the plot script, the Makefile's targets and the oscillator
+bench's minutes, 150 to 170 after its 81 minutes at fast) have not been run
+through `.ci/run`. The oscillator bench's 81 minutes at fast were more than
+half of its former 150.
