@@ -186,6 +186,9 @@ OP_AIDS = ("rshunt=1e10 gmin=1e-11", "rshunt=1e10", "rshunt=1e10 gmin=1e-10",
            # spice3 gmin stepping, which hands over to source stepping when it fails
            "rshunt=1e10 gmin=1e-11 gminsteps=200")
 
+# time-out of a held-vclk operating point
+HELD_TIMEOUT_S = 180
+
 # vclk held by a source in place of the regulator, for a first operating point
 HELD_REGULATOR = """.subckt clock_regulator vclk en ibias vcc vss
 vheld vclk vss 1.2
@@ -239,8 +242,11 @@ def operating_point(where, netlist, body, timeout_s=600):
         control = f".option {aid}\n.control\nop\nprint all\n.endc"
         text = (f"* girdclk operating point\n{header_text}\n{cells}\n{nodesets}"
                 + re.sub(r"\.control.*\.endc", control, body, flags=re.S) + "\n.end\n")
+        # Cut a stuck held deck short. One that solves takes under half a minute, and at
+        # the fast corner the loop's held deck at 27 C once ran its whole ten minutes.
+        limit = min(timeout_s, HELD_TIMEOUT_S) if cells is held else timeout_s
         try:
-            log = run(text, name, timeout_s=timeout_s)
+            log = run(text, name, timeout_s=limit)
         except SimulationError as failure:
             print(f"{name} with {aid} failed: {failure}", flush=True)
             return None

@@ -126,14 +126,23 @@ def test_header_without_one_temperature_fails(header):
         loop.spice.header_at(header, 27.0)
 
 
+class Decks(dict):
+    """Deck texts by run name, with each run's time-out beside them."""
+
+    def __init__(self):
+        super().__init__()
+        self.limits = {}
+
+
 def fake_runs(monkeypatch, tmp_path, outcomes):
     """spice.run stand-in: a named run fails or prints node voltages."""
     header = tmp_path / "header.spice"
     header.write_text(HEADER)
-    decks = {}
+    decks = Decks()
 
     def run(text, name, timeout_s):
         decks[name] = text
+        decks.limits[name] = timeout_s
         if not outcomes[name]:
             raise loop.spice.SimulationError(f"{name}: no convergence")
         return "\n".join(f"xchip.n{k} = {outcomes[name] + k * 1e-3:.6e}" for k in range(120))
@@ -184,6 +193,16 @@ def test_operating_point_fallbacks(monkeypatch, tmp_path, outcomes, expected, tr
         assert ".temp 105" in decks["operating_point_held_seeded"]
     if "operating_point1" in decks:
         assert ".nodeset" not in decks["operating_point1"]
+
+
+def test_held_decks_have_a_short_time_out(monkeypatch, tmp_path):
+    print("a held deck is cut short, the whole deck keeps its time")
+    corner, decks = fake_runs(monkeypatch, tmp_path, {"operating_point_held_room": 0, "operating_point_held": 0.4,
+                                                       "operating_point_seeded": 0.8})
+    loop.spice.operating_point(corner, NETLIST, ".control\nx\n.endc", timeout_s=600)
+    assert decks.limits["operating_point_held_room"] == loop.spice.HELD_TIMEOUT_S < 600
+    assert decks.limits["operating_point_held"] == loop.spice.HELD_TIMEOUT_S
+    assert decks.limits["operating_point_seeded"] == 600
 
 
 def test_no_operating_point_fails(monkeypatch, tmp_path):
@@ -274,10 +293,11 @@ class Stop(Exception):
 
 def behavioural_main(monkeypatch, capsys, argv):
     """Run the bench's main on the behavioural deck up to its loop run, and return its deck."""
-    decks = {}
+    decks = Decks()
 
     def run(text, name, timeout_s):
         decks[name] = text
+        decks.limits[name] = timeout_s
         raise Stop
 
     corner = {"name": "typ", "vdd": 1.2, "vcc": 2.5, "temp": 27.0, "header": "h", "netlist": "n",
