@@ -70,6 +70,7 @@ BLOCKS = (
     ("xpump", "s0 s1 s3 s4 s5 s7 vcm out loop_on ibias_pump vdd 0", "pump"),
 )
 UNUSED_TAPS = ("ibias_dco", "ibias_hp", "ibias_drv", "ibias_tune", "ibias_win")
+PARENTS = ("johnson_counter", "phase_array")
 
 SOURCES = """
 * supplies, with probes on the regulator's input and output
@@ -132,16 +133,23 @@ def supply_source(level, ripple_hz=None, start=0.0):
     return f"sin({level:.6f} {RIPPLE_VPP / 2:.6f} {ripple_hz:.6g} 0 0 {phase:.6f})"
 
 
+def cells_text(corner):
+    """Cells and their parents as one text, without the standard cells that the header includes."""
+    parts = [Path(corner["netlist"]).read_text()]
+    for name in PARENTS:
+        path = spice.ROOT / "spice" / f"{name}.sp"
+        if not path.exists():
+            raise MeasureError(f"missing parent netlist {path}")
+        parts.append(path.read_text())
+    return "\n".join(parts)
+
+
 def netlist_text(corner):
     """Cells, parents and standard cells as one text, for the oxide walk."""
-    parts = [Path(corner["netlist"]).read_text()]
-    for name in ("johnson_counter", "phase_array"):
-        parts.append((spice.ROOT / "spice" / f"{name}.sp").read_text())
     library = spice.PDK / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
     if not library.exists():
         raise MeasureError(f"missing standard cell netlist {library}")
-    parts.append(library.read_text())
-    return "\n".join(parts)
+    return cells_text(corner) + "\n" + library.read_text()
 
 
 def oxide_devices(text):
@@ -169,29 +177,14 @@ def instant_nets(text):
     return instants, outputs
 
 
-ROOM_TEMPERATURE = 27.0
 TIME_STEP_FAILURE = re.compile(r"timestep too small", re.I)
 OP_FAILURE = re.compile(r"operating point could not be simulated|transient op failed", re.I)
 
 
-def room_seeds(corner, name, body):
-    """Node voltages of the deck solved at 27 C, to seed a corner whose own operating point fails.
-
-    At -40 C and 105 C the bias block's HBT start-up can stop gmin and source stepping, while the
-    same deck at 27 C solves, as in the closed-loop bench.
-    """
-    header, count = re.subn(r"^\.temp\s+\S+\s*$", f".temp {ROOM_TEMPERATURE:g}",
-                            Path(corner["header"]).read_text(), flags=re.M)
-    if count != 1:
-        raise MeasureError(f"the corner header has {count} .temp lines, not one")
-    parents = spice.parents("johnson_counter", "phase_array")
-    text = (f"* girdclk clock {name} at room temperature\n{header}\n.include \"{corner['netlist']}\"\n"
-            f"{parents}\n{body}\n.option rshunt=1e10\n.control\nop\nprint all\n.endc\n.end\n")
-    log = spice.run(text, f"{name}_room", timeout_s=10 * 60)
-    seeds = {key: float(value) for key, value in re.findall(r"^([a-z0-9_.]+) = ([-+0-9.e]+)$", log, re.M)}
-    if len(seeds) < 100:
-        raise MeasureError(f"{name}: only {len(seeds)} node voltages at room temperature")
-    return seeds
+def seeded(corner, name, lines):
+    """The deck's lines with .nodeset lines from the held-vclk operating point in front."""
+    seeds = spice.operating_point_named(f"{name}_op", corner, cells_text(corner), "\n".join(lines))
+    return [f".nodeset v({node})={value:.6g}" for node, value in seeds.items()] + lines
 
 
 def transient(corner, name, vdd, vcc, stop, vectors, prime, run_at=None, steps_per_period=STEPS_PER_TANK_PERIOD,
@@ -215,18 +208,15 @@ def transient(corner, name, vdd, vcc, stop, vectors, prime, run_at=None, steps_p
     lines.append(f"tran {max_step:.6e} {stop:.6e} 0 {max_step:.6e}")
     lines += [f"wrdata {name}_{i}.txt {' '.join(part)}" for i, part in enumerate(parts)]
     lines.append(".endc")
-    text = spice.deck(f"girdclk clock {name}", "\n".join(lines), ("johnson_counter", "phase_array"))
+    text = spice.deck(f"girdclk clock {name}", "\n".join(lines), PARENTS)
     try:
         spice.run(text, name, timeout_s=30 * 60)
     except spice.SimulationError:
         log = corner["dir"] / name / f"{name}.log"
         if not (log.exists() and OP_FAILURE.search(log.read_text())):
             raise
-        print(f"{name}: no operating point at the corner, seeding it from {ROOM_TEMPERATURE:g} C", flush=True)
-        seeds = room_seeds(corner, name, body)
-        nodesets = "\n".join(f".nodeset v({node})={value:.6g}" for node, value in seeds.items())
-        text = spice.deck(f"girdclk clock {name}", nodesets + "\n" + "\n".join(lines),
-                          ("johnson_counter", "phase_array"))
+        print(f"{name}: no operating point, seeding it from a held vclk", flush=True)
+        text = spice.deck(f"girdclk clock {name}", "\n".join(seeded(corner, name, lines)), PARENTS)
         spice.run(text, name, timeout_s=30 * 60)
     data = {}
     for i in range(len(parts)):

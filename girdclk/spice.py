@@ -231,6 +231,11 @@ def operating_point(where, netlist, body, timeout_s=600):
     is solved at 27 C with the corner's models and supplies first, and that
     solution seeds the corner's own temperature.
     """
+    return operating_point_named("operating_point", where, netlist, body, timeout_s)
+
+
+def operating_point_named(prefix, where, netlist, body, timeout_s=600):
+    """operating_point with its runs named from prefix, for a bench that seeds several decks."""
     header = Path(where["header"]).read_text()
     held = held_netlist(netlist)
 
@@ -249,19 +254,19 @@ def operating_point(where, netlist, body, timeout_s=600):
         return voltages
 
     # held vclk at room temperature first, then at the corner's own
-    seeds = attempt("operating_point_held_room", OP_AIDS[0], header_at(header, ROOM_TEMPERATURE),
+    seeds = attempt(f"{prefix}_held_room", OP_AIDS[0], header_at(header, ROOM_TEMPERATURE),
                     cells=held)
     if seeds and where["temp"] != ROOM_TEMPERATURE:
-        seeds = attempt("operating_point_held_seeded", OP_AIDS[0], header, seeds.items(), cells=held)
+        seeds = attempt(f"{prefix}_held_seeded", OP_AIDS[0], header, seeds.items(), cells=held)
     if not seeds:
-        seeds = attempt("operating_point_held", OP_AIDS[0], header, cells=held)
+        seeds = attempt(f"{prefix}_held", OP_AIDS[0], header, cells=held)
     if seeds:
-        voltages = attempt("operating_point_seeded", OP_AIDS[0], header, seeds.items())
+        voltages = attempt(f"{prefix}_seeded", OP_AIDS[0], header, seeds.items())
         if voltages:
             return voltages
 
     for k, aid in enumerate(OP_AIDS):
-        voltages = attempt(f"operating_point{k}", aid, header)
+        voltages = attempt(f"{prefix}{k}", aid, header)
         if voltages:
             return voltages
     raise MeasureError(f"no operating point with any of {', '.join(OP_AIDS)}, "
