@@ -262,3 +262,15 @@ def period_means(t, signal, period, t_from, t_to):
         grid = np.linspace(start, stop, 65)
         means.append(float(np.trapezoid(np.interp(grid, t, signal), grid) / period))
     return np.array(means)
+
+
+def settled_spread(t, signal, period, t_from, t_to, bound):
+    """Peak-to-peak of signal's period means from t_from to t_to, refusing one over bound."""
+    means = period_means(t, signal, period, t_from, t_to)
+    if means.size < 2:
+        raise MeasureError(f"{means.size} whole period from {t_from:.3e} s to {t_to:.3e} s, too few to judge")
+    spread = float(means.max() - means.min())
+    if not math.isfinite(spread) or spread > bound:
+        raise MeasureError(f"the period means move by {spread:.3e} from {t_from:.3e} s to {t_to:.3e} s, "
+                           f"over the {bound:.3e} that the window allows")
+    return spread

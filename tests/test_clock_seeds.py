@@ -1,10 +1,12 @@
-"""Tests of the clock bench's seeded operating point."""
+"""Tests of the clock bench's seeded operating point and the wake's settling check."""
 
 import importlib.util
 from pathlib import Path
 
+import numpy as np
 import pytest
 
+from girdclk.clock import settled_spread
 from girdclk.measure import MeasureError
 
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "clock.py"
@@ -89,3 +91,25 @@ def test_no_seeds_fails(monkeypatch, tmp_path, corner):
     with pytest.raises(MeasureError):
         bench.transient(corner, "vcc_up", 1.2, 2.525, 1e-9, ["v(a)"], 5e-3)
     assert [name for name, _ in decks] == ["vcc_up"] + names
+
+
+def test_settled_spread_of_a_ramp():
+    print("a 2 mV/us ramp over ten 1 ns periods")
+    t = np.linspace(0, 30e-9, 3001)
+    signal = 1.2 + 2e3 * t
+    assert settled_spread(t, signal, 1e-9, 10e-9, 20e-9, 20e-6) == pytest.approx(18e-6, rel=1e-3)
+    assert settled_spread(t, -signal, 1e-9, 10e-9, 20e-9, 20e-6) == pytest.approx(18e-6, rel=1e-3)
+    with pytest.raises(MeasureError):
+        settled_spread(t, signal, 1e-9, 10e-9, 20e-9, 10e-6)
+
+
+def test_settled_spread_refuses_bad_input():
+    print("one period, NaN, a window past the run")
+    t = np.linspace(0, 30e-9, 3001)
+    flat = np.full_like(t, 1.2)
+    with pytest.raises(MeasureError):
+        settled_spread(t, flat, 1e-9, 10e-9, 11e-9, 20e-6)
+    with pytest.raises(MeasureError):
+        settled_spread(t, np.where(t > 15e-9, np.nan, flat), 1e-9, 10e-9, 20e-9, 20e-6)
+    with pytest.raises(MeasureError):
+        settled_spread(t, flat, 1e-9, 20e-9, 40e-9, 20e-6)
