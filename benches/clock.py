@@ -16,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from girdclk import spice  # noqa: E402
 from girdclk.clock import (delays, driver_supply, falling_edges, headroom, largest_magnitude,  # noqa: E402
                            largest_ripple, largest_settling, mean_delay, movement, period_means, rejection_db,
-                           ripple_pp, sensitivity, sine_ripples_pp, switch_openings)
+                           ripple_pp, sensitivity, settled_spread, sine_ripples_pp, switch_openings)
 from girdclk.measure import MeasureError, crossings  # noqa: E402
 from girdclk.netlist import subcircuits, thin_oxide_terminals  # noqa: E402
 from girdclk.phase import largest_oxide_stress  # noqa: E402
@@ -39,11 +39,15 @@ RIPPLE_PERIODS = 0.43
 PRIME_GUESS = 5e-3
 VECTORS_PER_FILE = 60
 
-# wake: run 13 ns after the clock path is on, with the instants compared 20 and 300 ns after run
-WAKE_RUN_AT = 13e-9
+# wake: run 5 ns after the start, at the steps' reference phase, with the instants compared 20 and 80 ns after run
+WAKE_RUN_AT = 5e-9
 WAKE_EARLY = 20e-9
-WAKE_LATE = 300e-9
+WAKE_LATE = 80e-9
 WAKE_WINDOW_PERIODS = 3
+# The late window stands in for the instants' final place only while vclk's period means stay within
+# this bound over the 20 ns before it, 0.01 ps at the instants' 400 ps/V.
+WAKE_SETTLED_SPAN = 20e-9
+WAKE_SETTLED_V = 20e-6
 # At 5 steps a period the bias block's PTAT HBT stops the run with a time step too small.
 WAKE_STEPS_PER_TANK_PERIOD = 10
 
@@ -70,6 +74,7 @@ BLOCKS = (
     ("xpump", "s0 s1 s3 s4 s5 s7 vcm out loop_on ibias_pump vdd 0", "pump"),
 )
 UNUSED_TAPS = ("ibias_dco", "ibias_hp", "ibias_drv", "ibias_tune", "ibias_win")
+PARENTS = ("johnson_counter", "phase_array")
 
 SOURCES = """
 * supplies, with probes on the regulator's input and output
@@ -132,16 +137,23 @@ def supply_source(level, ripple_hz=None, start=0.0):
     return f"sin({level:.6f} {RIPPLE_VPP / 2:.6f} {ripple_hz:.6g} 0 0 {phase:.6f})"
 
 
+def cells_text(corner):
+    """Cells and their parents as one text, without the standard cells that the header includes."""
+    parts = [Path(corner["netlist"]).read_text()]
+    for name in PARENTS:
+        path = spice.ROOT / "spice" / f"{name}.sp"
+        if not path.exists():
+            raise MeasureError(f"missing parent netlist {path}")
+        parts.append(path.read_text())
+    return "\n".join(parts)
+
+
 def netlist_text(corner):
     """Cells, parents and standard cells as one text, for the oxide walk."""
-    parts = [Path(corner["netlist"]).read_text()]
-    for name in ("johnson_counter", "phase_array"):
-        parts.append((spice.ROOT / "spice" / f"{name}.sp").read_text())
     library = spice.PDK / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
     if not library.exists():
         raise MeasureError(f"missing standard cell netlist {library}")
-    parts.append(library.read_text())
-    return "\n".join(parts)
+    return cells_text(corner) + "\n" + library.read_text()
 
 
 def oxide_devices(text):
@@ -169,29 +181,14 @@ def instant_nets(text):
     return instants, outputs
 
 
-ROOM_TEMPERATURE = 27.0
 TIME_STEP_FAILURE = re.compile(r"timestep too small", re.I)
 OP_FAILURE = re.compile(r"operating point could not be simulated|transient op failed", re.I)
 
 
-def room_seeds(corner, name, body):
-    """Node voltages of the deck solved at 27 C, to seed a corner whose own operating point fails.
-
-    At -40 C and 105 C the bias block's HBT start-up can stop gmin and source stepping, while the
-    same deck at 27 C solves, as in the closed-loop bench.
-    """
-    header, count = re.subn(r"^\.temp\s+\S+\s*$", f".temp {ROOM_TEMPERATURE:g}",
-                            Path(corner["header"]).read_text(), flags=re.M)
-    if count != 1:
-        raise MeasureError(f"the corner header has {count} .temp lines, not one")
-    parents = spice.parents("johnson_counter", "phase_array")
-    text = (f"* girdclk clock {name} at room temperature\n{header}\n.include \"{corner['netlist']}\"\n"
-            f"{parents}\n{body}\n.option rshunt=1e10\n.control\nop\nprint all\n.endc\n.end\n")
-    log = spice.run(text, f"{name}_room", timeout_s=10 * 60)
-    seeds = {key: float(value) for key, value in re.findall(r"^([a-z0-9_.]+) = ([-+0-9.e]+)$", log, re.M)}
-    if len(seeds) < 100:
-        raise MeasureError(f"{name}: only {len(seeds)} node voltages at room temperature")
-    return seeds
+def seeded(corner, name, lines):
+    """The deck's lines with .nodeset lines from the held-vclk operating point in front."""
+    seeds = spice.operating_point_named(f"{name}_op", corner, cells_text(corner), "\n".join(lines))
+    return [f".nodeset v({node})={value:.6g}" for node, value in seeds.items()] + lines
 
 
 def transient(corner, name, vdd, vcc, stop, vectors, prime, run_at=None, steps_per_period=STEPS_PER_TANK_PERIOD,
@@ -215,18 +212,15 @@ def transient(corner, name, vdd, vcc, stop, vectors, prime, run_at=None, steps_p
     lines.append(f"tran {max_step:.6e} {stop:.6e} 0 {max_step:.6e}")
     lines += [f"wrdata {name}_{i}.txt {' '.join(part)}" for i, part in enumerate(parts)]
     lines.append(".endc")
-    text = spice.deck(f"girdclk clock {name}", "\n".join(lines), ("johnson_counter", "phase_array"))
+    text = spice.deck(f"girdclk clock {name}", "\n".join(lines), PARENTS)
     try:
         spice.run(text, name, timeout_s=30 * 60)
     except spice.SimulationError:
         log = corner["dir"] / name / f"{name}.log"
         if not (log.exists() and OP_FAILURE.search(log.read_text())):
             raise
-        print(f"{name}: no operating point at the corner, seeding it from {ROOM_TEMPERATURE:g} C", flush=True)
-        seeds = room_seeds(corner, name, body)
-        nodesets = "\n".join(f".nodeset v({node})={value:.6g}" for node, value in seeds.items())
-        text = spice.deck(f"girdclk clock {name}", nodesets + "\n" + "\n".join(lines),
-                          ("johnson_counter", "phase_array"))
+        print(f"{name}: no operating point, seeding it from a held vclk", flush=True)
+        text = spice.deck(f"girdclk clock {name}", "\n".join(seeded(corner, name, lines)), PARENTS)
         spice.run(text, name, timeout_s=30 * 60)
     data = {}
     for i in range(len(parts)):
@@ -528,13 +522,16 @@ def steps_bench(corner, text, instants, outputs, workers):
 
 
 def wake_bench(corner, text, instants):
-    """vclk and the six instants from 20 to 300 ns after the counter starts."""
+    """vclk and the six instants from 20 to 80 ns after the counter starts."""
     period = REFERENCE_PERIOD
     switch_gates = [f"v(xphases.{instance}.tp)" for instance, _ in SAMPLERS.values()]
     # The wake starts from the held deck with the clock path already on. With clock_on's edge inside
     # the run, the converters' start 2.8 ns later stops it at 10 ps steps, and 5 ps steps would cost
-    # about 26 CPU minutes a corner. The coarser step times every instant with the same error at
-    # 20 and at 300 ns, so their difference keeps its accuracy.
+    # twice the CPU time. The coarser step times every instant with the same error in both windows,
+    # so their difference keeps its accuracy.
+    # vclk settles with a time constant of 5 to 7 ns after run, and at every corner the instants
+    # move by under 0.015 ps from 80 to 300 ns after run, so the run ends at 80 ns and not at the
+    # 300 ns of the wake budget.
     wake_run_at = WAKE_RUN_AT
     wake_stop = wake_run_at + WAKE_LATE + 0.1 * period
     wake_vectors = ["v(tank_p)", "v(tank_n)", "v(vclk)", "v(ref)"] + switch_gates
@@ -561,25 +558,36 @@ def wake_bench(corner, text, instants):
     for cell, (vtn, vtp) in cells.items():
         print(f"{cell} at vdd {corner['vdd']:.3f} V: NMOS threshold {vtn:.4f} V, PMOS {vtp:.4f} V")
 
-    # wake, vclk and the instants from 20 to 300 ns after run
+    # check that vclk has settled before the late window
     early_from = wake_run_at + WAKE_EARLY
     late_to = wake_run_at + WAKE_LATE
+    drift = settled_spread(wake["time"], wave(wake, "vclk"), period, late_to - WAKE_SETTLED_SPAN, late_to,
+                           WAKE_SETTLED_V)
+    print(f"vclk_late_drift_mv = {drift * 1e3:.4f}")
+
+    # instants 20 ns after run against the late window, and the late window against one 20 ns before it
     window = WAKE_WINDOW_PERIODS * period
     early = opening_delays(wake, SAMPLERS, cells, early_from, early_from + window)
     late = opening_delays(wake, SAMPLERS, cells, late_to - window, late_to)
-    moves = {}
+    before = opening_delays(wake, SAMPLERS, cells, late_to - WAKE_SETTLED_SPAN - window,
+                            late_to - WAKE_SETTLED_SPAN)
+    moves, creeps = {}, {}
     for k in PHASES:
         moves[k] = movement(early[k][1], late[k][1], TANK_PERIOD) * 1e12
+        creeps[k] = movement(before[k][1], late[k][1], TANK_PERIOD) * 1e12
         print(f"restart_movement{k}_ps = {moves[k]:.3f}")
+        print(f"late_creep{k}_ps = {creeps[k]:.4f}")
     move_phase, move_worst = largest_magnitude(moves)
+    _, creep_worst = largest_magnitude(creeps)
     vclk_held = window_mean(wake, "v(vclk)", wake_run_at - period, wake_run_at)
     settled = period_means(wake["time"], wave(wake, "vclk"), period, early_from, late_to)
     restart = period_means(wake["time"], wave(wake, "vclk"), period, wake_run_at, early_from)
     print(f"vclk_held_v = {vclk_held:.4f}")
     print(f"vclk_restart_dip_mv = {(vclk_held - restart.min()) * 1e3:.2f}")
-    print(f"vclk_20ns_v = {settled[0]:.5f}")
-    print(f"vclk_300ns_v = {settled[-1]:.5f}")
+    print(f"vclk_{WAKE_EARLY * 1e9:.0f}ns_v = {settled[0]:.5f}")
+    print(f"vclk_{WAKE_LATE * 1e9:.0f}ns_v = {settled[-1]:.5f}")
     print(f"vclk_wake_settling_mv = {np.max(np.abs(settled - settled[-1])) * 1e3:.3f}")
+    print(f"late_creep_max_ps = {creep_worst:.4f}")
     print(f"largest restart movement at phase {move_phase}")
     print(f"restart_movement_max_ps = {move_worst:.3f}")
 
