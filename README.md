@@ -125,7 +125,11 @@ rows time each track switch's opening, where the larger of its two overdrives
 falls through zero. The regulator now passes vcc to vclk at about -48 dB at
 dc, so the remaining vcc sensitivity comes from the counter's and converters'
 own levels on vcc. The clock wake bench starts the counter with the clock path
-already on and compares the instants 20 and 300 ns after run. The sampler
+already on and compares the instants 20 and 80 ns after run. The wake budget
+runs to 300 ns, but vclk settles with a 5 to 7 ns time constant, and in the
+300 ns wake runs of the clean-clone CI run of 895cc34 (schematic) the instants
+moved by under 0.015 ps from 80 to 300 ns at every corner. The bench refuses a
+late window over which vclk still moves by more than 20 uV. The sampler
 bench's static run holds the ac-coupled outputs at vcm with ac_zero and
 divides by the pivot path's own dc gain, about 0.3 uA/ps, so mismatch moves
 the static phase much more than the plan's 0.76 uA/ps would. Its freeze decks
