@@ -697,3 +697,38 @@ A switch's opening was timed twice in a cycle
    two overdrives falls through zero. At slow, phase 3's overdrive touched
    zero about 156 ps before the real opening, which read 88.8 ps/V of vdd.
    Only the last opening in each reference cycle is now kept.
+
+CI time
+-------
+
+The clean-clone CI run timed out
+   CI's run of 0a5248f reached its 120 minutes before the sign-off ended. The
+   whole run needed about 743 CPU minutes (clean-clone run of 895cc34), and
+   signoff starts the runs in the order of the limits' rows, so the loop bench
+   at slow and fast, about 73 minutes each, started only after the oscillator
+   bench, the 20 static-phase samples, the standby, driver and helper benches
+   had taken their slots. The cuts below bring the runs that come before them
+   down, and issue-free figures stay the same within the stated amounts.
+
+A held operating point ran its whole time-out
+   At the fast corner the loop bench's held-vclk operating point at 27 C ran
+   its full 10 minutes without an answer before the held deck at the corner's
+   own temperature solved in 22 s. A held deck that solves does so in under
+   half a minute, so each held attempt now stops after 3 minutes.
+
+The fault's seed was the deck that had failed
+   The clock bench re-solved a deck with no operating point at 27 C. At the
+   typical corner that is the same deck, so the planted converter_on_vdd
+   fault's vdd_down deck stopped the bench with an error instead of failing
+   the vdd row (gmin stepping, source stepping and the transient operating
+   point all stopped on the bias block's start-up HBT). The bench now seeds any
+   such deck from the held-vclk operating point in girdclk/spice.py, and the
+   patched deck reads 261 ps/V at typ (signoff sim, schematic).
+
+The wake ran long past its settling
+   The clock wake ran 313 ns at 10 ps steps, 20 to 26 CPU minutes a corner,
+   yet vclk settles with a 5 to 7 ns time constant after the counter starts,
+   and the instants moved by under 0.015 ps from 80 to 300 ns after run at
+   every corner in the 895cc34 CI waveforms. The run now ends 80 ns after run
+   and takes 4.6 to 6.8 CPU minutes; the bench refuses a late window over which
+   vclk still moves by more than 20 uV.
