@@ -708,7 +708,7 @@ The clean-clone CI run timed out
    at slow and fast, about 73 minutes each, started only after the oscillator
    bench, the 20 static-phase samples, the standby, driver and helper benches
    had taken their slots. The cuts below bring the runs that come before them
-   down, and issue-free figures stay the same within the stated amounts.
+   down, and the figures stay as they were within the amounts stated below.
 
 A held operating point ran its whole time-out
    At the fast corner the loop bench's held-vclk operating point at 27 C ran
