@@ -698,6 +698,20 @@ A switch's opening was timed twice in a cycle
    zero about 156 ps before the real opening, which read 88.8 ps/V of vdd.
    Only the last opening in each reference cycle is now kept.
 
+The loop's lock point lies 6.2 ps from the sampler bench's
+   The typical loop run ends with its phase at -7.23 ps (mean of the last 20
+   cycles), against the sampler bench's nominal static phase of -1.03 ps
+   (clean-clone CI run of 895cc34, schematic). The loop has not reached its
+   final lock point at the end of the run. Over its last 20 ns vctrl still
+   falls by about 84 mV/us, which needs about 2.5 uA into C1's 30 pF, and the
+   detector's summed gain of 1.51 uA/ps (sampler bench, same run) holds that
+   current about 1.7 ps away from the static phase. The phase itself still
+   drifts by about 0.065 ps a cycle. The remaining 4.5 ps or so is not
+   explained. The sampler bench drives the pump into a fixed 0.625 V while
+   the loop's vctrl ends at 0.615 V, and the pump's offset moves with its
+   output voltage, but that share has not been measured. The row stays
+   listed (lock_point_compare).
+
 CI time
 -------
 
