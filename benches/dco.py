@@ -25,12 +25,15 @@ SUPPLY_STEP = 0.05
 PUSH_POINTS = ((MID_BAND, VCTRL_MID),)
 
 # supply ripple
-# Each supply carries all four tones at once for one period of the slowest, 10 mV peak each.
-# The tones are whole multiples of 5 MHz, so their sines are orthogonal over that period,
-# and no sum or difference of two of them lands on a third.
-RIPPLE_TONES = (5e6, 20e6, 50e6, 200e6)
-RIPPLE_AMPLITUDE = 0.01
-RIPPLE_SUPPLIES = ("vcc", "vdd")
+# Two runs ripple both supplies at once after the tank settles, the second with every tone inverted.
+# Half their difference keeps the odd part of the response, so the settling from the kick and every
+# even-order product of the strong vcc pushing cancel, and no run without ripple is needed.
+# Every tone is a whole multiple of the slowest, so all are orthogonal over its one period, and
+# no tone of one supply lies on a sum or difference of two tones of the other.
+# vcc ripples at 2 mV a tone, so its third-order products stay well below the vdd pushing.
+# The runs keep the 2 ps step of the points, since at 4 ps every vcc tone reads about 3% low.
+RIPPLE = {"vcc": ((5e6, 20e6, 50e6, 200e6), 0.002), "vdd": ((10e6, 35e6, 110e6, 185e6), 0.01)}
+RIPPLE_RUNS = {"ripple_plus": 1, "ripple_minus": -1}
 POINTS_PER_DECK = 4
 
 # tracking DAC
@@ -294,36 +297,76 @@ def frequency(band, vctrl, code=TRACK_MID):
     return found[point.key()]["frequency"] / 1e9
 
 
-def supply_chain(name, node, level, rippled):
-    """Source lines that hold node at level, with one series source a tone when it is rippled.
+def supply_chain(name, node, level, tones=(), amplitude=0.0, sign=1):
+    """Source lines that hold node at level, with one series source a tone when tones are given.
 
     An ngspice source takes one transient function, so the tones are stacked in series.
     """
-    if not rippled:
+    if not tones:
         return f"v{name} {node} 0 dc {level}"
     lines = [f"v{name} {node} {name}_tone0 dc {level}"]
-    for i, tone in enumerate(RIPPLE_TONES):
-        below = f"{name}_tone{i + 1}" if i + 1 < len(RIPPLE_TONES) else "0"
-        lines.append(f"v{name}_tone{i} {name}_tone{i} {below} dc 0 sin(0 {RIPPLE_AMPLITUDE} {tone:g} {SETTLE:g})")
+    for i, tone in enumerate(tones):
+        below = f"{name}_tone{i + 1}" if i + 1 < len(tones) else "0"
+        lines.append(f"v{name}_tone{i} {name}_tone{i} {below} dc 0 "
+                     f"sin(0 {sign * amplitude:g} {tone:g} {SETTLE:g})")
     return "\n".join(lines)
 
 
-def ripple_deck(band, vctrl, vcc, vdd, rippled):
-    """A deck that ripples one supply (or none, for the reference) with every tone at once after the tank settles.
+def check_tone_sets(sets):
+    """Window of the ripple fit in seconds, after checking the tone sets can be told apart.
+
+    sets maps each supply to its tones and their peak amplitude. Every tone must
+    be a whole multiple of the slowest, so that all are orthogonal over its one
+    period, no tone may appear twice, and no tone may lie on the sum or
+    difference of two tones of another supply.
+    """
+    if not sets:
+        raise MeasureError("no ripple tone sets")
+    everything = []
+    for supply, (tones, amplitude) in sets.items():
+        tones = np.asarray(tones, dtype=float)
+        if tones.ndim != 1 or tones.size == 0 or not np.all(np.isfinite(tones)) or np.any(tones <= 0):
+            raise MeasureError(f"ripple on {supply} needs positive tone frequencies")
+        if not amplitude > 0:
+            raise MeasureError(f"the ripple amplitude on {supply} must be positive")
+        everything += list(tones)
+    everything = np.array(everything)
+    if np.unique(everything).size != everything.size:
+        raise MeasureError("a ripple tone appears twice")
+    slowest = np.min(everything)
+    cycles = everything / slowest
+    if np.any(np.abs(cycles - np.round(cycles)) > 1e-6):
+        raise MeasureError(f"ripple tones that are not whole multiples of {slowest / 1e6:g} MHz")
+    for supply, (tones, _) in sets.items():
+        for other, (others, _) in sets.items():
+            if other == supply:
+                continue
+            products = [a + b for i, a in enumerate(others) for b in others[i + 1:]]
+            products += [abs(a - b) for i, a in enumerate(others) for b in others[i + 1:]]
+            clash = [tone for tone in tones if np.any(np.isclose(products, tone, rtol=1e-9, atol=0))]
+            if clash:
+                raise MeasureError(f"{supply} tone {clash[0] / 1e6:g} MHz lies on a sum or difference "
+                                   f"of two {other} tones")
+    return 1 / slowest
+
+
+def ripple_deck(band, vctrl, vcc, vdd, sign):
+    """A deck that ripples both supplies with every tone at once after the tank settles.
 
     Band bits and osc_on are logic highs at vdd, so they are wired to vdd and carry its ripple.
     """
-    if rippled is not None and rippled not in RIPPLE_SUPPLIES:
-        raise ValueError(f"no supply named {rippled!r} to ripple")
+    if sign not in (1, -1):
+        raise ValueError(f"the ripple sign must be 1 or -1, not {sign!r}")
+    window = check_tone_sets(RIPPLE)
     bands = "\n".join(f"rband{k} band{k} {'vdd' if band >> k & 1 else '0'} 1" for k in range(5))
-    stop = SETTLE + 1 / min(RIPPLE_TONES)
+    stop = SETTLE + window
     body = f"""
 .include "{spice.corner()["header"]}"
 .include "{spice.corner()["netlist"]}"
 .option method=trap
-{supply_chain("vcc", "vcc", vcc, rippled == "vcc")}
+{supply_chain("vcc", "vcc", vcc, *RIPPLE["vcc"], sign)}
 vdco vcc vcc_dco dc 0
-{supply_chain("vdd", "vdd", vdd, rippled == "vdd")}
+{supply_chain("vdd", "vdd", vdd, *RIPPLE["vdd"], sign)}
 rosc osc_on vdd 1
 vctl vctrl 0 dc {vctrl}
 vtrk vtrack 0 dc {track_volts(TRACK_MID)}
@@ -339,66 +382,97 @@ tran {STEP} {stop:.6e} 0 {STEP}
 wrdata ripple.txt v(tank_p) v(tank_n)
 .endc
 """
-    return spice.deck(f"dco bench ripple on {rippled or 'no supply'}", body, header=False)
+    polarity = "inverted" if sign < 0 else "upright"
+    return spice.deck(f"dco bench ripple on both supplies, {polarity}", body, header=False)
+
+
+def waveform(t, v, what):
+    """Time and value arrays of one record, checked for equal length, finite samples and rising time."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 3:
+        raise MeasureError(f"{what} needs equal time and value arrays")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) <= 0):
+        raise MeasureError(f"{what} needs finite samples in rising time")
+    return t, v
 
 
 def instant_frequency(t, v, t_start, t_end):
     """Instantaneous frequency of v from its rising zero crossings between t_start and t_end."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 3:
-        raise MeasureError("a frequency record needs equal time and value arrays")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) <= 0):
-        raise MeasureError("a frequency record needs finite samples in rising time")
+    t, v = waveform(t, v, "a frequency record")
     if t[-1] < t_end * (1 - 1e-9):
         raise MeasureError(f"the record ends {(t_end - t[-1]) * 1e9:.2f} ns before a whole ripple period")
-    rises = measure.crossings(t, v, 0.0, "rise", t_start)
-    rises = rises[rises <= t_end]
+    rises = rising_zeros(t, v)
+    if not np.all(np.isfinite(rises)):
+        raise MeasureError("a tank zero crossing could not be placed")
+    rises = rises[(rises >= t_start) & (rises <= t_end)]
     if rises.size < 3:
         raise MeasureError(f"{rises.size} tank periods in the ripple window")
     return (rises[1:] + rises[:-1]) / 2, 1 / np.diff(rises)
 
 
-def ripple_gains(t, v, t_start, tones, amplitude, reference=None):
-    """Pushing at each ripple tone in MHz/V, with its phase against the supply in degrees.
+def rising_zeros(t, v):
+    """Rising zero crossings of v, each found on the cubic through the four samples around it.
 
-    The tones are sines of the given peak amplitude that start at t_start. A sine
-    and a cosine of each tone, a constant and a slope are fitted to the
-    instantaneous frequency of v over one period of the slowest tone. The bias
-    network still settles from the kick then, so reference, the (t, v) of the
-    same run without ripple, is subtracted first when given. A signed figure
-    keeps the sign of the part in phase with the supply, so a frequency that
-    falls as the supply rises reads negative.
+    A straight line between two samples misplaces each crossing by up to a few fs,
+    and the error beats with the sample grid as the frequency moves. The cubic
+    cuts it by more than ten.
     """
-    tones = np.asarray(tones, dtype=float)
-    if tones.ndim != 1 or tones.size == 0 or not np.all(np.isfinite(tones)) or np.any(tones <= 0):
-        raise MeasureError("ripple needs positive tone frequencies")
-    if np.unique(tones).size != tones.size:
-        raise MeasureError("ripple tones must differ")
-    if not amplitude > 0:
-        raise MeasureError("the ripple amplitude must be positive")
-    t_end = t_start + 1 / np.min(tones)
+    index = np.nonzero((v[:-1] <= 0) & (v[1:] > 0))[0]
+    index = index[(index >= 1) & (index + 2 < v.size)]
+    rows = index[:, None] + np.arange(-1, 3)
+    start = t[index]
+    span = t[index + 1] - start
+    x = (t[rows] - start[:, None]) / span[:, None]
+    powers = np.arange(4)
+    coefficients = np.linalg.solve(x[..., None] ** powers, v[rows][..., None])[..., 0]
+
+    # refine the straight-line crossing on the cubic
+    root = -v[index] / (v[index + 1] - v[index])
+    for _ in range(4):
+        value = np.sum(coefficients * root[:, None] ** powers, axis=1)
+        slope = np.sum(coefficients[:, 1:] * powers[1:] * root[:, None] ** powers[:-1], axis=1)
+        root = np.clip(root - value / slope, 0.0, 1.0)
+    return start + root * span
+
+
+def ripple_gains(t, v, t_start, sets, inverted=None):
+    """Pushing at each tone of each supply in MHz/V, with its phase against that supply in degrees.
+
+    sets maps each supply to its tones and their peak amplitude, as sines that
+    start at t_start. A sine and a cosine of every tone, a constant and a slope
+    are fitted to the instantaneous frequency of v over one period of the
+    slowest tone. inverted, the (t, v) of the same run with every tone inverted,
+    is subtracted and the difference halved first when given, which removes the
+    settling and the even-order products. A signed figure keeps the sign of the
+    part in phase with the supply, so a frequency that falls as the supply rises
+    reads negative.
+    """
+    window = check_tone_sets(sets)
+    t_end = t_start + window
+    tones = [(supply, float(tone), amplitude) for supply, (listed, amplitude) in sets.items() for tone in listed]
+    fastest = max(tone for _, tone, _ in tones)
     middle, instant = instant_frequency(t, v, t_start, t_end)
     # Ask for ten samples a period of the fastest tone, at least.
-    least = int(10 * np.max(tones) / np.min(tones)) + 2
+    least = int(10 * fastest * window) + 2
     if middle.size < least:
         raise MeasureError(f"{middle.size} tank periods in the ripple window, fewer than {least}")
-    if reference is not None:
-        ref_middle, ref_instant = instant_frequency(*reference, t_start, t_end)
-        if ref_middle.size < least or abs(np.median(ref_instant) / np.median(instant) - 1) > 0.01:
-            raise MeasureError("the reference run does not match the rippled one")
-        instant = instant - np.interp(middle, ref_middle, ref_instant)
+    if inverted is not None:
+        other_middle, other_instant = instant_frequency(*inverted, t_start, t_end)
+        if other_middle.size < least or abs(np.median(other_instant) / np.median(instant) - 1) > 0.01:
+            raise MeasureError("the inverted run does not match the upright one")
+        instant = (instant - np.interp(middle, other_middle, other_instant)) / 2
     since = middle - t_start
     columns = [np.ones_like(since), since - np.mean(since)]
-    for tone in tones:
+    for _, tone, _ in tones:
         columns += [np.sin(2 * np.pi * tone * since), np.cos(2 * np.pi * tone * since)]
     fit, *_ = np.linalg.lstsq(np.column_stack(columns), instant, rcond=None)
-    gains = {}
-    for i, tone in enumerate(tones):
+    gains = {supply: {} for supply in sets}
+    for i, (supply, tone, amplitude) in enumerate(tones):
         in_phase, quadrature = fit[2 + 2 * i], fit[3 + 2 * i]
         size = float(np.hypot(in_phase, quadrature) / amplitude / 1e6)
-        gains[float(tone)] = (size if in_phase >= 0 else -size,
-                              float(np.degrees(np.arctan2(quadrature, in_phase))))
+        gains[supply][tone] = (size if in_phase >= 0 else -size,
+                               float(np.degrees(np.arctan2(quadrature, in_phase))))
     return gains
 
 
@@ -415,9 +489,9 @@ def tank_record(path):
     return waves["time"], tank
 
 
-def measure_ripple(path, reference_path, tones=RIPPLE_TONES, amplitude=RIPPLE_AMPLITUDE):
-    """Gains at each tone of one rippled run, against the run without ripple."""
-    return ripple_gains(*tank_record(path), SETTLE, tones, amplitude, reference=tank_record(reference_path))
+def measure_ripple(upright_path, inverted_path, sets=RIPPLE):
+    """Gains at each tone of each supply from the upright and the inverted run."""
+    return ripple_gains(*tank_record(upright_path), SETTLE, sets, inverted=tank_record(inverted_path))
 
 
 def startup_deck(nets, vcc, vdd, vctrl):
@@ -450,12 +524,7 @@ wrdata startup.txt {saved}
 
 def envelope(t, v, window):
     """Peak-to-peak of v in consecutive windows, with each window's end time."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
-        raise MeasureError("an envelope needs equal time and value arrays")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) <= 0):
-        raise MeasureError("an envelope needs finite samples in rising time")
+    t, v = waveform(t, v, "an envelope")
     edges = np.arange(t[0], t[-1] + window / 2, window)
     if edges.size < 3:
         raise MeasureError("the record is shorter than two envelope windows")
@@ -746,16 +815,14 @@ def main():
 
     # Pushing by ripple at the band nearest the target, with the real bias block
     ripple_band = int(np.argmin(np.abs((np.array(low) + np.array(high)) / 2 - TARGET_MHZ)))
-    spice.run(ripple_deck(ripple_band, VCTRL_MID, vcc, vdd, None), "ripple_none")
-    ripple = {}
-    for supply in RIPPLE_SUPPLIES:
-        name = f"ripple_{supply}"
-        spice.run(ripple_deck(ripple_band, VCTRL_MID, vcc, vdd, supply), name)
-        ripple[supply] = measure_ripple(where["dir"] / name / "ripple.txt",
-                                        where["dir"] / "ripple_none" / "ripple.txt")
+    for name, sign in RIPPLE_RUNS.items():
+        spice.run(ripple_deck(ripple_band, VCTRL_MID, vcc, vdd, sign), name)
+    upright, inverted = (where["dir"] / name / "ripple.txt" for name in RIPPLE_RUNS)
+    ripple = measure_ripple(upright, inverted)
+    for supply, gains in ripple.items():
         print(f"ripple on {supply} at band {ripple_band}, vctrl {VCTRL_MID} V: " + ", ".join(
             f"{tone / 1e6:g} MHz {value:.2f} MHz/V at {phase:.0f} deg"
-            for tone, (value, phase) in ripple[supply].items()), flush=True)
+            for tone, (value, phase) in gains.items()), flush=True)
     push_vcc += [value for value, _ in ripple["vcc"].values()]
     push_vdd += [value for value, _ in ripple["vdd"].values()]
     worst_vcc = worst_magnitude(push_vcc)
@@ -797,8 +864,8 @@ def main():
     print(f"kvco_spread_pct = {spread:.2f}")
     print(f"pushing_vcc_mhz_per_v = {worst_vcc:.2f}")
     print(f"pushing_vdd_mhz_per_v = {worst_vdd:.2f}")
-    for supply in RIPPLE_SUPPLIES:
-        for tone, (value, _) in ripple[supply].items():
+    for supply, gains in ripple.items():
+        for tone, (value, _) in gains.items():
             print(f"ripple_{supply}_{tone / 1e6:g}mhz_mhz_per_v = {value:.2f}")
     print(f"push_vcc_max_mhzv = {abs(worst_vcc):.2f}")
     print(f"push_vdd_max_mhzv = {abs(worst_vdd):.2f}")

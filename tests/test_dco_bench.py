@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import dco  # noqa: E402
+from girdclk import measure  # noqa: E402
 from girdclk.measure import MeasureError  # noqa: E402
 from girdclk.spice import SimulationError  # noqa: E402
 
@@ -327,130 +328,183 @@ def test_points_of_one_deck_share_a_temperature():
         dco.deck_text(points, ["tank_p"], "mixed")
 
 
-def modulated_tank(gains, phases=None, stop=None, step=2e-12, carrier=10e9, t_start=1.5e-9):
-    """A tank whose frequency follows each ripple tone with a known gain in MHz/V and phase."""
-    tones = dco.RIPPLE_TONES
-    phases = phases or [0.0] * len(tones)
-    stop = stop or t_start + 1 / min(tones)
+VCC_GAINS = [-360.0, 40.0, 25.0, -12.0]
+VDD_GAINS = [0.5, -3.0, 8.0, 1.5]
+
+
+def modulated_tank(gains, phases=None, sign=1, sets=None, drift=0.0, tau=40e-9, square=0.0,
+                   stop=None, step=2e-12, carrier=10e9, t_start=1.5e-9):
+    """A tank whose frequency follows each supply's tones with known gains in MHz/V and phases in degrees.
+
+    sign inverts every tone, drift settles the frequency with time constant tau,
+    and square adds square times the square of the vcc ripple, an even-order term
+    that lands on sums and harmonics of the vcc tones.
+    """
+    sets = sets or dco.RIPPLE
+    phases = phases or {}
+    window = 1 / min(min(tones) for tones, _ in sets.values())
+    stop = stop or t_start + window
     t = np.arange(0.0, stop + step / 2, step)
     since = np.clip(t - t_start, 0.0, None)
-    phase = carrier * t
-    for tone, gain, shift in zip(tones, gains, phases):
-        peak = gain * 1e6 * dco.RIPPLE_AMPLITUDE
-        shift = np.radians(shift)
-        phase = phase + peak / (2 * np.pi * tone) * (np.cos(shift) - np.cos(2 * np.pi * tone * since + shift))
+    frequency = carrier + drift * (1 - np.exp(-since / tau)) * (t >= t_start)
+    for supply, (tones, amplitude) in sets.items():
+        shifts = phases.get(supply, [0.0] * len(tones))
+        ripple = sum(sign * amplitude * np.sin(2 * np.pi * tone * since) * (t >= t_start) for tone in tones)
+        for tone, gain, shift in zip(tones, gains.get(supply, [0.0] * len(tones)), shifts):
+            frequency = frequency + sign * gain * 1e6 * amplitude * np.sin(
+                2 * np.pi * tone * since + np.radians(shift)) * (t >= t_start)
+        if supply == "vcc":
+            frequency = frequency + square * ripple ** 2
+    phase = np.concatenate(([0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * np.diff(t))))
     return t, 0.9 * np.sin(2 * np.pi * phase)
 
 
-def test_ripple_gains_of_a_known_tank():
-    print("-360, 40, 25 and -12 MHz/V at 5, 20, 50 and 200 MHz come back with their signs")
-    gains = [-360.0, 40.0, 25.0, -12.0]
-    t, v = modulated_tank(gains)
-    found = dco.ripple_gains(t, v, 1.5e-9, dco.RIPPLE_TONES, dco.RIPPLE_AMPLITUDE)
-    for tone, gain in zip(dco.RIPPLE_TONES, gains):
-        assert found[tone][0] == pytest.approx(gain, rel=0.03, abs=0.5)
-    assert abs(found[5e6][1]) == pytest.approx(180.0, abs=3.0)
-    assert found[20e6][1] == pytest.approx(0.0, abs=3.0)
+def known_pair(**options):
+    gains = {"vcc": VCC_GAINS, "vdd": VDD_GAINS}
+    return (modulated_tank(gains, sign=1, **options), modulated_tank(gains, sign=-1, **options))
+
+
+def test_ripple_gains_of_both_supplies_at_once():
+    print("different known gains on the vcc and vdd tones of one run come back with their signs")
+    upright, inverted = known_pair(drift=4e6)
+    found = dco.ripple_gains(*upright, 1.5e-9, dco.RIPPLE, inverted=inverted)
+    for supply, gains in (("vcc", VCC_GAINS), ("vdd", VDD_GAINS)):
+        tones = dco.RIPPLE[supply][0]
+        for tone, gain in zip(tones, gains):
+            assert found[supply][tone][0] == pytest.approx(gain, rel=0.03, abs=0.05), (supply, tone)
+    assert abs(found["vcc"][5e6][1]) == pytest.approx(180.0, abs=3.0)
+    assert found["vcc"][20e6][1] == pytest.approx(0.0, abs=3.0)
+
+
+def test_ripple_inverted_run_removes_the_settling():
+    print("a 4 MHz settling over 40 ns swamps the 5 MHz tone alone, and the inverted run removes it")
+    upright, inverted = known_pair(drift=4e6)
+    alone = dco.ripple_gains(*upright, 1.5e-9, dco.RIPPLE)
+    assert abs(alone["vcc"][5e6][0] - VCC_GAINS[0]) > 20.0
+    found = dco.ripple_gains(*upright, 1.5e-9, dco.RIPPLE, inverted=inverted)
+    assert found["vcc"][5e6][0] == pytest.approx(VCC_GAINS[0], rel=0.01)
+
+
+def test_ripple_inverted_run_removes_even_products():
+    print("the square of the vcc ripple lands on the 10 MHz vdd tone, and the inverted run removes it")
+    upright, inverted = known_pair(square=5e9)
+    alone = dco.ripple_gains(*upright, 1.5e-9, dco.RIPPLE)
+    assert abs(alone["vdd"][10e6][0] - VDD_GAINS[0]) > 0.5
+    found = dco.ripple_gains(*upright, 1.5e-9, dco.RIPPLE, inverted=inverted)
+    assert found["vdd"][10e6][0] == pytest.approx(VDD_GAINS[0], abs=0.05)
+
+
+def test_ripple_runs_in_either_order():
+    print("swapping the upright and inverted runs flips every sign, and the listing order of the supplies does not matter")
+    upright, inverted = known_pair(drift=4e6)
+    found = dco.ripple_gains(*upright, 1.5e-9, dco.RIPPLE, inverted=inverted)
+    swapped = dco.ripple_gains(*inverted, 1.5e-9, dco.RIPPLE, inverted=upright)
+    reordered = dco.ripple_gains(*upright, 1.5e-9, {"vdd": dco.RIPPLE["vdd"], "vcc": dco.RIPPLE["vcc"]},
+                                 inverted=inverted)
+    for supply in dco.RIPPLE:
+        for tone, (value, _) in found[supply].items():
+            assert swapped[supply][tone][0] == pytest.approx(-value, rel=1e-3, abs=1e-3)
+            assert reordered[supply][tone][0] == pytest.approx(value, rel=1e-9, abs=1e-9)
 
 
 def test_ripple_gains_keep_the_phase_and_the_amplitude():
     print("a lag of 60 degrees reads as such, and half the amplitude doubles the gain")
-    t, v = modulated_tank([80.0, 0.0, 0.0, 0.0], phases=[-60.0, 0, 0, 0])
-    found = dco.ripple_gains(t, v, 1.5e-9, dco.RIPPLE_TONES, dco.RIPPLE_AMPLITUDE)
-    assert found[5e6][0] == pytest.approx(80.0, rel=0.03)
-    assert found[5e6][1] == pytest.approx(-60.0, abs=3.0)
-    assert abs(found[200e6][0]) < 1.0
-    halved = dco.ripple_gains(t, v, 1.5e-9, dco.RIPPLE_TONES, dco.RIPPLE_AMPLITUDE / 2)
-    assert halved[5e6][0] == pytest.approx(160.0, rel=0.03)
+    gains = {"vcc": [80.0, 0.0, 0.0, 0.0]}
+    t, v = modulated_tank(gains, phases={"vcc": [-60.0, 0.0, 0.0, 0.0]})
+    found = dco.ripple_gains(t, v, 1.5e-9, dco.RIPPLE)
+    assert found["vcc"][5e6][0] == pytest.approx(80.0, rel=0.03)
+    assert found["vcc"][5e6][1] == pytest.approx(-60.0, abs=3.0)
+    assert abs(found["vcc"][200e6][0]) < 1.0
+    tones, amplitude = dco.RIPPLE["vcc"]
+    halved = dco.ripple_gains(t, v, 1.5e-9, {"vcc": (tones, amplitude / 2), "vdd": dco.RIPPLE["vdd"]})
+    assert halved["vcc"][5e6][0] == pytest.approx(160.0, rel=0.03)
+
+
+def test_tone_sets_that_cannot_be_told_apart_fail():
+    print("a shared tone, a tone off the 5 MHz grid or on a sum of the other supply's tones must fail")
+    vcc = dco.RIPPLE["vcc"]
+    assert dco.check_tone_sets(dco.RIPPLE) == pytest.approx(200e-9)
+    for vdd in ((10e6, 50e6, 110e6), (10e6, 37.5e6, 110e6), (10e6, 12e6), (10e6, 25e6), (10e6, 150e6),
+                (10e6, 10e6), (), (0.0, 10e6), (float("nan"), 10e6)):
+        with pytest.raises(MeasureError):
+            dco.check_tone_sets({"vcc": vcc, "vdd": (vdd, 0.01)})
+    with pytest.raises(MeasureError):
+        dco.check_tone_sets({"vcc": vcc, "vdd": ((10e6,), 0.0)})
+    with pytest.raises(MeasureError):
+        dco.check_tone_sets({})
+    with pytest.raises(MeasureError):
+        dco.ripple_gains(*modulated_tank({}), 1.5e-9, {"vcc": vcc, "vdd": ((5e6, 35e6), 0.01)})
 
 
 def test_ripple_gains_refuse_missing_or_garbled_input():
-    print("a short record, a dead tank, NaN samples or bad tones must fail")
-    t, v = modulated_tank([100.0, 0.0, 0.0, 0.0])
+    print("a short record, a dead tank or NaN samples must fail")
+    t, v = modulated_tank({"vcc": [100.0, 0.0, 0.0, 0.0]})
     with pytest.raises(MeasureError, match="before a whole ripple period"):
-        dco.ripple_gains(t[: t.size // 2], v[: t.size // 2], 1.5e-9, dco.RIPPLE_TONES, 0.01)
+        dco.ripple_gains(t[: t.size // 2], v[: t.size // 2], 1.5e-9, dco.RIPPLE)
     with pytest.raises(MeasureError):
-        dco.ripple_gains(t, np.zeros_like(v), 1.5e-9, dco.RIPPLE_TONES, 0.01)
+        dco.ripple_gains(t, np.zeros_like(v), 1.5e-9, dco.RIPPLE)
     garbled = v.copy()
     garbled[1000] = np.nan
     with pytest.raises(MeasureError):
-        dco.ripple_gains(t, garbled, 1.5e-9, dco.RIPPLE_TONES, 0.01)
+        dco.ripple_gains(t, garbled, 1.5e-9, dco.RIPPLE)
+
+
+def test_ripple_refuses_an_inverted_run_of_another_tank():
+    print("an inverted run 2% off in frequency, or too short, must fail")
+    t, v = modulated_tank({"vcc": [100.0, 0.0, 0.0, 0.0]})
+    t_other, v_other = modulated_tank({}, carrier=10.2e9)
+    with pytest.raises(MeasureError, match="inverted"):
+        dco.ripple_gains(t, v, 1.5e-9, dco.RIPPLE, inverted=(t_other, v_other))
     with pytest.raises(MeasureError):
-        dco.ripple_gains(t, v, 1.5e-9, (5e6, 5e6), 0.01)
-    with pytest.raises(MeasureError):
-        dco.ripple_gains(t, v, 1.5e-9, (), 0.01)
-    with pytest.raises(MeasureError):
-        dco.ripple_gains(t, v, 1.5e-9, dco.RIPPLE_TONES, 0.0)
-
-
-def settling_tank(gains, drift=4e6, tau=40e-9):
-    """A modulated tank whose frequency also settles by drift with time constant tau."""
-    t, _ = modulated_tank([0.0] * len(dco.RIPPLE_TONES))
-    t_start = 1.5e-9
-    since = np.clip(t - t_start, 0.0, None)
-    phase = 10e9 * t - drift * tau * (1 - np.exp(-since / tau)) + drift * since
-    for tone, gain in zip(dco.RIPPLE_TONES, gains):
-        peak = gain * 1e6 * dco.RIPPLE_AMPLITUDE
-        phase = phase + peak / (2 * np.pi * tone) * (1 - np.cos(2 * np.pi * tone * since))
-    return t, 0.9 * np.sin(2 * np.pi * phase)
-
-
-def test_ripple_reference_removes_the_settling():
-    print("a 4 MHz settling over 40 ns swamps 6 MHz/V at 50 MHz, and the reference run removes it")
-    gains = [0.0, 0.0, 6.0, 0.0]
-    t, v = settling_tank(gains)
-    t_ref, v_ref = settling_tank([0.0] * 4)
-    alone = dco.ripple_gains(t, v, 1.5e-9, dco.RIPPLE_TONES, dco.RIPPLE_AMPLITUDE)
-    assert abs(alone[5e6][0]) > 20.0
-    found = dco.ripple_gains(t, v, 1.5e-9, dco.RIPPLE_TONES, dco.RIPPLE_AMPLITUDE, reference=(t_ref, v_ref))
-    assert found[50e6][0] == pytest.approx(6.0, abs=0.3)
-    for tone in (5e6, 20e6, 200e6):
-        assert abs(found[tone][0]) < 0.3
-
-
-def test_ripple_refuses_a_reference_of_another_tank():
-    print("a reference 2% off in frequency, or too short, must fail")
-    t, v = modulated_tank([100.0, 0.0, 0.0, 0.0])
-    t_other, v_other = modulated_tank([0.0] * 4, carrier=10.2e9)
-    with pytest.raises(MeasureError, match="reference"):
-        dco.ripple_gains(t, v, 1.5e-9, dco.RIPPLE_TONES, 0.01, reference=(t_other, v_other))
-    with pytest.raises(MeasureError):
-        dco.ripple_gains(t, v, 1.5e-9, dco.RIPPLE_TONES, 0.01, reference=(t[:1000], v[:1000]))
+        dco.ripple_gains(t, v, 1.5e-9, dco.RIPPLE, inverted=(t[:1000], v[:1000]))
 
 
 def test_ripple_file_of_a_known_tank(tmp_path):
-    print("a written ripple run and its reference give the gains, and a missing column fails")
-    t, v = settling_tank([-200.0, 30.0, 0.0, 0.0])
-    t_ref, v_ref = settling_tank([0.0] * 4)
-    write_point(tmp_path / "ripple.txt", {"time": t, "v(tank_p)": 2.5 + v / 2, "v(tank_n)": 2.5 - v / 2})
-    write_point(tmp_path / "none.txt", {"time": t_ref, "v(tank_p)": 2.5 + v_ref / 2, "v(tank_n)": 2.5 - v_ref / 2})
-    found = dco.measure_ripple(tmp_path / "ripple.txt", tmp_path / "none.txt")
-    assert found[5e6][0] == pytest.approx(-200.0, rel=0.03)
-    assert found[20e6][0] == pytest.approx(30.0, rel=0.05)
+    print("written upright and inverted runs give the gains, and a missing column or file fails")
+    (t, v), (t_inverted, v_inverted) = known_pair(drift=4e6)
+    write_point(tmp_path / "upright.txt", {"time": t, "v(tank_p)": 2.5 + v / 2, "v(tank_n)": 2.5 - v / 2})
+    write_point(tmp_path / "inverted.txt", {"time": t_inverted, "v(tank_p)": 2.5 + v_inverted / 2,
+                                            "v(tank_n)": 2.5 - v_inverted / 2})
+    found = dco.measure_ripple(tmp_path / "upright.txt", tmp_path / "inverted.txt")
+    assert found["vcc"][5e6][0] == pytest.approx(VCC_GAINS[0], rel=0.03)
+    assert found["vdd"][110e6][0] == pytest.approx(VDD_GAINS[2], rel=0.03)
     write_point(tmp_path / "no_tank.txt", {"time": t, "v(tank_p)": 2.5 + v / 2})
     with pytest.raises(MeasureError):
-        dco.measure_ripple(tmp_path / "no_tank.txt", tmp_path / "none.txt")
+        dco.measure_ripple(tmp_path / "no_tank.txt", tmp_path / "inverted.txt")
     with pytest.raises(SimulationError):
-        dco.measure_ripple(tmp_path / "ripple.txt", tmp_path / "absent.txt")
+        dco.measure_ripple(tmp_path / "upright.txt", tmp_path / "absent.txt")
 
 
 def test_supply_chain_stacks_one_source_a_tone():
-    print("a rippled supply has its dc source and one series sine a tone, ending at ground")
-    plain = dco.supply_chain("vcc", "vcc", 2.5, False)
-    assert plain == "vvcc vcc 0 dc 2.5"
-    lines = dco.supply_chain("vdd", "vdd", 1.2, True).splitlines()
-    assert len(lines) == 1 + len(dco.RIPPLE_TONES)
-    assert lines[0].startswith("vvdd vdd vdd_tone0 dc 1.2")
-    assert lines[-1].split()[2] == "0"
-    for line, tone in zip(lines[1:], dco.RIPPLE_TONES):
-        assert f"sin(0 {dco.RIPPLE_AMPLITUDE} {tone:g} " in line
+    print("a rippled supply has its dc source and one series sine a tone, ending at ground, inverted on request")
+    assert dco.supply_chain("vcc", "vcc", 2.5) == "vvcc vcc 0 dc 2.5"
+    tones, amplitude = dco.RIPPLE["vdd"]
+    for sign in (1, -1):
+        lines = dco.supply_chain("vdd", "vdd", 1.2, tones, amplitude, sign).splitlines()
+        assert len(lines) == 1 + len(tones)
+        assert lines[0].startswith("vvdd vdd vdd_tone0 dc 1.2")
+        assert lines[-1].split()[2] == "0"
+        for line, tone in zip(lines[1:], tones):
+            assert f"sin(0 {sign * amplitude:g} {tone:g} " in line
     with pytest.raises(ValueError):
-        dco.ripple_deck(16, 0.625, 2.5, 1.2, "vbias")
+        dco.ripple_deck(16, 0.625, 2.5, 1.2, 0)
+
+
+def test_cubic_crossings_of_a_coarse_sine():
+    print("the zeros of a 9.97 GHz sine sampled every 4 ps land within 0.1 fs, where straight lines miss by 4 fs")
+    t = np.arange(0.0, 2e-9, 4e-12)
+    v = np.sin(2 * np.pi * 9.97e9 * t + 0.3)
+    true = (np.arange(1, 20) - 0.3 / (2 * np.pi)) / 9.97e9
+    found = dco.rising_zeros(t, v)
+    assert found.size == true.size
+    assert np.max(np.abs(found - true)) < 1e-16
+    straight = measure.crossings(t, v, 0.0, "rise")
+    assert np.max(np.abs(straight - true)) > 2e-15
 
 
 def test_modulated_tank_helper_gives_its_carrier():
     print("the unmodulated test tank runs at its 10 GHz carrier")
-    t, v = modulated_tank([0.0] * 4)
+    t, v = modulated_tank({})
     middle, instant = dco.instant_frequency(t, v, 1.5e-9, 51.5e-9)
     assert np.median(instant) == pytest.approx(10e9, rel=1e-6)
 
