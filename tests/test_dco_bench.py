@@ -376,22 +376,19 @@ def test_ripple_gains_of_both_supplies_at_once():
     assert found["vcc"][20e6][1] == pytest.approx(0.0, abs=3.0)
 
 
-def test_ripple_inverted_run_removes_the_settling():
-    print("a 4 MHz settling over 40 ns swamps the 5 MHz tone alone, and the inverted run removes it")
-    upright, inverted = known_pair(drift=4e6)
+@pytest.mark.parametrize("disturbance, supply, tone, expected, alone_off, tolerance", [
+    # a 4 MHz settling over 40 ns swamps the 5 MHz vcc tone alone
+    ({"drift": 4e6}, "vcc", 5e6, VCC_GAINS[0], 20.0, 0.01 * VCC_GAINS[0]),
+    # the square of the vcc ripple lands on the 10 MHz vdd tone
+    ({"square": 5e9}, "vdd", 10e6, VDD_GAINS[0], 0.5, 0.05),
+])
+def test_ripple_inverted_run_removes_the_disturbance(disturbance, supply, tone, expected, alone_off, tolerance):
+    print(f"{disturbance} moves the {tone / 1e6:g} MHz {supply} tone alone, and the inverted run removes it")
+    upright, inverted = known_pair(**disturbance)
     alone = dco.ripple_gains(*upright, 1.5e-9, dco.RIPPLE)
-    assert abs(alone["vcc"][5e6][0] - VCC_GAINS[0]) > 20.0
+    assert abs(alone[supply][tone][0] - expected) > alone_off
     found = dco.ripple_gains(*upright, 1.5e-9, dco.RIPPLE, inverted=inverted)
-    assert found["vcc"][5e6][0] == pytest.approx(VCC_GAINS[0], rel=0.01)
-
-
-def test_ripple_inverted_run_removes_even_products():
-    print("the square of the vcc ripple lands on the 10 MHz vdd tone, and the inverted run removes it")
-    upright, inverted = known_pair(square=5e9)
-    alone = dco.ripple_gains(*upright, 1.5e-9, dco.RIPPLE)
-    assert abs(alone["vdd"][10e6][0] - VDD_GAINS[0]) > 0.5
-    found = dco.ripple_gains(*upright, 1.5e-9, dco.RIPPLE, inverted=inverted)
-    assert found["vdd"][10e6][0] == pytest.approx(VDD_GAINS[0], abs=0.05)
+    assert found[supply][tone][0] == pytest.approx(expected, abs=abs(tolerance))
 
 
 def test_ripple_runs_in_either_order():
