@@ -617,8 +617,8 @@ schematic.
        steps read 14, because the ac-coupled bias nodes on the tank follow
        the tank's common mode above their RC corners.
      - high
-     - Pushing is measured with 20 mVpp tones at 5, 20, 50 and 200 MHz on each
-       supply, with the real bias block, and the row takes the worst
-       over the tones and the dc steps. No circuit fix is in yet.
+     - Pushing is measured with ripple tones from 5 to 200 MHz on vcc and 10
+       to 185 MHz on vdd, with the real bias block, and the row takes the
+       worst over the tones and the dc steps. No circuit fix is in yet.
      - Oscillator bench ``pushing_vdd`` and ``pushing_vcc``; ``pushing_vcc`` is
        not met and listed.

@@ -116,8 +116,14 @@ clean-clone run of `.ci/run` on commit 895cc34.
 | standby_power (mW) | at most 1.0 | **6.757** | **5.556** | **8.153** | standby |
 
 Bold figures miss their row, and every miss is listed with its reason in
-`signoff/pending`. Pushing is the worst over dc steps of 25 mV and 20 mVpp
-tones at 5, 20, 50 and 200 MHz on each supply, with the real bias block. The
+`signoff/pending`. Pushing is the worst over dc steps of 25 mV and ripple
+tones, with the real bias block: 4 mVpp at 5, 20, 50 and 200 MHz on vcc and
+20 mVpp at 10, 35, 110 and 185 MHz on vdd, both supplies in one run and again
+with every tone inverted, so that half the difference cancels the settling and
+the even-order products. The vdd tones avoid the vcc tones' sums and
+differences, and the small vcc tones keep their third-order products off the
+vdd tones. At typ the combined runs read the vcc tones within 1% of the former
+separate 20 mVpp runs (signoff sim, schematic), so the pushing is linear there. The
 tank's common mode follows vcc through the centre tap, and every ac-coupled
 bias node on the tank follows it above its RC corner, so vcc ripple pushes the
 oscillator by several hundred MHz/V where dc steps read about 14. The clock
