@@ -746,3 +746,26 @@ The wake ran long past its settling
    every corner in the 895cc34 CI waveforms. The run now ends 80 ns after run
    and takes 4.6 to 6.8 CPU minutes; the bench refuses a late window over which
    vclk still moves by more than 20 uV.
+
+Three ripple runs for one oscillator figure
+   The oscillator bench measured ripple with three 200 ns runs at 2 ps, one
+   without ripple and one for each supply, about 38 of its 59 CPU minutes at
+   typ. Both supplies now carry their own tone sets in one run and in a second
+   with every tone inverted, and the fit takes half their difference, which
+   cancels the settling and the even-order products without a reference run.
+   The vcc tones read within 1% of the separate runs at typ (42 CPU minutes
+   for the bench, signoff sim, schematic).
+
+The vcc tones' switch-on leaks into the lowest vdd tone
+   In the combined runs the vcc tones' switch-on transient, through the slow
+   bias filters, leaks into the 10 MHz vdd tone, which reads -0.83 MHz/V
+   against -0.45 with vdd rippled alone (typ, hand deck, schematic). It scales
+   with the vcc amplitude, and extra fit terms for an exponential made it
+   worse. It stays far below the 40 MHz/V of the row and is left in.
+
+A longer step read the vcc tones low
+   A 4 ps step in the ripple runs read every vcc tone 2.5 to 3% low and saved
+   only a third of their time, because each step needed more Newton
+   iterations. The runs keep 2 ps, and zero crossings are now placed on a
+   cubic through four samples, since straight lines misplace them by about
+   4 fs at 4 ps steps and the error beats with the sample grid.
