@@ -7,6 +7,7 @@ import math
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -458,30 +459,36 @@ def main():
     loop_ns = args.loop_ns if args.loop_ns is not None else T_LOOP.get(corner["name"], max(T_LOOP.values()))
     print(f"closed-loop run of {loop_ns:.0f} ns", flush=True)
     t_stop = T_CLOSE + loop_ns
-    if "phase_array" in swapped:
-        ics = [(f"xchip.xphases.h{k}", VCM_NOMINAL + REF_PEAK * math.sin(k * math.pi / 4))
-               for k in AC_PHASES]
-    else:
-        ics = sampler_lock_values(corner, netlist, args.reuse_prerun)
-    start = {} if swapped else operating_point(corner, netlist, band, vctrl)
-    track = TRACK_MID if args.track is None else args.track
-    if not swapped and args.vctrl is None:
-        # The band search leaves up to half a band step, and C1 then takes a tail of about
-        # R C1 to charge to the new vctrl: from -17 MHz at typ the last 20 cycles still
-        # drifted 2.1 ps after 100 ns. The bench therefore starts the loop where a
-        # calibration of the tracking code as well would leave it, within half a code.
-        band, error = band_from_deck(corner, netlist, band, list(start.items()))
-        gain = tracking_gain(band)
-        if args.track is None:
-            track, predicted = tracking_code(error, gain)
+    # Run the sampler prerun beside the operating point and the frequency runs. It needs
+    # neither, and the slow and fast loop runs are the longest path of a whole sign-off.
+    with ThreadPoolExecutor(max_workers=1) as side:
+        prerun = None
+        if "phase_array" in swapped:
+            ics = [(f"xchip.xphases.h{k}", VCM_NOMINAL + REF_PEAK * math.sin(k * math.pi / 4))
+                   for k in AC_PHASES]
         else:
-            predicted = predicted_error(error, gain, track)
-        print(f"tracking_gain_mhz_per_code = {gain / 1e6:.3f}")
-        print(f"track_code = {track}")
-        print(f"preset_error_predicted_mhz = {predicted / 1e6:.2f}")
-        print("preset_error_predicted_mhz is the error at the mid code less the oscillator "
-              "bench's gain times the code's distance from it, not a measurement", flush=True)
-        vctrl = clamped(VCTRL_MID - predicted / kvco)
+            prerun = side.submit(sampler_lock_values, corner, netlist, args.reuse_prerun)
+        start = {} if swapped else operating_point(corner, netlist, band, vctrl)
+        track = TRACK_MID if args.track is None else args.track
+        if not swapped and args.vctrl is None:
+            # The band search leaves up to half a band step, and C1 then takes a tail of about
+            # R C1 to charge to the new vctrl: from -17 MHz at typ the last 20 cycles still
+            # drifted 2.1 ps after 100 ns. The bench therefore starts the loop where a
+            # calibration of the tracking code as well would leave it, within half a code.
+            band, error = band_from_deck(corner, netlist, band, list(start.items()))
+            gain = tracking_gain(band)
+            if args.track is None:
+                track, predicted = tracking_code(error, gain)
+            else:
+                predicted = predicted_error(error, gain, track)
+            print(f"tracking_gain_mhz_per_code = {gain / 1e6:.3f}")
+            print(f"track_code = {track}")
+            print(f"preset_error_predicted_mhz = {predicted / 1e6:.2f}")
+            print("preset_error_predicted_mhz is the error at the mid code less the oscillator "
+                  "bench's gain times the code's distance from it, not a measurement", flush=True)
+            vctrl = clamped(VCTRL_MID - predicted / kvco)
+        if prerun is not None:
+            ics = prerun.result()
     print(f"tracking code {track}", flush=True)
     if "xchip.vpreset" in start:
         print(f"vpreset_v = {start['xchip.vpreset']:.4f}")
