@@ -119,9 +119,12 @@ xlevel clock_on clock_en vdd vcc 0 level_up
 xregulator vclk clock_en ibias_clk vcc 0 clock_regulator
 xw_vclk vclk 0 cparasitic c=40f
 * The whole deck's operating point does not converge with the regulator alone, so vclk is
-* held near its loaded level through 5 ohm for the operating point and let go over the first 0.3 ns.
+* held through 5 ohm for the operating point and let go over the first 0.3 ns. It is held 20 mV
+* under the regulator's own reference, which mismatch moves from 1.09 to 1.40 V. Held above that
+* reference, the error amplifier pulls the follower's base to its tail, and vclk then sags for
+* tens of ns after the aid lets go, far enough that the counter stops.
 vaid aid 0 pwl(0 1 0.1n 1 0.3n 0)
-baid vclk 0 i = (v(vclk) - 1.15)*v(aid)/5
+baid vclk 0 i = (v(vclk) - v(xregulator.ref) + 0.02)*v(aid)/5
 
 * reference behind 50 ohm and a dc block, delayed by v(ref_delay) in ns, its amplitude scaled by v(ref_on)
 * It fades in over one period from zero, so the dc block starts and stays charged to vcm.
