@@ -28,13 +28,18 @@ PERIOD = REFERENCE_PERIOD
 REF_PEAK = 0.3
 VCTRL = 0.625
 AC_PHASES = (1, 3, 4, 5, 7)
-STEPS_PER_PERIOD = 128
+STEPS_PER_PERIOD = 64
 MAX_STEP = PERIOD / STEPS_PER_PERIOD
 
 # counter restart, ns, and the short run's look for phi0's first fall
 # phi0 first falls six tank periods plus the counter's and converter's delays after the restart,
 # 1.31 ns at the slow corner. The look may span two reference periods, and it stops at that fall.
 RUN_NS = 0.5
+
+# the counter's load on vclk, A, and its stand-in's hold and fade after the restart, ns
+PRIME = 3.3e-3
+PRIME_HOLD_NS = 0.3
+PRIME_FADE_NS = 0.4
 LOOK_NS = RUN_NS + 2 * PERIOD * 1e9
 PHI0_LEVEL = 0.6
 EDGE = 50e-12
@@ -49,9 +54,12 @@ HELD_AFTER = 0.75 * PERIOD
 
 # static run: lock with the coupling capacitors at their settled charge, then the ac outputs
 # held at vcm, then a phase step that only the pivot path sees
-# The short run reads the held voltages over the same cycle as the static run's lock, so the
-# coupling capacitors are neutral there even while vclk still settles from the start.
-STATIC_LOCK_CYCLES = 4
+# The short run reads the held voltages over the same cycle as the static run's lock. The lock
+# lasts eight cycles because the holds close about half their distance a cycle from the start.
+# After four cycles they still moved 8 mV a cycle, the initial conditions then steer the static
+# run's holds away from the short run's, and the typical figure read -3 ps against -17.5 ps
+# after ten cycles, with the holds moving 0.6 mV a cycle.
+STATIC_LOCK_CYCLES = 8
 STATIC_ZERO_CYCLES = 3
 STATIC_STEP_PS = 20
 STATIC_STEP_CYCLES = 4
@@ -79,7 +87,7 @@ FREEZE_SETTLE = 2e-9
 FREEZE_SPAN = 1e-6
 FREEZE_STEPS = 100
 WAKE_START = 1e-9
-GRID_STEP = 4 * MAX_STEP
+GRID_STEP = 25e-12
 RELEASE_AFTER = 0.1e-9
 
 # pump transconductance sweeps, V
@@ -125,6 +133,9 @@ xw_vclk vclk 0 cparasitic c=40f
 * tens of ns after the aid lets go, far enough that the counter stops.
 vaid aid 0 pwl(0 1 0.1n 1 0.3n 0)
 baid vclk 0 i = (v(vclk) - v(xregulator.ref) + 0.02)*v(aid)/5
+* The counter adds about 3.3 mA to vclk's idle load about 0.4 ns after the restart. A bench
+* current stands in for it until then, so the follower starts biased for the running load.
+iprime vclk 0 pwl(0 {prime} {prime_hold}n {prime} {prime_end}n 0)
 
 * reference behind 50 ohm and a dc block, delayed by v(ref_delay) in ns, its amplitude scaled by v(ref_on)
 * It fades in over one period from zero, so the dc block starts and stays charged to vcm.
@@ -209,11 +220,13 @@ def deck(corner, name, control, ref_delay=0.0, tank_delay="vtank_delay tank_dela
     body = CIRCUIT.format(
         vdd=vdd, vcc=corner["vcc"], tank_omega=2 * math.pi * TANK_HZ, tank_delay=tank_delay, tank_on=tank_on,
         swing=2 * REF_PEAK, fade_in=PERIOD, ref_omega=2 * math.pi / PERIOD, ref_delay=f"{ref_delay * 1e9:.6f}",
-        ref_on=ref_on, vctrl=VCTRL, **levels)
+        ref_on=ref_on, vctrl=VCTRL, prime=f"{PRIME:.4g}", prime_hold=f"{RUN_NS + PRIME_HOLD_NS:.3f}",
+        prime_end=f"{RUN_NS + PRIME_HOLD_NS + PRIME_FADE_NS:.3f}", **levels)
     lines = [body, *extra]
     lines += [f".ic v({node})={value:.6g}" for node, value in ics]
-    # trtol=1, a seventh of ngspice's default truncation tolerance: with the default, the static run
-    # of mismatch sample 9 ended in a time step too small at the typical corner 0.7 ns in.
+    # trtol=1, a seventh of ngspice's default truncation tolerance: with the default, the typical
+    # static run ends in a time step too small at the buffer's HBT 5.9 ns in, and with gear the
+    # typical freeze run from state 5 does so 6.6 ns in.
     lines += [f".option method={method} trtol=1", ".control", spice.WRDATA_SETUP, control, ".endc"]
     return spice.deck(f"girdclk sampler {name}", "\n".join(lines), ("johnson_counter", "phase_array"))
 
