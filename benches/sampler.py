@@ -31,18 +31,20 @@ AC_PHASES = (1, 3, 4, 5, 7)
 STEPS_PER_PERIOD = 64
 MAX_STEP = PERIOD / STEPS_PER_PERIOD
 
-# counter restart, ns, and the short run's look for phi0's first fall
+# counter restart, ns, and the short run's look for phi0's third fall
 # phi0 first falls six tank periods plus the counter's and converter's delays after the restart,
-# 1.31 ns at the slow corner. The look may span two reference periods, and it stops at that fall.
+# 1.31 ns at the slow corner. The reference is aligned to the third fall, because in a mismatch
+# sample with vclk near 1.08 V the first period came out 48 ps short, and the second 4 ps long.
 RUN_NS = 0.5
+LOOK_FALL = 3
+LOOK_NS = RUN_NS + 1.2 + (LOOK_FALL - 1) * PERIOD * 1e9
+PHI0_LEVEL = 0.6
+EDGE = 50e-12
 
 # the counter's load on vclk, A, and its stand-in's hold and fade after the restart, ns
 PRIME = 3.3e-3
 PRIME_HOLD_NS = 0.3
 PRIME_FADE_NS = 0.4
-LOOK_NS = RUN_NS + 2 * PERIOD * 1e9
-PHI0_LEVEL = 0.6
-EDGE = 50e-12
 
 # The clock, not the reference, is moved, because a step in the reference puts a charge on
 # its dc block that moves vcm for tens of ns. The tank delay only grows, so the counter never
@@ -319,10 +321,9 @@ def prerun(corner):
     and the ac-coupled outputs' operating point."""
     stop = (RUN_NS + 1.0) * 1e-9 + STATIC_LOCK_CYCLES * PERIOD + RAMP_AFTER + PERIOD / 4
     control = "\n".join([
-        f"stop when time > {RUN_NS + 0.1}n when v(phi0) < {PHI0_LEVEL}",
         transient(LOOK_NS * 1e-9),
-        f"meas tran first_fall when v(phi0)={PHI0_LEVEL} fall=1 from={RUN_NS + 0.1}n",
-        f"let ref_delay_ns = (first_fall - {PERIOD:.6e}*floor(first_fall/{PERIOD:.6e} + 0.5))*1e9",
+        f"meas tran late_fall when v(phi0)={PHI0_LEVEL} fall={LOOK_FALL} from={RUN_NS + 0.1}n",
+        f"let ref_delay_ns = (late_fall - {PERIOD:.6e}*floor(late_fall/{PERIOD:.6e} + 0.5))*1e9",
         "print ref_delay_ns",
         "alter vref_delay dc = ref_delay_ns",
         "delete all",
