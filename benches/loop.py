@@ -442,13 +442,6 @@ def main():
     corner = spice.corner()
     print(f"loop bench at {corner['name']}, behavioural: {', '.join(swapped) or 'none'}", flush=True)
 
-    if args.band is None:
-        band, vctrl, kvco = pick_band(tuple(swapped))
-        # a behavioural oscillator's gain is its own constant, not a figure
-        if "dco" not in swapped:
-            print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
-    else:
-        band, vctrl = args.band, args.vctrl
     netlist = netlist_for(corner, swapped)
     hbts = hbt_terminals(netlist, "girdclk_analog", "xchip")
     models = hbt_models(netlist, "girdclk_analog", "xchip")
@@ -459,8 +452,9 @@ def main():
     loop_ns = args.loop_ns if args.loop_ns is not None else T_LOOP.get(corner["name"], max(T_LOOP.values()))
     print(f"closed-loop run of {loop_ns:.0f} ns", flush=True)
     t_stop = T_CLOSE + loop_ns
-    # Run the sampler prerun beside the operating point and the frequency runs. It needs
-    # neither, and the slow and fast loop runs are the longest path of a whole sign-off.
+    # Run the sampler prerun beside the band pick, the operating point and the frequency
+    # runs. It needs none of them, and the slow and fast loop runs are the longest path of
+    # a whole sign-off.
     with ThreadPoolExecutor(max_workers=1) as side:
         prerun = None
         if "phase_array" in swapped:
@@ -468,6 +462,14 @@ def main():
                    for k in AC_PHASES]
         else:
             prerun = side.submit(sampler_lock_values, corner, netlist, args.reuse_prerun)
+
+        if args.band is None:
+            band, vctrl, kvco = pick_band(tuple(swapped))
+            # a behavioural oscillator's gain is its own constant, not a figure
+            if "dco" not in swapped:
+                print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
+        else:
+            band, vctrl = args.band, args.vctrl
         start = {} if swapped else operating_point(corner, netlist, band, vctrl)
         track = TRACK_MID if args.track is None else args.track
         if not swapped and args.vctrl is None:
