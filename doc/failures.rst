@@ -698,19 +698,54 @@ A switch's opening was timed twice in a cycle
    zero about 156 ps before the real opening, which read 88.8 ps/V of vdd.
    Only the last opening in each reference cycle is now kept.
 
-The loop's lock point lies 6.2 ps from the sampler bench's
+The loop's lock point differs from the sampler bench's
    The typical loop run ends with its phase at -7.23 ps (mean of the last 20
-   cycles), against the sampler bench's nominal static phase of -1.03 ps
-   (clean-clone CI run of 895cc34, schematic). The loop has not reached its
-   final lock point at the end of the run. Over its last 20 ns vctrl still
-   falls by about 84 mV/us, which needs about 2.5 uA into C1's 30 pF, and the
-   detector's summed gain of 1.51 uA/ps (sampler bench, same run) holds that
-   current about 1.7 ps away from the static phase. The phase itself still
-   drifts by about 0.065 ps a cycle. The remaining 4.5 ps or so is not
-   explained. The sampler bench drives the pump into a fixed 0.625 V while
-   the loop's vctrl ends at 0.615 V, and the pump's offset moves with its
-   output voltage, but that share has not been measured. The row stays
+   cycles, clean-clone CI run of 895cc34, schematic). The sampler bench's
+   settled nominal static phase is -15.17 ps at typ (signoff sim, schematic);
+   the -1.03 ps of the same CI run was read before the holds had settled (see
+   below). The loop has not reached its final lock point at the end of its
+   run. Over its last 20 ns vctrl still falls by about 84 mV/us, which needs
+   about 2.5 uA into C1's 30 pF, and the detector's summed gain of about
+   1.5 uA/ps holds that current about 1.7 ps away from the static phase. The
+   phase itself still drifts by about 0.065 ps a cycle. The rest of the 7.9 ps
+   is not explained. The sampler bench drives the pump into a fixed 0.625 V
+   while the loop's vctrl ends at 0.615 V, and the pump's offset moves with
+   its output voltage, but that share has not been measured. The row stays
    listed (lock_point_compare).
+
+The static run read the holds before they had settled
+   The static run read its neutral pump current four cycles after its start,
+   while the holds still moved 8 mV a cycle, so the typical figure read
+   between -1 and -6 ps depending on how vclk started. The pivot's trim to
+   -1.03 ps rested on that reading. The run now locks for eight cycles, after
+   which the holds move under 1 mV a cycle, and a 3.3 mA bench current stands
+   in for the counter's load until it starts, so vclk starts at its running
+   level. The settled nominal figure is -15.17 ps at typ (signoff sim,
+   schematic), so the trim is undone by the settling and the nominal lock
+   point is not within 2 ps of the crossing.
+
+Mismatch samples stopped on a fixed vclk aid
+   The sampler bench held vclk at a fixed 1.15 V for its operating point, but
+   mismatch moves the regulator's reference from about 1.05 to 1.40 V. Where
+   the reference sat below 1.15 V the error amplifier pulled the follower's
+   base to its tail, and after release vclk sagged until the counter stopped
+   (samples 3, 6 and 18 of the clean-clone CI run of 895cc34), or the first
+   time step failed in the buffer's HBT (samples 2, 4 and 16). The aid now
+   holds vclk 20 mV under the regulator's own reference. In sample 2 the
+   counter's first period then came 48 ps short at about 1.08 V of vclk, so
+   the reference is now aligned to phi0's third fall instead of its first.
+
+The regulator's reference spreads with mismatch
+   Over the 20 typical mismatch samples the clock regulator's reference, and
+   with it vclk, spreads from about 1.05 to 1.40 V (sampler bench, signoff
+   sim, schematic). At the top vclk nears the thin-oxide limit, and at the
+   bottom the clock path stops: in sample 4 phi0 stays low after its first
+   fall at about 1.05 V, and in sample 16 the pivot's switch drive peaks at
+   0.3 V at about 1.09 V, so those two samples give no static phase. The
+   reference's 8:1 HBT pair sets 54 mV across 10.6 kOhm through a PMOS
+   mirror in weak inversion, whose threshold mismatch moves its current
+   ratio by several percent a millivolt. No fix is in yet; the mirror needs
+   degeneration or strong inversion.
 
 CI time
 -------

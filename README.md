@@ -205,9 +205,10 @@ mW, 1.5% under the row). The slow and fast corners run 40 ns closed, which is
 too short for the step's tail, so the row lock is not met there and is listed
 in `signoff/pending`. The tracking code is chosen from the oscillator bench's
 gain, so the error left at that code is arithmetic on the bench's figures, not
-a simulation. The lock point at the end lies 6.2 ps earlier than the sampler
-bench's nominal static phase at typ (-1.03 ps), a difference not explained
-yet. The plot below is drawn from that run's typical corner by
+a simulation. The lock point at the end lies 7.9 ps later than the sampler
+bench's settled nominal static phase at typ (-15.17 ps, signoff sim,
+schematic), a difference not explained yet; the -1.03 ps that the pivot was
+trimmed to was read before the holds had settled. The plot below is drawn from that run's typical corner by
 `scripts/plot_loop.py`.
 
 ![Lock transient at the typical corner](doc/lock_transient_typ.png)
