@@ -741,11 +741,10 @@ The regulator's reference spreads with mismatch
    sim, schematic). At the top vclk nears the thin-oxide limit, and at the
    bottom the clock path stops: in sample 4 phi0 stays low after its first
    fall at about 1.05 V, and in sample 16 the pivot's switch drive peaks at
-   0.3 V at about 1.09 V, so those two samples give no static phase. The
-   reference's 8:1 HBT pair sets 54 mV across 10.6 kOhm through a PMOS
-   mirror in weak inversion, whose threshold mismatch moves its current
-   ratio by several percent a millivolt. No fix is in yet; the mirror needs
-   degeneration or strong inversion.
+   0.3 V at about 1.09 V, so those two samples give no static phase. Which
+   mismatch moves the reference has not been found: the PTAT core's mirror
+   and pair, its start-up loop and the error amplifier are the suspects. No
+   fix is in yet.
 
 CI time
 -------
