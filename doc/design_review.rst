@@ -509,11 +509,13 @@ schematic.
        whole deck settled 17.6 ps early at typ with no mismatch.
      - high
      - ac_zero holds each ac-coupled output at vcm through a switch, and the
-       static run divides by the pivot path's own dc gain. The pivot's gate
-       chain is trimmed so that the nominal lock point falls on the crossing.
+       static run divides by the pivot path's own dc gain after an
+       eight-cycle lock. The pivot's gate chain was trimmed to -1.03 ps on a
+       reading taken before the holds settled; settled, the nominal static
+       phase is -15.17 ps at typ, so the trim does not hold.
      - Sampler bench static run with ac_zero held, divided by the pivot path's
-       own gain (``static_phase``, 20 samples). The trim is not made
-       (``lock_point_trim`` in ``signoff/pending``).
+       own gain (``static_phase``, 20 samples, listed in
+       ``signoff/pending`` with the settled figure).
    * - U2
      - Standby gated neither the counter nor the converters, and once the
        tank stopped the counter oscillated by itself at about 1.2 ns. The
