@@ -250,13 +250,17 @@ Run the tests:
 `signoff/`, prints `signoff/pending`, and ends with the run's wall time and
 the CPU time of everything it ran. Each bench runs one ngspice run at a time
 unless `GIRDCLK_WORKERS` says more, because `signoff run` already runs every
-bench at every corner side by side. The last full run on a clean clone
-(commit 895cc34) took 113 minutes of wall time and 743.5 minutes of CPU. Its benches took these wall times, and each bench's
-`minutes` is at least twice them. The loop bench at the typical corner is the
-longest path. The oscillator bench's three ripple runs take about 10 CPU
-minutes each, and the clock wake bench about 20 a corner, so the whole run's
-CPU is well over the 200 minutes that a 2-core machine can give CI, and has
-to come down.
+bench at every corner side by side; the loop bench alone runs its sampler
+prerun beside its band pick, operating point and frequency runs, because its
+slow and fast runs are the longest path of a whole sign-off. signoff starts the
+runs in the order of the rows, so those two loop runs start only after the
+oscillator bench, the 20 static-phase samples, the standby, driver and helper
+benches have taken their slots. The clean-clone run of 895cc34 took 113
+minutes of wall time and 743.5 minutes of CPU, and CI's own run of the next
+commit ran out of its 120 minutes. The oscillator bench's ripple runs, the
+clock wake and a held operating point that ran its whole time-out at fast have
+since been cut. The table gives each bench's wall time in that run, and each
+bench's `minutes` is at least twice it.
 
 | Bench | typ | slow | fast | minutes |
 |---|---|---|---|---|
