@@ -803,3 +803,11 @@ A longer step read the vcc tones low
    iterations. The runs keep 2 ps, and zero crossings are now placed on a
    cubic through four samples, since straight lines misplace them by about
    4 fs at 4 ps steps and the error beats with the sample grid.
+
+The sampler prerun stopped at the slow corner
+   In the clean-clone CI run of 3551ee0 the sampler bench's prerun at slow
+   ended 31 ps in with a time step too small at the bias block's xqa, so the
+   bench gave no figure there and sampler_counter_edges, met before, had no
+   value at slow. The new start (vclk held 20 mV under the regulator's
+   reference, and a 3.3 mA stand-in for the counter's load) is the change
+   since the last run that passed there. No fix is in yet.
