@@ -330,7 +330,10 @@ def prerun(corner):
         transient(stop),
         f"wrdata pre.txt {vectors()}"])
     before = cpu_seconds()
-    log = spice.run(deck(corner, "prerun", control), "prerun", timeout_s=10 * 60)
+    # At the slow corner trap stops about 31 ps in, at the bias block's PTAT pair.
+    log, method = spice.run_trap_then_gear(lambda m: deck(corner, "prerun", control, method=m),
+                                           "prerun", timeout_s=10 * 60)
+    print(f"prerun integrated with {method}", flush=True)
     print(f"prerun_cpu_s = {cpu_seconds() - before:.1f}", flush=True)
     ref_delay = printed_value(log, "ref_delay_ns") * 1e-9
     data = spice.read_wrdata(corner["dir"] / "prerun" / "pre.txt")
@@ -375,10 +378,12 @@ def static_run(corner, lock):
                                              (STATIC_STEP_PS, STATIC_STEP_CYCLES)])
     zero_at = schedule.starts[1]
     control = f"{transient(schedule.end + PERIOD / 8)}\nwrdata static.txt {vectors()}"
-    text = deck(corner, "static", control, lock["ref_delay"], schedule.source(),
-                controls={"ac_zero": [(zero_at, 1)]}, ics=initial_conditions(lock))
     before = cpu_seconds()
-    spice.run(text, "static", timeout_s=10 * 60)
+    _, method = spice.run_trap_then_gear(
+        lambda m: deck(corner, "static", control, lock["ref_delay"], schedule.source(),
+                       controls={"ac_zero": [(zero_at, 1)]}, ics=initial_conditions(lock), method=m),
+        "static", timeout_s=10 * 60)
+    print(f"static run integrated with {method}", flush=True)
     print(f"static_cpu_s = {cpu_seconds() - before:.1f}", flush=True)
     data = spice.read_wrdata(corner["dir"] / "static" / "static.txt")
     t, falls, rises = edges(data)
@@ -406,8 +411,10 @@ def static_run(corner, lock):
 
 def turn_run(corner, name, lock, schedule):
     control = f"{transient(schedule.stop)}\nwrdata {name}.txt {vectors()}"
-    text = deck(corner, name, control, lock["ref_delay"], schedule.source(), ics=initial_conditions(lock))
-    spice.run(text, name, timeout_s=30 * 60)
+    _, method = spice.run_trap_then_gear(
+        lambda m: deck(corner, name, control, lock["ref_delay"], schedule.source(),
+                       ics=initial_conditions(lock), method=m), name, timeout_s=30 * 60)
+    print(f"{name} integrated with {method}", flush=True)
     return spice.read_wrdata(corner["dir"] / name / f"{name}.txt")
 
 

@@ -129,6 +129,25 @@ def run(text, name, folder=None, timeout_s=1800):
     return log
 
 
+STEP_TOO_SMALL = re.compile(r"timestep too small", re.I)
+
+
+def run_trap_then_gear(make_text, name, timeout_s=1800):
+    """Run a deck with trap, and once more with gear if trap ends in a time step too small.
+
+    make_text(method) returns the deck for that integration method. Any other failure, and a
+    failure of the gear run, is raised. Returns the log and the method that gave it.
+    """
+    try:
+        return run(make_text("trap"), name, timeout_s=timeout_s), "trap"
+    except SimulationError:
+        path = corner()["dir"] / name / f"{name}.log"
+        if not path.exists() or not STEP_TOO_SMALL.search(path.read_text()):
+            raise
+    print(f"{name}: time step too small with trap, run again with gear", flush=True)
+    return run(make_text("gear"), name, timeout_s=timeout_s), "gear"
+
+
 def first_error(log):
     """The first line of a log that reports a failed analysis, or None.
 

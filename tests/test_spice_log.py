@@ -1,3 +1,6 @@
+import pytest
+
+from girdclk import spice
 from girdclk.spice import first_error
 
 RECOVERED = """Note: Starting dynamic gmin stepping
@@ -36,3 +39,46 @@ def test_pause_at_a_stop_passes():
 def test_failure_without_a_stop_fails():
     log = RECOVERED + "doAnalyses: Too many iterations without convergence\n"
     assert first_error(log).startswith("doAnalyses: Too many")
+
+
+def fake_runs(monkeypatch, tmp_path, logs):
+    """spice.run replaced by one that writes each given log in turn and fails on an error line."""
+    monkeypatch.setattr(spice, "corner", lambda: {"dir": tmp_path})
+    methods = []
+
+    def run(text, name, timeout_s=1800):
+        methods.append(text)
+        folder = tmp_path / name
+        folder.mkdir(exist_ok=True)
+        log = logs[len(methods) - 1]
+        (folder / f"{name}.log").write_text(log)
+        if spice.first_error(log):
+            raise spice.SimulationError(f"{name}: ngspice exited 1")
+        return log
+    monkeypatch.setattr(spice, "run", run)
+    return methods
+
+
+def test_trap_that_works_is_kept(monkeypatch, tmp_path):
+    methods = fake_runs(monkeypatch, tmp_path, ["x = 1\n"])
+    assert spice.run_trap_then_gear(lambda m: m, "deck") == ("x = 1\n", "trap")
+    assert methods == ["trap"]
+
+
+def test_a_step_too_small_runs_again_with_gear(monkeypatch, tmp_path):
+    stop = "doAnalyses: TRAN:  Timestep too small; time = 3.1e-11, timestep = 1.5e-23: trouble with q1\n"
+    methods = fake_runs(monkeypatch, tmp_path, [stop, "x = 2\n"])
+    assert spice.run_trap_then_gear(lambda m: m, "deck") == ("x = 2\n", "gear")
+    assert methods == ["trap", "gear"]
+
+
+def test_other_failures_and_a_failing_gear_run_are_raised(monkeypatch, tmp_path):
+    stop = "doAnalyses: TRAN:  Timestep too small; time = 3.1e-11, timestep = 1.5e-23: trouble with q1\n"
+    methods = fake_runs(monkeypatch, tmp_path, ["Error: no such vector v(x)\n"])
+    with pytest.raises(spice.SimulationError):
+        spice.run_trap_then_gear(lambda m: m, "deck")
+    assert methods == ["trap"]
+    methods = fake_runs(monkeypatch, tmp_path, [stop, stop])
+    with pytest.raises(spice.SimulationError):
+        spice.run_trap_then_gear(lambda m: m, "deck")
+    assert methods == ["trap", "gear"]
