@@ -741,10 +741,20 @@ The regulator's reference spreads with mismatch
    sim, schematic). At the top vclk nears the thin-oxide limit, and at the
    bottom the clock path stops: in sample 4 phi0 stays low after its first
    fall at about 1.05 V, and in sample 16 the pivot's switch drive peaks at
-   0.3 V at about 1.09 V, so those two samples give no static phase. Which
-   mismatch moves the reference has not been found: the PTAT core's mirror
-   and pair, its start-up loop and the error amplifier are the suspects. No
-   fix is in yet.
+   0.3 V at about 1.09 V, so those two samples give no static phase.
+   Cause: the kit draws each HBT instance's emitter area with a 10% sigma,
+   whatever its Nx or multiplier (sg13g2_hbt_mod_mismatch.lib). The PTAT
+   pair was one unit instance against one m=8 instance, about 7% sigma in
+   the PTAT current, and the current through the reference's resistor was
+   copied from the unit emitter by one more HBT, 14% more. Operating points
+   of the bias block and the regulator alone over 30 typical mismatch seeds
+   gave a reference of 1.00 to 1.41 V (sigma 89 mV). Fix: the pair is four
+   unit instances against 32, and the resistor's current is copied from the
+   PTAT mirror by PMOS and NMOS mirrors. The same 30 seeds then give 1.176
+   to 1.227 V (sigma 12.4 mV, mean 1.196 V), and the nominal reference moves
+   by 0.3 mV at typ, -0.3 mV at fast and +5 mV at slow (hand decks,
+   schematic). All 20 typical samples of the sampler bench now give a static
+   phase (signoff sim --samples 20, schematic).
 
 CI time
 -------
@@ -810,4 +820,11 @@ The sampler prerun stopped at the slow corner
    bench gave no figure there and sampler_counter_edges, met before, had no
    value at slow. The new start (vclk held 20 mV under the regulator's
    reference, and a 3.3 mA stand-in for the counter's load) is the change
-   since the last run that passed there. No fix is in yet.
+   since the last run that passed there. A hand run of the saved deck found
+   the same stop with trap at trtol 1 and 7, and none with gear (signoff sim,
+   schematic). The static and turn runs at slow stop the same way. The bench
+   now runs a prerun, static or turn deck again with gear when trap ends in a
+   time step too small (girdclk/spice.py run_trap_then_gear, with tests), and
+   says which method gave each figure. With it the slow corner gives every
+   figure, and 0 counter edges once the tank stops (signoff sim of the
+   sampler bench at slow, schematic).

@@ -15,43 +15,20 @@ xca n1 casc na vcc sg13_hv_pmos w=40u l=1u ; holds xpa's drain one Vsg under vcc
 * The kit draws each HBT instance's emitter area with a 10% sigma, whatever its Nx or m, so an
 * 8:1 pair of one instance and one m=8 instance spread the PTAT current by about 7%, and an HBT
 * copy of the unit emitter by 14% more. Each side is therefore built from separate instances,
-* 4 against 32 (about 2.5% sigma), and the resistor's current is copied by MOS mirrors.
+* four units against eight of four units (about 3% sigma), and the resistor's current is copied
+* by MOS mirrors.
 xqa1 n1 n1 vss vss vss npn13G2v_5t Nx=1 le=1u ; unit side, one of four, 1.25 uA each
 xqa2 n1 n1 vss vss vss npn13G2v_5t Nx=1 le=1u ; unit side, one of four, 1.25 uA each
 xqa3 n1 n1 vss vss vss npn13G2v_5t Nx=1 le=1u ; unit side, one of four, 1.25 uA each
 xqa4 n1 n1 vss vss vss npn13G2v_5t Nx=1 le=1u ; unit side, one of four, 1.25 uA each
-xqb1 n2 n1 ne vss vss npn13G2v_5t Nx=1 le=1u ; ratio side, one of 32, 54 mV of delta Vbe, Vce up to 1.8 V when cold
-xqb2 n2 n1 ne vss vss npn13G2v_5t Nx=1 le=1u ; ratio side, one of 32, 54 mV of delta Vbe, Vce up to 1.8 V when cold
-xqb3 n2 n1 ne vss vss npn13G2v_5t Nx=1 le=1u ; ratio side, one of 32, 54 mV of delta Vbe, Vce up to 1.8 V when cold
-xqb4 n2 n1 ne vss vss npn13G2v_5t Nx=1 le=1u ; ratio side, one of 32, 54 mV of delta Vbe, Vce up to 1.8 V when cold
-xqb5 n2 n1 ne vss vss npn13G2v_5t Nx=1 le=1u ; ratio side, one of 32, 54 mV of delta Vbe, Vce up to 1.8 V when cold
-xqb6 n2 n1 ne vss vss npn13G2v_5t Nx=1 le=1u ; ratio side, one of 32, 54 mV of delta Vbe, Vce up to 1.8 V when cold
-xqb7 n2 n1 ne vss vss npn13G2v_5t Nx=1 le=1u ; ratio side, one of 32, 54 mV of delta Vbe, Vce up to 1.8 V when cold
-xqb8 n2 n1 ne vss vss npn13G2v_5t Nx=1 le=1u ; ratio side, one of 32, 54 mV of delta Vbe, Vce up to 1.8 V when cold
-xqb9 n2 n1 ne vss vss npn13G2v_5t Nx=1 le=1u ; ratio side, one of 32, 54 mV of delta Vbe, Vce up to 1.8 V when cold
-xqb10 n2 n1 ne vss vss npn13G2v_5t Nx=1 le=1u ; ratio side, one of 32, 54 mV of delta Vbe, Vce up to 1.8 V when cold
-xqb11 n2 n1 ne vss vss npn13G2v_5t Nx=1 le=1u ; ratio side, one of 32, 54 mV of delta Vbe, Vce up to 1.8 V when cold
-xqb12 n2 n1 ne vss vss npn13G2v_5t Nx=1 le=1u ; ratio side, one of 32, 54 mV of delta Vbe, Vce up to 1.8 V when cold
-xqb13 n2 n1 ne vss vss npn13G2v_5t Nx=1 le=1u ; ratio side, one of 32, 54 mV of delta Vbe, Vce up to 1.8 V when cold
-xqb14 n2 n1 ne vss vss npn13G2v_5t Nx=1 le=1u ; ratio side, one of 32, 54 mV of delta Vbe, Vce up to 1.8 V when cold
-xqb15 n2 n1 ne vss vss npn13G2v_5t Nx=1 le=1u ; ratio side, one of 32, 54 mV of delta Vbe, Vce up to 1.8 V when cold
-xqb16 n2 n1 ne vss vss npn13G2v_5t Nx=1 le=1u ; ratio side, one of 32, 54 mV of delta Vbe, Vce up to 1.8 V when cold
-xqb17 n2 n1 ne vss vss npn13G2v_5t Nx=1 le=1u ; ratio side, one of 32, 54 mV of delta Vbe, Vce up to 1.8 V when cold
-xqb18 n2 n1 ne vss vss npn13G2v_5t Nx=1 le=1u ; ratio side, one of 32, 54 mV of delta Vbe, Vce up to 1.8 V when cold
-xqb19 n2 n1 ne vss vss npn13G2v_5t Nx=1 le=1u ; ratio side, one of 32, 54 mV of delta Vbe, Vce up to 1.8 V when cold
-xqb20 n2 n1 ne vss vss npn13G2v_5t Nx=1 le=1u ; ratio side, one of 32, 54 mV of delta Vbe, Vce up to 1.8 V when cold
-xqb21 n2 n1 ne vss vss npn13G2v_5t Nx=1 le=1u ; ratio side, one of 32, 54 mV of delta Vbe, Vce up to 1.8 V when cold
-xqb22 n2 n1 ne vss vss npn13G2v_5t Nx=1 le=1u ; ratio side, one of 32, 54 mV of delta Vbe, Vce up to 1.8 V when cold
-xqb23 n2 n1 ne vss vss npn13G2v_5t Nx=1 le=1u ; ratio side, one of 32, 54 mV of delta Vbe, Vce up to 1.8 V when cold
-xqb24 n2 n1 ne vss vss npn13G2v_5t Nx=1 le=1u ; ratio side, one of 32, 54 mV of delta Vbe, Vce up to 1.8 V when cold
-xqb25 n2 n1 ne vss vss npn13G2v_5t Nx=1 le=1u ; ratio side, one of 32, 54 mV of delta Vbe, Vce up to 1.8 V when cold
-xqb26 n2 n1 ne vss vss npn13G2v_5t Nx=1 le=1u ; ratio side, one of 32, 54 mV of delta Vbe, Vce up to 1.8 V when cold
-xqb27 n2 n1 ne vss vss npn13G2v_5t Nx=1 le=1u ; ratio side, one of 32, 54 mV of delta Vbe, Vce up to 1.8 V when cold
-xqb28 n2 n1 ne vss vss npn13G2v_5t Nx=1 le=1u ; ratio side, one of 32, 54 mV of delta Vbe, Vce up to 1.8 V when cold
-xqb29 n2 n1 ne vss vss npn13G2v_5t Nx=1 le=1u ; ratio side, one of 32, 54 mV of delta Vbe, Vce up to 1.8 V when cold
-xqb30 n2 n1 ne vss vss npn13G2v_5t Nx=1 le=1u ; ratio side, one of 32, 54 mV of delta Vbe, Vce up to 1.8 V when cold
-xqb31 n2 n1 ne vss vss npn13G2v_5t Nx=1 le=1u ; ratio side, one of 32, 54 mV of delta Vbe, Vce up to 1.8 V when cold
-xqb32 n2 n1 ne vss vss npn13G2v_5t Nx=1 le=1u ; ratio side, one of 32, 54 mV of delta Vbe, Vce up to 1.8 V when cold
+xqb1 n2 n1 ne vss vss npn13G2v_5t Nx=4 le=1u ; ratio side, one of eight of four units each, 54 mV of delta Vbe, Vce up to 1.8 V when cold
+xqb2 n2 n1 ne vss vss npn13G2v_5t Nx=4 le=1u ; ratio side, one of eight of four units each, 54 mV of delta Vbe, Vce up to 1.8 V when cold
+xqb3 n2 n1 ne vss vss npn13G2v_5t Nx=4 le=1u ; ratio side, one of eight of four units each, 54 mV of delta Vbe, Vce up to 1.8 V when cold
+xqb4 n2 n1 ne vss vss npn13G2v_5t Nx=4 le=1u ; ratio side, one of eight of four units each, 54 mV of delta Vbe, Vce up to 1.8 V when cold
+xqb5 n2 n1 ne vss vss npn13G2v_5t Nx=4 le=1u ; ratio side, one of eight of four units each, 54 mV of delta Vbe, Vce up to 1.8 V when cold
+xqb6 n2 n1 ne vss vss npn13G2v_5t Nx=4 le=1u ; ratio side, one of eight of four units each, 54 mV of delta Vbe, Vce up to 1.8 V when cold
+xqb7 n2 n1 ne vss vss npn13G2v_5t Nx=4 le=1u ; ratio side, one of eight of four units each, 54 mV of delta Vbe, Vce up to 1.8 V when cold
+xqb8 n2 n1 ne vss vss npn13G2v_5t Nx=4 le=1u ; ratio side, one of eight of four units each, 54 mV of delta Vbe, Vce up to 1.8 V when cold
 xrp ne vss vss rppd w=1u l=40u ; about 10.6 kOhm, 5 uA from 54 mV
 
 * start the loop
@@ -64,10 +41,7 @@ xkick n1 sense vcc vcc sg13_hv_pmos w=0.5u l=1u ; off once the loop runs
 
 * bias the cascodes two Vsg under vcc
 * Every PTAT copy on vcc is cascoded from here, so its current stays put when vcc moves.
-xqc1 casc n1 vss vss vss npn13G2v_5t Nx=1 le=1u ; copies of the unit side, 5 uA in all
-xqc2 casc n1 vss vss vss npn13G2v_5t Nx=1 le=1u ; copies of the unit side, 5 uA in all
-xqc3 casc n1 vss vss vss npn13G2v_5t Nx=1 le=1u ; copies of the unit side, 5 uA in all
-xqc4 casc n1 vss vss vss npn13G2v_5t Nx=1 le=1u ; copies of the unit side, 5 uA in all
+xqc casc n1 vss vss vss npn13G2v_5t Nx=4 le=1u ; copy of the unit side, 5 uA
 xdc1 cmid cmid vcc vcc sg13_hv_pmos w=40u l=2u ; as xpb, so xpa's drain sits where xpb's does
 xdc2 casc casc cmid vcc sg13_hv_pmos w=40u l=1u ; as the cascodes
 
