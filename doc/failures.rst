@@ -749,12 +749,14 @@ The regulator's reference spreads with mismatch
    copied from the unit emitter by one more HBT, 14% more. Operating points
    of the bias block and the regulator alone over 30 typical mismatch seeds
    gave a reference of 1.00 to 1.41 V (sigma 89 mV). Fix: the pair is four
-   unit instances against 32, and the resistor's current is copied from the
-   PTAT mirror by PMOS and NMOS mirrors. The same 30 seeds then give 1.176
-   to 1.227 V (sigma 12.4 mV, mean 1.196 V), and the nominal reference moves
-   by 0.3 mV at typ, -0.3 mV at fast and +5 mV at slow (hand decks,
-   schematic). All 20 typical samples of the sampler bench now give a static
-   phase (signoff sim --samples 20, schematic).
+   unit instances against eight instances of four units, and the resistor's
+   current is copied from the PTAT mirror by PMOS and NMOS mirrors. The same
+   30 seeds then give 1.160 to 1.226 V (sigma 15.1 mV, mean 1.195 V), and
+   the nominal reference moves by 0.3 mV at typ, -0.3 mV at fast and +5 mV
+   at slow (hand decks, schematic). Four against 32 single units gave 12.4
+   mV but added 36 HBTs to every deck that holds the regulator, against 9
+   now. With four against 32, all 20 typical samples of the sampler bench
+   gave a static phase (signoff sim --samples 20, schematic).
 
 CI time
 -------
