@@ -492,6 +492,13 @@ def main():
         if prerun is not None:
             ics = prerun.result()
     print(f"tracking code {track}", flush=True)
+    if start:
+        # The operating point above holds the mid code and the first band tried. At fast the
+        # loop's own run found no operating point from it with the code two steps away, so
+        # the final deck is solved again, seeded with it.
+        final, _ = deck_text(corner, band, vctrl, swapped, hbts, 1.0, [], track=track)
+        start = spice.reseeded_operating_point("operating_point_final", corner, netlist, final,
+                                               start.items())
     if "xchip.vpreset" in start:
         print(f"vpreset_v = {start['xchip.vpreset']:.4f}")
     body, saved = deck_text(corner, band, vctrl, swapped, hbts, t_stop, ics,

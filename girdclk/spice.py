@@ -256,27 +256,35 @@ def operating_point(where, netlist, body, timeout_s=600):
     return operating_point_named("operating_point", where, netlist, body, timeout_s)
 
 
+def op_attempt(name, aid, header_text, cells, body, seeds=(), timeout_s=600):
+    """Node voltages of one operating point with one aid, or None if it fails.
+
+    body's .control block is replaced by an operating point that prints every node.
+    """
+    nodesets = "".join(f".nodeset v({node})={value:.6g}\n" for node, value in seeds)
+    control = f".option {aid}\n.control\nop\nprint all\n.endc"
+    text = (f"* girdclk operating point\n{header_text}\n{cells}\n{nodesets}"
+            + re.sub(r"\.control.*\.endc", control, body, flags=re.S) + "\n.end\n")
+    try:
+        log = run(text, name, timeout_s=timeout_s)
+    except SimulationError as failure:
+        print(f"{name} with {aid} failed: {failure}", flush=True)
+        return None
+    voltages = node_voltages(log)
+    print(f"{name} with {aid}: {len(voltages)} node voltages", flush=True)
+    return voltages
+
+
 def operating_point_named(prefix, where, netlist, body, timeout_s=600):
     """operating_point with its runs named from prefix, for a bench that seeds several decks."""
     header = Path(where["header"]).read_text()
     held = held_netlist(netlist)
 
     def attempt(name, aid, header_text, seeds=(), cells=netlist):
-        nodesets = "".join(f".nodeset v({node})={value:.6g}\n" for node, value in seeds)
-        control = f".option {aid}\n.control\nop\nprint all\n.endc"
-        text = (f"* girdclk operating point\n{header_text}\n{cells}\n{nodesets}"
-                + re.sub(r"\.control.*\.endc", control, body, flags=re.S) + "\n.end\n")
         # Cut a stuck held deck short. One that solves takes under half a minute, and at
         # the fast corner the loop's held deck at 27 C once ran its whole ten minutes.
         limit = min(timeout_s, HELD_TIMEOUT_S) if cells is held else timeout_s
-        try:
-            log = run(text, name, timeout_s=limit)
-        except SimulationError as failure:
-            print(f"{name} with {aid} failed: {failure}", flush=True)
-            return None
-        voltages = node_voltages(log)
-        print(f"{name} with {aid}: {len(voltages)} node voltages", flush=True)
-        return voltages
+        return op_attempt(name, aid, header_text, cells, body, seeds, limit)
 
     # held vclk at room temperature first, then at the corner's own
     seeds = attempt(f"{prefix}_held_room", OP_AIDS[0], header_at(header, ROOM_TEMPERATURE),
@@ -296,3 +304,17 @@ def operating_point_named(prefix, where, netlist, body, timeout_s=600):
             return voltages
     raise MeasureError(f"no operating point with any of {', '.join(OP_AIDS)}, "
                        f"nor seeded from a held vclk")
+
+
+def reseeded_operating_point(name, where, netlist, body, seeds, timeout_s=600):
+    """Operating point of a deck close to one already solved, seeded with that one's nodes.
+
+    The aided solution then seeds the deck's own run. Seeded with another deck's nodes, the
+    loop's run at fast found no operating point once its tracking code differed from the
+    solved deck's by two codes.
+    """
+    header = Path(where["header"]).read_text()
+    voltages = op_attempt(name, OP_AIDS[0], header, netlist, body, list(seeds), timeout_s)
+    if not voltages:
+        raise MeasureError(f"{name}: no operating point seeded from the nearby deck")
+    return voltages

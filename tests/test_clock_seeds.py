@@ -113,3 +113,21 @@ def test_settled_spread_refuses_bad_input():
         settled_spread(t, np.where(t > 15e-9, np.nan, flat), 1e-9, 10e-9, 20e-9, 20e-6)
     with pytest.raises(MeasureError):
         settled_spread(t, flat, 1e-9, 20e-9, 40e-9, 20e-6)
+
+
+def test_a_reseeded_operating_point_carries_its_seeds(corner, monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, tmp_path, {"operating_point_final": ["voltages"]})
+    body = "vvdd vdd 0 1.2\n.control\ntran 1p 1n\n.endc"
+    voltages = bench.spice.reseeded_operating_point(
+        "operating_point_final", corner, CELLS, body, [("xbias.n1", 0.7), ("vclk", 1.2)])
+    assert voltages["xbias.n3"] == pytest.approx(0.503)
+    (name, text), = decks
+    assert ".nodeset v(xbias.n1)=0.7\n.nodeset v(vclk)=1.2\n" in text
+    assert "\nop\nprint all\n" in text and "tran" not in text
+
+
+def test_a_reseeded_operating_point_that_fails_raises(corner, monkeypatch, tmp_path):
+    fake_runs(monkeypatch, tmp_path, {"operating_point_final": ["no op"]})
+    with pytest.raises(MeasureError):
+        bench.spice.reseeded_operating_point("operating_point_final", corner, CELLS,
+                                             "x\n.control\nop\n.endc", [("vclk", 1.2)])
