@@ -830,3 +830,15 @@ The sampler prerun stopped at the slow corner
    says which method gave each figure. With it the slow corner gives every
    figure, and 0 counter edges once the tank stops (signoff sim of the
    sampler bench at slow, schematic).
+
+The loop's run at fast found no operating point
+   In a clean-clone run of e27f224 (the regulator's new PTAT pair) the loop
+   bench at fast ended before its closed run: the run's own operating point
+   failed in gmin and source stepping and then in the transient's first step
+   at the bias block's xqa. Its nodes were seeded from the operating point of
+   the deck at the mid tracking code, and the run holds code 66. A hand run
+   of the same deck with the seeding aid (10 GOhm shunts, gmin 1e-11) solved
+   in 17 s, and seeded with that solution the plain run solved in 7 s. The
+   bench now solves the final deck again, seeded with the first operating
+   point, before every loop run (reseeded_operating_point in
+   girdclk/spice.py, with tests).
