@@ -492,20 +492,31 @@ def main():
         if prerun is not None:
             ics = prerun.result()
     print(f"tracking code {track}", flush=True)
-    if start:
+    if "xchip.vpreset" in start:
+        print(f"vpreset_v = {start['xchip.vpreset']:.4f}")
+
+    def loop_text(seeds):
+        body, saved = deck_text(corner, band, vctrl, swapped, hbts, t_stop, ics, seeds, track=track)
+        return f"* girdclk closed loop\n{header}{deck_body}{body}\n.end\n", saved
+
+    text, saved = loop_text(list(start.items()))
+    wall = time.time()
+    try:
+        log = spice.run(text, "loop", timeout_s=130 * 60)
+    except spice.SimulationError:
         # The operating point above holds the mid code and the first band tried. At fast the
-        # loop's own run found no operating point from it with the code two steps away, so
-        # the final deck is solved again, seeded with it.
+        # run found no operating point from it with the code two steps away, and the final
+        # deck solved with the seeding aid from it. At slow that aided solve failed where the
+        # run itself solved, so it comes only after the run's own failure.
+        if not start or not spice.operating_point_failed(corner["dir"] / "loop" / "loop.log"):
+            raise
+        print("the loop run found no operating point from the first one, so the final deck is "
+              "solved again, seeded with it", flush=True)
         final, _ = deck_text(corner, band, vctrl, swapped, hbts, 1.0, [], track=track)
         start = spice.reseeded_operating_point("operating_point_final", corner, netlist, final,
                                                start.items())
-    if "xchip.vpreset" in start:
-        print(f"vpreset_v = {start['xchip.vpreset']:.4f}")
-    body, saved = deck_text(corner, band, vctrl, swapped, hbts, t_stop, ics,
-                            list(start.items()), track=track)
-    text = f"* girdclk closed loop\n{header}{deck_body}{body}\n.end\n"
-    wall = time.time()
-    log = spice.run(text, "loop", timeout_s=130 * 60)
+        text, saved = loop_text(list(start.items()))
+        log = spice.run(text, "loop", timeout_s=130 * 60)
     print(f"loop run took {(time.time() - wall) / 60:.1f} min of wall time", flush=True)
     cpu = re.findall(r"Total analysis time \(seconds\) = ([0-9.]+)", log)
     restart = re.search(r"^restart_error = ([-+0-9.e]+)", log, re.M)

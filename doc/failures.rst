@@ -838,7 +838,12 @@ The loop's run at fast found no operating point
    at the bias block's xqa. Its nodes were seeded from the operating point of
    the deck at the mid tracking code, and the run holds code 66. A hand run
    of the same deck with the seeding aid (10 GOhm shunts, gmin 1e-11) solved
-   in 17 s, and seeded with that solution the plain run solved in 7 s. The
-   bench now solves the final deck again, seeded with the first operating
-   point, before every loop run (reseeded_operating_point in
+   in 17 s, and seeded with that solution the plain run solved in 7 s.
+   Solving the final deck that way before every loop run served at typ and
+   fast, but at slow the aided solve itself failed at the same device after
+   9 minutes (clean-clone run of c510782), where the run seeded from the
+   first operating point had solved (run of e27f224). The bench now solves
+   the final deck again, seeded with the first operating point, only when
+   the loop run stops at its operating point, and then runs it once more
+   (operating_point_failed and reseeded_operating_point in
    girdclk/spice.py, with tests).

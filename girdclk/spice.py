@@ -306,6 +306,15 @@ def operating_point_named(prefix, where, netlist, body, timeout_s=600):
                        f"nor seeded from a held vclk")
 
 
+OP_FAILED = re.compile(r"transient op failed|initial timepoint", re.I)
+
+
+def operating_point_failed(path):
+    """Whether the log at path shows a run that stopped at its operating point."""
+    path = Path(path)
+    return path.exists() and bool(OP_FAILED.search(path.read_text()))
+
+
 def reseeded_operating_point(name, where, netlist, body, seeds, timeout_s=600):
     """Operating point of a deck close to one already solved, seeded with that one's nodes.
 

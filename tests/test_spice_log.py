@@ -82,3 +82,19 @@ def test_other_failures_and_a_failing_gear_run_are_raised(monkeypatch, tmp_path)
     with pytest.raises(spice.SimulationError):
         spice.run_trap_then_gear(lambda m: m, "deck")
     assert methods == ["trap", "gear"]
+
+
+@pytest.mark.parametrize("log, failed", [
+    ("Note: Transient op started\nError: Transient op failed, timestep too small\n", True),
+    ("doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with q1\n", True),
+    ("doAnalyses: TRAN:  Timestep too small; time = 3.1e-11, timestep = 1.5e-23: trouble with q1\n", False),
+    ("Note: Transient op finished successfully\nNo. of Data Rows : 2501\n", False),
+])
+def test_a_stop_at_the_operating_point_is_told_apart(tmp_path, log, failed):
+    path = tmp_path / "loop.log"
+    path.write_text(log)
+    assert spice.operating_point_failed(path) is failed
+
+
+def test_a_missing_log_is_no_operating_point_failure(tmp_path):
+    assert spice.operating_point_failed(tmp_path / "loop.log") is False

@@ -46,7 +46,11 @@ the counter and a sampling switch runs from vclk, about 1.2 V, which
 of decoupling. An HBT error amplifier drives the follower's base, comparing
 vclk with a shunt reference of one Vbe plus a PTAT current over rppd, so vclk
 follows vcc at about -48 dB at dc and recovers within about 20 ns when the
-counter starts. The oscillator, counter, buffer and tuning references take the
+counter starts. The kit draws each HBT instance's emitter area with a 10%
+sigma whatever its size, so the reference's 8:1 pair is four unit instances
+against eight of four units, and MOS mirrors copy its current into the
+resistor: over 30 typical mismatch seeds the reference spreads with a sigma of
+15 mV (hand decks of the bias block and the regulator, schematic). The oscillator, counter, buffer and tuning references take the
 bias block's PTAT plus Vbe/R sum on vcc, so no vdd path reaches the tank, its
 taps or the clock path's tails.
 
@@ -147,7 +151,7 @@ bench enters standby in order from the loop's presetting state and averages
 the supply currents over one ref/16 period.
 
 The closed loop runs on the whole transistor deck (every block above, about
-1000 devices with 103 HBTs) with trap at 2 ps steps (`benches/loop.py`). It
+1000 devices with 112 HBTs) with trap at 2 ps steps (`benches/loop.py`). It
 picks the band whose mid-range frequency is nearest 10 GHz on the oscillator
 bench, then checks it with one short run of the whole deck held at the
 preset. vpreset comes from `tune_dac` at mid-range. That band leaves up to
