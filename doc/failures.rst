@@ -684,6 +684,47 @@ The regulator rings in standby
    off in standby damped it but left 3.4 mV 20 ns after run at slow, so it
    was taken back.
 
+vclk settled slowly after the counter started
+   When the counter starts, vclk's load steps from about 0.95 to 4.4 mA at
+   slow, and the follower's base current, which the pair must supply from its
+   own imbalance, moves vclk's final value 18 mV below its held value. The
+   compensation's zero makes the loop proportional above it, so the last part
+   of that move settles with a closed-loop pole at C(R + 1/gm), about 7 ns
+   with 1.4 pF, 3 kOhm and a 40 uA tail. vclk was 1.121 mV from its final
+   value 20 ns after the counter started at slow (clock wake bench, signoff
+   sim, schematic). The reference and its filter do not take part, because
+   the reference moved by under 10 uV over the run. The attempts below were
+   made with a hand deck of the bias block and the regulator, whose load
+   replays the counter's current from that slow wake run (it reads 1.121 mV
+   as built). The vcc rejection is at 200 MHz with the running load, and the
+   margin is the output PMOS's source-drain voltage above its saturation
+   voltage.
+
+   ======================================  ==========  =========  =========
+   Amplifier and compensation              Settling    Rejection  Margin
+   ======================================  ==========  =========  =========
+   40 uA, 3 kOhm, 1.4 pF (as built)        1.121 mV    24.7 dB    165.0 mV
+   80 uA, as built otherwise               0.400 mV    24.9 dB    123.2 mV
+   80 uA, mirror twice as wide             0.375 mV    20.0 dB    160.7 mV
+   same, 1.0 pF                            0.058 mV    19.9 dB    160.7 mV
+   same, 0.7 pF and 6 kOhm                 0.122 mV    17.8 dB    160.7 mV
+   same, 1.4 pF and 2 kOhm                 0.112 mV    21.6 dB    160.7 mV
+   80 uA, mirror at half length, 3 kOhm    0.437 mV    24.3 dB    162.2 mV
+   80 uA, mirror at half length, 2 kOhm    0.159 mV    25.4 dB    162.2 mV
+   60 uA, mirror at half length, 2 kOhm    0.277 mV    24.9 dB    174.8 mV
+   ======================================  ==========  =========  =========
+
+   A wider mirror carries vcc into the follower's base at 200 MHz, and a
+   smaller capacitor with a larger resistor, which damped the standby ringing
+   best, did so too. Fix: an 80 uA tail, the mirror at half its length, and 2
+   kOhm in series with the 1.4 pF. The clock wake bench then read 0.044,
+   0.164 and 0.007 mV at typ, slow and fast, with restart movements of
+   0.019, 0.075 and 0.033 ps (0.352 ps at slow before; signoff sim,
+   schematic). The regulator draws about 54 uA more from vcc in standby at
+   slow (hand deck). On its bleeder alone, a 20 uA step still rings at about
+   19 MHz, within 20 uV after 129 ns at slow against 181 ns before (hand
+   deck, schematic), so the standby ringing is reduced but not removed.
+
 The regulator did not cure the vcc sensitivity
    With the closed regulator vclk moves only 0.2 mV between the vcc steps
    (about -48 dB), yet the converters' outputs still move 21 ps/V and the

@@ -65,15 +65,19 @@ xcf ref vss cap_cmim w=36u l=36u ; about 2 pF, the shunt loop's dominant pole
 xpt tref n2 vcc vcc sg13_hv_pmos w=40u l=2u ; 5 uA copy for the tail
 xct tdiode casc tref vcc sg13_hv_pmos w=40u l=1u
 xtd tdiode tdiode vss vss sg13_lv_nmos w=4u l=1u ; wide, so the tail needs little Vds
-xtail tail tdiode vss vss sg13_lv_nmos w=4u l=1u m=8 ; 40 uA, twice the follower's base current at the slow corner
+xtail tail tdiode vss vss sg13_lv_nmos w=4u l=1u m=16 ; 80 uA, so the follower's base current at run unbalances the pair less
 xqr mir ref tail vss vss npn13G2v_5t Nx=1 ; reference side
 xqf base vclk tail vss vss npn13G2v_5t Nx=1 ; sensed side, its collector drives the follower
-xmd mir mir vcc vcc sg13_hv_pmos w=80u l=1u ; mirror load, 20 uA each
-xmo base mir vcc vcc sg13_hv_pmos w=80u l=1u
+* The mirror is short rather than wide, so its Vdsat stays under the headroom at 40 uA without
+* adding gate capacitance, which would carry vcc into the base at 200 MHz.
+xmd mir mir vcc vcc sg13_hv_pmos w=80u l=0.5u ; mirror load, 40 uA each
+xmo base mir vcc vcc sg13_hv_pmos w=80u l=0.5u
 
 * compensate at the follower's base
+* After the counter starts, vclk's last millivolts settle with a time constant of about
+* C(R + 1/gm), 4 ns at slow, so R is kept low and the pair's gm high.
 xcc base zero cap_cmim w=30u l=30u ; about 1.4 pF, the loop's dominant pole
-xrz zero vss vss rppd w=1u l=12u ; about 3 kOhm, its zero at 38 MHz damps the light-load step
+xrz zero vss vss rppd w=1u l=8u ; about 2 kOhm, its zero near 57 MHz
 
 * follower
 xq vcc base vclk vss vss npn13G2_5t Nx=8 ; the clock load is over 5 mA, Nx=8 keeps its Vbe and base current down

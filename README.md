@@ -136,7 +136,7 @@ falls through zero. The regulator now passes vcc to vclk at about -48 dB at
 dc, so the remaining vcc sensitivity comes from the counter's and converters'
 own levels on vcc. The clock wake bench starts the counter with the clock path
 already on and compares the instants 20 and 80 ns after run. The wake budget
-runs to 300 ns, but vclk settles with a 5 to 7 ns time constant, and in the
+runs to 300 ns, but vclk settles with a time constant of 7 ns or less, and in the
 300 ns wake runs of the clean-clone CI run of 895cc34 (schematic) the instants
 moved by under 0.015 ps from 80 to 300 ns at every corner. The bench refuses a
 late window over which vclk still moves by more than 20 uV. The sampler
