@@ -694,9 +694,9 @@ vclk settled slowly after the counter started
    value 20 ns after the counter started at slow (clock wake bench, signoff
    sim, schematic). The reference and its filter do not take part, because
    the reference moved by under 10 uV over the run. The attempts below were
-   made with a hand deck of the bias block and the regulator, whose load
-   replays the counter's current from that slow wake run (it reads 1.121 mV
-   as built). The vcc rejection is at 200 MHz with the running load, and the
+   made with a hand deck of the bias block and the regulator (schematic),
+   whose load replays the counter's current from that slow wake run (it
+   reads 1.121 mV as built). The vcc rejection is at 200 MHz with the running load, and the
    margin is the output PMOS's source-drain voltage above its saturation
    voltage.
 
@@ -706,7 +706,7 @@ vclk settled slowly after the counter started
    40 uA, 3 kOhm, 1.4 pF (as built)        1.121 mV    24.7 dB    165.0 mV
    80 uA, as built otherwise               0.400 mV    24.9 dB    123.2 mV
    80 uA, mirror twice as wide             0.375 mV    20.0 dB    160.7 mV
-   same, 1.0 pF                            0.058 mV    19.9 dB    160.7 mV
+   same, 1.0 pF and 3 kOhm                 0.058 mV    19.9 dB    160.7 mV
    same, 0.7 pF and 6 kOhm                 0.122 mV    17.8 dB    160.7 mV
    same, 1.4 pF and 2 kOhm                 0.112 mV    21.6 dB    160.7 mV
    80 uA, mirror at half length, 3 kOhm    0.437 mV    24.3 dB    162.2 mV
@@ -724,6 +724,13 @@ vclk settled slowly after the counter started
    slow (hand deck). On its bleeder alone, a 20 uA step still rings at about
    19 MHz, within 20 uV after 129 ns at slow against 181 ns before (hand
    deck, schematic), so the standby ringing is reduced but not removed.
+   With the smaller offset vclk sits about 3 mV higher at typ (hand deck)
+   and 9.4 mV higher at slow (clock wake bench). The clock bench then read
+   vcc sensitivities of 34.64, 9.53 and 30.67 ps/V at typ, slow and fast,
+   against 34.10, 8.24 and 31.96 before, and vdd sensitivities of 7.12,
+   24.32 and 5.02 ps/V, against 6.52, 28.67 and 4.89 (signoff sim,
+   schematic). The rise at typ has not been traced. The headroom fell from
+   307, 165 and 453 mV to 304.7, 161.6 and 449.1 mV.
 
 The regulator did not cure the vcc sensitivity
    With the closed regulator vclk moves only 0.2 mV between the vcc steps
