@@ -729,8 +729,12 @@ vclk settled slowly after the counter started
    vcc sensitivities of 34.64, 9.53 and 30.67 ps/V at typ, slow and fast,
    against 34.10, 8.24 and 31.96 before, and vdd sensitivities of 7.12,
    24.32 and 5.02 ps/V, against 6.52, 28.67 and 4.89 (signoff sim,
-   schematic). The rise at typ has not been traced. The headroom fell from
-   307, 165 and 453 mV to 304.7, 161.6 and 449.1 mV.
+   schematic). At typ, where both designs were run, phase 3's gate and
+   converter figures fell (32.00 to 31.51 and 21.24 to 20.96 ps/V) while its
+   opening rose, and the other phases' openings moved by up to 0.7 ps/V
+   either way, so the rise does not come through the gates' or converters'
+   delays. Its cause has not been found. The headroom fell from 307, 165 and
+   453 mV to 304.7, 161.6 and 449.1 mV.
 
 The regulator did not cure the vcc sensitivity
    With the closed regulator vclk moves only 0.2 mV between the vcc steps
