@@ -18,9 +18,9 @@ from girdclk.detector import (REFERENCE_PERIOD, ideal_slope_mv_per_ps, local_slo
                               nearest_phase, periodic_resample, settling_cycles, sine_fit, window_mean,
                               wrap_degrees)
 from girdclk.measure import MeasureError, crossings, largest_magnitude  # noqa: E402
-from girdclk.sampler import (PHASES, cosine_weight, drift, edge_count, most_edges, printed_value,  # noqa: E402
-                             static_phase, step_grid, transconductance, weight_errors, worst_settling,
-                             worst_weight_error)
+from girdclk.sampler import (PHASES, cosine_weight, edge_count, held_change, most_edges,  # noqa: E402
+                             printed_value, static_phase, step_grid, transconductance, weight_errors,
+                             worst_settling, worst_weight_error)
 
 TANK_HZ = 10e9
 TANK_PERIOD = 1 / TANK_HZ
@@ -79,9 +79,17 @@ SLOPE_SPAN_STEPS = 3.2
 
 # freeze runs: two clocked cycles, then standby in the sequencer's order from each counter
 # state, a frozen span, and a wake
+# The held state is read over one reference period with freeze high and the pump on, once
+# before loop_on falls and once on wake, after the pump is back and before freeze is
+# released. With the pump's tails off its pairs' common sources charge up for microseconds,
+# and the pivot's output, a pump gate, followed them by about 45 mV over 1 us at typ while
+# keeping its charge, so a reading inside standby does not give the drift. freeze is released
+# ten cycles after loop_on returns, because with four the pump's tail line was still rising and
+# the pivot's output still falling in the window.
 FREEZE_LEAD_CYCLES = 2
 FREEZE_STATES = 8
-LOOP_OFF_AFTER = 0.2e-9
+HELD_SETTLE = 1e-9
+LOOP_OFF_AFTER = HELD_SETTLE + PERIOD
 RUN_OFF_AFTER = 0.2e-9
 CLOCK_OFF_AFTER = 0.6e-9
 TANK_FADE = 0.5e-9
@@ -91,6 +99,7 @@ FREEZE_STEPS = 100
 WAKE_START = 1e-9
 GRID_STEP = 25e-12
 RELEASE_AFTER = 0.1e-9
+THAW_CYCLES = 10
 
 # pump transconductance sweeps, V
 PUMP_SWEEP = 0.01
@@ -489,11 +498,18 @@ class Standby:
         cycles = math.ceil((self.wake + WAKE_START - RUN_NS * 1e-9) / PERIOD)
         self.restart = RUN_NS * 1e-9 + cycles * PERIOD
         self.release = self.restart + RELEASE_AFTER
-        self.wake_fall = first_fall + cycles * PERIOD
+
+        # pumps first, then freeze, whole cycles later on the restart's phase
+        self.thaw = self.release + THAW_CYCLES * PERIOD
+        self.wake_fall = first_fall + (cycles + THAW_CYCLES) * PERIOD
         self.stop = self.wake_fall + PERIOD + EDGE
 
+        # held state windows, frozen with the pump on
+        self.entry = (self.loop_off - PERIOD, self.loop_off)
+        self.exit = (self.thaw - PERIOD, self.thaw)
+
     def controls(self):
-        return {"freeze": [(self.freeze, 1), (self.release, 0)],
+        return {"freeze": [(self.freeze, 1), (self.thaw, 0)],
                 "loop_on": [(self.loop_off, 0), (self.release, 1)],
                 "run": [(RUN_NS * 1e-9, 1), (self.run_off, 0), (self.restart, 1)],
                 "osc_on": [(self.clock_off, 0), (self.wake, 1)],
@@ -529,6 +545,33 @@ def counter_edges(data, start, end):
     return count + edge_count(t, data["v(phi0)"], 0.3 * vclk, 0.7 * vclk, start, end)
 
 
+def held_state(data, phase):
+    """Voltage that keeps a path's state: the pivot's output, or an ac sampler's coupling capacitor.
+
+    An ac sampler's output settles towards vcm through the pseudo-resistor, and its
+    frozen hold node follows it across the coupling capacitor, whose charge is the state.
+    """
+    names = ["v(s0)"] if phase == 0 else [f"v({hold_node(phase)})", f"v(s{phase})"]
+    for name in names:
+        if name not in data:
+            raise MeasureError(f"no {name} in the freeze run")
+    held = np.asarray(data[names[0]], dtype=float)
+    return held if phase == 0 else held - np.asarray(data[names[1]], dtype=float)
+
+
+def freeze_drifts(plan, data):
+    """Each path's held state on wake less at entry, and its move over the frozen span alone."""
+    if "time" not in data:
+        raise MeasureError("no time in the freeze run")
+    t = data["time"]
+    drifts, moves = {}, {}
+    for k in PHASES:
+        state = held_state(data, k)
+        drifts[k] = held_change(t, state, plan.entry, plan.exit)
+        moves[k] = float(np.interp(plan.wake, t, state) - np.interp(plan.quiet, t, state))
+    return drifts, moves
+
+
 def freeze_run(corner, lock, state):
     """One standby from one counter state: hold drift, counter edges and the wake's first current."""
     plan = Standby(lock["first_fall"], state)
@@ -548,11 +591,11 @@ def freeze_run(corner, lock, state):
     half = float(np.median(data["v(vclk)"])) / 2
     if crossings(t, data["v(phi0)"], half, "fall", plan.freeze - FREEZE_LEAD_CYCLES * PERIOD).size < 1:
         raise MeasureError(f"{name}: the clock did not run ahead of freeze")
-    drifts = {k: drift(t, data[f"v({hold_node(k)})"], plan.quiet, FREEZE_SPAN) for k in PHASES}
+    drifts, moves = freeze_drifts(plan, data)
     edges_after = counter_edges(data, plan.stopped, plan.wake)
     before = window_mean(t, data["i(vout)"], plan.locked - PERIOD, plan.locked)
     after = window_mean(t, data["i(vout)"], plan.wake_fall, plan.wake_fall + PERIOD)
-    return drifts, edges_after, before, after
+    return drifts, moves, edges_after, before, after
 
 
 def standby_runs(corner, lock):
@@ -560,12 +603,13 @@ def standby_runs(corner, lock):
     worst_drift, edges, wake_change = {}, {}, {}
     for state in range(FREEZE_STATES):
         before_cpu = cpu_seconds()
-        drifts, edges[state], before, after = freeze_run(corner, lock, state)
+        drifts, moves, edges[state], before, after = freeze_run(corner, lock, state)
         phase, worst_drift[state] = largest_magnitude(drifts)
         wake_change[state] = after - before
         print(f"freeze{state}_cpu_s = {cpu_seconds() - before_cpu:.1f}", flush=True)
         print(f"freeze{state}_drift_mv = " + " ".join(f"{k}:{v * 1e3:.3f}" for k, v in drifts.items()))
         print(f"freeze{state}_drift_max_mv = {worst_drift[state] * 1e3:.3f} (phase {phase})")
+        print(f"freeze{state}_frozen_move_mv = " + " ".join(f"{k}:{v * 1e3:.3f}" for k, v in moves.items()))
         print(f"freeze{state}_counter_edges = {edges[state]}")
         print(f"freeze{state}_pump_before_ua = {before * 1e6:.3f}")
         print(f"freeze{state}_wake_pump_ua = {after * 1e6:.3f}")

@@ -657,6 +657,46 @@ Trap stopped the slow corner's wake
    steps. The freeze decks use gear. The clock bench's wake run, which stops
    the same way, runs again with gear when trap stops.
 
+The pump's idle pairs read as freeze drift
+   The sampler bench read each hold node at the start and the end of the
+   frozen span and printed 51.0, 54.6 and 45.6 mV at typ, slow and fast, the
+   pivot's output worst (clean-clone CI run of 80fa0b2, stopped before its
+   end, schematic). The held charge did not move. The pivot's output is a
+   pump gate, and once loop_on is low the pump's tails are off, so each
+   pair's common source charges up through its input device in weak
+   inversion for microseconds (xpump.sa0 from 0.30 to 0.49 V over the
+   frozen span at typ), and the gate follows it through its own capacitance.
+   A hand deck of one pivot sampler with the pump on its output and the
+   clock stopped read 45.8 mV over 1 us with the pump's tails off, -0.14 mV
+   with them on, and 0.61 mV between the frozen output before loop_on fell
+   and after it returned (typ, schematic). The same deck without the pump
+   read -0.16 mV. The bench's own freeze deck from state 0 read 49.8 mV
+   with the old measurement and 0.32 mV with loop_on left high through
+   standby, where the ac hold nodes still moved by 25 to 39 mV: a frozen hold
+   node follows its ac output, which settles towards vcm through the
+   pseudo-resistor, while the coupling capacitor keeps its charge (hand
+   runs of the bench's deck, typ, schematic).
+
+   The bench now reads each path's state over one reference period with
+   freeze high and the pump on, once before loop_on falls and once on wake
+   after the pump is back, and only then releases freeze. The state is the
+   pivot's output, or the voltage across an ac sampler's coupling capacitor.
+   The move over the frozen span is still printed (freezeN_frozen_move_mv).
+   With freeze released four cycles after loop_on, the pump's tail line was
+   still rising in the window, and state 0 read 8.7 mV at typ. With ten
+   cycles it reads 0.26 mV, and vclk is then still about 20 mV under its
+   level at entry. The freeze runs alone (prerun and standby_runs of the
+   sampler bench, schematic) give:
+
+   ====== ============= ============= ===========
+   Corner Drift, worst  Counter edges Wake change
+   ====== ============= ============= ===========
+   typ    0.950 mV (1)  0             15.49 uA (3)
+   ====== ============= ============= ===========
+
+   The state is given in parentheses. The wake change is now read in the
+   first cycle after freeze is released, ten cycles after the restart.
+
 The regulator's reference moved with the load
    The first closed regulator compared vclk with a reference of 94 kOhm
    source impedance, and the amplifier pair's base current, which moves with

@@ -5,6 +5,7 @@ import re
 
 import numpy as np
 
+from girdclk.detector import window_mean
 from girdclk.measure import MeasureError
 
 PHASES = (0, 1, 3, 4, 5, 7)
@@ -144,17 +145,23 @@ def edge_count(t, v, low, high, start, end):
     return count
 
 
-def drift(t, v, start, span):
-    """Change of v over span from start, both ends interpolated."""
+def held_change(t, v, before, after):
+    """Change of v's mean from the window before to the window after, each a (start, end) pair.
+
+    A held node is read where every node around it is in the same state at
+    both ends, so that only charge that reached it counts, not a displacement
+    that the circuit takes back.
+    """
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.shape != v.shape or t.ndim != 1 or t.size < 2:
         raise MeasureError("time and value shapes differ or hold fewer than two samples")
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
         raise MeasureError("samples that are not finite")
-    if span <= 0 or start < t[0] or start + span > t[-1]:
-        raise MeasureError(f"{start:.4e} s plus {span:.4e} s lies outside the waveform")
-    return float(np.interp(start + span, t, v) - np.interp(start, t, v))
+    (first, first_end), (second, second_end) = before, after
+    if not (first_end > first and second_end > second and second >= first_end):
+        raise MeasureError(f"windows {before} and {after} are empty or out of order")
+    return window_mean(t, v, second, second_end) - window_mean(t, v, first, first_end)
 
 
 def step_grid(spans, step):

@@ -156,26 +156,40 @@ def test_weight_errors_refuse_a_missing_or_dead_pivot():
         sampler.weight_errors(gains)
 
 
-def test_drift_of_a_ramp():
-    print("1.5 mV/us over 1 us, and a falling ramp")
+def test_held_change_of_a_ramp():
+    print("1.5 mV/us between windows 1 us apart, rising and falling")
     t = np.linspace(0, 2e-6, 2001)
-    assert sampler.drift(t, 0.6 + 1.5e3 * t, 0.2e-6, 1e-6) == pytest.approx(1.5e-3)
-    assert sampler.drift(t, 0.6 - 1.5e3 * t, 0.2e-6, 1e-6) == pytest.approx(-1.5e-3)
+    before, after = (0.1e-6, 0.2e-6), (1.1e-6, 1.2e-6)
+    assert sampler.held_change(t, 0.6 + 1.5e3 * t, before, after) == pytest.approx(1.5e-3)
+    assert sampler.held_change(t, 0.6 - 1.5e3 * t, before, after) == pytest.approx(-1.5e-3)
 
 
-def test_drift_refuses_a_span_outside_the_run():
-    print("refusing a span past the end, a negative span and a garbled waveform")
+def test_held_change_ignores_a_move_that_returns():
+    print("a 45 mV bump between the windows reads no change, a ripple averages out")
+    t = np.linspace(0, 2e-6, 20001)
+    bump = 0.045 * np.exp(-(((t - 0.8e-6) / 0.2e-6) ** 2))
+    ripple = 0.005 * np.sin(2 * np.pi * t / 0.1e-6)
+    change = sampler.held_change(t, 0.6 + bump + ripple, (0.0, 0.1e-6), (1.6e-6, 1.7e-6))
+    assert change == pytest.approx(0.0, abs=2e-6)
+
+
+def test_held_change_refuses_bad_windows_and_samples():
+    print("refusing reversed, overlapping and outside windows and a garbled waveform")
     t = np.linspace(0, 1e-6, 101)
     with pytest.raises(MeasureError):
-        sampler.drift(t, t, 0.5e-6, 1e-6)
+        sampler.held_change(t, t, (0.5e-6, 0.6e-6), (0.1e-6, 0.2e-6))
     with pytest.raises(MeasureError):
-        sampler.drift(t, t, 0.5e-6, -1e-7)
+        sampler.held_change(t, t, (0.1e-6, 0.3e-6), (0.2e-6, 0.4e-6))
     with pytest.raises(MeasureError):
-        sampler.drift(t, t[:-1], 0.0, 0.5e-6)
+        sampler.held_change(t, t, (0.1e-6, 0.2e-6), (0.9e-6, 1.1e-6))
+    with pytest.raises(MeasureError):
+        sampler.held_change(t, t, (0.2e-6, 0.1e-6), (0.5e-6, 0.6e-6))
+    with pytest.raises(MeasureError):
+        sampler.held_change(t, t[:-1], (0.1e-6, 0.2e-6), (0.5e-6, 0.6e-6))
     v = np.zeros_like(t)
     v[3] = math.nan
     with pytest.raises(MeasureError):
-        sampler.drift(t, v, 0.0, 0.5e-6)
+        sampler.held_change(t, v, (0.1e-6, 0.2e-6), (0.5e-6, 0.6e-6))
 
 
 def test_largest_picks_the_magnitude_in_both_orders():
