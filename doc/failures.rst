@@ -692,10 +692,19 @@ The pump's idle pairs read as freeze drift
    Corner Drift, worst  Counter edges Wake change
    ====== ============= ============= ===========
    typ    0.950 mV (1)  0             15.49 uA (3)
+   slow   5.160 mV (7)  0             -15.08 uA (0)
+   fast   0.540 mV (2)  0             8.04 uA (6)
    ====== ============= ============= ===========
 
-   The state is given in parentheses. The wake change is now read in the
-   first cycle after freeze is released, ten cycles after the restart.
+   The state is given in parentheses, and the pivot's output is the worst
+   path at slow in every state. The wake change is now read in the first
+   cycle after freeze is released, ten cycles after the restart. The slow
+   corner's drift is a real loss of held charge. The one-sampler hand deck
+   at slow (105 C) changes the pivot's output by 5.6 mV with the pump on
+   throughout, 7.4 mV with the pump's tails off for 1 us and back, and
+   9.4 mV without the pump, while the frozen output sits about 60 mV under
+   the track node (schematic). Which junction or channel carries the
+   current has not been separated, and the row stays listed.
 
 The regulator's reference moved with the load
    The first closed regulator compared vclk with a reference of 94 kOhm
