@@ -6,6 +6,7 @@ import functools
 import math
 import re
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -16,11 +17,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import dco  # noqa: E402
+import sampler as sampler_bench  # noqa: E402
 from dco import TRACK_CODES, TRACK_MID  # noqa: E402
 from girdclk import spice  # noqa: E402
 from girdclk.measure import MeasureError, crossings, frequency  # noqa: E402
 from girdclk.netlist import drop, hbt_models, hbt_terminals, subcircuits  # noqa: E402
-from girdclk.phase import drift, largest_vce_by_family, mean_power, phase_errors, start_error  # noqa: E402
+from girdclk.phase import (drift, fitted_slope, largest_vce_by_family, lock_point,  # noqa: E402
+                           lock_point_difference, mean_power, phase_errors, start_error)
 
 ROOT = spice.ROOT
 REFERENCE_HZ = 1.25e9
@@ -53,6 +56,10 @@ T_LOOP = {"typ": 100.0, "slow": 40.0, "fast": 40.0}
 # 4b226f2). 95 ps leaves at least 50 whichever side the lock point lies.
 T_STEP = T_CLOSE - 1.0
 STEP_PS = 95.0
+
+# the sampler bench's static run beside the loop, for the lock point's comparison
+STATIC_CORNERS = ("typ",)
+STATIC_FOLDER = "static_phase"
 
 # tracking code: mid-range for the band pick, then the one that brings the
 # deck to 10 GHz at the preset, held through the run; the gain per code comes
@@ -366,6 +373,48 @@ def sampler_lock_values(corner, netlist, reuse=False):
     return held + coupled + reference
 
 
+def static_phase(corner):
+    """The sampler bench's nominal static phase at this corner, s, from its own prerun and static run.
+
+    The runs go to a folder of their own, so they can run beside the loop's.
+    """
+    folder = corner["dir"] / STATIC_FOLDER
+    wall = time.time()
+    with spice.run_folder(folder):
+        lock = sampler_bench.prerun(dict(corner, dir=folder))
+        phase = sampler_bench.static_run(dict(corner, dir=folder), lock)
+    print(f"static phase measurement took {(time.time() - wall) / 60:.1f} min of wall time", flush=True)
+    return phase
+
+
+class WholeLines:
+    """A text stream that writes each thread's output whole lines at a time.
+
+    print writes its text and its newline separately, so two threads printing
+    at once could otherwise run two figures into one line.
+    """
+
+    def __init__(self, stream):
+        self.stream = stream
+        self.lock = threading.Lock()
+        self.local = threading.local()
+
+    def write(self, text):
+        whole, newline, rest = (getattr(self.local, "pending", "") + text).rpartition("\n")
+        self.local.pending = rest
+        if newline:
+            with self.lock:
+                self.stream.write(whole + newline)
+        return len(text)
+
+    def flush(self):
+        with self.lock:
+            self.stream.flush()
+
+    def __getattr__(self, name):
+        return getattr(self.stream, name)
+
+
 def operating_point(corner, netlist, band, vctrl):
     """Node voltages of the whole deck at its starting point, through the held-vclk aids."""
     body, _ = deck_text(corner, band, vctrl, [], [], 1.0, [])
@@ -454,14 +503,19 @@ def main():
     t_stop = T_CLOSE + loop_ns
     # Run the sampler prerun beside the band pick, the operating point and the frequency
     # runs. It needs none of them, and the slow and fast loop runs are the longest path of
-    # a whole sign-off.
+    # a whole sign-off. The static run follows it on the same side thread and overlaps the
+    # loop run.
     with ThreadPoolExecutor(max_workers=1) as side:
-        prerun = None
+        prerun = static = None
         if "phase_array" in swapped:
             ics = [(f"xchip.xphases.h{k}", VCM_NOMINAL + REF_PEAK * math.sin(k * math.pi / 4))
                    for k in AC_PHASES]
         else:
             prerun = side.submit(sampler_lock_values, corner, netlist, args.reuse_prerun)
+        if corner["name"] in STATIC_CORNERS and not swapped:
+            static = side.submit(static_phase, corner)
+        elif corner["name"] in STATIC_CORNERS:
+            print("static phase not measured: behavioural blocks in the loop", flush=True)
 
         if args.band is None:
             band, vctrl, kvco = pick_band(tuple(swapped))
@@ -491,41 +545,46 @@ def main():
             vctrl = clamped(VCTRL_MID - predicted / kvco)
         if prerun is not None:
             ics = prerun.result()
-    print(f"tracking code {track}", flush=True)
-    if "xchip.vpreset" in start:
-        print(f"vpreset_v = {start['xchip.vpreset']:.4f}")
+        print(f"tracking code {track}", flush=True)
+        if "xchip.vpreset" in start:
+            print(f"vpreset_v = {start['xchip.vpreset']:.4f}")
 
-    def loop_text(seeds):
-        body, saved = deck_text(corner, band, vctrl, swapped, hbts, t_stop, ics, seeds, track=track)
-        return f"* girdclk closed loop\n{header}{deck_body}{body}\n.end\n", saved
+        def loop_text(seeds):
+            body, saved = deck_text(corner, band, vctrl, swapped, hbts, t_stop, ics, seeds, track=track)
+            return f"* girdclk closed loop\n{header}{deck_body}{body}\n.end\n", saved
 
-    text, saved = loop_text(list(start.items()))
-    wall = time.time()
-    try:
-        log = spice.run(text, "loop", timeout_s=130 * 60)
-    except spice.SimulationError:
-        # The operating point above holds the mid code and the first band tried. At fast the
-        # run found no operating point from it with the code two steps away, and the final
-        # deck solved with the seeding aid from it. At slow that aided solve failed where the
-        # run itself solved, so it comes only after the run's own failure.
-        if not start or not spice.operating_point_failed(corner["dir"] / "loop" / "loop.log"):
-            raise
-        print("the loop run found no operating point from the first one, so the final deck is "
-              "solved again, seeded with it", flush=True)
-        final, _ = deck_text(corner, band, vctrl, swapped, hbts, 1.0, [], track=track)
-        start = spice.reseeded_operating_point("operating_point_final", corner, netlist, final,
-                                               start.items())
         text, saved = loop_text(list(start.items()))
-        log = spice.run(text, "loop", timeout_s=130 * 60)
-    print(f"loop run took {(time.time() - wall) / 60:.1f} min of wall time", flush=True)
-    cpu = re.findall(r"Total analysis time \(seconds\) = ([0-9.]+)", log)
-    restart = re.search(r"^restart_error = ([-+0-9.e]+)", log, re.M)
-    if not restart:
-        raise MeasureError("the loop run printed no restart error")
-    data = spice.read_wrdata(corner["dir"] / "loop" / "loop.txt")
-    t = data["time"]
-    if t[-1] < (t_stop - 0.01) * 1e-9:
-        raise MeasureError(f"the loop run ended at {t[-1] * 1e9:.2f} ns, not {t_stop} ns")
+        if static is not None and static.done():
+            static.result()
+        wall = time.time()
+        try:
+            log = spice.run(text, "loop", timeout_s=130 * 60)
+        except spice.SimulationError:
+            # The operating point above holds the mid code and the first band tried. At fast the
+            # run found no operating point from it with the code two steps away, and the final
+            # deck solved with the seeding aid from it. At slow that aided solve failed where the
+            # run itself solved, so it comes only after the run's own failure.
+            if not start or not spice.operating_point_failed(corner["dir"] / "loop" / "loop.log"):
+                raise
+            print("the loop run found no operating point from the first one, so the final deck is "
+                  "solved again, seeded with it", flush=True)
+            final, _ = deck_text(corner, band, vctrl, swapped, hbts, 1.0, [], track=track)
+            start = spice.reseeded_operating_point("operating_point_final", corner, netlist, final,
+                                                   start.items())
+            text, saved = loop_text(list(start.items()))
+            log = spice.run(text, "loop", timeout_s=130 * 60)
+        print(f"loop run took {(time.time() - wall) / 60:.1f} min of wall time", flush=True)
+
+        # fail on a failed static run before any figure is read
+        static_figure = static.result() if static is not None else None
+        cpu = re.findall(r"Total analysis time \(seconds\) = ([0-9.]+)", log)
+        restart = re.search(r"^restart_error = ([-+0-9.e]+)", log, re.M)
+        if not restart:
+            raise MeasureError("the loop run printed no restart error")
+        data = spice.read_wrdata(corner["dir"] / "loop" / "loop.txt")
+        t = data["time"]
+        if t[-1] < (t_stop - 0.01) * 1e-9:
+            raise MeasureError(f"the loop run ended at {t[-1] * 1e9:.2f} ns, not {t_stop} ns")
 
     _, errors = phase_errors(t, data["v(ref)"], data["v(xchip.vcm)"], data["v(xchip.phi0)"],
                              corner["vdd"] / 2, t_from=T_CLOSE * 1e-9)
@@ -543,7 +602,11 @@ def main():
 
     print(f"band = {band}")
     print(f"vctrl_lock_estimate_v = {vctrl:.4f}")
-    print(f"lock_point_ps = {np.mean(errors[-SETTLE_CYCLES:]) * 1e12:.2f}")
+    locked = lock_point(errors, SETTLE_CYCLES)
+    print(f"lock_point_ps = {locked * 1e12:.2f}")
+    if static_figure is not None:
+        print(f"static_phase_nominal_ps = {static_figure * 1e12:.2f}")
+        print(f"lock_point_difference_ps = {lock_point_difference(locked, static_figure) * 1e12:.2f}")
     print(f"lock_drift_ps = {drift(errors, SETTLE_CYCLES) * 1e12:.3f}")
     print(f"start_error_ps = {start_error(errors, SETTLE_CYCLES) * 1e12:.2f}")
     print(f"power_mw = {power * 1e3:.2f}")
@@ -552,12 +615,15 @@ def main():
         print(f"vce_max_{family}_v = {peak:.3f}")
         print(f"largest Vce of {family} in {where}, rated {rating} V", flush=True)
     print(f"vctrl_final_v = {data['v(xchip.vctrl)'][-1]:.4f}")
+    vctrl_slope = fitted_slope(t, data["v(xchip.vctrl)"], lock_window, t[-1])
+    print(f"vctrl_slope_mv_per_us = {vctrl_slope * 1e-3:.2f}")
     print(f"restart_error_ps = {float(restart.group(1)) * 1e12:.1f}")
     if cpu:
         print(f"cpu_minutes = {sum(float(c) for c in cpu) / 60:.2f}")
 
 
 if __name__ == "__main__":
+    sys.stdout = WholeLines(sys.stdout)
     try:
         main()
     except (spice.SimulationError, MeasureError) as failure:

@@ -63,6 +63,35 @@ def start_error(errors, cycles=20):
     return abs(float(errors[0]) - settled)
 
 
+def lock_point(errors, cycles=20):
+    """Mean phase error over the last cycles."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < cycles:
+        raise MeasureError(f"{errors.size} cycles, fewer than {cycles}")
+    window = errors[-cycles:]
+    if not np.all(np.isfinite(window)):
+        raise MeasureError("phase errors that are not finite")
+    return float(np.mean(window))
+
+
+def lock_point_difference(lock, static):
+    """Loop's lock point less the sampler bench's static phase, both in seconds."""
+    for name, value in (("lock point", lock), ("static phase", static)):
+        if value is None or not np.isfinite(value):
+            raise MeasureError(f"no {name} to compare: {value}")
+    return float(lock) - float(static)
+
+
+def fitted_slope(t, values, t_from, t_to):
+    """Least-squares slope of a waveform from t_from to t_to, per second."""
+    t, _ = _window(t, None)
+    values = _wave(t, values, "waveform")
+    window = (t >= t_from) & (t <= t_to)
+    if np.count_nonzero(window) < 3:
+        raise MeasureError(f"fewer than three samples from {t_from:.4e} to {t_to:.4e} s")
+    return float(np.polyfit(t[window] - t_from, values[window], 1)[0])
+
+
 def _window(t, t_from):
     """Checked time axis and the samples from t_from on."""
     t = np.asarray(t, dtype=float)

@@ -1,5 +1,7 @@
 """ngspice runs for the command benches."""
 
+import contextlib
+import contextvars
 import os
 import re
 import subprocess
@@ -41,6 +43,10 @@ class SimulationError(RuntimeError):
     pass
 
 
+# run folder of the calling thread in place of SIGNOFF_DIR, set by run_folder
+FOLDER = contextvars.ContextVar("girdclk_run_folder", default=None)
+
+
 def corner():
     """Corner name, supplies and temperature of the signoff run."""
     try:
@@ -51,12 +57,27 @@ def corner():
             "temp": float(os.environ["SIGNOFF_TEMP"]),
             "header": os.environ["SIGNOFF_HEADER"],
             "netlist": os.environ["SIGNOFF_NETLIST"],
-            "dir": Path(os.environ["SIGNOFF_DIR"]),
+            "dir": FOLDER.get() or Path(os.environ["SIGNOFF_DIR"]),
         }
     except KeyError as missing:
         raise SimulationError(
             f"{missing} is not set: run the bench through "
             "'signoff sim signoff/girdclk.toml BENCH --corner typ'") from None
+
+
+@contextlib.contextmanager
+def run_folder(path):
+    """Put the calling thread's runs under path instead of SIGNOFF_DIR.
+
+    A thread starts with no folder of its own, so a measurement run in a
+    side thread this way shares no run folder with the bench's main thread.
+    """
+    path = Path(path)
+    token = FOLDER.set(path)
+    try:
+        yield path
+    finally:
+        FOLDER.reset(token)
 
 
 def workers():

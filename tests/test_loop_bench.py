@@ -1,6 +1,8 @@
 """Tests of the loop bench's band pick and preset."""
 
 import importlib.util
+import io
+import threading
 from pathlib import Path
 
 import pytest
@@ -334,3 +336,102 @@ def test_bad_arguments_fail_loudly(monkeypatch, argv):
     monkeypatch.setattr(loop.sys, "argv", ["loop.py"] + argv)
     with pytest.raises(SystemExit):
         loop.main()
+
+
+def test_static_phase_runs_in_its_own_folder(monkeypatch, tmp_path):
+    print("the sampler bench's prerun and static run under static_phase")
+    for name, value in (("CORNER", "typ"), ("VDD", "1.2"), ("VCC", "2.5"), ("TEMP", "27"),
+                        ("HEADER", "h.sp"), ("NETLIST", "n.sp"), ("DIR", str(tmp_path))):
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    folders = []
+
+    def prerun(corner):
+        folders.append((corner["dir"], loop.spice.corner()["dir"]))
+        return {"ref_delay": 1e-10}
+
+    def static_run(corner, lock):
+        folders.append((corner["dir"], loop.spice.corner()["dir"]))
+        assert lock == {"ref_delay": 1e-10}
+        return -14.81e-12
+
+    monkeypatch.setattr(loop.sampler_bench, "prerun", prerun)
+    monkeypatch.setattr(loop.sampler_bench, "static_run", static_run)
+    assert loop.static_phase(loop.spice.corner()) == -14.81e-12
+    assert folders == [(tmp_path / "static_phase", tmp_path / "static_phase")] * 2
+    assert loop.spice.corner()["dir"] == tmp_path
+
+
+def transistor_main(monkeypatch, tmp_path, static_phase, runs):
+    """Run the bench's main on a stand-in transistor deck whose loop run returns an empty log."""
+    started = threading.Event()
+
+    def run(text, name, timeout_s):
+        runs.append(name)
+        started.wait(10)
+        return ""
+
+    def static(corner):
+        try:
+            return static_phase(corner)
+        finally:
+            started.set()
+
+    corner = {"name": "typ", "vdd": 1.2, "vcc": 2.5, "temp": 27.0, "header": "h", "netlist": "n",
+              "dir": tmp_path}
+    monkeypatch.setattr(loop.spice, "corner", lambda: corner)
+    monkeypatch.setattr(loop.spice, "run", run)
+    monkeypatch.setattr(loop, "netlist_for", lambda corner, swapped: ".subckt girdclk_analog a\n.ends\n")
+    monkeypatch.setattr(loop, "pick_band", lambda swapped: (16, 0.6, 290e6))
+    monkeypatch.setattr(loop, "operating_point", lambda corner, netlist, band, vctrl: {"xchip.vctrl": 0.6})
+    monkeypatch.setattr(loop, "band_from_deck", lambda corner, netlist, band, nodesets: (16, 1e6))
+    monkeypatch.setattr(loop, "tracking_gain", lambda band: 3e6)
+    monkeypatch.setattr(loop, "sampler_lock_values", lambda corner, netlist, reuse: [])
+    monkeypatch.setattr(loop, "static_phase", static)
+    monkeypatch.setattr(loop.sys, "argv", ["loop.py"])
+    loop.main()
+
+
+def test_a_failed_static_run_fails_the_bench(monkeypatch, tmp_path):
+    print("the static run fails while the loop runs")
+
+    def failing(corner):
+        raise loop.MeasureError("phi0 fell fewer than three times in the short run")
+
+    with pytest.raises(loop.MeasureError, match="phi0 fell fewer"):
+        transistor_main(monkeypatch, tmp_path, failing, [])
+
+
+def test_a_good_static_run_leaves_the_loop_to_be_read(monkeypatch, tmp_path):
+    print("the static run gives a figure, and the empty loop log is then refused")
+    runs = []
+    with pytest.raises(loop.MeasureError, match="no restart error"):
+        transistor_main(monkeypatch, tmp_path, lambda corner: -14.81e-12, runs)
+    assert runs == ["loop"]
+
+
+def test_whole_lines_from_two_threads():
+    print("two threads print figures at once")
+    stream = io.StringIO()
+    lines = loop.WholeLines(stream)
+
+    def report(name):
+        for k in range(200):
+            print(f"{name}_{k} =", k, file=lines)
+
+    workers = [threading.Thread(target=report, args=(name,)) for name in ("loop", "static")]
+    for worker in workers:
+        worker.start()
+    for worker in workers:
+        worker.join()
+    written = stream.getvalue().splitlines()
+    assert sorted(written) == sorted(f"{name}_{k} = {k}" for name in ("loop", "static") for k in range(200))
+
+
+def test_whole_lines_hold_a_partial_line():
+    print("a line written in parts")
+    stream = io.StringIO()
+    lines = loop.WholeLines(stream)
+    lines.write("lock_point_ps")
+    assert stream.getvalue() == ""
+    lines.write(" = -7.23\nstatic")
+    assert stream.getvalue() == "lock_point_ps = -7.23\n"

@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from girdclk.measure import MeasureError
-from girdclk.phase import (drift, largest_oxide_stress, largest_vce, largest_vce_by_family, mean_power,
-                           phase_errors, start_error)
+from girdclk.phase import (drift, largest_oxide_stress, largest_vce, largest_vce_by_family, lock_point,
+                           lock_point_difference, fitted_slope, mean_power, phase_errors, start_error)
 
 PERIOD = 800e-12
 
@@ -198,3 +198,56 @@ def test_largest_oxide_stress_in_either_order():
     assert largest_oxide_stress(t, first, volts) == (pytest.approx(1.7), "m1")
     assert largest_oxide_stress(t, first[::-1], volts) == (pytest.approx(1.7), "m1")
     assert largest_oxide_stress(t, first, volts, t_from=0.6)[0] == pytest.approx(1.6)
+
+
+def test_lock_point_is_the_mean_of_the_last_cycles():
+    print("lock point of a settled tail after a 95 ps step")
+    errors = np.concatenate([np.full(30, 95e-12), np.full(20, -7e-12)])
+    errors[-1] = -9e-12
+    assert lock_point(errors) == pytest.approx(-7.1e-12, abs=1e-16)
+    assert lock_point(errors, 10) == pytest.approx(-7.2e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("errors", [np.full(19, 1e-12), np.array([1e-12] * 19 + [np.nan]),
+                                    np.zeros((20, 2))])
+def test_lock_point_refuses_short_or_garbled_errors(errors):
+    print("lock point of too few cycles or a garbled record")
+    with pytest.raises(MeasureError):
+        lock_point(errors)
+
+
+@pytest.mark.parametrize("lock, static, expected", [(-7.23e-12, -14.81e-12, 7.58e-12),
+                                                    (-14.81e-12, -7.23e-12, -7.58e-12)])
+def test_lock_point_difference_keeps_its_sign(lock, static, expected):
+    print(f"lock point {lock * 1e12} ps against static phase {static * 1e12} ps")
+    assert lock_point_difference(lock, static) == pytest.approx(expected, abs=1e-16)
+
+
+@pytest.mark.parametrize("lock, static", [(None, -1e-11), (-1e-11, None), (float("nan"), 0.0),
+                                          (0.0, float("inf"))])
+def test_lock_point_difference_without_a_figure_fails(lock, static):
+    print(f"comparing {lock} with {static}")
+    with pytest.raises(MeasureError):
+        lock_point_difference(lock, static)
+
+
+def test_fitted_slope_of_a_ramp_in_its_window_alone():
+    print("a vctrl falling 84 mV/us from 100 ns after a step")
+    t = np.linspace(0, 120e-9, 12001)
+    vctrl = np.where(t < 100e-9, 0.7, 0.62 - 84e3 * (t - 100e-9))
+    vctrl += 1e-4 * np.sin(2 * np.pi * 10e9 * t)
+    assert fitted_slope(t, vctrl, 100e-9, 120e-9) == pytest.approx(-84e3, rel=0.01)
+    assert fitted_slope(t, -vctrl, 100e-9, 120e-9) == pytest.approx(84e3, rel=0.01)
+
+
+@pytest.mark.parametrize("t_from, values", [(130e-9, None), (0.0, "nan"), (0.0, "short")])
+def test_fitted_slope_refuses_an_empty_window_or_a_garbled_wave(t_from, values):
+    print(f"slope from {t_from} s of a {values or 'good'} wave")
+    t = np.linspace(0, 120e-9, 1201)
+    wave = 0.6 + 1e3 * t
+    if values == "nan":
+        wave[600] = np.nan
+    elif values == "short":
+        wave = wave[:-1]
+    with pytest.raises(MeasureError):
+        fitted_slope(t, wave, t_from, 140e-9)

@@ -1,3 +1,5 @@
+from concurrent.futures import ThreadPoolExecutor
+
 import pytest
 
 from girdclk import spice
@@ -98,3 +100,22 @@ def test_a_stop_at_the_operating_point_is_told_apart(tmp_path, log, failed):
 
 def test_a_missing_log_is_no_operating_point_failure(tmp_path):
     assert spice.operating_point_failed(tmp_path / "loop.log") is False
+
+
+def test_run_folder_holds_for_its_own_thread_alone(monkeypatch, tmp_path):
+    print("a side thread's runs go to their own folder")
+    for name, value in (("CORNER", "typ"), ("VDD", "1.2"), ("VCC", "2.5"), ("TEMP", "27"),
+                        ("HEADER", "h.sp"), ("NETLIST", "n.sp"), ("DIR", str(tmp_path))):
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    seen = {}
+
+    def side():
+        with spice.run_folder(tmp_path / "static_phase"):
+            seen["inside"] = spice.corner()["dir"]
+            seen["main_meanwhile"] = main_thread.submit(lambda: spice.corner()["dir"]).result()
+        seen["after"] = spice.corner()["dir"]
+
+    with ThreadPoolExecutor(max_workers=1) as main_thread, ThreadPoolExecutor(max_workers=1) as pool:
+        pool.submit(side).result()
+    assert seen == {"inside": tmp_path / "static_phase", "main_meanwhile": tmp_path, "after": tmp_path}
+    assert spice.corner()["dir"] == tmp_path
