@@ -503,8 +503,8 @@ def main():
     t_stop = T_CLOSE + loop_ns
     # Run the sampler prerun beside the band pick, the operating point and the frequency
     # runs. It needs none of them, and the slow and fast loop runs are the longest path of
-    # a whole sign-off. The static run follows it on the same side thread and overlaps the
-    # loop run.
+    # a whole sign-off. At typ the sampler bench's static run follows it on the same side
+    # thread, and the loop run need not wait for it.
     with ThreadPoolExecutor(max_workers=1) as side:
         prerun = static = None
         if "phase_array" in swapped:

@@ -800,19 +800,53 @@ A switch's opening was timed twice in a cycle
    Only the last opening in each reference cycle is now kept.
 
 The loop's lock point differs from the sampler bench's
-   The typical loop run ends with its phase at -7.23 ps (mean of the last 20
-   cycles, clean-clone CI run of 895cc34, schematic). The sampler bench's
-   settled nominal static phase is -15.17 ps at typ (signoff sim, schematic);
-   the -1.03 ps of the same CI run was read before the holds had settled (see
-   below). The loop has not reached its final lock point at the end of its
-   run. Over its last 20 ns vctrl still falls by about 84 mV/us, which needs
-   about 2.5 uA into C1's 30 pF, and the detector's summed gain of about
-   1.5 uA/ps holds that current about 1.7 ps away from the static phase. The
-   phase itself still drifts by about 0.065 ps a cycle. The rest of the 7.9 ps
-   is not explained. The sampler bench drives the pump into a fixed 0.625 V
-   while the loop's vctrl ends at 0.615 V, and the pump's offset moves with
-   its output voltage, but that share has not been measured. The row stays
-   listed (lock_point_compare).
+   At the typical corner the loop bench runs the sampler bench's prerun and
+   static run in a folder of its own and prints its final lock point beside
+   that nominal static phase. Its run (signoff sim of 144b4c0, typ,
+   schematic) ended at -7.24 ps (mean of the last 20 cycles) against a static
+   phase of -14.81 ps, 7.57 ps apart, more than the 3 ps allowed. Three
+   shares were measured. The first two widen the gap, and the third covers
+   it.
+
+   The sampler bench holds the pump's output at 0.625 V, while the loop's
+   vctrl ends at 0.6151 V. With the output held at 0.615 V the static run
+   gives -15.40 ps, against -14.81 ps at 0.625 V (hand runs of the sampler
+   bench's prerun and static decks, typ, schematic). This share is 0.59 ps.
+
+   The loop has not finished settling. Over its last 20 cycles vctrl still
+   falls by 83.1 mV/us (vctrl_slope_mv_per_us, same loop run), which takes
+   2.49 uA out of C1's 30 pF. With the detector's summed gain of 1.28 to 1.43
+   uA/ps (the hand runs below), that current holds the phase 1.7 to 1.9 ps
+   below the point where the pump's current vanishes, which therefore lies
+   near -5.4 ps, about 10 ps from the static phase at 0.615 V. The phase
+   itself still moves by about -0.08 ps a cycle, away from its least error of
+   -2.2 ps about 50 ns after the loop closed.
+
+   The ac-coupled outputs reach dc through a pseudo-resistor with a 20 to 200
+   kHz corner, so over the loop's 116 ns they keep the charge that the
+   bench's ``.ic`` lines gave them. Their paths then add their whole gain
+   around the phase at which the holds were started, and the lock point lies
+   between that phase and the static phase, which holds with the ac outputs
+   at vcm and is where a loop ends after some microseconds. Hand runs of the
+   sampler bench's deck at typ with the pump's output at 0.615 V, the ac
+   paths live and their outputs started at vcm, as the loop starts them, put
+   the zero of the pump current at -0.77 ps with the holds started at the
+   sampler bench's own settled values, and at -12.76 ps with the holds
+   started at the values that the loop bench's prerun gave the loop run above
+   (taken against vcm, schematic). The loop's own point near -5.4 ps lies
+   between the two. The loop bench's prerun reads each hold at
+   its last sample with the pump off, and its values lie -47, -20, +68, -5 and
+   -11 mV from the sampler bench's cycle means at phases 1, 3, 4, 5 and 7,
+   of which the 2.4 ps between their phases accounts for at most 6 mV.
+   The loop's lock point after 100 ns therefore moves by about 12 ps with its
+   starting charge. The whole deck's own holds and ac outputs are not saved,
+   so this share is not measured in the loop itself.
+
+   The comparison holds only if the ac paths carry no current at the static
+   phase. The fix is for the loop bench's prerun to take the holds as cycle
+   means with phase 0 at the static phase instead of the crossing, so that
+   the loop starts with the ac paths neutral there. That fix is not made, and
+   the row stays listed (lock_point_compare).
 
 The static run read the holds before they had settled
    The static run read its neutral pump current four cycles after its start,

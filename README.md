@@ -209,10 +209,14 @@ mW, 1.5% under the row). The slow and fast corners run 40 ns closed, which is
 too short for the step's tail, so the row lock is not met there and is listed
 in `signoff/pending`. The tracking code is chosen from the oscillator bench's
 gain, so the error left at that code is arithmetic on the bench's figures, not
-a simulation. The lock point at the end lies 7.9 ps later than the sampler
-bench's settled nominal static phase at typ (-15.17 ps, signoff sim,
-schematic), a difference not explained yet; the -1.03 ps that the pivot was
-trimmed to was read before the holds had settled. The plot below is drawn from that run's typical corner by
+a simulation. At the typical corner the bench also runs the sampler bench's
+prerun and static run, in the folder `static_phase` of its own run folder
+and beside its own runs, and prints `static_phase_nominal_ps` and
+`lock_point_difference_ps` beside `lock_point_ps`; a failed static run fails
+the bench. The run of 144b4c0 (signoff sim, typ, schematic) gave -7.24 ps
+against -14.81 ps, 7.57 ps apart, because the ac paths keep their starting
+charge over the 116 ns run (`doc/failures.rst`). The static run adds about
+2.6 CPU minutes and no wall time. The plot below is drawn from that run's typical corner by
 `scripts/plot_loop.py`.
 
 ![Lock transient at the typical corner](doc/lock_transient_typ.png)
@@ -255,7 +259,8 @@ Run the tests:
 the CPU time of everything it ran. Each bench runs one ngspice run at a time
 unless `GIRDCLK_WORKERS` says more, because `signoff run` already runs every
 bench at every corner side by side; the loop bench alone runs its sampler
-prerun beside its band pick, operating point and frequency runs, because its
+prerun (and at typ the sampler bench's static run after it) beside its band
+pick, operating point and frequency runs, because its
 slow and fast runs are the longest path of a whole sign-off. signoff starts the
 runs in the order of the rows, so those two loop runs start only after the
 oscillator bench, the 20 static-phase samples, the standby, driver and helper
