@@ -843,10 +843,13 @@ The loop's lock point differs from the sampler bench's
    so this share is not measured in the loop itself.
 
    The comparison holds only if the ac paths carry no current at the static
-   phase. The fix is for the loop bench's prerun to take the holds as cycle
-   means with phase 0 at the static phase instead of the crossing, so that
-   the loop starts with the ac paths neutral there. That fix is not made, and
-   the row stays listed (lock_point_compare).
+   phase. With the holds started at the sampler bench's cycle means moved
+   along the reference's ideal slope to the static phase of -15.40 ps, the
+   same hand run puts the zero of the pump current at -15.90 ps, 0.50 ps from
+   it. The fix is therefore for the loop bench's prerun to take the holds as
+   cycle means and to start them at the static phase instead of the
+   crossing. That fix is not made, because the loop run that would show it
+   was not run, and the row stays listed (lock_point_compare).
 
 The static run read the holds before they had settled
    The static run read its neutral pump current four cycles after its start,

@@ -216,8 +216,8 @@ and beside its own runs, and prints `static_phase_nominal_ps` and
 the bench. The run of 144b4c0 (signoff sim, typ, schematic) gave -7.24 ps
 against -14.81 ps, 7.57 ps apart, because the ac paths keep their starting
 charge over the 116 ns run (`doc/failures.rst`). The static run adds about
-2.6 CPU minutes and no wall time. The plot below is drawn from that run's typical corner by
-`scripts/plot_loop.py`.
+2.6 CPU minutes and no wall time. The plot below is drawn from the typical
+corner of the run of 895cc34 by `scripts/plot_loop.py`.
 
 ![Lock transient at the typical corner](doc/lock_transient_typ.png)
 
