@@ -203,6 +203,51 @@ osc/32 one reference cycle late in the closed loop
    first stage high and rises on the third clock edge after release, and the
    stand-in's first falling edge sits two crossings after the releasing one.
 
+Divider nodes kicked below vss by the clock's fall
+   In standby at the fast corner the ref/4 divider's xa1p3 saw 1.5009 V from
+   drain to bulk (standby bench, clean-clone CI run of 895cc34, schematic).
+   Its drain a1 is left floating low while ck is high and q1b is low, and ck's
+   fall coupled it through that PMOS's gate-drain overlap to -0.25 V before
+   the stack pulled it up. The foot node b1s of the evaluate stack floats at 0
+   V whenever a1 is low, and ck's fall took it to -0.25 V with b1 at vdd, so
+   xb1n1 saw 1.50 V from drain to source. The reset PMOS now sits next to a1
+   and the clocked PMOS in the middle of the stack, in both stages, so the
+   clock's overlap lands on an inner node. A 0.15 um PMOS precharges b1s while
+   ck is low. The worst pair of the two ref dividers while they run went from
+   1.5088 to 1.4903 V at fast, 1.4345 to 1.4129 V at typ and 1.3540 to 1.3321
+   V at slow, a1 now dips to -0.06 V and b1s to -0.08 V (hand deck of ref/4
+   and ref/16 behind the squarer's output stages at 1.25 GHz, schematic). The
+   second stage's foot node b2s still reaches -0.23 V, which leaves xb2n1 at
+   1.490 V at fast, and the standby bench now gives 1.4847 V at fast in the
+   same device of ref/4 (``signoff sim``, schematic). Its own precharge would
+   load ck2 and delay the ref/4 rise by a further 7 ps at slow, which the
+   restart path cannot spare, so it is not fitted. The ref/4 rise comes 2.6,
+   3.3 and 4.3 ps later at fast, typ and slow, and the reset takes 0.6 and 1.2
+   ps longer at typ and slow and 0.3 ps less at fast:
+
+   ======  ==================  ==================  ==================
+   corner  ck to ref/4 rise    ck to ref/4 fall    reset to ref/4 high
+   ======  ==================  ==================  ==================
+   typ     204.9 to 208.2 ps   296.8 to 297.1 ps   290.0 to 290.6 ps
+   slow    284.1 to 288.4 ps   411.6 to 412.0 ps   400.0 to 401.2 ps
+   fast    151.6 to 154.2 ps   216.7 to 216.9 ps   212.1 to 211.8 ps
+   ======  ==================  ==================  ==================
+
+   The delays are the slower of the two alternating clock edges. The reset
+   time is that of one reset asserted while the clock runs, from the input
+   of the kit buffer that drives div_rst.
+
+Divider reset kicks b2 below vss
+   When div_rst rises while the second stage holds q2b high and b2 low, the
+   reset pulls q2b down through xq2r and the channel of xq2p2 couples the
+   fall into b2, which reaches -0.52 V at fast. xb2p then sees 1.793, 1.714
+   and 1.625 V from drain to source at fast, typ and slow (same hand deck,
+   reset asserted with the clock running, schematic). The standby bench does
+   not see it, because its dividers leave reset before the averaging window.
+   Swapping the output pull-up so that the reset PMOS sits next to q2b
+   brought it to 1.58 V at fast but delayed the ref/4 rise by a further
+   6.6 ps, so it is not in.
+
 Bias and driver
 ---------------
 
