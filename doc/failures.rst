@@ -237,6 +237,13 @@ Divider nodes kicked below vss by the clock's fall
    time is that of one reset asserted while the clock runs, from the input
    of the kit buffer that drives div_rst.
 
+   With the change, the helper bench leaves phi0 up to 193.5 and 396.1 ps
+   from its crossing at typ and fast, the same as before to the stated
+   figures, and the tuning bench reports a lost reference after 287.6 ns at
+   slow against 500 ns (``signoff sim``, one run each, schematic). The helper
+   bench was not run at slow, where the 4.3 ps later ref/4 rise can at most
+   add the same to the restart error of 228 ps.
+
 Divider reset kicks b2 below vss
    When div_rst rises while the second stage holds q2b high and b2 low, the
    reset pulls q2b down through xq2r and the channel of xq2p2 couples the
