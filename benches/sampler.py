@@ -14,9 +14,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from girdclk import spice  # noqa: E402
-from girdclk.detector import (REFERENCE_PERIOD, ideal_slope_mv_per_ps, local_slope,  # noqa: E402
-                              nearest_phase, periodic_resample, settling_cycles, sine_fit, window_mean,
-                              wrap_degrees)
+from girdclk.detector import (REFERENCE_PERIOD, clip_room, clip_voltage, ideal_slope_mv_per_ps,  # noqa: E402
+                              local_slope, nearest_phase, periodic_resample, resistance, saturated_rows,
+                              settling_cycles, sine_fit, smaller_room, window_mean, wrap_degrees)
 from girdclk.measure import MeasureError, crossings, largest_magnitude  # noqa: E402
 from girdclk.sampler import (PHASES, cosine_weight, edge_count, held_change, most_edges,  # noqa: E402
                              printed_value, static_phase, step_grid, transconductance, weight_errors,
@@ -105,6 +105,14 @@ THAW_CYCLES = 10
 PUMP_SWEEP = 0.01
 PUMP_POINTS = 5
 
+# pump's clip: output sweep step, V, and the share of the mid-range current that marks it
+CLIP_STEP = 0.005
+CLIP_SHARE = 0.9
+
+# tracking window's half-width and the voltage across the filter's resistor, V
+WINDOW_HALF = 0.045
+FILTER_ACROSS = 0.25
+
 SUPPLIES = """
 * supplies and bias
 vvdd vdd 0 {vdd}
@@ -188,6 +196,15 @@ vvcm vcm 0 {vcm}
 vloop loop_on 0 {vdd}
 vout out 0 {vctrl}
 xpump s0 s1 s3 s4 s5 s7 vcm out loop_on ibias_pump vdd 0 pump
+"""
+
+
+FILTER_CIRCUIT = """
+* loop filter with C1's switch closed and the preset open, its resistor held across a fixed voltage
+vfilter_top filter_top 0 {top}
+vfilter_mid filter_mid 0 {mid}
+vpreset vpreset 0 {vctrl}
+xfilter filter_top filter_mid loop_on 0 vpreset ibias_hp vdd 0 loop_filter
 """
 
 
@@ -481,6 +498,54 @@ def pump_run(corner, vcm, inputs):
     return found
 
 
+def clip_run(corner, vcm, states):
+    """Pump alone: offset with every input at vcm, output sweeps at each saturated state,
+    and the loop filter's resistor at the corner."""
+    rest = "\n".join(f"vs{k} s{k} 0 {vcm:.6f}" for k in PHASES)
+    body = PUMP_CIRCUIT.format(vdd=corner["vdd"], vcc=corner["vcc"], vcm=f"{vcm:.6f}", inputs=rest,
+                               vctrl=VCTRL)
+    top, mid = VCTRL + FILTER_ACROSS / 2, VCTRL - FILTER_ACROSS / 2
+    lines = [body, FILTER_CIRCUIT.format(top=top, mid=mid, vctrl=VCTRL), ".control", spice.WRDATA_SETUP,
+             "op", "let offset_current = i(vout)", "let filter_current = i(vfilter_mid)",
+             "print offset_current", "print filter_current"]
+    for label, state in states.items():
+        lines += [f"alter vs{k} dc = {state[k]:.6f}" for k in PHASES]
+        lines += [f"dc vout 0 {corner['vdd']:.4f} {CLIP_STEP}", f"wrdata clip_{label}.txt i(vout)"]
+    lines.append(".endc")
+    log = spice.run(spice.deck("girdclk sampler clip", "\n".join(lines)), "clip", timeout_s=5 * 60)
+    offset = printed_value(log, "offset_current")
+    ohms = resistance(top, mid, printed_value(log, "filter_current"))
+    folder = corner["dir"] / "clip"
+    sweeps = {label: columns(spice.read_wrdata(folder / f"clip_{label}.txt")) for label in states}
+    return offset, ohms, sweeps
+
+
+def clip_figures(corner, vcm, states):
+    """The pump's offset, and at each end its saturated current, jump through R, clip and room."""
+    offset, ohms, sweeps = clip_run(corner, vcm, states)
+    print(f"pump_offset_ua = {offset * 1e6:.3f}")
+    print(f"filter_r_measured_ohm = {ohms:.1f}")
+    vout, current = sweeps["up"]
+    sourced = float(np.interp(VCTRL, vout, current))
+    clip_high = clip_voltage(vout, current, VCTRL, upward=True, share=CLIP_SHARE)
+    vout, current = sweeps["down"]
+    sunk = -float(np.interp(VCTRL, vout, current))
+    clip_low = clip_voltage(vout, current, VCTRL, upward=False, share=CLIP_SHARE)
+    above, below = clip_room(clip_high, clip_low, VCTRL + WINDOW_HALF, VCTRL - WINDOW_HALF,
+                             sourced * ohms, sunk * ohms)
+    print(f"pump_sat_up_ua = {sourced * 1e6:.2f}")
+    print(f"pump_sat_down_ua = {sunk * 1e6:.2f}")
+    print(f"jump_up_mv = {sourced * ohms * 1e3:.1f}")
+    print(f"jump_down_mv = {sunk * ohms * 1e3:.1f}")
+    print(f"clip_high_v = {clip_high:.4f}")
+    print(f"clip_low_v = {clip_low:.4f}")
+    print(f"pump_room_up_mv = {above * 1e3:.1f}")
+    print(f"pump_room_down_mv = {below * 1e3:.1f}")
+    end, room = smaller_room(above, below)
+    print(f"pump_room_worst_end = {end}")
+    print(f"pump_room_min_mv = {room * 1e3:.1f}")
+
+
 class Standby:
     """Times of one standby and wake, with freeze state tank periods later than the first."""
 
@@ -691,6 +756,12 @@ def nominal(corner, lock, workers, step_ps, locked):
     grid = np.arange(-400, 401, step_ps)
     for phase, current in zip(grid, periodic_resample(phases, currents, grid * 1e-12)):
         print(f"pump_ua_{'m' if phase < 0 else 'p'}{abs(phase):03d} = {current * 1e6:.2f}")
+
+    # pump alone at the turn's largest currents each way
+    up, down = saturated_rows(currents)
+    states = {label: {k: float(turn_rows[row]["samples"][k][-1]) for k in PHASES}
+              for label, row in (("up", up), ("down", down))}
+    clip_figures(corner, lock["vcm"], states)
 
     standby_runs(corner, lock)
 

@@ -545,8 +545,9 @@ schematic.
        drives vctrl past the pump's compliance.
      - medium
      - The window is mid-range ± 45 mV.
-     - Tuning bench ``tuning_window_edges`` at the new edges. The pump's clip
-       and the jump: *planned* (``pump_saturation``).
+     - Tuning bench ``tuning_window_edges`` at the new edges. Sampler bench
+       ``pump_room``: the room from each window edge plus the saturated
+       current's jump through R to the pump's clip.
    * - U5
      - A restart put phase 0 -345 ps from its crossing at fast, 55 ps from
        the detector's turnover.
@@ -603,10 +604,11 @@ schematic.
        jump about 0.30 V at 105 C.
      - medium
      - Calibration ends with a search of the tracking code at mid-range. The
-       pump's saturated current gets a limit that does not rise with
-       temperature.
-     - Logic bench and model cases: *planned* (``pump_saturation``,
-       ``band_search_offset``).
+       pump's tails are 0.75 of their current with the degeneration halved,
+       which cuts the saturated current by about 20% at the same gain, and a
+       wider output switch lifts the clip at 105 C.
+     - Sampler bench ``pump_room`` at every corner. Logic bench and model
+       cases: *planned* (``band_search_offset``).
    * - U12
      - A dummy load switched by clock_on cannot remove U9's step, because the
        clock path's current is switching current that flows only once the

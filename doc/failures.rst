@@ -168,6 +168,43 @@ Pump offset of -5 uA
    The drain voltages of the sink mirror did not match. The self-cascode
    sink mirror and an rppd in the copy's drain bring it within about 1 uA.
 
+A restart's jump passed the pump's clip at 105 C
+   The pump's clip is the output voltage at which its saturated current has
+   fallen to 90% of its value at mid-range. With every input held at its
+   level 200 ps from the crossing (a 0.3 V peak sine on every input, the pump
+   alone through the sampler bench's own clip code, schematic), the pump
+   sourced 116.4 uA at slow, which through the filter's 2.57 kOhm jumps vctrl
+   by 0.300 V. From the window's top edge at 0.67 V that passes the clip at
+   0.927 V by 43 mV. The pairs' tails are now 0.75 of their current with the
+   degeneration halved, which keeps each input's gain at balance within 2%,
+   and the output's steering PMOS (and its twin to the dump node) is twice as
+   wide, which lifts the clip at slow to 0.951 V. The copy's drain resistor is
+   longer to hold the offset at typ. The same inputs now leave 43.8 mV of room
+   at slow, and 100.9 and 103.6 mV at typ and fast. In the sampler bench at
+   typ (signoff sim, schematic) the room went from 46.4 to 114.1 mV, the
+   summed gain at balance from 1.508 to 1.499 uA/ps and the offset from 0.940
+   to 0.941 uA, but the smaller tails compress sooner: kpd over the turn fell
+   from 1.306 to 1.045 uA/ps, the pivot path's dc gain over its 20 ps step
+   from 0.301 to 0.248 uA/ps, and the static phase moved from -14.81 to
+   -17.06 ps. The loop bench was not run with this pump.
+
+The first cut of the pump's tails raised its gain at lock
+   The degeneration was first trimmed so that the pump alone, driven by the
+   reference's sine on every input, kept its slope at zero phase. That input
+   puts the ac-coupled pairs 0.2 V off balance at zero phase, where they are
+   compressed, but the coupling brings them back to vcm at lock. Tails at 0.75
+   with the degeneration at 0.08 left each input's gain at balance 19% high
+   (0.204 against 0.171 mS for phase 0), and in the sampler bench at typ
+   (signoff sim, schematic) the summed gain rose from 1.508 to 1.766 uA/ps,
+   kpd over the turn fell from 1.306 to 1.105 uA/ps and the static phase
+   moved from -14.81 to -17.60 ps. The degeneration is now trimmed to each
+   input's gain at balance.
+
+The sampler bench ran its mismatch samples eight at a time
+   ``signoff sim`` of the sampler bench at typ also starts the 20 mismatch
+   samples of static_phase, eight at once on this machine. To read the
+   nominal figures alone, add ``--samples 0 -j 1``.
+
 Helper path
 -----------
 

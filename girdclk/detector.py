@@ -200,3 +200,75 @@ def smallest_gap(opens, closes, period=REFERENCE_PERIOD):
     if not gaps:
         raise MeasureError("no switch closes after the other opens")
     return float(min(gaps))
+
+
+def saturated_rows(currents):
+    """Indices of the largest current sourced and the largest current sunk."""
+    currents = np.asarray(currents, dtype=float)
+    largest_each_way(currents)
+    return int(np.argmax(currents)), int(np.argmin(currents))
+
+
+def clip_voltage(vout, current, middle, upward, share=0.9):
+    """Output voltage at which a saturated current falls to share of its value at middle.
+
+    The sweep is searched from middle upward for a sourced current (positive)
+    or downward for a sunk one (negative), and the crossing is interpolated.
+    """
+    vout = np.asarray(vout, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if vout.shape != current.shape or vout.ndim != 1 or vout.size < 3:
+        raise MeasureError("a clip needs three or more sweep points of matching shape")
+    if not (np.all(np.isfinite(vout)) and np.all(np.isfinite(current))):
+        raise MeasureError("sweep points that are not finite")
+    if np.any(np.diff(vout) <= 0):
+        raise MeasureError("the output sweep does not rise")
+    if not vout[0] < middle < vout[-1]:
+        raise MeasureError(f"mid-range {middle} V lies outside the sweep")
+    level = float(np.interp(middle, vout, current))
+    if (level > 0) != upward or level == 0:
+        raise MeasureError(f"the saturated current at mid-range is {level * 1e6:.2f} uA, "
+                           f"not {'sourced' if upward else 'sunk'}")
+    magnitude = np.abs(current)
+    limit = share * abs(level)
+
+    # walk away from mid-range
+    side = vout > middle if upward else vout < middle
+    order = slice(None) if upward else slice(None, None, -1)
+    points = np.concatenate(([middle], vout[side][order]))
+    values = np.concatenate(([abs(level)], magnitude[side][order]))
+    below = np.nonzero(values < limit)[0]
+    if below.size == 0:
+        raise MeasureError(f"the current never falls to {share:.0%} of its mid-range value in the sweep")
+    k = int(below[0])
+    v0, v1, i0, i1 = points[k - 1], points[k], values[k - 1], values[k]
+    return float(v0 + (limit - i0) * (v1 - v0) / (i1 - i0))
+
+
+def resistance(v_high, v_low, current):
+    """Resistance from the voltage across it and the current through it."""
+    values = (v_high, v_low, current)
+    if not all(math.isfinite(v) for v in values):
+        raise MeasureError("a voltage or current of the resistance is not finite")
+    if not v_high > v_low or not current > 0:
+        raise MeasureError(f"{v_high - v_low:.4g} V across and {current:.4g} A through the resistor")
+    return (v_high - v_low) / current
+
+
+def clip_room(clip_high, clip_low, edge_high, edge_low, jump_up, jump_down):
+    """Room from each window edge plus its jump to the clip beyond it, above and below."""
+    values = (clip_high, clip_low, edge_high, edge_low, jump_up, jump_down)
+    if not all(math.isfinite(v) for v in values):
+        raise MeasureError("a clip, window edge or jump is not finite")
+    if not edge_high > edge_low:
+        raise MeasureError(f"window edges {edge_low} and {edge_high} V are swapped")
+    if jump_up < 0 or jump_down < 0:
+        raise MeasureError("a jump through R is negative")
+    return clip_high - edge_high - jump_up, edge_low - jump_down - clip_low
+
+
+def smaller_room(above, below):
+    """The end with less room, 'above' or 'below', and its room."""
+    if not (math.isfinite(above) and math.isfinite(below)):
+        raise MeasureError("a room is not finite")
+    return ("above", above) if above <= below else ("below", below)

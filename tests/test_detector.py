@@ -185,3 +185,106 @@ def test_a_gate_that_never_toggles_fails():
     t = np.arange(0, 4 * PERIOD, 1e-12)
     with pytest.raises(MeasureError):
         detector.switch_edges(t, np.zeros_like(t), np.zeros_like(t), 0.6, True)
+
+
+def test_saturated_rows_in_either_order():
+    print("largest sourced and sunk rows, the turn read forward and backward")
+    currents = [10e-6, 95e-6, 40e-6, -20e-6, -87e-6, -5e-6]
+    assert detector.saturated_rows(currents) == (1, 4)
+    assert detector.saturated_rows(currents[::-1]) == (4, 1)
+
+
+def test_saturated_rows_refuse_one_sign():
+    print("refusing a turn that never sinks")
+    with pytest.raises(MeasureError):
+        detector.saturated_rows([1e-6, 5e-6, 3e-6])
+
+
+def output_sweep():
+    """A sourced current of 100 uA at 0.625 V that falls 400 uA/V above 0.9 V, and a
+    sunk one of 80 uA that falls 400 uA/V below 0.3 V."""
+    vout = np.arange(0.0, 1.2001, 0.005)
+    sourced = 100e-6 - 400e-6 * np.clip(vout - 0.9, 0, None)
+    sunk = -80e-6 + 400e-6 * np.clip(0.3 - vout, 0, None)
+    return vout, sourced, sunk
+
+
+def test_clip_above_and_below():
+    print("10% of 100 uA lost 25 mV above 0.9 V, 10% of 80 uA lost 20 mV below 0.3 V")
+    vout, sourced, sunk = output_sweep()
+    assert detector.clip_voltage(vout, sourced, 0.625, upward=True) == pytest.approx(0.925, abs=1e-6)
+    assert detector.clip_voltage(vout, sunk, 0.625, upward=False) == pytest.approx(0.280, abs=1e-6)
+
+
+def test_clip_at_half_the_current():
+    print("half of 100 uA is lost 125 mV above 0.9 V")
+    vout, sourced, _ = output_sweep()
+    assert detector.clip_voltage(vout, sourced, 0.625, upward=True, share=0.5) == pytest.approx(1.025, abs=1e-6)
+
+
+def test_clip_refuses_a_swapped_sign_or_no_clip():
+    print("refusing a sunk current searched upward, and a sweep that never clips")
+    vout, sourced, sunk = output_sweep()
+    with pytest.raises(MeasureError):
+        detector.clip_voltage(vout, sunk, 0.625, upward=True)
+    with pytest.raises(MeasureError):
+        detector.clip_voltage(vout, sourced, 0.625, upward=False)
+    flat = vout < 0.85
+    with pytest.raises(MeasureError):
+        detector.clip_voltage(vout[flat], sourced[flat], 0.625, upward=True)
+
+
+def test_clip_refuses_a_garbled_sweep():
+    print("refusing a nan, a falling sweep, mismatched shapes and mid-range outside the sweep")
+    vout, sourced, _ = output_sweep()
+    broken = sourced.copy()
+    broken[10] = math.nan
+    with pytest.raises(MeasureError):
+        detector.clip_voltage(vout, broken, 0.625, upward=True)
+    with pytest.raises(MeasureError):
+        detector.clip_voltage(vout[::-1], sourced[::-1], 0.625, upward=True)
+    with pytest.raises(MeasureError):
+        detector.clip_voltage(vout, sourced[:-1], 0.625, upward=True)
+    with pytest.raises(MeasureError):
+        detector.clip_voltage(vout[vout > 0.7], sourced[vout > 0.7], 0.625, upward=True)
+
+
+def test_resistance_from_a_known_current():
+    print("0.25 V across 2.4 kOhm")
+    assert detector.resistance(0.75, 0.5, 0.25 / 2400) == pytest.approx(2400)
+
+
+def test_resistance_refuses_a_reversed_or_missing_current():
+    print("refusing a reversed voltage, a zero current and a nan")
+    with pytest.raises(MeasureError):
+        detector.resistance(0.5, 0.75, 1e-4)
+    with pytest.raises(MeasureError):
+        detector.resistance(0.75, 0.5, 0.0)
+    with pytest.raises(MeasureError):
+        detector.resistance(0.75, 0.5, math.nan)
+
+
+def test_room_at_each_end():
+    print("clips at 0.95 and 0.25 V, window 0.58 to 0.67 V, jumps of 0.24 and 0.20 V")
+    above, below = detector.clip_room(0.95, 0.25, 0.67, 0.58, 0.24, 0.20)
+    assert above == pytest.approx(0.04)
+    assert below == pytest.approx(0.13)
+
+
+def test_room_refuses_swapped_edges_or_a_negative_jump():
+    print("refusing swapped window edges, a negative jump and a nan")
+    with pytest.raises(MeasureError):
+        detector.clip_room(0.95, 0.25, 0.58, 0.67, 0.24, 0.20)
+    with pytest.raises(MeasureError):
+        detector.clip_room(0.95, 0.25, 0.67, 0.58, -0.24, 0.20)
+    with pytest.raises(MeasureError):
+        detector.clip_room(math.nan, 0.25, 0.67, 0.58, 0.24, 0.20)
+
+
+def test_smaller_room_in_either_order():
+    print("the end with less room, above then below")
+    assert detector.smaller_room(0.03, 0.12) == ("above", 0.03)
+    assert detector.smaller_room(0.12, 0.03) == ("below", 0.03)
+    assert detector.smaller_room(-0.01, 0.05) == ("above", -0.01)
+    with pytest.raises(MeasureError):
+        detector.smaller_room(math.nan, 0.05)
