@@ -951,6 +951,31 @@ The static run read the holds before they had settled
    schematic), so the trim is undone by the settling and the nominal lock
    point is not within 2 ps of the crossing.
 
+The pivot's lock point followed its gates' closing edges
+   Second trim of the pivot's gate chain, each attempt read with the static
+   run alone (prerun and static_run of benches/sampler.py at typ, schematic;
+   -14.81 ps before, as in the CI run of 80fa0b2). Faster opening edges
+   moved the lock point the wrong way: xi1p 16 um, xtnn 16 um, delay gate
+   7/14 um and xtpp 28 um cut the sampling delay to 56.75 ps but read
+   -24.37 ps; xi1p 20 um, xtnn 20 um, delay gate 10/20 um and xtpp 32 um read
+   -29.71 ps; xi1p 20 um alone -20.41 ps. Cause: the NMOS gate's slowed
+   closing edge was still 0.12 V short of vclk when the switch next opened
+   (0.22 V at slow), so the charge the switch leaves on the track, not its
+   opening instant, set the lock point, and wider drivers slowed that edge
+   further. xtnr shortened from 2.6 to 1.0 um read -8.59 ps; 0.6 um with
+   xtnp 3 um -8.31 ps, the gate then about 40 mV short. Fix: also xtpn 3 to 1.2 um,
+   which fights xtpp less on the PMOS gate's rise, and xi1p 10 to 14 um to
+   keep the NMOS gate's fall with it: -0.89 ps at typ (pivot dc gain 0.2901
+   uA/ps, sampling delay 55.60 ps, tp 0.78 ps after tn), -19.48 ps at slow
+   and 6.73 ps at fast, against -37.60 and -4.34, so the spread over corners
+   falls from 33.3 to 26.2 ps. The PMOS gate now closes about 190 ps after ck
+   rises instead of 134, and is still 40 mV above vss when the switch next
+   opens, 0.1 V at slow, where the NMOS gate is still 0.12 V short; the
+   remaining spread probably follows those shortfalls, but that has not been
+   separated. The gates still open within 2 ps of each other at all three
+   corners. Clock bench at typ: phase 0's vcc sensitivity 28.46 to 19.24
+   ps/V, the maxima (phase 3) and oxide stress unchanged.
+
 Mismatch samples stopped on a fixed vclk aid
    The sampler bench held vclk at a fixed 1.15 V for its operating point, but
    mismatch moves the regulator's reference from about 1.05 to 1.40 V. Where
