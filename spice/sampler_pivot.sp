@@ -4,7 +4,7 @@
 * clock input
 * Every stage from ck to the switch gates runs from vclk, so the sampling instant does not follow vdd.
 xi1n ckb ck vss vss sg13_lv_nmos w=2u l=0.13u $ first of two stages to the NMOS gate
-xi1p ckb ck vclk vclk sg13_lv_pmos w=14u l=0.13u $ wide, its rising edge times the sampling instant; 14 um keeps tn's fall within 2 ps of tp's rise at every corner
+xi1p ckb ck vclk vclk sg13_lv_pmos w=10u l=0.13u $ wide, its rising edge times the sampling instant
 
 * freeze drive
 * freeze_b is made on vclk, so the PMOS that it drives sees no gate voltage while freeze is low.
@@ -15,17 +15,15 @@ xfzp freeze_b freeze vclk vclk sg13_lv_pmos w=1u l=0.13u
 * The NMOS gate follows two inverters and the PMOS gate an always-on transmission gate and
 * one inverter, so both halves of the switch open within 2 ps of each other. A closing track
 * switch kicks the reference, so both closing edges are slowed through rppd and land well
-* after the opposite phase has sampled. The NMOS gate's closing edge must still reach vclk before
-* the next sampling instant: at 2.6 um of rppd it was 0.12 V short at typ and 0.22 V at slow, and
-* the switch's charge, and with it the lock point, followed that shortfall (doc/failures.rst).
+* after the opposite phase has sampled.
 xtnn tn ckb vss vss sg13_lv_nmos w=12u l=0.13u ng=2 $ strong, its falling edge is the sampling instant
-xtnp tn ckb tnr vclk sg13_lv_pmos w=3u l=0.13u $ fights xtnn less on the sampling edge
+xtnp tn ckb tnr vclk sg13_lv_pmos w=4u l=0.13u
 xtnc tnc freeze vclk vclk sg13_lv_pmos w=16u l=0.13u $ wide, adds little to the slowed closing edge
-xtnr tnc tnr vss rppd w=1u l=0.6u $ NMOS half closes about 215 ps after ck rises, about 160 ps after the opposite phase samples, within 40 mV of vclk when it next opens (0.12 V at slow)
+xtnr tnc tnr vss rppd w=1u l=2.6u $ shortened for xtnc, NMOS half still closes about 190 ps after the opposite phase samples
 xdgn ck vclk ckd vss sg13_lv_nmos w=5u l=0.13u $ delay gate in place of the first inverter
 xdgp ck vss ckd vclk sg13_lv_pmos w=10u l=0.13u
-xtpn tp ckd tpr vss sg13_lv_nmos w=1.2u l=0.13u $ narrow, fights xtpp less on the opening edge, which moves the lock point; it now sets the closing edge more than xtpr
-xtpr tpr tpc vss rppd w=1u l=1.4u $ PMOS half closes about 190 ps after ck rises, 40 mV above vss when it next opens (0.1 V at slow)
+xtpn tp ckd tpr vss sg13_lv_nmos w=3u l=0.13u
+xtpr tpr tpc vss rppd w=1u l=1.4u $ PMOS half closes about 130 ps after it
 xtpc tpc freeze_b vss vss sg13_lv_nmos w=8u l=0.13u $ wide, adds little to the slowed closing edge
 xtpp tp ckd vclk vclk sg13_lv_pmos w=20u l=0.13u ng=4 $ strong rising edge at the sampling instant
 
