@@ -510,12 +510,15 @@ schematic.
      - high
      - ac_zero holds each ac-coupled output at vcm through a switch, and the
        static run divides by the pivot path's own dc gain after an
-       eight-cycle lock. The pivot's gate chain was trimmed to -1.03 ps on a
-       reading taken before the holds settled; settled, the nominal static
-       phase is -15.17 ps at typ, so the trim does not hold.
+       eight-cycle lock. The nominal static phase is -14.81 ps at typ. Three
+       trims of the pivot's gate chain are recorded, and the last two read
+       -0.89 and +0.33 ps, but the first of them, with the cut pump of U11,
+       left the typical loop unsettled, so neither is in. The loop bench
+       prints its lock point beside the static phase at typ.
      - Sampler bench static run with ac_zero held, divided by the pivot path's
        own gain (``static_phase``, 20 samples, listed in
-       ``signoff/pending`` with the settled figure).
+       ``signoff/pending``). Loop bench ``lock_point_difference_ps``
+       (``lock_point_compare``, listed).
    * - U2
      - Standby gated neither the counter nor the converters, and once the
        tank stopped the counter oscillated by itself at about 1.2 ns. The
@@ -604,11 +607,13 @@ schematic.
        jump about 0.30 V at 105 C.
      - medium
      - Calibration ends with a search of the tracking code at mid-range. The
-       pump's tails are 0.75 of their current with the degeneration halved,
-       which cuts the saturated current by about 20% at the same gain, and a
-       wider output switch lifts the clip at 105 C.
-     - Sampler bench ``pump_room`` at every corner. Logic bench and model
-       cases: *planned* (``band_search_offset``).
+       pump's saturated current is to be cut or limited. Cutting the tails
+       to 0.75 with the degeneration halved and a wider output switch met
+       the room at every corner, but cut kpd by 20%, and with a pivot trim
+       it left the typical loop unsettled, so it is not in.
+     - Sampler bench ``pump_room`` at every corner, not met and listed with
+       four attempts. Logic bench and model cases: *planned*
+       (``band_search_offset``).
    * - U12
      - A dummy load switched by clock_on cannot remove U9's step, because the
        clock path's current is switching current that flows only once the

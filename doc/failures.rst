@@ -175,18 +175,29 @@ A restart's jump passed the pump's clip at 105 C
    alone through the sampler bench's own clip code, schematic), the pump
    sourced 116.4 uA at slow, which through the filter's 2.57 kOhm jumps vctrl
    by 0.300 V. From the window's top edge at 0.67 V that passes the clip at
-   0.927 V by 43 mV. The pairs' tails are now 0.75 of their current with the
-   degeneration halved, which keeps each input's gain at balance within 2%,
-   and the output's steering PMOS (and its twin to the dump node) is twice as
-   wide, which lifts the clip at slow to 0.951 V. The copy's drain resistor is
-   longer to hold the offset at typ. The same inputs now leave 43.8 mV of room
+   0.927 V by 43 mV. In the fourth attempt the pairs' tails were 0.75 of their
+   current with the degeneration halved, which kept each input's gain at
+   balance within 2%, and the output's steering PMOS (and its twin to the dump
+   node) was twice as wide, which lifted the clip at slow to 0.951 V. The
+   copy's drain resistor was longer to hold the offset at typ. The same inputs
+   then left 43.8 mV of room
    at slow, and 100.9 and 103.6 mV at typ and fast. In the sampler bench at
    typ (signoff sim, schematic) the room went from 46.4 to 114.1 mV, the
    summed gain at balance from 1.508 to 1.499 uA/ps and the offset from 0.940
    to 0.941 uA, but the smaller tails compress sooner: kpd over the turn fell
    from 1.306 to 1.045 uA/ps, the pivot path's dc gain over its 20 ps step
    from 0.301 to 0.248 uA/ps, and the static phase moved from -14.81 to
-   -17.06 ps. The loop bench was not run with this pump.
+   -17.06 ps. With the pivot trim below, the sampler bench gave 114.0, 76.5
+   and 99.8 mV of room at typ, slow and fast (clean-clone CI run of d1fcd33,
+   stopped before its end, schematic), but the typical loop ended 4.39 ps
+   from settled with vctrl still rising 368 mV/us and its lock point at
+   -23.17 ps (loop bench, signoff sim of d1fcd33, typ, schematic), against
+   1.44 ps without either change. Which of the two slowed the loop was not
+   separated in the time left, so the pump is back as it was and pump_room is
+   listed with its figures. The three earlier attempts (tails 0.8 with the
+   degeneration at 0.3, 3.3 mV; tails 0.75 with 0.12, 17.5 mV; that with the
+   wider switch, 39.7 mV, all at slow with the same inputs) are the pump's
+   first three.
 
 The first cut of the pump's tails raised its gain at lock
    The degeneration was first trimmed so that the pump alone, driven by the
@@ -952,29 +963,38 @@ The static run read the holds before they had settled
    point is not within 2 ps of the crossing.
 
 The pivot's lock point followed its gates' closing edges
-   Second trim of the pivot's gate chain, each attempt read with the static
-   run alone (prerun and static_run of benches/sampler.py at typ, schematic;
-   -14.81 ps before, as in the CI run of 80fa0b2). Faster opening edges
-   moved the lock point the wrong way: xi1p 16 um, xtnn 16 um, delay gate
-   7/14 um and xtpp 28 um cut the sampling delay to 56.75 ps but read
-   -24.37 ps; xi1p 20 um, xtnn 20 um, delay gate 10/20 um and xtpp 32 um read
+   The second and third trims of the pivot's gate chain were each read with
+   the static run alone (prerun and static_run of benches/sampler.py at typ,
+   schematic), which gives the -14.81 ps of the CI run of 80fa0b2 exactly.
+   Faster opening edges moved the lock point the wrong way: xi1p 16 um, xtnn
+   16 um, delay gate 7/14 um and xtpp 28 um cut the sampling delay to 56.75
+   ps but read -24.37 ps; xi1p 20, xtnn 20, delay gate 10/20 and xtpp 32 um
    -29.71 ps; xi1p 20 um alone -20.41 ps. Cause: the NMOS gate's slowed
-   closing edge was still 0.12 V short of vclk when the switch next opened
-   (0.22 V at slow), so the charge the switch leaves on the track, not its
-   opening instant, set the lock point, and wider drivers slowed that edge
-   further. xtnr shortened from 2.6 to 1.0 um read -8.59 ps; 0.6 um with
-   xtnp 3 um -8.31 ps, the gate then about 40 mV short. Fix: also xtpn 3 to 1.2 um,
-   which fights xtpp less on the PMOS gate's rise, and xi1p 10 to 14 um to
-   keep the NMOS gate's fall with it: -0.89 ps at typ (pivot dc gain 0.2901
-   uA/ps, sampling delay 55.60 ps, tp 0.78 ps after tn), -19.48 ps at slow
-   and 6.73 ps at fast, against -37.60 and -4.34, so the spread over corners
-   falls from 33.3 to 26.2 ps. The PMOS gate now closes about 190 ps after ck
-   rises instead of 134, and is still 40 mV above vss when the switch next
-   opens, 0.1 V at slow, where the NMOS gate is still 0.12 V short; the
-   remaining spread probably follows those shortfalls, but that has not been
-   separated. The gates still open within 2 ps of each other at all three
-   corners. Clock bench at typ: phase 0's vcc sensitivity 28.46 to 19.24
-   ps/V, the maxima (phase 3) and oxide stress unchanged.
+   closing edge was still 0.12 V short of vclk at the next opening edge (0.22
+   V at slow), so the charge the switch left on the track set the lock point
+   more than the opening instant did, and wider drivers slowed that edge
+   further. xtnr 2.6 to 1.0 um read -8.59 ps, and 0.6 um with xtnp 3 um
+   -8.31 ps.
+
+   Second trim: adding xtpn 1.2 um and xi1p 14 um read -0.89 ps (-19.48 at
+   slow, 6.73 at fast), but the PMOS gate then closed 190 ps after ck rose
+   instead of 134, and phase 0 took 4 cycles to settle instead of 3. With the
+   cut pump of the note above it read -0.24, -16.12 and 3.66 ps at typ, slow
+   and fast on the sampler bench (clean-clone CI run of d1fcd33, stopped
+   before its end, schematic), and the typical loop was left unsettled.
+
+   Third trim: xi1p 12 um, xtnn 8 um, xtnp 3 um, xtnr 0.6 um, xtpn 1.5 um,
+   xtpr 0.5 um and xtpp 12 um read 0.33 ps at typ (pivot dc gain 0.2903
+   uA/ps, sampling delay 58.10 ps), -15.54 ps at slow and 6.45 ps at fast,
+   so the spread over corners falls from 33.3 to 22.0 ps. The gates open
+   within 0.6 ps of each other at all three corners, the NMOS gate is within
+   10 mV of vclk at the next opening edge (70 mV at slow), phase 0 still
+   settles in 3 cycles, and the largest weight error falls from 43.65 to
+   27.60% (sampler bench, signoff sim, typ). On the clock bench at typ phase
+   0's vcc sensitivity rises from 28.46 to 30.93 ps/V, and the maxima, at
+   phase 3, move from 34.10 to 34.34 ps/V. This trim came after the whole CI
+   run had started, and the loop bench was not run with it, so the gate chain
+   is as it was and static_phase stays listed.
 
 Mismatch samples stopped on a fixed vclk aid
    The sampler bench held vclk at a fixed 1.15 V for its operating point, but

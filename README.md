@@ -169,8 +169,8 @@ measures where phase 0 fell against the reference after the restart and moves
 the reference by a 95 ps step. The step makes phase 0 late when vctrl's
 10 GHz estimate lies at or below mid-range and early when it lies above, so
 that vctrl moves away from the nearer end of its range, because the pump's
-saturated current moves vctrl by about 0.18 V through the filter resistor
-and its output clips about 0.33 V above mid-range (sampler bench at typ,
+saturated current moves vctrl by about 0.22 V through the filter resistor
+and its output clips about 0.31 V above mid-range (sampler bench at typ,
 signoff sim, schematic). The lock point lies up to
 about 30 ps to either side of the crossing, and with vctrl centred the step's
 sign no longer follows it: a 75 ps step left only 48.7 ps at the typical
