@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from girdclk.measure import MeasureError, crossings
+from girdclk.measure import MeasureError, crossings, sweep_points
 
 REFERENCE_PERIOD = 800e-12
 PHASES = (0, 1, 3, 4, 5, 7)
@@ -215,12 +215,7 @@ def clip_voltage(vout, current, middle, upward, share=0.9):
     The sweep is searched from middle upward for a sourced current (positive)
     or downward for a sunk one (negative), and the crossing is interpolated.
     """
-    vout = np.asarray(vout, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if vout.shape != current.shape or vout.ndim != 1 or vout.size < 3:
-        raise MeasureError("a clip needs three or more sweep points of matching shape")
-    if not (np.all(np.isfinite(vout)) and np.all(np.isfinite(current))):
-        raise MeasureError("sweep points that are not finite")
+    vout, current = sweep_points(vout, current, "a clip")
     if np.any(np.diff(vout) <= 0):
         raise MeasureError("the output sweep does not rise")
     if not vout[0] < middle < vout[-1]:

@@ -23,6 +23,16 @@ def _checked(t, v):
     return t, v
 
 
+def sweep_points(sweep, values, what):
+    """A dc sweep and its readings as arrays, refused unless three or more finite points match."""
+    sweep = np.asarray(sweep, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if sweep.shape != values.shape or sweep.ndim != 1 or sweep.size < 3:
+        raise MeasureError(f"{what} needs three or more sweep points of matching shape")
+    if not (np.all(np.isfinite(sweep)) and np.all(np.isfinite(values))):
+        raise MeasureError("sweep points that are not finite")
+    return sweep, values
+
 def crossings(t, v, level=0.0, edge="rise", t_from=None):
     """Times at which v crosses level, linearly interpolated."""
     if edge not in ("rise", "fall", "both"):

@@ -6,7 +6,7 @@ import re
 import numpy as np
 
 from girdclk.detector import window_mean
-from girdclk.measure import MeasureError
+from girdclk.measure import MeasureError, sweep_points
 
 PHASES = (0, 1, 3, 4, 5, 7)
 
@@ -53,12 +53,7 @@ def static_phase(phase, neutral_current, zeroed_current, stepped_current, step):
 
 def transconductance(sweep, current):
     """Slope of a pump current against one input over a short dc sweep."""
-    sweep = np.asarray(sweep, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if sweep.shape != current.shape or sweep.ndim != 1 or sweep.size < 3:
-        raise MeasureError("a transconductance needs three or more points of matching shape")
-    if not (np.all(np.isfinite(sweep)) and np.all(np.isfinite(current))):
-        raise MeasureError("sweep points that are not finite")
+    sweep, current = sweep_points(sweep, current, "a transconductance")
     if np.ptp(sweep) == 0:
         raise MeasureError("the sweep does not move its input")
     return float(np.polyfit(sweep, current, 1)[0])

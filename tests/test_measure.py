@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from girdclk.measure import MeasureError, crossings, duty, edge_delays, frequency
+from girdclk.measure import MeasureError, crossings, duty, edge_delays, frequency, sweep_points
 
 
 def sine(frequency_hz=1.25e9, delay=0.0, cycles=8, points=4000):
@@ -60,3 +60,20 @@ def test_garbled_input_fails():
         crossings(t[:-1], v)
     with pytest.raises(MeasureError):
         crossings(t, v * 0, 0.0, "sideways")
+
+
+def test_sweep_points_pass_a_matching_sweep():
+    sweep, values = sweep_points([0.1, 0.2, 0.3], [3, 2, 1], "a clip")
+    assert sweep.tolist() == [0.1, 0.2, 0.3]
+    assert values.tolist() == [3.0, 2.0, 1.0]
+
+
+@pytest.mark.parametrize("sweep, values, message", [
+    ([0.1, 0.2], [1, 2], "a clip needs three"),
+    ([0.1, 0.2, 0.3], [1, 2], "a clip needs three"),
+    ([0.1, float("nan"), 0.3], [1, 2, 3], "not finite"),
+    ([0.1, 0.2, 0.3], [1, float("inf"), 3], "not finite"),
+])
+def test_sweep_points_refuse_short_or_garbled_input(sweep, values, message):
+    with pytest.raises(MeasureError, match=message):
+        sweep_points(sweep, values, "a clip")
