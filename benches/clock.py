@@ -220,8 +220,23 @@ def transient(corner, name, vdd, vcc, stop, vectors, prime, run_at=None, steps_p
         if not (log.exists() and OP_FAILURE.search(log.read_text())):
             raise
         print(f"{name}: no operating point, seeding it from a held vclk", flush=True)
-        text = spice.deck(f"girdclk clock {name}", "\n".join(seeded(corner, name, lines)), PARENTS)
-        spice.run(text, name, timeout_s=30 * 60)
+        lines = seeded(corner, name, lines)
+        text = spice.deck(f"girdclk clock {name}", "\n".join(lines), PARENTS)
+        log.unlink()
+        try:
+            spice.run(text, name, timeout_s=30 * 60)
+        except spice.SimulationError:
+            if not (log.exists() and OP_FAILURE.search(log.read_text())):
+                raise
+
+            # Solve the run's own operating point with the aid that solved its seed. With a
+            # converter's supply pin on vdd the seeded run's own solution still stopped at the
+            # bias block's PTAT HBT at typ, and 1e-11 gmin is negligible against the bias currents.
+            print(f"{name}: no operating point from the seeds, solving it with gmin 1e-11", flush=True)
+            lines = [line.replace(f"method={method} rshunt=1e10", f"method={method} rshunt=1e10 gmin=1e-11")
+                     for line in lines]
+            text = spice.deck(f"girdclk clock {name}", "\n".join(lines), PARENTS)
+            spice.run(text, name, timeout_s=30 * 60)
     data = {}
     for i in range(len(parts)):
         found = spice.read_wrdata(corner["dir"] / name / f"{name}_{i}.txt")

@@ -74,6 +74,31 @@ def test_failed_operating_point_is_seeded_from_a_held_vclk(monkeypatch, tmp_path
     assert "tran " in decks[3][1] and "\nop\n" not in decks[3][1]
 
 
+
+def test_a_seeded_run_without_an_operating_point_is_solved_with_the_seed_aid(monkeypatch, tmp_path, corner):
+    print("seeded transient still without an operating point, then gmin 1e-11")
+    decks = fake_runs(monkeypatch, tmp_path, {
+        "vcc_down": ["no op", "no op", "waves"], "vcc_down_op_held_room": ["voltages"],
+        "vcc_down_op_seeded": ["voltages"]})
+    data = bench.transient(corner, "vcc_down", 1.2, 2.475, 1e-9, ["v(a)"], 5e-3)
+    assert [name for name, _ in decks] == ["vcc_down", "vcc_down_op_held_room", "vcc_down_op_seeded",
+                                           "vcc_down", "vcc_down"]
+    assert data["v(a)"][-1] == pytest.approx(0.4)
+    assert "gmin" not in decks[0][1] and "gmin" not in decks[3][1]
+    assert ".option method=trap rshunt=1e10 gmin=1e-11" in decks[4][1]
+    assert ".nodeset v(xbias.n3)=0.503" in decks[4][1]
+
+
+def test_a_seeded_run_that_fails_otherwise_is_not_retried(monkeypatch, tmp_path, corner):
+    print("seeded transient that times out is raised as it is")
+    decks = fake_runs(monkeypatch, tmp_path, {
+        "vcc_down": ["no op", "time-out"], "vcc_down_op_held_room": ["voltages"],
+        "vcc_down_op_seeded": ["voltages"]})
+    (tmp_path / "vcc_down").mkdir(exist_ok=True)
+    with pytest.raises(bench.spice.SimulationError, match="time-out"):
+        bench.transient(corner, "vcc_down", 1.2, 2.475, 1e-9, ["v(a)"], 5e-3)
+    assert [name for name, _ in decks][-1] == "vcc_down" and len(decks) == 4
+
 def test_other_failures_are_not_seeded(monkeypatch, tmp_path, corner):
     print("a time-out is raised as it is")
     decks = fake_runs(monkeypatch, tmp_path, {"vdd_up": ["time-out"]})
