@@ -1030,6 +1030,20 @@ The regulator's reference spreads with mismatch
    now. With four against 32, all 20 typical samples of the sampler bench
    gave a static phase (signoff sim --samples 20, schematic).
 
+The clock bench's faulted run found no operating point
+   With the planted fault (converter 4's supply pin on vdd) the clock bench's
+   vcc_down run stopped at its operating point at typ, at the bias block's
+   PTAT HBT, even seeded from the held-vclk solution, so the fault check read
+   an error and not a failed row (clean-clone CI run of 541a47d). The seed
+   itself had solved with a 10 GOhm shunt and 1e-11 gmin. A run whose seeded
+   operating point still fails is now solved once more with that gmin, and
+   the same deck then runs through (hand run of the failing deck, schematic).
+
+Two mismatch samples stopped at the static run's operating point
+   In the clean-clone CI run of 541a47d, typical mismatch samples 3 and 14
+   stopped at the static run's operating point, where gmin stepping failed,
+   so static_phase has 18 of its 20 samples. The cause is not found.
+
 CI time
 -------
 

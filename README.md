@@ -79,45 +79,46 @@ ref/4 into an RC and reports a stopped reference with no clock.
 Figures come from the schematic (no layout is drawn yet). Each names the bench
 and the run that made it: `signoff sim signoff/girdclk.toml BENCH --corner C`
 while designing, and `signoff run` in CI. The block figures below are from the
-clean-clone run of `.ci/run` on commit 895cc34.
+clean-clone run of `.ci/run` on commit 541a47d.
 
 | Row | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
 | range_low (GHz) | at most 9.8 | 8.985 | 8.63 | 9.336 | dco |
 | range_high (GHz) | at least 10.2 | 10.73 | 10.42 | 10.99 | dco |
 | band_overlap (MHz) | at least 20 | 103.2 | 89.58 | 112.1 | dco |
-| pushing_vdd (MHz/V) | at most 40 | 0.46 | 0.41 | 5.36 | dco |
-| pushing_vcc (MHz/V) | at most 40 | **385** | **359.7** | **432** | dco |
+| pushing_vdd (MHz/V) | at most 40 | 0.83 | 0.77 | 16.25 | dco |
+| pushing_vcc (MHz/V) | at most 40 | **382.2** | **360.2** | **519.6** | dco |
 | dco_oxide (V) | at most 1.5 | 1.284 | 1.285 | 1.338 | dco |
-| startup (ns) | at most 20 | 7.21 | 9.16 | 6.16 | dco |
+| startup (ns) | at most 20 | 7.21 | 9.31 | 6.16 | dco |
 | track_range_down (MHz) | at least 110 | 138.4 | 124.4 | 152 | dco |
 | track_range_up (MHz) | at least 110 | 138.8 | 125 | 150.5 | dco |
 | track_step (MHz) | at most 3.5 | 2.468 | 2.206 | 2.708 | dco |
 | drift_margin (MHz) | at least 0 | 116.2 | 106.5 | 129.4 | dco |
 | output_swing (mV) | at least 300 | 418.8 | 356.9 | 512.3 | driver |
 | output_duty (%) | 45 to 55 | 50 | 50 | 50 | driver |
-| helper_deadzone (ps) | at least 0 | 78.72 | 108.3 | 58.84 | helper |
-| helper_capture (ps) | at least 0 | 57.45 | 16.39 | 93.58 | helper |
-| helper_restart (ps) | at most 250 | 193.5 | 228.3 | **396** | helper |
-| clock_vdd_sensitivity (ps/V) | at most 30 | 6.03 | 28.54 | 4.92 | clock |
-| clock_vcc_sensitivity (ps/V) | at most 30 | **33.31** | 7.68 | **31.92** | clock |
-| clock_vclk_rejection (dB) | at least 20 | 22.54 | 24.54 | 23.42 | clock |
-| clock_headroom (mV) | at least 150 | 308.2 | 171 | 453 | clock |
-| clock_oxide (V) | at most 1.5 | 1.358 | 1.373 | 1.387 | clock |
-| clock_restart_movement (ps) | at most 1 | 0.157 | 0.399 | 0.038 | clock_wake |
+| helper_deadzone (ps) | at least 0 | 79.21 | 108.7 | 58.6 | helper |
+| helper_capture (ps) | at least 0 | 57.06 | 16.07 | 90.06 | helper |
+| helper_restart (ps) | at most 250 | 195.8 | 226.4 | **394.9** | helper |
+| clock_vdd_sensitivity (ps/V) | at most 30 | 7.12 | 24.32 | 5.02 | clock |
+| clock_vcc_sensitivity (ps/V) | at most 30 | **34.64** | 9.53 | **30.67** | clock |
+| clock_vclk_rejection (dB) | at least 20 | 22.64 | 21.33 | 23.81 | clock |
+| clock_headroom (mV) | at least 150 | 304.7 | 161.6 | 449.1 | clock |
+| clock_oxide (V) | at most 1.5 | 1.361 | 1.391 | 1.387 | clock |
+| clock_restart_movement (ps) | at most 1 | 0.019 | 0.075 | 0.033 | clock_wake |
 | tuning_window_edges (mV) | at most 10 | 0.806 | 2.635 | 1.241 | tuning |
 | tuning_preset_levels (mV) | at most 10 | 1.435 | 0.696 | 2.287 | tuning |
 | tuning_preset_settling (us) | at most 1 | 0.429 | 0.572 | 0.347 | tuning |
 | tuning_track_linearity (LSB) | at most 0.5 | 0.0312 | 0.0479 | 0.0265 | tuning |
 | tuning_kickback (mVpp) | at most 0.1 | 0.0529 | 0.0337 | 0.0731 | tuning |
 | tuning_reference_lost (ns) | at most 500 | 235.5 | 287.6 | 187.7 | tuning |
-| filter_hold_drift (mV) | at most 5 | 0.506 | 1.69 | 1.256 | filter |
-| sampler_weights (%) | at most 15 | **25.05** | **134.2** | **26.2** | sampler |
-| sampler_settling (cycles) | at most 2 | **3** | **4** | **3** | sampler |
-| sampler_freeze_drift (mV) | at most 2 | **52.06** | **54.73** | **46.62** | sampler |
+| filter_hold_drift (mV) | at most 5 | 0.506 | 1.691 | 1.256 | filter |
+| sampler_weights (%) | at most 15 | **44.69** | **118.5** | **22.81** | sampler |
+| sampler_settling (cycles) | at most 2 | **3** | **4** | **4** | sampler |
+| sampler_freeze_drift (mV) | at most 2 | 0.913 | **5.219** | 0.551 | sampler |
 | sampler_counter_edges (edges) | at most 0 | 0 | 0 | 0 | sampler |
-| standby_oxide (V) | at most 1.5 | 1.434 | 1.363 | **1.501** | standby |
-| standby_power (mW) | at most 1.0 | **6.757** | **5.556** | **8.153** | standby |
+| pump_room (mV) | at least 20 | 46.3 | **6.7** | 65 | sampler |
+| standby_oxide (V) | at most 1.5 | 1.41 | 1.331 | 1.485 | standby |
+| standby_power (mW) | at most 1.0 | **6.884** | **5.676** | **8.274** | standby |
 
 Bold figures miss their row, and every miss is listed with its reason in
 `signoff/pending`. Pushing is the worst over dc steps of 25 mV and ripple
@@ -188,25 +189,26 @@ counter's reset HBT got an emitter resistor (`doc/failures.rst`).
 
 | Figure | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| lock_drift_ps, last 20 cycles | at most 2 | 1.444 | 20.853 | 33.232 |
-| start_error_ps | at least 50 | 87.66 | 88.19 | 100.73 |
-| power_mw | at most 55 (typ) | 54.15 | 47.67 | 61.41 |
+| lock_drift_ps, last 20 cycles | at most 2 | 1.422 | 20.115 | 33.834 |
+| start_error_ps | at least 50 | 88.54 | 93.59 | 101.28 |
+| power_mw | at most 55 (typ) | 54.33 | 47.98 | 61.53 |
 | band |  | 20 | 26 | 14 |
 | Kvco at the band pick (MHz/V) |  | 291.72 | 302.04 | 279.35 |
 | error at the preset, mid tracking code (MHz) |  | -17.37 | 6.87 | -3.88 |
 | tracking code |  | 71 | 61 | 66 |
-| error predicted at that code from the oscillator bench's gain (MHz, arithmetic) |  | -0.48 | -0.11 | 1.10 |
-| restart error (ps) |  | -84.5 | 267.5 | -327.9 |
-| lock point at the end (ps) |  | -7.23 | 3.88 | -6.03 |
-| vctrl at the end (V) |  | 0.6150 | 0.6730 | 0.6386 |
-| largest npn13G2 Vce (V) | 1.6 | 1.334 | 1.234 | 1.487 |
+| error predicted at that code from the oscillator bench's gain (MHz, arithmetic) |  | -0.47 | -0.11 | 1.09 |
+| restart error (ps) |  | -85.9 | 266.1 | -329.4 |
+| lock point at the end (ps) |  | -7.58 | 7.47 | -5.78 |
+| nominal static phase, sampler bench's static run (ps) |  | -15.01 |  |  |
+| vctrl at the end (V) |  | 0.6149 | 0.6742 | 0.6393 |
+| largest npn13G2 Vce (V) | 1.6 | 1.325 | 1.238 | 1.482 |
 | largest npn13G2v Vce (V) | 2.2 | 1.986 | 1.830 | 2.124 |
 | helper pulses, last 20 cycles |  | 0 | 0 | 0 |
-| CPU of the loop bench (min) |  | 65.49 | 35.30 | 44.55 |
+| CPU of the loop bench (min) |  | 37.51 | 17.96 | 23.95 |
 
-These figures are from the clean-clone run of `.ci/run` on commit 895cc34
-(schematic). The typical corner meets lock_typ, lock_step and power (54.15
-mW, 1.5% under the row). The slow and fast corners run 40 ns closed, which is
+These figures are from the clean-clone run of `.ci/run` on commit 541a47d
+(schematic). The typical corner meets lock_typ, lock_step and power (54.33
+mW, 1.2% under the row). The slow and fast corners run 40 ns closed, which is
 too short for the step's tail, so the row lock is not met there and is listed
 in `signoff/pending`. The tracking code is chosen from the oscillator bench's
 gain, so the error left at that code is arithmetic on the bench's figures, not
@@ -214,9 +216,9 @@ a simulation. At the typical corner the bench also runs the sampler bench's
 prerun and static run, in the folder `static_phase` of its own run folder
 and beside its own runs, and prints `static_phase_nominal_ps` and
 `lock_point_difference_ps` beside `lock_point_ps`; a failed static run fails
-the bench. The run of 144b4c0 (signoff sim, typ, schematic) gave -7.24 ps
-against -14.81 ps, 7.57 ps apart, because the ac paths keep their starting
-charge over the 116 ns run (`doc/failures.rst`). The static run adds about
+the bench. The lock point lies 7.43 ps later than the static phase, mostly
+because the ac paths keep their starting charge over the 116 ns run
+(`doc/failures.rst`). The static run adds about
 2.6 CPU minutes and no wall time. The plot below is drawn from the typical
 corner of the run of 895cc34 by `scripts/plot_loop.py`.
 
@@ -265,31 +267,30 @@ pick, operating point and frequency runs, because its
 slow and fast runs are the longest path of a whole sign-off. signoff starts the
 runs in the order of the rows, so those two loop runs start only after the
 oscillator bench, the 20 static-phase samples, the standby, driver and helper
-benches have taken their slots. The clean-clone run of 895cc34 took 113
-minutes of wall time and 743.5 minutes of CPU, and CI's own run of the next
-commit ran out of its 120 minutes. The oscillator bench's ripple runs, the
-clock wake and a held operating point that ran its whole time-out at fast have
-since been cut. The table gives each bench's wall time in that run, and each
-bench's `minutes` is at least twice it.
+benches have taken their slots. The clean-clone run of 541a47d took 57
+minutes of wall time on 8 cores and 371.8 minutes of CPU, still more than the
+200 CPU minutes that a 2-core machine gives CI in 120 minutes. The table gives
+each bench's wall time in that run, and each bench's `minutes` is at least
+twice it.
 
 | Bench | typ | slow | fast | minutes |
 |---|---|---|---|---|
-| loop | 84 | 56 | 73 | 180 |
-| dco | 59 | 57 | 81 | 170 |
-| sampler | 24 | 22 | 29 | 60 |
-| clock_wake | 20 | 20 | 27 | 100 |
-| helper | 17 | 16 | 18 | 45 |
-| standby | 11 | 15 | 9 | 30 |
-| clock | 6 | 8 | 9 | 40 |
-| tuning | 5 | 7 | 7 | 30 |
-| driver | 2 | 2 | 2 | 20 |
+| loop | 45 | 27 | 32 | 180 |
+| dco | 24 | 23 | 31 | 170 |
+| sampler | 22 | 25 | 27 | 100 |
+| clock_wake | 3 | 3 | 4 | 30 |
+| helper | 9 | 9 | 10 | 45 |
+| standby | 5 | 8 | 6 | 30 |
+| clock | 4 | 4 | 5 | 45 |
+| tuning | 3 | 3 | 3 | 30 |
+| driver | 1 | 1 | 1 | 20 |
 | filter | 0 | 0 | 0 | 5 |
 
-That run ended SIGNOFF FAIL, not OPEN: the planted fault converter_on_vdd
-failed clock_vdd_sensitivity at slow and fast, but at typ the patched deck
-found no operating point, so the fault was not counted as caught. It is now
-listed in `signoff/pending`, and the commits after 895cc34 (this README, the
-pending list, the plot script, the Makefile's targets and the oscillator
-bench's minutes, 150 to 170 after its 81 minutes at fast) have not been run
-through `.ci/run`. The oscillator bench's 81 minutes at fast were more than
-half of its former 150.
+That run ended SIGNOFF FAIL, not OPEN: with the planted fault
+converter_on_vdd the clock bench's vcc_down run at typ found no operating
+point, even seeded, so the fault check read an error instead of a failed row.
+A seeded run that still stops at its operating point is now solved once more
+with the seed's own 1e-11 gmin (`doc/failures.rst`). Every other item that
+failed in that run is listed in `signoff/pending`. The commits after 541a47d
+(that retry with its tests, one shared check of a dc sweep's points, and the
+documents) have not been run through the whole of `.ci/run`.
