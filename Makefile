@@ -5,7 +5,7 @@ CORNER ?= typ
 JOBS ?= $(shell nproc)
 SIM := build/signoff/girdclk.sim
 
-.PHONY: all setup test signoff loop dco driver helper clock clock_wake sampler tuning filter standby clean
+.PHONY: all setup test signoff model loop dco driver helper clock clock_wake sampler tuning filter standby clean
 
 all: loop
 
@@ -31,5 +31,14 @@ loop: $(PYTHON)
 dco driver helper clock clock_wake sampler tuning filter standby: $(PYTHON)
 	signoff sim signoff/girdclk.toml $@ --corner $(CORNER)
 
+# Verilog-A parts of the behavioural loop model
+MODEL_OSDI := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
+
+model: $(MODEL_OSDI)
+
+build/model/%.osdi: model/%.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
 clean:
-	rm -rf build/signoff
+	rm -rf build/signoff build/model

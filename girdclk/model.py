@@ -1,0 +1,791 @@
+"""Behavioural loop model."""
+
+import math
+import os
+import re
+import subprocess
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from girdclk import spice
+from girdclk.measure import MeasureError
+from girdclk.phase import drift, lock_point, start_error
+
+ROOT = spice.ROOT
+BUILD = ROOT / "build" / "model"
+MODEL_SOURCES = ("dco", "loop_filter")
+
+REFERENCE_HZ = 1.25e9
+TARGET_HZ = 10e9
+OSCILLATOR_PERIOD = 1 / TARGET_HZ
+REFERENCE_PERIOD = 1 / REFERENCE_HZ
+REF_PEAK = 0.3
+VCM = 0.6
+VCTRL_MID = 0.625
+VPRESET_SEARCH = 0.535
+WINDOW_HALF = 0.045
+TRACK_MID = 64
+TRACK_CODES = 128
+BANDS = 32
+PHASES = (0, 1, 3, 4, 5, 7)
+AC_PHASES = (1, 3, 4, 5, 7)
+CURVE_STEP = 0.075
+CURVE_POINTS = 17
+
+# design constants of blocks that the fits do not measure
+HELPER_DEADZONE_S = 100e-12
+HELPER_PUMP_A = 30e-6
+HELPER_RESET_S = 50e-12
+REFERENCE_LOST_S = 235e-9
+WINDOW_FILTER_S = 20e-9
+VTRACK_CORNER_HZ = 10e3
+PRESET_OHM = 1e3
+
+# sampler pulses: each track pulse lasts PULSE_S and settles through TRACK_TAU_S
+PULSE_S = 40e-12
+TRACK_TAU_S = 4e-12
+HOLD_F = 1e-12
+MIN_HOLD_DELAY_S = 2 * PULSE_S
+
+# digital delays: every XSPICE model gets these, never the 1 ns default
+GATE_S = 1e-12
+FLOP_S = 1e-12
+# the oscillator's clock bridge fires this far above the crossing, in volts of the differential sine
+CLOCK_THRESHOLD_V = 0.02
+# time from the adc timepoint after an oscillator crossing to phi0's event
+PHI0_EVENT_DELAY_S = GATE_S + FLOP_S
+
+# solver
+MAX_STEP_S = 10e-12
+OUTPUT_STEP_S = 100e-12
+RELTOL = 1e-4
+
+KEYS = ("temp_c", "band_hz", "kvco_curve", "track_hz_per_code", "drift_hz_per_c",
+        "push_dc_vcc_hz_per_v", "push_dc_vdd_hz_per_v", "startup_s", "path_a_per_s",
+        "pivot_dc_a_per_s", "ac_corner_hz", "hold_delay_s", "settle_tau_s", "pump_sat_a",
+        "pump_offset_a", "vctrl_clip_low_v", "vctrl_clip_high_v", "r_ohm", "c1_f", "c2_f",
+        "c1_leak_v_per_s", "hold_leak_v_per_s")
+
+
+class ModelError(MeasureError):
+    pass
+
+
+def checked(params):
+    """The parameter dict with every key the deck needs, refused when one is missing or garbled."""
+    missing = [key for key in KEYS if key not in params]
+    if missing:
+        raise ModelError(f"model parameters without {', '.join(missing)}")
+    bands = np.asarray(params["band_hz"], dtype=float)
+    if bands.shape != (BANDS,) or not np.all(np.isfinite(bands)) or np.any(bands < 1e9):
+        raise ModelError("band_hz must hold 32 finite frequencies")
+    curve = np.asarray(params["kvco_curve"], dtype=float)
+    if curve.ndim != 2 or curve.shape[1] != 2 or curve.shape[0] < 3 or np.any(np.diff(curve[:, 0]) <= 0):
+        raise ModelError("kvco_curve must hold three or more [vctrl, frequency] pairs in rising vctrl")
+    paths = params["path_a_per_s"]
+    if sorted(paths) != sorted(str(k) for k in PHASES):
+        raise ModelError(f"path_a_per_s must give phases {PHASES}, not {sorted(paths)}")
+    for key in KEYS:
+        if key in ("band_hz", "kvco_curve", "path_a_per_s"):
+            continue
+        if not isinstance(params[key], (int, float)) or not math.isfinite(params[key]):
+            raise ModelError(f"{key} is {params[key]!r}")
+    for key in ("r_ohm", "c1_f", "c2_f", "pump_sat_a", "ac_corner_hz", "startup_s", "settle_tau_s"):
+        if params[key] <= 0:
+            raise ModelError(f"{key} must be positive, not {params[key]}")
+    if sum(paths.values()) <= 0:
+        raise ModelError("the paths' gains sum to a loop without negative feedback")
+    return params
+
+
+def supplies(params):
+    """vdd and vcc of the fits' corner: the signoff corner's, or the dict's vdd_v and vcc_v."""
+    if "vdd_v" in params and "vcc_v" in params:
+        return float(params["vdd_v"]), float(params["vcc_v"])
+    if "SIGNOFF_VDD" in os.environ and "SIGNOFF_VCC" in os.environ:
+        return float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VCC"])
+    raise ModelError("no supplies: give vdd_v and vcc_v or run under signoff")
+
+
+def curve_offsets(params):
+    """Band 16's frequency less its value at mid-range, on the oscillator's vctrl grid."""
+    curve = np.asarray(params["kvco_curve"], dtype=float)
+    grid = np.arange(CURVE_POINTS) * CURVE_STEP
+    # extend the end segments linearly
+    v, f = curve[:, 0], curve[:, 1]
+    values = np.interp(grid, v, f)
+    low, high = grid < v[0], grid > v[-1]
+    values[low] = f[0] + (grid[low] - v[0]) * (f[1] - f[0]) / (v[1] - v[0])
+    values[high] = f[-1] + (grid[high] - v[-1]) * (f[-1] - f[-2]) / (v[-1] - v[-2])
+    mid = float(np.interp(VCTRL_MID, v, f))
+    return values - mid
+
+
+def kvco_sign(params):
+    curve = np.asarray(params["kvco_curve"], dtype=float)
+    return 1.0 if curve[-1, 1] > curve[0, 1] else -1.0
+
+
+def frequency(params, band, vctrl, track=TRACK_MID, temperature=None, vdd=None, vcc=None):
+    """The model oscillator's frequency, as model/dco.va computes it, Hz."""
+    fit_vdd, fit_vcc = supplies(params)
+    bands = params["band_hz"]
+    offsets = curve_offsets(params)
+    segment = min(max(math.floor(vctrl / CURVE_STEP), 0), CURVE_POINTS - 2)
+    fraction = vctrl / CURVE_STEP - segment
+    curve = offsets[segment] + (offsets[segment + 1] - offsets[segment]) * fraction
+    scale = (bands[band] / bands[16]) ** 3
+    temperature = params["temp_c"] if temperature is None else temperature
+    return (bands[band] + scale * curve + params["track_hz_per_code"] * (track - TRACK_MID)
+            + params["drift_hz_per_c"] * (temperature - params["temp_c"])
+            + params["push_dc_vcc_hz_per_v"] * ((fit_vcc if vcc is None else vcc) - fit_vcc)
+            + params["push_dc_vdd_hz_per_v"] * ((fit_vdd if vdd is None else vdd) - fit_vdd))
+
+
+def lock_vctrl(params, band, track=TRACK_MID, **conditions):
+    """vctrl that puts the model oscillator on 10 GHz, by bisection over 0 to 1.2 V."""
+    low, high = 0.0, 1.2
+    sign = kvco_sign(params)
+    error_low = frequency(params, band, low, track, **conditions) - TARGET_HZ
+    error_high = frequency(params, band, high, track, **conditions) - TARGET_HZ
+    if error_low * error_high > 0:
+        raise ModelError(f"band {band} does not reach 10 GHz from 0 to 1.2 V")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if (frequency(params, band, middle, track, **conditions) - TARGET_HZ) * sign > 0:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def nearest_band(params):
+    """Band whose mid-range frequency lies nearest 10 GHz."""
+    bands = np.asarray(params["band_hz"], dtype=float)
+    return int(np.argmin(np.abs(bands - TARGET_HZ)))
+
+
+def gains(params):
+    """Transconductance of each path from its held voltage to pump current, A/V.
+
+    A path's held voltage moves by the sine's slope at its phase, REF_PEAK
+    times the reference's angular frequency times the cosine of its phase,
+    for each second of phase error.
+    """
+    slope = REF_PEAK * 2 * math.pi * REFERENCE_HZ
+    result = {}
+    for k in PHASES:
+        result[k] = params["path_a_per_s"][str(k)] / (slope * math.cos(k * math.pi / 4))
+    result["pivot_dc"] = params["pivot_dc_a_per_s"] / slope
+    return result
+
+
+def static_error(params):
+    """Phase error at which the pivot's dc gain cancels the pump's offset, s."""
+    sat = params["pump_sat_a"]
+    needed = -kvco_sign(params) * sat * math.atanh(max(min(params["pump_offset_a"] / sat, 0.999), -0.999))
+    held = needed / gains(params)["pivot_dc"] / REF_PEAK
+    if abs(held) >= 1:
+        raise ModelError("the pivot cannot cancel the pump's offset")
+    return math.asin(held) / (2 * math.pi * REFERENCE_HZ)
+
+
+def held_values(error_s):
+    """Held voltage of every path with phase 0 error_s late."""
+    return {k: VCM + REF_PEAK * math.sin(k * math.pi / 4 + 2 * math.pi * REFERENCE_HZ * error_s)
+            for k in PHASES}
+
+
+JOHNSON_STATES = ((0, 0, 0, 0), (1, 0, 0, 0), (1, 1, 0, 0), (1, 1, 1, 0),
+                  (1, 1, 1, 1), (0, 1, 1, 1), (0, 0, 1, 1), (0, 0, 0, 1))
+DIVIDER_STATES = ((0, 0), (1, 0), (1, 1), (0, 1))
+
+CONTROLS = ("osc_on", "clock_on", "run_req", "freeze", "ac_zero", "loop_on", "preset_on",
+            "preset_sel", "helper_on", "flag_clear")
+
+
+@dataclass
+class Case:
+    """One run of the model deck.
+
+    Times are in seconds. controls give each digital control's level from
+    each time on, as [(time, level), ...], for runs without the logic.
+    """
+    stop_s: float
+    band: int = None
+    track: int = TRACK_MID
+    vctrl_start: float = None
+    c1_start: float = None
+    start_error_s: float = None
+    ref_delay: list = field(default_factory=list)
+    ref_offset_hz: float = 0.0
+    ref_step: tuple = None
+    ref_stop_s: float = None
+    temperature: list = None
+    vdd: float = None
+    vcc: float = None
+    controls: dict = field(default_factory=dict)
+    states: dict = field(default_factory=dict)
+    scale: list = None
+    max_step_s: float = MAX_STEP_S
+    output_step_s: float = OUTPUT_STEP_S
+    synced: bool = True
+    label: str = "model"
+
+
+def pwl(points, unit=1.0):
+    """A pwl() source body from [(time, value), ...]."""
+    if not points:
+        raise ModelError("an empty waveform")
+    text = []
+    for when, value in points:
+        text.append(f"{when:.6g} {value * unit:.9g}")
+    return "pwl(" + " ".join(text) + ")"
+
+
+def stepped(points, ramp_s=20e-12):
+    """Level steps [(time, level), ...] as pwl points with ramp_s edges."""
+    result = [(0.0, points[0][1])]
+    for when, level in points[1:]:
+        result += [(when, result[-1][1]), (when + ramp_s, level)]
+    return result
+
+
+def digital_source_file(path, controls, names):
+    """d_source stimulus: each control's level from each of its times on."""
+    events = sorted({when for name in names for when, _ in controls[name]})
+    lines = []
+    for when in events:
+        states = []
+        for name in names:
+            level = 0
+            for at, value in controls[name]:
+                if at <= when:
+                    level = value
+            states.append(f"{int(bool(level))}s")
+        lines.append(f"{when:.6e} " + " ".join(states))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def models_text(params):
+    """XSPICE and OSDI model cards."""
+    vdd, vcc = supplies(params)
+    bands = params["band_hz"]
+    offsets = curve_offsets(params)
+    band_cards = " ".join(f"band{k}={bands[k]:.9g}" for k in range(BANDS))
+    curve_cards = " ".join(f"curve{k}={offsets[k]:.9g}" for k in range(CURVE_POINTS))
+    return f"""
+.model oscillator girdclk_dco fnominal={TARGET_HZ:g} {band_cards} band_ref={bands[16]:.9g}
++ {curve_cards} curve_step={CURVE_STEP}
++ track_hz_per_code={params['track_hz_per_code']:.6g} track_mid={TRACK_MID}
++ drift_hz_per_c={params['drift_hz_per_c']:.6g} temp_fit={params['temp_c']:.6g}
++ push_vcc_hz_per_v={params['push_dc_vcc_hz_per_v']:.6g} push_vdd_hz_per_v={params['push_dc_vdd_hz_per_v']:.6g}
++ vcc_fit={vcc:.6g} vdd_fit={vdd:.6g} startup_s={params['startup_s']:.6g} on_threshold=0.5
+.model filter girdclk_loop_filter r_ohm={params['r_ohm']:.6g} c1_f={params['c1_f']:.6g}
++ c2_f={params['c2_f']:.6g} preset_ohm={PRESET_OHM:g} c1_leak_v_per_s={params['c1_leak_v_per_s']:.6g}
++ clip_low_v={params['vctrl_clip_low_v']:.6g} clip_high_v={params['vctrl_clip_high_v']:.6g} on_threshold=0.5
+.model clock_bridge adc_bridge(in_low={CLOCK_THRESHOLD_V} in_high={CLOCK_THRESHOLD_V} rise_delay={GATE_S} fall_delay={GATE_S})
+.model level_bridge adc_bridge(in_low=0 in_high=0 rise_delay={GATE_S} fall_delay={GATE_S})
+.model to_analog dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1e-15 t_rise=2e-12 t_fall=2e-12)
+.model gate_buffer d_buffer(rise_delay={GATE_S} fall_delay={GATE_S} input_load=1e-15)
+.model gate_inverter d_inverter(rise_delay={GATE_S} fall_delay={GATE_S} input_load=1e-15)
+.model gate_and d_and(rise_delay={GATE_S} fall_delay={GATE_S} input_load=1e-15)
+.model gate_or d_or(rise_delay={GATE_S} fall_delay={GATE_S} input_load=1e-15)
+.model pulse_delay d_buffer(rise_delay={PULSE_S} fall_delay={PULSE_S} input_load=1e-15)
+.model deadzone_delay d_buffer(rise_delay={HELPER_DEADZONE_S} fall_delay={HELPER_DEADZONE_S} input_load=1e-15)
+.model reset_delay d_buffer(rise_delay={HELPER_RESET_S} fall_delay={GATE_S} input_load=1e-15)
+"""
+
+
+def flop_model(name, state):
+    return (f".model {name} d_dff(clk_delay={FLOP_S} set_delay={FLOP_S} reset_delay={FLOP_S} "
+            f"ic={state} rise_delay={FLOP_S} fall_delay={FLOP_S} data_load=1e-15 clk_load=1e-15 "
+            f"set_load=1e-15 reset_load=1e-15)")
+
+
+def divider(name, clock, reset, state, output, lines):
+    """Two-bit Johnson divide-by-4 from one of its four states; output is its second bit."""
+    bits = DIVIDER_STATES[state]
+    for i, bit in enumerate(bits):
+        lines.append(flop_model(f"flop_{name}{i}", bit))
+    reset_pin = reset if reset else "NULL"
+    lines.append(f"a{name}0 {name}_nq1 {clock} NULL {reset_pin} {name}_q0 {name}_nq0 flop_{name}0")
+    lines.append(f"a{name}1 {name}_q0 {clock} NULL {reset_pin} {output} {name}_nq1 flop_{name}1")
+
+
+def one_shot(name, trigger, block, lines):
+    """A PULSE_S pulse on each rising edge of trigger, unless block is high."""
+    lines += [
+        f"a{name}_late {trigger} {name}_late pulse_delay",
+        f"a{name}_early {name}_late {name}_clear gate_inverter",
+        f"a{name} [{trigger} {name}_clear {block}] {name} gate_and",
+    ]
+
+
+def deck_text(params, case, stimulus_file, logic=None):
+    """The model deck for one case."""
+    params = checked(params)
+    vdd, vcc = supplies(params)
+    case_vdd = vdd if case.vdd is None else case.vdd
+    case_vcc = vcc if case.vcc is None else case.vcc
+    band = nearest_band(params) if case.band is None else case.band
+    temperature = case.temperature or [(0.0, params["temp_c"])]
+    start_error = static_error(params) if case.start_error_s is None else case.start_error_s
+    vctrl = case.vctrl_start
+    if vctrl is None:
+        vctrl = lock_vctrl(params, band, case.track, temperature=temperature[0][1],
+                           vdd=case_vdd, vcc=case_vcc)
+    c1 = vctrl if case.c1_start is None else case.c1_start
+    gain = gains(params)
+    sign = kvco_sign(params)
+    hold_delay = max(params["hold_delay_s"], MIN_HOLD_DELAY_S)
+    hold_whole = int(hold_delay // OSCILLATOR_PERIOD)
+    hold_rest = max(hold_delay - hold_whole * OSCILLATOR_PERIOD, GATE_S)
+    omega = 2 * math.pi * REFERENCE_HZ
+
+    # reference delay in ps, phase 0 starting start_error late
+    delay = case.ref_delay or [(0.0, 0.0)]
+    delay = [(when, value - start_error * 1e12) for when, value in delay]
+    f_ref = REFERENCE_HZ + case.ref_offset_hz
+    step_at, step_hz = case.ref_step if case.ref_step else (0.0, 0.0)
+    stop = f"u({case.ref_stop_s:.6g} - {{t}})" if case.ref_stop_s is not None else "1"
+
+    def ref_cycles(t):
+        return (f"({f_ref:.12g}*{t} + {step_hz:.9g}*max({t} - {step_at:.6g}, 0)"
+                f" - {f_ref:.12g}*v(ref_delay)*1e-12)")
+
+    lines = [models_text(params)]
+    states = case.states
+    lines += [
+        # supplies, temperature and leakage scale
+        f"vvdd vdd 0 {case_vdd}",
+        f"vvcc vcc 0 {case_vcc}",
+        f"vtemp temp 0 {pwl(temperature)}",
+        f"vscale scale 0 {pwl(case.scale) if case.scale else 1}",
+
+        # reference: its cycle count, the pin's sine and the oscillator-crossing staircase
+        f"vref_delay ref_delay 0 {pwl(delay)}",
+        f"bref_cycles ref_cycles 0 v='{ref_cycles('time')}'",
+        f"bref ref 0 v='{VCM} + ({REF_PEAK}*sin(2*pi*v(ref_cycles)) + 0.05)*{stop.format(t='time')} - 0.05'",
+        f"bosc_cycles osc_cycles 0 v='(time + v(err)*1e-12)*{TARGET_HZ:g}'",
+        f"bcrossing crossing 0 v='time - (v(osc_cycles) - floor(v(osc_cycles)))/{TARGET_HZ:g}'",
+        f"bstair stair 0 v='{VCM} + ({REF_PEAK}*sin(2*pi*{ref_cycles('v(crossing)')}) + 0.05)"
+        f"*{stop.format(t='v(crossing)')} - 0.05'",
+
+        # oscillator
+        "nosc tank_p tank_n err amplitude offset vctrl band track temp vdd vcc osc_on_a oscillator",
+        "rerr err 0 1e15",
+        "ramplitude amplitude 0 1e15",
+        "roffset offset 0 1e9",
+        "rtank_p tank_p 0 1e6",
+        "rtank_n tank_n 0 1e6",
+        f"bclock clock_in 0 v='v(clock_on_a)*(v(tank_p) - v(tank_n)) - (1 - v(clock_on_a))*0.1'",
+        "aclock [clock_in] [ck] clock_bridge",
+
+        # band and tracking codes as weighted sums; vtrack's filter is bypassed while presetting
+        "bband band 0 v='" + " + ".join(f"{1 << i}*v(band{i}_a)" for i in range(5)) + "'",
+        "btrack_code track_code 0 v='" + " + ".join(f"{1 << i}*v(track{i}_a)" for i in range(7)) + "'",
+        f"btrack 0 track i='(v(track_code) - v(track))*1e-9*({2 * math.pi * VTRACK_CORNER_HZ:.6g} + v(preset_on_a)*1e9)'",
+        "ctrack track 0 1e-9",
+    ]
+
+    # Johnson counter: phase k falls at the oscillator crossing k after run rises
+    johnson = JOHNSON_STATES[states.get("counter", 0)]
+    for i, bit in enumerate(johnson):
+        lines.append(flop_model(f"flop_counter{i}", bit))
+    lines += [
+        "acounter_reset run counter_reset gate_inverter",
+        "acounter1 nq4 ck NULL counter_reset q1 nq1 flop_counter0",
+        "acounter2 q1 ck NULL counter_reset q2 nq2 flop_counter1",
+        "acounter3 q2 ck NULL counter_reset q3 nq3 flop_counter2",
+        "acounter4 q3 ck NULL counter_reset q4 nq4 flop_counter3",
+    ]
+    phase_nodes = {0: "nq1", 1: "nq2", 2: "nq3", 3: "nq4", 4: "q1", 5: "q2", 6: "q3", 7: "q4"}
+    lines.append("afreeze_not freeze not_freeze gate_inverter")
+    for k in range(8):
+        lines.append(f"afall{k} {phase_nodes[k]} fall{k} gate_inverter")
+
+    # samplers: a track pulse at each phase's sampling instant, then a copy hold_delay later
+    for k in PHASES:
+        one_shot(f"sample{k}", f"fall{k}", "not_freeze", lines)
+        copy_phase = (k + hold_whole) % 8
+        lines.append(f"acopy_delay{k} fall{copy_phase} copy_trigger{k} copy_delay{k}")
+        lines.append(f".model copy_delay{k} d_buffer(rise_delay={hold_rest:.6g} fall_delay={hold_rest:.6g} input_load=1e-15)")
+        one_shot(f"copy{k}", f"copy_trigger{k}", "not_freeze", lines)
+        lines.append(f"apulses{k} [sample{k} copy{k}] [sample{k}_a copy{k}_a] to_analog")
+        track_g = HOLD_F / TRACK_TAU_S
+        leak = params["hold_leak_v_per_s"] * HOLD_F
+        lines += [
+            f"bsample{k} 0 first{k} i='v(sample{k}_a)*(v(stair) - v(first{k}))*{track_g:.6g}'",
+            f"cfirst{k} first{k} 0 {HOLD_F:g}",
+            f"bcopy{k} 0 held{k} i='v(copy{k}_a)*(v(first{k}) - v(held{k}))*{track_g:.6g}'"
+            f" + v(freeze_a)*v(scale)*{leak:.6g}*u(v(held{k}) - 0.05)*u({vdd - 0.05:.4f} - v(held{k}))",
+            f"cheld{k} held{k} 0 {HOLD_F:g}",
+            f"rsettle{k} held{k} out{k} {params['settle_tau_s'] / HOLD_F:.6g}",
+            f"cout{k} out{k} 0 {HOLD_F:g}",
+            # coupling charge: the high-pass corner, or fast while ac_zero holds the output at vcm
+            f"bcharge{k} 0 charge{k} i='(v(out{k}) - v(charge{k}) - {VCM})*{HOLD_F:g}"
+            f"*({2 * math.pi * params['ac_corner_hz']:.6g}*v(scale) + v(ac_zero_a)*{1 / 1e-9:.6g}*{int(k != 0)})'",
+            f"ccharge{k} charge{k} 0 {HOLD_F:g}",
+        ]
+
+    # pump: weighted paths, the pivot's dc gain below the corner, saturation and offset
+    terms = [f"{gain[k]:.6g}*(v(out{k}) - v(charge{k}) - {VCM})" for k in AC_PHASES]
+    terms.append(f"{gain['pivot_dc']:.6g}*(v(out0) - {VCM})")
+    terms.append(f"{gain[0] - gain['pivot_dc']:.6g}*(v(out0) - v(charge0) - {VCM})")
+    sat = params["pump_sat_a"]
+    lines += [
+        f"bdetector detector 0 v='{' + '.join(terms)}'",
+        f"bdrive drive 0 v='v(loop_on_a)*({sign:g}*{sat:.6g}*tanh(v(detector)/{sat:.6g}) "
+        f"+ {params['pump_offset_a']:.6g})*1e6'",
+        "nfilter vctrl below c1 drive loop_on_a preset_on_a vpreset scale filter",
+        f"bvpreset vpreset 0 v='{VCTRL_MID} - v(preset_sel_a)*{VCTRL_MID - VPRESET_SEARCH:.6g}'",
+    ]
+
+    # reference dividers, restart and the osc/32 divider
+    lines += [
+        f"bref_level ref_level 0 v='v(ref) - {VCM}'",
+        "aref_bridge [ref_level] [ref_square] level_bridge",
+    ]
+    divider("ref4", "ref_square", None, states.get("ref4", 0), "ref4", lines)
+    divider("ref16", "ref4", None, states.get("ref16", 0), "ref16", lines)
+    if case.synced:
+        lines.append(flop_model("flop_restart", 0))
+        lines.append("arestart run_req ref4 NULL NULL run_synced run_synced_n flop_restart")
+        restart = restart_delay(params)
+        lines.append(f".model restart_delay d_buffer(rise_delay={restart:.6g} fall_delay={GATE_S} input_load=1e-15)")
+        lines.append("arestart_delay run_synced run restart_delay")
+    else:
+        lines.append("arun run_req run gate_buffer")
+    lines.append("aosc32_clock fall0 osc32_clock gate_buffer")
+    divider("osc32", "osc32_clock", "counter_reset", states.get("osc32", 0), "osc32", lines)
+
+    # helper PFD with a dead zone and sticky flags, and its pump below R
+    lines += [
+        flop_model("flop_pfd", 0),
+        "vhigh high_level 0 1",
+        "ahigh_bridge [high_level] [high] level_bridge",
+        "apfd_up high ref4 NULL pfd_reset up up_n flop_pfd",
+        "apfd_dn high osc32 NULL pfd_reset dn dn_n flop_pfd",
+        "apfd_both [up dn] both gate_and",
+        "apfd_reset both pfd_reset reset_delay",
+        "aup_late up up_late deadzone_delay",
+        "adn_late dn dn_late deadzone_delay",
+        "aup_gated [up up_late] up_gated gate_and",
+        "adn_gated [dn dn_late] dn_gated gate_and",
+        "aflag_up high up_gated NULL flag_clear flag_up flag_up_n flop_pfd",
+        "aflag_dn high dn_gated NULL flag_clear flag_dn flag_dn_n flop_pfd",
+        "ahelper_bridge [up_gated dn_gated] [up_a dn_a] to_analog",
+        f"bhelper 0 below i='v(helper_on_a)*{sign * HELPER_PUMP_A:.6g}*(v(up_a) - v(dn_a))'",
+    ]
+
+    # reference detector: each ref/4 edge charges a node that decays in REFERENCE_LOST_S to half
+    tau = REFERENCE_LOST_S / math.log(2)
+    one_shot("ref4_edge", "ref4", "high", lines)
+    lines += [
+        "aref4_edge_bridge [ref4_edge] [ref4_edge_a] to_analog",
+        f"bpresent 0 present_level i='v(ref4_edge_a)*(1 - v(present_level))*1e-12/2e-12"
+        f" - v(present_level)*1e-12/{tau:.6g}'",
+        "cpresent present_level 0 1e-12",
+        "bpresent_test present_test 0 v='v(present_level) - 0.5'",
+        "apresent_bridge [present_test] [present] level_bridge",
+    ]
+
+    # vctrl window on an RC-isolated copy of vctrl
+    lines += [
+        f"bwindow 0 window i='(v(vctrl) - v(window))*1e-12/{WINDOW_FILTER_S:.6g}'",
+        "cwindow window 0 1e-12",
+        f"bbelow_test below_test 0 v='{VCTRL_MID - WINDOW_HALF} - v(window)'",
+        f"babove_test above_test 0 v='v(window) - {VCTRL_MID + WINDOW_HALF}'",
+        "awindow_bridge [below_test above_test] [below_window above_window] level_bridge",
+    ]
+
+    # controls: the logic's outputs, or a stimulus file
+    analog_controls = ["osc_on", "clock_on", "freeze", "ac_zero", "loop_on", "preset_on",
+                       "preset_sel", "helper_on"]
+    codes = [f"band{i}" for i in range(5)] + [f"track{i}" for i in range(7)]
+    if logic is None:
+        names = list(CONTROLS) + codes
+        lines.append(f".model stimulus d_source(input_file=\"{stimulus_file}\")")
+        lines.append(f"astimulus [{' '.join(names)}] stimulus")
+    else:
+        lines.append(logic)
+    lines.append(f"acontrols_bridge [{' '.join(analog_controls + codes)}] "
+                 f"[{' '.join(n + '_a' for n in analog_controls + codes)}] to_analog")
+
+    # phase 0 as the pin-level signal, for the checks on the waveform
+    lines.append("aphi0_bridge [nq1] [phi0_a] to_analog")
+
+    # starting state: the loop in lock with the holds at their lock values
+    held = held_values(start_error)
+    running = controls_at(case.controls.get("osc_on", [(0.0, 0)]), 0.0)
+    ics = [f"v(amplitude)={running}", f"v(c1)={c1:.6g}", f"v(below)={vctrl:.6g}", f"v(vctrl)={vctrl:.6g}", "v(err)=0",
+           f"v(window)={vctrl:.6g}", "v(present_level)=1", f"v(track)={case.track}"]
+    for k in PHASES:
+        ics += [f"v(first{k})={held[k]:.6g}", f"v(held{k})={held[k]:.6g}", f"v(out{k})={held[k]:.6g}",
+                f"v(charge{k})={held[k] - VCM:.6g}"]
+    lines.append(".ic " + " ".join(ics))
+    return "\n".join(lines), band, vctrl
+
+
+def controls_at(levels, when):
+    """A control's level at a time from its [(time, level), ...]."""
+    level = 0
+    for at, value in levels:
+        if at <= when:
+            level = value
+    return level
+
+
+def restart_delay(params):
+    """Delay from run's release to the counter's, which puts phase 0 where the transistors restart.
+
+    A restart on transistors leaves phi0 restart_error_s from the crossing
+    over four tank phases, and the model adds 0 to 100 ps of its own tank
+    phase, so the delay is the mean restart error less half a period,
+    modulo a reference period.
+    """
+    errors = params.get("restart_error_s")
+    if not errors:
+        return GATE_S
+    mean = float(np.mean(errors)) - OSCILLATOR_PERIOD / 2
+    return max(mean % REFERENCE_PERIOD, GATE_S)
+
+
+SAVED = ("osc_cycles", "ref_cycles", "vctrl", "c1", "offset", "held0")
+
+
+def control_text(case, osdi):
+    vectors = " ".join(f"v({name})" for name in SAVED)
+    loads = "\n".join(f"pre_osdi {path}" for path in osdi)
+    return f"""
+.options method=trap reltol={RELTOL} interp
+.control
+{loads}
+{spice.WRDATA_SETUP}
+save {vectors}
+tran {case.output_step_s:.6g} {case.stop_s:.6g} 0 {case.max_step_s:.6g}
+wrdata model.txt {vectors}
+eprint nq1 > phi0_events.txt
+rusage time
+.endc
+"""
+
+
+def osdi_files():
+    """The compiled Verilog-A models, refused when one has not been built."""
+    paths = [BUILD / f"{name}.osdi" for name in MODEL_SOURCES]
+    missing = [str(p) for p in paths if not p.exists()]
+    if missing:
+        raise ModelError(f"{', '.join(missing)} not built: run make model")
+    return paths
+
+
+def run_case(params, case, folder, logic=None):
+    """Run one case in folder and return its waveforms, phase 0's events and CPU seconds."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    stimulus = folder / "stimulus.txt"
+    controls = dict(case.controls)
+    band = nearest_band(params) if case.band is None else case.band
+    for i in range(5):
+        controls.setdefault(f"band{i}", [(0.0, (band >> i) & 1)])
+    for i in range(7):
+        controls.setdefault(f"track{i}", [(0.0, (case.track >> i) & 1)])
+    for name in CONTROLS:
+        controls.setdefault(name, [(0.0, 0)])
+    case.controls = controls
+    body, band, vctrl = deck_text(params, case, stimulus.name, logic)
+    if logic is None:
+        digital_source_file(stimulus, controls, list(CONTROLS) + [f"band{i}" for i in range(5)]
+                            + [f"track{i}" for i in range(7)])
+    text = f"* girdclk model: {case.label}\n{body}\n{control_text(case, osdi_files())}\n.end\n"
+    started = time.process_time()
+    log = spice.run(text, case.label, folder=folder, timeout_s=1800)
+    cpu = cpu_seconds(log)
+    data = spice.read_wrdata(folder / "model.txt")
+    if data["time"][-1] < case.stop_s * (1 - 1e-6):
+        raise ModelError(f"{case.label} ended at {data['time'][-1]:.4e} s, not {case.stop_s:.4e} s")
+    events = read_events(folder / "phi0_events.txt")
+    return {"data": data, "events": events, "cpu_s": cpu, "band": band, "vctrl": vctrl,
+            "wall_s": time.process_time() - started}
+
+
+def cpu_seconds(log):
+    found = re.findall(r"Total (?:analysis|elapsed) time \(seconds\) = ([0-9.]+)", log)
+    if not found:
+        raise ModelError("the run printed no analysis time")
+    return float(found[0])
+
+
+def read_events(path):
+    """Times and levels of one digital node from eprint's listing."""
+    path = Path(path)
+    if not path.exists():
+        raise ModelError(f"missing event listing {path}")
+    times, levels = [], []
+    for line in path.read_text().splitlines():
+        parts = line.split()
+        if len(parts) == 2 and parts[1] in ("0s", "1s", "Us", "0r", "1r"):
+            try:
+                times.append(float(parts[0]))
+            except ValueError:
+                continue
+            levels.append(parts[1][0])
+    if not times:
+        raise ModelError(f"{path} holds no events")
+    return np.array(times), np.array(levels)
+
+
+def sampling_instants(events, data):
+    """Exact times of phase 0's falls.
+
+    Each fall is an event at the analog time point after an oscillator
+    crossing, so the crossing's count is read just before the event and the
+    fall is put back on the crossing itself.
+    """
+    times, levels = events
+    falls = times[1:][(levels[1:] == "0") & (levels[:-1] == "1")]
+    t = data["time"]
+    cycles = data["v(osc_cycles)"]
+    if np.any(np.diff(cycles) <= 0):
+        raise ModelError("the oscillator's cycle count does not rise")
+    falls = falls[(falls > t[0] + PHI0_EVENT_DELAY_S) & (falls <= t[-1])]
+    counts = np.floor(np.interp(falls - PHI0_EVENT_DELAY_S, t, cycles) + 1e-6)
+    return np.interp(counts, cycles, t)
+
+
+def phase_errors(result, t_from=0.0):
+    """Reference crossing times and phase 0's error at each, s.
+
+    The error is the time from the reference's rising crossing to phase 0's
+    fall, so a late oscillator gives a positive error, as for the
+    transistors. A reference cycle with no fall, or with two, fails.
+    """
+    data = result["data"]
+    t = data["time"]
+    instants = sampling_instants(result["events"], data)
+    instants = instants[instants >= t_from]
+    if instants.size < 2:
+        raise ModelError(f"{instants.size} falls of phase 0 after {t_from:.4e} s")
+    reference = np.interp(instants, t, data["v(ref_cycles)"])
+    nearest = np.round(reference)
+    if np.unique(nearest).size != nearest.size:
+        raise ModelError("two falls of phase 0 in one reference cycle")
+    crossings = np.interp(nearest, data["v(ref_cycles)"], t)
+    return crossings, instants - crossings
+
+
+# step response: the counter starts aligned before the first crossing, the step comes later
+T_RUN_S = 0.75e-9
+T_STEP_S = 10e-9
+
+
+def step_delay(step_s, at_s):
+    """Reference delay points, ps, that make phase 0 step_s later from at_s on.
+
+    The delay eases over twice the step's size, so the reference's phase
+    never runs backwards.
+    """
+    ramp = max(2 * abs(step_s), 20e-12)
+    return [(0.0, 0.0), (at_s, 0.0), (at_s + ramp, -step_s * 1e12)]
+
+
+def locked_controls():
+    on = [(0.0, 1)]
+    return {"osc_on": on, "clock_on": on, "loop_on": on, "run_req": [(0.0, 0), (T_RUN_S, 1)]}
+
+
+def step_response(params, folder, step_s, stop_s):
+    """Phase error per reference cycle after a reference phase step.
+
+    The loop starts in lock at the static phase where the pivot's dc gain
+    cancels the pump's offset, on the band nearest 10 GHz with vctrl where the
+    model oscillator runs at 10 GHz, with no logic, the helper off and
+    loop_on high throughout. At T_STEP_S the reference moves so that phase 0
+    falls step_s later, positive when phase 0 is late. Returns the reference
+    crossing times, measured from the step, and the errors, s, of every
+    cycle from the first fall of phase 0 until stop_s after the step.
+    """
+    case = Case(stop_s=T_STEP_S + stop_s, synced=False, controls=locked_controls(),
+                ref_delay=step_delay(step_s, T_STEP_S), label="step")
+    wall = time.time()
+    result = run_case(params, case, folder)
+    times, errors = phase_errors(result)
+    print(f"step response of {step_s * 1e12:.1f} ps: {len(errors)} cycles, "
+          f"{result['cpu_s']:.1f} s of CPU, {time.time() - wall:.1f} s of wall time", flush=True)
+    return times - T_STEP_S, errors
+
+
+def closed_loop(times, errors, step_s, frequencies=None):
+    """Closed-loop phase transfer from a step response.
+
+    times are the reference crossings measured from the step and errors the
+    phase error there. The output's step response is one less the error's
+    change over the step, and the transfer is the discrete-time Fourier
+    transform of its differences, evaluated at frequencies (log-spaced from
+    100 kHz to 300 MHz by default). The response must have settled, within
+    5% of the step, by its end.
+    """
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.ndim != 1 or times.shape != errors.shape:
+        raise ModelError(f"{times.shape} times against {errors.shape} errors")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors))):
+        raise ModelError("step response values that are not finite")
+    if not math.isfinite(step_s) or abs(step_s) < 1e-13:
+        raise ModelError(f"no step to divide by: {step_s}")
+    if np.any(np.diff(times) <= 0):
+        raise ModelError("step response times do not rise")
+    before = errors[times < 0]
+    after = times >= 0
+    if before.size < 3 or np.count_nonzero(after) < 64:
+        raise ModelError(f"{before.size} cycles before the step and {np.count_nonzero(after)} after it")
+    baseline = float(np.mean(before[-8:]))
+    response = 1 - (errors[after] - baseline) / step_s
+    if abs(response[0]) > 0.5:
+        raise ModelError(f"the first cycle after the step already shows {response[0]:.2f} of it")
+    if abs(response[-8:].mean() - 1) > 0.05:
+        raise ModelError(f"the step response ends at {response[-8:].mean():.3f} of the step, not settled")
+    # treat the last cycles as settled, so the transform sees a clean end
+    impulse = np.diff(np.concatenate(([0.0], response)))
+    impulse[-1] += 1 - response[-1]
+    when = times[after]
+    if frequencies is None:
+        frequencies = np.logspace(5, math.log10(300e6), 400)
+    frequencies = np.asarray(frequencies, dtype=float)
+    transfer = np.exp(-2j * np.pi * np.outer(frequencies, when)) @ impulse
+    # remove the half cycle of sampling delay that the transform adds
+    transfer *= np.exp(2j * np.pi * frequencies * when[0])
+    return frequencies, transfer
+
+
+def bandwidth_peaking(frequencies, transfer):
+    """-3 dB bandwidth of |h|, Hz, and its largest value, dB.
+
+    The bandwidth is where |h| first falls through 1/sqrt(2) above its
+    peak, interpolated in log frequency. A transfer that starts away from
+    unity, or never falls through -3 dB, fails.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    magnitude = np.abs(np.asarray(transfer))
+    if frequencies.ndim != 1 or frequencies.shape != magnitude.shape or frequencies.size < 10:
+        raise ModelError("a transfer of fewer than ten points or of mismatched shape")
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(magnitude))):
+        raise ModelError("transfer values that are not finite")
+    if np.any(np.diff(frequencies) <= 0) or frequencies[0] <= 0:
+        raise ModelError("transfer frequencies must be positive and rising")
+    if abs(magnitude[0] - 1) > 0.05:
+        raise ModelError(f"|h| is {magnitude[0]:.3f} at {frequencies[0]:.3g} Hz, not unity")
+    peak = int(np.argmax(magnitude))
+    below = np.nonzero(magnitude[peak:] < 1 / math.sqrt(2))[0]
+    if below.size == 0:
+        raise ModelError("|h| never falls 3 dB below unity")
+    k = peak + below[0]
+    level = 20 * np.log10(magnitude[k - 1:k + 1])
+    logf = np.log10(frequencies[k - 1:k + 1])
+    bandwidth = 10 ** (logf[0] + (-3.0103 - level[0]) * (logf[1] - logf[0]) / (level[1] - level[0]))
+    return float(bandwidth), float(20 * math.log10(magnitude[peak]))
