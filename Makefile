@@ -4,8 +4,9 @@ PYTHON := build/venv/bin/python
 CORNER ?= typ
 JOBS ?= $(shell nproc)
 SIM := build/signoff/girdclk.sim
+COSIM := build/model/girdclk_ctrl_cosim.so
 
-.PHONY: all setup test signoff loop dco driver helper clock clock_wake sampler tuning filter standby clean
+.PHONY: all setup test signoff loop dco driver helper clock clock_wake sampler tuning filter standby cosim clean
 
 all: loop
 
@@ -30,6 +31,17 @@ loop: $(PYTHON)
 
 dco driver helper clock clock_wake sampler tuning filter standby: $(PYTHON)
 	signoff sim signoff/girdclk.toml $@ --corner $(CORNER)
+
+# control logic for d_cosim
+# vlnggen names its library after a source ending in .v only, so the .so it leaves is renamed.
+cosim: $(COSIM)
+
+$(COSIM): model/girdclk_ctrl_cosim.sv rtl/girdclk_ctrl.sv
+	rm -rf build/model/cosim
+	mkdir -p build/model/cosim
+	cd build/model/cosim && ngspice vlnggen -- --top-module girdclk_ctrl_cosim \
+	    $(abspath model/girdclk_ctrl_cosim.sv) $(abspath rtl/girdclk_ctrl.sv) > vlnggen.log 2>&1
+	mv build/model/cosim/.so $@
 
 clean:
 	rm -rf build/signoff

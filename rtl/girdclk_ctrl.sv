@@ -188,7 +188,7 @@ module girdclk_ctrl #(
     logic [15:0] run_length;
     logic [TRACK_BITS-1:0] track_timer;
     logic lock_state, calibration_done, calibration_failed, lock_lost, tracking_end;
-    logic rezero, long_standby;
+    logic rezero, long_standby, calibrate_request;
 
     logic window_up, no_edges, lock_reached, loss_reached, calibrating;
     logic [6:0] code_kept;
@@ -226,15 +226,18 @@ module girdclk_ctrl #(
             tracking_end <= 1'b0;
             rezero <= 1'b1;
             long_standby <= 1'b0;
+            calibrate_request <= 1'b0;
         end else begin
             if (timer != '1) timer <= timer + 1'b1;
 
             if (clear_command) lock_lost <= 1'b0;
+            if (calibrate_command) calibrate_request <= 1'b1;
 
             case (state)
                 // start a calibration once the reference is there
                 S_RESET: begin
                     if (present_loop) begin
+                        calibrate_request <= 1'b0;
                         search_track <= force_band;
                         checking_end <= 1'b0;
                         trial <= force_band ? 7'b1000000 : 7'b0010000;
@@ -248,8 +251,16 @@ module girdclk_ctrl #(
                 end
 
                 // settle vctrl on the preset level
+                // A band forced while the first preset settles still skips the band search.
                 S_PRESET:
-                    if (timer == TIMER_BITS'(PRESET_CYCLES - 1)) go(S_SEARCH_RESTART);
+                    if (!search_track && force_band) begin
+                        search_track <= 1'b1;
+                        trial <= 7'b1000000;
+                        band_code <= band_set_loop;
+                        go(S_PRESET);
+                    end else if (timer == TIMER_BITS'(PRESET_CYCLES - 1)) begin
+                        go(S_SEARCH_RESTART);
+                    end
 
                 S_SEARCH_RESTART: begin
                     up_votes <= '0;
@@ -339,7 +350,7 @@ module girdclk_ctrl #(
                         if (lock_state) lock_lost <= 1'b1;
                         lock_state <= 1'b0;
                         go(S_RELOCK_PUMPS);
-                    end else if (calibrate_command) begin
+                    end else if (calibrate_request) begin
                         lock_state <= 1'b0;
                         go(S_RESET);
                     end else if (standby_request) begin

@@ -1,0 +1,106 @@
+// girdclk_ctrl for d_cosim
+
+// vlnggen orders the ports of the top module its own way, so the logic's pins travel as one input
+// and one output vector. girdclk/ctrl_vectors.py holds their bit map. A non-zero host case hands
+// the register port to a small host that runs on reg_clk and reads STATUS every 16 cycles.
+module girdclk_ctrl_cosim (
+    input  logic [24:0] inputs,
+    output logic [31:0] outputs
+);
+
+    localparam logic [2:0] HOST_PINS = 3'd0;
+    localparam logic [2:0] HOST_PUMP_OFF = 3'd2;
+    localparam logic [2:0] HOST_BAND_SET = 3'd3;
+
+    localparam logic [2:0] ADDR_CTRL = 3'd0;
+    localparam logic [2:0] ADDR_BAND_SET = 3'd1;
+    localparam logic [2:0] ADDR_STATUS = 3'd2;
+
+    // unpack the inputs
+    logic ref16, rst_n, standby, reg_clk, pin_en, pin_we, below, above, ref_present, flag_up, flag_dn;
+    logic [2:0] pin_addr, host_case;
+    logic [7:0] pin_wdata;
+
+    assign {host_case, flag_dn, flag_up, ref_present, above, below, pin_wdata, pin_addr, pin_we, pin_en,
+            reg_clk, standby, rst_n, ref16} = inputs;
+
+    // host
+    logic [3:0] slot;
+    logic [1:0] step;
+    logic host_en, host_we;
+    logic [2:0] host_addr;
+    logic [7:0] host_wdata;
+    logic [7:0] reg_rdata;
+    logic calibrated;
+
+    assign calibrated = reg_rdata[1] && !reg_rdata[7];
+
+    always_ff @(posedge reg_clk or negedge rst_n)
+        if (!rst_n) begin
+            slot <= '0;
+            step <= '0;
+            host_en <= 1'b0;
+            host_we <= 1'b0;
+            host_addr <= ADDR_STATUS;
+            host_wdata <= '0;
+        end else begin
+            slot <= slot + 4'd1;
+            host_en <= slot == 4'd0;
+            host_we <= 1'b0;
+            host_addr <= ADDR_STATUS;
+            host_wdata <= '0;
+
+            // write the case's registers, then read STATUS
+            if (slot == 4'd0)
+                case (host_case)
+                    HOST_PUMP_OFF:
+                        if (step == 2'd0) begin
+                            host_we <= 1'b1;
+                            host_addr <= ADDR_CTRL;
+                            host_wdata <= 8'b0000_1100;
+                            step <= 2'd1;
+                        end
+                    HOST_BAND_SET:
+                        if (step == 2'd0) begin
+                            host_we <= 1'b1;
+                            host_addr <= ADDR_BAND_SET;
+                            host_wdata <= 8'd15;
+                            step <= 2'd1;
+                        end else if (step == 2'd1) begin
+                            host_we <= 1'b1;
+                            host_addr <= ADDR_CTRL;
+                            host_wdata <= 8'b0000_1010;
+                            step <= 2'd2;
+                        end else if (step == 2'd2 && calibrated) begin
+                            host_we <= 1'b1;
+                            host_addr <= ADDR_BAND_SET;
+                            host_wdata <= 8'd16;
+                            step <= 2'd3;
+                        end
+                    default: ;
+                endcase
+        end
+
+    // pick the register port's driver
+    logic reg_en, reg_we;
+    logic [2:0] reg_addr;
+    logic [7:0] reg_wdata;
+
+    assign reg_en = host_case == HOST_PINS ? pin_en : host_en;
+    assign reg_we = host_case == HOST_PINS ? pin_we : host_we;
+    assign reg_addr = host_case == HOST_PINS ? pin_addr : host_addr;
+    assign reg_wdata = host_case == HOST_PINS ? pin_wdata : host_wdata;
+
+    // logic
+    logic lock, preset_sel, osc_on, clock_on, run, freeze, ac_zero, loop_on, preset_on, helper_on, driver_on;
+    logic flag_clear;
+    logic [4:0] band;
+    logic [6:0] track;
+
+    girdclk_ctrl ctrl (.*);
+
+    // pack the outputs
+    assign outputs = {flag_clear, driver_on, helper_on, preset_on, loop_on, ac_zero, freeze, run, clock_on,
+                      osc_on, preset_sel, track, band, lock, reg_rdata};
+
+endmodule
