@@ -102,3 +102,29 @@ def unknown_outputs(text, checks):
                 raise MeasureError(f"{name} changes width at {when}")
             unknown.update((name, index) for index, bit in enumerate(reversed(bits)) if bit in "xz")
     return len(unknown)
+
+
+RESULT = re.compile(r"^case (\S+) checks = (\d+) failures = (\d+)\s*$", re.M)
+
+
+def case_result(text, case):
+    """Checks and failures that a testbench case printed, with its FAIL lines.
+
+    The case must print exactly one result line under its own name, at
+    least one check, and finish.
+    """
+    results = RESULT.findall(text)
+    if len(results) != 1:
+        raise MeasureError(f"expected one result line, found {len(results)}")
+    name, checks, failures = results[0]
+    if name != case:
+        raise MeasureError(f"result of case {name}, not {case}")
+    if not re.search(r"^done\s*$", text, re.M):
+        raise MeasureError("the testbench did not finish")
+    checks, failures = int(checks), int(failures)
+    if checks == 0:
+        raise MeasureError(f"case {case} made no checks")
+    fails = [line for line in text.splitlines() if line.startswith("FAIL ")]
+    if len(fails) != failures:
+        raise MeasureError(f"case {case} counts {failures} failures but prints {len(fails)}")
+    return checks, failures, fails

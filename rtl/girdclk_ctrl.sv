@@ -48,7 +48,7 @@ module girdclk_ctrl #(
     localparam logic [2:0] ADDR_LOCK_CFG = 3'd4;
     localparam logic [2:0] ADDR_TRACK = 3'd5;
 
-    localparam logic [3:0] CTRL_RESET = 4'b0100;  // tracking enabled
+    localparam logic [3:0] CTRL_RESET = 4'b1000;  // tracking enabled
     localparam logic [4:0] BAND_SET_RESET = 5'd16;
     localparam logic [7:0] LOCK_CFG_RESET = 8'h48;  // lock after 2^8, loss after 2^4 cycles
 
