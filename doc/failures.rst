@@ -1133,3 +1133,13 @@ The loop's run at fast found no operating point
    the loop run stops at its operating point, and then runs it once more
    (operating_point_failed and reseeded_operating_point in
    girdclk/spice.py, with tests).
+
+Logic
+-----
+
+Tracking off after reset
+   CTRL's reset value set bit 2 instead of bit 3, so after reset the helper
+   pump turned off after lock and tracking stayed off. The sequencer test in
+   Icarus found it: over a 100 C ramp the tracking code moved only from its
+   search and vctrl ended at 0.799 V (tests/test_sequencer.py, RTL). The reset
+   value now sets bit 3 alone.

@@ -1,0 +1,203 @@
+Control logic
+=============
+
+``rtl/girdclk_ctrl.sv`` holds the start-up sequencer, the band and tracking
+searches, lock and loss-of-lock detection, tracking, standby and the register
+port. The sequencer runs on the 78.125 MHz loop clock (ref/16), and the
+register port runs on the host's ``reg_clk``. Register writes cross into the
+loop clock as whole words with a synchronised toggle and acknowledge, and
+STATUS is read from a snapshot passed back the same way. ``rst_n`` is
+asynchronous and is released synchronously in each clock domain.
+
+Pins
+----
+
+=============================  =========  =====================================================
+Pin                            Direction  Function
+=============================  =========  =====================================================
+ref16                          in         loop clock
+rst_n                          in         asynchronous reset
+standby                        in         asynchronous, synchronised before use
+reg_clk, reg_en, reg_we        in         register port clock and strobes
+reg_addr[2:0], reg_wdata[7:0]  in         register address and write data
+reg_rdata[7:0]                 out        read data, registered on ``reg_clk``
+below, above                   in         ``vctrl_window`` outputs, synchronised
+ref_present                    in         ``ref_detect`` output, clockless
+flag_up, flag_dn               in         the helper's sticky flags
+flag_clear                     out        clears the flags for the first half of every loop-clock cycle
+lock                           out        lock, forced low at once by a lost reference
+band[4:0], track[6:0]          out        band and tracking codes to the bank and ``tune_dac``
+preset_on, preset_sel          out        preset switch, and the search level (high) or mid-range (low)
+osc_on, clock_on, driver_on    out        oscillator, clock path and output driver
+run                            out        counter run, released by ``restart_sync`` on ref/4
+freeze, ac_zero                out        sampler hold and the ac paths' re-zeroing
+loop_on, helper_on             out        pump and C1's switch, and the helper pump
+=============================  =========  =====================================================
+
+Registers
+---------
+
+=======  ========  ======  ==========================================================
+Address  Register  Access  Contents
+=======  ========  ======  ==========================================================
+0        CTRL      rw      bit 0 calibrate, bit 1 force band, bit 2 helper pump off
+                           after lock, bit 3 tracking enable (reset 1), bit 4 clear
+                           sticky status
+1        BAND_SET  rw      forced band code, bits 4 to 0 (reset 16)
+2        STATUS    r       see below
+3        BAND      r       band code in use
+4        LOCK_CFG  rw      bits 3 to 0: lock after 2^N clear cycles (reset 8, 256
+                           cycles); bits 7 to 4: loss of lock after 2^N flagged cycles
+                           (reset 4, 16 cycles)
+5        TRACK     r       tracking code in use
+=======  ========  ======  ==========================================================
+
+Calibrate and clear sticky status are commands, which read back as 0. A
+write made while the previous word is still crossing is held and sent with
+the next word, so no write is lost and the loop clock never sees part of a
+word.
+
+===  ==================  ================================================================
+Bit  STATUS              Meaning
+===  ==================  ================================================================
+0    lock                the helper's flags stayed clear for the lock count
+1    calibration done    the last calibration closed the loop
+2    calibration failed  the band search ended at code 0 or 31 with its sign still
+                         pointing outwards, or a band window saw no helper edge
+3    loss of lock        sticky, cleared by CTRL bit 4
+4    reference lost      ``ref_present`` is low, synchronised straight into ``reg_clk``
+5    tracking at its end vctrl is outside its window with the tracking code at 0 or 127
+6    standby             the sequencer is entering, in or waking from standby
+7    busy                the sequencer is not in its closed state
+===  ==================  ================================================================
+
+Bits 0 to 3 and 5 to 7 come from the snapshot. A lost reference stops the loop
+clock and with it the snapshot, so bit 4 bypasses it and forces bit 0 low.
+
+Calibration
+-----------
+
+After reset, once the reference is present, the sequencer turns on the
+oscillator, clock path and driver, holds ``ac_zero`` and presets vctrl half a
+band step below mid-range. After ``PRESET_CYCLES`` it runs a binary search of
+the band, from bit 4 down. Each bit takes a window that starts with a restart
+(``run`` low for one cycle, then high) and counts for ``WINDOW_CYCLES`` the
+loop-clock cycles in which each flag was set, ignoring the first
+``SETTLE_CYCLES``. The flags are read and cleared in every cycle, and the trial
+bit is kept when at least as many cycles flagged up as flagged down. If the
+search ends at code 0 or 31, one more window at that code checks the sign.
+
+The tracking code is then searched the same way with vctrl preset at
+mid-range, starting at code 64. Finally the sequencer restarts the counter
+with the preset held, turns the pump and the helper pump on at that restart,
+and releases the preset ``CLOSE_CYCLES`` later. ``ac_zero`` is released
+``AC_ZERO_CYCLES`` after the loop closes.
+
+With force band set, the band search is skipped and the band follows
+BAND_SET. A force band written while the first preset settles still takes
+effect.
+
+Lock and tracking
+-----------------
+
+Lock is set after the lock count of consecutive loop-clock cycles without a
+flag. Once locked, the loss-of-lock count of consecutive flagged cycles clears
+lock, sets the sticky loss-of-lock bit and restarts the counter: the pumps
+turn off, ``run`` goes low for one cycle and the pumps turn on again as it
+rises. The helper's PFD and flags keep running when CTRL bit 2 turns the
+helper pump off after lock, so lock and loss of lock are still detected.
+
+While locked and with tracking enabled, the tracking code steps by one toward
+the centre of the window at most once every ``TRACK_INTERVAL`` cycles: up when
+vctrl is above the window and down when it is below. Both codes count up in
+frequency.
+
+Standby and wake
+----------------
+
+Standby is taken only in the closed state and is entered one step a
+loop-clock cycle: ``freeze`` high, then ``loop_on`` and ``helper_on`` low,
+then ``run`` low, then ``osc_on``, ``clock_on`` and ``driver_on`` low. Band
+and tracking codes are kept. The standby is timed on the loop clock, and it
+counts as long when it lasts ``LONG_STANDBY_CYCLES`` or the reference was lost
+during it.
+
+On wake the oscillator, clock path and driver turn on, and ``run`` follows
+``STARTUP_CYCLES`` later. ``loop_on`` and ``helper_on`` follow one cycle after
+``run``, and ``freeze`` is released one cycle after that. After a long
+standby ``ac_zero`` is held from the start of the wake until
+``AC_ZERO_CYCLES`` after the loop closes. C1 is never preset on wake.
+
+Lost reference
+--------------
+
+``ref_present`` clears the loop clock's synchroniser and the register clock's
+synchroniser asynchronously, and its return is synchronised like a reset
+release. The ``lock`` pin falls at once. A lost reference during calibration
+restarts the calibration when the reference returns. In the closed state it
+clears lock, sets loss of lock if lock was set, and restarts the counter once
+the reference is back.
+
+Parameters
+----------
+
+=====================  =======  =====================================================
+Parameter              Default  Loop-clock cycles of
+=====================  =======  =====================================================
+WINDOW_CYCLES          78       a search window, about 1 us
+SETTLE_CYCLES          4        a window's start left out of the count
+PRESET_CYCLES          78       vctrl settling on a new preset level
+CLOSE_CYCLES           4        pump on with the preset still held
+STARTUP_CYCLES         2        oscillator start-up on wake, at least 20 ns
+LONG_STANDBY_CYCLES    156      the shortest long standby, about 2 us
+AC_ZERO_CYCLES         12       ``ac_zero`` held after the loop closes
+TRACK_INTERVAL         1024     the shortest time between tracking steps
+=====================  =======  =====================================================
+
+Every control output is registered, so outputs change only on a loop-clock
+edge and never glitch. ``flag_clear`` is the exception: it is the exclusive OR
+of a rising-edge toggle and its falling-edge copy.
+
+Verification
+------------
+
+``benches/reset.py`` synthesises the RTL with yosys ``read_slang`` and runs
+``tests/cases/girdclk_ctrl_reset_tb.sv`` in Icarus. It prints
+``unknown_outputs``, the number of output bits that are x or z in reset, after
+release or after a STATUS read.
+
+``tests/test_sequencer.py`` runs ``tests/cases/girdclk_ctrl_sequence_tb.sv``
+in Icarus around a phase and frequency sketch of the loop: a band table with a
+52 MHz step, a Kvco of 280 MHz/V, a 50 ps dead zone and a vctrl that follows
+the loop with a 200 ns time constant. Its cases are cold start, targets across
+a whole band step with restarts from -300 and +300 ps, calibration above code
+31 and with no helper edges, the reference stopped while locked, in standby
+and at power-up (read through the register port), short and long standbys,
+the helper pump off and a 40 MHz step, BAND_SET written between 15 and 16, and
+a 100 C temperature ramp over 1 ms carried by tracking.
+
+d_cosim
+-------
+
+``model/girdclk_ctrl_cosim.sv`` wraps the logic for d_cosim with one 25-bit
+input vector and one 32-bit output vector, because vlnggen orders a top
+module's ports its own way. ``girdclk/ctrl_vectors.py`` holds the bit map.
+Build the library with::
+
+    make cosim
+
+which leaves ``build/model/girdclk_ctrl_cosim.so``. A d_cosim instance lists
+each vector from its top bit down, as ``ctrl_vectors.pins()`` returns it. A
+non-zero host case (``host_case`` bits) hands the register port to a small
+host on ``reg_clk``, which writes its case's registers and reads STATUS every
+16 cycles:
+
+====  =========  ==============================================================
+Case  Name       Writes
+====  =========  ==============================================================
+0     pins       none, the port follows the input vector
+1     status     none
+2     pump_off   CTRL with the helper pump off after lock and tracking enabled
+3     band_set   BAND_SET 15 and CTRL with force band, then BAND_SET 16 once
+                 STATUS shows calibration done and not busy
+====  =========  ==============================================================
