@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from girdclk import spice
+from girdclk import ctrl_vectors, spice
 from girdclk.measure import MeasureError
 from girdclk.phase import drift, lock_point, start_error
 
@@ -48,7 +48,6 @@ PRESET_OHM = 1e3
 PULSE_S = 40e-12
 TRACK_TAU_S = 4e-12
 HOLD_F = 1e-12
-MIN_HOLD_DELAY_S = 2 * PULSE_S
 
 # digital delays: every XSPICE model gets these, never the 1 ns default
 GATE_S = 1e-12
@@ -59,7 +58,7 @@ CLOCK_THRESHOLD_V = 0.02
 PHI0_EVENT_DELAY_S = GATE_S + FLOP_S
 
 # solver
-MAX_STEP_S = 10e-12
+MAX_STEP_S = 40e-12
 OUTPUT_STEP_S = 100e-12
 RELTOL = 1e-4
 
@@ -205,6 +204,12 @@ DIVIDER_STATES = ((0, 0), (1, 0), (1, 1), (0, 1))
 
 CONTROLS = ("osc_on", "clock_on", "run_req", "freeze", "ac_zero", "loop_on", "preset_on",
             "preset_sel", "helper_on", "flag_clear")
+CODES = tuple(f"band{i}" for i in range(5)) + tuple(f"track{i}" for i in range(7))
+HOST_PINS = ("rst_n", "standby", "reg_en", "reg_we", "reg_addr0", "reg_addr1", "reg_addr2",
+             "reg_wdata0", "reg_wdata1", "reg_wdata2", "reg_wdata3", "reg_wdata4", "reg_wdata5",
+             "reg_wdata6", "reg_wdata7", "host_case0", "host_case1", "host_case2")
+REG_CLOCK_PERIOD_S = 20e-9
+LOGIC_EVENTS = ("lock", "loop_on", "freeze", "run_req", "preset_on", "osc_on", "ac_zero") + CODES
 
 
 @dataclass
@@ -212,7 +217,13 @@ class Case:
     """One run of the model deck.
 
     Times are in seconds. controls give each digital control's level from
-    each time on, as [(time, level), ...], for runs without the logic.
+    each time on, as [(time, level), ...], for runs without the logic. With
+    logic, host gives the logic's own input pins the same way (rst_n,
+    standby, host_case0..2) and writes the register writes as
+    [(time, address, data), ...]. A high scramble control forces the counter
+    into its state 2s + 1 and osc/32 into its state s, s being
+    scramble_state, as a counter stopped anywhere would be, unless run's
+    reset holds them.
     """
     stop_s: float
     band: int = None
@@ -233,6 +244,10 @@ class Case:
     max_step_s: float = MAX_STEP_S
     output_step_s: float = OUTPUT_STEP_S
     synced: bool = True
+    logic: bool = False
+    host: dict = field(default_factory=dict)
+    writes: list = field(default_factory=list)
+    scramble_state: int = 0
     label: str = "model"
 
 
@@ -306,14 +321,29 @@ def flop_model(name, state):
             f"set_load=1e-15 reset_load=1e-15)")
 
 
-def divider(name, clock, reset, state, output, lines):
-    """Two-bit Johnson divide-by-4 from one of its four states; output is its second bit."""
-    bits = DIVIDER_STATES[state]
-    for i, bit in enumerate(bits):
+def divider(name, clock, reset, state, output, lines, forced=None, reset_state=0):
+    """Two-bit Johnson divide-by-4 from one of its four states; output is its second bit.
+
+    reset puts it into reset_state. With forced, a high scramble sets it to
+    that state and holds off reset.
+    """
+    for i, bit in enumerate(DIVIDER_STATES[state]):
         lines.append(flop_model(f"flop_{name}{i}", bit))
-    reset_pin = reset if reset else "NULL"
-    lines.append(f"a{name}0 {name}_nq1 {clock} NULL {reset_pin} {name}_q0 {name}_nq0 flop_{name}0")
-    lines.append(f"a{name}1 {name}_q0 {clock} NULL {reset_pin} {output} {name}_nq1 flop_{name}1")
+    pins = [flop_pins(DIVIDER_STATES[reset_state][i], None if forced is None else DIVIDER_STATES[forced][i],
+                      reset) for i in range(2)]
+    lines.append(f"a{name}0 {name}_nq1 {clock} {pins[0][0]} {pins[0][1]} {name}_q0 {name}_nq0 flop_{name}0")
+    lines.append(f"a{name}1 {name}_q0 {clock} {pins[1][0]} {pins[1][1]} {output} {name}_nq1 flop_{name}1")
+
+
+def flop_pins(reset_bit, forced_bit, reset):
+    """Set and reset pins of a flop that reset puts at reset_bit and scramble at forced_bit."""
+    if reset is None:
+        return "NULL", "NULL"
+    if forced_bit is None:
+        return (reset, "NULL") if reset_bit else ("NULL", reset)
+    table = {(0, 0): ("NULL", "reset_forced"), (1, 0): ("reset_kept", "scramble"),
+             (0, 1): ("scramble", "reset_kept"), (1, 1): ("reset_forced", "NULL")}
+    return table[(reset_bit, forced_bit)]
 
 
 def one_shot(name, trigger, block, lines):
@@ -325,7 +355,7 @@ def one_shot(name, trigger, block, lines):
     ]
 
 
-def deck_text(params, case, stimulus_file, logic=None):
+def deck_text(params, case, stimulus_file):
     """The model deck for one case."""
     params = checked(params)
     vdd, vcc = supplies(params)
@@ -341,9 +371,9 @@ def deck_text(params, case, stimulus_file, logic=None):
     c1 = vctrl if case.c1_start is None else case.c1_start
     gain = gains(params)
     sign = kvco_sign(params)
-    hold_delay = max(params["hold_delay_s"], MIN_HOLD_DELAY_S)
+    hold_delay = max(params["hold_delay_s"], 0.0)
     hold_whole = int(hold_delay // OSCILLATOR_PERIOD)
-    hold_rest = max(hold_delay - hold_whole * OSCILLATOR_PERIOD, GATE_S)
+    hold_rest = hold_delay - hold_whole * OSCILLATOR_PERIOD
     omega = 2 * math.pi * REFERENCE_HZ
 
     # reference delay in ps, phase 0 starting start_error late
@@ -371,9 +401,6 @@ def deck_text(params, case, stimulus_file, logic=None):
         f"bref_cycles ref_cycles 0 v='{ref_cycles('time')}'",
         f"bref ref 0 v='{VCM} + ({REF_PEAK}*sin(2*pi*v(ref_cycles)) + 0.05)*{stop.format(t='time')} - 0.05'",
         f"bosc_cycles osc_cycles 0 v='(time + v(err)*1e-12)*{TARGET_HZ:g}'",
-        f"bcrossing crossing 0 v='time - (v(osc_cycles) - floor(v(osc_cycles)))/{TARGET_HZ:g}'",
-        f"bstair stair 0 v='{VCM} + ({REF_PEAK}*sin(2*pi*{ref_cycles('v(crossing)')}) + 0.05)"
-        f"*{stop.format(t='v(crossing)')} - 0.05'",
 
         # oscillator
         "nosc tank_p tank_n err amplitude offset vctrl band track temp vdd vcc osc_on_a oscillator",
@@ -394,37 +421,46 @@ def deck_text(params, case, stimulus_file, logic=None):
 
     # Johnson counter: phase k falls at the oscillator crossing k after run rises
     johnson = JOHNSON_STATES[states.get("counter", 0)]
+    forced = JOHNSON_STATES[2 * case.scramble_state + 1]
     for i, bit in enumerate(johnson):
         lines.append(flop_model(f"flop_counter{i}", bit))
     lines += [
         "acounter_reset run counter_reset gate_inverter",
-        "acounter1 nq4 ck NULL counter_reset q1 nq1 flop_counter0",
-        "acounter2 q1 ck NULL counter_reset q2 nq2 flop_counter1",
-        "acounter3 q2 ck NULL counter_reset q3 nq3 flop_counter2",
-        "acounter4 q3 ck NULL counter_reset q4 nq4 flop_counter3",
+        "ascramble_not scramble scramble_n gate_inverter",
+        "areset_kept [counter_reset scramble_n] reset_kept gate_and",
+        "areset_forced [counter_reset scramble] reset_forced gate_or",
     ]
+    data = ["nq4", "q1", "q2", "q3"]
+    for i in range(4):
+        set_pin, reset_pin = flop_pins(0, forced[i], "counter_reset")
+        lines.append(f"acounter{i + 1} {data[i]} ck {set_pin} {reset_pin} q{i + 1} nq{i + 1} flop_counter{i}")
     phase_nodes = {0: "nq1", 1: "nq2", 2: "nq3", 3: "nq4", 4: "q1", 5: "q2", 6: "q3", 7: "q4"}
+    # The holds are left alone while the pump is off, which it cannot see, so
+    # that a calibration runs at about half the cost.
     lines.append("afreeze_not freeze not_freeze gate_inverter")
+    lines.append("asampling [not_freeze loop_on] sampling gate_and")
     for k in range(8):
         lines.append(f"afall{k} {phase_nodes[k]} fall{k} gate_inverter")
 
-    # samplers: a track pulse at each phase's sampling instant, then a copy hold_delay later
+
+    # Samplers. Each path holds the reference at its own crossing, taken from a
+    # staircase that lags by whole oscillator periods, so the track pulse can
+    # come hold_whole periods later. The rest of the hold delay joins the settling.
+    lines.append(f"bsampled sampled 0 v='time - (v(osc_cycles) - floor(v(osc_cycles)))/{TARGET_HZ:g}"
+                 f" - {hold_whole}/({TARGET_HZ:g} + v(offset)*1e6)'")
+    lines.append(f"bstair stair 0 v='{VCM} + ({REF_PEAK}*sin(2*pi*{ref_cycles('v(sampled)')}) + 0.05)"
+                 f"*{stop.format(t='v(sampled)')} - 0.05'")
+    track_g = HOLD_F / TRACK_TAU_S
+    leak = params["hold_leak_v_per_s"] * HOLD_F
+    settle = params["settle_tau_s"] + hold_rest
     for k in PHASES:
-        one_shot(f"sample{k}", f"fall{k}", "not_freeze", lines)
-        copy_phase = (k + hold_whole) % 8
-        lines.append(f"acopy_delay{k} fall{copy_phase} copy_trigger{k} copy_delay{k}")
-        lines.append(f".model copy_delay{k} d_buffer(rise_delay={hold_rest:.6g} fall_delay={hold_rest:.6g} input_load=1e-15)")
-        one_shot(f"copy{k}", f"copy_trigger{k}", "not_freeze", lines)
-        lines.append(f"apulses{k} [sample{k} copy{k}] [sample{k}_a copy{k}_a] to_analog")
-        track_g = HOLD_F / TRACK_TAU_S
-        leak = params["hold_leak_v_per_s"] * HOLD_F
+        one_shot(f"sample{k}", f"fall{(k + hold_whole) % 8}", "sampling", lines)
         lines += [
-            f"bsample{k} 0 first{k} i='v(sample{k}_a)*(v(stair) - v(first{k}))*{track_g:.6g}'",
-            f"cfirst{k} first{k} 0 {HOLD_F:g}",
-            f"bcopy{k} 0 held{k} i='v(copy{k}_a)*(v(first{k}) - v(held{k}))*{track_g:.6g}'"
-            f" + v(freeze_a)*v(scale)*{leak:.6g}*u(v(held{k}) - 0.05)*u({vdd - 0.05:.4f} - v(held{k}))",
+            f"apulse{k} [sample{k}] [sample{k}_a] to_analog",
+            f"bsample{k} 0 held{k} i='v(sample{k}_a)*(v(stair) - v(held{k}))*{track_g:.6g}"
+            f" + v(freeze_a)*v(scale)*{leak:.6g}*u(v(held{k}) - 0.05)*u({vdd - 0.05:.4f} - v(held{k}))'",
             f"cheld{k} held{k} 0 {HOLD_F:g}",
-            f"rsettle{k} held{k} out{k} {params['settle_tau_s'] / HOLD_F:.6g}",
+            f"rsettle{k} held{k} out{k} {settle / HOLD_F:.6g}",
             f"cout{k} out{k} 0 {HOLD_F:g}",
             # coupling charge: the high-pass corner, or fast while ac_zero holds the output at vcm
             f"bcharge{k} 0 charge{k} i='(v(out{k}) - v(charge{k}) - {VCM})*{HOLD_F:g}"
@@ -452,16 +488,17 @@ def deck_text(params, case, stimulus_file, logic=None):
     ]
     divider("ref4", "ref_square", None, states.get("ref4", 0), "ref4", lines)
     divider("ref16", "ref4", None, states.get("ref16", 0), "ref16", lines)
+    restart = restart_delay(params)
     if case.synced:
         lines.append(flop_model("flop_restart", 0))
         lines.append("arestart run_req ref4 NULL NULL run_synced run_synced_n flop_restart")
-        restart = restart_delay(params)
         lines.append(f".model restart_delay d_buffer(rise_delay={restart:.6g} fall_delay={GATE_S} input_load=1e-15)")
         lines.append("arestart_delay run_synced run restart_delay")
     else:
         lines.append("arun run_req run gate_buffer")
     lines.append("aosc32_clock fall0 osc32_clock gate_buffer")
-    divider("osc32", "osc32_clock", "counter_reset", states.get("osc32", 0), "osc32", lines)
+    divider("osc32", "osc32_clock", "counter_reset", states.get("osc32", 0), "osc32", lines,
+            forced=case.scramble_state, reset_state=osc32_reset_state(restart))
 
     # helper PFD with a dead zone and sticky flags, and its pump below R
     lines += [
@@ -471,13 +508,21 @@ def deck_text(params, case, stimulus_file, logic=None):
         "apfd_up high ref4 NULL pfd_reset up up_n flop_pfd",
         "apfd_dn high osc32 NULL pfd_reset dn dn_n flop_pfd",
         "apfd_both [up dn] both gate_and",
-        "apfd_reset both pfd_reset reset_delay",
+        "apfd_late both both_late reset_delay",
+        # run's reset holds the PFD clear, as its enable does on the transistors
+        "apfd_reset [both_late counter_reset] pfd_reset gate_or",
         "aup_late up up_late deadzone_delay",
         "adn_late dn dn_late deadzone_delay",
         "aup_gated [up up_late] up_gated gate_and",
         "adn_gated [dn dn_late] dn_gated gate_and",
-        "aflag_up high up_gated NULL flag_clear flag_up flag_up_n flop_pfd",
-        "aflag_dn high dn_gated NULL flag_clear flag_dn flag_dn_n flop_pfd",
+        # flags as set-reset latches, which flag_clear holds clear while it is high
+        "aflag_clear_n flag_clear flag_clear_n gate_inverter",
+        "aup_set [up_gated flag_clear_n] up_set gate_and",
+        "adn_set [dn_gated flag_clear_n] dn_set gate_and",
+        "vlow low_level 0 -1",
+        "alow_bridge [low_level] [low] level_bridge",
+        "aflag_up low low up_set flag_clear flag_up flag_up_n flop_pfd",
+        "aflag_dn low low dn_set flag_clear flag_dn flag_dn_n flop_pfd",
         "ahelper_bridge [up_gated dn_gated] [up_a dn_a] to_analog",
         f"bhelper 0 below i='v(helper_on_a)*{sign * HELPER_PUMP_A:.6g}*(v(up_a) - v(dn_a))'",
     ]
@@ -507,17 +552,12 @@ def deck_text(params, case, stimulus_file, logic=None):
     analog_controls = ["osc_on", "clock_on", "freeze", "ac_zero", "loop_on", "preset_on",
                        "preset_sel", "helper_on"]
     codes = [f"band{i}" for i in range(5)] + [f"track{i}" for i in range(7)]
-    if logic is None:
-        names = list(CONTROLS) + codes
-        lines.append(f".model stimulus d_source(input_file=\"{stimulus_file}\")")
-        lines.append(f"astimulus [{' '.join(names)}] stimulus")
-    else:
-        lines.append(logic)
+    lines.append(f".model stimulus d_source(input_file=\"{stimulus_file}\")")
+    lines.append(f"astimulus [{' '.join(stimulus_names(case))}] stimulus")
+    if case.logic:
+        lines += logic_lines()
     lines.append(f"acontrols_bridge [{' '.join(analog_controls + codes)}] "
                  f"[{' '.join(n + '_a' for n in analog_controls + codes)}] to_analog")
-
-    # phase 0 as the pin-level signal, for the checks on the waveform
-    lines.append("aphi0_bridge [nq1] [phi0_a] to_analog")
 
     # starting state: the loop in lock with the holds at their lock values
     held = held_values(start_error)
@@ -525,7 +565,7 @@ def deck_text(params, case, stimulus_file, logic=None):
     ics = [f"v(amplitude)={running}", f"v(c1)={c1:.6g}", f"v(below)={vctrl:.6g}", f"v(vctrl)={vctrl:.6g}", "v(err)=0",
            f"v(window)={vctrl:.6g}", "v(present_level)=1", f"v(track)={case.track}"]
     for k in PHASES:
-        ics += [f"v(first{k})={held[k]:.6g}", f"v(held{k})={held[k]:.6g}", f"v(out{k})={held[k]:.6g}",
+        ics += [f"v(held{k})={held[k]:.6g}", f"v(out{k})={held[k]:.6g}",
                 f"v(charge{k})={held[k] - VCM:.6g}"]
     lines.append(".ic " + " ".join(ics))
     return "\n".join(lines), band, vctrl
@@ -538,6 +578,18 @@ def controls_at(levels, when):
         if at <= when:
             level = value
     return level
+
+
+def osc32_reset_state(restart):
+    """Reset state of osc/32 that puts its rising edges on ref/4's after a restart.
+
+    The first fall of phase 0 after a release on ref/4's edge comes about
+    restart plus half an oscillator period later, c reference cycles on, and
+    osc/32 must rise at its (5 - c)th clock, counted modulo four.
+    """
+    cycles = round((restart + OSCILLATOR_PERIOD / 2) / REFERENCE_PERIOD)
+    clock = (4 - cycles) % 4 + 1
+    return {1: 1, 2: 0, 3: 3, 4: 2}[clock]
 
 
 def restart_delay(params):
@@ -555,12 +607,59 @@ def restart_delay(params):
     return max(mean % REFERENCE_PERIOD, GATE_S)
 
 
-SAVED = ("osc_cycles", "ref_cycles", "vctrl", "c1", "offset", "held0")
+SAVED = ("osc_cycles", "ref_cycles", "vctrl", "c1", "offset")
+
+
+def stimulus_names(case):
+    """Digital nodes that the stimulus file drives."""
+    if case.logic:
+        return list(HOST_PINS) + ["scramble"]
+    return list(CONTROLS) + list(CODES) + ["scramble"]
+
+
+def logic_lines():
+    """girdclk_ctrl through d_cosim, with reg_clk from a pulse source."""
+    library = BUILD / "girdclk_ctrl_cosim.so"
+    inputs = {"ref16": "ref16", "below": "below_window", "above": "above_window",
+              "ref_present": "present", "flag_up": "flag_up", "flag_dn": "flag_dn",
+              "reg_clk": "reg_clk"}
+    outputs = {"run": "run_req"}
+    half = REG_CLOCK_PERIOD_S / 2
+    return [
+        f"vreg_clk reg_clk_level 0 pulse(-1 1 {half:g} 10p 10p {half - 10e-12:g} {REG_CLOCK_PERIOD_S:g})",
+        "areg_clk [reg_clk_level] [reg_clk] level_bridge",
+        f".model ctrl d_cosim(simulation=\"{library}\")",
+        "actrl [" + " ".join(inputs.get(name, name) for name in ctrl_vectors.pins(ctrl_vectors.INPUTS))
+        + "] [" + " ".join(outputs.get(name, name) for name in ctrl_vectors.pins(ctrl_vectors.OUTPUTS))
+        + "] ctrl",
+    ]
+
+
+def write_stimulus(path, case):
+    """The stimulus file: controls, or the logic's pins with its register writes."""
+    levels = {name: list(case.controls.get(name, [(0.0, 0)])) for name in CONTROLS + CODES}
+    levels["scramble"] = list(case.controls.get("scramble", [(0.0, 0)]))
+    if case.logic:
+        for name in HOST_PINS:
+            levels[name] = list(case.host.get(name, [(0.0, 0)]))
+        for when, address, data in case.writes:
+            # strobe across exactly one rising edge of reg_clk
+            edge = (math.floor(when / REG_CLOCK_PERIOD_S - 0.5) + 1.5) * REG_CLOCK_PERIOD_S
+            start, end = edge - 0.4 * REG_CLOCK_PERIOD_S, edge + 0.4 * REG_CLOCK_PERIOD_S
+            bits = {"reg_en": 1, "reg_we": 1}
+            bits.update({f"reg_addr{i}": (address >> i) & 1 for i in range(3)})
+            bits.update({f"reg_wdata{i}": (data >> i) & 1 for i in range(8)})
+            for name, bit in bits.items():
+                levels[name] += [(start, bit), (end, 0)]
+        for name in levels:
+            levels[name].sort(key=lambda point: point[0])
+    digital_source_file(path, levels, stimulus_names(case))
 
 
 def control_text(case, osdi):
     vectors = " ".join(f"v({name})" for name in SAVED)
     loads = "\n".join(f"pre_osdi {path}" for path in osdi)
+    logic = f"eprint {' '.join(LOGIC_EVENTS)} > logic_events.txt" if case.logic else ""
     return f"""
 .options method=trap reltol={RELTOL} interp
 .control
@@ -570,21 +669,23 @@ save {vectors}
 tran {case.output_step_s:.6g} {case.stop_s:.6g} 0 {case.max_step_s:.6g}
 wrdata model.txt {vectors}
 eprint nq1 > phi0_events.txt
+{logic}
 rusage time
 .endc
 """
 
 
-def osdi_files():
-    """The compiled Verilog-A models, refused when one has not been built."""
+def osdi_files(logic=False):
+    """The compiled Verilog-A models, refused when one, or the logic's library, has not been built."""
     paths = [BUILD / f"{name}.osdi" for name in MODEL_SOURCES]
-    missing = [str(p) for p in paths if not p.exists()]
+    needed = paths + ([BUILD / "girdclk_ctrl_cosim.so"] if logic else [])
+    missing = [str(p) for p in needed if not p.exists()]
     if missing:
         raise ModelError(f"{', '.join(missing)} not built: run make model")
     return paths
 
 
-def run_case(params, case, folder, logic=None):
+def run_case(params, case, folder):
     """Run one case in folder and return its waveforms, phase 0's events and CPU seconds."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -595,14 +696,10 @@ def run_case(params, case, folder, logic=None):
         controls.setdefault(f"band{i}", [(0.0, (band >> i) & 1)])
     for i in range(7):
         controls.setdefault(f"track{i}", [(0.0, (case.track >> i) & 1)])
-    for name in CONTROLS:
-        controls.setdefault(name, [(0.0, 0)])
     case.controls = controls
-    body, band, vctrl = deck_text(params, case, stimulus.name, logic)
-    if logic is None:
-        digital_source_file(stimulus, controls, list(CONTROLS) + [f"band{i}" for i in range(5)]
-                            + [f"track{i}" for i in range(7)])
-    text = f"* girdclk model: {case.label}\n{body}\n{control_text(case, osdi_files())}\n.end\n"
+    body, band, vctrl = deck_text(params, case, stimulus.name)
+    write_stimulus(stimulus, case)
+    text = f"* girdclk model: {case.label}\n{body}\n{control_text(case, osdi_files(case.logic))}\n.end\n"
     started = time.process_time()
     log = spice.run(text, case.label, folder=folder, timeout_s=1800)
     cpu = cpu_seconds(log)
@@ -610,8 +707,9 @@ def run_case(params, case, folder, logic=None):
     if data["time"][-1] < case.stop_s * (1 - 1e-6):
         raise ModelError(f"{case.label} ended at {data['time'][-1]:.4e} s, not {case.stop_s:.4e} s")
     events = read_events(folder / "phi0_events.txt")
+    logic = read_event_table(folder / "logic_events.txt", LOGIC_EVENTS) if case.logic else None
     return {"data": data, "events": events, "cpu_s": cpu, "band": band, "vctrl": vctrl,
-            "wall_s": time.process_time() - started}
+            "logic": logic, "wall_s": time.process_time() - started}
 
 
 def cpu_seconds(log):
@@ -638,6 +736,42 @@ def read_events(path):
     if not times:
         raise ModelError(f"{path} holds no events")
     return np.array(times), np.array(levels)
+
+
+def read_event_table(path, names):
+    """Times and 0/1 levels (-1 when unknown) of several digital nodes from one eprint listing."""
+    path = Path(path)
+    if not path.exists():
+        raise ModelError(f"missing event listing {path}")
+    times, rows = [], []
+    for line in path.read_text().splitlines():
+        parts = line.split()
+        if len(parts) != len(names) + 1:
+            continue
+        try:
+            when = float(parts[0])
+        except ValueError:
+            continue
+        if not all(len(p) == 2 and p[0] in "01U" for p in parts[1:]):
+            continue
+        times.append(when)
+        rows.append([{"0": 0, "1": 1}.get(p[0], -1) for p in parts[1:]])
+    if not times:
+        raise ModelError(f"{path} holds no events")
+    table = np.array(rows)
+    return {"time": np.array(times), **{name: table[:, i] for i, name in enumerate(names)}}
+
+
+def level_at(table, name, when):
+    """A digital node's level at a time from an event table."""
+    index = np.searchsorted(table["time"], when, side="right") - 1
+    if index < 0:
+        raise ModelError(f"no level of {name} before {when:.4e} s")
+    return int(table[name][index])
+
+
+def code_at(table, prefix, width, when):
+    return sum(level_at(table, f"{prefix}{i}", when) << i for i in range(width))
 
 
 def sampling_instants(events, data):
