@@ -1143,3 +1143,52 @@ Tracking off after reset
    Icarus found it: over a 100 C ramp the tracking code moved only from its
    search and vctrl ended at 0.799 V (tests/test_sequencer.py, RTL). The reset
    value now sets bit 3 alone.
+
+Model
+-----
+
+Phase 0 started 200 ps off its lock
+   The first model run, started in lock, put phase 0 196 ps late. The
+   ``adc_bridge`` models kept their default 1 ns delays, so the counter
+   counted crossings ten oscillator periods late. Every XSPICE model in the
+   deck now sets its delays, the bridges included.
+
+Clock bridge quantised the phase
+   The bridge fires at the first time point after a crossing, so samplers
+   that read the reference at the counter's edges saw the phase through a
+   grid of the time step, a dead band of up to one step. The samplers now
+   copy a staircase that holds the reference at the oscillator's exact
+   crossing, and the phase error puts each event back on its crossing.
+
+Tracking a window of the counter moved the lock point
+   Gating each sampler with its whole counter phase, to save the track
+   pulses' time points, let the held node follow the staircase across its
+   move, and the step response settled at 0.69 and then 0.92 of the step
+   (hand decks, model, typical parameter file). The short track pulse after
+   the crossing is back, with 83 time points a ns.
+
+Helper PFD read a restart as a whole cycle off
+   After each window's restart the helper's up flop still held a ref/4 edge
+   from the 13 ns that osc/32 was held, and when osc/32 then led ref/4 by
+   60 ps the PFD read it as ref/4 leading by 3.1 ns. The tracking search
+   voted up at +22 MHz and ended at code 90 instead of 71 (cold start, hand
+   deck, model, typical parameter file). The transistor PFD is held clear by
+   run through its enable, and the model's now is too. Its flags also became
+   set-reset latches, as on transistors.
+
+osc/32 rose half a ref/4 period off
+   osc/32 left reset in the state whose output rose on the second fall of
+   phase 0, which with the release delay fell a reference cycle or more away
+   from ref/4's edge. Its reset state now follows from the release delay, so
+   that it rises with ref/4 after every restart.
+
+A stimulus event at 0.1 ns was lost
+   ``d_source`` dropped a control change at 0.1 ns, before the first time
+   step, and run never rose. Controls now change at 0 or after 0.5 ns.
+
+Every wake restarted at its old phase
+   The oscillator's phase kept running through standby, so the counter
+   restarted where the locked phase had left it, with 0.15 ps of error after
+   a 1 us standby. The tank's phase now settles to a start value while the
+   core is off, set so that phase 0 lands on one of the four restart errors
+   measured on transistors.

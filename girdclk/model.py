@@ -3,7 +3,8 @@
 import math
 import os
 import re
-import subprocess
+import resource
+import sys
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -223,7 +224,12 @@ class Case:
     [(time, address, data), ...]. A high scramble control forces the counter
     into its state 2s + 1 and osc/32 into its state s, s being
     scramble_state, as a counter stopped anywhere would be, unless run's
-    reset holds them.
+    reset holds them. helper_edges False stops both of the helper PFD's
+    clocks, and restart_offset_s moves phase 0 by that much after every
+    restart, positive when late. restart_states [(time, s), ...] picks which
+    of the four measured restart errors the counter's release follows, and
+    phase_start [(time, ps), ...] is the time error to which the oscillator's
+    phase settles while it is off.
     """
     stop_s: float
     band: int = None
@@ -238,6 +244,7 @@ class Case:
     temperature: list = None
     vdd: float = None
     vcc: float = None
+    vcc_ramp: list = None
     controls: dict = field(default_factory=dict)
     states: dict = field(default_factory=dict)
     scale: list = None
@@ -248,6 +255,10 @@ class Case:
     host: dict = field(default_factory=dict)
     writes: list = field(default_factory=list)
     scramble_state: int = 0
+    helper_edges: bool = True
+    restart_offset_s: float = 0.0
+    restart_states: list = field(default_factory=lambda: [(0.0, 0)])
+    phase_start: list = None
     label: str = "model"
 
 
@@ -392,7 +403,7 @@ def deck_text(params, case, stimulus_file):
     lines += [
         # supplies, temperature and leakage scale
         f"vvdd vdd 0 {case_vdd}",
-        f"vvcc vcc 0 {case_vcc}",
+        f"vvcc vcc 0 {pwl(case.vcc_ramp) if case.vcc_ramp else case_vcc}",
         f"vtemp temp 0 {pwl(temperature)}",
         f"vscale scale 0 {pwl(case.scale) if case.scale else 1}",
 
@@ -403,7 +414,8 @@ def deck_text(params, case, stimulus_file):
         f"bosc_cycles osc_cycles 0 v='(time + v(err)*1e-12)*{TARGET_HZ:g}'",
 
         # oscillator
-        "nosc tank_p tank_n err amplitude offset vctrl band track temp vdd vcc osc_on_a oscillator",
+        "nosc tank_p tank_n err amplitude offset vctrl band track temp vdd vcc osc_on_a phase_start oscillator",
+        f"vphase_start phase_start 0 {pwl(case.phase_start or [(0.0, 0.0)])}",
         "rerr err 0 1e15",
         "ramplitude amplitude 0 1e15",
         "roffset offset 0 1e9",
@@ -418,6 +430,8 @@ def deck_text(params, case, stimulus_file):
         f"btrack 0 track i='(v(track_code) - v(track))*1e-9*({2 * math.pi * VTRACK_CORNER_HZ:.6g} + v(preset_on_a)*1e9)'",
         "ctrack track 0 1e-9",
     ]
+
+    lines += ["vlow low_level 0 -1", "alow_bridge [low_level] [low] level_bridge"]
 
     # Johnson counter: phase k falls at the oscillator crossing k after run rises
     johnson = JOHNSON_STATES[states.get("counter", 0)]
@@ -488,24 +502,36 @@ def deck_text(params, case, stimulus_file):
     ]
     divider("ref4", "ref_square", None, states.get("ref4", 0), "ref4", lines)
     divider("ref16", "ref4", None, states.get("ref16", 0), "ref16", lines)
-    restart = restart_delay(params)
+    delays = restart_delays(params, case.restart_offset_s)
+    late_cycles = delays[0][1]
     if case.synced:
         lines.append(flop_model("flop_restart", 0))
         lines.append("arestart run_req ref4 NULL NULL run_synced run_synced_n flop_restart")
-        lines.append(f".model restart_delay d_buffer(rise_delay={restart:.6g} fall_delay={GATE_S} input_load=1e-15)")
-        lines.append("arestart_delay run_synced run restart_delay")
+        # one release delay for each measured restart error, picked by restart0..3
+        for index, (delay, _) in enumerate(delays):
+            lines += [
+                f".model restart_delay{index} d_buffer(rise_delay={delay:.6g} fall_delay={GATE_S} input_load=1e-15)",
+                f"arestart_delay{index} run_synced run_late{index} restart_delay{index}",
+                f"arestart_pick{index} [run_late{index} restart{index}] run_picked{index} gate_and",
+            ]
+        lines.append("arun [run_picked0 run_picked1 run_picked2 run_picked3] run gate_or")
     else:
         lines.append("arun run_req run gate_buffer")
-    lines.append("aosc32_clock fall0 osc32_clock gate_buffer")
+    if case.helper_edges:
+        lines.append("aosc32_clock fall0 osc32_clock gate_buffer")
+        lines.append("aref4_pfd ref4 ref4_pfd gate_buffer")
+    else:
+        lines.append("aosc32_clock low osc32_clock gate_buffer")
+        lines.append("aref4_pfd low ref4_pfd gate_buffer")
     divider("osc32", "osc32_clock", "counter_reset", states.get("osc32", 0), "osc32", lines,
-            forced=case.scramble_state, reset_state=osc32_reset_state(restart))
+            forced=case.scramble_state, reset_state=osc32_reset_state(restart_delays(params)[0][0], late_cycles))
 
     # helper PFD with a dead zone and sticky flags, and its pump below R
     lines += [
         flop_model("flop_pfd", 0),
         "vhigh high_level 0 1",
         "ahigh_bridge [high_level] [high] level_bridge",
-        "apfd_up high ref4 NULL pfd_reset up up_n flop_pfd",
+        "apfd_up high ref4_pfd NULL pfd_reset up up_n flop_pfd",
         "apfd_dn high osc32 NULL pfd_reset dn dn_n flop_pfd",
         "apfd_both [up dn] both gate_and",
         "apfd_late both both_late reset_delay",
@@ -519,8 +545,6 @@ def deck_text(params, case, stimulus_file):
         "aflag_clear_n flag_clear flag_clear_n gate_inverter",
         "aup_set [up_gated flag_clear_n] up_set gate_and",
         "adn_set [dn_gated flag_clear_n] dn_set gate_and",
-        "vlow low_level 0 -1",
-        "alow_bridge [low_level] [low] level_bridge",
         "aflag_up low low up_set flag_clear flag_up flag_up_n flop_pfd",
         "aflag_dn low low dn_set flag_clear flag_dn flag_dn_n flop_pfd",
         "ahelper_bridge [up_gated dn_gated] [up_a dn_a] to_analog",
@@ -562,7 +586,8 @@ def deck_text(params, case, stimulus_file):
     # starting state: the loop in lock with the holds at their lock values
     held = held_values(start_error)
     running = controls_at(case.controls.get("osc_on", [(0.0, 0)]), 0.0)
-    ics = [f"v(amplitude)={running}", f"v(c1)={c1:.6g}", f"v(below)={vctrl:.6g}", f"v(vctrl)={vctrl:.6g}", "v(err)=0",
+    ics = [f"v(amplitude)={running}", f"v(c1)={c1:.6g}", f"v(below)={vctrl:.6g}", f"v(vctrl)={vctrl:.6g}",
+           f"v(err)={(case.phase_start or [(0.0, 0.0)])[0][1]:.6g}",
            f"v(window)={vctrl:.6g}", "v(present_level)=1", f"v(track)={case.track}"]
     for k in PHASES:
         ics += [f"v(held{k})={held[k]:.6g}", f"v(out{k})={held[k]:.6g}",
@@ -580,41 +605,62 @@ def controls_at(levels, when):
     return level
 
 
-def osc32_reset_state(restart):
+def osc32_reset_state(restart, late_cycles=0):
     """Reset state of osc/32 that puts its rising edges on ref/4's after a restart.
 
     The first fall of phase 0 after a release on ref/4's edge comes about
     restart plus half an oscillator period later, c reference cycles on, and
-    osc/32 must rise at its (5 - c)th clock, counted modulo four.
+    osc/32 must rise at its (5 - c)th clock, counted modulo four. A restart
+    moved late_cycles whole reference cycles later shifts the count with it.
     """
-    cycles = round((restart + OSCILLATOR_PERIOD / 2) / REFERENCE_PERIOD)
+    cycles = round((restart + OSCILLATOR_PERIOD / 2) / REFERENCE_PERIOD) + late_cycles
     clock = (4 - cycles) % 4 + 1
     return {1: 1, 2: 0, 3: 3, 4: 2}[clock]
 
 
-def restart_delay(params):
-    """Delay from run's release to the counter's, which puts phase 0 where the transistors restart.
+def restart_errors(params):
+    """The four restart errors measured on transistors, s."""
+    errors = [float(e) for e in params.get("restart_error_s", [])]
+    if len(errors) != 4 or not all(math.isfinite(e) and abs(e) < REFERENCE_PERIOD / 2 for e in errors):
+        raise ModelError(f"restart_error_s must give four errors within half a reference cycle, not {errors}")
+    return errors
 
-    A restart on transistors leaves phi0 restart_error_s from the crossing
-    over four tank phases, and the model adds 0 to 100 ps of its own tank
-    phase, so the delay is the mean restart error less half a period,
-    modulo a reference period.
+
+def restart_delays(params, offset_s=0.0):
+    """Delay from run's release to the counter's for each measured restart error.
+
+    The delay puts the release half an oscillator period before the crossing
+    at which phase 0 lands on transistors, one reference cycle after ref/4's
+    edge. With the tank's phase set by phase_start the counter then starts
+    exactly there, and with a running tank within one period after it.
+    offset_s moves phase 0 further. Returns (delay, whole reference cycles
+    that the offset added) for each error.
     """
-    errors = params.get("restart_error_s")
-    if not errors:
-        return GATE_S
-    mean = float(np.mean(errors)) - OSCILLATOR_PERIOD / 2
-    return max(mean % REFERENCE_PERIOD, GATE_S)
+    result = []
+    for error in restart_errors(params):
+        delay = REFERENCE_PERIOD + error - OSCILLATOR_PERIOD / 2 + offset_s
+        cycles = 0
+        while delay < GATE_S:
+            delay += REFERENCE_PERIOD
+            cycles += 1
+        result.append((delay, cycles))
+    return result
 
 
-SAVED = ("osc_cycles", "ref_cycles", "vctrl", "c1", "offset")
+def wake_phase(params, state, delay_ps=0.0):
+    """Time error, ps, at which the tank restarts so that phase 0 lands on restart error state."""
+    error = restart_errors(params)[state] * 1e12
+    return -((delay_ps + error) % (OSCILLATOR_PERIOD * 1e12))
+
+SAVED = ("osc_cycles", "ref_cycles", "vctrl", "c1", "offset", "err", "amplitude")
 
 
 def stimulus_names(case):
     """Digital nodes that the stimulus file drives."""
+    extra = ["scramble"] + [f"restart{index}" for index in range(4)]
     if case.logic:
-        return list(HOST_PINS) + ["scramble"]
-    return list(CONTROLS) + list(CODES) + ["scramble"]
+        return list(HOST_PINS) + extra
+    return list(CONTROLS) + list(CODES) + extra
 
 
 def logic_lines():
@@ -639,6 +685,8 @@ def write_stimulus(path, case):
     """The stimulus file: controls, or the logic's pins with its register writes."""
     levels = {name: list(case.controls.get(name, [(0.0, 0)])) for name in CONTROLS + CODES}
     levels["scramble"] = list(case.controls.get("scramble", [(0.0, 0)]))
+    for index in range(4):
+        levels[f"restart{index}"] = [(when, int(state == index)) for when, state in case.restart_states]
     if case.logic:
         for name in HOST_PINS:
             levels[name] = list(case.host.get(name, [(0.0, 0)]))
@@ -792,7 +840,7 @@ def sampling_instants(events, data):
     return np.interp(counts, cycles, t)
 
 
-def phase_errors(result, t_from=0.0):
+def phase_errors(result, t_from=0.0, t_to=None):
     """Reference crossing times and phase 0's error at each, s.
 
     The error is the time from the reference's rising crossing to phase 0's
@@ -802,9 +850,9 @@ def phase_errors(result, t_from=0.0):
     data = result["data"]
     t = data["time"]
     instants = sampling_instants(result["events"], data)
-    instants = instants[instants >= t_from]
+    instants = instants[(instants >= t_from) & (instants <= (t[-1] if t_to is None else t_to))]
     if instants.size < 2:
-        raise ModelError(f"{instants.size} falls of phase 0 after {t_from:.4e} s")
+        raise ModelError(f"{instants.size} falls of phase 0 from {t_from:.4e} s")
     reference = np.interp(instants, t, data["v(ref_cycles)"])
     nearest = np.round(reference)
     if np.unique(nearest).size != nearest.size:
@@ -923,3 +971,346 @@ def bandwidth_peaking(frequencies, transfer):
     logf = np.log10(frequencies[k - 1:k + 1])
     bandwidth = 10 ** (logf[0] + (-3.0103 - level[0]) * (logf[1] - logf[0]) / (level[1] - level[0]))
     return float(bandwidth), float(20 * math.log10(magnitude[peak]))
+
+
+# settling run: preset, restart, step and close, as the transistor loop does
+T_PUMP_ON_S = 0.5e-9
+T_SETTLE_STEP_S = 15e-9
+T_CLOSE_S = 16e-9
+
+
+def settling_track(params, band):
+    """Tracking code nearest to putting the model oscillator on 10 GHz at mid-range on band."""
+    gain = params["track_hz_per_code"]
+    if abs(gain) < 1e3:
+        raise ModelError(f"tracking gain of {gain} Hz a code")
+    error = frequency(params, band, VCTRL_MID) - TARGET_HZ
+    return int(min(max(TRACK_MID - round(error / gain), 0), TRACK_CODES - 1))
+
+
+def settling_run(params, folder, step_s, stop_s=400e-9):
+    """Phase error per reference cycle from the moment the loop closes, s.
+
+    The run follows the transistor loop: the band nearest 10 GHz, the
+    tracking code that puts the model oscillator nearest 10 GHz at
+    mid-range, vpreset at mid-range until T_CLOSE_S, the pump on from
+    T_PUMP_ON_S, and at T_SETTLE_STEP_S a reference step that puts phase 0
+    step_s from its crossing, late when the loop's vctrl lies at or below
+    mid-range and early above it. There is no logic and the helper is off.
+    Returns the reference crossing times measured from the close and their
+    errors, from the close to stop_s after it.
+    """
+    band = nearest_band(params)
+    track = settling_track(params, band)
+    vctrl = lock_vctrl(params, band, track)
+    signed = abs(step_s) if vctrl <= VCTRL_MID else -abs(step_s)
+    on = [(0.0, 1)]
+    controls = {"osc_on": on, "clock_on": on, "loop_on": [(0.0, 0), (T_PUMP_ON_S, 1)],
+                "preset_on": [(0.0, 1), (T_CLOSE_S, 0)], "run_req": [(0.0, 0), (T_RUN_S, 1)]}
+    case = Case(stop_s=T_CLOSE_S + stop_s, band=band, track=track, vctrl_start=VCTRL_MID,
+                synced=False, controls=controls, start_error_s=0.0,
+                ref_delay=step_delay(signed, T_SETTLE_STEP_S), label="settling")
+    wall = time.time()
+    result = run_case(params, case, folder)
+    times, errors = phase_errors(result, t_from=T_CLOSE_S)
+    print(f"settling run at band {band}, tracking code {track}, 10 GHz at {vctrl:.3f} V, "
+          f"step {signed * 1e12:+.1f} ps: {len(errors)} cycles, drift {drift(errors) * 1e12:.3f} ps "
+          f"over the last 20, start error {start_error(errors) * 1e12:.2f} ps, "
+          f"{result['cpu_s']:.1f} s of CPU, {time.time() - wall:.1f} s of wall time", flush=True)
+    return times - T_CLOSE_S, errors
+
+
+# runs with the logic
+RESET_RELEASE_S = 50e-9
+COLD_START_S = 17e-6
+LOCK_CFG = 0x45
+LOCK_CFG_AT_S = 200e-9
+
+
+def divider_states(state):
+    """Starting states of every divider, the counter at its state 2s + 1 of eight."""
+    if state not in range(4):
+        raise ModelError(f"divider state {state} outside 0 to 3")
+    return {"counter": 2 * state + 1, "ref4": state, "ref16": state, "osc32": state}
+
+
+def logic_case(params, stop_s, state=0, label="logic", **fields):
+    """A run with the logic from reset, C1 empty and every divider from state.
+
+    LOCK_CFG is written for lock after 32 clear cycles instead of 256, and
+    loss of lock after 16 flagged cycles as at reset, so that runs reach lock
+    2.9 us sooner.
+    """
+    host = fields.pop("host", {})
+    host.setdefault("rst_n", [(0.0, 0), (RESET_RELEASE_S, 1)])
+    fields.setdefault("writes", [(LOCK_CFG_AT_S, ctrl_vectors.ADDRESSES["LOCK_CFG"], LOCK_CFG)])
+    fields.setdefault("restart_states", [(0.0, state)])
+    return Case(stop_s=stop_s, logic=True, host=host, states=divider_states(state),
+                vctrl_start=0.0, c1_start=0.0, start_error_s=0.0, label=label, **fields)
+
+
+def first_rise(table, name, after=0.0):
+    """Time of the first rise of a digital node after a time, or None."""
+    times, levels = table["time"], table[name]
+    rises = times[1:][(levels[1:] == 1) & (levels[:-1] != 1)]
+    rises = rises[rises > after]
+    return float(rises[0]) if rises.size else None
+
+
+def lock_summary(result, t_from, label, t_to=None):
+    """Lock and phase figures of a logic run from t_from to t_to or its end."""
+    table = result["logic"]
+    end = float(result["data"]["time"][-1]) if t_to is None else t_to
+    _, errors = phase_errors(result, t_from, end)
+    locked_at = first_rise(table, "lock")
+    falls = table["time"][1:][(table["lock"][1:] == 0) & (table["lock"][:-1] == 1)]
+    falls = falls[falls <= end]
+    locked = level_at(table, "lock", end) == 1 and (locked_at is None or not np.any(falls > locked_at))
+    point = lock_point(errors)
+    summary = {
+        "locked": bool(locked),
+        "lock_time_s": locked_at,
+        "band": code_at(table, "band", 5, end),
+        "track": code_at(table, "track", 7, end),
+        "closed_s": first_rise(table, "loop_on"),
+        "lock_point_s": point,
+        "worst_error_s": float(np.max(np.abs(errors - point))),
+        "drift_s": drift(errors),
+        "vctrl_v": float(result["data"]["v(vctrl)"][-1]),
+        "cpu_s": result["cpu_s"],
+    }
+    when = "never" if locked_at is None else f"at {locked_at * 1e6:.2f} us"
+    print(f"{label}: {'locked' if locked else 'not locked'} ({when}), band {summary['band']}, "
+          f"tracking code {summary['track']}, vctrl {summary['vctrl_v']:.3f} V, "
+          f"worst error {summary['worst_error_s'] * 1e12:.2f} ps from the lock point "
+          f"{point * 1e12:.2f} ps after {t_from * 1e6:.2f} us, {result['cpu_s']:.1f} s of CPU", flush=True)
+    return summary
+
+
+def cold_start(params, folder, divider_state=0, stop_s=COLD_START_S):
+    """Calibration and lock from reset, every divider from divider_state.
+
+    The logic calibrates the band and tracking code, closes the loop and
+    counts to lock. Returns whether the loop locked and stayed locked, when,
+    its codes, and its worst distance from the final lock point once the
+    logic reported lock.
+    """
+    case = logic_case(params, stop_s, divider_state, label=f"cold_start{divider_state}")
+    result = run_case(params, case, folder)
+    locked_at = first_rise(result["logic"], "lock")
+    t_from = locked_at if locked_at is not None else stop_s - 2e-6
+    return lock_summary(result, t_from, f"cold start from divider state {divider_state}")
+
+
+# drift: calibrate at one extreme, ramp to the other after the loop closes
+DRIFT_RAMP_S = 1e-6
+DRIFT_HOLD_S = 1e-6
+DRIFT_START_S = 16e-6
+DRIFT_FAST_FORWARD_S = (15.3e-6, 15.9e-6)
+
+
+def drift_case(params, folder, calibrate, run):
+    """Calibrate at one (temperature, vcc) and run at another.
+
+    The logic calibrates at calibrate, and once the loop has closed and run
+    0.5 us, temperature and vcc ramp to run over DRIFT_RAMP_S and stay there
+    DRIFT_HOLD_S. Before the ramp the ac paths' settling is fast-forwarded,
+    as for the wake. The ramp is far faster than a die warms but far slower than
+    the loop, so the loop sees it as a static frequency change carried by
+    vctrl. Returns the lock summary from the start of the ramp.
+    """
+    (temp_a, vcc_a), (temp_b, vcc_b) = calibrate, run
+    vdd, vcc = supplies(params)
+    # the ramp starts after the calibration's usual length, checked below
+    start = DRIFT_START_S
+    stop = start + DRIFT_RAMP_S + DRIFT_HOLD_S
+    temperature = [(0.0, temp_a), (start, temp_a), (start + DRIFT_RAMP_S, temp_b)]
+    scale = [(0.0, 1.0)]
+    scale_window(scale, *DRIFT_FAST_FORWARD_S, FAST_FORWARD)
+    case = logic_case(params, stop, 0, label="drift", temperature=temperature, vcc=vcc_a, scale=scale,
+                      vcc_ramp=[(0.0, vcc_a), (start, vcc_a), (start + DRIFT_RAMP_S, vcc_b)])
+    result = run_case(params, case, folder)
+    closed = first_rise(result["logic"], "loop_on")
+    if closed is None or closed > DRIFT_FAST_FORWARD_S[0]:
+        raise ModelError(f"the loop closed at {closed} s, after the fast-forward at {DRIFT_FAST_FORWARD_S[0]} s")
+    return lock_summary(result, start, f"drift from {temp_a:g} C, {vcc_a:g} V to {temp_b:g} C, {vcc_b:g} V")
+
+
+# wake: standbys after lock, each followed by a wake and its measurement
+WAKE_FIRST_S = 16.8e-6
+WAKE_FROM_S = 300e-9
+WAKE_WINDOW_S = 150e-9
+LONG_STANDBY_S = 2.05e-6
+SCALE_MARGIN_S = 100e-9
+STANDBYS = (1e-6, 20e-6, 10e-3)
+
+# The ac paths settle over microseconds, so before each standby their bias is
+# sped up FAST_FORWARD times for FAST_FORWARD_S, and the lock point that the
+# wake is judged against is the settled one.
+FAST_FORWARD = 80.0
+FAST_FORWARD_S = 0.25e-6
+FIRST_FAST_FORWARD_S = (15.6e-6, 16.6e-6)
+SETTLE_GAP_S = 50e-9
+
+
+def simulated_standby(standby_s):
+    """Simulated length of a standby: itself up to 2 us, else LONG_STANDBY_S.
+
+    The logic counts 156 loop-clock cycles (2.0 us) as long, so a standby
+    shortened to LONG_STANDBY_S is still long to it.
+    """
+    return standby_s if standby_s <= 2e-6 else LONG_STANDBY_S
+
+
+def scale_window(scale, start, stop, level):
+    scale += [(start, 1.0), (start + 1e-9, level), (stop - 1e-9, level), (stop, 1.0)]
+
+
+def wake_schedule(states, standbys, start=WAKE_FIRST_S):
+    """Standby pin, leakage scale, scramble and restart state of a run of wakes, and each wake's time.
+
+    While the logic is in standby, the leakage scale is raised so that C1,
+    the hold nodes and the ac paths' bias move exactly as over the whole
+    standby: its integral over the simulated standby equals the real one.
+    Between wakes it fast-forwards the ac paths' settling. The scramble
+    pulse in the middle of a standby puts the counter and osc/32 into the
+    case's state, and the tank restarts so that phase 0 lands on the case's
+    restart error.
+    """
+    standby = [(0.0, 0)]
+    scale = [(0.0, 1.0)]
+    scale_window(scale, *FIRST_FAST_FORWARD_S, FAST_FORWARD)
+    scramble = [(0.0, 0)]
+    chosen = [(0.0, 0)]
+    wakes = []
+    when = start
+    for state in states:
+        for real in standbys:
+            length = simulated_standby(real)
+            standby += [(when, 1), (when + length, 0)]
+            chosen.append((when, state))
+            if real > length:
+                level = 1 + (real - length) / (length - 2 * SCALE_MARGIN_S)
+                scale_window(scale, when + SCALE_MARGIN_S, when + length - SCALE_MARGIN_S, level)
+            scramble += [(when + length / 2, 1), (when + length / 2 + 5e-9, 0)]
+            wakes.append((state, real, when + length))
+            settled = when + length + WAKE_FROM_S + WAKE_WINDOW_S
+            scale_window(scale, settled, settled + FAST_FORWARD_S, FAST_FORWARD)
+            when = settled + FAST_FORWARD_S + SETTLE_GAP_S
+    return standby, scale, scramble, chosen, wakes, when
+
+
+def wake_cases(params, folder, states=(0, 1, 2, 3), standbys=STANDBYS):
+    """Worst phase error from 300 ns after wake, for each divider state and standby.
+
+    One run calibrates and locks from reset, then enters and leaves standby
+    once for each pair, in order, with the logic sequencing freeze, the
+    pumps, run and the oscillator. C1 leaks at c1_leak_v_per_s and the hold
+    nodes at hold_leak_v_per_s through each standby, at the corner's
+    temperature. Standbys over 2 us are simulated as LONG_STANDBY_S with the
+    leakage and the ac paths' bias sped up so that they move exactly as over
+    the whole standby, and the logic still counts them as long. Before each
+    standby the ac paths' microsecond settling is fast-forwarded, so each
+    wake starts from a settled lock. State s sets
+    the dividers' state in standby and the tank's phase at wake, so that
+    phase 0 restarts at the s-th restart error measured on transistors. The
+    error is measured against the lock point of the 20 cycles before the
+    standby.
+    Returns {(state, standby_s): worst error, s}, the cold start's lock
+    summary up to the first standby, and the run's CPU seconds.
+    """
+    pin, scale, scramble, chosen, wakes, stop = wake_schedule(states, standbys)
+    phase = [(0.0, 0.0)] + [(when, wake_phase(params, state)) for when, state in chosen[1:]]
+    case = logic_case(params, stop, 0, label="wake", host={"standby": pin}, scale=scale,
+                      controls={"scramble": scramble}, restart_states=chosen, phase_start=phase)
+    result = run_case(params, case, folder)
+    table = result["logic"]
+    if level_at(table, "lock", WAKE_FIRST_S) != 1:
+        raise ModelError(f"the loop had not locked when the first standby began at {WAKE_FIRST_S * 1e6:.1f} us")
+    cold = lock_summary(result, first_rise(table, "lock"), "cold start from divider state 0", WAKE_FIRST_S)
+    worst = {}
+    for state, real, woke in wakes:
+        entered = woke - simulated_standby(real)
+        _, before = phase_errors(result, entered - 20.5 * REFERENCE_PERIOD, entered)
+        _, errors = phase_errors(result, woke + WAKE_FROM_S, woke + WAKE_FROM_S + WAKE_WINDOW_S)
+        if errors.size < 20:
+            raise ModelError(f"only {errors.size} cycles measured after the wake at {woke * 1e6:.2f} us")
+        worst[(state, real)] = float(np.max(np.abs(errors - lock_point(before, 20))))
+        shortened = "" if simulated_standby(real) == real else (
+            f" (simulated as {simulated_standby(real) * 1e6:.2f} us with the leakage scaled to {real:g} s)")
+        print(f"wake from a {real:g} s standby{shortened}, divider state {state}: "
+              f"worst error {worst[(state, real)] * 1e12:.2f} ps from {WAKE_FROM_S * 1e9:.0f} ns "
+              f"to {(WAKE_FROM_S + WAKE_WINDOW_S) * 1e9:.0f} ns after wake", flush=True)
+    print(f"wake run: {result['cpu_s']:.1f} s of CPU", flush=True)
+    return worst, cold, result["cpu_s"]
+
+
+def wake(params, folder, divider_state, standby_s):
+    """Worst phase error from 300 ns after one wake, s; see wake_cases, which runs every pair at once."""
+    worst, _, _ = wake_cases(params, folder, (divider_state,), (standby_s,))
+    return worst[(divider_state, standby_s)]
+
+
+STEP_S = 20e-12
+STEP_STOP_S = 600e-9
+DRIFT_EXTREMES = ((-40.0, 2.375), (105.0, 2.625))
+
+
+def child_cpu():
+    """CPU seconds used so far by finished child processes."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def all_cases(params, folder, comparison_step_s):
+    """Every model case at one corner, in its own folders under folder, one run at a time.
+
+    Returns the figures and each case's CPU seconds, ngspice's own included.
+    """
+    folder = Path(folder)
+    figures, cpu = {}, {}
+
+    def timed(name, function, *arguments):
+        started = child_cpu() + time.process_time()
+        value = function(*arguments)
+        cpu[name] = child_cpu() + time.process_time() - started
+        print(f"{name} took {cpu[name]:.1f} s of CPU", flush=True)
+        return value
+
+    times, errors = timed("step", step_response, params, folder / "step", STEP_S, STEP_STOP_S)
+    figures["bandwidth_hz"], figures["peaking_db"] = bandwidth_peaking(*closed_loop(times, errors, STEP_S))
+    print(f"bandwidth {figures['bandwidth_hz'] / 1e6:.2f} MHz, peaking {figures['peaking_db']:.2f} dB "
+          f"({STEP_S * 1e12:.0f} ps step, model)", flush=True)
+
+    times, errors = timed("settling", settling_run, params, folder / "settling", comparison_step_s)
+    figures["settling"] = (times, errors)
+    figures["lock_drift_s"] = drift(errors)
+    figures["lock_start_error_s"] = start_error(errors)
+
+    worst, cold, _ = timed("wake", wake_cases, params, folder / "wake")
+    figures["wake_s"] = worst
+    figures["wake_worst_s"] = max(worst.values())
+    figures["cold_start"] = cold
+
+    for name, (calibrate, run) in (("cold_to_hot", DRIFT_EXTREMES), ("hot_to_cold", DRIFT_EXTREMES[::-1])):
+        figures[f"drift_{name}"] = timed(f"drift_{name}", drift_case, params, folder / name, calibrate, run)
+    print(f"all cases took {sum(cpu.values()) / 60:.2f} min of CPU", flush=True)
+    return figures, cpu
+
+
+def main(arguments):
+    """Run every case on a parameter file: python -m girdclk.model PARAMS.json FOLDER [STEP_PS]."""
+    import json
+    if len(arguments) not in (2, 3):
+        print(main.__doc__, file=sys.stderr)
+        return 2
+    params = json.loads(Path(arguments[0]).read_text())
+    step = float(arguments[2]) * 1e-12 if len(arguments) == 3 else 95e-12
+    figures, cpu = all_cases(params, arguments[1], step)
+    print(f"wake worst {figures['wake_worst_s'] * 1e12:.2f} ps, settling drift "
+          f"{figures['lock_drift_s'] * 1e12:.3f} ps, start error {figures['lock_start_error_s'] * 1e12:.2f} ps")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

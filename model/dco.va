@@ -3,9 +3,9 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module girdclk_dco(out_p, out_n, err, amplitude, offset, vctrl, band, track, temp, vdd, vcc, osc_on);
-inout out_p, out_n, err, amplitude, offset, vctrl, band, track, temp, vdd, vcc, osc_on;
-electrical out_p, out_n, err, amplitude, offset, vctrl, band, track, temp, vdd, vcc, osc_on;
+module girdclk_dco(out_p, out_n, err, amplitude, offset, vctrl, band, track, temp, vdd, vcc, osc_on, phase_start);
+inout out_p, out_n, err, amplitude, offset, vctrl, band, track, temp, vdd, vcc, osc_on, phase_start;
+electrical out_p, out_n, err, amplitude, offset, vctrl, band, track, temp, vdd, vcc, osc_on, phase_start;
 
 parameter real fnominal = 10e9;
 parameter real amplitude_v = 0.4;
@@ -75,6 +75,7 @@ parameter real vcc_fit = 2.5;
 parameter real vdd_fit = 1.2;
 parameter real startup_s = 10e-9 from (0:inf);
 parameter real on_threshold = 0.6;
+parameter real phase_settle_s = 10e-9 from (0:inf);
 
 real code, fband, segment, fraction, low, high, fcurve, scale, frequency, running, on, phase;
 
@@ -147,12 +148,15 @@ analog begin
         + push_vdd_hz_per_v * (V(vdd) - vdd_fit);
     V(offset) <+ (frequency - fnominal) * 1e-6;
 
-    // time error in ps against fnominal; the operating point leaves it alone
-    running = ($abstime > 1e-15) ? 1.0 : 0.0;
-    I(err) <+ ddt(V(err)) + 1e-15 * V(err) - running * 1e12 * (frequency / fnominal - 1);
-
     // amplitude follows osc_on as a first-order ramp, 95% at startup_s
     on = 0.5 * (1 + tanh((V(osc_on) - on_threshold) / 0.02));
+
+    // Time error in ps against fnominal; the operating point leaves it alone.
+    // While the core is off, the error settles to phase_start, which sets the
+    // tank's phase when it starts again.
+    running = ($abstime > 1e-15) ? 1.0 : 0.0;
+    I(err) <+ ddt(V(err)) + 1e-15 * V(err) - running * on * 1e12 * (frequency / fnominal - 1)
+        + (1 - on) * V(err, phase_start) / phase_settle_s;
     I(amplitude) <+ ddt(V(amplitude)) * startup_s / 3 + V(amplitude) - on;
 
     phase = 2 * `M_PI * fnominal * ($abstime + V(err) * 1e-12);

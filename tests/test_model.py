@@ -189,3 +189,137 @@ def test_step_response_on_the_deck(built, tmp_path):
     assert abs(errors[-1] - static) < 1e-12
     late = times > 100e-9
     assert np.ptp(errors[late]) < 0.5e-12
+
+
+def synthetic_run(late_s, cycles=40, lag_s=17e-12, extra=None):
+    """Waveforms and phase 0's events of an oscillator late_s behind the reference."""
+    t = np.arange(0, cycles * PERIOD, 100e-12)
+    data = {"time": t, "v(osc_cycles)": (t - late_s) * 1e10, "v(ref_cycles)": t * 1.25e9}
+    falls = np.arange(1, cycles - 1) * PERIOD + late_s + lag_s + model.PHI0_EVENT_DELAY_S
+    if extra is not None:
+        falls = np.sort(np.append(falls, extra))
+    rises = falls + 400e-12
+    times = np.concatenate(([0.0], np.ravel(np.column_stack((falls, rises)))))
+    levels = np.array(["1"] + ["0", "1"] * falls.size)
+    return {"data": data, "events": (times, levels)}
+
+
+@pytest.mark.parametrize("late_ps", [37.0, -55.0, 0.0])
+def test_phase_errors_put_each_fall_back_on_its_crossing(late_ps):
+    print(f"phase 0 {late_ps} ps late, events 17 ps after the crossing")
+    _, errors = model.phase_errors(synthetic_run(late_ps * 1e-12))
+    assert np.all(np.abs(errors * 1e12 - late_ps) < 1e-3)
+
+
+def test_phase_errors_refuse_two_falls_in_a_cycle():
+    with pytest.raises(MeasureError):
+        model.phase_errors(synthetic_run(10e-12, extra=[20 * PERIOD + 300e-12]))
+
+
+def test_event_listing_garbled_or_missing_fails(tmp_path):
+    path = tmp_path / "events.txt"
+    path.write_text("no events here\n1.0e-9 xx\n")
+    with pytest.raises(MeasureError):
+        model.read_events(path)
+    with pytest.raises(MeasureError):
+        model.read_events(tmp_path / "absent.txt")
+    with pytest.raises(MeasureError):
+        model.read_event_table(path, ("lock", "run"))
+
+
+def test_event_table_levels_and_codes(tmp_path):
+    path = tmp_path / "logic.txt"
+    path.write_text("Time lock band0 band1\n\n0.0 0s 1s 0s\n2.0e-9 1s 1s 1s\n")
+    table = model.read_event_table(path, ("lock", "band0", "band1"))
+    assert model.level_at(table, "lock", 1e-9) == 0
+    assert model.level_at(table, "lock", 3e-9) == 1
+    assert model.code_at(table, "band", 2, 1e-9) == 1
+    assert model.code_at(table, "band", 2, 3e-9) == 3
+    assert model.first_rise(table, "lock") == pytest.approx(2e-9)
+
+
+def test_long_standby_keeps_its_leakage_and_stays_long():
+    pin, scale, _, chosen, wakes, _ = model.wake_schedule((0, 2), (1e-6, 20e-6, 10e-3))
+    assert [state for _, state in chosen[1:]] == [0, 0, 0, 2, 2, 2]
+    times = np.array([when for when, _ in scale])
+    levels = np.array([level for _, level in scale])
+    for state, real, woke in wakes:
+        length = model.simulated_standby(real)
+        # the logic counts 156 loop-clock cycles as long
+        assert (length >= 156 / 78.125e6) == (real >= 2e-6)
+        grid = np.linspace(woke - length, woke, 200001)
+        leaked = np.trapezoid(np.interp(grid, times, levels), grid)
+        print(f"standby of {real:g} s simulated as {length * 1e6:.2f} us leaks as {leaked:.4g} s")
+        assert leaked == pytest.approx(real, rel=2e-3)
+    assert len(wakes) == 6 and len(pin) == 13
+
+
+def test_restart_lands_where_the_transistors_do():
+    params = typical()
+    delays = model.restart_delays(params)
+    for (delay, cycles), error in zip(delays, params["restart_error_s"]):
+        # release half a period before the crossing one reference cycle on
+        assert delay + 50e-12 - PERIOD == pytest.approx(error, abs=1e-15)
+        assert cycles == 0
+        assert model.osc32_reset_state(delay) == model.osc32_reset_state(delays[0][0])
+    late = model.restart_delays(params, 300e-12)
+    assert late[1][0] - delays[1][0] == pytest.approx(300e-12)
+    early = model.restart_delays(params, -900e-12)
+    assert all(cycles == 1 and delay > 0 for delay, cycles in early)
+
+
+def test_wake_phase_puts_a_crossing_on_the_restart_error():
+    params = typical()
+    for state, error in enumerate(params["restart_error_s"]):
+        start = model.wake_phase(params, state) * 1e-12
+        # crossings at whole periods less the time error
+        assert (-start - error) / 100e-12 == pytest.approx(round((-start - error) / 100e-12), abs=1e-9)
+
+
+@pytest.mark.parametrize("errors", [[1e-12] * 3, [1e-12, 2e-12, float("nan"), 0.0], [500e-12] * 4])
+def test_garbled_restart_errors_fail(errors):
+    params = typical()
+    params["restart_error_s"] = errors
+    with pytest.raises(MeasureError):
+        model.restart_delays(params)
+
+
+def test_osc32_rises_with_ref4_after_a_restart():
+    # the output rises at the (5 - c)th clock after a release c cycles before the first fall
+    rises_at = {1: 1, 0: 2, 3: 3, 2: 4}
+    for restart, cycles in ((1e-12, 0), (700e-12, 1), (1.5e-9, 2), (2.3e-9, 3)):
+        state = model.osc32_reset_state(restart)
+        assert (rises_at[state] - 1 + cycles) % 4 == 0
+
+
+def test_register_write_strobes_one_clock_edge(tmp_path):
+    case = model.Case(stop_s=1e-6, logic=True, writes=[(333e-9, 4, 0x45)])
+    path = tmp_path / "stimulus.txt"
+    model.write_stimulus(path, case)
+    names = model.stimulus_names(case)
+    rows = [line.split() for line in path.read_text().splitlines()]
+    times = np.array([float(row[0]) for row in rows])
+    enable = np.array([row[1 + names.index("reg_en")] == "1s" for row in rows])
+    start, end = times[np.nonzero(enable)[0][0]], times[np.nonzero(~enable & (times > 333e-9))[0][0]]
+    half = model.REG_CLOCK_PERIOD_S / 2
+    edges = half + np.arange(100) * model.REG_CLOCK_PERIOD_S
+    assert np.count_nonzero((edges > start) & (edges < end)) == 1
+    row = rows[np.nonzero(enable)[0][0]]
+    data = sum((row[1 + names.index(f"reg_wdata{i}")] == "1s") << i for i in range(8))
+    address = sum((row[1 + names.index(f"reg_addr{i}")] == "1s") << i for i in range(3))
+    assert (address, data) == (4, 0x45)
+
+
+@pytest.mark.parametrize("state", [0, 3])
+def test_restart_from_a_stopped_tank_lands_on_the_measured_error(built, tmp_path, state):
+    print(f"restart after the tank starts, restart error {state}")
+    params = typical()
+    on = [(0.0, 1)]
+    controls = {"osc_on": [(0.0, 0), (1e-9, 1)], "clock_on": on,
+                "run_req": [(0.0, 0), (4e-9, 1)]}
+    case = model.Case(stop_s=30e-9, controls=controls, start_error_s=0.0, label="restart",
+                      restart_states=[(0.0, state)], phase_start=[(0.0, model.wake_phase(params, state))])
+    result = model.run_case(params, case, tmp_path)
+    _, errors = model.phase_errors(result, 10e-9)
+    print(f"phase 0 lands {errors[0] * 1e12:.2f} ps from its crossing")
+    assert errors[0] == pytest.approx(params["restart_error_s"][state], abs=0.5e-12)

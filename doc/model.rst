@@ -1,0 +1,150 @@
+Behavioural loop model
+======================
+
+The model is one ngspice deck of the whole loop that ``girdclk/model.py``
+writes from a dict of fitted parameters and runs with trap, one thread and
+40 ps at most a step. Its parts are:
+
+=====================  =====================================================================
+Part                   Model
+=====================  =====================================================================
+oscillator             ``model/dco.va``: time error against 10 GHz in ps, band table, varactor
+                       curve, tracking gain, drift, dc pushing and a first-order start-up
+loop filter            ``model/loop_filter.va``: R, C1 behind its switch, C2, the preset
+                       switch, C1's leakage while isolated and the pump's compliance
+counter and dividers   XSPICE ``d_dff``: Johnson counter on the oscillator's sine through an
+                       ``adc_bridge``, ref/4, ref/16 and osc/32 as two-bit counters
+restart and helper     ``restart_sync`` on ref/4, tri-state PFD with a 100 ps dead zone,
+                       cleared by run, flags as latches, a 30 uA helper pump below R
+samplers and pump      behavioural sources: six held paths with the hold delay, settling,
+                       ac coupling and ``ac_zero``, the pivot's own dc gain, saturation, offset
+logic                  ``girdclk_ctrl`` through ``d_cosim``, built by ``make cosim``
+=====================  =====================================================================
+
+Build the Verilog-A and the logic's library with::
+
+    make model
+
+which leaves ``build/model/dco.osdi``, ``build/model/loop_filter.osdi`` and
+``build/model/girdclk_ctrl_cosim.so``. The decks load the first two with
+``pre_osdi``.
+
+Phase
+-----
+
+The clock bridge fires at the first time point after each oscillator
+crossing, up to one step late, and a regular step grid would then quantise
+the phase. The samplers therefore never read the reference at a digital edge.
+A staircase source holds the reference's value at the oscillator's latest
+crossing, worked out from the oscillator's own cycle count, and each path
+copies it during a 40 ps pulse that the counter's phase starts. The staircase
+lags by whole oscillator periods, so the copy can come one hold delay after
+its crossing. The phase error is read the same way: each fall of phase 0 is
+an event whose time is moved back onto the crossing that caused it, and the
+error is its distance from the nearest rising crossing of the reference,
+positive when the oscillator is late. A reference cycle with two falls fails.
+
+Parameters
+----------
+
+The deck takes the keys of the fits' contract (``girdclk/oscillator_fit.py``
+and ``girdclk/detector_fit.py``) and refuses a dict that lacks one, has a
+garbled value, or whose paths sum to positive feedback. ``vdd_v`` and
+``vcc_v`` may give the corner's supplies; otherwise they come from the
+signoff corner. These figures are the plan's and are not fitted:
+
+=====================================  ========
+Figure                                 Value
+=====================================  ========
+helper dead zone                       100 ps
+helper pump                            30 uA
+reference-lost time                    235 ns
+vctrl window                           0.625 V ± 45 mV
+vpreset levels                         0.625 and 0.535 V
+vtrack filter corner                   10 kHz, bypassed while presetting
+preset switch                          1 kOhm
+=====================================  ========
+
+``tests/cases/model_typical.json`` holds plausible typical values for the
+tests. No bench reads it.
+
+Cases
+-----
+
+Each case runs in a folder of its own and prints its figures and its CPU
+time.
+
+=====================================  ==========================================================
+Function                               Run
+=====================================  ==========================================================
+``step_response(params, folder,        The loop starts in lock at its static phase, with no logic,
+step_s, stop_s)``                      and the reference steps so that phase 0 falls step_s later.
+``closed_loop(times, errors, step_s)`` Closed-loop phase transfer: the transform of the output's
+                                       step response, which must have settled within 5%.
+``bandwidth_peaking(f, h)``            -3 dB point of \|h\| and its largest value in dB.
+``settling_run(params, folder,         The transistor loop's sequence: preset at mid-range, pump on,
+step_s)``                              a step of step_s at 15 ns, close at 16 ns, 400 ns closed.
+``cold_start(params, folder,           Reset, calibration and lock with the logic, every divider
+divider_state)``                       starting from one of its states.
+``wake_cases(params, folder)``         One cold start, then a standby and wake for each divider
+                                       state and each standby of 1 us, 20 us and 10 ms.
+``drift_case(params, folder,           Calibration at one temperature and vcc, then a 1 us ramp to
+calibrate, run)``                      another, held 1 us.
+``all_cases(params, folder, step_s)``  All of the above at one corner.
+=====================================  ==========================================================
+
+You can run the whole set by hand with::
+
+    build/venv/bin/python -m girdclk.model PARAMS.json FOLDER 95
+
+Standby and wake
+----------------
+
+The logic enters standby in its own order (freeze, pumps off, run low,
+oscillator off). While the oscillator is off its phase settles to the case's
+start value, so that phase 0 restarts at one of the four restart errors
+measured on transistors. Divider state s picks that error and is also forced
+into the counter and osc/32 in the middle of the standby, where run's reset
+should overrule it.
+
+A standby longer than 2 us is simulated as 2.05 us. Over its middle the
+leakage of C1 and of the hold nodes and the ac paths' bias are sped up so
+that their integral equals the whole standby, so C1 and the hold nodes move
+exactly as over 20 us or 10 ms. The logic counts 156 loop-clock cycles
+(2.0 us) as long, so it still re-zeroes the ac paths. The wake error is
+measured from 300 to 450 ns after the standby pin falls, against the lock
+point of the 20 cycles before the standby.
+
+Knobs
+-----
+
+The fields of ``model.Case`` set up other runs, such as those of the logic's
+bench:
+
+==========================  ==============================================================
+Field                       Effect
+==========================  ==============================================================
+``ref_stop_s``              the reference stops, and ref_detect reports it 235 ns later
+``helper_edges``            False stops both clocks of the helper PFD
+``ref_offset_hz``           static reference frequency offset, for a target above code 31
+``ref_step``                (time, Hz): a reference frequency step
+``ref_delay``               [(time, ps), ...]: reference phase
+``temperature``             [(time, C), ...]: temperature ramp
+``vcc_ramp``, ``vdd``       supply ramp or level
+``restart_offset_s``        phase 0 lands this much later after every restart
+``restart_states``          [(time, s), ...]: which measured restart error the release follows
+``writes``                  [(time, address, data), ...]: register writes on reg_clk
+``host``                    levels of rst_n, standby and host_case0..2
+``states``                  starting state of each divider
+==========================  ==============================================================
+
+Limits of the model
+-------------------
+
+Supply ripple, noise and the samplers' own skews are left out: the budget
+takes ripple pushing and noise from the benches' sensitivities. The samplers'
+holds are not updated while the pump is off, which the pump cannot see, so a
+calibration costs about half as much. The tank's phase at wake is set, not
+random, and the four restart errors stand in for its spread. Stimulus events
+earlier than the first time step are lost, so every control changes after
+0.5 ns or at 0.
