@@ -1,5 +1,6 @@
 """Oscillator range, gain, pushing, tracking, drift and start-up"""
 
+import contextvars
 import re
 import resource
 import sys
@@ -281,10 +282,12 @@ def run_points(points, name, devices=None, oxide=()):
         print(f"{deck_name}: band {group[0].band}, {len(group)} points done", flush=True)
         return found
 
+    # Carry the caller's run folder into each worker thread, which starts with none.
     results = {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        for found in pool.map(simulate, range(len(groups))):
-            results.update(found)
+        futures = [pool.submit(contextvars.copy_context().run, simulate, index) for index in range(len(groups))]
+        for future in futures:
+            results.update(future.result())
     return results
 
 
@@ -297,10 +300,11 @@ def frequency(band, vctrl, code=TRACK_MID):
     return found[point.key()]["frequency"] / 1e9
 
 
-def supply_chain(name, node, level, tones=(), amplitude=0.0, sign=1):
+def supply_chain(name, node, level, tones=(), amplitude=0.0, sign=1, start=SETTLE):
     """Source lines that hold node at level, with one series source a tone when tones are given.
 
     An ngspice source takes one transient function, so the tones are stacked in series.
+    Each tone starts at start.
     """
     if not tones:
         return f"v{name} {node} 0 dc {level}"
@@ -308,7 +312,7 @@ def supply_chain(name, node, level, tones=(), amplitude=0.0, sign=1):
     for i, tone in enumerate(tones):
         below = f"{name}_tone{i + 1}" if i + 1 < len(tones) else "0"
         lines.append(f"v{name}_tone{i} {name}_tone{i} {below} dc 0 "
-                     f"sin(0 {sign * amplitude:g} {tone:g} {SETTLE:g})")
+                     f"sin(0 {sign * amplitude:g} {tone:g} {start:g})")
     return "\n".join(lines)
 
 
@@ -350,23 +354,25 @@ def check_tone_sets(sets):
     return 1 / slowest
 
 
-def ripple_deck(band, vctrl, vcc, vdd, sign):
+def ripple_deck(band, vctrl, vcc, vdd, sign, sets=RIPPLE, start=SETTLE, extra="", nets=("tank_p", "tank_n")):
     """A deck that ripples both supplies with every tone at once after the tank settles.
 
     Band bits and osc_on are logic highs at vdd, so they are wired to vdd and carry its ripple.
+    The tones start at start, extra lines join the circuit, and the deck writes nets.
     """
     if sign not in (1, -1):
         raise ValueError(f"the ripple sign must be 1 or -1, not {sign!r}")
-    window = check_tone_sets(RIPPLE)
+    window = check_tone_sets(sets)
     bands = "\n".join(f"rband{k} band{k} {'vdd' if band >> k & 1 else '0'} 1" for k in range(5))
-    stop = SETTLE + window
+    stop = start + window
+    saved = " ".join(f"v({net})" for net in nets)
     body = f"""
 .include "{spice.corner()["header"]}"
 .include "{spice.corner()["netlist"]}"
 .option method=trap
-{supply_chain("vcc", "vcc", vcc, *RIPPLE["vcc"], sign)}
+{supply_chain("vcc", "vcc", vcc, *sets["vcc"], sign, start)}
 vdco vcc vcc_dco dc 0
-{supply_chain("vdd", "vdd", vdd, *RIPPLE["vdd"], sign)}
+{supply_chain("vdd", "vdd", vdd, *sets["vdd"], sign, start)}
 rosc osc_on vdd 1
 vctl vctrl 0 dc {vctrl}
 vtrk vtrack 0 dc {track_volts(TRACK_MID)}
@@ -374,12 +380,12 @@ vtrk vtrack 0 dc {track_volts(TRACK_MID)}
 xbench tank_p tank_n vctrl vtrack band0 band1 band2 band3 band4 osc_on vcc_dco vcc vdd 0 dco_bench
 {BENCH_CIRCUIT}
 ikick tank_n tank_p pulse(0 {KICK} 20p 10p 10p 50p 1)
-
+{extra}
 .control
 {spice.WRDATA_SETUP}
-save v(tank_p) v(tank_n)
+save {saved}
 tran {STEP} {stop:.6e} 0 {STEP}
-wrdata ripple.txt v(tank_p) v(tank_n)
+wrdata ripple.txt {saved}
 .endc
 """
     polarity = "inverted" if sign < 0 else "upright"
