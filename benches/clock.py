@@ -192,8 +192,8 @@ def seeded(corner, name, lines):
 
 
 def transient(corner, name, vdd, vcc, stop, vectors, prime, run_at=None, steps_per_period=STEPS_PER_TANK_PERIOD,
-              method="trap"):
-    """One run of the clock path, which is on from the start."""
+              method="trap", extra=""):
+    """One run of the clock path, which is on from the start, with extra lines added to its circuit."""
     max_step = TANK_PERIOD / steps_per_period
     run_edge = RUN_EDGE_STEPS * TANK_PERIOD / STEPS_PER_TANK_PERIOD
     if run_at is None:
@@ -203,6 +203,8 @@ def transient(corner, name, vdd, vcc, stop, vectors, prime, run_at=None, steps_p
         vdd=vdd, vcc=vcc, tank_peak=TANK_PEAK, tank_omega=2 * math.pi * TANK_HZ, ref_peak=REF_SOURCE_PEAK,
         ref_hz=1 / REFERENCE_PERIOD, run_at=run_at, run_edge=run_edge, clock_on_at=clock_on_at, vctrl=VCTRL,
         prime=f"{prime:.6e}", prime_end=run_at + REFERENCE_PERIOD) + "\n" + blocks_text()
+    if extra:
+        body += "\n" + extra
 
     # write long vector lists in parts, since one line of hundreds of names is fragile
     parts = [vectors[i:i + VECTORS_PER_FILE] for i in range(0, len(vectors), VECTORS_PER_FILE)]
