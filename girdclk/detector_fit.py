@@ -579,54 +579,61 @@ xpivot ref out held freeze vclk vdd 0 sampler_pivot
 """
 
 
-def falling_slew(t, v, level):
-    """Mean rate of v through level on its falling edges, V/s, as a magnitude."""
+def crossing_slew(t, v, level=0.0):
+    """Mean rate of v through level on its edges either way, V/s, as a magnitude."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
-    edges = crossings(t, v, level, "fall")
+    edges = crossings(t, v, level, "both")
     if edges.size < 2:
-        raise MeasureError(f"{edges.size} falling edges, too few for a slew rate")
-    rates = np.abs(np.interp(edges, t[1:], np.diff(v) / np.diff(t)))
+        raise MeasureError(f"{edges.size} crossings, too few for a slew rate")
+    rates = np.abs(np.interp(edges, (t[1:] + t[:-1]) / 2, np.diff(v) / np.diff(t)))
     return float(np.mean(rates))
 
 
-def instant_density(frequency, voltage_density, slew, edge_hz=EDGE_HZ):
+def instant_density(frequency, output_density, gain, slew, edge_hz=EDGE_HZ):
     """Sampling-instant jitter density, s^2/Hz, from a converter's output noise at its trip point.
 
-    The output noise over the slew rate gives the instant's own density at each offset, and
-    the whole band's variance, sampled once per edge, is folded flat into the first Nyquist band.
+    The output noise is referred to the input through the low-frequency gain and divided by the
+    input's slew rate, which gives the instant's density at each offset, and the whole band's
+    variance, sampled once per edge, is folded flat into the first Nyquist band.
     """
-    frequency, voltage_density = sweep_points(frequency, voltage_density, "an instant noise density")
-    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0) or np.any(voltage_density < 0):
+    frequency, output_density = sweep_points(frequency, output_density, "an instant noise density")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0) or np.any(output_density < 0):
         raise MeasureError("noise frequencies that do not rise or a negative density")
-    slew = finite(slew, "the slew rate")
-    if slew <= 0:
-        raise MeasureError("the slew rate is not positive")
-    variance = float(np.trapezoid(voltage_density, frequency)) / slew ** 2
-    return frequency, voltage_density / slew ** 2 + variance / (edge_hz / 2)
+    gain, slew = finite(gain, "the converter's gain"), finite(slew, "the slew rate")
+    if gain <= 0 or slew <= 0:
+        raise MeasureError("the converter's gain or the slew rate is not positive")
+    scale = (gain * slew) ** 2
+    variance = float(np.trapezoid(output_density, frequency)) / scale
+    return frequency, output_density / scale + variance / (edge_hz / 2)
 
 
 def instant_noise(where, clock, data, vcm):
     """Jitter density of the pivot's sampling instant from converter 0's .noise at its trip point."""
-    vclk = clock.window_mean(data, "v(vclk)", data["time"][0], data["time"][-1])
-    common = clock.window_mean(data, "v(xphases.p6)", data["time"][0], data["time"][-1]) / 2
-    common += clock.window_mean(data, "v(xphases.p2)", data["time"][0], data["time"][-1]) / 2
-    slew = falling_slew(data["time"], data["v(phi0)"], vclk / 2)
+    t = data["time"]
+    vclk = clock.window_mean(data, "v(vclk)", t[0], t[-1])
+    common = (clock.window_mean(data, "v(xphases.p6)", t[0], t[-1])
+              + clock.window_mean(data, "v(xphases.p2)", t[0], t[-1])) / 2
+    late = t > t[-1] / 2
+    slew = crossing_slew(t[late], data["v(xphases.p6)"][late] - data["v(xphases.p2)"][late])
     body = CONVERTER_NOISE.format(vdd=where["vdd"], vcc=where["vcc"], vclk=vclk, common=common, vcm=vcm)
     control = [".option rshunt=1e10", ".control", spice.WRDATA_SETUP,
                f"dc vdifference {-TRIP_SWEEP_V} {TRIP_SWEEP_V} {TRIP_STEP_V}",
                f"meas dc trip find v(difference) when v(out)={vclk / 2:.4f} cross=1",
                "alter vdifference dc = trip", "alter @vdifference[acmag]=1",
                f"noise v(out) vdifference dec 20 {INSTANT_NOISE_START_HZ:g} {INSTANT_NOISE_STOP_HZ:g}",
-               "setplot noise1", "wrdata converter_noise.txt onoise_spectrum", ".endc"]
+               "setplot noise1", "wrdata converter_noise.txt onoise_spectrum inoise_spectrum", ".endc"]
     text = spice.deck("girdclk detector fit converter noise", body + "\n".join(control))
     log = spice.run(text, "converter_noise", timeout_s=5 * 60)
     trip = printed_value(log, "trip")
-    frequency, density = spectrum(spice.read_wrdata(where["dir"] / "converter_noise" / "converter_noise.txt"),
-                                  "onoise_spectrum")
-    frequency, jitter = instant_density(frequency, density, slew)
+    data = spice.read_wrdata(where["dir"] / "converter_noise" / "converter_noise.txt")
+    frequency, output = spectrum(data, "onoise_spectrum")
+    _, referred = spectrum(data, "inoise_spectrum")
+    gain = math.sqrt(output[0] / referred[0])
+    frequency, jitter = instant_density(frequency, output, gain, slew)
     print(f"converter_trip_mv = {trip * 1e3:.2f}")
-    print(f"converter_slew_v_per_ns = {slew * 1e-9:.3f}")
+    print(f"converter_gain = {gain:.1f}")
+    print(f"converter_input_slew_v_per_ns = {slew * 1e-9:.3f}")
     return [[float(f), float(d)] for f, d in zip(frequency, jitter)]
 
 
@@ -696,8 +703,9 @@ def measure(corner):
       error comes from three tank phases 25 ps apart, and C1's drift from one hold at mid-range
     - the instants' supply sensitivities come from dc steps, a load kick on vclk and the
       regulator's ac transfer, not from ripple runs
-    - the instants' noise is converter 0's output noise at its trip point over phi0's falling
-      slew rate, with the whole band's variance folded into the first Nyquist band of the
+    - the instants' noise is converter 0's output noise at its trip point, referred to its input
+      through its low-frequency gain and divided by the counter output's slew rate at its
+      crossing, with the whole band's variance folded into the first Nyquist band of the
       1.25 GHz edges; the counter, the samplers' clock buffers and vclk's own noise are left out,
       and every instant is taken to have the pivot's density
 

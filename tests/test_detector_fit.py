@@ -185,32 +185,33 @@ def test_probe_subcircuit_brings_out_a_node():
         fit.probe_subcircuit(text, "nokit", "hold")
 
 
-def test_falling_slew_of_a_known_ramp():
-    print("a 1.2 V square wave with 60 ps falling ramps")
+def test_crossing_slew_of_a_known_wave():
+    print("a 0.3 V peak square wave with 30 ps edges, then twice its size")
     t = np.arange(0, 4e-9, 1e-12)
     phase = np.mod(t, PERIOD)
-    v = np.clip((phase - 100e-12) / 60e-12, 0, 1) * 1.2
-    v = np.where(phase < 400e-12, v, np.clip(1.2 - (phase - 400e-12) / 60e-12 * 1.2, 0, 1.2))
-    assert fit.falling_slew(t, v, 0.6) == pytest.approx(1.2 / 60e-12, rel=0.01)
-    assert fit.falling_slew(t, 2 * v, 1.2) == pytest.approx(2 * 1.2 / 60e-12, rel=0.01)
+    v = np.interp(phase, [0, 100e-12, 130e-12, 500e-12, 530e-12, PERIOD], [-0.3, -0.3, 0.3, 0.3, -0.3, -0.3])
+    assert fit.crossing_slew(t, v) == pytest.approx(0.6 / 30e-12, rel=0.01)
+    assert fit.crossing_slew(t, 2 * v) == pytest.approx(1.2 / 30e-12, rel=0.01)
     with pytest.raises(MeasureError):
-        fit.falling_slew(t, np.full_like(t, 0.3), 0.6)
+        fit.crossing_slew(t, np.full_like(t, 0.3))
 
 
 def test_instant_density_of_white_noise():
-    print("1 nV^2/Hz to 10 GHz over 20 V/ns, folded at 1.25 GHz")
+    print("1 nV^2/Hz to 10 GHz at the output, a gain of 10 and 2 V/ns, folded at 1.25 GHz")
     f = np.geomspace(1e3, 10e9, 400)
     density = np.full_like(f, 1e-18)
-    _, jitter = fit.instant_density(f, density, 20e9)
-    own = 1e-18 / 20e9 ** 2
-    folded = 1e-18 * (10e9 - 1e3) / 20e9 ** 2 / 625e6
+    _, jitter = fit.instant_density(f, density, 10.0, 2e9)
+    own = 1e-18 / (10 * 2e9) ** 2
+    folded = 1e-18 * (10e9 - 1e3) / (10 * 2e9) ** 2 / 625e6
     assert jitter == pytest.approx(np.full_like(f, own + folded), rel=1e-3)
-    _, faster = fit.instant_density(f, density, 40e9)
+    _, faster = fit.instant_density(f, density, 10.0, 4e9)
     assert faster == pytest.approx(jitter / 4, rel=1e-6)
+    _, louder = fit.instant_density(f, density, 5.0, 2e9)
+    assert louder == pytest.approx(jitter * 4, rel=1e-6)
     with pytest.raises(MeasureError):
-        fit.instant_density(f, density, 0.0)
+        fit.instant_density(f, density, 10.0, 0.0)
     with pytest.raises(MeasureError):
-        fit.instant_density(f[::-1], density, 20e9)
+        fit.instant_density(f[::-1], density, 10.0, 2e9)
 
 
 def test_drift_rate_of_a_known_leak():
