@@ -216,6 +216,37 @@ The sampler bench ran its mismatch samples eight at a time
    samples of static_phase, eight at once on this machine. To read the
    nominal figures alone, add ``--samples 0 -j 1``.
 
+The pivot's held output flattens past the lock point
+   The detector fit first took the pivot's dc gain from a 20 ps step that
+   started 25 ps after the lock point. There the pivot's held output rose by
+   11 mV over 20 ps, against 2.4 mV/ps at the lock point, because it flattens
+   near 0.67 V, about 100 mV above vcm, and the gain read 0.06 uA/ps (hand
+   run of the fit's detector deck, typ, schematic). The fit now steps the
+   pivot from the lock point and turns the tank a whole reference period on
+   to its live points. Large phase errors therefore reach the pump from the
+   pivot compressed well before the pump itself saturates.
+
+The pivot's step was read before the pump had settled
+   With the ac outputs held at vcm from the start, the pump's current still
+   rose by about 1.5 uA a cycle four cycles after the counter started, and by
+   about 1 uA a cycle five cycles after the pivot's 20 ps step. Read five
+   cycles after the start and four after the step, the pivot's dc gain came
+   out 0.34 uA/ps, and read four and six cycles after them 0.50 uA/ps. Read
+   eight and eight cycles after them it came out 0.403 uA/ps, within 2% of
+   the pivot path's gain above the coupling corner, 0.397 uA/ps (hand runs of
+   the fit, typ, schematic). The fit now waits eight cycles on each side. The
+   sampler bench's static run reads its stepped current four cycles after its
+   step, so its pivot dc gain is likely low by a similar share. That bench
+   was not rerun.
+
+The pump's current follows vdd at high frequencies
+   With its inputs and vctrl held, the pump's output current moves by 10.1,
+   18.1, 23.2, 39.9 and 123.2 uA per volt of vdd at 1, 5, 20, 50 and 200 MHz
+   (detector fit, hand run, typ, schematic), against the 20 uA/V of the
+   supply budget from about 20 MHz up. The rise is that of a capacitance of
+   about 100 fF from vdd to the output. The pump does not follow vcc. It is
+   not changed, and the model's supply row carries it by frequency.
+
 Helper path
 -----------
 

@@ -24,8 +24,10 @@ RIPPLE_POINTS = 400
 SOURCE_OHM = 50.0
 CROSSING_SLOPE_V_PER_S = 2.36e-3 / 1e-12
 
+# lowest frequency from which the closed-loop response may be held down to the band's start
+HOLD_BELOW_HZ = 1e6
+
 JITTER_SOURCES = ("oscillator", "pump", "filter_resistor", "reference_source", "instants")
-SUPPLY_PATHS = ("pushing", "instants", "pump")
 
 
 def _number(value, what):
@@ -88,7 +90,12 @@ def _interpolate_log(frequency, values, grid, what, logarithmic_values=True):
 
 
 def _response(f_hz, h, grid):
-    """The closed-loop response at the grid, refusing a response that does not cover it."""
+    """The closed-loop response at the grid, refusing a response that does not cover it.
+
+    A phase-step run seldom resolves 10 kHz, so below its lowest frequency the response is held
+    at its value there, as long as that lies at or below HOLD_BELOW_HZ, well inside the loop's
+    bandwidth. That keeps |H| near one and overstates |1 - H|, which only rises with frequency.
+    """
     f_hz = np.asarray(f_hz, dtype=float)
     h = np.asarray(h, dtype=complex)
     if f_hz.ndim != 1 or f_hz.shape != h.shape or f_hz.size < 2:
@@ -97,6 +104,12 @@ def _response(f_hz, h, grid):
         raise MeasureError("f_hz or h holds values that are not finite")
     if np.any(f_hz <= 0) or np.any(np.diff(f_hz) <= 0):
         raise MeasureError("f_hz does not rise from above zero")
+    if f_hz[0] > grid[0]:
+        if f_hz[0] > HOLD_BELOW_HZ:
+            raise MeasureError(f"the closed-loop response starts at {f_hz[0]:.3g} Hz, above "
+                               f"{HOLD_BELOW_HZ:.3g} Hz")
+        f_hz = np.concatenate(([grid[0]], f_hz))
+        h = np.concatenate(([h[0]], h))
     real = _interpolate_log(f_hz, h.real, grid, "the closed-loop response", logarithmic_values=False)
     imaginary = _interpolate_log(f_hz, h.imag, grid, "the closed-loop response", logarithmic_values=False)
     return real + 1j * imaginary
@@ -225,3 +238,13 @@ def supply_pj_ps(params, f_hz, h, supply):
     worst = int(np.argmax(total))
     return (float(total[worst]) * 1e12, float(grid[worst]),
             {name: float(values[worst]) * 1e12 for name, values in paths.items()})
+
+
+def missing_sources(shares):
+    """Jitter sources absent from jitter_ps's shares, whose terms the total leaves out."""
+    if not isinstance(shares, dict):
+        raise MeasureError("the shares are not a mapping of source to jitter")
+    unknown = set(shares) - set(JITTER_SOURCES)
+    if unknown:
+        raise MeasureError(f"unknown jitter sources {', '.join(sorted(unknown))}")
+    return [name for name in JITTER_SOURCES if name not in shares]

@@ -91,10 +91,14 @@ def test_instants_counted_only_when_given():
     print("instant noise absent, then 1e-26 s^2/Hz flat")
     _, shares = budget.jitter_ps(params(), F_HZ, np.ones_like(F_HZ))
     assert "instants" not in shares
+    assert budget.missing_sources(shares) == ["instants"]
+    with pytest.raises(MeasureError):
+        budget.missing_sources(dict(shares, counter=0.1))
     chosen = params()
     chosen["instant_noise_s2_per_hz"] = [[1e3, 1e-26], [1e9, 1e-26]]
     _, shares = budget.jitter_ps(chosen, F_HZ, np.ones_like(F_HZ))
     assert shares["instants"] == pytest.approx(math.sqrt(1e-26 * BAND) * 1e12, rel=1e-3)
+    assert budget.missing_sources(shares) == []
 
 
 def test_single_instant_path_gives_known_peak_to_peak():
@@ -173,6 +177,19 @@ def test_garbled_or_missing_input_fails(run, change):
     change(chosen)
     with pytest.raises(MeasureError):
         run(chosen)
+
+
+def test_response_held_below_its_first_frequency():
+    print("a second-order loop from 1 MHz up, then from 2 MHz up")
+    chosen = params()
+    chosen["pump_noise_a2_per_hz"] = [[1e3, 1e-22], [1e9, 1e-22]]
+    _, whole = budget.jitter_ps(chosen, F_HZ, second_order(F_HZ))
+    high = F_HZ[F_HZ >= 0.99e6]
+    _, held = budget.jitter_ps(chosen, high, second_order(high))
+    assert held["pump"] == pytest.approx(whole["pump"], rel=0.01)
+    higher = F_HZ[F_HZ >= 2e6]
+    with pytest.raises(MeasureError):
+        budget.jitter_ps(chosen, higher, second_order(higher))
 
 
 def test_response_must_cover_the_band():
