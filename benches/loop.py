@@ -5,11 +5,13 @@ import argparse
 import functools
 import math
 import re
+import resource
 import sys
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -22,8 +24,9 @@ from dco import TRACK_CODES, TRACK_MID  # noqa: E402
 from girdclk import spice  # noqa: E402
 from girdclk.measure import MeasureError, crossings, frequency  # noqa: E402
 from girdclk.netlist import drop, hbt_models, hbt_terminals, subcircuits  # noqa: E402
-from girdclk.phase import (drift, fitted_slope, largest_vce_by_family, lock_point,  # noqa: E402
-                           lock_point_difference, mean_power, phase_errors, start_error)
+from girdclk.phase import (correction_signs, drift, falls_per_cycle, fitted_slope,  # noqa: E402
+                           largest_vce_by_family, lock_point, lock_point_difference, mean_level,
+                           mean_power, phase_errors, start_error)
 
 ROOT = spice.ROOT
 REFERENCE_HZ = 1.25e9
@@ -41,12 +44,30 @@ WEIGHTS = {0: 1.0, 1: 0.707, 3: -0.707, 4: -1.0, 5: -0.707, 7: 0.707}
 T_KICK = 0.2
 T_PUMP_ON = 0.5
 T_DIVIDER_RESET = 1.0
-T_RUN = 10.0
-T_CLOSE = 16.0
-# closed-loop run after T_CLOSE: the whole deck takes about half a CPU minute
-# a simulated ns at the typical corner and more when cold, so the slow and
-# fast corners run a shorter check of the step's first part
+
+
+class Sequence(NamedTuple):
+    run: float
+    close: float
+
+    @property
+    def step(self):
+        return self.close - 1.0
+
+
+SETTLING = Sequence(run=10.0, close=16.0)
+# The tank swings within about 3 ns of its kick and the pump settles about 8 ns
+# after it turns on, so the ten-cycle run restarts the counter 4 ns earlier.
+# Restart, step and close keep their spacing, because restart_sync may hold
+# the counter for up to one ref/4 period after run_req.
+TEN_CYCLE = Sequence(run=6.0, close=12.0)
+
+# closed-loop runs by corner: the settling run from a phase step, or ten
+# reference cycles started in lock where settling would pass 30 minutes of
+# CPU (the whole deck takes about 20 s a simulated ns)
+RUNS = {"typ": "settling", "slow": "ten_cycle", "fast": "ten_cycle"}
 T_LOOP = {"typ": 100.0, "slow": 40.0, "fast": 40.0}
+TEN_CYCLES = 10
 
 # phase step: the reference moves so that phase 0 starts this far from its
 # crossing. The lock point lies up to about 30 ps to either side of the
@@ -54,8 +75,10 @@ T_LOOP = {"typ": 100.0, "slow": 40.0, "fast": 40.0}
 # mid-range, where the step's sign no longer follows the lock point: a 75 ps
 # step left 48.7 ps at typ against the 50 of lock_step (clean-clone CI run of
 # 4b226f2). 95 ps leaves at least 50 whichever side the lock point lies.
-T_STEP = T_CLOSE - 1.0
 STEP_PS = 95.0
+# The ten-cycle run starts with the ac samplers' holds at their lock values,
+# so its offset stays well inside the detector's linear range.
+TEN_CYCLE_STEP_PS = 30.0
 
 # the sampler bench's static run beside the loop, for the lock point's comparison
 STATIC_CORNERS = ("typ",)
@@ -144,13 +167,18 @@ def pick_band(swapped):
         above = frequency_of(band + 1, VCTRL_MID, swapped)
         if above - TARGET_HZ < TARGET_HZ - below:
             band += 1
-    f_low = frequency_of(band, VCTRL_MID - KVCO_SPAN / 2, swapped)
-    f_high = frequency_of(band, VCTRL_MID + KVCO_SPAN / 2, swapped)
-    kvco = (f_high - f_low) / KVCO_SPAN
+    f_low, kvco = band_gain(band, swapped)
     vctrl = VCTRL_MID - KVCO_SPAN / 2 + (TARGET_HZ - f_low) / kvco
     gain = "" if "dco" in swapped else f"Kvco {kvco / 1e6:.1f} MHz/V, "
     print(f"band {band}: {gain}10 GHz at {vctrl:.3f} V", flush=True)
     return band, clamped(vctrl), kvco
+
+
+def band_gain(band, swapped):
+    """Frequency at the low end of the Kvco span and Kvco across it, Hz and Hz/V."""
+    f_low = frequency_of(band, VCTRL_MID - KVCO_SPAN / 2, swapped)
+    f_high = frequency_of(band, VCTRL_MID + KVCO_SPAN / 2, swapped)
+    return f_low, (f_high - f_low) / KVCO_SPAN
 
 
 def clamped(vctrl):
@@ -159,18 +187,18 @@ def clamped(vctrl):
     return min(max(vctrl, VCTRL_LOW), VCTRL_HIGH)
 
 
-def step_ps(vctrl):
+def step_ps(vctrl, size=STEP_PS):
     """Signed phase step, positive when phase 0 starts late.
 
     The step sends vctrl away from the nearer end of its range, because the
     pump's output clips about 0.3 V above mid-range and its saturated current
     moves vctrl by about that much through the filter resistor.
     """
-    return STEP_PS if vctrl <= VCTRL_MID else -STEP_PS
+    return size if vctrl <= VCTRL_MID else -size
 
 
 def deck_text(corner, band, vctrl, swapped, hbts, t_stop_ns, sampler_ics, nodesets=(),
-              open_loop=False, track=TRACK_MID):
+              open_loop=False, track=TRACK_MID, sequence=SETTLING, step=STEP_PS):
     """The closed-loop deck, or with open_loop its start alone, which writes the tank."""
     vdd, vcc = corner["vdd"], corner["vcc"]
     bits = [(band >> i) & 1 for i in range(5)]
@@ -204,12 +232,12 @@ def deck_text(corner, band, vctrl, swapped, hbts, t_stop_ns, sampler_ics, nodese
         control("driver_on", "driver_on", [(0, 1)], vdd),
         control("helper_on", "helper_on", [(0, 1)], vdd),
         control("div_rst", "div_rst", [(0, 1), (T_DIVIDER_RESET, 0)], vdd),
-        control("run_req", "run_req", [(0, 0), (T_RUN, 1)], vdd),
-        control("preset_on", "preset_on", [(0, 1), (T_CLOSE, 0)], vdd),
+        control("run_req", "run_req", [(0, 0), (sequence.run, 1)], vdd),
+        control("preset_on", "preset_on", [(0, 1), (sequence.close, 0)], vdd),
         # the pump starts while the preset still holds vctrl and needs about
         # 8 ns to settle, so it is on well before the step
         control("loop_on", "loop_on", [(0, 0), (T_PUMP_ON, 1)], vdd),
-        control("flag_clear", "flag_clear", [(0, 1), (T_CLOSE + 5, 0)], vdd),
+        control("flag_clear", "flag_clear", [(0, 1), (sequence.close + 5, 0)], vdd),
         "xchip ref clk_p clk_n band0 band1 band2 band3 band4",
         "+ track0 track1 track2 track3 track4 track5 track6 osc_on clock_on run_req",
         "+ loop_on preset_on preset_sel freeze ac_zero window_on helper_on driver_on flag_clear div_rst",
@@ -239,14 +267,14 @@ def deck_text(corner, band, vctrl, swapped, hbts, t_stop_ns, sampler_ics, nodese
         f"save {vectors}",
         # stop before the loop closes, find where phase 0 fell against the
         # reference after the restart, and move the reference by the step
-        f"stop when time > {T_STEP}n",
+        f"stop when time > {sequence.step}n",
         f"tran 1p {t_stop_ns}n 0 2p",
         f"meas tran phi_fall when v(xchip.phi0)={vdd / 2} fall=LAST",
         "meas tran ref_rise when v(ref)=v(xchip.vcm) rise=LAST",
         "let restart_error = phi_fall - ref_rise",
         f"let restart_error = restart_error - {1 / REFERENCE_HZ}*floor(restart_error*{REFERENCE_HZ} + 0.5)",
         "print restart_error",
-        f"let reference_shift = restart_error*1e9 - ({step_ps(vctrl) * 1e-3:.6g})",
+        f"let reference_shift = restart_error*1e9 - ({step_ps(vctrl, step) * 1e-3:.6g})",
         "alter vref_phase_source dc = $&reference_shift",
         "delete all",
         "resume",
@@ -424,7 +452,7 @@ def operating_point(corner, netlist, band, vctrl):
 # The tank starts in about 3 ns, but its bias creeps for tens of ns once it
 # swings, so the window ends as late as the counter's start allows.
 FREQUENCY_FROM_NS = 5.5
-FREQUENCY_TO_NS = T_RUN - 0.5
+FREQUENCY_TO_NS = SETTLING.run - 0.5
 
 
 def deck_frequency(corner, netlist, band, vctrl, nodesets):
@@ -461,16 +489,23 @@ def band_from_deck(corner, netlist, band, nodesets):
             break
         band = neighbour
     band = min(errors, key=lambda b: abs(errors[b]))
-    print(f"preset_error_mhz = {errors[band] / 1e6:.2f}")
     return band, errors[band]
 
 
-def main():
+BEHAVIOURAL_ALL = ["coil", "dco", "cml_buffer", "phase_array", "pump", "loop_filter", "ref_input",
+                   "ref_squarer", "squarer_replica", "tspc_div4", "restart_sync", "helper_pfd",
+                   "helper_pump", "bias", "cml_driver", "level_up"]
+
+
+def arguments():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--behavioural", default="",
                         help="comma-separated blocks to run as behavioural models")
+    parser.add_argument("--run", choices=("settling", "ten_cycle"), default=None,
+                        help="closed-loop run (default by corner: settling at typ, ten_cycle at "
+                             "slow and fast, settling wherever --loop-ns is given)")
     parser.add_argument("--loop-ns", type=float, default=None,
-                        help="closed-loop run, ns (default by corner)")
+                        help="settling run after the loop closes, ns (default by corner)")
     parser.add_argument("--reuse-prerun", action="store_true",
                         help="read the sampler preruns left in the run folder")
     parser.add_argument("--band", type=int, default=None, help="skip the band search")
@@ -478,17 +513,75 @@ def main():
     parser.add_argument("--track", type=int, default=None,
                         help="tracking code held through the run (default: the one that cancels "
                              "the deck's error, or mid-range with --band or behavioural blocks)")
-    args = parser.parse_args()
+    return parser
+
+
+def argument_problem(args):
+    """What is wrong with the bench's arguments, or None."""
     if args.track is not None and not 0 <= args.track < TRACK_CODES:
-        parser.error(f"--track must lie from 0 to {TRACK_CODES - 1}")
+        return f"--track must lie from 0 to {TRACK_CODES - 1}"
+    if (args.band is None) != (args.vctrl is None):
+        return "--band and --vctrl go together"
+    if args.run == "ten_cycle" and args.loop_ns is not None:
+        return "--loop-ns sets the settling run alone"
+    return None
+
+
+def run_kind(corner, args):
+    if args.run is not None:
+        return args.run
+    if args.loop_ns is not None:
+        return "settling"
+    return RUNS.get(corner["name"], "settling")
+
+
+class InOrder:
+    """An executor that runs each task at once on the calling thread."""
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *failure):
+        return False
+
+    def submit(self, function, *args):
+        future = Future()
+        try:
+            future.set_result(function(*args))
+        except Exception as failure:
+            future.set_exception(failure)
+        return future
+
+
+def transistor_loop(corner, args=None, report=True):
+    """The closed loop on the whole transistor deck at one corner, and its figures.
+
+    args are the bench's own arguments (the defaults when None). With report
+    the figures are printed as "name = value" lines as they are measured.
+    Returns a dict: the run ("settling" or "ten_cycle"), its figures, the
+    reference crossings after the loop closes and the phase error at each (s,
+    positive when phi0 is late), the times at which the reference moves and
+    the loop closes, the signed step and the start error (s), and at a
+    settling run the lock point (s).
+    """
+    if args is None:
+        args = arguments().parse_args([])
+    problem = argument_problem(args)
+    if problem:
+        raise ValueError(problem)
     swapped = [b for b in args.behavioural.split(",") if b]
     if swapped == ["all"]:
-        swapped = ["coil", "dco", "cml_buffer", "phase_array", "pump", "loop_filter", "ref_input",
-                   "ref_squarer", "squarer_replica", "tspc_div4", "restart_sync", "helper_pfd",
-                   "helper_pump", "bias", "cml_driver", "level_up"]
-    if (args.band is None) != (args.vctrl is None):
-        parser.error("--band and --vctrl go together")
-    corner = spice.corner()
+        swapped = list(BEHAVIOURAL_ALL)
+    kind = run_kind(corner, args)
+    settling = kind == "settling"
+    sequence = SETTLING if settling else TEN_CYCLE
+    figures = {}
+
+    def figure(name, value, spec=""):
+        figures[name] = value
+        if report:
+            print(f"{name} = {value:{spec}}", flush=True)
+
     print(f"loop bench at {corner['name']}, behavioural: {', '.join(swapped) or 'none'}", flush=True)
 
     netlist = netlist_for(corner, swapped)
@@ -498,14 +591,20 @@ def main():
     deck_body = netlist + "\n"
     header = f'.include "{corner["header"]}"\n'
 
-    loop_ns = args.loop_ns if args.loop_ns is not None else T_LOOP.get(corner["name"], max(T_LOOP.values()))
-    print(f"closed-loop run of {loop_ns:.0f} ns", flush=True)
-    t_stop = T_CLOSE + loop_ns
+    if settling:
+        loop_ns = args.loop_ns if args.loop_ns is not None else T_LOOP.get(corner["name"], max(T_LOOP.values()))
+        print(f"closed-loop run of {loop_ns:.0f} ns", flush=True)
+    else:
+        # one cycle more than counted, so the last counted cycle lies whole inside the record
+        loop_ns = (TEN_CYCLES + 1) / REFERENCE_HZ * 1e9
+        print(f"ten reference cycles closed, started in lock, restart at {sequence.run:.0f} ns", flush=True)
+    t_stop = sequence.close + loop_ns
     # Run the sampler prerun beside the band pick, the operating point and the frequency
-    # runs. It needs none of them, and the slow and fast loop runs are the longest path of
-    # a whole sign-off. At typ the sampler bench's static run follows it on the same side
-    # thread, and the loop run need not wait for it.
-    with ThreadPoolExecutor(max_workers=1) as side:
+    # runs. It needs none of them, and the typical loop run is the longest path of a whole
+    # sign-off. At typ the sampler bench's static run follows it on the same side thread,
+    # and the loop run need not wait for it. The ten-cycle run is short, so there the
+    # prerun runs in order and the bench keeps to one ngspice run at a time.
+    with ThreadPoolExecutor(max_workers=1) if settling else InOrder() as side:
         prerun = static = None
         if "phase_array" in swapped:
             ics = [(f"xchip.xphases.h{k}", VCM_NOMINAL + REF_PEAK * math.sin(k * math.pi / 4))
@@ -517,11 +616,12 @@ def main():
         elif corner["name"] in STATIC_CORNERS:
             print("static phase not measured: behavioural blocks in the loop", flush=True)
 
+        kvco = None
         if args.band is None:
             band, vctrl, kvco = pick_band(tuple(swapped))
             # a behavioural oscillator's gain is its own constant, not a figure
             if "dco" not in swapped:
-                print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
+                figure("kvco_mhz_per_v", kvco / 1e6, ".2f")
         else:
             band, vctrl = args.band, args.vctrl
         start = {} if swapped else operating_point(corner, netlist, band, vctrl)
@@ -532,14 +632,15 @@ def main():
             # drifted 2.1 ps after 100 ns. The bench therefore starts the loop where a
             # calibration of the tracking code as well would leave it, within half a code.
             band, error = band_from_deck(corner, netlist, band, list(start.items()))
+            figure("preset_error_mhz", error / 1e6, ".2f")
             gain = tracking_gain(band)
             if args.track is None:
                 track, predicted = tracking_code(error, gain)
             else:
                 predicted = predicted_error(error, gain, track)
-            print(f"tracking_gain_mhz_per_code = {gain / 1e6:.3f}")
-            print(f"track_code = {track}")
-            print(f"preset_error_predicted_mhz = {predicted / 1e6:.2f}")
+            figure("tracking_gain_mhz_per_code", gain / 1e6, ".3f")
+            figure("track_code", track)
+            figure("preset_error_predicted_mhz", predicted / 1e6, ".2f")
             print("preset_error_predicted_mhz is the error at the mid code less the oscillator "
                   "bench's gain times the code's distance from it, not a measurement", flush=True)
             vctrl = clamped(VCTRL_MID - predicted / kvco)
@@ -547,10 +648,12 @@ def main():
             ics = prerun.result()
         print(f"tracking code {track}", flush=True)
         if "xchip.vpreset" in start:
-            print(f"vpreset_v = {start['xchip.vpreset']:.4f}")
+            figure("vpreset_v", start["xchip.vpreset"], ".4f")
+        step = step_ps(vctrl, STEP_PS if settling else TEN_CYCLE_STEP_PS)
 
         def loop_text(seeds):
-            body, saved = deck_text(corner, band, vctrl, swapped, hbts, t_stop, ics, seeds, track=track)
+            body, saved = deck_text(corner, band, vctrl, swapped, hbts, t_stop, ics, seeds, track=track,
+                                    sequence=sequence, step=abs(step))
             return f"* girdclk closed loop\n{header}{deck_body}{body}\n.end\n", saved
 
         text, saved = loop_text(list(start.items()))
@@ -586,8 +689,40 @@ def main():
         if t[-1] < (t_stop - 0.01) * 1e-9:
             raise MeasureError(f"the loop run ended at {t[-1] * 1e9:.2f} ns, not {t_stop} ns")
 
-    _, errors = phase_errors(t, data["v(ref)"], data["v(xchip.vcm)"], data["v(xchip.phi0)"],
-                             corner["vdd"] / 2, t_from=T_CLOSE * 1e-9)
+    result = {"corner": corner["name"], "run": kind, "figures": figures,
+              "step_time": sequence.step * 1e-9, "close_time": sequence.close * 1e-9,
+              "step": step * 1e-12}
+    figure("band", band)
+    figure("vctrl_lock_estimate_v", vctrl, ".4f")
+    if settling:
+        settling_figures(corner, data, saved, hbts, models, sequence, static_figure, figure, result)
+    else:
+        ten_cycle_figures(corner, data, saved, hbts, models, sequence, band, kvco, swapped, figure, result)
+    figure("vctrl_final_v", float(data["v(xchip.vctrl)"][-1]), ".4f")
+    figure("restart_error_ps", float(restart.group(1)) * 1e12, ".1f")
+    if cpu:
+        figure("cpu_minutes", sum(float(c) for c in cpu) / 60, ".2f")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figure("bench_cpu_minutes", (children.ru_utime + children.ru_stime) / 60, ".2f")
+    return result
+
+
+def largest_vce(t, data, saved, hbts, models, figure):
+    """Every HBT against its own rating over the whole run, start-up and restart included."""
+    if not hbts:
+        return
+    voltages = {n: data[f"v({n})"] for n in saved}
+    vce = largest_vce_by_family(t, hbts, models, voltages)
+    for family, (peak, where, rating) in vce.items():
+        figure(f"vce_max_{family}_v", peak, ".3f")
+        print(f"largest Vce of {family} in {where}, rated {rating} V", flush=True)
+
+
+def settling_figures(corner, data, saved, hbts, models, sequence, static_figure, figure, result):
+    """Lock figures of the settling run, its last 20 cycles taken as locked."""
+    t = data["time"]
+    times, errors = phase_errors(t, data["v(ref)"], data["v(xchip.vcm)"], data["v(xchip.phi0)"],
+                                 corner["vdd"] / 2, t_from=sequence.close * 1e-9)
     print("phase error per reference cycle, ps:")
     print(" ".join(f"{e * 1e12:.1f}" for e in errors), flush=True)
     lock_window = t[-1] - SETTLE_CYCLES / REFERENCE_HZ
@@ -596,30 +731,84 @@ def main():
     flags = 0
     for name in ("v(xchip.up)", "v(xchip.dn)"):
         flags += crossings(t, data[name], corner["vdd"] / 2, "rise", lock_window).size
-    voltages = {n: data[f"v({n})"] for n in saved}
-    # every HBT against its own rating over the whole run, start-up and restart included
-    vce = largest_vce_by_family(t, hbts, models, voltages) if hbts else {}
 
-    print(f"band = {band}")
-    print(f"vctrl_lock_estimate_v = {vctrl:.4f}")
     locked = lock_point(errors, SETTLE_CYCLES)
-    print(f"lock_point_ps = {locked * 1e12:.2f}")
+    figure("lock_point_ps", locked * 1e12, ".2f")
     if static_figure is not None:
-        print(f"static_phase_nominal_ps = {static_figure * 1e12:.2f}")
-        print(f"lock_point_difference_ps = {lock_point_difference(locked, static_figure) * 1e12:.2f}")
-    print(f"lock_drift_ps = {drift(errors, SETTLE_CYCLES) * 1e12:.3f}")
-    print(f"start_error_ps = {start_error(errors, SETTLE_CYCLES) * 1e12:.2f}")
-    print(f"power_mw = {power * 1e3:.2f}")
-    print(f"helper_flags = {flags}")
-    for family, (peak, where, rating) in vce.items():
-        print(f"vce_max_{family}_v = {peak:.3f}")
-        print(f"largest Vce of {family} in {where}, rated {rating} V", flush=True)
-    print(f"vctrl_final_v = {data['v(xchip.vctrl)'][-1]:.4f}")
+        figure("static_phase_nominal_ps", static_figure * 1e12, ".2f")
+        figure("lock_point_difference_ps", lock_point_difference(locked, static_figure) * 1e12, ".2f")
+    figure("lock_drift_ps", drift(errors, SETTLE_CYCLES) * 1e12, ".3f")
+    start = start_error(errors, SETTLE_CYCLES)
+    figure("start_error_ps", start * 1e12, ".2f")
+    figure("power_mw", power * 1e3, ".2f")
+    figure("helper_flags", flags)
+    largest_vce(t, data, saved, hbts, models, figure)
     vctrl_slope = fitted_slope(t, data["v(xchip.vctrl)"], lock_window, t[-1])
-    print(f"vctrl_slope_mv_per_us = {vctrl_slope * 1e-3:.2f}")
-    print(f"restart_error_ps = {float(restart.group(1)) * 1e12:.1f}")
-    if cpu:
-        print(f"cpu_minutes = {sum(float(c) for c in cpu) / 60:.2f}")
+    figure("vctrl_slope_mv_per_us", vctrl_slope * 1e-3, ".2f")
+    result.update(cycle_times=times, errors=errors, start_error=start, lock_point=locked)
+
+
+def ten_cycle_figures(corner, data, saved, hbts, models, sequence, band, kvco, swapped, figure, result):
+    """Count and correction of the ten-cycle run, under names that no lock row reads.
+
+    The lock rows at these corners read the fitted model's settling run.
+    """
+    t = data["time"]
+    close = sequence.close * 1e-9
+    ref, vcm, phi0 = data["v(ref)"], data["v(xchip.vcm)"], data["v(xchip.phi0)"]
+    figure("ten_cycle_step_ps", result["step"] * 1e12, ".1f")
+
+    # count phi0's falls in each reference cycle
+    ref_times, counts = falls_per_cycle(t, ref, vcm, phi0, corner["vdd"] / 2, close, TEN_CYCLES)
+    print("phi0 falls per reference cycle: " + " ".join(str(c) for c in counts), flush=True)
+    figure("ten_cycle_falls", int(counts.sum()))
+    figure("ten_cycle_miscounted_cycles", int(np.count_nonzero(counts != 1)))
+    if np.any(counts != 1):
+        raise MeasureError(f"phi0 fell {counts.sum()} times in {TEN_CYCLES} reference cycles")
+
+    # per-cycle errors from the zero crossing
+    times, errors = phase_errors(t, ref, vcm, phi0, corner["vdd"] / 2, t_from=close)
+    times, errors = times[:TEN_CYCLES], errors[:TEN_CYCLES]
+    if times.size != TEN_CYCLES or np.max(np.abs(times - ref_times)) > 1e-12:
+        raise MeasureError("the counted cycles and the measured errors disagree")
+    print("phase error per reference cycle, ps:")
+    print(" ".join(f"{e * 1e12:.1f}" for e in errors), flush=True)
+    figure("ten_cycle_first_error_ps", errors[0] * 1e12, ".2f")
+    figure("ten_cycle_last_error_ps", errors[-1] * 1e12, ".2f")
+
+    # judge the correction's sign
+    if kvco is None:
+        _, kvco = band_gain(band, tuple(swapped))
+    period = 1 / REFERENCE_HZ
+    vctrl = data["v(xchip.vctrl)"]
+    before = mean_level(t, vctrl, close - period, close)
+    after = mean_level(t, vctrl, ref_times[-1] - period / 2, ref_times[-1] + period / 2)
+    shrinks, vctrl_right = correction_signs(errors, after - before, kvco)
+    figure("ten_cycle_vctrl_change_mv", (after - before) * 1e3, ".2f")
+    figure("ten_cycle_error_shrinks", int(shrinks))
+    figure("ten_cycle_vctrl_right", int(vctrl_right))
+    figure("ten_cycle_sign_right", int(shrinks and vctrl_right))
+
+    # power and helper over the ten cycles
+    window = (ref_times[0] - period / 2, ref_times[-1] + period / 2)
+    power = mean_power(t, [(data["i(vvdd)"], corner["vdd"]), (data["i(vvcc)"], corner["vcc"])], *window)
+    figure("ten_cycle_power_mw", power * 1e3, ".2f")
+    pulses = 0
+    for name in ("v(xchip.up)", "v(xchip.dn)"):
+        rises = crossings(t, data[name], corner["vdd"] / 2, "rise", window[0])
+        pulses += np.count_nonzero(rises <= window[1])
+    figure("ten_cycle_helper_pulses", int(pulses))
+    largest_vce(t, data, saved, hbts, models, figure)
+    result.update(cycle_times=times, errors=errors, start_error=abs(float(errors[0])), lock_point=None)
+
+
+def main():
+    parser = arguments()
+    args = parser.parse_args()
+    problem = argument_problem(args)
+    if problem:
+        parser.error(problem)
+    transistor_loop(spice.corner(), args)
 
 
 if __name__ == "__main__":

@@ -196,3 +196,75 @@ def largest_oxide_stress(t, devices, voltages, t_from=None):
     if where is None:
         raise MeasureError("no thin-oxide devices to judge")
     return worst, where
+
+
+def falls_per_cycle(t, ref, vcm, phi0, threshold, t_from, cycles):
+    """Falls of phi0 within half a reference period of each rising zero crossing.
+
+    The first cycles crossings after t_from whose windows lie inside the
+    record are counted. Returns their times and the count at each. A counter
+    that runs right gives exactly one fall a cycle.
+    """
+    t, _ = _window(t, t_from)
+    ref_times = crossings(t, _wave(t, ref, "reference") - _wave(t, vcm, "vcm"), 0.0, "rise", t_from)
+    if ref_times.size < 2:
+        raise MeasureError(f"{ref_times.size} reference crossings after {t_from:.4e} s")
+    period = float(np.median(np.diff(ref_times)))
+    ref_times = ref_times[ref_times + period / 2 <= t[-1]]
+    if ref_times.size < cycles:
+        raise MeasureError(f"{ref_times.size} whole reference cycles after {t_from:.4e} s, not {cycles}")
+    ref_times = ref_times[:cycles]
+    falls = crossings(t, _wave(t, phi0, "phi0"), threshold, "fall")
+    counts = np.array([np.count_nonzero((falls >= r - period / 2) & (falls < r + period / 2))
+                       for r in ref_times])
+    return ref_times, counts
+
+
+def mean_level(t, values, t_from, t_to):
+    """Mean of a waveform from t_from to t_to, weighted by time."""
+    t, _ = _window(t, None)
+    values = _wave(t, values, "waveform")
+    window = (t >= t_from) & (t <= t_to)
+    if np.count_nonzero(window) < 2:
+        raise MeasureError(f"fewer than two samples from {t_from:.4e} to {t_to:.4e} s")
+    return float(np.trapezoid(values[window], t[window]) / (t[window][-1] - t[window][0]))
+
+
+def correction_signs(errors, vctrl_change, kvco):
+    """Whether the error shrinks and whether vctrl moves the way that cuts it.
+
+    errors are the per-cycle phase errors, positive when phi0 is late, so a
+    late phase needs a faster oscillator: vctrl must move with the sign of
+    Kvco. Returns (shrinks, vctrl_right).
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise MeasureError(f"garbled phase errors: {errors}")
+    for name, value in (("vctrl change", vctrl_change), ("Kvco", kvco)):
+        if value is None or not np.isfinite(value):
+            raise MeasureError(f"no {name}: {value}")
+    if errors[0] == 0 or kvco == 0:
+        raise MeasureError(f"no sign to judge: first error {errors[0]}, Kvco {kvco}")
+    shrinks = bool(abs(errors[-1]) < abs(errors[0]))
+    vctrl_right = bool(np.sign(vctrl_change) * np.sign(kvco) == np.sign(errors[0]))
+    return shrinks, vctrl_right
+
+
+def response_difference_pct(transistor_errors, model_errors, step):
+    """Largest difference of two phase-step responses, as a share of the step, %.
+
+    Both responses are per-cycle phase errors counted from the first cycle
+    after the step, each from its own run's lock point, and they are
+    compared over the cycles that both hold.
+    """
+    responses = []
+    for name, errors in (("transistor", transistor_errors), ("model", model_errors)):
+        errors = np.asarray(errors, dtype=float)
+        if errors.ndim != 1 or errors.size < 2 or not np.all(np.isfinite(errors)):
+            raise MeasureError(f"garbled {name} response: {errors}")
+        responses.append(errors)
+    if step is None or not np.isfinite(step) or step == 0:
+        raise MeasureError(f"no step to compare against: {step}")
+    cycles = min(r.size for r in responses)
+    difference = np.abs(responses[0][:cycles] - responses[1][:cycles])
+    return float(100 * difference.max() / abs(step))

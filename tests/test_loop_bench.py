@@ -2,9 +2,11 @@
 
 import importlib.util
 import io
+import math
 import threading
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "loop.py"
@@ -435,3 +437,153 @@ def test_whole_lines_hold_a_partial_line():
     assert stream.getvalue() == ""
     lines.write(" = -7.23\nstatic")
     assert stream.getvalue() == "lock_point_ps = -7.23\n"
+
+
+def parsed(argv):
+    return loop.arguments().parse_args(argv)
+
+
+@pytest.mark.parametrize("name, argv, expected", [
+    ("typ", [], "settling"),
+    ("slow", [], "ten_cycle"),
+    ("fast", [], "ten_cycle"),
+    ("slow", ["--loop-ns", "40"], "settling"),
+    ("typ", ["--run", "ten_cycle"], "ten_cycle"),
+])
+def test_closed_loop_run_by_corner(name, argv, expected):
+    print(f"{name} with {argv}")
+    assert loop.run_kind({"name": name}, parsed(argv)) == expected
+
+
+def test_ten_cycle_run_with_a_length_fails_loudly(monkeypatch):
+    monkeypatch.setattr(loop.sys, "argv", ["loop.py", "--run", "ten_cycle", "--loop-ns", "40"])
+    with pytest.raises(SystemExit):
+        loop.main()
+    with pytest.raises(ValueError):
+        loop.transistor_loop({"name": "slow"}, parsed(["--run", "ten_cycle", "--loop-ns", "40"]))
+
+
+@pytest.mark.parametrize("vctrl, start_ps", [(0.6, 30.0), (0.7, -30.0)])
+def test_ten_cycle_deck_restarts_earlier_with_a_small_step(vctrl, start_ps):
+    print(f"ten-cycle deck at a {vctrl} V estimate")
+    corner = {"vdd": 1.2, "vcc": 2.5, "name": "slow"}
+    body, _ = loop.deck_text(corner, 16, vctrl, [], [], 20.8, [], sequence=loop.TEN_CYCLE,
+                             step=loop.TEN_CYCLE_STEP_PS)
+    assert "vrun_req run_req_source 0 pwl(0 0 6.0n 0.0 6.05n 1.2)" in body
+    assert "vpreset_on preset_on_source 0 pwl(0 1.2 12.0n 1.2 12.05n 0.0)" in body
+    assert "stop when time > 11.0n" in body
+    restart_ps = -109.8
+    shift = reference_shift_ns(body, restart_ps * 1e-12) * 1e3
+    assert restart_ps - shift == pytest.approx(start_ps, abs=1e-6)
+
+
+SLOW = {"name": "slow", "vdd": 1.14, "vcc": 2.375, "temp": 105.0, "header": "h", "netlist": "n"}
+CROSSING = 0.3e-9
+
+
+def ten_cycle_waves(path, errors_ps, vctrl_move, skip=None):
+    """loop.txt of a made-up ten-cycle run: phi0 falls errors_ps after each crossing from the close."""
+    period = 1 / loop.REFERENCE_HZ
+    t = np.arange(0, 20.8e-9 + 0.25e-12, 0.5e-12)
+    cycle = np.floor((t - CROSSING + period / 2) / period).astype(int)
+    closed = int(np.ceil((loop.TEN_CYCLE.close * 1e-9 - CROSSING) / period))
+    delays = np.full(cycle.max() + 1, errors_ps[0] * 1e-12)
+    delays[closed:closed + len(errors_ps)] = np.asarray(errors_ps) * 1e-12
+    delays[closed + len(errors_ps):] = errors_ps[-1] * 1e-12
+    shifted = t - CROSSING - delays[cycle]
+    phi0 = 0.57 + 0.57 * np.clip(-20 * np.sin(2 * np.pi * shifted / period), -1, 1)
+    if skip is not None:
+        # phi0 stays high through one reference cycle after the close, from a quarter
+        # period before its crossing, where it is high anyway
+        quiet = CROSSING + (closed + skip - 0.25) * period
+        phi0 = np.where((t > quiet) & (t < quiet + period), 1.14, phi0)
+    after = np.clip(t - loop.TEN_CYCLE.close * 1e-9, 0, None)
+    columns = {
+        "time": t,
+        "v(ref)": 0.6 + 0.3 * np.sin(2 * np.pi * (t - CROSSING) / period),
+        "v(xchip.vcm)": np.full_like(t, 0.6),
+        "v(xchip.phi0)": phi0,
+        "v(xchip.vctrl)": 0.625 + vctrl_move * after / 8e-9,
+        "i(vvdd)": np.full_like(t, -0.02),
+        "i(vvcc)": np.full_like(t, -0.01),
+        "v(xchip.up)": np.zeros_like(t),
+        "v(xchip.dn)": np.zeros_like(t),
+    }
+    path.mkdir(parents=True, exist_ok=True)
+    np.savetxt(path / "loop.txt", np.column_stack(list(columns.values())), header=" ".join(columns),
+               comments="")
+
+
+def ten_cycle_main(monkeypatch, tmp_path, errors_ps, vctrl_move, skip=None):
+    """transistor_loop at slow on a stand-in deck whose loop run leaves made-up waves."""
+    threads = []
+
+    def run(text, name, timeout_s):
+        assert name == "loop"
+        assert "stop when time > 11.0n" in text
+        ten_cycle_waves(tmp_path / "loop", errors_ps, vctrl_move, skip)
+        return "restart_error = -1.098e-10\nTotal analysis time (seconds) = 420.0\n"
+
+    def prerun(corner, netlist, reuse):
+        threads.append(threading.current_thread())
+        return []
+
+    monkeypatch.setattr(loop.spice, "run", run)
+    monkeypatch.setattr(loop, "netlist_for", lambda corner, swapped: ".subckt girdclk_analog a\n.ends\n")
+    monkeypatch.setattr(loop, "pick_band", lambda swapped: (26, 0.62, 300e6))
+    monkeypatch.setattr(loop, "operating_point", lambda corner, netlist, band, vctrl: {"xchip.vctrl": 0.62})
+    monkeypatch.setattr(loop, "band_from_deck", lambda corner, netlist, band, nodesets: (26, 6.9e6))
+    monkeypatch.setattr(loop, "tracking_gain", lambda band: 2.2e6)
+    monkeypatch.setattr(loop, "sampler_lock_values", prerun)
+    result = loop.transistor_loop(dict(SLOW, dir=tmp_path))
+    assert threads == [threading.main_thread()]
+    return result
+
+
+SHRINKING = [30 * math.exp(-k / 8) for k in range(10)]
+
+
+def test_ten_cycle_run_prints_its_count_and_sign(monkeypatch, tmp_path, capsys):
+    print("ten cycles from 30 ps late, vctrl rising")
+    result = ten_cycle_main(monkeypatch, tmp_path, SHRINKING, 0.02)
+    out = capsys.readouterr().out
+    printed = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    assert printed["ten_cycle_falls"] == "10"
+    assert printed["ten_cycle_miscounted_cycles"] == "0"
+    assert printed["ten_cycle_sign_right"] == "1"
+    assert "phi0 falls per reference cycle: " + " ".join(["1"] * 10) in out
+    # the lock rows at slow read the model's settling run
+    for name in ("lock_drift_ps", "start_error_ps", "power_mw", "model_error_pct"):
+        assert name not in printed
+    assert float(printed["ten_cycle_power_mw"]) == pytest.approx(0.02 * 1.14e3 + 0.01 * 2.375e3, abs=0.01)
+    assert float(printed["ten_cycle_first_error_ps"]) == pytest.approx(30.0, abs=0.1)
+    assert float(printed["ten_cycle_vctrl_change_mv"]) > 15
+    assert result["run"] == "ten_cycle"
+    assert result["errors"] * 1e12 == pytest.approx(SHRINKING, abs=0.1)
+    assert result["step"] == pytest.approx(30e-12)
+    assert (result["step_time"], result["close_time"]) == pytest.approx((11e-9, 12e-9))
+    assert result["lock_point"] is None
+    assert result["figures"]["ten_cycle_falls"] == 10
+
+
+@pytest.mark.parametrize("errors_ps, vctrl_move, shrinks, right", [
+    (SHRINKING, -0.02, 1, 0),
+    (SHRINKING[::-1], 0.02, 0, 1),
+])
+def test_ten_cycle_run_catches_a_wrong_sign(monkeypatch, tmp_path, capsys, errors_ps, vctrl_move, shrinks, right):
+    print(f"errors {errors_ps[0]:.1f} to {errors_ps[-1]:.1f} ps, vctrl moving {vctrl_move:+} V")
+    ten_cycle_main(monkeypatch, tmp_path, errors_ps, vctrl_move)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert printed["ten_cycle_error_shrinks"] == str(shrinks)
+    assert printed["ten_cycle_vctrl_right"] == str(right)
+    assert printed["ten_cycle_sign_right"] == "0"
+
+
+def test_ten_cycle_run_fails_on_a_miscount(monkeypatch, tmp_path, capsys):
+    print("phi0 misses its fall in the fourth cycle after the close")
+    with pytest.raises(loop.MeasureError, match="9 times"):
+        ten_cycle_main(monkeypatch, tmp_path, SHRINKING, 0.02, skip=3)
+    out = capsys.readouterr().out
+    assert "ten_cycle_falls = 9" in out
+    assert "ten_cycle_miscounted_cycles = 1" in out
+    assert "ten_cycle_sign_right" not in out

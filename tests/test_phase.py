@@ -4,8 +4,9 @@ import numpy as np
 import pytest
 
 from girdclk.measure import MeasureError
-from girdclk.phase import (drift, largest_oxide_stress, largest_vce, largest_vce_by_family, lock_point,
-                           lock_point_difference, fitted_slope, mean_power, phase_errors, start_error)
+from girdclk.phase import (correction_signs, drift, falls_per_cycle, largest_oxide_stress, largest_vce,
+                           largest_vce_by_family, lock_point, lock_point_difference, fitted_slope,
+                           mean_level, mean_power, phase_errors, response_difference_pct, start_error)
 
 PERIOD = 800e-12
 
@@ -251,3 +252,151 @@ def test_fitted_slope_refuses_an_empty_window_or_a_garbled_wave(t_from, values):
         wave = wave[:-1]
     with pytest.raises(MeasureError):
         fitted_slope(t, wave, t_from, 140e-9)
+
+
+def divided(t, delay, per_cycle):
+    """phi0 falling per_cycle times a reference period, the first delay after each crossing."""
+    return 0.6 + 0.6 * np.clip(-20 * np.sin(2 * np.pi * per_cycle * (t - delay) / PERIOD), -1, 1)
+
+
+def test_one_fall_in_each_counted_cycle():
+    print("twelve cycles, ten counted from the third crossing")
+    t, ref, vcm, phi0 = waves([20e-12] * 12)
+    times, counts = falls_per_cycle(t, ref, vcm, phi0, 0.6, 1.5 * PERIOD, 10)
+    assert counts.tolist() == [1] * 10
+    assert times == pytest.approx(PERIOD * np.arange(2, 12), abs=0.1e-12)
+
+
+@pytest.mark.parametrize("per_cycle, count", [(2, 2), (0.5, None)])
+def test_a_counter_at_the_wrong_ratio_is_counted(per_cycle, count):
+    print(f"phi0 falls {per_cycle} times a reference cycle")
+    t, ref, vcm, _ = waves([0.0] * 12)
+    _, counts = falls_per_cycle(t, ref, vcm, divided(t, 20e-12, per_cycle), 0.6, 0.5 * PERIOD, 10)
+    if count is not None:
+        assert counts.tolist() == [count] * 10
+    else:
+        # every other cycle loses its fall, in either phase of the slow divider
+        assert sorted(set(counts.tolist())) == [0, 1]
+        assert counts.sum() == 5
+
+
+def test_a_counter_that_stops_shows_empty_cycles():
+    print("the counter stops after four cycles")
+    t, ref, vcm, phi0 = stopped([15e-12] * 12, 4)
+    _, counts = falls_per_cycle(t, ref, vcm, phi0, 0.6, 0.5 * PERIOD, 10)
+    # crossings 1 to 7 keep their falls, and phi0 stands still from 7.5 periods on
+    assert counts.tolist() == [1] * 7 + [0] * 3
+
+
+@pytest.mark.parametrize("cycles, garble", [(11, None), (10, "nan"), (10, "short")])
+def test_falls_refuse_a_short_or_garbled_record(cycles, garble):
+    print(f"{cycles} cycles asked, garbled: {garble}")
+    t, ref, vcm, phi0 = waves([20e-12] * 12)
+    if garble == "nan":
+        phi0 = phi0.copy()
+        phi0[5000] = np.nan
+    if garble == "short":
+        phi0 = phi0[:-1]
+    with pytest.raises(MeasureError):
+        falls_per_cycle(t, ref, vcm, phi0, 0.6, 1.5 * PERIOD, cycles)
+
+
+def test_mean_level_of_a_ramp_and_a_whole_sine():
+    t = np.linspace(0, 10e-9, 10001)
+    assert mean_level(t, 0.5 + 1e7 * t, 2e-9, 4e-9) == pytest.approx(0.53, abs=1e-9)
+    sine = 0.6 + 0.2 * np.sin(2 * np.pi * t / PERIOD)
+    assert mean_level(t, sine, 0.0, 4 * PERIOD) == pytest.approx(0.6, abs=1e-6)
+
+
+@pytest.mark.parametrize("t_from, values", [(20e-9, None), (0.0, "nan"), (0.0, "short")])
+def test_mean_level_refuses_an_empty_window_or_a_garbled_wave(t_from, values):
+    t = np.linspace(0, 10e-9, 101)
+    wave = {None: np.ones(101), "nan": np.r_[np.ones(100), np.nan], "short": np.ones(100)}[values]
+    with pytest.raises(MeasureError):
+        mean_level(t, wave, t_from, t_from + 5e-9)
+
+
+LATE = 30e-12 * np.exp(-np.arange(10) / 8)
+
+
+@pytest.mark.parametrize("errors, vctrl_change, kvco, expected", [
+    # late phase: a faster oscillator, so vctrl rises with a positive Kvco
+    (LATE, 0.02, 290e6, (True, True)),
+    (LATE, -0.02, 290e6, (True, False)),
+    (LATE, -0.02, -290e6, (True, True)),
+    # early phase: vctrl falls
+    (-LATE, -0.02, 290e6, (True, True)),
+    (-LATE, 0.02, 290e6, (True, False)),
+    # an error that grows, or overshoots past its start
+    (LATE[::-1], 0.02, 290e6, (False, True)),
+    (np.r_[30e-12, 10e-12, -31e-12], 0.02, 290e6, (False, True)),
+])
+def test_correction_signs(errors, vctrl_change, kvco, expected):
+    print(f"errors {errors[0] * 1e12:.1f} to {errors[-1] * 1e12:.1f} ps, vctrl {vctrl_change:+} V, "
+          f"Kvco {kvco:+.0f}")
+    assert correction_signs(errors, vctrl_change, kvco) == expected
+
+
+@pytest.mark.parametrize("errors, vctrl_change, kvco", [
+    ([30e-12], 0.02, 290e6),
+    ([30e-12, np.nan, 20e-12], 0.02, 290e6),
+    ([[30e-12, 20e-12]], 0.02, 290e6),
+    ([0.0, 20e-12], 0.02, 290e6),
+    (LATE, None, 290e6),
+    (LATE, np.nan, 290e6),
+    (LATE, 0.02, 0.0),
+])
+def test_correction_signs_refuse_garbled_inputs(errors, vctrl_change, kvco):
+    with pytest.raises(MeasureError):
+        correction_signs(errors, vctrl_change, kvco)
+
+
+STEP_RESPONSE = 95e-12 * np.exp(-np.arange(40) / 6) * np.cos(np.arange(40) / 9)
+
+
+def test_identical_responses_differ_by_nothing():
+    assert response_difference_pct(STEP_RESPONSE, STEP_RESPONSE.copy(), 95e-12) == 0.0
+
+
+def test_a_response_ten_percent_larger():
+    print("model 10% above the transistors from a 95 ps step")
+    # the largest difference lies at the first cycle, 9.5 ps
+    assert response_difference_pct(STEP_RESPONSE, 1.1 * STEP_RESPONSE, 95e-12) == pytest.approx(10.0, abs=1e-9)
+
+
+def test_a_response_of_half_the_size():
+    print("model at half the transistors' response")
+    assert response_difference_pct(STEP_RESPONSE, STEP_RESPONSE / 2, -95e-12) == pytest.approx(50.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("where", [0, 17, 39])
+def test_largest_difference_anywhere_and_in_either_order(where):
+    print(f"one cycle off by 19 ps at cycle {where}, and 4 ps elsewhere")
+    model = STEP_RESPONSE + 4e-12
+    model[where] = STEP_RESPONSE[where] - 19e-12
+    assert response_difference_pct(STEP_RESPONSE, model, 95e-12) == pytest.approx(20.0, abs=1e-9)
+    assert response_difference_pct(model, STEP_RESPONSE, 95e-12) == pytest.approx(20.0, abs=1e-9)
+
+
+def test_unequal_lengths_are_compared_over_the_shorter():
+    print("ten transistor cycles against forty of the model, which leaves after cycle ten")
+    model = STEP_RESPONSE.copy()
+    model[10:] += 50e-12
+    model[9] += 7.6e-12
+    short = STEP_RESPONSE[:10]
+    assert response_difference_pct(short, model, 38e-12) == pytest.approx(20.0, abs=1e-9)
+    assert response_difference_pct(model, short, 38e-12) == pytest.approx(20.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("transistor, model, step", [
+    (STEP_RESPONSE, STEP_RESPONSE, 0.0),
+    (STEP_RESPONSE, STEP_RESPONSE, np.nan),
+    (STEP_RESPONSE, STEP_RESPONSE, None),
+    (STEP_RESPONSE, np.r_[STEP_RESPONSE[:5], np.nan], 95e-12),
+    (STEP_RESPONSE[:1], STEP_RESPONSE, 95e-12),
+    (STEP_RESPONSE, [], 95e-12),
+    (STEP_RESPONSE.reshape(4, 10), STEP_RESPONSE, 95e-12),
+])
+def test_response_difference_refuses_garbled_inputs(transistor, model, step):
+    with pytest.raises(MeasureError):
+        response_difference_pct(transistor, model, step)
