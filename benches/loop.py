@@ -48,19 +48,19 @@ T_DIVIDER_RESET = 1.0
 
 class Sequence(NamedTuple):
     run: float
+    step: float
     close: float
-
-    @property
-    def step(self):
-        return self.close - 1.0
+    align: float = None
 
 
-SETTLING = Sequence(run=10.0, close=16.0)
-# The tank swings within about 3 ns of its kick and the pump settles about 8 ns
-# after it turns on, so the ten-cycle run restarts the counter 4 ns earlier.
-# Restart, step and close keep their spacing, because restart_sync may hold
-# the counter for up to one ref/4 period after run_req.
-TEN_CYCLE = Sequence(run=6.0, close=12.0)
+SETTLING = Sequence(run=10.0, step=15.0, close=16.0)
+# The ten-cycle run must close in lock, so the reference is first moved to put phase 0 on its
+# crossing and only moves by the step as the loop closes. Before that alignment the pump ran
+# saturated against the preset after the restart: at slow the oscillator was 12 MHz fast and
+# vctrl 100 mV high when the loop closed, and the error grew for seven cycles (signoff sim of
+# the run with a single move at 11 ns, schematic). The tank swings within 2 ns of its kick
+# and the pump is on within 8 ns, and restart_sync may hold the counter for one ref/4 period.
+TEN_CYCLE = Sequence(run=4.0, step=12.0, close=12.0, align=9.0)
 
 # closed-loop runs by corner: the settling run from a phase step, or ten
 # reference cycles started in lock where settling would pass 30 minutes of
@@ -250,6 +250,8 @@ def deck_text(corner, band, vctrl, swapped, hbts, t_stop_ns, sampler_ics, nodese
     saved = {"ref", "vdd", "xchip.vcm", "xchip.phi0", "xchip.vctrl", "flag_up", "flag_dn",
              "xchip.up", "xchip.dn", "xchip.run", "xchip.tank_p", "xchip.tank_n",
              "xchip.ref4", "xchip.osc32", "xchip.s0"}
+    if sequence.align is not None:
+        saved |= {"xchip.xfilter.top", "xchip.vpreset"}
     for _, collector, emitter in hbts:
         saved |= {collector, emitter}
     saved = sorted(saved - {"0"})
@@ -267,14 +269,28 @@ def deck_text(corner, band, vctrl, swapped, hbts, t_stop_ns, sampler_ics, nodese
         f"save {vectors}",
         # stop before the loop closes, find where phase 0 fell against the
         # reference after the restart, and move the reference by the step
-        f"stop when time > {sequence.step}n",
+        f"stop when time > {sequence.align or sequence.step}n",
         f"tran 1p {t_stop_ns}n 0 2p",
         f"meas tran phi_fall when v(xchip.phi0)={vdd / 2} fall=LAST",
         "meas tran ref_rise when v(ref)=v(xchip.vcm) rise=LAST",
         "let restart_error = phi_fall - ref_rise",
         f"let restart_error = restart_error - {1 / REFERENCE_HZ}*floor(restart_error*{REFERENCE_HZ} + 0.5)",
         "print restart_error",
-        f"let reference_shift = restart_error*1e9 - ({step_ps(vctrl, step) * 1e-3:.6g})",
+    ]
+    signed = f"({step_ps(vctrl, step) * 1e-3:.6g})"
+    if sequence.align is None:
+        lines += [f"let reference_shift = restart_error*1e9 - {signed}"]
+    else:
+        # put phase 0 on its crossing until the step
+        lines += [
+            "let reference_shift = restart_error*1e9",
+            "alter vref_phase_source dc = $&reference_shift",
+            "delete all",
+            f"stop when time > {sequence.step}n",
+            "resume",
+            f"let reference_shift = reference_shift - {signed}",
+        ]
+    lines += [
         "alter vref_phase_source dc = $&reference_shift",
         "delete all",
         "resume",
@@ -784,6 +800,9 @@ def ten_cycle_figures(corner, data, saved, hbts, models, sequence, band, kvco, s
     before = mean_level(t, vctrl, close - period, close)
     after = mean_level(t, vctrl, ref_times[-1] - period / 2, ref_times[-1] + period / 2)
     shrinks, vctrl_right = correction_signs(errors, after - before, kvco)
+    figure("ten_cycle_vctrl_start_v", before, ".4f")
+    if "v(xchip.xfilter.top)" in data:
+        figure("ten_cycle_c1_start_v", float(np.interp(close, t, data["v(xchip.xfilter.top)"])), ".4f")
     figure("ten_cycle_vctrl_change_mv", (after - before) * 1e3, ".2f")
     figure("ten_cycle_error_shrinks", int(shrinks))
     figure("ten_cycle_vctrl_right", int(vctrl_right))

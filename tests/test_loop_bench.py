@@ -87,11 +87,16 @@ def test_step_moves_vctrl_away_from_the_nearer_end(low, high):
     assert loop.step_ps(high) == pytest.approx(-95.0)
 
 
-def reference_shift_ns(body, restart_error_s):
-    """The deck's reference shift, worked out from its own let line."""
-    line = next(x for x in body.splitlines() if x.startswith("let reference_shift ="))
-    expression = line.split("=", 1)[1].replace("restart_error", repr(restart_error_s))
-    return eval(expression, {"__builtins__": {}})
+def reference_shift_ns(body, restart_error_s, first_only=False):
+    """The deck's reference shift, worked out from its own let lines in turn."""
+    shift = None
+    for line in body.splitlines():
+        if line.startswith("let reference_shift ="):
+            expression = line.split("=", 1)[1].replace("reference_shift", repr(shift))
+            shift = eval(expression.replace("restart_error", repr(restart_error_s)), {"__builtins__": {}})
+            if first_only:
+                break
+    return shift
 
 
 @pytest.mark.parametrize("vctrl, restart_ps, shift_ps, start_ps", [
@@ -469,10 +474,15 @@ def test_ten_cycle_deck_restarts_earlier_with_a_small_step(vctrl, start_ps):
     corner = {"vdd": 1.2, "vcc": 2.5, "name": "slow"}
     body, _ = loop.deck_text(corner, 16, vctrl, [], [], 20.8, [], sequence=loop.TEN_CYCLE,
                              step=loop.TEN_CYCLE_STEP_PS)
-    assert "vrun_req run_req_source 0 pwl(0 0 6.0n 0.0 6.05n 1.2)" in body
+    assert "vrun_req run_req_source 0 pwl(0 0 4.0n 0.0 4.05n 1.2)" in body
     assert "vpreset_on preset_on_source 0 pwl(0 1.2 12.0n 1.2 12.05n 0.0)" in body
-    assert "stop when time > 11.0n" in body
+    # phase 0 sits on its crossing from 9 ns, and moves by the step as the preset lets go
+    lines = body.splitlines()
+    first, second = lines.index("stop when time > 9.0n"), lines.index("stop when time > 12.0n")
+    assert first < second < lines.index("resume")
     restart_ps = -109.8
+    aligned = reference_shift_ns(body, restart_ps * 1e-12, first_only=True) * 1e3
+    assert restart_ps - aligned == pytest.approx(0.0, abs=1e-6)
     shift = reference_shift_ns(body, restart_ps * 1e-12) * 1e3
     assert restart_ps - shift == pytest.approx(start_ps, abs=1e-6)
 
@@ -520,7 +530,7 @@ def ten_cycle_main(monkeypatch, tmp_path, errors_ps, vctrl_move, skip=None):
 
     def run(text, name, timeout_s):
         assert name == "loop"
-        assert "stop when time > 11.0n" in text
+        assert "stop when time > 12.0n" in text
         ten_cycle_waves(tmp_path / "loop", errors_ps, vctrl_move, skip)
         return "restart_error = -1.098e-10\nTotal analysis time (seconds) = 420.0\n"
 
@@ -561,7 +571,7 @@ def test_ten_cycle_run_prints_its_count_and_sign(monkeypatch, tmp_path, capsys):
     assert result["run"] == "ten_cycle"
     assert result["errors"] * 1e12 == pytest.approx(SHRINKING, abs=0.1)
     assert result["step"] == pytest.approx(30e-12)
-    assert (result["step_time"], result["close_time"]) == pytest.approx((11e-9, 12e-9))
+    assert (result["step_time"], result["close_time"]) == pytest.approx((12e-9, 12e-9))
     assert result["lock_point"] is None
     assert result["figures"]["ten_cycle_falls"] == 10
 
