@@ -5,7 +5,7 @@ CORNER ?= typ
 JOBS ?= $(shell nproc)
 SIM := build/signoff/girdclk.sim
 
-.PHONY: all setup test signoff loop dco driver helper clock clock_wake sampler tuning filter standby clean
+.PHONY: all setup test signoff loop dco driver helper clock clock_wake sampler spur tuning filter standby crossings clean
 
 all: loop
 
@@ -28,8 +28,12 @@ loop: $(PYTHON)
 	$(PYTHON) scripts/plot_loop.py $(SIM).loop/spec/loop/$(CORNER) doc/lock_transient_$(CORNER).png \
 	    "Closed loop on transistors, schematic, $(CORNER) corner (make loop)"
 
-dco driver helper clock clock_wake sampler tuning filter standby: $(PYTHON)
+dco driver helper clock clock_wake sampler spur tuning filter standby: $(PYTHON)
 	signoff sim signoff/girdclk.toml $@ --corner $(CORNER)
+
+# each block's shortest bench at the crossings of process, temperature and supply, into doc/crossings.rst
+crossings: $(PYTHON)
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build/signoff
