@@ -104,7 +104,7 @@ def oscillator_gain(band):
     return kvco(low, high, points[0].vctrl, points[1].vctrl)
 
 
-def lock_deck(corner, lock, band, stop):
+def lock_deck(corner, lock, band, stop, method="trap"):
     """The sampler deck at the lock phase with its pump on the loop filter and the oscillator on vctrl."""
     vdd = corner["vdd"]
     bands = "\n".join(f"vband{k} band{k} 0 dc {vdd if band >> k & 1 else 0}" for k in range(5))
@@ -114,7 +114,8 @@ def lock_deck(corner, lock, band, stop):
     ics += [("vctrl", VCTRL_MID), ("vctrl_mid", VCTRL_MID), ("xfilter.top", VCTRL_MID)]
     saved = "v(vctrl) v(vctrl_mid) v(xfilter.top) i(vout) v(phi0) v(ref) v(vcm) v(vclk) v(osc_p) v(osc_n)"
     control = f"{sampler_bench.transient(stop, MAX_STEP)}\nwrdata spur.txt {saved}"
-    text = sampler_bench.deck(corner, "spur", control, lock["ref_delay"], ics=ics, extra=[oscillator])
+    text = sampler_bench.deck(corner, "spur", control, lock["ref_delay"], ics=ics, extra=[oscillator],
+                              method=method)
     text = replace_once(text, f"vout out 0 {sampler_bench.VCTRL}\n", FILTER)
     # The helper pump's own diode takes the bias line in place of the sampler deck's stand-in.
     text = replace_once(text, "xload_hp ibias_hp ibias_hp 0 0 sg13_hv_nmos w=2u l=0.5u\n", "")
@@ -127,7 +128,9 @@ def lock_run(corner, lock, band):
     end = start + MEASURE_CYCLES * PERIOD
     stop = end + PERIOD / 4
     before = cpu_seconds()
-    spice.run(lock_deck(corner, lock, band, stop), "spur", timeout_s=20 * 60)
+    _, method = spice.run_trap_then_gear(lambda m: lock_deck(corner, lock, band, stop, m), "spur",
+                                         timeout_s=20 * 60)
+    print(f"lock run integrated with {method}", flush=True)
     print(f"lock_run_cpu_s = {cpu_seconds() - before:.1f}", flush=True)
     data = spice.read_wrdata(corner["dir"] / "spur" / "spur.txt")
     t, falls, rises = sampler_bench.edges(data)
