@@ -8,6 +8,8 @@ COSIM := build/model/girdclk_ctrl_cosim.so
 
 .PHONY: all setup test signoff model loop dco driver helper clock clock_wake sampler tuning filter standby cosim clean
 
+.PHONY: all setup test signoff loop dco driver helper clock clock_wake sampler spur tuning filter standby crossings clean
+
 all: loop
 
 setup: $(PYTHON)
@@ -29,7 +31,7 @@ loop: $(PYTHON)
 	$(PYTHON) scripts/plot_loop.py $(SIM).loop/spec/loop/$(CORNER) doc/lock_transient_$(CORNER).png \
 	    "Closed loop on transistors, schematic, $(CORNER) corner (make loop)"
 
-dco driver helper clock clock_wake sampler tuning filter standby: $(PYTHON)
+dco driver helper clock clock_wake sampler spur tuning filter standby: $(PYTHON)
 	signoff sim signoff/girdclk.toml $@ --corner $(CORNER)
 
 # Verilog-A parts of the behavioural loop model, with the logic for d_cosim
@@ -51,6 +53,10 @@ $(COSIM): model/girdclk_ctrl_cosim.sv rtl/girdclk_ctrl.sv
 	cd build/model/cosim && ngspice vlnggen -- --top-module girdclk_ctrl_cosim \
 	    $(abspath model/girdclk_ctrl_cosim.sv) $(abspath rtl/girdclk_ctrl.sv) > vlnggen.log 2>&1
 	mv build/model/cosim/.so $@
+
+# each block's shortest bench at the crossings of process, temperature and supply, into doc/crossings.rst
+crossings: $(PYTHON)
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build/signoff build/model
