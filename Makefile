@@ -6,9 +6,7 @@ JOBS ?= $(shell nproc)
 SIM := build/signoff/girdclk.sim
 COSIM := build/model/girdclk_ctrl_cosim.so
 
-.PHONY: all setup test signoff model loop dco driver helper clock clock_wake sampler tuning filter standby cosim clean
-
-.PHONY: all setup test signoff loop dco driver helper clock clock_wake sampler spur tuning filter standby crossings clean
+.PHONY: all setup test signoff model loop dco driver helper clock clock_wake sampler spur tuning filter standby cosim crossings clean
 
 all: loop
 

@@ -1,0 +1,156 @@
+#!/usr/bin/env python3
+"""girdclk loop model fitted to transistors, and the transistor loop against it."""
+
+import argparse
+import json
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import loop  # noqa: E402
+from girdclk import budget, detector_fit, model, oscillator_fit, spice  # noqa: E402
+from girdclk.measure import MeasureError  # noqa: E402
+from girdclk.phase import drift, lock_point, response_difference_pct, start_error  # noqa: E402
+
+COMPARISON_CYCLES = 10
+SETTLING_STOP_S = 400e-9
+
+
+def fitted(corner):
+    """The model's parameters, every one measured on transistors in this run."""
+    started = time.time()
+    params = oscillator_fit.measure(corner)
+    params.update(detector_fit.measure(corner))
+    path = Path(corner["dir"]) / "params.json"
+    path.write_text(json.dumps(params, indent=1, default=float))
+    print(f"model fitted at {corner['name']} in {(time.time() - started) / 60:.1f} min, "
+          f"parameters in {path}", flush=True)
+    return params
+
+
+def printed(name, value, spec, run):
+    print(f"{name} = {value:{spec}}")
+    print(f"{name} comes from {run}", flush=True)
+
+
+def model_figures(corner, params):
+    """Bandwidth, peaking, jitter, supply, wake and drift rows of the fitted model."""
+    folder = Path(corner["dir"]) / "model"
+    started = time.time()
+
+    # closed-loop transfer
+    times, errors = model.step_response(params, folder / "step", model.STEP_S, model.STEP_STOP_S)
+    f_hz, h = model.closed_loop(times, errors, model.STEP_S)
+    bandwidth, peaking = model.bandwidth_peaking(f_hz, h)
+    run = f"the model's {model.STEP_S * 1e12:.0f} ps phase step at {corner['name']}"
+    printed("bandwidth_mhz", bandwidth / 1e6, ".2f", run)
+    printed("peaking_db", peaking, ".2f", run)
+
+    # jitter estimate
+    total, parts = budget.jitter_ps(params, f_hz, h)
+    for source, value in parts.items():
+        print(f"jitter from {source}: {value:.3f} ps rms", flush=True)
+    printed("jitter_ps", total, ".3f",
+            "an estimate from .noise, the oscillator's ISF and the model's closed-loop transfer; "
+            "ngspice's devices are silent in transient")
+
+    # periodic jitter from supply ripple
+    for supply in ("vdd", "vcc"):
+        pp, worst_hz, paths = budget.supply_pj_ps(params, f_hz, h, supply)
+        for path, value in paths.items():
+            print(f"{supply} ripple at {worst_hz / 1e6:.1f} MHz through {path}: {value:.3f} ps pp", flush=True)
+        printed(f"pj_{supply}_ps", pp, ".3f",
+                f"transistor sensitivities through the model's transfer, worst at {worst_hz / 1e6:.1f} MHz")
+
+    # wake after standby
+    worst, cold, _ = model.wake_cases(params, folder / "wake")
+    printed("wake_error_ps", max(worst.values()) * 1e12, ".2f",
+            "the model's wake runs from four divider states after standbys of 1 us, 20 us and 10 ms")
+    print(f"cold_start_lock_us = {cold['lock_time_s'] * 1e6:.2f}")
+
+    # drift after calibration
+    unlocked = 0
+    for name, (calibrate, run) in (("cold_to_hot", model.DRIFT_EXTREMES),
+                                   ("hot_to_cold", model.DRIFT_EXTREMES[::-1])):
+        case = model.drift_case(params, folder / name, calibrate, run)
+        unlocked += 0 if case["locked"] else 1
+        print(f"drift_{name}_worst_ps = {case['worst_error_s'] * 1e12:.2f}")
+    printed("drift_unlocked", unlocked, "d", "the model's two drift runs, calibrated at one extreme")
+    print(f"model cases took {(time.time() - started) / 60:.1f} min of wall time", flush=True)
+
+
+def referred(errors, point):
+    return np.asarray(errors, dtype=float) - point
+
+
+def loop_figures(corner, params, transistor):
+    """Lock and agreement rows from the transistor run and the model's run that matches it."""
+    folder = Path(corner["dir"]) / "model"
+    if transistor["run"] == "settling":
+        # the model repeats the transistor run's preset, step and close
+        times, errors = model.settling_run(params, folder / "settling", abs(transistor["step"]),
+                                           SETTLING_STOP_S)
+        measured = referred(transistor["errors"], transistor["lock_point"])
+        predicted = referred(errors, lock_point(errors))
+        step = transistor["start_error"]
+        run = (f"the transistor settling run against the model's settling run at {corner['name']}, "
+               "each from its own lock point")
+    else:
+        # lock rows from the model's settling run
+        times, errors = model.settling_run(params, folder / "settling", loop.STEP_PS * 1e-12,
+                                           SETTLING_STOP_S)
+        printed("lock_drift_ps", drift(errors) * 1e12, ".3f",
+                f"the fitted model's settling run at {corner['name']}, drift over its last 20 cycles")
+        printed("start_error_ps", start_error(errors) * 1e12, ".2f",
+                f"the fitted model's settling run at {corner['name']}")
+
+        # the model from the same first error as the ten transistor cycles
+        first = float(transistor["errors"][0])
+        static = model.static_error(params)
+        step_times, step_errors = model.step_response(params, folder / "ten_cycle", first - static,
+                                                      (COMPARISON_CYCLES + 2) / model.REFERENCE_HZ)
+        after = np.asarray(step_errors)[np.asarray(step_times) >= 0]
+        measured = np.asarray(transistor["errors"][:COMPARISON_CYCLES], dtype=float)
+        predicted = after[:COMPARISON_CYCLES]
+        step = first - static
+        run = (f"the ten transistor cycles against the model from the same first error at {corner['name']}")
+    print("transistor, ps: " + " ".join(f"{e * 1e12:.1f}" for e in measured))
+    print("model, ps:      " + " ".join(f"{e * 1e12:.1f}" for e in predicted[:len(measured)]))
+    printed("model_error_pct", response_difference_pct(measured, predicted, step), ".1f", run)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--loop", action="store_true",
+                        help="run the transistor loop beside the fit and compare it with the model; "
+                             "the model's wake, drift, jitter and supply cases belong to the model bench "
+                             "and are not run")
+    args = parser.parse_args()
+    corner = spice.corner()
+    print(f"{'loop' if args.loop else 'model'} bench at {corner['name']}", flush=True)
+
+    if not args.loop:
+        model_figures(corner, fitted(corner))
+        return
+
+    # the transistor run is the longest, so it starts first, in its own thread and folder
+    with ThreadPoolExecutor(max_workers=1) as side:
+        transistor = side.submit(loop.transistor_loop, corner)
+        params = fitted(corner)
+        outcome = transistor.result()
+    loop_figures(corner, params, outcome)
+
+
+if __name__ == "__main__":
+    sys.stdout = loop.WholeLines(sys.stdout)
+    try:
+        main()
+    except (spice.SimulationError, MeasureError, model.ModelError) as failure:
+        print(f"model bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)
