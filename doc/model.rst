@@ -115,6 +115,51 @@ exactly as over 20 us or 10 ms. The logic counts 156 loop-clock cycles
 measured from 300 to 450 ns after the standby pin falls, against the lock
 point of the 20 cycles before the standby.
 
+The ac paths' bias settles over microseconds, so a lock point taken a few
+microseconds after the loop closes is still moving. Before each standby, and
+before a drift case's ramp, the same speed-up fast-forwards that settling 80
+times over 0.25 us (1 us for the first). Runs with the logic write LOCK_CFG
+for lock after 32 clear cycles, which brings lock 2.9 us sooner and changes
+nothing else.
+
+Figures on the typical parameter file
+-------------------------------------
+
+These come from one hand run of every case on
+``tests/cases/model_typical.json`` (``python -m girdclk.model``, model, vdd
+1.2 V, vcc 2.5 V, 27 C). Its gains are plausible figures, not fits, so the
+figures show what the model does, not what the design does.
+
+=======================================  ===========================================  ========
+Case                                     Figures                                      CPU (s)
+=======================================  ===========================================  ========
+20 ps step, 600 ns                       25.82 MHz bandwidth, 0.83 dB peaking         5.9
+settling run, 95 ps step                 -95 ps start (94.14 ps from lock), 0.012 ps  4.2
+                                         drift over the last 20 cycles
+cold start and 12 wakes                  lock at 15.51 us on band 20, tracking code   228.5
+                                         71; wake errors below
+drift, -40 C and 2.375 V to 105 C and    stays locked, band 20, code 57, vctrl        88.7
+2.625 V                                  0.881 V, worst error 5.25 ps
+drift, 105 C and 2.625 V to -40 C and    stays locked, band 21, code 67, vctrl        93.8
+2.375 V                                  0.383 V, worst error 4.92 ps
+all cases                                                                             421
+=======================================  ===========================================  ========
+
+Worst error from 300 to 450 ns after wake, ps, for each divider state
+(restart errors -85.9, -60, -35 and -10 ps):
+
+=========  =====  =====  =====  =====
+Standby    0      1      2      3
+=========  =====  =====  =====  =====
+1 us       0.66   0.45   0.28   0.13
+20 us      15.30  10.43  6.05   1.72
+10 ms      4.29   7.82   11.26  11.20
+=========  =====  =====  =====  =====
+
+After a long standby the ac paths are re-zeroed, and their release 12
+loop-clock cycles after the loop closes leaves the loop several picoseconds
+off for microseconds (see the design failures).
+
 Knobs
 -----
 

@@ -210,6 +210,8 @@ HOST_PINS = ("rst_n", "standby", "reg_en", "reg_we", "reg_addr0", "reg_addr1", "
              "reg_wdata0", "reg_wdata1", "reg_wdata2", "reg_wdata3", "reg_wdata4", "reg_wdata5",
              "reg_wdata6", "reg_wdata7", "host_case0", "host_case1", "host_case2")
 REG_CLOCK_PERIOD_S = 20e-9
+# clock-to-output delay of the logic's registers
+LOGIC_DELAY_S = 10e-12
 LOGIC_EVENTS = ("lock", "loop_on", "freeze", "run_req", "preset_on", "osc_on", "ac_zero") + CODES
 
 
@@ -674,7 +676,7 @@ def logic_lines():
     return [
         f"vreg_clk reg_clk_level 0 pulse(-1 1 {half:g} 10p 10p {half - 10e-12:g} {REG_CLOCK_PERIOD_S:g})",
         "areg_clk [reg_clk_level] [reg_clk] level_bridge",
-        f".model ctrl d_cosim(simulation=\"{library}\")",
+        f".model ctrl d_cosim(simulation=\"{library}\" delay={LOGIC_DELAY_S:g})",
         "actrl [" + " ".join(inputs.get(name, name) for name in ctrl_vectors.pins(ctrl_vectors.INPUTS))
         + "] [" + " ".join(outputs.get(name, name) for name in ctrl_vectors.pins(ctrl_vectors.OUTPUTS))
         + "] ctrl",
@@ -890,7 +892,9 @@ def step_response(params, folder, step_s, stop_s):
     loop_on high throughout. At T_STEP_S the reference moves so that phase 0
     falls step_s later, positive when phase 0 is late. Returns the reference
     crossing times, measured from the step, and the errors, s, of every
-    cycle from the first fall of phase 0 until stop_s after the step.
+    cycle from the first fall of phase 0 until stop_s after the step. For
+    the comparison with the transistor loop, whose step comes just before
+    the loop closes, settling_run follows that sequence.
     """
     case = Case(stop_s=T_STEP_S + stop_s, synced=False, controls=locked_controls(),
                 ref_delay=step_delay(step_s, T_STEP_S), label="step")
@@ -1227,7 +1231,9 @@ def wake_cases(params, folder, states=(0, 1, 2, 3), standbys=STANDBYS):
     table = result["logic"]
     if level_at(table, "lock", WAKE_FIRST_S) != 1:
         raise ModelError(f"the loop had not locked when the first standby began at {WAKE_FIRST_S * 1e6:.1f} us")
-    cold = lock_summary(result, first_rise(table, "lock"), "cold start from divider state 0", WAKE_FIRST_S)
+    # the cold start's figures stop where the fast-forward begins
+    cold = lock_summary(result, first_rise(table, "lock"), "cold start from divider state 0",
+                        FIRST_FAST_FORWARD_S[0])
     worst = {}
     for state, real, woke in wakes:
         entered = woke - simulated_standby(real)
