@@ -102,10 +102,10 @@ Standby and wake
 
 The logic enters standby in its own order (freeze, pumps off, run low,
 oscillator off). While the oscillator is off its phase settles to the case's
-start value, so that phase 0 restarts at one of the four restart errors
-measured on transistors. Divider state s picks that error and is also forced
-into the counter and osc/32 in the middle of the standby, where run's reset
-should overrule it.
+start value, so that phase 0 restarts at one of the restart errors measured
+on transistors. Divider state s picks that error (the s-th, counted modulo
+their number) and is also forced into the counter and osc/32 in the middle
+of the standby, where run's reset should overrule it.
 
 A standby longer than 2 us is simulated as 2.05 us. Over its middle the
 leakage of C1 and of the hold nodes and the ac paths' bias are sped up so
@@ -134,15 +134,15 @@ figures show what the model does, not what the design does.
 Case                                     Figures                                      CPU (s)
 =======================================  ===========================================  ========
 20 ps step, 600 ns                       25.82 MHz bandwidth, 0.83 dB peaking         5.9
-settling run, 95 ps step                 -95 ps start (94.14 ps from lock), 0.012 ps  4.2
+settling run, 95 ps step                 -95 ps start (94.14 ps from lock), 0.012 ps  3.6
                                          drift over the last 20 cycles
-cold start and 12 wakes                  lock at 15.51 us on band 20, tracking code   228.5
+cold start and 12 wakes                  lock at 15.52 us on band 20, tracking code   220.6
                                          71; wake errors below
-drift, -40 C and 2.375 V to 105 C and    stays locked, band 20, code 57, vctrl        88.7
+drift, -40 C and 2.375 V to 105 C and    stays locked, band 20, code 57, vctrl        88.6
 2.625 V                                  0.881 V, worst error 5.25 ps
-drift, 105 C and 2.625 V to -40 C and    stays locked, band 21, code 67, vctrl        93.8
+drift, 105 C and 2.625 V to -40 C and    stays locked, band 21, code 67, vctrl        92.5
 2.375 V                                  0.383 V, worst error 4.92 ps
-all cases                                                                             421
+all cases                                                                             410
 =======================================  ===========================================  ========
 
 Worst error from 300 to 450 ns after wake, ps, for each divider state
@@ -151,9 +151,9 @@ Worst error from 300 to 450 ns after wake, ps, for each divider state
 =========  =====  =====  =====  =====
 Standby    0      1      2      3
 =========  =====  =====  =====  =====
-1 us       0.66   0.45   0.28   0.13
-20 us      15.30  10.43  6.05   1.72
-10 ms      4.29   7.82   11.26  11.20
+1 us       0.65   0.44   0.28   0.13
+20 us      15.29  10.43  6.05   1.72
+10 ms      4.30   7.83   11.28  11.22
 =========  =====  =====  =====  =====
 
 After a long standby the ac paths are re-zeroed, and their release 12
@@ -190,6 +190,6 @@ Supply ripple, noise and the samplers' own skews are left out: the budget
 takes ripple pushing and noise from the benches' sensitivities. The samplers'
 holds are not updated while the pump is off, which the pump cannot see, so a
 calibration costs about half as much. The tank's phase at wake is set, not
-random, and the four restart errors stand in for its spread. Stimulus events
+random, and the measured restart errors stand in for its spread. Stimulus events
 earlier than the first time step are lost, so every control changes after
 0.5 ns or at 0.

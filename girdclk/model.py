@@ -274,14 +274,6 @@ def pwl(points, unit=1.0):
     return "pwl(" + " ".join(text) + ")"
 
 
-def stepped(points, ramp_s=20e-12):
-    """Level steps [(time, level), ...] as pwl points with ramp_s edges."""
-    result = [(0.0, points[0][1])]
-    for when, level in points[1:]:
-        result += [(when, result[-1][1]), (when + ramp_s, level)]
-    return result
-
-
 def digital_source_file(path, controls, names):
     """d_source stimulus: each control's level from each of its times on."""
     events = sorted({when for name in names for when, _ in controls[name]})
@@ -510,7 +502,8 @@ def deck_text(params, case, stimulus_file):
         lines.append(flop_model("flop_restart", 0))
         lines.append("arestart run_req ref4 NULL NULL run_synced run_synced_n flop_restart")
         # one release delay for each measured restart error, picked by restart0..3
-        for index, (delay, _) in enumerate(delays):
+        for index in range(4):
+            delay = delays[index % len(delays)][0]
             lines += [
                 f".model restart_delay{index} d_buffer(rise_delay={delay:.6g} fall_delay={GATE_S} input_load=1e-15)",
                 f"arestart_delay{index} run_synced run_late{index} restart_delay{index}",
@@ -621,11 +614,19 @@ def osc32_reset_state(restart, late_cycles=0):
 
 
 def restart_errors(params):
-    """The four restart errors measured on transistors, s."""
-    errors = [float(e) for e in params.get("restart_error_s", [])]
-    if len(errors) != 4 or not all(math.isfinite(e) and abs(e) < REFERENCE_PERIOD / 2 for e in errors):
-        raise ModelError(f"restart_error_s must give four errors within half a reference cycle, not {errors}")
+    """The restart errors measured on transistors at several tank phases, s."""
+    try:
+        errors = [float(e) for e in params["restart_error_s"]]
+    except (KeyError, TypeError, ValueError):
+        raise ModelError(f"no restart errors in {params.get('restart_error_s')!r}") from None
+    if not errors or not all(math.isfinite(e) and abs(e) < REFERENCE_PERIOD / 2 for e in errors):
+        raise ModelError(f"restart_error_s must give errors within half a reference cycle, not {errors}")
     return errors
+
+
+def restart_index(params, state):
+    """The measured restart error that divider state s restarts on, cycling through them."""
+    return state % len(restart_errors(params))
 
 
 def restart_delays(params, offset_s=0.0):
@@ -650,8 +651,8 @@ def restart_delays(params, offset_s=0.0):
 
 
 def wake_phase(params, state, delay_ps=0.0):
-    """Time error, ps, at which the tank restarts so that phase 0 lands on restart error state."""
-    error = restart_errors(params)[state] * 1e12
+    """Time error, ps, at which the tank restarts so that phase 0 lands on divider state's restart error."""
+    error = restart_errors(params)[restart_index(params, state)] * 1e12
     return -((delay_ps + error) % (OSCILLATOR_PERIOD * 1e12))
 
 SAVED = ("osc_cycles", "ref_cycles", "vctrl", "c1", "offset", "err", "amplitude")
@@ -750,7 +751,6 @@ def run_case(params, case, folder):
     body, band, vctrl = deck_text(params, case, stimulus.name)
     write_stimulus(stimulus, case)
     text = f"* girdclk model: {case.label}\n{body}\n{control_text(case, osdi_files(case.logic))}\n.end\n"
-    started = time.process_time()
     log = spice.run(text, case.label, folder=folder, timeout_s=1800)
     cpu = cpu_seconds(log)
     data = spice.read_wrdata(folder / "model.txt")
@@ -758,8 +758,7 @@ def run_case(params, case, folder):
         raise ModelError(f"{case.label} ended at {data['time'][-1]:.4e} s, not {case.stop_s:.4e} s")
     events = read_events(folder / "phi0_events.txt")
     logic = read_event_table(folder / "logic_events.txt", LOGIC_EVENTS) if case.logic else None
-    return {"data": data, "events": events, "cpu_s": cpu, "band": band, "vctrl": vctrl,
-            "logic": logic, "wall_s": time.process_time() - started}
+    return {"data": data, "events": events, "cpu_s": cpu, "band": band, "vctrl": vctrl, "logic": logic}
 
 
 def cpu_seconds(log):
@@ -1217,7 +1216,8 @@ def wake_cases(params, folder, states=(0, 1, 2, 3), standbys=STANDBYS):
     standby the ac paths' microsecond settling is fast-forwarded, so each
     wake starts from a settled lock. State s sets
     the dividers' state in standby and the tank's phase at wake, so that
-    phase 0 restarts at the s-th restart error measured on transistors. The
+    phase 0 restarts at the s-th restart error measured on transistors,
+    counted modulo their number. The
     error is measured against the lock point of the 20 cycles before the
     standby.
     Returns {(state, standby_s): worst error, s}, the cold start's lock

@@ -268,6 +268,13 @@ def test_restart_lands_where_the_transistors_do():
     assert all(cycles == 1 and delay > 0 for delay, cycles in early)
 
 
+def test_three_restart_errors_serve_four_states():
+    params = typical()
+    params["restart_error_s"] = params["restart_error_s"][:3]
+    assert [model.restart_index(params, s) for s in range(4)] == [0, 1, 2, 0]
+    assert model.wake_phase(params, 3) == model.wake_phase(params, 0)
+
+
 def test_wake_phase_puts_a_crossing_on_the_restart_error():
     params = typical()
     for state, error in enumerate(params["restart_error_s"]):
@@ -276,7 +283,7 @@ def test_wake_phase_puts_a_crossing_on_the_restart_error():
         assert (-start - error) / 100e-12 == pytest.approx(round((-start - error) / 100e-12), abs=1e-9)
 
 
-@pytest.mark.parametrize("errors", [[1e-12] * 3, [1e-12, 2e-12, float("nan"), 0.0], [500e-12] * 4])
+@pytest.mark.parametrize("errors", [[], [1e-12, 2e-12, float("nan"), 0.0], [500e-12] * 4, "garbled"])
 def test_garbled_restart_errors_fail(errors):
     params = typical()
     params["restart_error_s"] = errors
