@@ -120,7 +120,9 @@ microseconds after the loop closes is still moving. Before each standby, and
 before a drift case's ramp, the same speed-up fast-forwards that settling 80
 times over 0.25 us (1 us for the first). Runs with the logic write LOCK_CFG
 for lock after 32 clear cycles, which brings lock 2.9 us sooner and changes
-nothing else.
+nothing else. The standbys and ramps are timed for a calibration that closes
+the loop by 15.35 us. One that closes later, after an end-of-range check
+window, is run once more with everything after the close moved.
 
 Figures on the typical parameter file
 -------------------------------------

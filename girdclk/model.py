@@ -1108,34 +1108,44 @@ def cold_start(params, folder, divider_state=0, stop_s=COLD_START_S):
 # drift: calibrate at one extreme, ramp to the other after the loop closes
 DRIFT_RAMP_S = 1e-6
 DRIFT_HOLD_S = 1e-6
-DRIFT_START_S = 16e-6
-DRIFT_FAST_FORWARD_S = (15.3e-6, 15.9e-6)
+DRIFT_START_S = 16.3e-6
+DRIFT_FAST_FORWARD_S = (15.6e-6, 16.2e-6)
+# ac_zero's release after the loop closes, with room
+CLOSE_MARGIN_S = 0.25e-6
 
 
-def drift_case(params, folder, calibrate, run):
+def drift_case(params, folder, calibrate, run, delay_s=0.0):
     """Calibrate at one (temperature, vcc) and run at another.
 
     The logic calibrates at calibrate, and once the loop has closed and run
     0.5 us, temperature and vcc ramp to run over DRIFT_RAMP_S and stay there
     DRIFT_HOLD_S. Before the ramp the ac paths' settling is fast-forwarded,
-    as for the wake. The ramp is far faster than a die warms but far slower than
-    the loop, so the loop sees it as a static frequency change carried by
-    vctrl. Returns the lock summary from the start of the ramp.
+    as for the wake. The ramp is far faster than a die warms but far slower
+    than the loop, so the loop sees it as a static frequency change carried
+    by vctrl. A calibration that closes the loop later than usual, after an
+    end-of-range check window, is run once more with everything after it
+    moved by delay_s. Returns the lock summary from the start of the ramp.
     """
     (temp_a, vcc_a), (temp_b, vcc_b) = calibrate, run
-    vdd, vcc = supplies(params)
-    # the ramp starts after the calibration's usual length, checked below
-    start = DRIFT_START_S
+    forward = [when + delay_s for when in DRIFT_FAST_FORWARD_S]
+    start = DRIFT_START_S + delay_s
     stop = start + DRIFT_RAMP_S + DRIFT_HOLD_S
     temperature = [(0.0, temp_a), (start, temp_a), (start + DRIFT_RAMP_S, temp_b)]
     scale = [(0.0, 1.0)]
-    scale_window(scale, *DRIFT_FAST_FORWARD_S, FAST_FORWARD)
+    scale_window(scale, *forward, FAST_FORWARD)
     case = logic_case(params, stop, 0, label="drift", temperature=temperature, vcc=vcc_a, scale=scale,
                       vcc_ramp=[(0.0, vcc_a), (start, vcc_a), (start + DRIFT_RAMP_S, vcc_b)])
     result = run_case(params, case, folder)
     closed = first_rise(result["logic"], "loop_on")
-    if closed is None or closed > DRIFT_FAST_FORWARD_S[0]:
-        raise ModelError(f"the loop closed at {closed} s, after the fast-forward at {DRIFT_FAST_FORWARD_S[0]} s")
+    if closed is None:
+        raise ModelError(f"the loop never closed in {stop * 1e6:.1f} us")
+    if closed > forward[0] - CLOSE_MARGIN_S:
+        if delay_s:
+            raise ModelError(f"the loop closed at {closed * 1e6:.2f} us, after the moved fast-forward")
+        later = closed + CLOSE_MARGIN_S - DRIFT_FAST_FORWARD_S[0]
+        print(f"the loop closed at {closed * 1e6:.2f} us, so the case runs again {later * 1e6:.2f} us later",
+              flush=True)
+        return drift_case(params, folder, calibrate, run, later)
     return lock_summary(result, start, f"drift from {temp_a:g} C, {vcc_a:g} V to {temp_b:g} C, {vcc_b:g} V")
 
 
@@ -1169,7 +1179,7 @@ def scale_window(scale, start, stop, level):
     scale += [(start, 1.0), (start + 1e-9, level), (stop - 1e-9, level), (stop, 1.0)]
 
 
-def wake_schedule(states, standbys, start=WAKE_FIRST_S):
+def wake_schedule(states, standbys, delay_s=0.0):
     """Standby pin, leakage scale, scramble and restart state of a run of wakes, and each wake's time.
 
     While the logic is in standby, the leakage scale is raised so that C1,
@@ -1182,11 +1192,11 @@ def wake_schedule(states, standbys, start=WAKE_FIRST_S):
     """
     standby = [(0.0, 0)]
     scale = [(0.0, 1.0)]
-    scale_window(scale, *FIRST_FAST_FORWARD_S, FAST_FORWARD)
+    scale_window(scale, *(when + delay_s for when in FIRST_FAST_FORWARD_S), FAST_FORWARD)
     scramble = [(0.0, 0)]
     chosen = [(0.0, 0)]
     wakes = []
-    when = start
+    when = WAKE_FIRST_S + delay_s
     for state in states:
         for real in standbys:
             length = simulated_standby(real)
@@ -1203,7 +1213,7 @@ def wake_schedule(states, standbys, start=WAKE_FIRST_S):
     return standby, scale, scramble, chosen, wakes, when
 
 
-def wake_cases(params, folder, states=(0, 1, 2, 3), standbys=STANDBYS):
+def wake_cases(params, folder, states=(0, 1, 2, 3), standbys=STANDBYS, delay_s=0.0):
     """Worst phase error from 300 ns after wake, for each divider state and standby.
 
     One run calibrates and locks from reset, then enters and leaves standby
@@ -1217,23 +1227,33 @@ def wake_cases(params, folder, states=(0, 1, 2, 3), standbys=STANDBYS):
     wake starts from a settled lock. State s sets
     the dividers' state in standby and the tank's phase at wake, so that
     phase 0 restarts at the s-th restart error measured on transistors,
-    counted modulo their number. The
-    error is measured against the lock point of the 20 cycles before the
-    standby.
-    Returns {(state, standby_s): worst error, s}, the cold start's lock
+    counted modulo their number. The error is measured against the lock
+    point of the 20 cycles before the standby. A calibration that closes the
+    loop later than usual is run once more with every standby moved by
+    delay_s. Returns {(state, standby_s): worst error, s}, the cold start's lock
     summary up to the first standby, and the run's CPU seconds.
     """
-    pin, scale, scramble, chosen, wakes, stop = wake_schedule(states, standbys)
+    pin, scale, scramble, chosen, wakes, stop = wake_schedule(states, standbys, delay_s)
     phase = [(0.0, 0.0)] + [(when, wake_phase(params, state)) for when, state in chosen[1:]]
     case = logic_case(params, stop, 0, label="wake", host={"standby": pin}, scale=scale,
                       controls={"scramble": scramble}, restart_states=chosen, phase_start=phase)
     result = run_case(params, case, folder)
     table = result["logic"]
-    if level_at(table, "lock", WAKE_FIRST_S) != 1:
-        raise ModelError(f"the loop had not locked when the first standby began at {WAKE_FIRST_S * 1e6:.1f} us")
-    # the cold start's figures stop where the fast-forward begins
-    cold = lock_summary(result, first_rise(table, "lock"), "cold start from divider state 0",
-                        FIRST_FAST_FORWARD_S[0])
+    closed = first_rise(table, "loop_on")
+    forward = FIRST_FAST_FORWARD_S[0] + delay_s
+    first = WAKE_FIRST_S + delay_s
+    if closed is not None and closed > forward - CLOSE_MARGIN_S and not delay_s:
+        later = closed + CLOSE_MARGIN_S - FIRST_FAST_FORWARD_S[0]
+        print(f"the loop closed at {closed * 1e6:.2f} us, so the wakes run again {later * 1e6:.2f} us later",
+              flush=True)
+        return wake_cases(params, folder, states, standbys, later)
+    if closed is None or closed > forward - CLOSE_MARGIN_S or level_at(table, "lock", first) != 1:
+        raise ModelError(f"the loop closed at {closed} s and had not locked when the first standby "
+                         f"began at {first * 1e6:.2f} us")
+    # the cold start's figures stop where the fast-forward begins, if it begins after lock
+    locked = first_rise(table, "lock")
+    cold = lock_summary(result, locked, "cold start from divider state 0",
+                        forward if forward - locked > 40 * REFERENCE_PERIOD else first)
     worst = {}
     for state, real, woke in wakes:
         entered = woke - simulated_standby(real)
