@@ -38,9 +38,10 @@ the phase. The samplers therefore never read the reference at a digital edge.
 A staircase source holds the reference's value at the oscillator's latest
 crossing, worked out from the oscillator's own cycle count, and each path
 copies it during a 40 ps pulse that the counter's phase starts. The staircase
-lags by whole oscillator periods, so the copy can come one hold delay after
-its crossing. The phase error is read the same way: each fall of phase 0 is
-an event whose time is moved back onto the crossing that caused it, and the
+lags by the whole oscillator periods of the hold delay, so the copy comes
+that much after its crossing, and the rest of the hold delay is added to the
+settling time constant. The phase error is read the same way. Each fall of phase 0 is an
+event whose time is moved back onto the crossing that caused it, and the
 error is its distance from the nearest rising crossing of the reference,
 positive when the oscillator is late. A reference cycle with two falls fails.
 
@@ -135,16 +136,16 @@ figures show what the model does, not what the design does.
 =======================================  ===========================================  ========
 Case                                     Figures                                      CPU (s)
 =======================================  ===========================================  ========
-20 ps step, 600 ns                       25.82 MHz bandwidth, 0.83 dB peaking         5.9
+20 ps step, 600 ns                       25.82 MHz bandwidth, 0.83 dB peaking         4.6
 settling run, 95 ps step                 -95 ps start (94.14 ps from lock), 0.012 ps  3.6
                                          drift over the last 20 cycles
-cold start and 12 wakes                  lock at 15.52 us on band 20, tracking code   220.6
+cold start and 12 wakes                  lock at 15.52 us on band 20, tracking code   218.3
                                          71; wake errors below
-drift, -40 C and 2.375 V to 105 C and    stays locked, band 20, code 57, vctrl        88.6
-2.625 V                                  0.881 V, worst error 5.25 ps
-drift, 105 C and 2.625 V to -40 C and    stays locked, band 21, code 67, vctrl        92.5
+drift, -40 C and 2.375 V to 105 C and    stays locked, band 20, code 57, vctrl        96.5
+2.625 V                                  0.881 V, worst error 5.24 ps
+drift, 105 C and 2.625 V to -40 C and    stays locked, band 21, code 67, vctrl        94.5
 2.375 V                                  0.383 V, worst error 4.92 ps
-all cases                                                                             410
+all cases                                                                             418
 =======================================  ===========================================  ========
 
 Worst error from 300 to 450 ns after wake, ps, for each divider state
@@ -188,8 +189,8 @@ Field                       Effect
 Limits of the model
 -------------------
 
-Supply ripple, noise and the samplers' own skews are left out: the budget
-takes ripple pushing and noise from the benches' sensitivities. The samplers'
+Supply ripple, noise and the samplers' own skews are left out, because the
+budget takes ripple pushing and noise from the benches' sensitivities. The samplers'
 holds are not updated while the pump is off, which the pump cannot see, so a
 calibration costs about half as much. The tank's phase at wake is set, not
 random, and the measured restart errors stand in for its spread. Stimulus events
