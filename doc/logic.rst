@@ -94,8 +94,8 @@ and releases the preset ``CLOSE_CYCLES`` later. ``ac_zero`` is released
 ``AC_ZERO_CYCLES`` after the loop closes.
 
 With force band set, the band search is skipped and the band follows
-BAND_SET. A force band written while the first preset settles still takes
-effect.
+BAND_SET. A force band that arrives during a band search ends it and starts
+the tracking search on BAND_SET.
 
 Lock and tracking
 -----------------
@@ -152,6 +152,8 @@ STARTUP_CYCLES         2        oscillator start-up on wake, at least 20 ns
 LONG_STANDBY_CYCLES    156      the shortest long standby, about 2 us
 AC_ZERO_CYCLES         12       ``ac_zero`` held after the loop closes
 TRACK_INTERVAL         1024     the shortest time between tracking steps
+LOCK_COUNT_LOG2        8        LOCK_CFG's reset value, bits 3 to 0
+LOSS_COUNT_LOG2        4        LOCK_CFG's reset value, bits 7 to 4
 =====================  =======  =====================================================
 
 Every control output is registered, so outputs change only on a loop-clock
@@ -175,6 +177,43 @@ a whole band step with restarts from -300 and +300 ps, calibration above code
 and at power-up (read through the register port), short and long standbys,
 the helper pump off and a 40 MHz step, BAND_SET written between 15 and 16, and
 a 100 C temperature ramp over 1 ms carried by tracking.
+
+Logic bench
+-----------
+
+``benches/logic.py`` closes the loop of the behavioural model
+(``girdclk/model.py``) through the logic in d_cosim and prints ``failures``,
+the number of failed checks, and ``cal_fail_flagged``, which is 1 when both
+calibrations that cannot succeed set the STATUS failure bit. It takes the
+model's parameters from ``tests/cases/model_typical.json``, because its checks
+judge the logic's decisions, not the analog figures, and it runs one corner.
+
+The bench builds the logic twice. The restarts from -300 and +300 ps run the
+default build, because the 1 us window is what lets the majority of the
+flagged cycles outvote a restart on the wrong side. Every other case runs a
+build with 16-cycle windows and presets, a 40-cycle long standby, a 32-cycle
+tracking interval and lock and loss-of-lock counts of 64 and 4 cycles, so
+that a calibration takes about 4 us of the model.
+
+=================  ==============================================================
+Case               Checks
+=================  ==============================================================
+cold               calibration from vctrl and C1 at 0 V, lock, vctrl inside the
+                   window, a short and a long standby (order, start-up, ac_zero,
+                   no preset of C1, lock again), then the reference stopped in
+                   standby, read through the port
+restart            the band search from restarts 300 ps late and early, on
+                   targets 0.35 band steps above and below a band's centre
+edge               a target half a band step off a band's centre, to lock
+no_reference       no reference at power-up, read through the port
+pump_off           the helper pump off after lock, a 30 C ramp carried by
+                   tracking, then a 150 MHz step that vctrl cannot follow, which
+                   must set loss of lock and turn the helper pump on again
+band_set           BAND_SET written from 15 to 16 with force band, then the
+                   reference stopped while locked
+above_band         a target above code 31's reach, which must be flagged
+no_edges           the helper's flags tied low, which must be flagged
+=================  ==============================================================
 
 d_cosim
 -------
@@ -201,3 +240,7 @@ Case  Name       Writes
 3     band_set   BAND_SET 15 and CTRL with force band, then BAND_SET 16 once
                  STATUS shows calibration done and not busy
 ====  =========  ==============================================================
+
+The host writes every fourth cycle, starting four cycles after ``rst_n``
+rises, because the logic's own reset synchroniser ignores the port for its
+first two cycles.

@@ -2,8 +2,20 @@
 
 // vlnggen orders the ports of the top module its own way, so the logic's pins travel as one input
 // and one output vector. girdclk/ctrl_vectors.py holds their bit map. A non-zero host case hands
-// the register port to a small host that runs on reg_clk and reads STATUS every 16 cycles.
-module girdclk_ctrl_cosim (
+// the register port to a small host that runs on reg_clk, writes its case's registers every fourth
+// cycle and reads STATUS every 16 cycles.
+module girdclk_ctrl_cosim #(
+    parameter int WINDOW_CYCLES = 78,
+    parameter int SETTLE_CYCLES = 4,
+    parameter int PRESET_CYCLES = 78,
+    parameter int CLOSE_CYCLES = 4,
+    parameter int STARTUP_CYCLES = 2,
+    parameter int LONG_STANDBY_CYCLES = 156,
+    parameter int AC_ZERO_CYCLES = 12,
+    parameter int TRACK_INTERVAL = 1024,
+    parameter int LOCK_COUNT_LOG2 = 8,
+    parameter int LOSS_COUNT_LOG2 = 4
+) (
     input  logic [24:0] inputs,
     output logic [31:0] outputs
 );
@@ -31,7 +43,7 @@ module girdclk_ctrl_cosim (
     logic [2:0] host_addr;
     logic [7:0] host_wdata;
     logic [7:0] reg_rdata;
-    logic calibrated;
+    logic calibrated, warm;
 
     assign calibrated = reg_rdata[1] && !reg_rdata[7];
 
@@ -39,6 +51,7 @@ module girdclk_ctrl_cosim (
         if (!rst_n) begin
             slot <= '0;
             step <= '0;
+            warm <= 1'b0;
             host_en <= 1'b0;
             host_we <= 1'b0;
             host_addr <= ADDR_STATUS;
@@ -50,11 +63,14 @@ module girdclk_ctrl_cosim (
             host_addr <= ADDR_STATUS;
             host_wdata <= '0;
 
-            // write the case's registers, then read STATUS
-            if (slot == 4'd0)
+            // Write the case's registers every fourth cycle once the logic's own reset
+            // synchroniser has let go, then read STATUS.
+            if (slot == 4'd3) warm <= 1'b1;
+            if (warm && slot[1:0] == 2'd0)
                 case (host_case)
                     HOST_PUMP_OFF:
                         if (step == 2'd0) begin
+                            host_en <= 1'b1;
                             host_we <= 1'b1;
                             host_addr <= ADDR_CTRL;
                             host_wdata <= 8'b0000_1100;
@@ -62,16 +78,19 @@ module girdclk_ctrl_cosim (
                         end
                     HOST_BAND_SET:
                         if (step == 2'd0) begin
+                            host_en <= 1'b1;
                             host_we <= 1'b1;
                             host_addr <= ADDR_BAND_SET;
                             host_wdata <= 8'd15;
                             step <= 2'd1;
                         end else if (step == 2'd1) begin
+                            host_en <= 1'b1;
                             host_we <= 1'b1;
                             host_addr <= ADDR_CTRL;
                             host_wdata <= 8'b0000_1010;
                             step <= 2'd2;
                         end else if (step == 2'd2 && calibrated) begin
+                            host_en <= 1'b1;
                             host_we <= 1'b1;
                             host_addr <= ADDR_BAND_SET;
                             host_wdata <= 8'd16;
@@ -97,7 +116,18 @@ module girdclk_ctrl_cosim (
     logic [4:0] band;
     logic [6:0] track;
 
-    girdclk_ctrl ctrl (.*);
+    girdclk_ctrl #(
+        .WINDOW_CYCLES(WINDOW_CYCLES),
+        .SETTLE_CYCLES(SETTLE_CYCLES),
+        .PRESET_CYCLES(PRESET_CYCLES),
+        .CLOSE_CYCLES(CLOSE_CYCLES),
+        .STARTUP_CYCLES(STARTUP_CYCLES),
+        .LONG_STANDBY_CYCLES(LONG_STANDBY_CYCLES),
+        .AC_ZERO_CYCLES(AC_ZERO_CYCLES),
+        .TRACK_INTERVAL(TRACK_INTERVAL),
+        .LOCK_COUNT_LOG2(LOCK_COUNT_LOG2),
+        .LOSS_COUNT_LOG2(LOSS_COUNT_LOG2)
+    ) ctrl (.*);
 
     // pack the outputs
     assign outputs = {flag_clear, driver_on, helper_on, preset_on, loop_on, ac_zero, freeze, run, clock_on,

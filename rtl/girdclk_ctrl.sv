@@ -8,7 +8,9 @@ module girdclk_ctrl #(
     parameter int STARTUP_CYCLES = 2,
     parameter int LONG_STANDBY_CYCLES = 156,
     parameter int AC_ZERO_CYCLES = 12,
-    parameter int TRACK_INTERVAL = 1024
+    parameter int TRACK_INTERVAL = 1024,
+    parameter int LOCK_COUNT_LOG2 = 8,
+    parameter int LOSS_COUNT_LOG2 = 4
 ) (
     input  logic       ref16,
     input  logic       rst_n,
@@ -50,7 +52,7 @@ module girdclk_ctrl #(
 
     localparam logic [3:0] CTRL_RESET = 4'b1000;  // tracking enabled
     localparam logic [4:0] BAND_SET_RESET = 5'd16;
-    localparam logic [7:0] LOCK_CFG_RESET = 8'h48;  // lock after 2^8, loss after 2^4 cycles
+    localparam logic [7:0] LOCK_CFG_RESET = {4'(LOSS_COUNT_LOG2), 4'(LOCK_COUNT_LOG2)};
 
     function automatic int largest(input int a, input int b);
         return a > b ? a : b;
@@ -251,16 +253,8 @@ module girdclk_ctrl #(
                 end
 
                 // settle vctrl on the preset level
-                // A band forced while the first preset settles still skips the band search.
                 S_PRESET:
-                    if (!search_track && force_band) begin
-                        search_track <= 1'b1;
-                        trial <= 7'b1000000;
-                        band_code <= band_set_loop;
-                        go(S_PRESET);
-                    end else if (timer == TIMER_BITS'(PRESET_CYCLES - 1)) begin
-                        go(S_SEARCH_RESTART);
-                    end
+                    if (timer == TIMER_BITS'(PRESET_CYCLES - 1)) go(S_SEARCH_RESTART);
 
                 S_SEARCH_RESTART: begin
                     up_votes <= '0;
@@ -404,6 +398,14 @@ module girdclk_ctrl #(
                 default:
                     go(S_RESET);
             endcase
+
+            // end a band search when the band is forced
+            if (calibrating && !search_track && !checking_end && force_band) begin
+                search_track <= 1'b1;
+                trial <= 7'b1000000;
+                band_code <= band_set_loop;
+                go(S_PRESET);
+            end
 
             // restart a calibration that lost its reference
             if (calibrating && !present_loop) go(S_RESET);
