@@ -124,12 +124,12 @@ def case_cold(params, builds, folder, check):
 
 def case_restart(params, builds, folder, check, restart_s, offset_steps):
     """Band search from a restart that leaves phi0 early or late, on a target off a band's centre."""
-    params = dict(params, restart_error_s=[restart_s])
     band = model.nearest_band(params)
     offset_hz = offset_steps * band_step(params, band) / 8
     label = f"restart {restart_s * 1e12:+.0f} ps"
     side = "late" if restart_s > 0 else "early"
     case = model.Case(stop_s=BAND_SEARCH_S, ref_offset_hz=offset_hz,
+                      restart_offset_s=restart_s - model.restart_errors(params)[0],
                       label=f"restart_{side}_{'above' if offset_steps > 0 else 'below'}")
     result = logic.run(params, case, folder / case.label, builds["default"], "status")
     table = result["logic"]
@@ -165,10 +165,10 @@ def case_above_band(params, builds, folder):
 
 def case_no_edges(params, builds, folder):
     """A helper that shows no edges, which calibration must flag."""
-    case = model.Case(stop_s=1.2e-6, label="no_edges")
-    result = logic.run(params, case, folder / "no_edges", builds["short"], "status", flags=False)
+    case = model.Case(stop_s=1.2e-6, helper_edges=False, label="no_edges")
+    result = logic.run(params, case, folder / "no_edges", builds["short"], "status")
     flagged = bool(status_at(result["logic"], case.stop_s)["calibration_failed"])
-    print(f"  helper flags tied low: STATUS calibration failed {int(flagged)}", flush=True)
+    print(f"  helper PFD without clocks: STATUS calibration failed {int(flagged)}", flush=True)
     return flagged
 
 
@@ -197,13 +197,16 @@ def case_pump_off(params, builds, folder, check):
     check(level_at(table, "helper_on", locked) == 0, "helper pump off once locked")
     track_before = code_at(table, "track", 7, ramp[0])
     track_after = code_at(table, "track", 7, step_at)
+    # The tracking filter's 16 us time constant lags the short build's 0.4 us steps, so the
+    # code may run up to three steps ahead of the drift and vctrl is not judged here.
     drift_hz = params["drift_hz_per_c"] * rise_c
-    check(abs(track_after - track_before) >= 2 and np.sign(track_after - track_before) == -np.sign(drift_hz),
-          f"tracking carries a {drift_hz / 1e6:+.1f} MHz drift: code {track_before} to {track_after}")
+    needed = -drift_hz / params["track_hz_per_code"]
+    moved = track_after - track_before
+    check(0.8 * needed <= moved <= needed + 3 if needed > 0 else needed - 3 <= moved <= 0.8 * needed,
+          f"tracking carries a {drift_hz / 1e6:+.1f} MHz drift ({needed:+.1f} codes): code {track_before} to {track_after}")
     drops = edges(table, "lock", 0, ramp[0])
     check(drops.size == 0 or drops[0] > step_at, "lock held through the ramp")
-    vctrl = vctrl_at(result, step_at)
-    check(abs(vctrl - model.VCTRL_MID) < model.WINDOW_HALF + 0.01, f"vctrl {vctrl:.3f} V held near the window by tracking")
+    check(not status_at(table, step_at)["tracking_end"], "tracking not at its end")
     status = status_at(table, stop_at)
     check(status["lock_lost"] and not status["lock"],
           f"a {STEP_HZ / 1e6:.0f} MHz step beyond the varactor's reach with the helper pump off sets loss of lock")

@@ -62,17 +62,11 @@ def replace_once(text, old, new, what):
     return text.replace(old, new)
 
 
-def deck(params, case, library, flags=True):
-    """The model deck with the logic from library; without flags its flag inputs are tied low."""
+def deck(params, case, library):
+    """The model deck with the logic from library."""
     body, _, _ = model.deck_text(params, case, "stimulus.txt")
-    body = replace_once(body, f'simulation="{model.BUILD / "girdclk_ctrl_cosim.so"}"',
+    return replace_once(body, f'simulation="{model.BUILD / "girdclk_ctrl_cosim.so"}"',
                         f'simulation="{library}"', "the logic's library")
-    if not flags:
-        line = next((line for line in body.splitlines() if line.startswith("actrl [")), None)
-        if line is None or line.count(" flag_up ") != 1 or line.count(" flag_dn ") != 1:
-            raise LogicError("the model deck's logic instance has no flag inputs")
-        body = body.replace(line, line.replace(" flag_up ", " low ").replace(" flag_dn ", " low "))
-    return body
 
 
 def control(case, osdi):
@@ -93,13 +87,13 @@ rusage time
 """
 
 
-def run(params, case, folder, library, host, standby=(), flags=True):
+def run(params, case, folder, library, host, standby=()):
     """Run one model case with the logic in folder; returns waveforms, phase 0's and the logic's events."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     case.logic = True
     case.host = host_levels(host, standby)
-    body = deck(params, case, library, flags)
+    body = deck(params, case, library)
     model.write_stimulus(folder / "stimulus.txt", case)
     text = f"* girdclk model with the logic: {case.label}\n{body}\n{control(case, model.osdi_files())}\n.end\n"
     wall = time.time()

@@ -133,21 +133,16 @@ def params():
                 vdd_v=1.2, vcc_v=2.5)
 
 
-def test_deck_takes_the_library_and_ties_the_flags(params):
+def test_deck_takes_the_library(params):
     case = model.Case(stop_s=1e-6, logic=True)
-    text = logic.deck(params, case, "/some/short.so", flags=False)
+    text = logic.deck(params, case, "/some/short.so")
     line = next(line for line in text.splitlines() if line.startswith("actrl ["))
     inputs, outputs = [part.split("]")[0].split() for part in line.split("[")[1:]]
     pins = dict(zip(ctrl_vectors.pins(ctrl_vectors.INPUTS), inputs))
-    assert pins["flag_up"] == "low" and pins["flag_dn"] == "low" and pins["ref16"] == "ref16"
+    assert pins["flag_up"] == "flag_up" and pins["ref16"] == "ref16"
     assert outputs == logic.event_nodes()
     assert 'simulation="/some/short.so"' in text
-
-
-def test_deck_keeps_the_flags(params):
-    text = logic.deck(params, model.Case(stop_s=1e-6, logic=True), "/some/short.so")
-    line = next(line for line in text.splitlines() if line.startswith("actrl ["))
-    assert " flag_up flag_dn " in line or (" flag_up " in line and " flag_dn " in line)
+    assert str(model.BUILD / "girdclk_ctrl_cosim.so") not in text
 
 
 def test_deck_without_the_logic_fails(params):
