@@ -1144,6 +1144,30 @@ Tracking off after reset
    search and vctrl ended at 0.799 V (tests/test_sequencer.py, RTL). The reset
    value now sets bit 3 alone.
 
+A forced band came after the band search had started
+   Force band was taken only while the first preset settled, 16 loop-clock
+   cycles in the logic bench's short build, and the register write arrived
+   later, so the band search ran and the band went 16, 8, 12, 14, 15 (logic
+   bench, model, typical parameter file). A force band now ends a band search
+   whenever it arrives.
+
+The wrapper's first register write was lost
+   The host in ``model/girdclk_ctrl_cosim.sv`` wrote on the first ``reg_clk``
+   edge after ``rst_n`` rose, while the logic's own reset synchroniser still
+   held the register clock domain, so CTRL with the helper pump off never
+   arrived and the helper pump stayed on after lock (logic bench, model). The
+   host now starts writing four cycles after reset.
+
+Helper PFD stuck in reset after the closing restart
+   In the model of commit b9f734c, run's reset cleared both flops of the
+   helper PFD 3 ps after both had risen, and the reset delay (50 ps rising,
+   1 ps falling) then left its output high. The PFD gave no pulse for the rest
+   of the run, so lock came from a dead helper and a 150 MHz step with the
+   helper pump off set no loss of lock (logic bench, model, typical parameter
+   file). With equal rising and falling delays in a hand-edited copy of the
+   deck the same step set loss of lock. The model of commit 3cd1c93 did not
+   stick in that run, but its reset delay is still unequal.
+
 Model
 -----
 

@@ -207,8 +207,11 @@ restart            the band search from restarts 300 ps late and early, on
 edge               a target half a band step off a band's centre, to lock
 no_reference       no reference at power-up, read through the port
 pump_off           the helper pump off after lock, a 30 C ramp carried by
-                   tracking, then a 150 MHz step that vctrl cannot follow, which
-                   must set loss of lock and turn the helper pump on again
+                   tracking (the code must move by 0.8 to 1 times the drift's
+                   codes, plus up to three, because the tracking filter's 16 us
+                   lags the short build's steps), then a 150 MHz step that vctrl
+                   cannot follow, which must set loss of lock and turn the
+                   helper pump on again
 band_set           BAND_SET written from 15 to 16 with force band, then the
                    reference stopped while locked
 above_band         a target above code 31's reach, which must be flagged
