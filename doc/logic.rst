@@ -218,6 +218,26 @@ above_band         a target above code 31's reach, which must be flagged
 no_edges           the helper's flags tied low, which must be flagged
 =================  ==============================================================
 
+Results
+-------
+
+The figures below come from ``signoff sim signoff/girdclk.toml reset`` and
+``signoff sim signoff/girdclk.toml logic`` on commit 9016827 (RTL, and the
+model with the typical parameter file). The logic bench took 6.0 CPU minutes.
+
+======================  ==========  ======  ==============================================
+Figure                  Limit       Value   Notes
+======================  ==========  ======  ==============================================
+reset.unknown_outputs   at most 0   0       yosys ``read_slang`` and ``synth`` pass
+logic.failures          at most 0   0       45 checks
+logic.cal_fail_flagged  at least 1  1       band 31 flagged, and no helper edges flagged
+======================  ==========  ======  ==============================================
+
+With ``tests/faults/search_reads_flag_up_only.patch`` applied to a copy, a
+hand run of the logic bench gave ``failures = 2``: both band searches from a
+restart 300 ps late ended four to five bands high, and the restarts 300 ps
+early still passed.
+
 d_cosim
 -------
 
