@@ -38,8 +38,9 @@ logic, the sampler and spur benches) and is listed in ``signoff/pending``.
      - high
      - Every search window starts from a restart, so the phase starts near zero
        and walks with the frequency error.
-     - Logic bench with a start phase and a frequency error of each sign, and
-       model calibration at each corner: *planned*.
+     - Logic bench: band searches from restarts 300 ps early and late, on
+       targets 0.35 band steps above and below a band's centre (model, typical
+       parameter file). Model calibration at each corner: *planned*.
    * - R3
      - The varactor's slope gives Kvco from 52 to 181 MHz/V across vctrl, and
        a bandwidth of 13 to 44 MHz.
@@ -82,14 +83,17 @@ logic, the sampler and spur benches) and is listed in ``signoff/pending``.
      - high
      - A monitor clocked from the oscillator side clears lock and flags the
        lost reference. The helper's PFD and flags keep running.
-     - Logic bench cases: *planned*.
+     - Logic bench: STATUS read through the port with the reference stopped
+       while locked and in standby, and a 150 MHz step with the helper pump
+       off sets loss of lock.
    * - R9
      - BAND_SET crosses to the loop clock bit by bit and can show 31 or 0 for
        one cycle.
      - medium
      - Whole-word crossing with a toggle and acknowledge, STATUS from a
        snapshot.
-     - Logic bench write across 15 to 16: *planned*.
+     - Logic bench ``band_set`` case (BAND_SET from 15 to 16 with force band)
+       and the sequencer test in Icarus.
    * - R10
      - A 5 mA driver with 50 ohm pull-ups gives 250 mVppd, and its tail falls
        at the fast corner.
@@ -138,7 +142,9 @@ its cover. The ones that wait for unbuilt parts are listed in
      - Preset vctrl half a band step off mid-range during the search, on the
        side that centres the final error, and test targets across a whole
        step.
-     - The search belongs to the logic: *planned*.
+     - The logic presets vctrl half a band step below mid-range for the band
+       search. Logic bench targets 0.35 and 0.5 band steps off a band's
+       centre, and the sequencer test in Icarus across a whole step.
    * - S2
      - After calibration at one temperature and vcc extreme, drift to the
        other can need more than the varactor's 0.3 to 0.95 V.
@@ -171,14 +177,18 @@ its cover. The ones that wait for unbuilt parts are listed in
      - Read and clear the flags every loop-clock cycle and take the majority
        direction over the window; run the logic bench from -300 and +300 ps
        with both signs of frequency error.
-     - The logic is not built: *planned*.
+     - The logic takes the majority of the flagged cycles. Logic bench
+       restarts from -300 and +300 ps on targets on both sides of a band's
+       centre. The planted fault ``search_reads_flag_up_only`` fails the late
+       ones.
    * - S6
      - STATUS is a snapshot taken in the loop-clock domain, so with the
        reference stopped it keeps showing lock.
      - medium
      - Synchronise the monitor's reference-lost bit straight into reg_clk
        and let it force the lock bit low.
-     - The logic is not built: *planned*.
+     - Done as suggested. Logic bench: STATUS read through the port with the
+       reference stopped while locked, in standby and at power-up.
 
 Review of the loop's gain split
 -------------------------------
@@ -423,8 +433,7 @@ CI run. The figures in the last column are from the schematic.
      - The logic takes the majority of the flags over a window. The
        restart offset must stay within 300 ps.
      - Helper bench restart error (``restart_offset`` in
-       ``signoff/pending``). Logic bench restarts from -300 and +300 ps:
-       *planned*.
+       ``signoff/pending``). Logic bench restarts from -300 and +300 ps.
    * - T9
      - In standby the samplers' switches stopped wherever their gates fell,
        so the hold nodes drifted toward the reference's mean and a wake
@@ -452,8 +461,8 @@ CI run. The figures in the last column are from the schematic.
      - medium
      - ``ref_detect`` pumps on ref/4 into an RC and a comparator, with no
        clock.
-     - Tuning bench row ``tuning_reference_lost``. Logic bench cases:
-       *planned*.
+     - Tuning bench row ``tuning_reference_lost``. Logic bench cases with
+       the reference stopped in standby and at power-up.
    * - T12
      - Twenty sampler samples at 3 minutes each would take 60 CPU minutes.
      - medium
@@ -612,8 +621,8 @@ schematic.
        the room at every corner, but cut kpd by 20%, and with a pivot trim
        it left the typical loop unsettled, so it is not in.
      - Sampler bench ``pump_room`` at every corner, not met and listed with
-       four attempts. Logic bench and model cases: *planned*
-       (``band_search_offset``).
+       four attempts. Logic bench: vctrl inside the window after each
+       calibration (model, typical parameter file). Model cases: *planned*.
    * - U12
      - A dummy load switched by clock_on cannot remove U9's step, because the
        clock path's current is switching current that flows only once the
