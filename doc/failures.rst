@@ -1165,8 +1165,8 @@ Helper PFD stuck in reset after the closing restart
    of the run, so lock came from a dead helper and a 150 MHz step with the
    helper pump off set no loss of lock (logic bench, model, typical parameter
    file). With equal rising and falling delays in a hand-edited copy of the
-   deck the same step set loss of lock. The model of commit 3cd1c93 did not
-   stick in that run, but its reset delay is still unequal.
+   deck the same step set loss of lock. The model's reset delay now rises and
+   falls after 50 ps alike.
 
 Model
 -----

@@ -316,7 +316,7 @@ def models_text(params):
 .model gate_or d_or(rise_delay={GATE_S} fall_delay={GATE_S} input_load=1e-15)
 .model pulse_delay d_buffer(rise_delay={PULSE_S} fall_delay={PULSE_S} input_load=1e-15)
 .model deadzone_delay d_buffer(rise_delay={HELPER_DEADZONE_S} fall_delay={HELPER_DEADZONE_S} input_load=1e-15)
-.model reset_delay d_buffer(rise_delay={HELPER_RESET_S} fall_delay={GATE_S} input_load=1e-15)
+.model reset_delay d_buffer(rise_delay={HELPER_RESET_S} fall_delay={HELPER_RESET_S} input_load=1e-15)
 """
 
 
