@@ -1223,7 +1223,7 @@ Wake after a long standby missed 5 ps
    pivot alone pulling in from a restart 10 to 86 ps off, the error is still
    several picoseconds from the lock point at the release, and the ac paths
    then hold the loop near it for microseconds. The worst error from 300 to
-   450 ns after wake was 15.29 ps (20 us, restart error -85.9 ps), against
+   450 ns after wake was 15.28 ps (20 us, restart error -85.9 ps), against
    0.65 ps or less after 1 us standbys (hand run of every model case on
    tests/cases/model_typical.json, whose gains are plausible figures and not
    fits). A longer AC_ZERO_CYCLES, or a release that waits for the pull-in,

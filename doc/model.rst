@@ -130,22 +130,23 @@ Figures on the typical parameter file
 
 These come from one hand run of every case on
 ``tests/cases/model_typical.json`` (``python -m girdclk.model``, model, vdd
-1.2 V, vcc 2.5 V, 27 C). Its gains are plausible figures, not fits, so the
+1.2 V, vcc 2.5 V, 27 C), on a machine shared with other runs, where the CPU
+times of repeated runs varied by about 5%. Its gains are plausible figures, not fits, so the
 figures show what the model does, not what the design does.
 
 =======================================  ===========================================  ========
 Case                                     Figures                                      CPU (s)
 =======================================  ===========================================  ========
-20 ps step, 600 ns                       25.82 MHz bandwidth, 0.83 dB peaking         4.6
-settling run, 95 ps step                 -95 ps start (94.14 ps from lock), 0.012 ps  3.6
+20 ps step, 600 ns                       25.82 MHz bandwidth, 0.83 dB peaking         4.5
+settling run, 95 ps step                 -95 ps start (94.14 ps from lock), 0.012 ps  3.4
                                          drift over the last 20 cycles
-cold start and 12 wakes                  lock at 15.52 us on band 20, tracking code   218.3
+cold start and 12 wakes                  lock at 15.52 us on band 20, tracking code   227.2
                                          71; wake errors below
-drift, -40 C and 2.375 V to 105 C and    stays locked, band 20, code 57, vctrl        96.5
+drift, -40 C and 2.375 V to 105 C and    stays locked, band 20, code 57, vctrl        97.7
 2.625 V                                  0.881 V, worst error 5.24 ps
-drift, 105 C and 2.625 V to -40 C and    stays locked, band 21, code 67, vctrl        94.5
+drift, 105 C and 2.625 V to -40 C and    stays locked, band 21, code 67, vctrl        105.1
 2.375 V                                  0.383 V, worst error 4.92 ps
-all cases                                                                             418
+all cases                                                                             438
 =======================================  ===========================================  ========
 
 Worst error from 300 to 450 ns after wake, ps, for each divider state
@@ -155,8 +156,8 @@ Worst error from 300 to 450 ns after wake, ps, for each divider state
 Standby    0      1      2      3
 =========  =====  =====  =====  =====
 1 us       0.65   0.44   0.28   0.13
-20 us      15.29  10.43  6.05   1.72
-10 ms      4.30   7.83   11.28  11.22
+20 us      15.28  10.43  6.05   1.72
+10 ms      4.30   7.84   11.28  11.22
 =========  =====  =====  =====  =====
 
 After a long standby the ac paths are re-zeroed, and their release 12
