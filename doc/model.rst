@@ -131,7 +131,7 @@ Figures on the typical parameter file
 These come from one hand run of every case on
 ``tests/cases/model_typical.json`` (``python -m girdclk.model``, model, vdd
 1.2 V, vcc 2.5 V, 27 C), on a machine shared with other runs, where the CPU
-times of repeated runs varied by about 5%. Its gains are plausible figures, not fits, so the
+times of repeated runs varied by up to 7%. Its gains are plausible figures, not fits, so the
 figures show what the model does, not what the design does.
 
 =======================================  ===========================================  ========
