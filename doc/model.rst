@@ -38,9 +38,10 @@ the phase. The samplers therefore never read the reference at a digital edge.
 A staircase source holds the reference's value at the oscillator's latest
 crossing, worked out from the oscillator's own cycle count, and each path
 copies it during a 40 ps pulse that the counter's phase starts. The staircase
-lags by whole oscillator periods, so the copy can come one hold delay after
-its crossing. The phase error is read the same way: each fall of phase 0 is
-an event whose time is moved back onto the crossing that caused it, and the
+lags by the whole oscillator periods of the hold delay, so the copy comes
+that much after its crossing, and the rest of the hold delay is added to the
+settling time constant. The phase error is read the same way. Each fall of phase 0 is an
+event whose time is moved back onto the crossing that caused it, and the
 error is its distance from the nearest rising crossing of the reference,
 positive when the oscillator is late. A reference cycle with two falls fails.
 
@@ -102,10 +103,10 @@ Standby and wake
 
 The logic enters standby in its own order (freeze, pumps off, run low,
 oscillator off). While the oscillator is off its phase settles to the case's
-start value, so that phase 0 restarts at one of the four restart errors
-measured on transistors. Divider state s picks that error and is also forced
-into the counter and osc/32 in the middle of the standby, where run's reset
-should overrule it.
+start value, so that phase 0 restarts at one of the restart errors measured
+on transistors. Divider state s picks that error (the s-th, counted modulo
+their number) and is also forced into the counter and osc/32 in the middle
+of the standby, where run's reset should overrule it.
 
 A standby longer than 2 us is simulated as 2.05 us. Over its middle the
 leakage of C1 and of the hold nodes and the ac paths' bias are sped up so
@@ -114,6 +115,54 @@ exactly as over 20 us or 10 ms. The logic counts 156 loop-clock cycles
 (2.0 us) as long, so it still re-zeroes the ac paths. The wake error is
 measured from 300 to 450 ns after the standby pin falls, against the lock
 point of the 20 cycles before the standby.
+
+The ac paths' bias settles over microseconds, so a lock point taken a few
+microseconds after the loop closes is still moving. Before each standby, and
+before a drift case's ramp, the same speed-up fast-forwards that settling 80
+times over 0.25 us (1 us for the first). Runs with the logic write LOCK_CFG
+for lock after 32 clear cycles, which brings lock 2.9 us sooner and changes
+nothing else. The standbys and ramps are timed for a calibration that closes
+the loop by 15.35 us. One that closes later, after an end-of-range check
+window, is run once more with everything after the close moved.
+
+Figures on the typical parameter file
+-------------------------------------
+
+These come from one hand run of every case on
+``tests/cases/model_typical.json`` (``python -m girdclk.model``, model, vdd
+1.2 V, vcc 2.5 V, 27 C), on a machine shared with other runs, where the CPU
+times of repeated runs varied by up to 7%. Its gains are plausible figures, not fits, so the
+figures show what the model does, not what the design does.
+
+=======================================  ===========================================  ========
+Case                                     Figures                                      CPU (s)
+=======================================  ===========================================  ========
+20 ps step, 600 ns                       25.82 MHz bandwidth, 0.83 dB peaking         4.5
+settling run, 95 ps step                 -95 ps start (94.14 ps from lock), 0.012 ps  3.4
+                                         drift over the last 20 cycles
+cold start and 12 wakes                  lock at 15.52 us on band 20, tracking code   227.2
+                                         71; wake errors below
+drift, -40 C and 2.375 V to 105 C and    stays locked, band 20, code 57, vctrl        97.7
+2.625 V                                  0.881 V, worst error 5.24 ps
+drift, 105 C and 2.625 V to -40 C and    stays locked, band 21, code 67, vctrl        105.1
+2.375 V                                  0.383 V, worst error 4.92 ps
+all cases                                                                             438
+=======================================  ===========================================  ========
+
+Worst error from 300 to 450 ns after wake, ps, for each divider state
+(restart errors -85.9, -60, -35 and -10 ps):
+
+=========  =====  =====  =====  =====
+Standby    0      1      2      3
+=========  =====  =====  =====  =====
+1 us       0.65   0.44   0.28   0.13
+20 us      15.28  10.43  6.05   1.72
+10 ms      4.30   7.84   11.28  11.22
+=========  =====  =====  =====  =====
+
+After a long standby the ac paths are re-zeroed, and their release 12
+loop-clock cycles after the loop closes leaves the loop several picoseconds
+off for microseconds (see the design failures).
 
 Knobs
 -----
@@ -141,10 +190,10 @@ Field                       Effect
 Limits of the model
 -------------------
 
-Supply ripple, noise and the samplers' own skews are left out: the budget
-takes ripple pushing and noise from the benches' sensitivities. The samplers'
+Supply ripple, noise and the samplers' own skews are left out, because the
+budget takes ripple pushing and noise from the benches' sensitivities. The samplers'
 holds are not updated while the pump is off, which the pump cannot see, so a
 calibration costs about half as much. The tank's phase at wake is set, not
-random, and the four restart errors stand in for its spread. Stimulus events
+random, and the measured restart errors stand in for its spread. Stimulus events
 earlier than the first time step are lost, so every control changes after
 0.5 ns or at 0.

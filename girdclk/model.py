@@ -210,6 +210,8 @@ HOST_PINS = ("rst_n", "standby", "reg_en", "reg_we", "reg_addr0", "reg_addr1", "
              "reg_wdata0", "reg_wdata1", "reg_wdata2", "reg_wdata3", "reg_wdata4", "reg_wdata5",
              "reg_wdata6", "reg_wdata7", "host_case0", "host_case1", "host_case2")
 REG_CLOCK_PERIOD_S = 20e-9
+# clock-to-output delay of the logic's registers
+LOGIC_DELAY_S = 10e-12
 LOGIC_EVENTS = ("lock", "loop_on", "freeze", "run_req", "preset_on", "osc_on", "ac_zero") + CODES
 
 
@@ -272,14 +274,6 @@ def pwl(points, unit=1.0):
     return "pwl(" + " ".join(text) + ")"
 
 
-def stepped(points, ramp_s=20e-12):
-    """Level steps [(time, level), ...] as pwl points with ramp_s edges."""
-    result = [(0.0, points[0][1])]
-    for when, level in points[1:]:
-        result += [(when, result[-1][1]), (when + ramp_s, level)]
-    return result
-
-
 def digital_source_file(path, controls, names):
     """d_source stimulus: each control's level from each of its times on."""
     events = sorted({when for name in names for when, _ in controls[name]})
@@ -322,7 +316,7 @@ def models_text(params):
 .model gate_or d_or(rise_delay={GATE_S} fall_delay={GATE_S} input_load=1e-15)
 .model pulse_delay d_buffer(rise_delay={PULSE_S} fall_delay={PULSE_S} input_load=1e-15)
 .model deadzone_delay d_buffer(rise_delay={HELPER_DEADZONE_S} fall_delay={HELPER_DEADZONE_S} input_load=1e-15)
-.model reset_delay d_buffer(rise_delay={HELPER_RESET_S} fall_delay={GATE_S} input_load=1e-15)
+.model reset_delay d_buffer(rise_delay={HELPER_RESET_S} fall_delay={HELPER_RESET_S} input_load=1e-15)
 """
 
 
@@ -508,7 +502,8 @@ def deck_text(params, case, stimulus_file):
         lines.append(flop_model("flop_restart", 0))
         lines.append("arestart run_req ref4 NULL NULL run_synced run_synced_n flop_restart")
         # one release delay for each measured restart error, picked by restart0..3
-        for index, (delay, _) in enumerate(delays):
+        for index in range(4):
+            delay = delays[index % len(delays)][0]
             lines += [
                 f".model restart_delay{index} d_buffer(rise_delay={delay:.6g} fall_delay={GATE_S} input_load=1e-15)",
                 f"arestart_delay{index} run_synced run_late{index} restart_delay{index}",
@@ -619,11 +614,19 @@ def osc32_reset_state(restart, late_cycles=0):
 
 
 def restart_errors(params):
-    """The four restart errors measured on transistors, s."""
-    errors = [float(e) for e in params.get("restart_error_s", [])]
-    if len(errors) != 4 or not all(math.isfinite(e) and abs(e) < REFERENCE_PERIOD / 2 for e in errors):
-        raise ModelError(f"restart_error_s must give four errors within half a reference cycle, not {errors}")
+    """The restart errors measured on transistors at several tank phases, s."""
+    try:
+        errors = [float(e) for e in params["restart_error_s"]]
+    except (KeyError, TypeError, ValueError):
+        raise ModelError(f"no restart errors in {params.get('restart_error_s')!r}") from None
+    if not errors or not all(math.isfinite(e) and abs(e) < REFERENCE_PERIOD / 2 for e in errors):
+        raise ModelError(f"restart_error_s must give errors within half a reference cycle, not {errors}")
     return errors
+
+
+def restart_index(params, state):
+    """The measured restart error that divider state s restarts on, cycling through them."""
+    return state % len(restart_errors(params))
 
 
 def restart_delays(params, offset_s=0.0):
@@ -648,8 +651,8 @@ def restart_delays(params, offset_s=0.0):
 
 
 def wake_phase(params, state, delay_ps=0.0):
-    """Time error, ps, at which the tank restarts so that phase 0 lands on restart error state."""
-    error = restart_errors(params)[state] * 1e12
+    """Time error, ps, at which the tank restarts so that phase 0 lands on divider state's restart error."""
+    error = restart_errors(params)[restart_index(params, state)] * 1e12
     return -((delay_ps + error) % (OSCILLATOR_PERIOD * 1e12))
 
 SAVED = ("osc_cycles", "ref_cycles", "vctrl", "c1", "offset", "err", "amplitude")
@@ -674,7 +677,7 @@ def logic_lines():
     return [
         f"vreg_clk reg_clk_level 0 pulse(-1 1 {half:g} 10p 10p {half - 10e-12:g} {REG_CLOCK_PERIOD_S:g})",
         "areg_clk [reg_clk_level] [reg_clk] level_bridge",
-        f".model ctrl d_cosim(simulation=\"{library}\")",
+        f".model ctrl d_cosim(simulation=\"{library}\" delay={LOGIC_DELAY_S:g})",
         "actrl [" + " ".join(inputs.get(name, name) for name in ctrl_vectors.pins(ctrl_vectors.INPUTS))
         + "] [" + " ".join(outputs.get(name, name) for name in ctrl_vectors.pins(ctrl_vectors.OUTPUTS))
         + "] ctrl",
@@ -748,7 +751,6 @@ def run_case(params, case, folder):
     body, band, vctrl = deck_text(params, case, stimulus.name)
     write_stimulus(stimulus, case)
     text = f"* girdclk model: {case.label}\n{body}\n{control_text(case, osdi_files(case.logic))}\n.end\n"
-    started = time.process_time()
     log = spice.run(text, case.label, folder=folder, timeout_s=1800)
     cpu = cpu_seconds(log)
     data = spice.read_wrdata(folder / "model.txt")
@@ -756,8 +758,7 @@ def run_case(params, case, folder):
         raise ModelError(f"{case.label} ended at {data['time'][-1]:.4e} s, not {case.stop_s:.4e} s")
     events = read_events(folder / "phi0_events.txt")
     logic = read_event_table(folder / "logic_events.txt", LOGIC_EVENTS) if case.logic else None
-    return {"data": data, "events": events, "cpu_s": cpu, "band": band, "vctrl": vctrl,
-            "logic": logic, "wall_s": time.process_time() - started}
+    return {"data": data, "events": events, "cpu_s": cpu, "band": band, "vctrl": vctrl, "logic": logic}
 
 
 def cpu_seconds(log):
@@ -890,7 +891,9 @@ def step_response(params, folder, step_s, stop_s):
     loop_on high throughout. At T_STEP_S the reference moves so that phase 0
     falls step_s later, positive when phase 0 is late. Returns the reference
     crossing times, measured from the step, and the errors, s, of every
-    cycle from the first fall of phase 0 until stop_s after the step.
+    cycle from the first fall of phase 0 until stop_s after the step. For
+    the comparison with the transistor loop, whose step comes just before
+    the loop closes, settling_run follows that sequence.
     """
     case = Case(stop_s=T_STEP_S + stop_s, synced=False, controls=locked_controls(),
                 ref_delay=step_delay(step_s, T_STEP_S), label="step")
@@ -1105,34 +1108,44 @@ def cold_start(params, folder, divider_state=0, stop_s=COLD_START_S):
 # drift: calibrate at one extreme, ramp to the other after the loop closes
 DRIFT_RAMP_S = 1e-6
 DRIFT_HOLD_S = 1e-6
-DRIFT_START_S = 16e-6
-DRIFT_FAST_FORWARD_S = (15.3e-6, 15.9e-6)
+DRIFT_START_S = 16.3e-6
+DRIFT_FAST_FORWARD_S = (15.6e-6, 16.2e-6)
+# ac_zero's release after the loop closes, with room
+CLOSE_MARGIN_S = 0.25e-6
 
 
-def drift_case(params, folder, calibrate, run):
+def drift_case(params, folder, calibrate, run, delay_s=0.0):
     """Calibrate at one (temperature, vcc) and run at another.
 
     The logic calibrates at calibrate, and once the loop has closed and run
     0.5 us, temperature and vcc ramp to run over DRIFT_RAMP_S and stay there
     DRIFT_HOLD_S. Before the ramp the ac paths' settling is fast-forwarded,
-    as for the wake. The ramp is far faster than a die warms but far slower than
-    the loop, so the loop sees it as a static frequency change carried by
-    vctrl. Returns the lock summary from the start of the ramp.
+    as for the wake. The ramp is far faster than a die warms but far slower
+    than the loop, so the loop sees it as a static frequency change carried
+    by vctrl. A calibration that closes the loop later than usual, after an
+    end-of-range check window, is run once more with everything after it
+    moved by delay_s. Returns the lock summary from the start of the ramp.
     """
     (temp_a, vcc_a), (temp_b, vcc_b) = calibrate, run
-    vdd, vcc = supplies(params)
-    # the ramp starts after the calibration's usual length, checked below
-    start = DRIFT_START_S
+    forward = [when + delay_s for when in DRIFT_FAST_FORWARD_S]
+    start = DRIFT_START_S + delay_s
     stop = start + DRIFT_RAMP_S + DRIFT_HOLD_S
     temperature = [(0.0, temp_a), (start, temp_a), (start + DRIFT_RAMP_S, temp_b)]
     scale = [(0.0, 1.0)]
-    scale_window(scale, *DRIFT_FAST_FORWARD_S, FAST_FORWARD)
+    scale_window(scale, *forward, FAST_FORWARD)
     case = logic_case(params, stop, 0, label="drift", temperature=temperature, vcc=vcc_a, scale=scale,
                       vcc_ramp=[(0.0, vcc_a), (start, vcc_a), (start + DRIFT_RAMP_S, vcc_b)])
     result = run_case(params, case, folder)
     closed = first_rise(result["logic"], "loop_on")
-    if closed is None or closed > DRIFT_FAST_FORWARD_S[0]:
-        raise ModelError(f"the loop closed at {closed} s, after the fast-forward at {DRIFT_FAST_FORWARD_S[0]} s")
+    if closed is None:
+        raise ModelError(f"the loop never closed in {stop * 1e6:.1f} us")
+    if closed > forward[0] - CLOSE_MARGIN_S:
+        if delay_s:
+            raise ModelError(f"the loop closed at {closed * 1e6:.2f} us, after the moved fast-forward")
+        later = closed + CLOSE_MARGIN_S - DRIFT_FAST_FORWARD_S[0]
+        print(f"the loop closed at {closed * 1e6:.2f} us, so the case runs again {later * 1e6:.2f} us later",
+              flush=True)
+        return drift_case(params, folder, calibrate, run, later)
     return lock_summary(result, start, f"drift from {temp_a:g} C, {vcc_a:g} V to {temp_b:g} C, {vcc_b:g} V")
 
 
@@ -1166,7 +1179,7 @@ def scale_window(scale, start, stop, level):
     scale += [(start, 1.0), (start + 1e-9, level), (stop - 1e-9, level), (stop, 1.0)]
 
 
-def wake_schedule(states, standbys, start=WAKE_FIRST_S):
+def wake_schedule(states, standbys, delay_s=0.0):
     """Standby pin, leakage scale, scramble and restart state of a run of wakes, and each wake's time.
 
     While the logic is in standby, the leakage scale is raised so that C1,
@@ -1179,11 +1192,11 @@ def wake_schedule(states, standbys, start=WAKE_FIRST_S):
     """
     standby = [(0.0, 0)]
     scale = [(0.0, 1.0)]
-    scale_window(scale, *FIRST_FAST_FORWARD_S, FAST_FORWARD)
+    scale_window(scale, *(when + delay_s for when in FIRST_FAST_FORWARD_S), FAST_FORWARD)
     scramble = [(0.0, 0)]
     chosen = [(0.0, 0)]
     wakes = []
-    when = start
+    when = WAKE_FIRST_S + delay_s
     for state in states:
         for real in standbys:
             length = simulated_standby(real)
@@ -1200,7 +1213,7 @@ def wake_schedule(states, standbys, start=WAKE_FIRST_S):
     return standby, scale, scramble, chosen, wakes, when
 
 
-def wake_cases(params, folder, states=(0, 1, 2, 3), standbys=STANDBYS):
+def wake_cases(params, folder, states=(0, 1, 2, 3), standbys=STANDBYS, delay_s=0.0):
     """Worst phase error from 300 ns after wake, for each divider state and standby.
 
     One run calibrates and locks from reset, then enters and leaves standby
@@ -1213,21 +1226,34 @@ def wake_cases(params, folder, states=(0, 1, 2, 3), standbys=STANDBYS):
     standby the ac paths' microsecond settling is fast-forwarded, so each
     wake starts from a settled lock. State s sets
     the dividers' state in standby and the tank's phase at wake, so that
-    phase 0 restarts at the s-th restart error measured on transistors. The
-    error is measured against the lock point of the 20 cycles before the
-    standby.
-    Returns {(state, standby_s): worst error, s}, the cold start's lock
+    phase 0 restarts at the s-th restart error measured on transistors,
+    counted modulo their number. The error is measured against the lock
+    point of the 20 cycles before the standby. A calibration that closes the
+    loop later than usual is run once more with every standby moved by
+    delay_s. Returns {(state, standby_s): worst error, s}, the cold start's lock
     summary up to the first standby, and the run's CPU seconds.
     """
-    pin, scale, scramble, chosen, wakes, stop = wake_schedule(states, standbys)
+    pin, scale, scramble, chosen, wakes, stop = wake_schedule(states, standbys, delay_s)
     phase = [(0.0, 0.0)] + [(when, wake_phase(params, state)) for when, state in chosen[1:]]
     case = logic_case(params, stop, 0, label="wake", host={"standby": pin}, scale=scale,
                       controls={"scramble": scramble}, restart_states=chosen, phase_start=phase)
     result = run_case(params, case, folder)
     table = result["logic"]
-    if level_at(table, "lock", WAKE_FIRST_S) != 1:
-        raise ModelError(f"the loop had not locked when the first standby began at {WAKE_FIRST_S * 1e6:.1f} us")
-    cold = lock_summary(result, first_rise(table, "lock"), "cold start from divider state 0", WAKE_FIRST_S)
+    closed = first_rise(table, "loop_on")
+    forward = FIRST_FAST_FORWARD_S[0] + delay_s
+    first = WAKE_FIRST_S + delay_s
+    if closed is not None and closed > forward - CLOSE_MARGIN_S and not delay_s:
+        later = closed + CLOSE_MARGIN_S - FIRST_FAST_FORWARD_S[0]
+        print(f"the loop closed at {closed * 1e6:.2f} us, so the wakes run again {later * 1e6:.2f} us later",
+              flush=True)
+        return wake_cases(params, folder, states, standbys, later)
+    if closed is None or closed > forward - CLOSE_MARGIN_S or level_at(table, "lock", first) != 1:
+        raise ModelError(f"the loop closed at {closed} s and had not locked when the first standby "
+                         f"began at {first * 1e6:.2f} us")
+    # the cold start's figures stop where the fast-forward begins, if it begins after lock
+    locked = first_rise(table, "lock")
+    cold = lock_summary(result, locked, "cold start from divider state 0",
+                        forward if forward - locked > 40 * REFERENCE_PERIOD else first)
     worst = {}
     for state, real, woke in wakes:
         entered = woke - simulated_standby(real)
