@@ -222,8 +222,8 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/girdclk.toml reset`` and
-``signoff sim signoff/girdclk.toml logic`` on commit 9016827 (RTL, and the
-model with the typical parameter file). The logic bench took 6.0 CPU minutes.
+``signoff sim signoff/girdclk.toml logic`` on commit f3d6735 (RTL, and the
+model with the typical parameter file). The logic bench took 5.9 CPU minutes.
 
 ======================  ==========  ======  ==============================================
 Figure                  Limit       Value   Notes
@@ -233,10 +233,10 @@ logic.failures          at most 0   0       45 checks
 logic.cal_fail_flagged  at least 1  1       band 31 flagged, and no helper edges flagged
 ======================  ==========  ======  ==============================================
 
-With ``tests/faults/search_reads_flag_up_only.patch`` applied to a copy, a
-hand run of the logic bench gave ``failures = 2``: both band searches from a
-restart 300 ps late ended four to five bands high, and the restarts 300 ps
-early still passed.
+With ``tests/faults/search_reads_flag_up_only.patch`` applied to a copy of
+commit 9016827, a hand run of the logic bench gave ``failures = 2``: both band
+searches from a restart 300 ps late ended four to five bands high, and the
+restarts 300 ps early still passed.
 
 d_cosim
 -------
