@@ -234,9 +234,11 @@ logic.cal_fail_flagged  at least 1  1       band 31 flagged, and no helper edges
 ======================  ==========  ======  ==============================================
 
 With ``tests/faults/search_reads_flag_up_only.patch`` applied to a copy of
-commit 9016827, a hand run of the logic bench gave ``failures = 2``: both band
+commit 2e0a320, a hand run of the logic bench gave ``failures = 2``: both band
 searches from a restart 300 ps late ended four to five bands high, and the
 restarts 300 ps early still passed.
+
+Run either bench on its own with ``make reset`` or ``make logic``.
 
 d_cosim
 -------
