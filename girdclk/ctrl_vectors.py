@@ -97,11 +97,6 @@ STATUS = {
 ADDRESSES = {"CTRL": 0, "BAND_SET": 1, "STATUS": 2, "BAND": 3, "LOCK_CFG": 4, "TRACK": 5}
 CTRL = {"calibrate": 0, "force_band": 1, "helper_pump_off": 2, "tracking_enable": 3, "clear_sticky": 4}
 
-# loop-clock parameters of the build
-WINDOW_CYCLES = 78
-TRACK_INTERVAL = 1024
-LOOP_CLOCK_HZ = 78.125e6
-
 
 def pins(vector):
     """Pin names of a vector from its top bit down to bit 0, as a d_cosim instance lists them."""
@@ -111,7 +106,3 @@ def pins(vector):
         raise ValueError("the vector's bits are not 0 to N-1 exactly once")
     return [name for name, _ in order]
 
-
-def code(values, prefix, width):
-    """Integer from the bits PREFIX0.. of a dict of 0/1 values."""
-    return sum(int(values[f"{prefix}{index}"]) << index for index in range(width))

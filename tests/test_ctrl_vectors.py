@@ -57,11 +57,6 @@ def test_pins_refuse_a_gap():
         cv.pins({"a": 0, "b": 2})
 
 
-def test_code_reads_bits_in_order():
-    values = {"band0": 1, "band1": 0, "band2": 0, "band3": 1, "band4": 0}
-    assert cv.code(values, "band", 5) == 9
-
-
 DECK = """* girdclk_ctrl d_cosim load check
 vref16 ref16 0 pulse(0 1.2 0 0.1n 0.1n 6.3n 12.8n)
 vregclk regclk 0 pulse(0 1.2 1n 0.1n 0.1n 4.9n 10n)
