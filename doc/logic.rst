@@ -222,8 +222,8 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/girdclk.toml reset`` and
-``signoff sim signoff/girdclk.toml logic`` on commit f3d6735 (RTL, and the
-model with the typical parameter file). The logic bench took 5.9 CPU minutes.
+``signoff sim signoff/girdclk.toml logic`` on commit 7d70cf9 (RTL, and the
+model with the typical parameter file). The logic bench took 6.0 CPU minutes.
 
 ======================  ==========  ======  ==============================================
 Figure                  Limit       Value   Notes
