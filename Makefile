@@ -8,6 +8,8 @@ COSIM := build/model/girdclk_ctrl_cosim.so
 
 .PHONY: all setup test signoff model loop dco driver helper clock clock_wake sampler spur tuning filter standby cosim crossings clean
 
+.PHONY: all setup test signoff model loop dco driver helper clock clock_wake sampler tuning filter standby reset logic cosim clean
+
 all: loop
 
 setup: $(PYTHON)
@@ -30,6 +32,8 @@ loop: $(PYTHON)
 	    "Closed loop on transistors, schematic, $(CORNER) corner (make loop)"
 
 dco driver helper clock clock_wake sampler spur tuning filter standby: $(PYTHON)
+
+dco driver helper clock clock_wake sampler tuning filter standby reset logic: $(PYTHON)
 	signoff sim signoff/girdclk.toml $@ --corner $(CORNER)
 
 # Verilog-A parts of the behavioural loop model, with the logic for d_cosim
