@@ -153,6 +153,10 @@ def frequency_points(where, devices, timer):
     print(f"drift: {centre / 1e9:.4f} GHz at {temp:g} C, {hz(hot) / 1e9:.4f} GHz at {there:g} C", flush=True)
     push_vcc = dco.pushing(hz(supply[0]), hz(supply[1]), step)
     push_vdd = dco.pushing(hz(supply[2]), hz(supply[3]), step)
+    print(f"Kvco at band 16 around {VCTRL_MID} V: {kvco_hz / 1e6:.1f} MHz/V; tracking gain around code "
+          f"{dco.TRACK_MID}: {per_code / 1e6:.3f} MHz a code; drift {per_degree / 1e3:.1f} kHz/C", flush=True)
+    print(f"dc pushing by {step * 1e3:.0f} mV steps: vcc {push_vcc / 1e6:.2f} MHz/V, "
+          f"vdd {push_vdd / 1e6:.3f} MHz/V", flush=True)
     return {
         "band_hz": band_table(measured),
         "band_measured": list(BAND_MEASURED),
@@ -183,6 +187,9 @@ OFFSET_LOW = 1e4
 OFFSET_HIGH = 1e8
 OFFSETS_A_DECADE = 4
 CHOKE = 1e6
+TAIL = "tail"
+TRANSFER_AT = 1e4
+STEERED_SHARE = 0.25
 GRID = 720
 
 
@@ -359,22 +366,25 @@ def periodic(grid, phases, values):
     return np.interp(grid, phases, values, period=2 * np.pi)
 
 
-def phase_noise(isf_phases, rad_per_coulomb, bias_phases, white, low, offsets):
+def phase_noise(isf_phases, rad_per_coulomb, bias_phases, white, low, offsets, steered=None):
     """Single-sideband phase noise in dBc/Hz at each offset, an estimate.
 
     rad_per_coulomb is each kick's phase shift over its charge, at
     isf_phases. white (A^2/Hz) is the noise current density across the tank
     near the carrier at each of bias_phases, and low (A^2/Hz, one row a bias
-    phase) is the density at each offset. Following the cyclostationary form
-    of Hajimiri and Lee, the white density is weighted by the square of the
-    ISF over the cycle, and what low holds above white (flicker) by the ISF's
-    mean weighted with the square root of that excess:
+    phase) is the density at each offset. steered (A/rtHz, same shape as
+    low) is the part of low that reaches the tank through a path whose sign
+    is known, such as the tail current that the pair steers to one side of
+    the tank or the other, with that sign. Following the cyclostationary
+    form of Hajimiri and Lee, the white density is weighted by the square of
+    the ISF over the cycle, and the low-frequency excess by the square of the
+    ISF's mean weighted with its signed amplitude:
 
-        L(f) = (<h^2 S_white> + <h sqrt(S_low(f) - S_white)>^2) / (2 (2 pi f)^2)
+        L(f) = (<h^2 S_white> + <h a_steered(f)>^2 + <h sqrt(S_rest(f))>^2) / (2 (2 pi f)^2)
 
-    The excess is taken as one source whose modulation keeps its sign over
-    the cycle, so a source that the pair steers from one side of the tank to
-    the other is not upconverted here.
+    where S_rest is what low holds above white and the steered part. The
+    rest is taken as one source whose modulation keeps its sign over the
+    cycle.
     """
     isf_phases = np.asarray(isf_phases, dtype=float)
     rad_per_coulomb = np.asarray(rad_per_coulomb, dtype=float)
@@ -382,10 +392,13 @@ def phase_noise(isf_phases, rad_per_coulomb, bias_phases, white, low, offsets):
     white = np.asarray(white, dtype=float)
     low = np.asarray(low, dtype=float)
     offsets = np.asarray(offsets, dtype=float)
+    steered = np.zeros_like(low) if steered is None else np.asarray(steered, dtype=float)
     if white.ndim != 1 or white.shape != bias_phases.shape or white.size < 4:
         raise MeasureError("the noise needs four or more bias points of matching phase and density")
     if low.shape != (white.size, offsets.size) or offsets.ndim != 1 or offsets.size == 0:
         raise MeasureError("the low-frequency densities need one row a bias point and one column an offset")
+    if steered.shape != low.shape or not np.all(np.isfinite(steered)):
+        raise MeasureError("the steered amplitudes must be finite and shaped like the low-frequency densities")
     if not (np.all(np.isfinite(isf_phases)) and np.all(np.isfinite(rad_per_coulomb))):
         raise MeasureError("ISF values that are not finite")
     for what, values in (("white", white), ("low-frequency", low), ("offset", offsets)):
@@ -396,10 +409,36 @@ def phase_noise(isf_phases, rad_per_coulomb, bias_phases, white, low, offsets):
     white_term = np.mean(h ** 2 * periodic(grid, bias_phases, white))
     found = []
     for j, offset in enumerate(offsets):
-        excess = np.maximum(low[:, j] - white, 0)
-        flicker_term = np.mean(h * np.sqrt(periodic(grid, bias_phases, excess))) ** 2
-        found.append(10 * np.log10((white_term + flicker_term) / (2 * (2 * np.pi * offset) ** 2)))
+        rest = np.maximum(low[:, j] - white - steered[:, j] ** 2, 0)
+        steered_term = np.mean(h * periodic(grid, bias_phases, steered[:, j])) ** 2
+        rest_term = np.mean(h * np.sqrt(periodic(grid, bias_phases, rest))) ** 2
+        found.append(10 * np.log10((white_term + steered_term + rest_term) / (2 * (2 * np.pi * offset) ** 2)))
     return np.array(found)
+
+
+def steered_amplitude(steering, white, low, share=STEERED_SHARE):
+    """Signed amplitude (A/rtHz) of the low-frequency excess at the tank that the pair steers from the tail.
+
+    steering is the tank's response to a current into the tail over its
+    response to the same current across the tank, at each bias point, and
+    white and low are the densities at the tank as phase_noise takes them.
+    Wherever the pair steers at least share of its largest steering, the
+    whole excess of low over white is taken as the tail's and given the sign
+    of the steering. Elsewhere, near the crossings, it is left unsigned.
+    """
+    steering = np.asarray(steering, dtype=float)
+    white = np.asarray(white, dtype=float)
+    low = np.asarray(low, dtype=float)
+    if steering.ndim != 1 or white.shape != steering.shape or low.ndim != 2 or low.shape[0] != steering.size:
+        raise MeasureError("the steering needs one value, one white density and one row of densities a bias point")
+    if not (np.all(np.isfinite(steering)) and np.all(np.isfinite(white)) and np.all(np.isfinite(low))):
+        raise MeasureError("steering figures that are not finite")
+    largest = np.max(np.abs(steering))
+    if not largest > 0:
+        raise MeasureError("the pair steers none of the tail's current to the tank")
+    steered = np.abs(steering) >= share * largest
+    excess = np.maximum(low - white[:, None], 0)
+    return np.where(steered[:, None], np.sign(steering)[:, None] * np.sqrt(excess), 0.0)
 
 
 def dco_nodes(text):
@@ -481,8 +520,12 @@ def noise_deck(point, text, inner, nodes, coil_values, tank, frequency):
 
     Each held node hangs on a source through a 1 MH choke, which fixes its dc
     voltage and leaves it free above a few Hz. The coil's inductors carry dc
-    sources, so that the tank can sit off the centre tap at dc.
+    sources, so that the tank can sit off the centre tap at dc. The deck also
+    prints steering, the tank's response to a current into the tail over its
+    response to the same current across the tank.
     """
+    if TAIL not in inner:
+        raise MeasureError(f"the dco has no node {TAIL}")
     holds = []
     for k, node in enumerate(inner):
         holds.append(f"vhold{k} hold{k} 0 dc {nodes[node]:.9g}")
@@ -507,15 +550,26 @@ xbench tank_p tank_n vctrl vtrack band0 band1 band2 band3 band4 osc_on vcc_dco v
 {held_bench(inner)}
 {chr(10).join(holds)}
 iin tank_n tank_p dc 0 ac 1
+itail 0 h_{TAIL} dc 0 ac 0
 
+* A noise run leaves its integrated plot current, so each spectrum is one plot back.
+* The run near the carrier has two points, because a one-point run makes no integrated plot.
 .control
 {spice.WRDATA_SETUP}
 noise v(tank_p,tank_n) iin dec {OFFSETS_A_DECADE} {OFFSET_LOW:g} {OFFSET_HIGH:g}
-setplot noise1
+setplot previous
 wrdata low.txt inoise_spectrum
-noise v(tank_p,tank_n) iin lin 1 {frequency:.6e} {frequency:.6e}
-setplot noise3
+noise v(tank_p,tank_n) iin lin 2 {frequency:.6e} {frequency * 1.001:.6e}
+setplot previous
 wrdata white.txt inoise_spectrum
+ac lin 1 {TRANSFER_AT:g} {TRANSFER_AT:g}
+let across = v(tank_p) - v(tank_n)
+set tankplot = $curplot
+alter iin acmag = 0
+alter itail acmag = 1
+ac lin 1 {TRANSFER_AT:g} {TRANSFER_AT:g}
+let steering = real((v(tank_p) - v(tank_n)) / {{$tankplot}}.across)
+print steering
 .endc
 """
     return spice.deck("oscillator fit, noise at one instant of the cycle", body, header=False)
@@ -535,7 +589,10 @@ def kick_and_ripple(point, frequency, swing, timer):
     held for .noise, and both supplies are then rippled with every tone at
     once. The kicks also settle the bias network, which a ripple run started
     from the operating point would otherwise read as pushing at its slowest
-    tones.
+    tones. At each instant an ac run finds how much of a current into the
+    tail the pair steers across the tank, and with which sign, so that the
+    tail's flicker can be upconverted with its sign (phase_noise). The phase
+    noise is an estimate: ngspice has no periodic noise analysis.
     """
     where = spice.corner()
     text = Path(where["netlist"]).read_text()
@@ -590,7 +647,7 @@ def kick_and_ripple(point, frequency, swing, timer):
 
     # Hold the cycle at spread instants for .noise
     instants, bias_phases = bias_instants(t, tank, ripple_start)
-    white, low = [], []
+    white, low, steering = [], [], []
     for k, instant in enumerate(instants):
         value = {name[2:-1]: float(np.interp(instant, t, wave)) for name, wave in waves.items()
                  if name.startswith("v(")}
@@ -602,23 +659,27 @@ def kick_and_ripple(point, frequency, swing, timer):
         except KeyError as missing:
             raise MeasureError(f"no waveform {missing} in the kick run") from None
         name = f"fit_noise_{k:02d}"
-        spice.run(noise_deck(point, text, inner, nodes, coil_values, tank_values, frequency), name)
+        log = spice.run(noise_deck(point, text, inner, nodes, coil_values, tank_values, frequency), name)
         high = spice.read_wrdata(where["dir"] / name / "white.txt")
         spectrum = spice.read_wrdata(where["dir"] / name / "low.txt")
         try:
             white.append(float(high["inoise_spectrum"][0]) ** 2)
             low.append(spectrum["inoise_spectrum"] ** 2)
             offsets = spectrum["frequency"]
+            steering.append(spice.measures(log)["steering"])
         except KeyError as missing:
             raise MeasureError(f"{name}: no {missing} in the noise output") from None
         print(f"noise at {np.degrees(bias_phases[k]):.0f} deg of the cycle, tank "
               f"{(tank_values[0] - tank_values[1]) * 1e3:+.0f} mV: {np.sqrt(white[-1]) * 1e12:.2f} pA/rtHz "
-              f"near the carrier, {np.sqrt(low[-1][0]) * 1e12:.1f} pA/rtHz at {offsets[0] / 1e3:.0f} kHz", flush=True)
+              f"near the carrier, {np.sqrt(low[-1][0]) * 1e12:.1f} pA/rtHz at {offsets[0] / 1e3:.0f} kHz, "
+              f"tail current steered to the tank {steering[-1]:+.3f}", flush=True)
     timer.lap("noise at the bias points")
 
-    dbc = phase_noise(phases, shifts / charge, bias_phases, white, np.array(low), offsets)
+    low = np.array(low)
+    steered = steered_amplitude(steering, white, low)
+    dbc = phase_noise(phases, shifts / charge, bias_phases, white, low, offsets, steered)
     for offset, value in zip(offsets, dbc):
-        print(f"phase noise estimate at {offset / 1e6:g} MHz: {value:.1f} dBc/Hz", flush=True)
+        print(f"open-loop phase noise estimate at {offset / 1e6:g} MHz: {value:.1f} dBc/Hz", flush=True)
     noise = [[float(f), float(v)] for f, v in zip(offsets, dbc)]
     return noise, tone_table(gains["vcc"]), tone_table(gains["vdd"])
 

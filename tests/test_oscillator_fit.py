@@ -288,3 +288,40 @@ def test_held_bench_swaps_the_dco_and_the_coil():
     assert ".subckt dco_bench_held" in text and text.count("h_base_p") == 2
     assert "xcoil tank_p tank_n ct vss coil_held" in text
     assert ".ends dco_bench_held" in text
+
+
+def test_steered_excess_takes_the_sign_of_the_steering():
+    print("excess of 9 over 1 where the pair steers, none of it signed near the crossings")
+    steering = np.array([0.05, 0.5, -0.5, -0.05])
+    white = np.full(4, 1.0)
+    low = np.array([[5.0, 2.0], [10.0, 1.0], [10.0, 0.5], [5.0, 2.0]])
+    found = fit.steered_amplitude(steering, white, low)
+    assert np.allclose(found, [[0.0, 0.0], [3.0, 0.0], [-3.0, 0.0], [0.0, 0.0]])
+    flipped = fit.steered_amplitude(-steering[::-1], white, low[::-1])
+    assert np.allclose(flipped, [[0.0, 0.0], [3.0, 0.0], [-3.0, 0.0], [0.0, 0.0]])
+    with pytest.raises(MeasureError):
+        fit.steered_amplitude(np.zeros(4), white, low)
+    with pytest.raises(MeasureError):
+        fit.steered_amplitude(steering[:3], white, low)
+    with pytest.raises(MeasureError):
+        fit.steered_amplitude(steering, white, np.full((4, 2), np.nan))
+
+
+def test_phase_noise_upconverts_a_steered_source_only_with_its_sign():
+    print("flicker steered as sign(cos x) under an ISF of cos x adds (2/pi)^2 of its density")
+    charge_max, density = 500e-15, 1e-22
+    case = list(noise_case(lambda x: np.cos(x) / charge_max, lambda x: np.full_like(x, density),
+                           lambda f: density * 1e6 / f))
+    phases, bias, low, offsets = case[0], case[2], case[4], case[5]
+    amplitude = np.sqrt(density * 1e6 / offsets)
+    steered = np.sign(np.cos(bias))[:, None] * amplitude[None, :]
+    steered[np.isclose(np.cos(bias), 0, atol=1e-9)] = 0.0
+    found = fit.phase_noise(*case, steered=steered)
+    total = 0.5 * density + (2 / np.pi) ** 2 * density * 1e6 / offsets
+    expected = 10 * np.log10(total / (2 * charge_max ** 2 * (2 * np.pi * offsets) ** 2))
+    assert np.allclose(found, expected, atol=0.1)
+    unsigned = fit.phase_noise(*case)
+    white_only = 10 * np.log10(0.5 * density / (2 * charge_max ** 2 * (2 * np.pi * offsets) ** 2))
+    assert np.allclose(unsigned, white_only, atol=0.05)
+    with pytest.raises(MeasureError):
+        fit.phase_noise(*case, steered=steered[:, :-1])
