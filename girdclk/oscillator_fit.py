@@ -131,8 +131,8 @@ def frequency_points(where, devices, timer):
     step = dco.SUPPLY_STEP
     supply = [dco.Point(dco.MID_BAND, VCTRL_MID, vcc + step, vdd), dco.Point(dco.MID_BAND, VCTRL_MID, vcc - step, vdd),
               dco.Point(dco.MID_BAND, VCTRL_MID, vcc, vdd + step), dco.Point(dco.MID_BAND, VCTRL_MID, vcc, vdd - step)]
-    hot = dco.Point(dco.MID_BAND, VCTRL_MID, vcc, vdd, track_mid, there)
-    unique = list({p.key(): p for p in bands + kvco + track + supply + [hot]}.values())
+    away = dco.Point(dco.MID_BAND, VCTRL_MID, vcc, vdd, track_mid, there)
+    unique = list({p.key(): p for p in bands + kvco + track + supply + [away]}.values())
     print(f"oscillator fit: {len(unique)} frequency points on transistors", flush=True)
     found = dco.run_points(unique, "fit", devices)
     timer.lap("frequency points")
@@ -149,8 +149,8 @@ def frequency_points(where, devices, timer):
     f_low, f_high = (hz(p) for p in track)
     per_code = (f_high - f_low) / (TRACK_CODES[1] - TRACK_CODES[0])
     centre = hz(dco.Point(dco.MID_BAND, VCTRL_MID, vcc, vdd))
-    per_degree = drift(centre, hz(hot), temp, there)
-    print(f"drift: {centre / 1e9:.4f} GHz at {temp:g} C, {hz(hot) / 1e9:.4f} GHz at {there:g} C", flush=True)
+    per_degree = drift(centre, hz(away), temp, there)
+    print(f"drift: {centre / 1e9:.4f} GHz at {temp:g} C, {hz(away) / 1e9:.4f} GHz at {there:g} C", flush=True)
     push_vcc = dco.pushing(hz(supply[0]), hz(supply[1]), step)
     push_vdd = dco.pushing(hz(supply[2]), hz(supply[3]), step)
     print(f"Kvco at band 16 around {VCTRL_MID} V: {kvco_hz / 1e6:.1f} MHz/V; tracking gain around code "
@@ -172,9 +172,10 @@ def frequency_points(where, devices, timer):
 
 # phase noise estimate
 # Each kick is a trapezoid of 1 ps edges and 2 ps top, so its charge is its peak current times 3 ps.
-# Every phase is kicked twice, once each way, because the shorter time steps around a kick advance the
-# phase of a trap run by itself, by about a tenth of a 1% kick's shift at 2 ps a step. Half the
-# difference of the pair keeps the kick's own shift, and half the sum shows what was cancelled.
+# Every phase is kicked twice, once each way, because part of the shift does not change sign with the
+# kick (the trap run's shorter time steps around it, and its second order). At 2 ps a step that part
+# was about a tenth of a 1% kick's shift. Half the difference of a pair keeps the kick's own shift,
+# and half the sum shows what was cancelled.
 KICK_EDGE = 1e-12
 KICK_TOP = 2e-12
 KICK_FRACTION = 0.01
@@ -189,7 +190,8 @@ OFFSETS_A_DECADE = 4
 CHOKE = 1e6
 TAIL = "tail"
 TRANSFER_AT = 1e4
-STEERED_SHARE = 0.25
+TAIL_STEP = 50e-6
+STEERED_SHARE = 0.5
 GRID = 720
 
 
@@ -366,25 +368,31 @@ def periodic(grid, phases, values):
     return np.interp(grid, phases, values, period=2 * np.pi)
 
 
-def phase_noise(isf_phases, rad_per_coulomb, bias_phases, white, low, offsets, steered=None):
+def phase_noise(isf_phases, rad_per_coulomb, bias_phases, white, low, offsets, tail=None):
     """Single-sideband phase noise in dBc/Hz at each offset, an estimate.
 
     rad_per_coulomb is each kick's phase shift over its charge, at
     isf_phases. white (A^2/Hz) is the noise current density across the tank
     near the carrier at each of bias_phases, and low (A^2/Hz, one row a bias
-    phase) is the density at each offset. steered (A/rtHz, same shape as
-    low) is the part of low that reaches the tank through a path whose sign
-    is known, such as the tail current that the pair steers to one side of
-    the tank or the other, with that sign. Following the cyclostationary
-    form of Hajimiri and Lee, the white density is weighted by the square of
-    the ISF over the cycle, and the low-frequency excess by the square of the
-    ISF's mean weighted with its signed amplitude:
+    phase) is the density at each offset. Following the cyclostationary form
+    of Hajimiri and Lee, the white density is weighted by the square of the
+    ISF over the cycle, and what low holds above white (flicker) by the
+    square of the ISF's mean weighted with the square root of that excess.
+    That excess is taken as one source whose modulation keeps its sign over
+    the cycle:
 
-        L(f) = (<h^2 S_white> + <h a_steered(f)>^2 + <h sqrt(S_rest(f))>^2) / (2 (2 pi f)^2)
+        L(f) = (<h^2 S_white> + <h sqrt(S_low(f) - S_white)>^2) / (2 (2 pi f)^2)
 
-    where S_rest is what low holds above white and the steered part. The
-    rest is taken as one source whose modulation keeps its sign over the
-    cycle.
+    The pair steers the tail's current across the tank with a sign that
+    follows the cycle, which this form cannot weigh from densities alone.
+    tail = (K, steering, S_tail) takes it out of the excess and adds it
+    through the frequency's dc sensitivity to the tail current instead: K
+    in Hz/A, the tank's response to a tail current over its response to the
+    same current across the tank at each bias point, and the tail current's
+    low-frequency density in A^2/Hz at each offset. The excess loses
+    steering^2 S_tail(f), and K^2 S_tail(f) / (2 f^2) is added. K is a dc
+    figure, so this part reads high at offsets above the corners of the bias
+    network.
     """
     isf_phases = np.asarray(isf_phases, dtype=float)
     rad_per_coulomb = np.asarray(rad_per_coulomb, dtype=float)
@@ -392,53 +400,61 @@ def phase_noise(isf_phases, rad_per_coulomb, bias_phases, white, low, offsets, s
     white = np.asarray(white, dtype=float)
     low = np.asarray(low, dtype=float)
     offsets = np.asarray(offsets, dtype=float)
-    steered = np.zeros_like(low) if steered is None else np.asarray(steered, dtype=float)
     if white.ndim != 1 or white.shape != bias_phases.shape or white.size < 4:
         raise MeasureError("the noise needs four or more bias points of matching phase and density")
     if low.shape != (white.size, offsets.size) or offsets.ndim != 1 or offsets.size == 0:
         raise MeasureError("the low-frequency densities need one row a bias point and one column an offset")
-    if steered.shape != low.shape or not np.all(np.isfinite(steered)):
-        raise MeasureError("the steered amplitudes must be finite and shaped like the low-frequency densities")
     if not (np.all(np.isfinite(isf_phases)) and np.all(np.isfinite(rad_per_coulomb))):
         raise MeasureError("ISF values that are not finite")
     for what, values in (("white", white), ("low-frequency", low), ("offset", offsets)):
         if not np.all(np.isfinite(values)) or np.any(values <= 0):
             raise MeasureError(f"{what} values that are not finite and positive")
+    if tail is None:
+        gain, steering, density = 0.0, np.zeros_like(white), np.zeros_like(offsets)
+    else:
+        gain, steering, density = float(tail[0]), np.asarray(tail[1], dtype=float), np.asarray(tail[2], dtype=float)
+        if steering.shape != white.shape or density.shape != offsets.shape:
+            raise MeasureError("the tail needs one steering a bias point and one density an offset")
+        if not (np.isfinite(gain) and np.all(np.isfinite(steering)) and np.all(np.isfinite(density))) \
+                or np.any(density < 0):
+            raise MeasureError("the tail's gain, steering and density must be finite, the density not negative")
     grid = np.linspace(0, 2 * np.pi, GRID, endpoint=False)
     h = periodic(grid, isf_phases, rad_per_coulomb)
     white_term = np.mean(h ** 2 * periodic(grid, bias_phases, white))
     found = []
     for j, offset in enumerate(offsets):
-        rest = np.maximum(low[:, j] - white - steered[:, j] ** 2, 0)
-        steered_term = np.mean(h * periodic(grid, bias_phases, steered[:, j])) ** 2
+        rest = np.maximum(low[:, j] - white - steering ** 2 * density[j], 0)
         rest_term = np.mean(h * np.sqrt(periodic(grid, bias_phases, rest))) ** 2
-        found.append(10 * np.log10((white_term + steered_term + rest_term) / (2 * (2 * np.pi * offset) ** 2)))
+        cycle = (white_term + rest_term) / (2 * (2 * np.pi * offset) ** 2)
+        found.append(10 * np.log10(cycle + gain ** 2 * density[j] / (2 * offset ** 2)))
     return np.array(found)
 
 
-def steered_amplitude(steering, white, low, share=STEERED_SHARE):
-    """Signed amplitude (A/rtHz) of the low-frequency excess at the tank that the pair steers from the tail.
+def tail_density(steering, low, share=STEERED_SHARE):
+    """The tail current's low-frequency density at each offset, A^2/Hz.
 
     steering is the tank's response to a current into the tail over its
     response to the same current across the tank, at each bias point, and
-    white and low are the densities at the tank as phase_noise takes them.
-    Wherever the pair steers at least share of its largest steering, the
-    whole excess of low over white is taken as the tail's and given the sign
-    of the steering. Elsewhere, near the crossings, it is left unsigned.
+    low the densities at the tank as phase_noise takes them. At the bias
+    points where the pair steers at least share of its largest steering,
+    what low holds above its own value at the top offset is divided by the
+    steering squared, and the mean over those points is returned. The top
+    offset stands for the floor that the cycle leaves there, such as the
+    coil's own resistance, because the steering does not change enough
+    between those points to tell the floor from the tail.
     """
     steering = np.asarray(steering, dtype=float)
-    white = np.asarray(white, dtype=float)
     low = np.asarray(low, dtype=float)
-    if steering.ndim != 1 or white.shape != steering.shape or low.ndim != 2 or low.shape[0] != steering.size:
-        raise MeasureError("the steering needs one value, one white density and one row of densities a bias point")
-    if not (np.all(np.isfinite(steering)) and np.all(np.isfinite(white)) and np.all(np.isfinite(low))):
+    if steering.ndim != 1 or low.ndim != 2 or low.shape[0] != steering.size or low.shape[1] < 2:
+        raise MeasureError("the steering needs one value and one row of two or more densities a bias point")
+    if not (np.all(np.isfinite(steering)) and np.all(np.isfinite(low))):
         raise MeasureError("steering figures that are not finite")
     largest = np.max(np.abs(steering))
     if not largest > 0:
         raise MeasureError("the pair steers none of the tail's current to the tank")
     steered = np.abs(steering) >= share * largest
-    excess = np.maximum(low - white[:, None], 0)
-    return np.where(steered[:, None], np.sign(steering)[:, None] * np.sqrt(excess), 0.0)
+    excess = np.maximum(low[steered] - low[steered, -1:], 0)
+    return np.mean(excess / steering[steered, None] ** 2, axis=0)
 
 
 def dco_nodes(text):
@@ -581,7 +597,7 @@ def coil_net(node):
     return ports.get(node, f"xbench.xcoil.{node}")
 
 
-def kick_and_ripple(point, frequency, swing, timer):
+def kick_and_ripple(point, frequency, swing, tail_gain, timer):
     """Phase noise estimate and ripple pushing from one transient of the oscillator bench's ripple deck.
 
     The tank is kicked in pairs at spread phases for the ISF first. The last
@@ -590,9 +606,10 @@ def kick_and_ripple(point, frequency, swing, timer):
     once. The kicks also settle the bias network, which a ripple run started
     from the operating point would otherwise read as pushing at its slowest
     tones. At each instant an ac run finds how much of a current into the
-    tail the pair steers across the tank, and with which sign, so that the
-    tail's flicker can be upconverted with its sign (phase_noise). The phase
-    noise is an estimate: ngspice has no periodic noise analysis.
+    tail the pair steers across the tank. The tail's flicker then reaches
+    the phase through tail_gain, the frequency's dc sensitivity to the tail
+    current in Hz/A (phase_noise). The phase noise is an estimate, because
+    ngspice has no periodic noise analysis.
     """
     where = spice.corner()
     text = Path(where["netlist"]).read_text()
@@ -676,12 +693,37 @@ def kick_and_ripple(point, frequency, swing, timer):
     timer.lap("noise at the bias points")
 
     low = np.array(low)
-    steered = steered_amplitude(steering, white, low)
-    dbc = phase_noise(phases, shifts / charge, bias_phases, white, low, offsets, steered)
+    density = tail_density(steering, low)
+    print(f"tail current flicker, from the tank's excess where the pair steers: "
+          f"{np.sqrt(density[0]) * 1e9:.2f} nA/rtHz at {offsets[0] / 1e3:.0f} kHz, "
+          f"{np.sqrt(density[-1]) * 1e9:.3f} nA/rtHz at {offsets[-1] / 1e6:.0f} MHz", flush=True)
+    dbc = phase_noise(phases, shifts / charge, bias_phases, white, low, offsets, (tail_gain, steering, density))
     for offset, value in zip(offsets, dbc):
         print(f"open-loop phase noise estimate at {offset / 1e6:g} MHz: {value:.1f} dBc/Hz", flush=True)
     noise = [[float(f), float(v)] for f, v in zip(offsets, dbc)]
     return noise, tone_table(gains["vcc"]), tone_table(gains["vdd"])
+
+
+def tail_sensitivity(point, devices, timer):
+    """Frequency change per ampere of extra pair current drawn from the tail, Hz/A.
+
+    A top-level source reaches the dco's inner tail node by its flattened
+    name, so the bench circuit is left as it is.
+    """
+    nets = dco.probe_nets(devices)
+    start_kick = f"ikick tank_n tank_p pulse(0 {dco.KICK} 20p 10p 10p 50p 1)"
+    found = {}
+    for name, current in (("fit_tail_more", TAIL_STEP), ("fit_tail_less", -TAIL_STEP)):
+        text = dco.deck_text([point], nets, "oscillator fit, tail current step")
+        if text.count(start_kick) != 1:
+            raise MeasureError("the oscillator bench's deck has changed its starting kick")
+        step = f"itail_step xbench.xdco.{TAIL} 0 dc {current:g}"
+        spice.run(text.replace(start_kick, start_kick + "\n" + step), name)
+        found[name] = dco.measure_point(spice.corner()["dir"] / name / "point0.txt", devices)["frequency"]
+    gain = float((found["fit_tail_more"] - found["fit_tail_less"]) / (2 * TAIL_STEP))
+    print(f"frequency against tail current by {TAIL_STEP * 1e6:.0f} uA steps: {gain / 1e9:.2f} MHz/mA", flush=True)
+    timer.lap("tail current steps")
+    return gain
 
 
 def startup(point, timer):
@@ -715,8 +757,9 @@ def measure(corner):
         swing = found.pop("swing_v")
         mid = dco.Point(dco.MID_BAND, VCTRL_MID, where["vcc"], where["vdd"])
         found["startup_s"] = startup(mid, timer)
+        tail_gain = tail_sensitivity(mid, devices, timer)
         noise, found["push_vcc_hz_per_v"], found["push_vdd_hz_per_v"] = kick_and_ripple(
-            mid, found["band_hz"][dco.MID_BAND], swing, timer)
+            mid, found["band_hz"][dco.MID_BAND], swing, tail_gain, timer)
         found["osc_phase_noise"] = noise
         found["temp_c"] = float(where["temp"])
         total = sum(timer.parts.values())

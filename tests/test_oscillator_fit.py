@@ -290,38 +290,37 @@ def test_held_bench_swaps_the_dco_and_the_coil():
     assert ".ends dco_bench_held" in text
 
 
-def test_steered_excess_takes_the_sign_of_the_steering():
-    print("excess of 9 over 1 where the pair steers, none of it signed near the crossings")
-    steering = np.array([0.05, 0.5, -0.5, -0.05])
-    white = np.full(4, 1.0)
-    low = np.array([[5.0, 2.0], [10.0, 1.0], [10.0, 0.5], [5.0, 2.0]])
-    found = fit.steered_amplitude(steering, white, low)
-    assert np.allclose(found, [[0.0, 0.0], [3.0, 0.0], [-3.0, 0.0], [0.0, 0.0]])
-    flipped = fit.steered_amplitude(-steering[::-1], white, low[::-1])
-    assert np.allclose(flipped, [[0.0, 0.0], [3.0, 0.0], [-3.0, 0.0], [0.0, 0.0]])
+def test_tail_density_is_the_steered_excess_over_the_steering_squared():
+    print("an excess of 9 over the top offset's 1, steered by 0.5, is a tail density of 36")
+    steering = np.array([0.05, 0.5, -0.4, -0.05])
+    low = np.array([[50.0, 3.0, 2.0], [10.0, 2.0, 1.0], [1.0 + 0.16 * 36, 1.0 + 0.16 * 4, 1.0], [50.0, 3.0, 2.0]])
+    assert np.allclose(fit.tail_density(steering, low), [36.0, 4.0, 0.0])
+    assert np.allclose(fit.tail_density(-steering[::-1], low[::-1]), [36.0, 4.0, 0.0])
     with pytest.raises(MeasureError):
-        fit.steered_amplitude(np.zeros(4), white, low)
+        fit.tail_density(np.zeros(4), low)
     with pytest.raises(MeasureError):
-        fit.steered_amplitude(steering[:3], white, low)
+        fit.tail_density(steering[:3], low)
     with pytest.raises(MeasureError):
-        fit.steered_amplitude(steering, white, np.full((4, 2), np.nan))
+        fit.tail_density(steering, np.full((4, 3), np.nan))
 
 
-def test_phase_noise_upconverts_a_steered_source_only_with_its_sign():
-    print("flicker steered as sign(cos x) under an ISF of cos x adds (2/pi)^2 of its density")
+def test_phase_noise_adds_the_tail_through_its_gain():
+    print("50 MHz/mA on 1e-17 A^2/Hz at 1 MHz adds K^2 S / (2 f^2), and its steered excess leaves the ISF")
     charge_max, density = 500e-15, 1e-22
-    case = list(noise_case(lambda x: np.cos(x) / charge_max, lambda x: np.full_like(x, density),
-                           lambda f: density * 1e6 / f))
-    phases, bias, low, offsets = case[0], case[2], case[4], case[5]
-    amplitude = np.sqrt(density * 1e6 / offsets)
-    steered = np.sign(np.cos(bias))[:, None] * amplitude[None, :]
-    steered[np.isclose(np.cos(bias), 0, atol=1e-9)] = 0.0
-    found = fit.phase_noise(*case, steered=steered)
-    total = 0.5 * density + (2 / np.pi) ** 2 * density * 1e6 / offsets
-    expected = 10 * np.log10(total / (2 * charge_max ** 2 * (2 * np.pi * offsets) ** 2))
-    assert np.allclose(found, expected, atol=0.1)
-    unsigned = fit.phase_noise(*case)
-    white_only = 10 * np.log10(0.5 * density / (2 * charge_max ** 2 * (2 * np.pi * offsets) ** 2))
-    assert np.allclose(unsigned, white_only, atol=0.05)
+    bias = 2 * np.pi * np.arange(64) / 64
+    steering = 0.5 * np.sign(np.sin(bias))
+    offsets = np.array([1e4, 1e5, 1e6, 1e7, 1e8])
+    tail = 1e-17 * 1e6 / offsets
+    case = list(noise_case(lambda x: (0.2 + np.cos(x)) / charge_max, lambda x: np.full_like(x, density),
+                           lambda f: 0 * f))
+    case[4] = case[4] + steering[:, None] ** 2 * tail[None, :] + 1e-40
+    found = fit.phase_noise(*case, tail=(5e10, steering, tail))
+    cycle = 0.54 * density / (2 * charge_max ** 2 * (2 * np.pi * offsets) ** 2)
+    expected = 10 * np.log10(cycle + 2.5e21 * tail / (2 * offsets ** 2))
+    assert np.allclose(found, expected, atol=0.02)
+    assert found[2] == pytest.approx(10 * np.log10(1.25e-8 + cycle[2]), abs=0.02)
+    assert np.allclose(fit.phase_noise(*case, tail=(-5e10, -steering, tail)), found)
     with pytest.raises(MeasureError):
-        fit.phase_noise(*case, steered=steered[:, :-1])
+        fit.phase_noise(*case, tail=(5e10, steering[:-1], tail))
+    with pytest.raises(MeasureError):
+        fit.phase_noise(*case, tail=(5e10, steering, tail[:-1]))
