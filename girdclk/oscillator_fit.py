@@ -304,10 +304,9 @@ def phase_shifts(t, v, kicks, t_start, settle_cycles=KICK_SETTLE_CYCLES):
     kicks, less the first settle_cycles after a kick, are fitted with a
     straight line of crossing time against crossing number. A crossing within
     a tenth of a period before a kick is left out too, as the kick may bend
-    it. A kick's shift is
-    the step between the lines on either side of it, positive when the
-    crossings come earlier (the oscillator leads). Its phase is zero at a
-    rising crossing of the undisturbed line before it.
+    it. A kick's shift is the step between the lines on either side of it,
+    positive when the crossings come earlier (the oscillator leads). Its
+    phase is zero at a rising crossing of the undisturbed line before it.
     """
     t, v = dco.waveform(t, v, "a kick record")
     kicks = np.asarray(kicks, dtype=float)
@@ -625,7 +624,8 @@ def kick_and_ripple(point, frequency, swing, tail_gain, timer):
     charge_max = swing / 2 / ((2 * np.pi * frequency) ** 2 * inductance)
     current = KICK_FRACTION * charge_max / (KICK_EDGE + KICK_TOP)
     kicks, signs = kick_times(KICK_START, period)
-    ripple_start = kicks[-1] + KICK_CYCLES * period
+    # Start the ripple on a whole 10 ps, so that the deck's printed stop time is not rounded below a whole window.
+    ripple_start = np.ceil((kicks[-1] + KICK_CYCLES * period) / 10e-12) * 10e-12
     print(f"ISF estimate: {kicks.size} kicks of {kick_charge(current) * 1e15:.2f} fC, a pair each way at "
           f"{KICK_PHASES} phases, {KICK_CYCLES} cycles apart, then ripple from {ripple_start * 1e9:.1f} ns, "
           f"all in one transient", flush=True)
