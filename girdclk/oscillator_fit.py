@@ -131,8 +131,8 @@ def frequency_points(where, devices, timer):
     step = dco.SUPPLY_STEP
     supply = [dco.Point(dco.MID_BAND, VCTRL_MID, vcc + step, vdd), dco.Point(dco.MID_BAND, VCTRL_MID, vcc - step, vdd),
               dco.Point(dco.MID_BAND, VCTRL_MID, vcc, vdd + step), dco.Point(dco.MID_BAND, VCTRL_MID, vcc, vdd - step)]
-    hot = dco.Point(dco.MID_BAND, VCTRL_MID, vcc, vdd, track_mid, there)
-    unique = list({p.key(): p for p in bands + kvco + track + supply + [hot]}.values())
+    away = dco.Point(dco.MID_BAND, VCTRL_MID, vcc, vdd, track_mid, there)
+    unique = list({p.key(): p for p in bands + kvco + track + supply + [away]}.values())
     print(f"oscillator fit: {len(unique)} frequency points on transistors", flush=True)
     found = dco.run_points(unique, "fit", devices)
     timer.lap("frequency points")
@@ -149,10 +149,14 @@ def frequency_points(where, devices, timer):
     f_low, f_high = (hz(p) for p in track)
     per_code = (f_high - f_low) / (TRACK_CODES[1] - TRACK_CODES[0])
     centre = hz(dco.Point(dco.MID_BAND, VCTRL_MID, vcc, vdd))
-    per_degree = drift(centre, hz(hot), temp, there)
-    print(f"drift: {centre / 1e9:.4f} GHz at {temp:g} C, {hz(hot) / 1e9:.4f} GHz at {there:g} C", flush=True)
+    per_degree = drift(centre, hz(away), temp, there)
+    print(f"drift: {centre / 1e9:.4f} GHz at {temp:g} C, {hz(away) / 1e9:.4f} GHz at {there:g} C", flush=True)
     push_vcc = dco.pushing(hz(supply[0]), hz(supply[1]), step)
     push_vdd = dco.pushing(hz(supply[2]), hz(supply[3]), step)
+    print(f"Kvco at band 16 around {VCTRL_MID} V: {kvco_hz / 1e6:.1f} MHz/V; tracking gain around code "
+          f"{dco.TRACK_MID}: {per_code / 1e6:.3f} MHz a code; drift {per_degree / 1e3:.1f} kHz/C", flush=True)
+    print(f"dc pushing by {step * 1e3:.0f} mV steps: vcc {push_vcc / 1e6:.2f} MHz/V, "
+          f"vdd {push_vdd / 1e6:.3f} MHz/V", flush=True)
     return {
         "band_hz": band_table(measured),
         "band_measured": list(BAND_MEASURED),
@@ -168,9 +172,10 @@ def frequency_points(where, devices, timer):
 
 # phase noise estimate
 # Each kick is a trapezoid of 1 ps edges and 2 ps top, so its charge is its peak current times 3 ps.
-# Every phase is kicked twice, once each way, because the shorter time steps around a kick advance the
-# phase of a trap run by itself, by about a tenth of a 1% kick's shift at 2 ps a step. Half the
-# difference of the pair keeps the kick's own shift, and half the sum shows what was cancelled.
+# Every phase is kicked twice, once each way, because part of the shift does not change sign with the
+# kick (the trap run's shorter time steps around it, and its second order). At 2 ps a step that part
+# was about a tenth of a 1% kick's shift. Half the difference of a pair keeps the kick's own shift,
+# and half the sum shows what was cancelled.
 KICK_EDGE = 1e-12
 KICK_TOP = 2e-12
 KICK_FRACTION = 0.01
@@ -183,6 +188,10 @@ OFFSET_LOW = 1e4
 OFFSET_HIGH = 1e8
 OFFSETS_A_DECADE = 4
 CHOKE = 1e6
+TAIL = "tail"
+TRANSFER_AT = 1e4
+TAIL_STEP = 50e-6
+STEERED_SHARE = 0.5
 GRID = 720
 
 
@@ -295,10 +304,9 @@ def phase_shifts(t, v, kicks, t_start, settle_cycles=KICK_SETTLE_CYCLES):
     kicks, less the first settle_cycles after a kick, are fitted with a
     straight line of crossing time against crossing number. A crossing within
     a tenth of a period before a kick is left out too, as the kick may bend
-    it. A kick's shift is
-    the step between the lines on either side of it, positive when the
-    crossings come earlier (the oscillator leads). Its phase is zero at a
-    rising crossing of the undisturbed line before it.
+    it. A kick's shift is the step between the lines on either side of it,
+    positive when the crossings come earlier (the oscillator leads). Its
+    phase is zero at a rising crossing of the undisturbed line before it.
     """
     t, v = dco.waveform(t, v, "a kick record")
     kicks = np.asarray(kicks, dtype=float)
@@ -359,7 +367,7 @@ def periodic(grid, phases, values):
     return np.interp(grid, phases, values, period=2 * np.pi)
 
 
-def phase_noise(isf_phases, rad_per_coulomb, bias_phases, white, low, offsets):
+def phase_noise(isf_phases, rad_per_coulomb, bias_phases, white, low, offsets, tail=None):
     """Single-sideband phase noise in dBc/Hz at each offset, an estimate.
 
     rad_per_coulomb is each kick's phase shift over its charge, at
@@ -367,14 +375,23 @@ def phase_noise(isf_phases, rad_per_coulomb, bias_phases, white, low, offsets):
     near the carrier at each of bias_phases, and low (A^2/Hz, one row a bias
     phase) is the density at each offset. Following the cyclostationary form
     of Hajimiri and Lee, the white density is weighted by the square of the
-    ISF over the cycle, and what low holds above white (flicker) by the ISF's
-    mean weighted with the square root of that excess:
+    ISF over the cycle, and what low holds above white (flicker) by the
+    square of the ISF's mean weighted with the square root of that excess.
+    That excess is taken as one source whose modulation keeps its sign over
+    the cycle:
 
         L(f) = (<h^2 S_white> + <h sqrt(S_low(f) - S_white)>^2) / (2 (2 pi f)^2)
 
-    The excess is taken as one source whose modulation keeps its sign over
-    the cycle, so a source that the pair steers from one side of the tank to
-    the other is not upconverted here.
+    The pair steers the tail's current across the tank with a sign that
+    follows the cycle, which this form cannot weigh from densities alone.
+    tail = (K, steering, S_tail) takes it out of the excess and adds it
+    through the frequency's dc sensitivity to the tail current instead: K
+    in Hz/A, the tank's response to a tail current over its response to the
+    same current across the tank at each bias point, and the tail current's
+    low-frequency density in A^2/Hz at each offset. The excess loses
+    steering^2 S_tail(f), and K^2 S_tail(f) / (2 f^2) is added. K is a dc
+    figure, so this part reads high at offsets above the corners of the bias
+    network.
     """
     isf_phases = np.asarray(isf_phases, dtype=float)
     rad_per_coulomb = np.asarray(rad_per_coulomb, dtype=float)
@@ -391,15 +408,52 @@ def phase_noise(isf_phases, rad_per_coulomb, bias_phases, white, low, offsets):
     for what, values in (("white", white), ("low-frequency", low), ("offset", offsets)):
         if not np.all(np.isfinite(values)) or np.any(values <= 0):
             raise MeasureError(f"{what} values that are not finite and positive")
+    if tail is None:
+        gain, steering, density = 0.0, np.zeros_like(white), np.zeros_like(offsets)
+    else:
+        gain, steering, density = float(tail[0]), np.asarray(tail[1], dtype=float), np.asarray(tail[2], dtype=float)
+        if steering.shape != white.shape or density.shape != offsets.shape:
+            raise MeasureError("the tail needs one steering a bias point and one density an offset")
+        if not (np.isfinite(gain) and np.all(np.isfinite(steering)) and np.all(np.isfinite(density))) \
+                or np.any(density < 0):
+            raise MeasureError("the tail's gain, steering and density must be finite, the density not negative")
     grid = np.linspace(0, 2 * np.pi, GRID, endpoint=False)
     h = periodic(grid, isf_phases, rad_per_coulomb)
     white_term = np.mean(h ** 2 * periodic(grid, bias_phases, white))
     found = []
     for j, offset in enumerate(offsets):
-        excess = np.maximum(low[:, j] - white, 0)
-        flicker_term = np.mean(h * np.sqrt(periodic(grid, bias_phases, excess))) ** 2
-        found.append(10 * np.log10((white_term + flicker_term) / (2 * (2 * np.pi * offset) ** 2)))
+        rest = np.maximum(low[:, j] - white - steering ** 2 * density[j], 0)
+        rest_term = np.mean(h * np.sqrt(periodic(grid, bias_phases, rest))) ** 2
+        cycle = (white_term + rest_term) / (2 * (2 * np.pi * offset) ** 2)
+        found.append(10 * np.log10(cycle + gain ** 2 * density[j] / (2 * offset ** 2)))
     return np.array(found)
+
+
+def tail_density(steering, low, share=STEERED_SHARE):
+    """The tail current's low-frequency density at each offset, A^2/Hz.
+
+    steering is the tank's response to a current into the tail over its
+    response to the same current across the tank, at each bias point, and
+    low the densities at the tank as phase_noise takes them. At the bias
+    points where the pair steers at least share of its largest steering,
+    what low holds above its own value at the top offset is divided by the
+    steering squared, and the mean over those points is returned. The top
+    offset stands for the floor that the cycle leaves there, such as the
+    coil's own resistance, because the steering does not change enough
+    between those points to tell the floor from the tail.
+    """
+    steering = np.asarray(steering, dtype=float)
+    low = np.asarray(low, dtype=float)
+    if steering.ndim != 1 or low.ndim != 2 or low.shape[0] != steering.size or low.shape[1] < 2:
+        raise MeasureError("the steering needs one value and one row of two or more densities a bias point")
+    if not (np.all(np.isfinite(steering)) and np.all(np.isfinite(low))):
+        raise MeasureError("steering figures that are not finite")
+    largest = np.max(np.abs(steering))
+    if not largest > 0:
+        raise MeasureError("the pair steers none of the tail's current to the tank")
+    steered = np.abs(steering) >= share * largest
+    excess = np.maximum(low[steered] - low[steered, -1:], 0)
+    return np.mean(excess / steering[steered, None] ** 2, axis=0)
 
 
 def dco_nodes(text):
@@ -481,8 +535,12 @@ def noise_deck(point, text, inner, nodes, coil_values, tank, frequency):
 
     Each held node hangs on a source through a 1 MH choke, which fixes its dc
     voltage and leaves it free above a few Hz. The coil's inductors carry dc
-    sources, so that the tank can sit off the centre tap at dc.
+    sources, so that the tank can sit off the centre tap at dc. The deck also
+    prints steering, the tank's response to a current into the tail over its
+    response to the same current across the tank.
     """
+    if TAIL not in inner:
+        raise MeasureError(f"the dco has no node {TAIL}")
     holds = []
     for k, node in enumerate(inner):
         holds.append(f"vhold{k} hold{k} 0 dc {nodes[node]:.9g}")
@@ -507,15 +565,26 @@ xbench tank_p tank_n vctrl vtrack band0 band1 band2 band3 band4 osc_on vcc_dco v
 {held_bench(inner)}
 {chr(10).join(holds)}
 iin tank_n tank_p dc 0 ac 1
+itail 0 h_{TAIL} dc 0 ac 0
 
+* A noise run leaves its integrated plot current, so each spectrum is one plot back.
+* The run near the carrier has two points, because a one-point run makes no integrated plot.
 .control
 {spice.WRDATA_SETUP}
 noise v(tank_p,tank_n) iin dec {OFFSETS_A_DECADE} {OFFSET_LOW:g} {OFFSET_HIGH:g}
-setplot noise1
+setplot previous
 wrdata low.txt inoise_spectrum
-noise v(tank_p,tank_n) iin lin 1 {frequency:.6e} {frequency:.6e}
-setplot noise3
+noise v(tank_p,tank_n) iin lin 2 {frequency:.6e} {frequency * 1.001:.6e}
+setplot previous
 wrdata white.txt inoise_spectrum
+ac lin 1 {TRANSFER_AT:g} {TRANSFER_AT:g}
+let across = v(tank_p) - v(tank_n)
+set tankplot = $curplot
+alter iin acmag = 0
+alter itail acmag = 1
+ac lin 1 {TRANSFER_AT:g} {TRANSFER_AT:g}
+let steering = real((v(tank_p) - v(tank_n)) / {{$tankplot}}.across)
+print steering
 .endc
 """
     return spice.deck("oscillator fit, noise at one instant of the cycle", body, header=False)
@@ -527,7 +596,7 @@ def coil_net(node):
     return ports.get(node, f"xbench.xcoil.{node}")
 
 
-def kick_and_ripple(point, frequency, swing, timer):
+def kick_and_ripple(point, frequency, swing, tail_gain, timer):
     """Phase noise estimate and ripple pushing from one transient of the oscillator bench's ripple deck.
 
     The tank is kicked in pairs at spread phases for the ISF first. The last
@@ -535,7 +604,11 @@ def kick_and_ripple(point, frequency, swing, timer):
     held for .noise, and both supplies are then rippled with every tone at
     once. The kicks also settle the bias network, which a ripple run started
     from the operating point would otherwise read as pushing at its slowest
-    tones.
+    tones. At each instant an ac run finds how much of a current into the
+    tail the pair steers across the tank. The tail's flicker then reaches
+    the phase through tail_gain, the frequency's dc sensitivity to the tail
+    current in Hz/A (phase_noise). The phase noise is an estimate, because
+    ngspice has no periodic noise analysis.
     """
     where = spice.corner()
     text = Path(where["netlist"]).read_text()
@@ -551,7 +624,8 @@ def kick_and_ripple(point, frequency, swing, timer):
     charge_max = swing / 2 / ((2 * np.pi * frequency) ** 2 * inductance)
     current = KICK_FRACTION * charge_max / (KICK_EDGE + KICK_TOP)
     kicks, signs = kick_times(KICK_START, period)
-    ripple_start = kicks[-1] + KICK_CYCLES * period
+    # Start the ripple on a whole 10 ps, so that the deck's printed stop time is not rounded below a whole window.
+    ripple_start = np.ceil((kicks[-1] + KICK_CYCLES * period) / 10e-12) * 10e-12
     print(f"ISF estimate: {kicks.size} kicks of {kick_charge(current) * 1e15:.2f} fC, a pair each way at "
           f"{KICK_PHASES} phases, {KICK_CYCLES} cycles apart, then ripple from {ripple_start * 1e9:.1f} ns, "
           f"all in one transient", flush=True)
@@ -590,7 +664,7 @@ def kick_and_ripple(point, frequency, swing, timer):
 
     # Hold the cycle at spread instants for .noise
     instants, bias_phases = bias_instants(t, tank, ripple_start)
-    white, low = [], []
+    white, low, steering = [], [], []
     for k, instant in enumerate(instants):
         value = {name[2:-1]: float(np.interp(instant, t, wave)) for name, wave in waves.items()
                  if name.startswith("v(")}
@@ -602,25 +676,54 @@ def kick_and_ripple(point, frequency, swing, timer):
         except KeyError as missing:
             raise MeasureError(f"no waveform {missing} in the kick run") from None
         name = f"fit_noise_{k:02d}"
-        spice.run(noise_deck(point, text, inner, nodes, coil_values, tank_values, frequency), name)
+        log = spice.run(noise_deck(point, text, inner, nodes, coil_values, tank_values, frequency), name)
         high = spice.read_wrdata(where["dir"] / name / "white.txt")
         spectrum = spice.read_wrdata(where["dir"] / name / "low.txt")
         try:
             white.append(float(high["inoise_spectrum"][0]) ** 2)
             low.append(spectrum["inoise_spectrum"] ** 2)
             offsets = spectrum["frequency"]
+            steering.append(spice.measures(log)["steering"])
         except KeyError as missing:
             raise MeasureError(f"{name}: no {missing} in the noise output") from None
         print(f"noise at {np.degrees(bias_phases[k]):.0f} deg of the cycle, tank "
               f"{(tank_values[0] - tank_values[1]) * 1e3:+.0f} mV: {np.sqrt(white[-1]) * 1e12:.2f} pA/rtHz "
-              f"near the carrier, {np.sqrt(low[-1][0]) * 1e12:.1f} pA/rtHz at {offsets[0] / 1e3:.0f} kHz", flush=True)
+              f"near the carrier, {np.sqrt(low[-1][0]) * 1e12:.1f} pA/rtHz at {offsets[0] / 1e3:.0f} kHz, "
+              f"tail current steered to the tank {steering[-1]:+.3f}", flush=True)
     timer.lap("noise at the bias points")
 
-    dbc = phase_noise(phases, shifts / charge, bias_phases, white, np.array(low), offsets)
+    low = np.array(low)
+    density = tail_density(steering, low)
+    print(f"tail current flicker, from the tank's excess where the pair steers: "
+          f"{np.sqrt(density[0]) * 1e9:.2f} nA/rtHz at {offsets[0] / 1e3:.0f} kHz, "
+          f"{np.sqrt(density[-1]) * 1e9:.3f} nA/rtHz at {offsets[-1] / 1e6:.0f} MHz", flush=True)
+    dbc = phase_noise(phases, shifts / charge, bias_phases, white, low, offsets, (tail_gain, steering, density))
     for offset, value in zip(offsets, dbc):
-        print(f"phase noise estimate at {offset / 1e6:g} MHz: {value:.1f} dBc/Hz", flush=True)
+        print(f"open-loop phase noise estimate at {offset / 1e6:g} MHz: {value:.1f} dBc/Hz", flush=True)
     noise = [[float(f), float(v)] for f, v in zip(offsets, dbc)]
     return noise, tone_table(gains["vcc"]), tone_table(gains["vdd"])
+
+
+def tail_sensitivity(point, devices, timer):
+    """Frequency change per ampere of extra pair current drawn from the tail, Hz/A.
+
+    A top-level source reaches the dco's inner tail node by its flattened
+    name, so the bench circuit is left as it is.
+    """
+    nets = dco.probe_nets(devices)
+    start_kick = f"ikick tank_n tank_p pulse(0 {dco.KICK} 20p 10p 10p 50p 1)"
+    found = {}
+    for name, current in (("fit_tail_more", TAIL_STEP), ("fit_tail_less", -TAIL_STEP)):
+        text = dco.deck_text([point], nets, "oscillator fit, tail current step")
+        if text.count(start_kick) != 1:
+            raise MeasureError("the oscillator bench's deck has changed its starting kick")
+        step = f"itail_step xbench.xdco.{TAIL} 0 dc {current:g}"
+        spice.run(text.replace(start_kick, start_kick + "\n" + step), name)
+        found[name] = dco.measure_point(spice.corner()["dir"] / name / "point0.txt", devices)["frequency"]
+    gain = float((found["fit_tail_more"] - found["fit_tail_less"]) / (2 * TAIL_STEP))
+    print(f"frequency against tail current by {TAIL_STEP * 1e6:.0f} uA steps: {gain / 1e9:.2f} MHz/mA", flush=True)
+    timer.lap("tail current steps")
+    return gain
 
 
 def startup(point, timer):
@@ -654,8 +757,9 @@ def measure(corner):
         swing = found.pop("swing_v")
         mid = dco.Point(dco.MID_BAND, VCTRL_MID, where["vcc"], where["vdd"])
         found["startup_s"] = startup(mid, timer)
+        tail_gain = tail_sensitivity(mid, devices, timer)
         noise, found["push_vcc_hz_per_v"], found["push_vdd_hz_per_v"] = kick_and_ripple(
-            mid, found["band_hz"][dco.MID_BAND], swing, timer)
+            mid, found["band_hz"][dco.MID_BAND], swing, tail_gain, timer)
         found["osc_phase_noise"] = noise
         found["temp_c"] = float(where["temp"])
         total = sum(timer.parts.values())

@@ -288,3 +288,39 @@ def test_held_bench_swaps_the_dco_and_the_coil():
     assert ".subckt dco_bench_held" in text and text.count("h_base_p") == 2
     assert "xcoil tank_p tank_n ct vss coil_held" in text
     assert ".ends dco_bench_held" in text
+
+
+def test_tail_density_is_the_steered_excess_over_the_steering_squared():
+    print("an excess of 9 over the top offset's 1, steered by 0.5, is a tail density of 36")
+    steering = np.array([0.05, 0.5, -0.4, -0.05])
+    low = np.array([[50.0, 3.0, 2.0], [10.0, 2.0, 1.0], [1.0 + 0.16 * 36, 1.0 + 0.16 * 4, 1.0], [50.0, 3.0, 2.0]])
+    assert np.allclose(fit.tail_density(steering, low), [36.0, 4.0, 0.0])
+    assert np.allclose(fit.tail_density(-steering[::-1], low[::-1]), [36.0, 4.0, 0.0])
+    with pytest.raises(MeasureError):
+        fit.tail_density(np.zeros(4), low)
+    with pytest.raises(MeasureError):
+        fit.tail_density(steering[:3], low)
+    with pytest.raises(MeasureError):
+        fit.tail_density(steering, np.full((4, 3), np.nan))
+
+
+def test_phase_noise_adds_the_tail_through_its_gain():
+    print("50 MHz/mA on 1e-17 A^2/Hz at 1 MHz adds K^2 S / (2 f^2), and its steered excess leaves the ISF")
+    charge_max, density = 500e-15, 1e-22
+    bias = 2 * np.pi * np.arange(64) / 64
+    steering = 0.5 * np.sign(np.sin(bias))
+    offsets = np.array([1e4, 1e5, 1e6, 1e7, 1e8])
+    tail = 1e-17 * 1e6 / offsets
+    case = list(noise_case(lambda x: (0.2 + np.cos(x)) / charge_max, lambda x: np.full_like(x, density),
+                           lambda f: 0 * f))
+    case[4] = case[4] + steering[:, None] ** 2 * tail[None, :] + 1e-40
+    found = fit.phase_noise(*case, tail=(5e10, steering, tail))
+    cycle = 0.54 * density / (2 * charge_max ** 2 * (2 * np.pi * offsets) ** 2)
+    expected = 10 * np.log10(cycle + 2.5e21 * tail / (2 * offsets ** 2))
+    assert np.allclose(found, expected, atol=0.02)
+    assert found[2] == pytest.approx(10 * np.log10(1.25e-8 + cycle[2]), abs=0.02)
+    assert np.allclose(fit.phase_noise(*case, tail=(-5e10, -steering, tail)), found)
+    with pytest.raises(MeasureError):
+        fit.phase_noise(*case, tail=(5e10, steering[:-1], tail))
+    with pytest.raises(MeasureError):
+        fit.phase_noise(*case, tail=(5e10, steering, tail[:-1]))
