@@ -342,15 +342,21 @@ def edges(data):
     return t, falls, rises
 
 
+def alignment():
+    """Control lines of a short run that prints ref_delay_ns, the reference delay that puts
+    phi0's third fall on a rising crossing."""
+    return [
+        transient(LOOK_NS * 1e-9),
+        f"meas tran late_fall when v(phi0)={PHI0_LEVEL} fall={LOOK_FALL} from={RUN_NS + 0.1}n",
+        f"let ref_delay_ns = (late_fall - {PERIOD:.6e}*floor(late_fall/{PERIOD:.6e} + 0.5))*1e9",
+        "print ref_delay_ns"]
+
+
 def prerun(corner):
     """Reference delay that puts phi0 on the rising crossing, the held voltages there,
     and the ac-coupled outputs' operating point."""
     stop = (RUN_NS + 1.0) * 1e-9 + STATIC_LOCK_CYCLES * PERIOD + RAMP_AFTER + PERIOD / 4
-    control = "\n".join([
-        transient(LOOK_NS * 1e-9),
-        f"meas tran late_fall when v(phi0)={PHI0_LEVEL} fall={LOOK_FALL} from={RUN_NS + 0.1}n",
-        f"let ref_delay_ns = (late_fall - {PERIOD:.6e}*floor(late_fall/{PERIOD:.6e} + 0.5))*1e9",
-        "print ref_delay_ns",
+    control = "\n".join(alignment() + [
         "alter vref_delay dc = ref_delay_ns",
         "delete all",
         transient(stop),

@@ -213,42 +213,60 @@ def sine_states(inputs, gains, transconductances, grid_ps=SATURATION_GRID_PS):
     return states, {"up": float(grid[np.argmax(total)]), "down": float(grid[np.argmin(total)])}
 
 
-def lock_inputs(lock):
-    """Pump inputs at lock: the pivot's held mean and each ac output at its operating point.
+def align(where, sampler):
+    """Reference delay that puts phi0 on the rising crossing, and phi0's first fall."""
+    control = "\n".join(sampler.alignment() + ["wrdata look.txt v(phi0) v(vclk)"])
+    log, method = spice.run_trap_then_gear(lambda m: sampler.deck(where, "look", control, method=m), "look",
+                                           timeout_s=5 * 60)
+    print(f"look run integrated with {method}", flush=True)
+    data = spice.read_wrdata(where["dir"] / "look" / "look.txt")
+    falls = crossings(data["time"], data["v(phi0)"], float(np.mean(data["v(vclk)"])) / 2, "fall")
+    if falls.size < 1:
+        raise MeasureError("phi0 never fell in the look run")
+    return {"ref_delay": printed_value(log, "ref_delay_ns") * 1e-9, "first_fall": float(falls[0])}
 
-    The prerun starts with the coupling capacitors empty, so its ac outputs still sit near their
-    hold nodes, and their settled level is the operating point.
+
+def lock_state(data, zeroed):
+    """vcm, the pump's inputs at lock and every held node's level at lock, from the detector run.
+
+    The pivot's input and held level are its held sample at the lock point, and each ac output's
+    input is its operating point at the run's start, where its coupling settles at lock. Each ac
+    hold node's level is its held sample at the lock point.
     """
-    inputs = {0: finite(lock["inputs"][0], "the pivot's held mean")}
-    inputs.update({k: finite(lock["rest"][k], f"the operating point of output {k}") for k in PHASES[1:]})
-    return inputs
+    window = (zeroed["end"] - PERIOD, zeroed["end"])
+    pivot = finite(zeroed["samples"][0][-1], "the pivot's held sample at lock")
+    rest = {k: finite(data[f"v(s{k})"][0], f"the operating point of output {k}") for k in PHASES[1:]}
+    holds = {0: pivot} | {k: finite(zeroed["holds"][k][-1], f"hold node {k}") for k in PHASES[1:]}
+    return {"vcm": window_mean(data["time"], data["v(vcm)"], *window), "inputs": {0: pivot} | rest,
+            "rest": rest, "holds": holds}
 
 
-def detector_run(where, sampler, lock):
+def detector_run(where, sampler, aligned):
     """Pump currents at the lock point and 20 ps late with only the pivot live, then the held
     samples 25 ps early, at the lock point and 25 ps late with every path live.
 
-    The ac outputs are held at vcm from the start, as in the sampler bench's static run, and let
-    go as the tank turns a whole reference period on to the live points, because the tank's
-    delay may only grow and the pivot's held output flattens about 30 ps past the lock point.
-    Letting go moves each ac output by some tens of mV, which leaves the slopes of the held
-    samples but not the pump's operating point, so the pump is measured at lock_inputs.
+    The ac outputs are held at vcm from the start, as in the sampler bench's static run, which
+    also charges their coupling capacitors, and let go as the tank turns a whole reference
+    period on to the live points, because the tank's delay may only grow and the pivot's held
+    output flattens about 30 ps past the lock point. Letting go moves each ac output by some
+    tens of mV, which leaves the slopes of the held samples but not the pump's operating point,
+    so the pump is measured at the inputs of lock_state.
     """
     turn = round(PERIOD * 1e12)
     zeroed = [(0, ZERO_CYCLES), (PIVOT_STEP_PS, STEP_CYCLES)]
     live = [(turn - GAIN_STEP_PS, WRAP_CYCLES + POINT_CYCLES), (turn, POINT_CYCLES),
             (turn + GAIN_STEP_PS, POINT_CYCLES)]
-    schedule = sampler.Schedule(lock["first_fall"], zeroed + live)
+    schedule = sampler.Schedule(aligned["first_fall"], zeroed + live)
     release = schedule.starts[len(zeroed)]
     control = f"{sampler.transient(schedule.end + PERIOD)}\nwrdata detector.txt {sampler.vectors()}"
     _, method = spice.run_trap_then_gear(
-        lambda m: sampler.deck(where, "detector", control, lock["ref_delay"], schedule.source(),
-                               controls={"ac_zero": [(ZERO_FROM, 1), (release, 0)]},
-                               ics=sampler.initial_conditions(lock), method=m),
+        lambda m: sampler.deck(where, "detector", control, aligned["ref_delay"], schedule.source(),
+                               controls={"ac_zero": [(ZERO_FROM, 1), (release, 0)]}, method=m),
         "detector", timeout_s=10 * 60)
     print(f"detector run integrated with {method}", flush=True)
     data = spice.read_wrdata(where["dir"] / "detector" / "detector.txt")
     rows = sampler.segment_figures(schedule, data)
+    rows[0]["end"] = schedule.starts[1]
     half = float(np.mean(data["v(vclk)"])) / 2
     instants = crossings(data["time"], data["v(xphases.xpivot.tn)"], half, "fall")
     step_from = schedule.starts[1] + schedule.ramps[1]
@@ -256,7 +274,7 @@ def detector_run(where, sampler, lock):
     if after.size == 0:
         raise MeasureError("no pivot sampling instant after the pivot step")
     times, response = step_response(data["time"], data["i(vout)"], instants, after[0], schedule.starts[2])
-    return rows, times, response
+    return rows, times, response, lock_state(data, rows[0])
 
 
 # pump and filter
@@ -688,13 +706,14 @@ def measure(corner):
     some runs are shorter than their bench's:
 
     - one detector run holds the ac outputs at vcm and steps the pivot alone by 20 ps from the
-      prerun's lock point, as the sampler bench's static run does, which gives the pivot's dc
+      lock point, as the sampler bench's static run does, which gives the pivot's dc
       gain, and the pump current after that step gives the hold delay and the settling time
       constant as a delayed first-order lag; the same run then turns the tank on by a whole
       reference period with every path live, to 25 ps early, the lock point and 25 ps late, and
       each path's gain is its held sample's slope across the outer two times the pump's
-      transconductance at lock, the pivot at its prerun mean and the ac outputs at their
-      operating point
+      transconductance at lock, the pivot at its held sample at the lock point and the ac
+      outputs at their operating point; the sampler bench's prerun is replaced by its short
+      alignment run, since holding the ac outputs at vcm charges their coupling capacitors
     - the pump's saturated currents and clip come from the pump alone at the inputs of a sine
       model of the samplers fitted to the measured slopes, in place of a whole turn
     - the hold drift comes from 1 us with freeze high, the clocks stopped and every held node
@@ -724,15 +743,15 @@ def measure(corner):
     times = {}
 
     with spice.run_folder(folder):
-        # lock the coupling capacitors
+        # align the reference
         start = cpu_seconds()
-        lock = sampler.prerun(where)
-        vcm = lock["vcm"]
+        aligned = align(where, sampler)
 
         # measure the path gains, the pivot's dc gain and the hold's timing
-        rows, step_times, response = detector_run(where, sampler, lock)
+        rows, step_times, response, lock = detector_run(where, sampler, aligned)
         zeroed, stepped, early, middle, late = rows
-        inputs = lock_inputs(lock)
+        vcm, inputs = lock["vcm"], lock["inputs"]
+        lock.update(aligned)
         gm = sampler.pump_run(where, vcm, inputs)
         phases = (early["measured"], middle["measured"], late["measured"])
         slopes = {k: central_slope(early["samples"][k][-1], middle["samples"][k][-1], late["samples"][k][-1],

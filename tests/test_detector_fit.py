@@ -223,3 +223,20 @@ def test_drift_rate_of_a_known_leak():
     assert fit.drift_rate(t, 2 * state, 50e-9, 1e-6) == pytest.approx(-2e3)
     with pytest.raises(MeasureError):
         fit.drift_rate(t, state, 50e-9, 2e-6)
+
+
+def test_lock_state_from_the_zeroed_segment():
+    print("vcm, the pivot's held sample and each output's operating point")
+    t = np.linspace(0, 4e-9, 401)
+    data = {"time": t, "v(vcm)": np.full_like(t, 0.566)}
+    for k in PHASES[1:]:
+        data[f"v(s{k})"] = np.where(t > 0, 0.55 + 0.001 * k, 0.5666)
+    zeroed = {"end": 3e-9, "samples": {0: [0.58, 0.593]}, "holds": {k: [0.7, 0.3 + 0.01 * k] for k in PHASES}}
+    state = fit.lock_state(data, zeroed)
+    assert state["vcm"] == pytest.approx(0.566)
+    assert state["inputs"][0] == pytest.approx(0.593)
+    assert state["inputs"][4] == pytest.approx(0.5666)
+    assert state["holds"][5] == pytest.approx(0.35) and state["holds"][0] == pytest.approx(0.593)
+    zeroed["samples"][0][-1] = float("nan")
+    with pytest.raises(MeasureError):
+        fit.lock_state(data, zeroed)
