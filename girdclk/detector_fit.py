@@ -22,13 +22,12 @@ VCTRL = 0.625
 # detector run: the ac outputs held at vcm and a 20 ps step that only the pivot sees, then every
 # path live 25 ps early, at the lock point and 25 ps late
 ZERO_FROM = 10e-12
-ZERO_CYCLES = 8
+ZERO_CYCLES = 10
 PIVOT_STEP_PS = 20
 GAIN_STEP_PS = 25
 POINT_CYCLES = 4
 WRAP_CYCLES = 3
-# At typ the pump's current settled about seven cycles after the counter started, and still rose
-# by a tenth of the pivot step five cycles after it.
+# At typ the pump's current still rose by a tenth of the pivot step five cycles after it.
 STEP_CYCLES = 8
 
 # phase error grid of the detector's sine model, for the pump's saturated states
@@ -215,7 +214,7 @@ def sine_states(inputs, gains, transconductances, grid_ps=SATURATION_GRID_PS):
 
 def align(where, sampler):
     """Reference delay that puts phi0 on the rising crossing, and phi0's first fall."""
-    control = "\n".join(sampler.alignment() + ["wrdata look.txt v(phi0) v(vclk)"])
+    control = "\n".join(sampler.alignment() + ["wrdata look.txt v(phi0) v(vclk) v(vcm)"])
     log, method = spice.run_trap_then_gear(lambda m: sampler.deck(where, "look", control, method=m), "look",
                                            timeout_s=5 * 60)
     print(f"look run integrated with {method}", flush=True)
@@ -223,7 +222,8 @@ def align(where, sampler):
     falls = crossings(data["time"], data["v(phi0)"], float(np.mean(data["v(vclk)"])) / 2, "fall")
     if falls.size < 1:
         raise MeasureError("phi0 never fell in the look run")
-    return {"ref_delay": printed_value(log, "ref_delay_ns") * 1e-9, "first_fall": float(falls[0])}
+    return {"ref_delay": printed_value(log, "ref_delay_ns") * 1e-9, "first_fall": float(falls[0]),
+            "vcm_start": float(data["v(vcm)"][0])}
 
 
 def lock_state(data, zeroed):
@@ -245,6 +245,9 @@ def detector_run(where, sampler, aligned):
     """Pump currents at the lock point and 20 ps late with only the pivot live, then the held
     samples 25 ps early, at the lock point and 25 ps late with every path live.
 
+    The pivot's output starts at vcm. Left at its operating point at the slow corner, it sat
+    0.14 V above its lock level over the first cycle, and the pump's current then took over ten
+    cycles to settle.
     The ac outputs are held at vcm from the start, as in the sampler bench's static run, which
     also charges their coupling capacitors, and let go as the tank turns a whole reference
     period on to the live points, because the tank's delay may only grow and the pivot's held
@@ -261,7 +264,8 @@ def detector_run(where, sampler, aligned):
     control = f"{sampler.transient(schedule.end + PERIOD)}\nwrdata detector.txt {sampler.vectors()}"
     _, method = spice.run_trap_then_gear(
         lambda m: sampler.deck(where, "detector", control, aligned["ref_delay"], schedule.source(),
-                               controls={"ac_zero": [(ZERO_FROM, 1), (release, 0)]}, method=m),
+                               controls={"ac_zero": [(ZERO_FROM, 1), (release, 0)]},
+                               ics=[("s0", aligned["vcm_start"])], method=m),
         "detector", timeout_s=10 * 60)
     print(f"detector run integrated with {method}", flush=True)
     data = spice.read_wrdata(where["dir"] / "detector" / "detector.txt")
