@@ -234,10 +234,16 @@ The pivot's step was read before the pump had settled
    out 0.34 uA/ps, and read four and six cycles after them 0.50 uA/ps. Read
    eight and eight cycles after them it came out 0.403 uA/ps, within 2% of
    the pivot path's gain above the coupling corner, 0.397 uA/ps (hand runs of
-   the fit, typ, schematic). The fit now waits eight cycles on each side. The
-   sampler bench's static run reads its stepped current four cycles after its
-   step, so its pivot dc gain is likely low by a similar share. That bench
-   was not rerun.
+   the fit, typ, schematic). At the slow corner the pivot's output, left at
+   its operating point, sat 0.14 V above its lock level over the first cycle,
+   the pump's current then fell for over ten cycles, and the pivot's dc gain
+   read 0.276 uA/ps after eight (signoff sim of the fit at slow, schematic)
+   against 0.328 uA/ps for the pivot path above the corner. Started with the
+   pivot's output at vcm and ten cycles before the step, it read 0.304 uA/ps
+   (hand run of the fit at slow, schematic). The fit now starts that way and
+   reads the step eight cycles after it. The sampler bench's static run reads
+   its stepped current four cycles after its step, so its pivot dc gain is
+   likely low by a similar share. That bench was not rerun.
 
 The pump's current follows vdd at high frequencies
    With its inputs and vctrl held, the pump's output current moves by 10.1,
