@@ -55,7 +55,7 @@ class Sequence(NamedTuple):
 
 SETTLING = Sequence(run=10.0, step=15.0, close=16.0)
 # The ten-cycle run must close in lock, so the reference is first moved to put phase 0 on its
-# crossing and only moves by the step as the loop closes. Before that alignment the pump ran
+# lock point and only moves by the step as the loop closes. Before that alignment the pump ran
 # saturated against the preset after the restart: at slow the oscillator was 12 MHz fast and
 # vctrl 100 mV high when the loop closed, and the error grew for seven cycles (signoff sim of
 # the run with a single move at 11 ns, schematic). The tank swings within 2 ns of its kick
@@ -198,7 +198,7 @@ def step_ps(vctrl, size=STEP_PS):
 
 
 def deck_text(corner, band, vctrl, swapped, hbts, t_stop_ns, sampler_ics, nodesets=(),
-              open_loop=False, track=TRACK_MID, sequence=SETTLING, step=STEP_PS):
+              open_loop=False, track=TRACK_MID, sequence=SETTLING, step=STEP_PS, lock_ps=0.0):
     """The closed-loop deck, or with open_loop its start alone, which writes the tank."""
     vdd, vcc = corner["vdd"], corner["vcc"]
     bits = [(band >> i) & 1 for i in range(5)]
@@ -281,9 +281,9 @@ def deck_text(corner, band, vctrl, swapped, hbts, t_stop_ns, sampler_ics, nodese
     if sequence.align is None:
         lines += [f"let reference_shift = restart_error*1e9 - {signed}"]
     else:
-        # put phase 0 on its crossing until the step
+        # put phase 0 on its lock point until the step
         lines += [
-            "let reference_shift = restart_error*1e9",
+            f"let reference_shift = restart_error*1e9 - ({lock_ps * 1e-3:.6g})",
             "alter vref_phase_source dc = $&reference_shift",
             "delete all",
             f"stop when time > {sequence.step}n",
@@ -376,8 +376,8 @@ def prerun_text(corner, shift_ps):
     return "\n".join(lines), holds
 
 
-def sampler_lock_values(corner, netlist, reuse=False):
-    """Held voltages of the ac-coupled samplers with phase 0 at the lock point.
+def sampler_lock_values(corner, netlist, reuse=False, lock_ps=0.0):
+    """Held voltages of the ac-coupled samplers with phase 0 lock_ps after the zero crossing.
 
     The coupling capacitors take microseconds to charge, so the closed-loop
     run starts them with .ic at these values. A first run finds where phase
@@ -398,14 +398,15 @@ def sampler_lock_values(corner, netlist, reuse=False):
         error_ps = float(np.mean(errors)) * 1e12
         print(f"prerun {attempt}: phase 0 falls {error_ps:.1f} ps after the zero crossing", flush=True)
         if attempt == 0:
-            shift -= error_ps
-    if abs(error_ps) > 10:
-        raise MeasureError(f"prerun left phase 0 {error_ps:.1f} ps from the zero crossing")
+            shift -= error_ps - lock_ps
+    if abs(error_ps - lock_ps) > 10:
+        raise MeasureError(f"prerun left phase 0 {error_ps:.1f} ps from the zero crossing, "
+                           f"not {lock_ps:.1f}")
     values = {}
     slope = 2 * math.pi * REFERENCE_HZ * REF_PEAK * 1e-12
     for k, node in zip(AC_PHASES, holds):
         # take out the residual error along the sine's ideal slope
-        held = float(data[f"v({node})"][-1]) - slope * math.cos(k * math.pi / 4) * error_ps
+        held = float(data[f"v({node})"][-1]) - slope * math.cos(k * math.pi / 4) * (error_ps - lock_ps)
         values[k] = held
         print(f"phase {k}: held {held:.4f} V at the lock point", flush=True)
     print(f"vcm {data['v(vcm)'][-1]:.4f} V", flush=True)
@@ -577,8 +578,8 @@ def transistor_loop(corner, args=None, report=True):
     Returns a dict: the run ("settling" or "ten_cycle"), its figures, the
     reference crossings after the loop closes and the phase error at each (s,
     positive when phi0 is late), the times at which the reference moves and
-    the loop closes, the signed step and the start error (s), and at a
-    settling run the lock point (s).
+    the loop closes, the signed step, the start error and the lock point (s).
+    The ten-cycle run's lock point is the phase at which it started.
     """
     if args is None:
         args = arguments().parse_args([])
@@ -622,14 +623,23 @@ def transistor_loop(corner, args=None, report=True):
     # prerun runs in order and the bench keeps to one ngspice run at a time.
     with ThreadPoolExecutor(max_workers=1) if settling else InOrder() as side:
         prerun = static = None
+        lock_ps = 0.0
+        if not settling and not swapped:
+            # The ten-cycle run starts where the whole detector gives no current, which is the
+            # sampler bench's static phase, so the samplers' holds and phase 0 start there.
+            # Started from the crossing, the pivot's offset at slow kept the pump pushing
+            # vctrl through the preset before the loop closed.
+            static = side.submit(static_phase, corner)
+            lock_ps = static.result() * 1e12
+            print(f"ten-cycle run starts phase 0 {lock_ps:.2f} ps after the crossing", flush=True)
         if "phase_array" in swapped:
             ics = [(f"xchip.xphases.h{k}", VCM_NOMINAL + REF_PEAK * math.sin(k * math.pi / 4))
                    for k in AC_PHASES]
         else:
-            prerun = side.submit(sampler_lock_values, corner, netlist, args.reuse_prerun)
-        if corner["name"] in STATIC_CORNERS and not swapped:
+            prerun = side.submit(sampler_lock_values, corner, netlist, args.reuse_prerun, lock_ps)
+        if settling and corner["name"] in STATIC_CORNERS and not swapped:
             static = side.submit(static_phase, corner)
-        elif corner["name"] in STATIC_CORNERS:
+        elif settling and corner["name"] in STATIC_CORNERS:
             print("static phase not measured: behavioural blocks in the loop", flush=True)
 
         kvco = None
@@ -669,7 +679,7 @@ def transistor_loop(corner, args=None, report=True):
 
         def loop_text(seeds):
             body, saved = deck_text(corner, band, vctrl, swapped, hbts, t_stop, ics, seeds, track=track,
-                                    sequence=sequence, step=abs(step))
+                                    sequence=sequence, step=abs(step), lock_ps=lock_ps)
             return f"* girdclk closed loop\n{header}{deck_body}{body}\n.end\n", saved
 
         text, saved = loop_text(list(start.items()))
@@ -713,7 +723,9 @@ def transistor_loop(corner, args=None, report=True):
     if settling:
         settling_figures(corner, data, saved, hbts, models, sequence, static_figure, figure, result)
     else:
-        ten_cycle_figures(corner, data, saved, hbts, models, sequence, band, kvco, swapped, figure, result)
+        lock = static_figure if static_figure is not None else 0.0
+        ten_cycle_figures(corner, data, saved, hbts, models, sequence, band, kvco, swapped, lock, figure,
+                          result)
     figure("vctrl_final_v", float(data["v(xchip.vctrl)"][-1]), ".4f")
     figure("restart_error_ps", float(restart.group(1)) * 1e12, ".1f")
     if cpu:
@@ -764,10 +776,12 @@ def settling_figures(corner, data, saved, hbts, models, sequence, static_figure,
     result.update(cycle_times=times, errors=errors, start_error=start, lock_point=locked)
 
 
-def ten_cycle_figures(corner, data, saved, hbts, models, sequence, band, kvco, swapped, figure, result):
+def ten_cycle_figures(corner, data, saved, hbts, models, sequence, band, kvco, swapped, lock, figure,
+                      result):
     """Count and correction of the ten-cycle run, under names that no lock row reads.
 
-    The lock rows at these corners read the fitted model's settling run.
+    The lock rows at these corners read the fitted model's settling run. lock
+    is the phase at which the run started, s after the crossing.
     """
     t = data["time"]
     close = sequence.close * 1e-9
@@ -789,6 +803,7 @@ def ten_cycle_figures(corner, data, saved, hbts, models, sequence, band, kvco, s
         raise MeasureError("the counted cycles and the measured errors disagree")
     print("phase error per reference cycle, ps:")
     print(" ".join(f"{e * 1e12:.1f}" for e in errors), flush=True)
+    figure("ten_cycle_lock_point_ps", lock * 1e12, ".2f")
     figure("ten_cycle_first_error_ps", errors[0] * 1e12, ".2f")
     figure("ten_cycle_last_error_ps", errors[-1] * 1e12, ".2f")
 
@@ -799,7 +814,7 @@ def ten_cycle_figures(corner, data, saved, hbts, models, sequence, band, kvco, s
     vctrl = data["v(xchip.vctrl)"]
     before = mean_level(t, vctrl, close - period, close)
     after = mean_level(t, vctrl, ref_times[-1] - period / 2, ref_times[-1] + period / 2)
-    shrinks, vctrl_right = correction_signs(errors, after - before, kvco)
+    shrinks, vctrl_right = correction_signs(errors - lock, after - before, kvco)
     figure("ten_cycle_vctrl_start_v", before, ".4f")
     if "v(xchip.xfilter.top)" in data:
         figure("ten_cycle_c1_start_v", float(np.interp(close, t, data["v(xchip.xfilter.top)"])), ".4f")
@@ -818,7 +833,7 @@ def ten_cycle_figures(corner, data, saved, hbts, models, sequence, band, kvco, s
         pulses += np.count_nonzero(rises <= window[1])
     figure("ten_cycle_helper_pulses", int(pulses))
     largest_vce(t, data, saved, hbts, models, figure)
-    result.update(cycle_times=times, errors=errors, start_error=abs(float(errors[0])), lock_point=None)
+    result.update(cycle_times=times, errors=errors, start_error=abs(float(errors[0]) - lock), lock_point=lock)
 
 
 def main():

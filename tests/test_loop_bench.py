@@ -392,7 +392,7 @@ def transistor_main(monkeypatch, tmp_path, static_phase, runs):
     monkeypatch.setattr(loop, "operating_point", lambda corner, netlist, band, vctrl: {"xchip.vctrl": 0.6})
     monkeypatch.setattr(loop, "band_from_deck", lambda corner, netlist, band, nodesets: (16, 1e6))
     monkeypatch.setattr(loop, "tracking_gain", lambda band: 3e6)
-    monkeypatch.setattr(loop, "sampler_lock_values", lambda corner, netlist, reuse: [])
+    monkeypatch.setattr(loop, "sampler_lock_values", lambda corner, netlist, reuse, lock_ps: [])
     monkeypatch.setattr(loop, "static_phase", static)
     monkeypatch.setattr(loop.sys, "argv", ["loop.py"])
     loop.main()
@@ -468,21 +468,21 @@ def test_ten_cycle_run_with_a_length_fails_loudly(monkeypatch):
         loop.transistor_loop({"name": "slow"}, parsed(["--run", "ten_cycle", "--loop-ns", "40"]))
 
 
-@pytest.mark.parametrize("vctrl, start_ps", [(0.6, 30.0), (0.7, -30.0)])
-def test_ten_cycle_deck_restarts_earlier_with_a_small_step(vctrl, start_ps):
-    print(f"ten-cycle deck at a {vctrl} V estimate")
+@pytest.mark.parametrize("vctrl, lock_ps, start_ps", [(0.6, 0.0, 30.0), (0.7, 0.0, -30.0), (0.6, -35.2, -5.2)])
+def test_ten_cycle_deck_restarts_earlier_with_a_small_step(vctrl, lock_ps, start_ps):
+    print(f"ten-cycle deck at a {vctrl} V estimate, lock point {lock_ps} ps")
     corner = {"vdd": 1.2, "vcc": 2.5, "name": "slow"}
     body, _ = loop.deck_text(corner, 16, vctrl, [], [], 20.8, [], sequence=loop.TEN_CYCLE,
-                             step=loop.TEN_CYCLE_STEP_PS)
+                             step=loop.TEN_CYCLE_STEP_PS, lock_ps=lock_ps)
     assert "vrun_req run_req_source 0 pwl(0 0 4.0n 0.0 4.05n 1.2)" in body
     assert "vpreset_on preset_on_source 0 pwl(0 1.2 12.0n 1.2 12.05n 0.0)" in body
-    # phase 0 sits on its crossing from 9 ns, and moves by the step as the preset lets go
+    # phase 0 sits on its lock point from 9 ns, and moves by the step as the preset lets go
     lines = body.splitlines()
     first, second = lines.index("stop when time > 9.0n"), lines.index("stop when time > 12.0n")
     assert first < second < lines.index("resume")
     restart_ps = -109.8
     aligned = reference_shift_ns(body, restart_ps * 1e-12, first_only=True) * 1e3
-    assert restart_ps - aligned == pytest.approx(0.0, abs=1e-6)
+    assert restart_ps - aligned == pytest.approx(lock_ps, abs=1e-6)
     shift = reference_shift_ns(body, restart_ps * 1e-12) * 1e3
     assert restart_ps - shift == pytest.approx(start_ps, abs=1e-6)
 
@@ -534,9 +534,14 @@ def ten_cycle_main(monkeypatch, tmp_path, errors_ps, vctrl_move, skip=None):
         ten_cycle_waves(tmp_path / "loop", errors_ps, vctrl_move, skip)
         return "restart_error = -1.098e-10\nTotal analysis time (seconds) = 420.0\n"
 
-    def prerun(corner, netlist, reuse):
+    def prerun(corner, netlist, reuse, lock_ps):
         threads.append(threading.current_thread())
+        assert lock_ps == pytest.approx(LOCK_PS)
         return []
+
+    def static(corner):
+        threads.append(threading.current_thread())
+        return LOCK_PS * 1e-12
 
     monkeypatch.setattr(loop.spice, "run", run)
     monkeypatch.setattr(loop, "netlist_for", lambda corner, swapped: ".subckt girdclk_analog a\n.ends\n")
@@ -545,12 +550,15 @@ def ten_cycle_main(monkeypatch, tmp_path, errors_ps, vctrl_move, skip=None):
     monkeypatch.setattr(loop, "band_from_deck", lambda corner, netlist, band, nodesets: (26, 6.9e6))
     monkeypatch.setattr(loop, "tracking_gain", lambda band: 2.2e6)
     monkeypatch.setattr(loop, "sampler_lock_values", prerun)
+    monkeypatch.setattr(loop, "static_phase", static)
     result = loop.transistor_loop(dict(SLOW, dir=tmp_path))
-    assert threads == [threading.main_thread()]
+    # the static run first, then the prerun at its phase, each in turn on the bench's own thread
+    assert threads == [threading.main_thread()] * 2
     return result
 
 
-SHRINKING = [30 * math.exp(-k / 8) for k in range(10)]
+LOCK_PS = -5.0
+SHRINKING = [LOCK_PS + 30 * math.exp(-k / 8) for k in range(10)]
 
 
 def test_ten_cycle_run_prints_its_count_and_sign(monkeypatch, tmp_path, capsys):
@@ -566,13 +574,15 @@ def test_ten_cycle_run_prints_its_count_and_sign(monkeypatch, tmp_path, capsys):
     for name in ("lock_drift_ps", "start_error_ps", "power_mw", "model_error_pct"):
         assert name not in printed
     assert float(printed["ten_cycle_power_mw"]) == pytest.approx(0.02 * 1.14e3 + 0.01 * 2.375e3, abs=0.01)
-    assert float(printed["ten_cycle_first_error_ps"]) == pytest.approx(30.0, abs=0.1)
+    assert float(printed["ten_cycle_first_error_ps"]) == pytest.approx(25.0, abs=0.1)
+    assert float(printed["ten_cycle_lock_point_ps"]) == pytest.approx(LOCK_PS)
     assert float(printed["ten_cycle_vctrl_change_mv"]) > 15
     assert result["run"] == "ten_cycle"
     assert result["errors"] * 1e12 == pytest.approx(SHRINKING, abs=0.1)
     assert result["step"] == pytest.approx(30e-12)
     assert (result["step_time"], result["close_time"]) == pytest.approx((12e-9, 12e-9))
-    assert result["lock_point"] is None
+    assert result["lock_point"] == pytest.approx(-5e-12)
+    assert result["start_error"] == pytest.approx(30e-12, abs=0.1e-12)
     assert result["figures"]["ten_cycle_falls"] == 10
 
 
