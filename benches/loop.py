@@ -55,12 +55,13 @@ class Sequence(NamedTuple):
 
 SETTLING = Sequence(run=10.0, step=15.0, close=16.0)
 # The ten-cycle run must close in lock, so the reference is first moved to put phase 0 on its
-# lock point and only moves by the step as the loop closes. Before that alignment the pump ran
-# saturated against the preset after the restart: at slow the oscillator was 12 MHz fast and
-# vctrl 100 mV high when the loop closed, and the error grew for seven cycles (signoff sim of
-# the run with a single move at 11 ns, schematic). The tank swings within 2 ns of its kick
-# and the pump is on within 8 ns, and restart_sync may hold the counter for one ref/4 period.
-TEN_CYCLE = Sequence(run=4.0, step=12.0, close=12.0, align=9.0)
+# lock point and only moves by the step as the loop closes. The samplers and the pump need
+# about 6 ns at slow to forget the restart's error, and until then the pump and the helper
+# push vctrl through the preset, whose buffer gives way: with the loop closed 3 ns after the
+# move, vctrl stood 89 mV above C1 and the oscillator ran 11 MHz fast (signoff sim, slow,
+# schematic). The tank swings within 2 ns of its kick, and restart_sync may hold the counter
+# for one ref/4 period.
+TEN_CYCLE = Sequence(run=4.0, step=16.0, close=16.0, align=9.0)
 
 # closed-loop runs by corner: the settling run from a phase step, or ten
 # reference cycles started in lock where settling would pass 30 minutes of

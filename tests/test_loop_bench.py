@@ -472,13 +472,13 @@ def test_ten_cycle_run_with_a_length_fails_loudly(monkeypatch):
 def test_ten_cycle_deck_restarts_earlier_with_a_small_step(vctrl, lock_ps, start_ps):
     print(f"ten-cycle deck at a {vctrl} V estimate, lock point {lock_ps} ps")
     corner = {"vdd": 1.2, "vcc": 2.5, "name": "slow"}
-    body, _ = loop.deck_text(corner, 16, vctrl, [], [], 20.8, [], sequence=loop.TEN_CYCLE,
+    body, _ = loop.deck_text(corner, 16, vctrl, [], [], 24.8, [], sequence=loop.TEN_CYCLE,
                              step=loop.TEN_CYCLE_STEP_PS, lock_ps=lock_ps)
     assert "vrun_req run_req_source 0 pwl(0 0 4.0n 0.0 4.05n 1.2)" in body
-    assert "vpreset_on preset_on_source 0 pwl(0 1.2 12.0n 1.2 12.05n 0.0)" in body
-    # phase 0 sits on its lock point from 9 ns, and moves by the step as the preset lets go
+    assert "vpreset_on preset_on_source 0 pwl(0 1.2 16.0n 1.2 16.05n 0.0)" in body
+    # phase 0 sits on its lock point from 9 ns, and moves by the step as the preset lets go at 16 ns
     lines = body.splitlines()
-    first, second = lines.index("stop when time > 9.0n"), lines.index("stop when time > 12.0n")
+    first, second = lines.index("stop when time > 9.0n"), lines.index("stop when time > 16.0n")
     assert first < second < lines.index("resume")
     restart_ps = -109.8
     aligned = reference_shift_ns(body, restart_ps * 1e-12, first_only=True) * 1e3
@@ -494,7 +494,7 @@ CROSSING = 0.3e-9
 def ten_cycle_waves(path, errors_ps, vctrl_move, skip=None):
     """loop.txt of a made-up ten-cycle run: phi0 falls errors_ps after each crossing from the close."""
     period = 1 / loop.REFERENCE_HZ
-    t = np.arange(0, 20.8e-9 + 0.25e-12, 0.5e-12)
+    t = np.arange(0, 24.8e-9 + 0.25e-12, 0.5e-12)
     cycle = np.floor((t - CROSSING + period / 2) / period).astype(int)
     closed = int(np.ceil((loop.TEN_CYCLE.close * 1e-9 - CROSSING) / period))
     delays = np.full(cycle.max() + 1, errors_ps[0] * 1e-12)
@@ -530,7 +530,7 @@ def ten_cycle_main(monkeypatch, tmp_path, errors_ps, vctrl_move, skip=None):
 
     def run(text, name, timeout_s):
         assert name == "loop"
-        assert "stop when time > 12.0n" in text
+        assert "stop when time > 16.0n" in text
         ten_cycle_waves(tmp_path / "loop", errors_ps, vctrl_move, skip)
         return "restart_error = -1.098e-10\nTotal analysis time (seconds) = 420.0\n"
 
@@ -580,7 +580,7 @@ def test_ten_cycle_run_prints_its_count_and_sign(monkeypatch, tmp_path, capsys):
     assert result["run"] == "ten_cycle"
     assert result["errors"] * 1e12 == pytest.approx(SHRINKING, abs=0.1)
     assert result["step"] == pytest.approx(30e-12)
-    assert (result["step_time"], result["close_time"]) == pytest.approx((12e-9, 12e-9))
+    assert (result["step_time"], result["close_time"]) == pytest.approx((16e-9, 16e-9))
     assert result["lock_point"] == pytest.approx(-5e-12)
     assert result["start_error"] == pytest.approx(30e-12, abs=0.1e-12)
     assert result["figures"]["ten_cycle_falls"] == 10
