@@ -1133,3 +1133,29 @@ The loop's run at fast found no operating point
    the loop run stops at its operating point, and then runs it once more
    (operating_point_failed and reseeded_operating_point in
    girdclk/spice.py, with tests).
+
+Crossings
+---------
+
+C1 drifts in standby at fast process and 105 C
+   At the crossing of fast process, 105 C and low supplies, C1 moved
+   29.3 mV in 10 ms of standby at the lower window edge against 5 mV
+   (filter bench, signoff sim at the fast corner with temp 105, vdd 1.14
+   and vcc 2.375, schematic). The hold buffer leaves the far side of C1's
+   switch 12.6 mV from C1 there, and fast devices at 105 C leak enough
+   across the open switch to turn that gap into drift. With the fast
+   corner's own supplies at 105 C the drift is 32.6 mV with a 17.3 mV gap,
+   so the supplies are not the cause. The gap is 8.0 mV at fast process and
+   27 C, where C1 moves 1.95 mV, and 8.2 mV at the slow corner (105 C),
+   where it moves 1.69 mV. The hold buffer's offset must come down, or the
+   switch must leak less at 105 C. Neither is done yet.
+
+The clock wake run stops at its first steps at fast process and 105 C
+   At the same crossing the clock bench's wake run ended in a time step too
+   small at the bias block's PTAT HBT, 33 ps in with trap and 83 ps in with
+   gear, so clock_restart_movement was not measured. The bias nodes hold
+   their operating point over those steps (hand deck with 0.5 ps steps), so
+   the stop is numerical. The bench's own code with the run's first step cut
+   from 10 ps to 0.1 ps ran the whole wake and read 0.005 ps against 1 ps
+   (hand run of the clock bench's wake with the crossing's header, 2.9 CPU
+   minutes, schematic). The bench's first step is not changed yet.

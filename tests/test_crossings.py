@@ -49,3 +49,20 @@ def test_signoff_row_lines_are_read():
         ("reference_spur", "met on the schematic", "-90.1 dBc (at most -45) at slow"),
         ("output_swing", "FAILED on the schematic", "280 mV (at least 300) at fast")]
     assert crossings.verdicts(["spur slow: 1 of 1 runs failed: exit 1"]) == []
+
+
+def test_figure_loses_the_conditions_it_repeats():
+    print("the corner and conditions after the limit go, other text stays")
+    text = "29.2885 mV (at most 5) at fast temp=105.0 vcc=2.375 vdd=1.14"
+    assert crossings.figure_text(text, "fast") == "29.2885 mV (at most 5)"
+    assert crossings.figure_text(text, "slow") == text
+
+
+def test_a_stopped_run_gives_its_cause_and_log():
+    print("signoff's line for a bench whose ngspice run stopped")
+    line = (f"clock_wake fast temp=105.0: the command of bench clock_wake exited with 1: clock bench failed: "
+            f"wake_gear: ngspice exited 1; see {crossings.ROOT}/build/run/wake_gear.log; see build/run/command.log")
+    result = {"summary": ["header", line]}
+    assert crossings.failure_line(result) == ("clock bench failed: wake_gear: ngspice exited 1, "
+                                              "see build/run/wake_gear.log")
+    assert crossings.failure_line({"summary": []}) == "no output"
