@@ -6,9 +6,7 @@ JOBS ?= $(shell nproc)
 SIM := build/signoff/girdclk.sim
 COSIM := build/model/girdclk_ctrl_cosim.so
 
-.PHONY: all setup test signoff model loop dco driver helper clock clock_wake sampler spur tuning filter standby cosim crossings clean
-
-.PHONY: all setup test signoff model loop dco driver helper clock clock_wake sampler tuning filter standby reset logic cosim clean
+.PHONY: all setup test signoff model loop dco driver helper clock clock_wake sampler spur tuning filter standby reset logic cosim crossings clean
 
 all: loop
 
@@ -31,10 +29,9 @@ loop: $(PYTHON)
 	$(PYTHON) scripts/plot_loop.py $(SIM).loop/spec/loop/$(CORNER) doc/lock_transient_$(CORNER).png \
 	    "Closed loop on transistors, schematic, $(CORNER) corner (make loop)"
 
-dco driver helper clock clock_wake sampler spur tuning filter standby: $(PYTHON)
-
-dco driver helper clock clock_wake sampler tuning filter standby reset logic: $(PYTHON)
+dco driver helper clock clock_wake sampler spur tuning filter standby reset logic: $(PYTHON)
 	signoff sim signoff/girdclk.toml $@ --corner $(CORNER)
+
 
 # Verilog-A parts of the behavioural loop model, with the logic for d_cosim
 MODEL_OSDI := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
