@@ -1,5 +1,6 @@
 """Oscillator fit at one corner"""
 
+import re
 import resource
 import sys
 import time
@@ -191,6 +192,7 @@ CHOKE = 1e6
 TAIL = "tail"
 TRANSFER_AT = 1e4
 TAIL_STEP = 50e-6
+OP_FAILED = re.compile(r"operating point could not be simulated|transient op failed", re.I)
 STEERED_SHARE = 0.5
 GRID = 720
 
@@ -590,6 +592,28 @@ print steering
     return spice.deck("oscillator fit, noise at one instant of the cycle", body, header=False)
 
 
+def held_run(deck, name):
+    """Run a held deck, and again with each of the project's operating point aids if its operating point fails.
+
+    The bias block's operating point failed at one instant of the cycle at
+    the fast corner, and solved with a 10 GOhm shunt on every node, whose
+    noise lies far below the tank's.
+    """
+    try:
+        return spice.run(deck, name)
+    except spice.SimulationError:
+        if not OP_FAILED.search((spice.corner()["dir"] / name / f"{name}.log").read_text()):
+            raise
+    for aid in spice.OP_AIDS:
+        print(f"{name}: no operating point, run again with {aid}", flush=True)
+        try:
+            return spice.run(deck.replace("\n.control\n", f"\n.option {aid}\n.control\n", 1), name)
+        except spice.SimulationError:
+            if not OP_FAILED.search((spice.corner()["dir"] / name / f"{name}.log").read_text()):
+                raise
+    raise MeasureError(f"{name}: no operating point with any of {', '.join(spice.OP_AIDS)}")
+
+
 def coil_net(node):
     """Transient name of a coil node, as the oscillator bench wires xcoil."""
     ports = {"tank_p": "tank_p", "tank_n": "tank_n", "ct": "xbench.ct", "vss": "0", "0": "0"}
@@ -676,7 +700,7 @@ def kick_and_ripple(point, frequency, swing, tail_gain, timer):
         except KeyError as missing:
             raise MeasureError(f"no waveform {missing} in the kick run") from None
         name = f"fit_noise_{k:02d}"
-        log = spice.run(noise_deck(point, text, inner, nodes, coil_values, tank_values, frequency), name)
+        log = held_run(noise_deck(point, text, inner, nodes, coil_values, tank_values, frequency), name)
         high = spice.read_wrdata(where["dir"] / name / "white.txt")
         spectrum = spice.read_wrdata(where["dir"] / name / "low.txt")
         try:

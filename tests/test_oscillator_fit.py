@@ -324,3 +324,29 @@ def test_phase_noise_adds_the_tail_through_its_gain():
         fit.phase_noise(*case, tail=(5e10, steering[:-1], tail))
     with pytest.raises(MeasureError):
         fit.phase_noise(*case, tail=(5e10, steering, tail[:-1]))
+
+
+def test_held_run_retries_only_a_failed_operating_point(tmp_path, monkeypatch):
+    print("a held deck whose operating point fails runs again with an aid, any other failure stands")
+    monkeypatch.setattr(fit.spice, "corner", lambda: {"dir": tmp_path})
+    decks = []
+
+    def run(deck, name, failures):
+        decks.append(deck)
+        (tmp_path / name).mkdir(exist_ok=True)
+        if len(decks) <= failures[0]:
+            (tmp_path / name / f"{name}.log").write_text(failures[1])
+            raise fit.spice.SimulationError("failed")
+        return "steering = 1"
+
+    monkeypatch.setattr(fit.spice, "run", lambda deck, name: run(deck, name, (1, "Error: Transient op failed")))
+    assert fit.held_run("* deck\n.control\nop\n.endc\n", "held") == "steering = 1"
+    assert ".option rshunt=1e10" in decks[-1] and ".option" not in decks[0]
+    decks.clear()
+    monkeypatch.setattr(fit.spice, "run", lambda deck, name: run(deck, name, (1, "Error: no such vector")))
+    with pytest.raises(fit.spice.SimulationError):
+        fit.held_run("* deck\n.control\nop\n.endc\n", "held")
+    decks.clear()
+    monkeypatch.setattr(fit.spice, "run", lambda deck, name: run(deck, name, (99, "Error: Transient op failed")))
+    with pytest.raises(MeasureError):
+        fit.held_run("* deck\n.control\nop\n.endc\n", "held")
