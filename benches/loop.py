@@ -77,8 +77,8 @@ TEN_CYCLES = 10
 # step left 48.7 ps at typ against the 50 of lock_step (clean-clone CI run of
 # 4b226f2). 95 ps leaves at least 50 whichever side the lock point lies.
 STEP_PS = 95.0
-# The ten-cycle run starts with the ac samplers' holds at their lock values,
-# so its offset stays well inside the detector's linear range.
+# The ten-cycle step stays inside the detector's linear range, so the pump does
+# not clip and the correction's sign is read from the step alone.
 TEN_CYCLE_STEP_PS = 30.0
 
 # the sampler bench's static run beside the loop, for the lock point's comparison

@@ -620,6 +620,36 @@ The sampler prerun missed phi0's first fall at the slow corner
    fall, so it costs no more than before (sampler bench, signoff sim, slow,
    schematic).
 
+The ten-cycle run closed off frequency
+   The first ten-cycle run at the slow corner kept the settling run's
+   sequence and moved the reference once, 1 ns before the loop closed at
+   12 ns. Phase 0 had sat 270 ps late since the restart, so the pump ran
+   saturated against the preset, and when the loop closed vctrl stood about
+   90 mV above its lock estimate with the oscillator 12 MHz fast. From a
+   30 ps early step the error grew from -24.3 to -33.7 ps over seven cycles
+   and ended at -32.9 ps (loop bench, signoff sim of 09d315f, slow,
+   schematic). Moving phase 0 onto its crossing at 9 ns left C1 at 0.629 V
+   against the 0.625 V estimate, but vctrl still stood at 0.711 V and the
+   error went from -29.2 to -32.2 and back to -30.0 ps (df63658). Starting
+   at the sampler bench's static phase of -35.25 ps, where the detector
+   gives no current, left vctrl at 0.718 V, and the error moved only from
+   31.5 to 30.6 ps from that point (bf6216e). The samplers settle in about
+   four cycles and the pump in about 2.7 ns at slow, so 3 ns after the move
+   they still carried the restart's error, and the helper pumped twice as
+   the reference moved. The loop now closes 7 ns after the move. It then
+   closes within 0.3 MHz of 10 GHz, and the error goes from 32.8 to 26.7 ps
+   from the static phase in ten cycles (signoff sim of c01c895).
+
+The preset gives way to the pump
+   While the preset holds vctrl with the pump on, the pump's current moves
+   vpreset itself, because the tune_dac buffer's output gives way. At the
+   slow corner vctrl rose from 0.613 to 0.667 V before the counter ran, and
+   reached 0.718 V with vpreset at 0.711 V after a restart 270 ps late,
+   while C1 moved by about 7 mV (loop bench, signoff sim, slow, schematic).
+   The loop keeps its state in C1, but the oscillator runs up to 12 MHz off
+   while the preset holds, and the sequencer turns the pump on at the
+   restart. This is not mended.
+
 Standby, restart and pushing
 ----------------------------
 
