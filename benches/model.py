@@ -110,16 +110,16 @@ def loop_figures(corner, params, transistor):
         printed("start_error_ps", start_error(errors) * 1e12, ".2f",
                 f"the fitted model's settling run at {corner['name']}")
 
-        # the model from the same first error as the ten transistor cycles
-        first = float(transistor["errors"][0])
-        static = model.static_error(params)
-        step_times, step_errors = model.step_response(params, folder / "ten_cycle", first - static,
+        # the model from the same distance to its own lock point as the ten transistor cycles
+        measured = referred(transistor["errors"][:COMPARISON_CYCLES], transistor["lock_point"])
+        step = float(measured[0])
+        step_times, step_errors = model.step_response(params, folder / "ten_cycle", step,
                                                       (COMPARISON_CYCLES + 2) / model.REFERENCE_HZ)
-        after = np.asarray(step_errors)[np.asarray(step_times) >= 0]
-        measured = np.asarray(transistor["errors"][:COMPARISON_CYCLES], dtype=float)
-        predicted = after[:COMPARISON_CYCLES]
-        step = first - static
-        run = (f"the ten transistor cycles against the model from the same first error at {corner['name']}")
+        step_times, step_errors = np.asarray(step_times), np.asarray(step_errors)
+        baseline = lock_point(step_errors[step_times < 0], 8)
+        predicted = referred(step_errors[step_times >= 0][:COMPARISON_CYCLES], baseline)
+        run = (f"the ten transistor cycles against the model from the same distance to its lock point "
+               f"at {corner['name']}")
     print("transistor, ps: " + " ".join(f"{e * 1e12:.1f}" for e in measured))
     print("model, ps:      " + " ".join(f"{e * 1e12:.1f}" for e in predicted[:len(measured)]))
     printed("model_error_pct", response_difference_pct(measured, predicted, step), ".1f", run)

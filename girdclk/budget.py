@@ -89,6 +89,20 @@ def _interpolate_log(frequency, values, grid, what, logarithmic_values=True):
     return np.exp(np.interp(np.log(grid), np.log(frequency), np.log(magnitude)))
 
 
+def _held_log(frequency, values, grid, what):
+    """Values at the grid as _interpolate_log, held at the table's end values outside it.
+
+    The oscillator's ripple tones start above the bottom of the ripple range, 10 MHz on vcc and
+    80 MHz on vdd, because a slower tone would need a run of several microseconds. Pushing rises
+    from its dc value towards the tones, so holding the lowest tone's figure below it overstates
+    it there, where |1 - H| is small anyway.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    values = np.asarray(values, dtype=float)
+    inside = np.clip(grid, frequency[0], frequency[-1])
+    return _interpolate_log(frequency, values, inside, what)
+
+
 def _response(f_hz, h, grid):
     """The closed-loop response at the grid, refusing a response that does not cover it.
 
@@ -198,7 +212,8 @@ def supply_pj_ps(params, f_hz, h, supply):
     """Periodic jitter for 20 mVpp sine ripple on one supply from 1 to 200 MHz, ps peak to peak.
 
     The three paths add linearly at each ripple frequency: the oscillator's pushing as an
-    open-loop time deviation, delta f / (2 pi fm f0), through |1 - H|, the sampling instants'
+    open-loop time deviation, delta f / (2 pi fm f0), through |1 - H|, held at its lowest and
+    highest measured tones outside them, the sampling instants'
     delay per volt through |H|, and the pump's current per volt over Kpd through |H|, taken from
     pump_a_per_v_by_hz where the parameters give it by frequency. Returns
     the worst sum, its frequency and each path's part at that frequency.
@@ -212,7 +227,7 @@ def supply_pj_ps(params, f_hz, h, supply):
     amplitude = RIPPLE_VPP / 2
 
     frequency, pushing = _by_frequency(_key(params, f"push_{supply}_hz_per_v"), f"push_{supply}_hz_per_v")
-    deviation = _interpolate_log(frequency, pushing, grid, f"push_{supply}_hz_per_v") * amplitude
+    deviation = _held_log(frequency, pushing, grid, f"push_{supply}_hz_per_v") * amplitude
     paths = {"pushing": 2 * deviation / (2 * math.pi * grid * OUTPUT_HZ) * open_part}
 
     instants = _key(params, "clock_s_per_v")

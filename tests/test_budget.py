@@ -166,7 +166,7 @@ def supply(chosen):
     (jitter, lambda p: p.update(pump_noise_a2_per_hz=[[1e3, float("nan")], [1e9, 1e-22]])),
     (jitter, lambda p: p.update(osc_phase_noise=[[1e9, -110.0], [1e3, -110.0]])),
     (jitter, lambda p: p.update(osc_phase_noise=[[1e5, -110.0], [1e9, -110.0]])),
-    (supply, lambda p: p.update(push_vcc_hz_per_v={"5000000": 1e6, "200000000": 1e6})),
+    (supply, lambda p: p.update(push_vcc_hz_per_v={"5000000": "loud", "200000000": 1e6})),
     (jitter, lambda p: p.update(path_a_per_s={"0": 1e6, "4": -2e6})),
     (supply, lambda p: p.update(path_a_per_s={"0": 1e6, "4": -2e6})),
     (jitter, lambda p: p.update(r_ohm=0.0)),
@@ -222,3 +222,16 @@ def test_pump_supply_path_by_frequency_in_both_orders():
     chosen["pump_a_per_v_by_hz"] = {"vcc": {"1000000": 0.0, "200000000": 0.0}}
     with pytest.raises(MeasureError):
         budget.supply_pj_ps(chosen, F_HZ, np.ones_like(F_HZ), "vdd")
+
+
+def test_pushing_held_outside_its_tones():
+    print("pushing measured from 10 to 50 MHz only is held at its end tones over 1 to 200 MHz")
+    chosen = params()
+    chosen["push_vcc_hz_per_v"] = {"10000000": 30e6, "50000000": 60e6}
+    pp, worst, shares = budget.supply_pj_ps(chosen, F_HZ, second_order(F_HZ), "vcc")
+    grid = np.geomspace(1e6, 200e6, budget.RIPPLE_POINTS)
+    held = np.where(grid < 10e6, 30e6, np.where(grid > 50e6, 60e6,
+                    np.exp(np.interp(np.log(grid), np.log([10e6, 50e6]), np.log([30e6, 60e6])))))
+    expected = 2 * held * 0.01 / (2 * math.pi * grid * 10e9) * np.abs(1 - second_order(grid)) * 1e12
+    assert pp == pytest.approx(expected.max(), rel=2e-3)
+    assert shares["pushing"] == pytest.approx(pp)
