@@ -1256,15 +1256,36 @@ Every wake restarted at its old phase
 
 Wake after a long standby missed 5 ps
    After a standby of 20 us or 10 ms the logic re-zeroes the ac paths and
-   releases ac_zero 12 loop-clock cycles after the loop closes. With the
-   pivot alone pulling in from a restart 10 to 86 ps off, the error is still
-   several picoseconds from the lock point at the release, and the ac paths
-   then hold the loop near it for microseconds. The worst error from 300 to
-   450 ns after wake was 15.28 ps (20 us, restart error -85.9 ps), against
-   0.65 ps or less after 1 us standbys (hand run of every model case on
-   tests/cases/model_typical.json, whose gains are plausible figures and not
-   fits). A longer AC_ZERO_CYCLES, or a release that waits for the pull-in,
-   is the candidate fix, to be judged on the fitted parameters.
+   released ac_zero 12 loop-clock cycles after the loop closed. With the
+   pivot alone pulling in from a restart 10 to 86 ps off, the error was still
+   up to 18 ps from the lock point at the release, and the ac paths then held
+   the loop near it for microseconds. The worst error from 300 to 450 ns
+   after wake was 15.28 ps on tests/cases/model_typical.json (hand run of
+   every model case, model) and 31.03 ps on the slow corner's fitted
+   parameters (hand run of ``wake_cases``, model, 105 C). The release now
+   waits for the helper's flags to stay clear for 40 loop-clock cycles, 600
+   to 690 ns after wake on the typical file, and the wake cases measure up
+   to 1.5 us after wake, at least 300 ns past the release. On the typical
+   file the worst error fell to 10.14 ps (20 us, restart error -85.9 ps;
+   hand run of ``wake_cases`` with the window ending at 1.1 us, model).
+
+   What is left is the pivot's own pull-in. Its dc gain of about 0.3 uA/ps in
+   both files, against the design's 0.76 uA/ps, makes the loop with the ac
+   paths held slow and underdamped, so a -86 ps restart overshoots by about
+   15 ps about 225 ns after wake and is still 7 to 10 ps off at 300 ns,
+   before any release. No release count removes that. The row needs a
+   stronger pivot dc gain, or a wake that closes the pivot's loop without C1
+   (C1 isolated and its far side driven by its buffer) until it has pulled
+   in. Neither is done yet.
+
+The pivot carried its hold node's drift through standby
+   The model gives the pivot's gain above its dc gain the ac corner, and that
+   term's bias kept following the pivot's hold node through standby. After
+   10 ms the hold node had leaked to its clamp, and on wake the re-sampled
+   node left 2 to 2.5 uA in that term, 7 ps of the pivot's dc gain, decaying
+   over microseconds (hand run of ``wake_cases`` on states 0 and 3, model,
+   typical parameter file). The pivot is dc-coupled on transistors, so the
+   term's bias is now held while ``freeze`` is high.
 
 Crossings
 ---------

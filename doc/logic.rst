@@ -124,9 +124,17 @@ during it.
 
 On wake the oscillator, clock path and driver turn on, and ``run`` follows
 ``STARTUP_CYCLES`` later. ``loop_on`` and ``helper_on`` follow one cycle after
-``run``, and ``freeze`` is released one cycle after that. After a long
-standby ``ac_zero`` is held from the start of the wake until
-``AC_ZERO_CYCLES`` after the loop closes. C1 is never preset on wake.
+``run``, and ``freeze`` is released one cycle after that. C1 is never preset
+on wake.
+
+After a long standby ``ac_zero`` is held from the start of the wake, so the
+pivot and the helper pull the loop in alone. Whatever phase error is left
+when ``ac_zero`` falls is held by the ac paths for microseconds, so the
+release waits for the pull-in. ``ac_zero`` is released once the helper's
+flags have stayed clear for ``WAKE_ZERO_CYCLES`` consecutive loop-clock
+cycles in the closed state, and a flagged cycle starts the count again. The
+release after a calibration still comes ``AC_ZERO_CYCLES`` after the loop
+closes.
 
 Lost reference
 --------------
@@ -150,7 +158,8 @@ PRESET_CYCLES          78       vctrl settling on a new preset level
 CLOSE_CYCLES           4        pump on with the preset still held
 STARTUP_CYCLES         2        oscillator start-up on wake, at least 20 ns
 LONG_STANDBY_CYCLES    156      the shortest long standby, about 2 us
-AC_ZERO_CYCLES         12       ``ac_zero`` held after the loop closes
+AC_ZERO_CYCLES         12       ``ac_zero`` held after a calibration closes the loop
+WAKE_ZERO_CYCLES       40       clear flags before ``ac_zero`` falls after a long wake
 TRACK_INTERVAL         1024     the shortest time between tracking steps
 LOCK_COUNT_LOG2        8        LOCK_CFG's reset value, bits 3 to 0
 LOSS_COUNT_LOG2        4        LOCK_CFG's reset value, bits 7 to 4
@@ -176,7 +185,9 @@ a whole band step with restarts from -300 and +300 ps, calibration above code
 31 and with no helper edges, the reference stopped while locked, in standby
 and at power-up (read through the register port), short and long standbys,
 the helper pump off and a 40 MHz step, BAND_SET written between 15 and 16, and
-a 100 C temperature ramp over 1 ms carried by tracking.
+a 100 C temperature ramp over 1 ms carried by tracking. The long standby
+checks that ``ac_zero`` falls no sooner than 40 loop-clock cycles after the
+pumps return.
 
 Logic bench
 -----------
@@ -222,8 +233,9 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/girdclk.toml reset`` and
-``signoff sim signoff/girdclk.toml logic`` on commit 7d70cf9 (RTL, and the
-model with the typical parameter file). The logic bench took 6.0 CPU minutes.
+``signoff sim signoff/girdclk.toml logic`` at typ on the commit that adds
+``WAKE_ZERO_CYCLES`` (RTL, and the model with the typical parameter file). The
+logic bench took 6.0 CPU minutes.
 
 ======================  ==========  ======  ==============================================
 Figure                  Limit       Value   Notes

@@ -113,8 +113,17 @@ leakage of C1 and of the hold nodes and the ac paths' bias are sped up so
 that their integral equals the whole standby, so C1 and the hold nodes move
 exactly as over 20 us or 10 ms. The logic counts 156 loop-clock cycles
 (2.0 us) as long, so it still re-zeroes the ac paths. The wake error is
-measured from 300 to 450 ns after the standby pin falls, against the lock
-point of the 20 cycles before the standby.
+measured from 300 ns to 1.5 us after the standby pin falls, against the lock
+point of the 20 cycles before the standby. The ac paths hold whatever error
+is left when ``ac_zero`` falls, so after a long standby the window must run
+at least 300 ns past the release. A case whose release comes later than
+1.2 us after the pin falls, or never, fails.
+
+The pivot is dc-coupled, and the part of its gain above its dc gain is
+modelled with the ac corner. That term's bias is held while ``freeze`` is
+high, because a dc-coupled path cannot carry its hold node's drift through
+standby. Once the hold node is sampled again, the pivot's output is what it
+was before the standby.
 
 The ac paths' bias settles over microseconds, so a lock point taken a few
 microseconds after the loop closes is still moving. Before each standby, and
@@ -141,7 +150,7 @@ Case                                     Figures                                
 settling run, 95 ps step                 -95 ps start (94.14 ps from lock), 0.012 ps  3.4
                                          drift over the last 20 cycles
 cold start and 12 wakes                  lock at 15.52 us on band 20, tracking code   227.2
-                                         71; wake errors below
+                                         71
 drift, -40 C and 2.375 V to 105 C and    stays locked, band 20, code 57, vctrl        97.7
 2.625 V                                  0.881 V, worst error 5.24 ps
 drift, 105 C and 2.625 V to -40 C and    stays locked, band 21, code 67, vctrl        105.1
@@ -149,20 +158,23 @@ drift, 105 C and 2.625 V to -40 C and    stays locked, band 21, code 67, vctrl  
 all cases                                                                             438
 =======================================  ===========================================  ========
 
-Worst error from 300 to 450 ns after wake, ps, for each divider state
-(restart errors -85.9, -60, -35 and -10 ps):
+Worst error from 300 ns to 1.1 us after wake, ps, for each divider state
+(restart errors -85.9, -60, -35 and -10 ps), from a later hand run of
+``wake_cases`` alone on the same file (model, 270 s of CPU), with ac_zero
+released 600 to 690 ns after a long standby's wake. That run's window ended
+at 1.1 us, not 1.5 us:
 
 =========  =====  =====  =====  =====
 Standby    0      1      2      3
 =========  =====  =====  =====  =====
-1 us       0.65   0.44   0.28   0.13
-20 us      15.28  10.43  6.05   1.72
-10 ms      4.30   7.84   11.28  11.22
+1 us       0.65   0.41   0.25   0.05
+20 us      10.14  7.46   3.70   0.77
+10 ms      2.94   2.18   4.04   5.26
 =========  =====  =====  =====  =====
 
-After a long standby the ac paths are re-zeroed, and their release 12
-loop-clock cycles after the loop closes leaves the loop several picoseconds
-off for microseconds (see the design failures).
+The 20 us and 10 ms errors come from the pivot's own pull-in before the
+release, because the pivot alone carries the loop while the ac paths are
+held (see the design failures).
 
 Knobs
 -----

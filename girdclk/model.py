@@ -462,6 +462,10 @@ def deck_text(params, case, stimulus_file):
     leak = params["hold_leak_v_per_s"] * HOLD_F
     settle = params["settle_tau_s"] + hold_rest
     for k in PHASES:
+        # The pivot is dc-coupled, so its own ac term has no bias that can follow its hold node's
+        # leakage through standby. Its charge is held while frozen, and the re-sampled hold then
+        # brings back the pivot's output as it was.
+        pivot_hold = "*(1 - v(freeze_a))" if k == 0 else ""
         one_shot(f"sample{k}", f"fall{(k + hold_whole) % 8}", "sampling", lines)
         lines += [
             f"apulse{k} [sample{k}] [sample{k}_a] to_analog",
@@ -472,7 +476,7 @@ def deck_text(params, case, stimulus_file):
             f"cout{k} out{k} 0 {HOLD_F:g}",
             # coupling charge: the high-pass corner, or fast while ac_zero holds the output at vcm
             f"bcharge{k} 0 charge{k} i='(v(out{k}) - v(charge{k}) - {VCM})*{HOLD_F:g}"
-            f"*({2 * math.pi * params['ac_corner_hz']:.6g}*v(scale) + v(ac_zero_a)*{1 / 1e-9:.6g}*{int(k != 0)})'",
+            f"*({2 * math.pi * params['ac_corner_hz']:.6g}*v(scale){pivot_hold} + v(ac_zero_a)*{1 / 1e-9:.6g}*{int(k != 0)})'",
             f"ccharge{k} charge{k} 0 {HOLD_F:g}",
         ]
 
@@ -1152,7 +1156,8 @@ def drift_case(params, folder, calibrate, run, delay_s=0.0):
 # wake: standbys after lock, each followed by a wake and its measurement
 WAKE_FIRST_S = 16.8e-6
 WAKE_FROM_S = 300e-9
-WAKE_WINDOW_S = 150e-9
+WAKE_WINDOW_S = 1.2e-6
+AFTER_RELEASE_S = 300e-9
 LONG_STANDBY_S = 2.05e-6
 SCALE_MARGIN_S = 100e-9
 STANDBYS = (1e-6, 20e-6, 10e-3)
@@ -1227,10 +1232,12 @@ def wake_cases(params, folder, states=(0, 1, 2, 3), standbys=STANDBYS, delay_s=0
     wake starts from a settled lock. State s sets
     the dividers' state in standby and the tank's phase at wake, so that
     phase 0 restarts at the s-th restart error measured on transistors,
-    counted modulo their number. The error is measured against the lock
-    point of the 20 cycles before the standby. A calibration that closes the
-    loop later than usual is run once more with every standby moved by
-    delay_s. Returns {(state, standby_s): worst error, s}, the cold start's lock
+    counted modulo their number. The error is measured from 300 ns to
+    1.5 us after the standby pin falls, against the lock point of the 20
+    cycles before the standby. After a long standby that window must run
+    300 ns past ac_zero's release, or the case fails. A calibration that
+    closes the loop later than usual is run once more with every standby
+    moved by delay_s. Returns {(state, standby_s): worst error, s}, the cold start's lock
     summary up to the first standby, and the run's CPU seconds.
     """
     pin, scale, scramble, chosen, wakes, stop = wake_schedule(states, standbys, delay_s)
@@ -1257,18 +1264,40 @@ def wake_cases(params, folder, states=(0, 1, 2, 3), standbys=STANDBYS, delay_s=0
     worst = {}
     for state, real, woke in wakes:
         entered = woke - simulated_standby(real)
+        end = woke + WAKE_FROM_S + WAKE_WINDOW_S
+        released = zero_release(table, woke, end)
         _, before = phase_errors(result, entered - 20.5 * REFERENCE_PERIOD, entered)
-        _, errors = phase_errors(result, woke + WAKE_FROM_S, woke + WAKE_FROM_S + WAKE_WINDOW_S)
+        _, errors = phase_errors(result, woke + WAKE_FROM_S, end)
         if errors.size < 20:
             raise ModelError(f"only {errors.size} cycles measured after the wake at {woke * 1e6:.2f} us")
         worst[(state, real)] = float(np.max(np.abs(errors - lock_point(before, 20))))
         shortened = "" if simulated_standby(real) == real else (
             f" (simulated as {simulated_standby(real) * 1e6:.2f} us with the leakage scaled to {real:g} s)")
-        print(f"wake from a {real:g} s standby{shortened}, divider state {state}: "
+        release = "no ac_zero" if released is None else f"ac_zero released {(released - woke) * 1e9:.0f} ns after wake"
+        print(f"wake from a {real:g} s standby{shortened}, divider state {state}, {release}: "
               f"worst error {worst[(state, real)] * 1e12:.2f} ps from {WAKE_FROM_S * 1e9:.0f} ns "
               f"to {(WAKE_FROM_S + WAKE_WINDOW_S) * 1e9:.0f} ns after wake", flush=True)
     print(f"wake run: {result['cpu_s']:.1f} s of CPU", flush=True)
     return worst, cold, result["cpu_s"]
+
+
+def zero_release(table, woke, end):
+    """Time at which ac_zero falls after a wake, or None when the wake never raised it.
+
+    The window must run AFTER_RELEASE_S past the fall, because the ac paths hold whatever error
+    is left at the release. A release too late for that, or none at all, fails.
+    """
+    times, levels = table["time"], table["ac_zero"]
+    inside = (times > woke) & (times <= end)
+    if level_at(table, "ac_zero", woke) != 1 and not np.any(levels[inside] == 1):
+        return None
+    falls = times[1:][(levels[1:] == 0) & (levels[:-1] == 1)]
+    falls = falls[falls > woke]
+    if falls.size == 0 or falls[0] + AFTER_RELEASE_S > end:
+        when = "never fell" if falls.size == 0 else f"fell {(falls[0] - woke) * 1e9:.0f} ns"
+        raise ModelError(f"ac_zero {when} after the wake at {woke * 1e6:.2f} us, "
+                         f"less than {AFTER_RELEASE_S * 1e9:.0f} ns before the window's end")
+    return float(falls[0])
 
 
 def wake(params, folder, divider_state, standby_s):

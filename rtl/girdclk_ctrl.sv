@@ -8,6 +8,7 @@ module girdclk_ctrl #(
     parameter int STARTUP_CYCLES = 2,
     parameter int LONG_STANDBY_CYCLES = 156,
     parameter int AC_ZERO_CYCLES = 12,
+    parameter int WAKE_ZERO_CYCLES = 40,
     parameter int TRACK_INTERVAL = 1024,
     parameter int LOCK_COUNT_LOG2 = 8,
     parameter int LOSS_COUNT_LOG2 = 4
@@ -62,6 +63,7 @@ module girdclk_ctrl #(
         largest(largest(LONG_STANDBY_CYCLES, AC_ZERO_CYCLES), largest(CLOSE_CYCLES, STARTUP_CYCLES)));
     localparam int TIMER_BITS = $clog2(TIMER_LIMIT + 1);
     localparam int TRACK_BITS = $clog2(TRACK_INTERVAL);
+    localparam int ZERO_BITS = $clog2(WAKE_ZERO_CYCLES + 1);
 
     typedef enum logic [4:0] {
         S_RESET,
@@ -191,6 +193,8 @@ module girdclk_ctrl #(
     logic [TRACK_BITS-1:0] track_timer;
     logic lock_state, calibration_done, calibration_failed, lock_lost, tracking_end;
     logic rezero, long_standby, calibrate_request;
+    logic wake_zero;
+    logic [ZERO_BITS-1:0] clear_cycles;
 
     logic window_up, no_edges, lock_reached, loss_reached, calibrating;
     logic [6:0] code_kept;
@@ -229,6 +233,8 @@ module girdclk_ctrl #(
             rezero <= 1'b1;
             long_standby <= 1'b0;
             calibrate_request <= 1'b0;
+            wake_zero <= 1'b0;
+            clear_cycles <= '0;
         end else begin
             if (timer != '1) timer <= timer + 1'b1;
 
@@ -248,6 +254,7 @@ module girdclk_ctrl #(
                         calibration_done <= 1'b0;
                         calibration_failed <= 1'b0;
                         rezero <= 1'b1;
+                        wake_zero <= 1'b0;
                         go(S_PRESET);
                     end
                 end
@@ -313,7 +320,18 @@ module girdclk_ctrl #(
 
                 // watch lock, track vctrl, take commands
                 S_CLOSED: begin
-                    if (timer == TIMER_BITS'(AC_ZERO_CYCLES - 1)) rezero <= 1'b0;
+                    // After a long standby only the pivot carries the loop until ac_zero falls, and
+                    // the ac paths then hold whatever error is left for microseconds. The release
+                    // therefore waits for the helper's flags to stay clear for the pivot's pull-in.
+                    if (wake_zero) begin
+                        clear_cycles <= flagged ? '0 : clear_cycles + 1'b1;
+                        if (!flagged && clear_cycles == ZERO_BITS'(WAKE_ZERO_CYCLES - 1)) begin
+                            rezero <= 1'b0;
+                            wake_zero <= 1'b0;
+                        end
+                    end else if (timer == TIMER_BITS'(AC_ZERO_CYCLES - 1)) begin
+                        rezero <= 1'b0;
+                    end
 
                     if (flagged == lock_state) run_length <= run_length + 16'd1;
                     else run_length <= '0;
@@ -383,7 +401,11 @@ module girdclk_ctrl #(
 
                 // wake in the reverse order
                 S_WAKE_OSC: begin
-                    if (long_standby) rezero <= 1'b1;
+                    clear_cycles <= '0;
+                    if (long_standby) begin
+                        rezero <= 1'b1;
+                        wake_zero <= 1'b1;
+                    end
                     if (timer == TIMER_BITS'(STARTUP_CYCLES - 1)) go(S_WAKE_RUN);
                 end
 

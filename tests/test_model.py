@@ -238,6 +238,33 @@ def test_event_table_levels_and_codes(tmp_path):
     assert model.first_rise(table, "lock") == pytest.approx(2e-9)
 
 
+def ac_zero_table(*levels):
+    """An event table of ac_zero from [(time, level), ...]."""
+    times = np.array([when for when, _ in levels])
+    return {"time": times, "ac_zero": np.array([level for _, level in levels])}
+
+
+def test_zero_release_reads_the_fall_after_the_wake():
+    table = ac_zero_table((0.0, 0), (1.05e-6, 1), (1.53e-6, 0), (3.0e-6, 1), (3.2e-6, 0))
+    print("ac_zero raised 50 ns and released 530 ns after a wake at 1 us")
+    assert model.zero_release(table, 1.0e-6, 2.0e-6) == pytest.approx(1.53e-6)
+    assert model.zero_release(table, 2.5e-6, 3.6e-6) == pytest.approx(3.2e-6)
+
+
+def test_zero_release_without_ac_zero_is_none():
+    table = ac_zero_table((0.0, 0), (1.5e-6, 1), (1.6e-6, 0))
+    assert model.zero_release(table, 2.0e-6, 3.0e-6) is None
+
+
+@pytest.mark.parametrize("levels", [
+    ((0.0, 0), (1.05e-6, 1), (1.8e-6, 0)),
+    ((0.0, 0), (1.05e-6, 1)),
+])
+def test_zero_release_too_late_or_never_fails(levels):
+    with pytest.raises(MeasureError):
+        model.zero_release(ac_zero_table(*levels), 1.0e-6, 2.0e-6)
+
+
 def test_long_standby_keeps_its_leakage_and_stays_long():
     pin, scale, _, chosen, wakes, _ = model.wake_schedule((0, 2), (1e-6, 20e-6, 10e-3))
     assert [state for _, state in chosen[1:]] == [0, 0, 0, 2, 2, 2]

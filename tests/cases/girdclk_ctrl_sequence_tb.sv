@@ -201,7 +201,7 @@ module girdclk_ctrl_sequence_tb;
 
     // sequence checks
     real closed_run, closed_loop_on, closed_preset_off;
-    real freeze_high, pumps_low, run_low, osc_low, osc_high, run_high, pumps_high, freeze_low;
+    real freeze_high, pumps_low, run_low, osc_low, osc_high, run_high, pumps_high, freeze_low, ac_zero_low;
     bit c1_preset_in_standby = 1'b0;
     bit ac_zero_in_wake = 1'b0;
     int band_changes = 0;
@@ -220,6 +220,7 @@ module girdclk_ctrl_sequence_tb;
     always @(negedge freeze) freeze_low = $realtime;
     always @(posedge preset_on) if (freeze) c1_preset_in_standby = 1'b1;
     always @(posedge ac_zero) if (freeze) ac_zero_in_wake = 1'b1;
+    always @(negedge ac_zero) ac_zero_low = $realtime;
     bit watch_band = 1'b0;
 
     always @(band) if (watch_band) begin
@@ -304,6 +305,7 @@ module girdclk_ctrl_sequence_tb;
             check(ac_zero_in_wake, "ac_zero held through the wake after a long standby");
             #2000;
             check(ac_zero === 1'b0, "ac_zero released after the wake");
+            check(ac_zero_low - pumps_high >= 40 * 12.8, "ac_zero held 40 clear loop-clock cycles after the pumps return");
         end else if (case_name == "standby_reference") begin
             cold_start("before standby");
             standby_cycle(500.0, 1'b1);
