@@ -1269,14 +1269,25 @@ Wake after a long standby missed 5 ps
    file the worst error fell to 10.14 ps (20 us, restart error -85.9 ps;
    hand run of ``wake_cases`` with the window ending at 1.1 us, model).
 
+   On the slow corner's fitted parameters (restart errors of +151 to +226 ps,
+   which the helper pulls in first) the release came 736 to 883 ns after
+   wake, so the window was lengthened from 1.1 to 1.5 us after a first run
+   failed on a release 821 ns after wake. The worst error fell from 31.03 to
+   23.05 ps (20 us, divider state 3; hand runs of ``wake_cases``, model,
+   105 C, vdd 1.14 V, vcc 2.375 V). After the release the error stayed within
+   0.3 ps of the lock point in seven of the eight long wakes. The first long
+   wake (20 us, state 0) settled 7.0 ps from the lock point taken before its
+   standby, which is not explained yet.
+
    What is left is the pivot's own pull-in. Its dc gain of about 0.3 uA/ps in
    both files, against the design's 0.76 uA/ps, makes the loop with the ac
-   paths held slow and underdamped, so a -86 ps restart overshoots by about
-   15 ps about 225 ns after wake and is still 7 to 10 ps off at 300 ns,
-   before any release. No release count removes that. The row needs a
-   stronger pivot dc gain, or a wake that closes the pivot's loop without C1
-   (C1 isolated and its far side driven by its buffer) until it has pulled
-   in. Neither is done yet.
+   paths held slow and underdamped. On the typical file a -86 ps restart
+   overshoots by about 15 ps about 225 ns after wake and is still 7 to 10 ps
+   off at 300 ns. On the slow corner's parameters the error is 10 to 23 ps
+   off at 300 ns and within 5 ps only from about 400 ns. No release count
+   removes that. The row needs a stronger pivot dc gain, or a wake that
+   closes the pivot's loop without C1 (C1 isolated and its far side driven by
+   its buffer) until it has pulled in. Neither is done yet.
 
 The pivot carried its hold node's drift through standby
    The model gives the pivot's gain above its dc gain the ac corner, and that
