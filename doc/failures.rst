@@ -1266,8 +1266,8 @@ Wake after a long standby missed 5 ps
    waits for the helper's flags to stay clear for 40 loop-clock cycles, 600
    to 690 ns after wake on the typical file, and the wake cases measure up
    to 1.5 us after wake, at least 300 ns past the release. On the typical
-   file the worst error fell to 10.14 ps (20 us, restart error -85.9 ps;
-   hand run of ``wake_cases`` with the window ending at 1.1 us, model).
+   file the worst error fell to 11.56 ps (20 us, restart error -85.9 ps;
+   hand run of ``wake_cases``, model).
 
    On the slow corner's fitted parameters (restart errors of +151 to +226 ps,
    which the helper pulls in first) the release came 736 to 883 ns after

@@ -158,18 +158,17 @@ drift, 105 C and 2.625 V to -40 C and    stays locked, band 21, code 67, vctrl  
 all cases                                                                             438
 =======================================  ===========================================  ========
 
-Worst error from 300 ns to 1.1 us after wake, ps, for each divider state
+Worst error from 300 ns to 1.5 us after wake, ps, for each divider state
 (restart errors -85.9, -60, -35 and -10 ps), from a later hand run of
-``wake_cases`` alone on the same file (model, 270 s of CPU), with ac_zero
-released 600 to 690 ns after a long standby's wake. That run's window ended
-at 1.1 us, not 1.5 us:
+``wake_cases`` alone on the same file (model, 326 s of CPU), with ac_zero
+released 600 to 690 ns after a long standby's wake:
 
 =========  =====  =====  =====  =====
 Standby    0      1      2      3
 =========  =====  =====  =====  =====
-1 us       0.65   0.41   0.25   0.05
-20 us      10.14  7.46   3.70   0.77
-10 ms      2.94   2.18   4.04   5.26
+1 us       0.65   0.43   0.23   0.06
+20 us      11.56  7.46   3.88   0.85
+10 ms      2.46   2.11   3.87   5.24
 =========  =====  =====  =====  =====
 
 The 20 us and 10 ms errors come from the pivot's own pull-in before the
