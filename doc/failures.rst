@@ -1286,15 +1286,47 @@ Every wake restarted at its old phase
 
 Wake after a long standby missed 5 ps
    After a standby of 20 us or 10 ms the logic re-zeroes the ac paths and
-   releases ac_zero 12 loop-clock cycles after the loop closes. With the
-   pivot alone pulling in from a restart 10 to 86 ps off, the error is still
-   several picoseconds from the lock point at the release, and the ac paths
-   then hold the loop near it for microseconds. The worst error from 300 to
-   450 ns after wake was 15.28 ps (20 us, restart error -85.9 ps), against
-   0.65 ps or less after 1 us standbys (hand run of every model case on
-   tests/cases/model_typical.json, whose gains are plausible figures and not
-   fits). A longer AC_ZERO_CYCLES, or a release that waits for the pull-in,
-   is the candidate fix, to be judged on the fitted parameters.
+   released ac_zero 12 loop-clock cycles after the loop closed. With the
+   pivot alone pulling in from a restart 10 to 86 ps off, the error was still
+   up to 18 ps from the lock point at the release, and the ac paths then held
+   the loop near it for microseconds. The worst error from 300 to 450 ns
+   after wake was 15.28 ps on tests/cases/model_typical.json (hand run of
+   every model case, model) and 31.03 ps on the slow corner's fitted
+   parameters (hand run of ``wake_cases``, model, 105 C). The release now
+   waits for the helper's flags to stay clear for 40 loop-clock cycles, 600
+   to 690 ns after wake on the typical file, and the wake cases measure up
+   to 1.5 us after wake, at least 300 ns past the release. On the typical
+   file the worst error fell to 11.56 ps (20 us, restart error -85.9 ps;
+   hand run of ``wake_cases``, model).
+
+   On the slow corner's fitted parameters (restart errors of +151 to +226 ps,
+   which the helper pulls in first) the release came 736 to 883 ns after
+   wake, so the window was lengthened from 1.1 to 1.5 us after a first run
+   failed on a release 821 ns after wake. The worst error fell from 31.03 to
+   23.05 ps (20 us, divider state 3; hand runs of ``wake_cases``, model,
+   105 C, vdd 1.14 V, vcc 2.375 V). After the release the error stayed within
+   0.3 ps of the lock point in seven of the eight long wakes. The first long
+   wake (20 us, state 0) settled 7.0 ps from the lock point taken before its
+   standby, which is not explained yet.
+
+   What is left is the pivot's own pull-in. Its dc gain of about 0.3 uA/ps in
+   both files, against the design's 0.76 uA/ps, makes the loop with the ac
+   paths held slow and underdamped. On the typical file a -86 ps restart
+   overshoots by about 15 ps about 225 ns after wake and is still 7 to 10 ps
+   off at 300 ns. On the slow corner's parameters the error is 10 to 23 ps
+   off at 300 ns and within 5 ps only from about 400 ns. No release count
+   removes that. The row needs a stronger pivot dc gain, or a wake that
+   closes the pivot's loop without C1 (C1 isolated and its far side driven by
+   its buffer) until it has pulled in. Neither is done yet.
+
+The pivot carried its hold node's drift through standby
+   The model gives the pivot's gain above its dc gain the ac corner, and that
+   term's bias kept following the pivot's hold node through standby. After
+   10 ms the hold node had leaked to its clamp, and on wake the re-sampled
+   node left 2 to 2.5 uA in that term, 7 ps of the pivot's dc gain, decaying
+   over microseconds (hand run of ``wake_cases`` on states 0 and 3, model,
+   typical parameter file). The pivot is dc-coupled on transistors, so the
+   term's bias is now held while ``freeze`` is high.
 
 Crossings
 ---------
