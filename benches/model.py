@@ -95,7 +95,7 @@ def loop_figures(corner, params, transistor):
     if transistor["run"] == "settling":
         # the model repeats the transistor run's preset, step and close
         times, errors = model.settling_run(params, folder / "settling", abs(transistor["step"]),
-                                           SETTLING_STOP_S)
+                                           SETTLING_STOP_S, sign=transistor["step"])
         measured = referred(transistor["errors"], transistor["lock_point"])
         predicted = referred(errors, lock_point(errors))
         step = transistor["start_error"]

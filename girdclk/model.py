@@ -995,7 +995,7 @@ def settling_track(params, band):
     return int(min(max(TRACK_MID - round(error / gain), 0), TRACK_CODES - 1))
 
 
-def settling_run(params, folder, step_s, stop_s=400e-9):
+def settling_run(params, folder, step_s, stop_s=400e-9, sign=None):
     """Phase error per reference cycle from the moment the loop closes, s.
 
     The run follows the transistor loop: the band nearest 10 GHz, the
@@ -1003,14 +1003,18 @@ def settling_run(params, folder, step_s, stop_s=400e-9):
     mid-range, vpreset at mid-range until T_CLOSE_S, the pump on from
     T_PUMP_ON_S, and at T_SETTLE_STEP_S a reference step that puts phase 0
     step_s from its crossing, late when the loop's vctrl lies at or below
-    mid-range and early above it. There is no logic and the helper is off.
+    mid-range and early above it, or with the sign of sign where it is given,
+    to repeat a transistor run. There is no logic and the helper is off.
     Returns the reference crossing times measured from the close and their
     errors, from the close to stop_s after it.
     """
     band = nearest_band(params)
     track = settling_track(params, band)
     vctrl = lock_vctrl(params, band, track)
-    signed = abs(step_s) if vctrl <= VCTRL_MID else -abs(step_s)
+    if sign is None:
+        signed = abs(step_s) if vctrl <= VCTRL_MID else -abs(step_s)
+    else:
+        signed = math.copysign(abs(step_s), sign)
     on = [(0.0, 1)]
     controls = {"osc_on": on, "clock_on": on, "loop_on": [(0.0, 0), (T_PUMP_ON_S, 1)],
                 "preset_on": [(0.0, 1), (T_CLOSE_S, 0)], "run_req": [(0.0, 0), (T_RUN_S, 1)]}
