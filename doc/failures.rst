@@ -1328,6 +1328,46 @@ The pivot carried its hold node's drift through standby
    typical parameter file). The pivot is dc-coupled on transistors, so the
    term's bias is now held while ``freeze`` is high.
 
+The loop's bandwidth came out over 30 MHz
+   Fitted on transistors, the model's closed-loop bandwidth is 30.96 MHz at
+   typ and 34.87 MHz at slow, with 0.84 and 0.69 dB of peaking (20 ps phase
+   step of the model, fits from ``signoff sim`` of the loop and model
+   benches, schematic). The six paths sum to 1.47 and 1.25 uA/ps, under half
+   the plan's 3.0 uA/ps, but Kvco is near 270 MHz/V, not 145, and R with its
+   switch reads 2570 and 2989 ohm. In the model alone, R scaled to 0.72 gave
+   23.24 MHz and 1.06 dB at slow, and 0.65 gave 20.63 MHz and 1.22 dB. The
+   filter resistor was then cut from 2.4 to 1.8 kOhm (R and switch 2001 ohm
+   at typ), which gave 22.79 MHz and 1.19 dB at typ in the fitted model, but
+   the tail that C1 leaves after the typical transistor run doubled: the
+   whole deck drifted 2.445 ps over its last 20 cycles after 120 ns closed,
+   against 1.422 ps after 100 ns with 2.4 kOhm (loop bench, ``signoff sim``
+   at typ, schematic), and the model's settling run at slow went from 0.64
+   to 1.52 ps after 100 ns. The cut is not in. A lower bandwidth needs the
+   zero moved down with it (C1 larger with R smaller) or a longer typical run.
+
+The model settles faster than the transistors
+   After the 95 ps step of the typical run the transistors' error moves by
+   0.2, 0.9 and 2.2 ps over the first three cycles, the model's by 2.3, 5.5
+   and 9.3 ps, and the largest difference is 27.3% of the step. The ten
+   cycles at slow differ by 26.9% of their 32.8 ps start (loop bench,
+   ``signoff sim``, schematic against the model fitted in the same run). The
+   fit carries the hold delay and the held outputs' settling (577 and 1096 ps
+   at typ) but not the pump's own output, whose 90% point comes about 2.3 ns
+   after a step (pump_speed), so a lag of about 2 ns is missing from the
+   model or added by the deck. It is a fault to be found, not a constant to
+   fit.
+
+The drift cases outran tracking
+   The model's drift cases calibrate at one extreme and ramp temperature and
+   vcc to the other over 2 us. Tracking steps at most once every 13 us, so
+   vctrl alone carries the ramp. On the slow corner's fit (0.71 MHz/C) the
+   cold-to-hot case needed about 100 MHz, ran vctrl to 0.972 V, past the
+   pump's clip, and lost lock; the hot-to-cold case stayed locked at 0.271 V
+   (hand run of the model bench's cases, model). A ramp slow enough for
+   tracking needs about 0.6 ms of simulated time, so the cases are printed
+   but no row gates them, and the oscillator bench's drift_margin row keeps
+   the static check.
+
 Crossings
 ---------
 
