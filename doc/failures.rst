@@ -1348,9 +1348,11 @@ The loop's bandwidth came out over 30 MHz
 The model settles faster than the transistors
    After the 95 ps step of the typical run the transistors' error moves by
    0.2, 0.9 and 2.2 ps over the first three cycles, the model's by 2.3, 5.5
-   and 9.3 ps, and the largest difference is 27.3% of the step. The ten
-   cycles at slow differ by 26.9% of their 32.8 ps start (loop bench,
-   ``signoff sim``, schematic against the model fitted in the same run). The
+   and 9.2 ps, and the largest difference is 27.3% of the step (loop bench,
+   ``signoff sim`` at typ, schematic, against the model fitted in that run
+   and run again by hand with the transistor step's sign, which the bench's
+   first version did not repeat). The ten cycles at slow differ by 26.9% of
+   their 32.8 ps start (loop bench, ``signoff sim`` at slow). The
    fit carries the hold delay and the held outputs' settling (577 and 1096 ps
    at typ) but not the pump's own output, whose 90% point comes about 2.3 ns
    after a step (pump_speed), so a lag of about 2 ns is missing from the
