@@ -121,7 +121,7 @@ clean-clone run of `.ci/run` on commit 541a47d.
 | standby_power (mW) | at most 1.0 | **6.884** | **5.676** | **8.274** | standby |
 
 Bold figures miss their row, and every miss is listed with its reason in
-`signoff/pending`. Pushing is the worst over dc steps of 25 mV and ripple
+`signoff/pending`. Pushing is the worst over dc steps of 50 mV and ripple
 tones, with the real bias block: 4 mVpp at 5, 20, 50 and 200 MHz on vcc and
 20 mVpp at 10, 35, 110 and 185 MHz on vdd, both supplies in one run and again
 with every tone inverted, so that half the difference cancels the settling and
@@ -151,82 +151,79 @@ bench restarts the real counter at four tank phases 25 ps apart. The standby
 bench enters standby in order from the loop's presetting state and averages
 the supply currents over one ref/16 period.
 
+### Model
+
+The loop model (`girdclk/model.py`, `doc/model.rst`) is an ngspice deck: a
+Verilog-A oscillator (`model/dco.va`, a phase integrator in picoseconds with
+the fitted band table, Kvco curve, tracking gain, temperature drift, dc
+pushing and start-up time) and filter (`model/loop_filter.va`, with C1's
+switch, preset and standby leakage), XSPICE counter and dividers that can
+start from each of their four states, behavioural samplers and pump carrying
+each path's gain, the pivot's dc gain, the ac corner, the hold delay and
+settling, the pump's saturation and vctrl's clip, and `girdclk_ctrl` through
+d_cosim with Verilator. `make model` compiles the Verilog-A with OpenVAF and
+the logic with vlnggen.
+
+`benches/model.py` fits the model at the corner on transistors and nothing
+else: `girdclk/oscillator_fit.py` runs the oscillator bench's decks for the
+band table, Kvco, tracking gain, drift, pushing and start-up, and estimates
+the phase noise from 32 charge kicks (the ISF) and `.noise` at 16 instants of
+the cycle; `girdclk/detector_fit.py` runs the sampler, pump, filter, clock
+and restart decks. The bench then runs the model's 20 ps phase step for the
+bandwidth and peaking, `girdclk/budget.py` turns the closed-loop response
+and the measured sensitivities into the jitter and periodic-jitter rows, one
+run calibrates from reset and wakes twelve times (four divider states after
+standbys of 1 us, 20 us and 10 ms, the long ones shortened with their
+leakage scaled), and two runs calibrate at one temperature and vcc extreme
+and ramp to the other. Random jitter is an estimate from `.noise` and
+simulated sensitivities, because ngspice's devices are silent in transient.
+
+The loop bench runs the same script with `--loop`: the same fit beside the
+transistor run, then the model's repeat of that run. At the typical corner
+the transistor deck settles from a 95 ps step for 100 ns, and the lock rows
+read it. At the slow and fast corners the lock rows read the model's 400 ns
+settling run, and ten reference cycles on transistors, started in lock 30 ps
+off the sampler bench's static phase, show one fall of phi0 each cycle and a
+correction of the right sign (rows ten_cycle_count and ten_cycle_sign).
+model_agreement compares the two runs cycle by cycle, each from its own lock
+point.
+
+### Logic
+
+`rtl/girdclk_ctrl.sv` holds the sequencer, the band and tracking searches,
+lock and loss of lock, standby and wake, and the register port
+(`doc/logic.rst`). `benches/reset.py` runs its reset test in Icarus and
+synthesises it with Yosys through `read_slang`. `benches/logic.py` runs its
+self-checking cases around the model with the parameters of
+`tests/cases/model_typical.json`, which are plausible values, not a fit.
+
+### Closed loop on transistors
+
 The closed loop runs on the whole transistor deck (every block above, about
 1000 devices with 112 HBTs) with trap at 2 ps steps (`benches/loop.py`). It
 picks the band whose mid-range frequency is nearest 10 GHz on the oscillator
-bench, then checks it with one short run of the whole deck held at the
-preset. vpreset comes from `tune_dac` at mid-range. That band leaves up to
-half a band step, and from -17 MHz C1 took a tail of about R C1 to charge:
-the last 20 cycles still drifted 2.1 ps after 100 ns closed (signoff sim,
-typ, schematic, tracking code at mid-range). The bench therefore measures
-the tracking varactor's gain on the oscillator bench 16 codes either side of
-mid-range and sets the tracking code that cancels the deck's error, so the
-loop closes within about half a tracking code of 10 GHz. Pull-in from half
-a band step is left to the fitted model, which is not built yet. The run
-starts from the deck's own operating point, turns the pump on at 0.5 ns and
-kicks the tank at 0.2 ns, and restarts the counter and the osc/32 divider
-through restart_sync at 10 ns, while the preset holds vctrl. At 15 ns it
-measures where phase 0 fell against the reference after the restart and moves
-the reference by a 95 ps step. The step makes phase 0 late when vctrl's
-10 GHz estimate lies at or below mid-range and early when it lies above, so
-that vctrl moves away from the nearer end of its range, because the pump's
-saturated current moves vctrl by about 0.22 V through the filter resistor
-and its output clips about 0.31 V above mid-range (sampler bench at typ,
-signoff sim, schematic). The lock point lies up to
-about 30 ps to either side of the crossing, and with vctrl centred the step's
-sign no longer follows it: a 75 ps step left only 48.7 ps at the typical
-corner, whose lock point lies 19 ps early (clean-clone CI run of 4b226f2),
-so the step is 95 ps. The loop closes at 16 ns and runs for 100 ns at the
-typical corner, about an hour of CPU. The slow and fast corners run 40 ns
-closed, which shows the step's first part but not its settling.
+bench, checks it with one short run of the whole deck held at the preset, and
+sets the tracking code that cancels the deck's error from the oscillator
+bench's gain, so the loop closes within about half a tracking code of
+10 GHz. Pull-in from half a band step is the model's cold-start case. The
+typical run turns the pump on at 0.5 ns, restarts the counter and the osc/32
+divider through restart_sync at 10 ns while the preset holds vctrl, moves the
+reference by a 95 ps step at 15 ns and closes at 16 ns. The step makes phase 0
+late when vctrl's 10 GHz estimate lies at or below mid-range and early above
+it, so that vctrl moves away from the nearer end of its range.
 
 With `clock_regulator` in the deck, gmin and source stepping fail at the
 slow and fast corners. The bench therefore solves the deck with vclk held by
 a source first, at 27 C with the corner's models and supplies and then at the
 corner's own temperature, and seeds the whole deck's operating point with
-that solution. At 105 C this held deck found no operating point until the
-counter's reset HBT got an emitter resistor (`doc/failures.rst`).
+that solution (`doc/failures.rst`).
 
-| Figure | Limit | typ | slow | fast |
-|---|---|---|---|---|
-| lock_drift_ps, last 20 cycles | at most 2 | 1.422 | 20.115 | 33.834 |
-| start_error_ps | at least 50 | 88.54 | 93.59 | 101.28 |
-| power_mw | at most 55 (typ) | 54.33 | 47.98 | 61.53 |
-| band |  | 20 | 26 | 14 |
-| Kvco at the band pick (MHz/V) |  | 291.72 | 302.04 | 279.35 |
-| error at the preset, mid tracking code (MHz) |  | -17.37 | 6.87 | -3.88 |
-| tracking code |  | 71 | 61 | 66 |
-| error predicted at that code from the oscillator bench's gain (MHz, arithmetic) |  | -0.47 | -0.11 | 1.09 |
-| restart error (ps) |  | -85.9 | 266.1 | -329.4 |
-| lock point at the end (ps) |  | -7.58 | 7.47 | -5.78 |
-| nominal static phase, sampler bench's static run (ps) |  | -15.01 |  |  |
-| vctrl at the end (V) |  | 0.6149 | 0.6742 | 0.6393 |
-| largest npn13G2 Vce (V) | 1.6 | 1.325 | 1.238 | 1.482 |
-| largest npn13G2v Vce (V) | 2.2 | 1.986 | 1.830 | 2.124 |
-| helper pulses, last 20 cycles |  | 0 | 0 | 0 |
-| CPU of the loop bench (min) |  | 37.51 | 17.96 | 23.95 |
-
-These figures are from the clean-clone run of `.ci/run` on commit 541a47d
-(schematic). The typical corner meets lock_typ, lock_step and power (54.33
-mW, 1.2% under the row). The slow and fast corners run 40 ns closed, which is
-too short for the step's tail, so the row lock is not met there and is listed
-in `signoff/pending`. The tracking code is chosen from the oscillator bench's
-gain, so the error left at that code is arithmetic on the bench's figures, not
-a simulation. At the typical corner the bench also runs the sampler bench's
-prerun and static run, in the folder `static_phase` of its own run folder
-and beside its own runs, and prints `static_phase_nominal_ps` and
-`lock_point_difference_ps` beside `lock_point_ps`; a failed static run fails
-the bench. The lock point lies 7.43 ps later than the static phase, mostly
-because the ac paths keep their starting charge over the 116 ns run
-(`doc/failures.rst`). The static run adds about
-2.6 CPU minutes and no wall time. The plot below is drawn from the typical
-corner of the run of 895cc34 by `scripts/plot_loop.py`.
+LOOP_TABLE
 
 ![Lock transient at the typical corner](doc/lock_transient_typ.png)
 
-The behavioural loop deck (`model/behavioural.sp`, run with
-`benches/loop.py --behavioural all`) is the starting point of the fitted model
-and is not run in CI.
+The plot is drawn from the typical corner of the run of 895cc34 by
+`scripts/plot_loop.py`.
 
 Every row that is not met, and every part of the specification not yet built,
 is listed with its reason in `signoff/pending`.
@@ -240,19 +237,23 @@ at the typical, slow and fast corners of `signoff/girdclk.limits.toml`.
 
 ## Use
 
-You need ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT` and `signoff`.
-Set up and run the closed loop at the typical corner, which also writes
+You need ngspice 45, OpenVAF, Verilator, Icarus Verilog, Yosys, the IHP
+SG13G2 PDK under `$PDK_ROOT` and `signoff`. Set up, build the model and run
+the closed loop at the typical corner, which also writes
 `doc/lock_transient_typ.png`:
 
-    make setup && make
+    make setup model && make
 
 Run the tests:
 
     make test
 
-`make signoff` runs the whole sign-off, and `make dco CORNER=slow` (or
-`driver`, `helper`, `clock`, `clock_wake`, `sampler`, `tuning`, `filter`,
-`standby`, `loop`) runs one bench at one corner.
+`make signoff` runs the whole sign-off. `make dco CORNER=slow` (or `driver`,
+`helper`, `clock`, `clock_wake`, `sampler`, `spur`, `tuning`, `filter`,
+`standby`, `loop`) runs one bench at one corner, `signoff sim
+signoff/girdclk.toml model --corner C` runs the model bench, and `make reset`
+and `make logic` run the logic's benches. `make crossings` runs each block's
+shortest bench at the two crossings and rewrites `doc/crossings.rst`.
 
 ## CI
 
