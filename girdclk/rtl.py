@@ -60,7 +60,8 @@ def simulate(folder, sources, name, defines=()):
     iverilog, vvp = require("iverilog", "vvp")
     binary = Path(folder) / f"{name}.vvp"
     flags = [f"-D{define}" for define in defines]
-    call([iverilog, "-g2012", *flags, "-o", str(binary), *map(str, sources)], folder, f"{name}_compile")
+    includes = sorted({f"-I{Path(source).resolve().parent}" for source in sources})
+    call([iverilog, "-g2012", *flags, *includes, "-o", str(binary), *map(str, sources)], folder, f"{name}_compile")
     return call([vvp, "-n", str(binary)], folder, name)
 
 

@@ -21,7 +21,7 @@ SWEEP = [(target, restart) for target in (9.974e9, 9.987e9, 10.0e9, 10.013e9, 10
 def compiled(tmp_path_factory):
     folder = tmp_path_factory.mktemp("sequence")
     iverilog, _ = rtl.require("iverilog", "vvp")
-    rtl.call([iverilog, "-g2012", "-o", str(folder / "sequence.vvp"), str(rtl.RTL), str(TESTBENCH)],
+    rtl.call([iverilog, "-g2012", f"-I{TESTBENCH.parent}", "-o", str(folder / "sequence.vvp"), str(rtl.RTL), str(TESTBENCH)],
              folder, "sequence_compile")
     return folder
 
@@ -49,7 +49,7 @@ def test_fault_is_caught_by_late_restarts(tmp_path):
     applied = subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=tmp_path, capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
     iverilog, _ = rtl.require("iverilog", "vvp")
-    rtl.call([iverilog, "-g2012", "-o", str(tmp_path / "sequence.vvp"), str(tmp_path / "rtl" / "girdclk_ctrl.sv"),
+    rtl.call([iverilog, "-g2012", f"-I{TESTBENCH.parent}", "-o", str(tmp_path / "sequence.vvp"), str(tmp_path / "rtl" / "girdclk_ctrl.sv"),
               str(TESTBENCH)], tmp_path, "sequence_compile")
     _, early, _ = run_case(tmp_path, "target_sweep", "+target_hz=10.0e9", "+restart_ps=-300")
     _, late, _ = run_case(tmp_path, "target_sweep", "+target_hz=10.0e9", "+restart_ps=300")
