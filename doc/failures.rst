@@ -1343,7 +1343,13 @@ The loop's bandwidth came out over 30 MHz
    against 1.422 ps after 100 ns with 2.4 kOhm (loop bench, ``signoff sim``
    at typ, schematic), and the model's settling run at slow went from 0.64
    to 1.52 ps after 100 ns. The cut is not in. A lower bandwidth needs the
-   zero moved down with it (C1 larger with R smaller) or a longer typical run.
+   zero moved down with it. On the typical fit (model, hand runs of the step
+   and the settling run) R at 0.72 gave 20.91 MHz, 1.33 dB and 2.14 ps of
+   drift after 100 ns, against 0.86 ps at 1.0; with C1 also at 1.4 it gave
+   20.19 MHz, 0.98 dB and 1.38 ps, and with C1 at 1.8 (54 pF) 19.78 MHz,
+   0.77 dB and 0.93 ps. A larger C1 slows the preset, whose settling already
+   reads 0.874 us at slow process and -40 C against 1 us (doc/crossings.rst),
+   so the preset switch must widen with it. Neither is done yet.
 
 The model settles faster than the transistors
    After the 95 ps step of the typical run the transistors' error moves by
