@@ -3,9 +3,12 @@ Design review findings
 
 The plan was reviewed before design work by reviewers who saw only the
 requirements and the plan. Each finding below is a failing case worked by hand
-through the plan, with its fix and the bench or run that now covers it. A
-cover marked *planned* belongs to a part that is not built yet (the model, the
-logic, the sampler and spur benches) and is listed in ``signoff/pending``.
+through the plan, with its fix and the bench or run that now covers it. The
+model bench (``benches/model.py``) fits the behavioural model on transistors at
+each corner and runs its cases. The loop bench
+(``benches/model.py --loop``) runs the transistor loop beside a fresh fit and
+compares the two. A cover marked *planned* says which case is not built yet. A
+row that is not met is listed with its figure in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -30,8 +33,15 @@ logic, the sampler and spur benches) and is listed in ``signoff/pending``.
        helper pumped in every ref/4 cycle.
      - Loop bench: the loop starts through ``restart_sync`` and counts the
        helper's pulses in the last 20 reference cycles. Helper bench:
-       ``restart_skew_ps``. Model wake and cold start from each divider state
-       and the logic's restart in every window: *planned*.
+       ``restart_skew_ps``. Model bench row ``wake``: ``wake_cases`` forces
+       the counter and osc/32 into each of four states in the middle of a
+       standby, which run's reset must overrule, and restarts phase 0 on the
+       restart errors measured at the corner. It is not met and is listed in
+       ``signoff/pending``. The model's cold start runs from divider state 0
+       alone, because no bench calls ``cold_start`` for the other states, so
+       the cold start from each state is *planned*. The logic restarts the
+       counter before every search window (``S_SEARCH_RESTART``), but a check
+       that counts those restarts is *planned*.
    * - R2
      - A search window that starts with osc/32 2.5 ns early and the oscillator
        20 MHz slow sees only DN pulses and steps the wrong way.
@@ -40,14 +50,18 @@ logic, the sampler and spur benches) and is listed in ``signoff/pending``.
        and walks with the frequency error.
      - Logic bench: band searches from restarts 300 ps early and late, on
        targets 0.35 band steps above and below a band's centre (model, typical
-       parameter file). Model calibration at each corner: *planned*.
+       parameter file). Model bench: the wake run calibrates from reset on
+       each corner's fit (``wake_cases``), with the restart errors measured
+       there, and fails unless the loop locks before the first standby.
    * - R3
      - The varactor's slope gives Kvco from 52 to 181 MHz/V across vctrl, and
        a bandwidth of 13 to 44 MHz.
      - high
      - Ac-coupled varactor slices biased at staggered offsets through rppd.
      - Oscillator bench prints Kvco across vctrl and its spread at each corner.
-       Bandwidth and peaking rows of the model: *planned*.
+       Model bench rows ``bandwidth`` and ``peaking`` from the fitted model's
+       20 ps phase step (``step_response``, ``closed_loop``). ``peaking`` is
+       met, and ``bandwidth`` is not met and is listed in ``signoff/pending``.
    * - R4
      - A top-fed core leaves the buffer's emitter followers no headroom, so the
        counter gets no clock.
@@ -55,14 +69,17 @@ logic, the sampler and spur benches) and is listed in ``signoff/pending``.
      - Bottom-tail core with the coil's centre tap at vcc and the bases coupled
        through cap_cmim and biased from vcc.
      - Oscillator bench: pushing on vcc and vdd and the largest HBT Vce. Loop
-       bench: the largest HBT Vce in the whole deck. Supply rows of the model:
-       *planned*.
+       bench: the largest HBT Vce in the whole deck. Model bench rows
+       ``supply_pj_vdd`` and ``supply_pj_vcc`` (``budget.supply_pj_ps``).
+       ``supply_pj_vcc`` is not met and is listed in ``signoff/pending``.
    * - R5
      - With C2 of 0.6 pF the spreads give 30.1 to 35 MHz of bandwidth and
        1.41 dB of peaking.
      - high
      - Unit gm 0.32 mS, Kvco 145 MHz/V, C1 30 pF and C2 0.4 pF.
-     - Bandwidth and peaking rows of the model at each corner: *planned*.
+     - Model bench rows ``bandwidth`` and ``peaking`` at each corner, from the
+       fitted model's 20 ps phase step. ``bandwidth`` is not met and is
+       listed in ``signoff/pending``.
    * - R6
      - The squarer's delay sits only in the helper's reference path, 85 ps at
        typical and 180 ps at the slow corner, against a 40 ps skew budget.
@@ -107,8 +124,10 @@ logic, the sampler and spur benches) and is listed in ``signoff/pending``.
        one-minute sampler bench.
      - medium
      - Two runs a sample, the second started from the first's held voltages.
-     - Sampler bench: *planned*. The loop bench starts the held nodes at their
-       lock values with ``.ic`` for the same reason.
+     - Sampler bench: a short ``prerun`` gives the held voltages and the ac
+       outputs' operating point, and the static, turn and freeze runs start
+       from them with ``.ic`` (``initial_conditions``). The loop bench starts
+       the held nodes at their lock values with ``.ic`` for the same reason.
    * - R12
      - A fault on a lock row reruns the 30-minute loop bench at three corners.
      - medium
@@ -122,8 +141,7 @@ Second review of the plan
 
 A second reading of the plan and the specification raised six more cases. They
 were found by reading, with no simulation. Each is kept here with the state of
-its cover. The ones that wait for unbuilt parts are listed in
-``signoff/pending``.
+its cover.
 
 .. list-table::
    :header-rows: 1
@@ -152,7 +170,13 @@ its cover. The ones that wait for unbuilt parts are listed in
      - A compensating temperature slope on the varactor's gate bias, and a
        row that fixes the band at one extreme and needs 10 GHz within range
        at the other.
-     - Not yet simulated. The oscillator bench does not have this row yet.
+     - Oscillator bench row ``drift_margin`` (``drift_run``): the band is
+       calibrated at one temperature and vcc extreme, and the reach from
+       tracking code 0 to code 127 must hold 10 GHz at the other, both ways.
+       Note that the bench takes that reach from vctrl 0.525 to 0.725 V,
+       wider than the ±45 mV tracking window of U4. The model bench's drift
+       cases (``drift_case``) are printed but not gated, and are listed under
+       ``model`` in ``signoff/pending``.
    * - S3
      - An ac-coupled, self-biased replica can miss its first edges after a
        long static phi0, leaving osc/32 one reference cycle off while the
@@ -169,7 +193,11 @@ its cover. The ones that wait for unbuilt parts are listed in
      - medium
      - Hold vctrl as a code in a small DAC during standby, and include leakage
        and an unlimited standby in the model's wake case.
-     - Standby and the model are not built: *planned*.
+     - C1 is held in standby by its buffer (U10), not by a DAC. Filter bench
+       ``filter_hold_drift``: 10 ms of standby at each window edge. Model
+       bench row ``wake``: standbys of 1 us, 20 us and 10 ms, with C1 and the
+       hold nodes leaking at the rates that the fit measures on transistors.
+       It is not met and is listed in ``signoff/pending``.
    * - S5
      - Both sticky flags can be set in one search window, so the sign is
        ambiguous.
@@ -220,8 +248,8 @@ after calibration with tracking, and the helper's margins.
      - Centre the detector gain over the corners (about 1.45 uA/ps) and cut C2
        to about 0.25 pF, so C2 and the varactor load stay near 0.4 pF. The
        varactors sit directly on vctrl, so no bias-resistor pole enters.
-     - Model bandwidth row at every corner: *planned*. The C2 change is not
-       made yet.
+     - Model bench row ``bandwidth`` at every corner, not met and listed in
+       ``signoff/pending``. The C2 change is not made yet.
    * - G2
      - A lock point at the edge of the tracking window (mid-range plus 0.1 V)
        and an 80 ps step ask vctrl for 1.01 V. After a 300 ps restart the
@@ -231,8 +259,11 @@ after calibration with tracking, and the helper's margins.
      - Feed the helper pump below R, into C1, and narrow the tracking window
        to about 0.05 V. Measure the pump's compliance and recovery at 0.95
        and 1.05 V and carry both in the model.
-     - Detector bench prints the pump current against phase error. Model
-       restart case and the helper pump's node: *planned*.
+     - Sampler bench prints the pump current against phase error
+       (``pump_ua_*``). The model feeds its helper pump below R, as the deck
+       does, and carries the pump's clip as the fit measures it on
+       transistors, but not its recovery. A model case from the window's edge
+       with a 300 ps restart and an 80 ps step is *planned*.
    * - G3
      - With half the gain, the pivot alone gives 0.375 uA/ps and at most about
        26 uA, so a wake after a long standby that re-zeroes the ac paths
@@ -240,14 +271,20 @@ after calibration with tracking, and the helper's margins.
      - high
      - Keep the full detector gain during the pull-in, for example a larger
        pivot tail until the ac paths are released, and narrow the window.
-     - Model wake row after 1 us, 20 us and 10 ms: *planned*.
+     - Model bench row ``wake`` after standbys of 1 us, 20 us and 10 ms, not
+       met and listed in ``signoff/pending``. The pivot's gain during the
+       pull-in is not raised yet.
    * - G4
      - The transistor loop now starts within a few MHz of lock, so the pump
        never reaches its largest current or its compliance on transistors.
      - medium
      - Fit the model's pump to the detector bench's large-signal current and
        add a model case from a mid-range preset with a 300 ps restart.
-     - Model restart case: *planned*.
+     - The model's saturated pump current and clip come from the pump alone
+       on transistors, driven at the held states of its largest currents
+       each way (``detector_fit``). The model's settling run starts from the
+       mid-range preset with a 95 ps step and the helper off. A case from the
+       mid-range preset with a 300 ps restart is *planned*.
    * - G5
      - The pump's 20 uA/V row costs 0.30 ps with the halved gain, and the
        varactor load couples vcc into vctrl, which leaves the vcc budget at
@@ -255,13 +292,20 @@ after calibration with tracking, and the helper's margins.
      - low
      - Budget the pump's supply sensitivity at 10 uA/V, and measure pushing
        with vctrl driven through the filter's impedance.
-     - supply_pj_vcc row of the model: *planned*.
+     - Model bench row ``supply_pj_vcc``, which takes the pump's current per
+       volt as measured at each ripple frequency (``pump_a_per_v_by_hz``), not
+       10 uA/V. It is not met and is listed in ``signoff/pending``. Pushing is
+       still measured with vctrl on an ideal source, so pushing through the
+       filter's impedance is *planned*.
    * - G6
      - A 10 ms standby leaks C1 by 0.33 V, and the preset from the tune_dac
        ladder takes about 1 us to settle, far longer than the wake allows.
      - low
      - Apply the preset inside standby once the 20 us count has passed.
-     - Logic sequencer and model wake row: *planned*.
+     - C1 is held by its buffer in standby (U10), so the logic never presets
+       it there. The logic bench's ``cold`` case and the sequencer test in
+       Icarus check that no preset comes through standby and wake. Model
+       bench row ``wake``: not met and listed in ``signoff/pending``.
 
 Review of the doubled C1
 ------------------------
@@ -300,8 +344,11 @@ more).
      - Keep 30 pF and remove the extra lag of D2. Hold C1 at the preset once
        a standby passes 20 us, narrow the window to about ±40 mV, and release
        the ac paths within a few tens of ns of closing.
-     - C1 is 30 pF (``spice/loop_filter.sp``). Model wake row with R and C1
-       high, a 300 ps restart and vctrl at the window edge: *planned*.
+     - C1 is 30 pF (``spice/loop_filter.sp``). Model bench row ``wake`` at
+       every corner, with R, C1 and the restart errors as the fit measures
+       them there, not met and listed in ``signoff/pending``. A wake with R
+       and C1 10% high, a 300 ps restart or vctrl at the window's edge is
+       *planned*.
    * - D2
      - The transistor tail is about twice what the measured gains, the
        samplers' hold and the pump's response predict (15 against 8 ps of
@@ -315,7 +362,10 @@ more).
      - Step vctrl on the oscillator bench and record the frequency against
        time, record the pump's step to 99%, remove the lag at its source and
        carry it in the model.
-     - Oscillator bench vctrl step and model_agreement: *planned*.
+     - Loop bench row ``model_agreement``, not met and listed in
+       ``signoff/pending`` with a lag of about 2 ns that the fit does not
+       carry. The pump's step is recorded only by a hand deck (``pump_speed``,
+       listed). A vctrl step on the oscillator bench is *planned*.
    * - D3
      - The preset settles through the switch, R and tune_dac's ladder into
        60 pF with a time constant of about 0.2 to 0.57 us. Starting from C1
@@ -325,7 +375,12 @@ more).
      - medium
      - Hold the preset for at least five time constants before the first
        window and before the loop closes, in the sequencer.
-     - Logic sequencer and model cases with C1 starting at 0 V and at vdd:
+     - The logic holds the preset for ``PRESET_CYCLES`` (about 1 us) before
+       the band search and again at mid-range before the tracking search, and
+       keeps it until the loop closes. Tuning bench ``tuning_preset_settling``
+       from vctrl at 0.3 and 0.95 V. The logic bench's ``cold`` case (typical
+       parameter file) and the model bench's wake run (each corner's fit)
+       calibrate from vctrl and C1 at 0 V. A start with C1 at vdd is
        *planned*.
    * - D4
      - Half a band step is now 86 to 92 mV at the lock point's Kvco. A
@@ -335,7 +390,13 @@ more).
      - low
      - Size the tap at about 90 mV and check it at every corner on the
        oscillator bench.
-     - tune_dac and the tracking rows: *planned*.
+     - The search tap of ``tune_dac`` is 90 mV below mid-range, and the
+       tuning bench row ``tuning_preset_levels`` checks both levels at every
+       corner. Oscillator bench rows ``track_range_down``, ``track_range_up``
+       and ``drift_margin``. Logic bench ``edge`` case: a target half a band
+       step off a band's centre locks with vctrl inside the window (model,
+       typical parameter file). A check of the tap against half a band step
+       at each corner is *planned*.
 
 Review of the first transistor loop
 -----------------------------------
@@ -370,7 +431,9 @@ CI run. The figures in the last column are from the schematic.
        slow tracking is not fixed.
      - Loop bench ``lock_typ``. Sampler bench gains and settling
        (``sampler_weights``, ``sampler_settling``), not met and listed in
-       ``signoff/pending``. ``model_agreement``: *planned*.
+       ``signoff/pending``. Loop bench row ``model_agreement``: the typical
+       transistor run against the model's settling run with the same step,
+       not met and listed.
    * - T2
      - The phase converters moved the sampling instants by about -200 ps/V
        of vdd and -120 ps/V of vcc, 4 ps of periodic jitter for 20 mVpp.
@@ -381,8 +444,10 @@ CI run. The figures in the last column are from the schematic.
        vclk over rppd, and the counter's and buffer's tails take the bias
        block's PTAT plus Vbe/R sum.
      - Clock bench rows ``clock_vdd_sensitivity``, ``clock_vcc_sensitivity``,
-       ``clock_vclk_rejection``. ``supply_pj_vdd`` and ``supply_pj_vcc``:
-       *planned*.
+       ``clock_vclk_rejection``. Model bench rows ``supply_pj_vdd`` and
+       ``supply_pj_vcc``, with the instants' supply sensitivities that the fit
+       measures (``clock_s_per_v``). ``supply_pj_vcc`` is not met and is
+       listed in ``signoff/pending``.
    * - T3
      - vdd pushed the oscillator by -139 to -173 MHz/V, 3.5 times its
        budget.
@@ -398,8 +463,10 @@ CI run. The figures in the last column are from the schematic.
      - A three-slice thick-oxide tracking varactor on vtrack, from a 7-bit
        current-steering DAC in ``tune_dac`` through a 10 kHz low-pass.
      - Oscillator bench rows ``track_range_down``, ``track_range_up``,
-       ``track_step`` and ``drift_margin``. The model's drift cases:
-       *planned*.
+       ``track_step`` and ``drift_margin``. The model bench's drift cases
+       are printed but not gated, because the model's ramp is far faster than
+       tracking can follow, and are listed under ``model`` in
+       ``signoff/pending``.
    * - T5
      - vpreset was a bench source.
      - medium
@@ -424,16 +491,18 @@ CI run. The figures in the last column are from the schematic.
      - medium
      - The slow and fast corners run a 40 ns check of the step's first
        part until the fitted model's settling run stands in.
-     - Loop bench CPU in the README. The row ``lock`` at slow and fast stays
-       in ``signoff/pending``.
+     - Loop bench CPU in the README. At slow and fast the rows ``lock`` and
+       ``lock_step`` read the fitted model's settling run, and ten transistor
+       cycles started in lock give ``ten_cycle_count`` and
+       ``ten_cycle_sign``.
    * - T8
      - A restart left phase 0 up to +311 ps from its crossing at the fast
        corner, 89 ps from the detector's unstable point.
      - medium
      - The logic takes the majority of the flags over a window. The
        restart offset must stay within 300 ps.
-     - Helper bench restart error (``restart_offset`` in
-       ``signoff/pending``). Logic bench restarts from -300 and +300 ps.
+     - Helper bench ``helper_restart``, not met and listed in
+       ``signoff/pending``. Logic bench restarts from -300 and +300 ps.
    * - T9
      - In standby the samplers' switches stopped wherever their gates fell,
        so the hold nodes drifted toward the reference's mean and a wake
@@ -445,8 +514,8 @@ CI run. The figures in the last column are from the schematic.
        circuit behind them yet. Once the tank stops, the counter also
        oscillates by itself with a period of about 1.2 ns (sampler bench's
        freeze deck, typ), so its clock or tails need a standby state too.
-     - Sampler bench ``sampler_freeze_drift``, not measured and listed in
-       ``signoff/pending``. Model wake row: *planned*.
+     - Sampler bench ``sampler_freeze_drift`` and model bench row ``wake``,
+       both not met and listed in ``signoff/pending``.
    * - T10
      - osc_on grounded the tail gate and its 2 pF filter, which took about
        70 ns to recharge, so the counter was released before the oscillator
@@ -551,7 +620,9 @@ schematic.
      - The loop bench prints it as a prediction. Pull-in from a half band
        step and from a window edge belongs to the fitted model.
      - Loop bench prints ``preset_error_predicted_mhz`` and says it is a
-       prediction. Model cases: *planned*.
+       prediction. Logic bench ``edge`` case: calibration and lock on a target
+       half a band step off a band's centre (model, typical parameter file).
+       Pull-in from a window edge in the fitted model is *planned*.
    * - U4
      - With the window at mid-range ± 0.1 V, a restart at the window's edge
        drives vctrl past the pump's compliance.
@@ -582,8 +653,9 @@ schematic.
        loop filter's preset switch.
      - medium
      - A wider preset switch, with a settling row of at most 1 us.
-     - Tuning bench ``tuning_preset_settling`` at every corner, once at slow
-       and -40 C.
+     - Tuning bench ``tuning_preset_settling`` at every corner, and at slow
+       process and -40 C at the ``slow_cold`` crossing
+       (``doc/crossings.rst``).
    * - U8
      - vcc moved the sampling instants by 33.5 ps/V at typ, because the
        open-loop follower passed about 0.05 V/V of vcc to vclk.
@@ -601,7 +673,9 @@ schematic.
      - The regulator's error amplifier brings vclk within 1 mV of its final
        value 20 ns after the counter starts.
      - Clock wake bench ``clock_restart_movement`` and the printed settling of
-       vclk.
+       vclk. At the ``fast_hot`` crossing the wake run stops in its first
+       steps, so the row has no figure there (``doc/crossings.rst``, listed in
+       ``signoff/pending``).
    * - U10
      - A wake that presets C1 cannot settle in 300 ns, and C1 leaks about
        0.3 V over 10 ms at 105 C.
@@ -609,7 +683,10 @@ schematic.
      - In standby a unity-gain copy of C1's voltage drives the far side of its
        open switch, and the helper pump feeds the vctrl side of that switch.
      - Filter bench ``filter_hold_drift`` (10 ms of standby at each window
-       edge, every corner). Model wake cases: *planned*.
+       edge, every corner), missed at the ``fast_hot`` crossing
+       (``doc/crossings.rst``, listed in ``signoff/pending``). Model bench row
+       ``wake``, whose long standbys leak C1 at the rate that the fit
+       measures on the filter bench's hold, not met and listed.
    * - U11
      - The band search leaves up to half a band step, so the loop locks
        outside the ±45 mV window, and the pump's PTAT tails make a restart's
@@ -622,7 +699,9 @@ schematic.
        it left the typical loop unsettled, so it is not in.
      - Sampler bench ``pump_room`` at every corner, not met and listed with
        four attempts. Logic bench: vctrl inside the window after each
-       calibration (model, typical parameter file). Model cases: *planned*.
+       calibration (model, typical parameter file). The model bench prints
+       vctrl after each corner's cold start, but no row judges it, so that
+       check on the fitted model is *planned*.
    * - U12
      - A dummy load switched by clock_on cannot remove U9's step, because the
        clock path's current is switching current that flows only once the
