@@ -78,8 +78,12 @@ ref/4 into an RC and reports a stopped reference with no clock.
 
 Figures come from the schematic (no layout is drawn yet). Each names the bench
 and the run that made it: `signoff sim signoff/girdclk.toml BENCH --corner C`
-while designing, and `signoff run` in CI. The block figures below are from the
-clean-clone run of `.ci/run` on commit 541a47d.
+while designing, and `signoff run` in CI. The model, spur, logic and loop
+figures are from the clean-clone run of `.ci/run` on commit d2ba463, and the
+block figures above them from the clean-clone run on commit 541a47d, whose
+circuits d2ba463 keeps. Model figures come from the behavioural model fitted
+on transistors at the corner in the same run, and the jitter is an estimate
+from `.noise`, the oscillator's ISF and simulated sensitivities.
 
 | Row | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -119,6 +123,16 @@ clean-clone run of `.ci/run` on commit 541a47d.
 | pump_room (mV) | at least 20 | 46.3 | **6.7** | 65 | sampler |
 | standby_oxide (V) | at most 1.5 | 1.41 | 1.331 | 1.485 | standby |
 | standby_power (mW) | at most 1.0 | **6.884** | **5.676** | **8.274** | standby |
+| bandwidth (MHz) | 15 to 30 | **30.96** | **34.87** | 25.27 | model |
+| peaking (dB) | at most 1.5 | 0.84 | 0.69 | 1.07 | model |
+| jitter (ps rms, estimate) | at most 1.5 | 0.090 | 0.097 | 0.140 | model |
+| supply_pj_vdd (ps pp) | at most 3 | 0.463 | 0.933 | 0.397 | model |
+| supply_pj_vcc (ps pp) | at most 3 | **6.743** | **5.382** | **9.526** | model |
+| wake (ps) | at most 5 | **15.34** | **23.06** | **75.07** | model |
+| reference_spur (dBc) | at most -45 | -94.20 | -95.88 | -93.73 | spur |
+| logic_bench (failures) | at most 0 | 0 | | | logic |
+| logic_cal_fail (flagged) | at least 1 | 1 | | | logic |
+| logic_reset (unknown outputs) | at most 0 | 0 | | | reset |
 
 Bold figures miss their row, and every miss is listed with its reason in
 `signoff/pending`. Pushing is the worst over dc steps of 50 mV and ripple
