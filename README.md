@@ -232,7 +232,32 @@ a source first, at 27 C with the corner's models and supplies and then at the
 corner's own temperature, and seeds the whole deck's operating point with
 that solution (`doc/failures.rst`).
 
-LOOP_TABLE
+| Figure | Limit | typ | slow | fast |
+|---|---|---|---|---|
+| run that the lock rows read |  | transistors, 100 ns | model settling run | model settling run |
+| lock_drift_ps, last 20 cycles | at most 2 | 1.422 | 0.027 | FAST_DRIFT |
+| start_error_ps | at least 50 | 88.54 | 92.71 | FAST_START |
+| model_error_pct | at most 20 | **MODEL_TYP** | **26.9** | FAST_MODEL |
+| ten_cycle_miscounted_cycles (ten transistor cycles) | at most 0 |  | 0 | 0 |
+| ten_cycle_sign_right | at least 1 |  | 1 | 1 |
+| error from the lock point, first to tenth cycle (ps) |  |  | 32.8 to 26.7 | 29.0 to 21.3 |
+| power_mw | at most 55 (typ) | 54.33 | 48.10 | 61.61 |
+| band |  | 20 | 26 | 14 |
+| tracking code |  | 71 | 61 | 66 |
+| lock point at the end (ps) |  | -7.58 |  |  |
+| nominal static phase, sampler bench's static run (ps) |  | -15.01 | -35.25 | -4.61 |
+| largest npn13G2 Vce (V) | 1.6 | 1.325 | 1.238 | 1.482 |
+| largest npn13G2v Vce (V) | 2.2 | 1.986 | 1.830 | 2.124 |
+
+The typical transistor figures are those of the clean-clone run of 541a47d,
+whose deck the typical run keeps. At slow and fast the ten transistor cycles
+are from `signoff sim` of the loop bench before it moved into
+`benches/model.py`, with the same deck, and the model's figures at slow from
+`signoff sim` of the loop bench on the merged tree (schematic, and the model
+fitted to it). The power at slow and fast is the mean over the ten cycles.
+The fast model figures come from the clean-clone run of d2ba463. The model
+settles faster than the transistors at both corners where they were compared
+(`doc/failures.rst`).
 
 ![Lock transient at the typical corner](doc/lock_transient_typ.png)
 
@@ -271,41 +296,19 @@ shortest bench at the two crossings and rewrites `doc/crossings.rst`.
 
 ## CI
 
-`.ci/run` installs the packages it uses, builds the Python environment, runs
-`make test` and then `signoff run` whole on every configuration in
-`signoff/`, prints `signoff/pending`, and ends with the run's wall time and
-the CPU time of everything it ran. Each bench runs one ngspice run at a time
-unless `GIRDCLK_WORKERS` says more, because `signoff run` already runs every
-bench at every corner side by side; the loop bench alone runs its sampler
-prerun (and at typ the sampler bench's static run after it) beside its band
-pick, operating point and frequency runs, because its
-slow and fast runs are the longest path of a whole sign-off. signoff starts the
-runs in the order of the rows, so those two loop runs start only after the
-oscillator bench, the 20 static-phase samples, the standby, driver and helper
-benches have taken their slots. The clean-clone run of 541a47d took 57
-minutes of wall time on 8 cores and 371.8 minutes of CPU, still more than the
-200 CPU minutes that a 2-core machine gives CI in 120 minutes. The table gives
-each bench's wall time in that run, and each bench's `minutes` is at least
-twice it.
+`.ci/run` installs the packages it uses, checks for the tools, builds the
+Python environment and the model (`make setup model`), runs `make test` and
+then `signoff run` whole on every configuration in `signoff/`, prints
+`signoff/pending`, and ends with the run's wall time and the CPU time of
+everything it ran. Each bench runs one ngspice run at a time unless
+`GIRDCLK_WORKERS` says more, because `signoff run` already runs every bench
+at every corner side by side. The loop bench runs two: its fit beside the
+transistor run. signoff starts the runs in the order of the rows, so the loop
+bench starts only after the oscillator, model and spur benches have taken
+their slots.
 
-| Bench | typ | slow | fast | minutes |
-|---|---|---|---|---|
-| loop | 45 | 27 | 32 | 180 |
-| dco | 24 | 23 | 31 | 170 |
-| sampler | 22 | 25 | 27 | 100 |
-| clock_wake | 3 | 3 | 4 | 30 |
-| helper | 9 | 9 | 10 | 45 |
-| standby | 5 | 8 | 6 | 30 |
-| clock | 4 | 4 | 5 | 45 |
-| tuning | 3 | 3 | 3 | 30 |
-| driver | 1 | 1 | 1 | 20 |
-| filter | 0 | 0 | 0 | 5 |
-
-That run ended SIGNOFF FAIL, not OPEN: with the planted fault
-converter_on_vdd the clock bench's vcc_down run at typ found no operating
-point, even seeded, so the fault check read an error instead of a failed row.
-A seeded run that still stops at its operating point is now solved once more
-with the seed's own 1e-11 gmin (`doc/failures.rst`). Every other item that
-failed in that run is listed in `signoff/pending`. The commits after 541a47d
-(that retry with its tests, one shared check of a dc sweep's points, and the
-documents) have not been run through the whole of `.ci/run`.
+The clean-clone run of d2ba463 took WALL minutes of wall time on 8 cores and
+CPU minutes of CPU, over the 60-minute aim and far over the 200 CPU minutes
+that a 2-core machine gives CI in 120 minutes (`signoff/pending`, ci_cpu).
+The fit of the model takes about 16 minutes a corner and runs in both the
+model and the loop bench.
