@@ -235,9 +235,9 @@ that solution (`doc/failures.rst`).
 | Figure | Limit | typ | slow | fast |
 |---|---|---|---|---|
 | run that the lock rows read |  | transistors, 100 ns | model settling run | model settling run |
-| lock_drift_ps, last 20 cycles | at most 2 | 1.422 | 0.027 | FAST_DRIFT |
-| start_error_ps | at least 50 | 88.54 | 92.71 | FAST_START |
-| model_error_pct | at most 20 | **MODEL_TYP** | **26.9** | FAST_MODEL |
+| lock_drift_ps, last 20 cycles | at most 2 | 1.422 | 0.027 | 0.003 |
+| start_error_ps | at least 50 | 88.54 | 92.71 | 94.47 |
+| model_error_pct | at most 20 | **MODEL_TYP** | **26.9** | 18.0 |
 | ten_cycle_miscounted_cycles (ten transistor cycles) | at most 0 |  | 0 | 0 |
 | ten_cycle_sign_right | at least 1 |  | 1 | 1 |
 | error from the lock point, first to tenth cycle (ps) |  |  | 32.8 to 26.7 | 29.0 to 21.3 |
