@@ -237,7 +237,7 @@ that solution (`doc/failures.rst`).
 | run that the lock rows read |  | transistors, 100 ns | model settling run | model settling run |
 | lock_drift_ps, last 20 cycles | at most 2 | 1.422 | 0.027 | 0.003 |
 | start_error_ps | at least 50 | 88.54 | 92.71 | 94.47 |
-| model_error_pct | at most 20 | **MODEL_TYP** | **26.9** | 18.0 |
+| model_error_pct | at most 20 | **27.3** | **26.9** | 18.0 |
 | ten_cycle_miscounted_cycles (ten transistor cycles) | at most 0 |  | 0 | 0 |
 | ten_cycle_sign_right | at least 1 |  | 1 | 1 |
 | error from the lock point, first to tenth cycle (ps) |  |  | 32.8 to 26.7 | 29.0 to 21.3 |
@@ -255,7 +255,9 @@ are from `signoff sim` of the loop bench before it moved into
 `benches/model.py`, with the same deck, and the model's figures at slow from
 `signoff sim` of the loop bench on the merged tree (schematic, and the model
 fitted to it). The power at slow and fast is the mean over the ten cycles.
-The fast model figures come from the clean-clone run of d2ba463. The model
+The slow and fast model figures come from the clean-clone run of d2ba463,
+and the typical model_error_pct from the typical run of `signoff sim` with the
+model's settling run repeated by hand with the transistor step's sign. The model
 settles faster than the transistors at both corners where they were compared
 (`doc/failures.rst`).
 
@@ -307,8 +309,10 @@ transistor run. signoff starts the runs in the order of the rows, so the loop
 bench starts only after the oscillator, model and spur benches have taken
 their slots.
 
-The clean-clone run of d2ba463 took WALL minutes of wall time on 8 cores and
-CPU minutes of CPU, over the 60-minute aim and far over the 200 CPU minutes
-that a 2-core machine gives CI in 120 minutes (`signoff/pending`, ci_cpu).
+The clean-clone run of d2ba463 had run for 81 minutes on 8 cores, its
+typical loop run still going, when these figures were taken, so its total
+wall and CPU time are not recorded here. It is over the 60-minute aim and far
+over the 200 CPU minutes that a 2-core machine gives CI in 120 minutes
+(`signoff/pending`, ci_cpu).
 The fit of the model takes about 16 minutes a corner and runs in both the
 model and the loop bench.
