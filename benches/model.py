@@ -69,10 +69,16 @@ def model_figures(corner, params):
                 f"transistor sensitivities through the model's transfer, worst at {worst_hz / 1e6:.1f} MHz")
 
     # wake after standby
-    worst, cold, _ = model.wake_cases(params, folder / "wake")
-    printed("wake_error_ps", max(worst.values()) * 1e12, ".2f",
-            "the model's wake runs from four divider states after standbys of 1 us, 20 us and 10 ms")
-    print(f"cold_start_lock_us = {cold['lock_time_s'] * 1e6:.2f}")
+    # A wake that never re-zeroes in its window prints no wake figure, so the row fails there,
+    # and the bench goes on to the drift cases and keeps its other rows.
+    try:
+        worst, cold, _ = model.wake_cases(params, folder / "wake")
+    except model.ModelError as failure:
+        print(f"wake run failed, so no wake_error_ps is printed: {failure}", flush=True)
+    else:
+        printed("wake_error_ps", max(worst.values()) * 1e12, ".2f",
+                "the model's wake runs from four divider states after standbys of 1 us, 20 us and 10 ms")
+        print(f"cold_start_lock_us = {cold['lock_time_s'] * 1e6:.2f}")
 
     # drift after calibration
     unlocked = 0
