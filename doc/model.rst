@@ -91,12 +91,10 @@ divider_state)``                       starting from one of its states.
                                        state and each standby of 1 us, 20 us and 10 ms.
 ``drift_case(params, folder,           Calibration at one temperature and vcc, then a 1 us ramp to
 calibrate, run)``                      another, held 1 us.
-``all_cases(params, folder, step_s)``  All of the above at one corner.
 =====================================  ==========================================================
 
-You can run the whole set by hand with::
-
-    build/venv/bin/python -m girdclk.model PARAMS.json FOLDER 95
+The model bench (``benches/model.py``) runs the whole set at one corner on the
+parameters it fits in the same run.
 
 Standby and wake
 ----------------

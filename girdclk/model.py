@@ -3,8 +3,6 @@
 import math
 import os
 import re
-import resource
-import sys
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -1313,63 +1311,3 @@ def wake(params, folder, divider_state, standby_s):
 STEP_S = 20e-12
 STEP_STOP_S = 600e-9
 DRIFT_EXTREMES = ((-40.0, 2.375), (105.0, 2.625))
-
-
-def child_cpu():
-    """CPU seconds used so far by finished child processes."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def all_cases(params, folder, comparison_step_s):
-    """Every model case at one corner, in its own folders under folder, one run at a time.
-
-    Returns the figures and each case's CPU seconds, ngspice's own included.
-    """
-    folder = Path(folder)
-    figures, cpu = {}, {}
-
-    def timed(name, function, *arguments):
-        started = child_cpu() + time.process_time()
-        value = function(*arguments)
-        cpu[name] = child_cpu() + time.process_time() - started
-        print(f"{name} took {cpu[name]:.1f} s of CPU", flush=True)
-        return value
-
-    times, errors = timed("step", step_response, params, folder / "step", STEP_S, STEP_STOP_S)
-    figures["bandwidth_hz"], figures["peaking_db"] = bandwidth_peaking(*closed_loop(times, errors, STEP_S))
-    print(f"bandwidth {figures['bandwidth_hz'] / 1e6:.2f} MHz, peaking {figures['peaking_db']:.2f} dB "
-          f"({STEP_S * 1e12:.0f} ps step, model)", flush=True)
-
-    times, errors = timed("settling", settling_run, params, folder / "settling", comparison_step_s)
-    figures["settling"] = (times, errors)
-    figures["lock_drift_s"] = drift(errors)
-    figures["lock_start_error_s"] = start_error(errors)
-
-    worst, cold, _ = timed("wake", wake_cases, params, folder / "wake")
-    figures["wake_s"] = worst
-    figures["wake_worst_s"] = max(worst.values())
-    figures["cold_start"] = cold
-
-    for name, (calibrate, run) in (("cold_to_hot", DRIFT_EXTREMES), ("hot_to_cold", DRIFT_EXTREMES[::-1])):
-        figures[f"drift_{name}"] = timed(f"drift_{name}", drift_case, params, folder / name, calibrate, run)
-    print(f"all cases took {sum(cpu.values()) / 60:.2f} min of CPU", flush=True)
-    return figures, cpu
-
-
-def main(arguments):
-    """Run every case on a parameter file: python -m girdclk.model PARAMS.json FOLDER [STEP_PS]."""
-    import json
-    if len(arguments) not in (2, 3):
-        print(main.__doc__, file=sys.stderr)
-        return 2
-    params = json.loads(Path(arguments[0]).read_text())
-    step = float(arguments[2]) * 1e-12 if len(arguments) == 3 else 95e-12
-    figures, cpu = all_cases(params, arguments[1], step)
-    print(f"wake worst {figures['wake_worst_s'] * 1e12:.2f} ps, settling drift "
-          f"{figures['lock_drift_s'] * 1e12:.3f} ps, start error {figures['lock_start_error_s'] * 1e12:.2f} ps")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
