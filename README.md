@@ -74,6 +74,38 @@ buffer, and the window edges (0.580 and 0.670 V) for `vctrl_window`, whose
 two comparators watch an RC-isolated copy of vctrl. `ref_detect` pumps on
 ref/4 into an RC and reports a stopped reference with no clock.
 
+
+## Analog top pins
+
+`girdclk_analog` takes its controls from `girdclk_ctrl`, except `div_rst`
+and `window_on`, which you drive yourself.
+
+| Pin | Direction | Function |
+|---|---|---|
+| ref | in | 1.25 GHz sine reference, 300 mV peak, from 50 ohm |
+| clk_p, clk_n | out | 10 GHz CML clock into the lane's 100 ohm differential load |
+| band[4:0], track[6:0] | in | bank and tracking codes, from girdclk_ctrl |
+| osc_on, clock_on, driver_on, run_req, loop_on, preset_on, preset_sel, freeze, ac_zero, helper_on, flag_clear | in | enables and sequence controls, from girdclk_ctrl (run_req is its run) |
+| div_rst | in | reset of the ref/4 and ref/16 dividers, active high |
+| window_on | in | enable of vctrl_window, active high |
+| flag_up, flag_dn, below, above, present | out | helper flags, window comparators and ref_detect, to girdclk_ctrl |
+| ref16 | out | 78.125 MHz loop clock of girdclk_ctrl |
+| vdd, vcc, vss | supply | 1.2 V, 2.5 V, ground |
+
+`div_rst` holds both reference dividers in reset with their outputs high,
+so ref16 stops while it is high and `girdclk_ctrl` gets no loop clock and
+never leaves reset. Hold it high while vdd comes up and release it before
+`rst_n`, as the benches do in their first nanosecond. It is not needed
+again, because every restart goes through restart_sync. Do not raise it
+while the reference runs: that edge overstresses one PMOS of each divider
+(divider_reset_kick in `signoff/pending`). It must never be tied to
+`rst_n`, whose polarity is the opposite.
+
+`window_on` must be high whenever the loop is closed. While it is low,
+below and above are held low, so tracking never steps and the loop runs
+out of vctrl range as the temperature moves the oscillator. You can take
+it low in standby, as the standby bench does, to save the comparators'
+current.
 ## Results
 
 Figures come from the schematic (no layout is drawn yet). Each names the bench
