@@ -68,6 +68,35 @@ REF_AFTER = 750 * REF_PERIOD
 REF_EDGE = 30e-12
 HOLD_AFTER_EDGE = 0.2e-9
 
+# fast path of vtrack: preset_on rises with vtrack at 0 V, the code then takes 32-code steps up
+# and down, and preset_on falls at each release code
+FAST_STEP = 2e-9
+FAST_EDGE = 50e-12
+FAST_START = 0.2e-6
+FAST_WINDOW = 1.5e-6
+FAST_WATCH = 0.5e-6
+POWERUP_CODE = 64
+STEP_CODES = (96, 64, 32, 64)
+RELEASE_CODES = (64, 0, 127)
+SETTLE_LSB = 0.25
+# the DAC's level is the mean of steer_out over the last part of each window
+LEVEL_SPAN = 0.3e-6
+LEVEL_FLAT_LSB = 0.05
+# vtrack after a release, once the switch has opened
+RELEASE_FROM = 50e-9
+RELEASE_TO = 150e-9
+RELEASE_FLAT_LSB = 0.05
+# fit of a first-order step with a slew limit
+SLOPE_SPAN = 10e-9
+TAU_UPPER = 0.3
+TAU_LOWER = 0.03
+# every device of the fast path whose source is on vcc
+FAST_SUPPLY = ("xbdiode", "xblift", "xbtail", "xbsource", "xbup_on", "xbup_off")
+# supply current with preset_on high, read before the first release
+# Trap rings on the supply current by about 2 uA from step to step, so only its mean is read.
+CURRENT_GUARD = 20e-9
+CURRENT_FLAT = 10e-6
+
 SUPPLIES = """
 * supplies and bias
 vvdd vdd 0 {{vdd}}
@@ -91,11 +120,14 @@ xsel sel sel_source vdd 0 sg13g2_buf_1
 {bits}
 vidd_dac vdd vdd_dac 0
 vicc_dac vcc vcc_dac 0
-xdac sel track0 track1 track2 track3 track4 track5 track6 vpreset vtrack win_lo win_hi ibias_tune vdd_dac vcc_dac 0
+xdac sel preset_on track0 track1 track2 track3 track4 track5 track6 vpreset vtrack win_lo win_hi ibias_tune vdd_dac vcc_dac 0
 + tune_dac
 """
 
 LEVELS = SUPPLIES + DAC + """
+* fast path of vtrack off
+vpreset_on preset_on 0 0
+
 * window comparators on a swept vctrl, each output into a kit inverter
 vvctrl vctrl 0 0.625
 ven en_source 0 {{vdd}}
@@ -161,6 +193,29 @@ vidd_win vdd vdd_win 0
 xwin vctrl win_lo win_hi en below above ibias_win vdd_win 0 vctrl_window
 xbelow below_n below vdd 0 sg13g2_inv_1
 xabove above_n above vdd 0 sg13g2_inv_1"""
+
+FAST = SUPPLIES + """xload_win ibias_win ibias_win 0 0 sg13_hv_nmos w=2u l=0.5u
+
+* code and preset_on through kit buffers
+vsel sel 0 0
+{sources}
+vidd_dac vdd vdd_dac 0
+vicc_dac vcc vcc_dac 0
+xdac sel preset_on track0 track1 track2 track3 track4 track5 track6 vpreset vtrack win_lo win_hi ibias_tune vdd_dac vcc_dac 0
++ tune_dac
+
+* vtrack starts discharged, as at power-up
+.ic v(vtrack)=0
+
+.option method=trap
+.control
+{wrdata_setup}
+op
+{off_lines}
+tran {step} {stop} 0 {step}
+wrdata fast.txt v(vtrack) v(xdac.steer_out) i(vicc_dac)
+.endc
+"""
 
 REFERENCE = """
 * supply from zero, as at power-up
@@ -345,6 +400,103 @@ def worst(*values):
     return max(values)
 
 
+def window_level(t, wave, start, end, flat):
+    """Time-weighted mean of wave from start to end, failing if it moves by more than flat there."""
+    t = np.asarray(t, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if t.shape != wave.shape:
+        raise MeasureError("time and wave differ in length")
+    inside = (t >= start) & (t <= end)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError(f"fewer than three samples from {start * 1e6:.3f} to {end * 1e6:.3f} us")
+    if not np.all(np.isfinite(wave[inside])):
+        raise MeasureError("samples that are not finite")
+    if np.ptp(wave[inside]) > flat:
+        raise MeasureError(f"the wave moves by {np.ptp(wave[inside]):.4g}, more than {flat:.4g}, "
+                           f"from {start * 1e6:.3f} to {end * 1e6:.3f} us")
+    span = t[inside]
+    return float(np.trapezoid(wave[inside], span) / (span[-1] - span[0]))
+
+
+def settle_within(t, wave, final, tolerance, start, end):
+    """Time from start until wave stays within tolerance of final up to end."""
+    t = np.asarray(t, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if t.shape != wave.shape:
+        raise MeasureError("time and wave differ in length")
+    keep = t <= end
+    return settling_time(t[keep], wave[keep], final, tolerance, start)
+
+
+def step_samples(t, wave, start, end):
+    t = np.asarray(t, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if t.shape != wave.shape:
+        raise MeasureError("time and wave differ in length")
+    inside = (t >= start) & (t <= end)
+    if np.count_nonzero(inside) < 10:
+        raise MeasureError(f"fewer than ten samples from {start * 1e6:.3f} to {end * 1e6:.3f} us")
+    if not np.all(np.isfinite(wave[inside])):
+        raise MeasureError("samples that are not finite")
+    return t[inside], wave[inside]
+
+
+def time_constant(t, wave, start, end, final, upper=TAU_UPPER, lower=TAU_LOWER):
+    """Time constant of a step's exponential tail, fitted where its error falls from upper to lower of the step."""
+    t, wave = step_samples(t, wave, start, end)
+    error = np.abs(wave - final)
+    step = error[0]
+    if step <= 0:
+        raise MeasureError("the wave starts at its final level")
+    below_upper = np.nonzero(error < upper * step)[0]
+    below_lower = np.nonzero(error < lower * step)[0]
+    if below_upper.size == 0 or below_lower.size == 0:
+        raise MeasureError(f"the error never falls below {lower:.0%} of the step")
+    first, last = below_upper[0], below_lower[0]
+    if last - first < 5:
+        raise MeasureError(f"{last - first} samples in the tail, too few for a time constant")
+    slope = np.polyfit(t[first:last], np.log(error[first:last]), 1)[0]
+    if slope >= 0:
+        raise MeasureError("the error grows in the tail")
+    return float(-1 / slope)
+
+
+def peak_slope(t, wave, start, end, span, direction):
+    """Largest slope of wave in the given direction (+1 up, -1 down), each taken over span, in V/s."""
+    if direction not in (1, -1):
+        raise MeasureError(f"direction must be +1 or -1, not {direction}")
+    t, wave = step_samples(t, wave, start, end)
+    if span <= 0 or span * 2 > t[-1] - t[0]:
+        raise MeasureError("the slope span must be positive and well inside the step")
+    grid = np.arange(t[0], t[-1], span / 10)
+    uniform = np.interp(grid, t, wave)
+    slopes = direction * (uniform[10:] - uniform[:-10]) / span
+    best = float(np.max(slopes))
+    if best <= 0:
+        raise MeasureError(f"the wave never moves {'up' if direction > 0 else 'down'}")
+    return best
+
+
+def code_step(levels):
+    """Step of one code from the DAC's levels at two or more codes, a dict of code and level."""
+    if len(levels) < 2:
+        raise MeasureError("fewer than two codes for a step")
+    low, high = min(levels), max(levels)
+    step = (levels[high] - levels[low]) / (high - low)
+    if not np.isfinite(step) or step <= 0:
+        raise MeasureError("the DAC's level does not rise from the lowest code to the highest")
+    return float(step)
+
+
+def offset_lsb(level, target, lsb):
+    """Signed offset of level from target, in steps."""
+    if lsb <= 0 or not np.isfinite(lsb):
+        raise MeasureError("the step must be positive")
+    if not (np.isfinite(level) and np.isfinite(target)):
+        raise MeasureError("a level that is not finite")
+    return float((level - target) / lsb)
+
+
 # runs
 
 def bit_sources():
@@ -503,6 +655,79 @@ def reference_run(where, name, stop, mode):
     return spice.read_wrdata(where["dir"] / f"ref_{name}" / "ref.txt")
 
 
+def pwl(points, edge):
+    """A pwl source holding each (time, value) until the next change, which takes edge."""
+    if not points or points[0][0] != 0:
+        raise MeasureError("a pwl must start at time 0")
+    parts = [f"0 {points[0][1]}"]
+    level = points[0][1]
+    last = 0.0
+    for time, value in points[1:]:
+        if time < last + edge:
+            raise MeasureError("pwl changes closer than one edge")
+        if value != level:
+            parts.append(f"{time:.5e} {level} {time + edge:.5e} {value}")
+            level = value
+            last = time
+    return "pwl(" + " ".join(parts) + ")"
+
+
+def fast_schedule():
+    """Changes of code and preset_on in the fast-path run, and the instants that are measured.
+
+    events holds (time, code, preset_on). preset_on rises once vtrack has been held at 0 V,
+    the code takes its 32-code steps, and preset_on then falls at each release code, rising
+    again with the next code.
+    """
+    events = [(0.0, POWERUP_CODE, False), (FAST_START, POWERUP_CODE, True)]
+    steps = []
+    time = FAST_START + FAST_WINDOW
+    code = POWERUP_CODE
+    for target in STEP_CODES:
+        steps.append((time, code, target))
+        events.append((time, target, True))
+        code = target
+        time += FAST_WINDOW
+    releases = []
+    for target in RELEASE_CODES:
+        if target != code:
+            events.append((time, target, True))
+            code = target
+            time += FAST_WINDOW
+        releases.append((time, target))
+        events.append((time, target, False))
+        time += FAST_WATCH
+    return {"events": events, "powerup": FAST_START, "steps": steps, "releases": releases, "stop": time}
+
+
+def fast_sources(events, vdd):
+    """Code and preset_on sources, each through a kit buffer."""
+    lines = []
+    for bit in range(TRACK_BITS):
+        points = [(time, vdd if (code >> bit) & 1 else 0) for time, code, _ in events]
+        lines.append(f"vb{bit} b{bit}_source 0 {pwl(points, FAST_EDGE)}")
+        lines.append(f"xb{bit} track{bit} b{bit}_source vdd 0 sg13g2_buf_1")
+    points = [(time, vdd if on else 0) for time, _, on in events]
+    lines.append(f"vpreset_on preset_on_source 0 {pwl(points, FAST_EDGE)}")
+    lines.append("xpreset_on preset_on preset_on_source vdd 0 sg13g2_buf_1")
+    return "\n".join(lines)
+
+
+def fast_off_lines():
+    lines = [f"let off_{name}_na = abs(@n.xdac.{name}.nsg13_hv_pmos[ids])*1e9" for name in FAST_SUPPLY]
+    lines.append("let off_dac_vcc_ua = i(vicc_dac)*1e6")
+    lines.append("print " + " ".join(f"off_{name}_na" for name in FAST_SUPPLY) + " off_dac_vcc_ua")
+    return "\n".join(lines)
+
+
+def fast_run(where, schedule):
+    """The fast-path transient and the off currents of its first operating point."""
+    body = FAST.format(sources=fast_sources(schedule["events"], where["vdd"]), wrdata_setup=spice.WRDATA_SETUP,
+                       off_lines=fast_off_lines(), step=f"{FAST_STEP:.3e}", stop=f"{schedule['stop']:.5e}")
+    log = spice.run(spice.deck("tuning fast path", body), "fast")
+    return spice.measures(log), spice.read_wrdata(where["dir"] / "fast" / "fast.txt")
+
+
 def main():
     where = spice.corner()
     vdd = where["vdd"]
@@ -583,6 +808,61 @@ def main():
     print(f"tune_dac_vdd_ua = {dac_ua:.2f}")
     print(f"tune_dac_vcc_ua = {dac_vcc_ua:.2f}")
     print(f"window_vdd_ua = {window_ua:.2f}")
+
+    # fast path of vtrack with preset_on high
+    schedule = fast_schedule()
+    found_off, data = fast_run(where, schedule)
+    off = require(found_off, [f"off_{name}_na" for name in FAST_SUPPLY] + ["off_dac_vcc_ua"], "fast path")
+    t = data["time"]
+    vtrack = column(data, "v(vtrack)", "fast path")
+    steer = column(data, "v(xdac.steer_out)", "fast path")
+    dac_vcc = column(data, "i(vicc_dac)", "fast path")
+    flat = LEVEL_FLAT_LSB * step
+
+    def level_before(end):
+        return window_level(t, steer, end - LEVEL_SPAN, end, flat)
+
+    tolerance = SETTLE_LSB * step
+    target = level_before(schedule["powerup"] + FAST_WINDOW)
+    powerup = settle_within(t, vtrack, target, tolerance, schedule["powerup"], schedule["powerup"] + FAST_WINDOW)
+    print(f"track_powerup_us = {powerup * 1e6:.3f}")
+    settles, taus, slews = [], [], {1: [], -1: []}
+    for start, first, last in schedule["steps"]:
+        end = start + FAST_WINDOW
+        target = level_before(end)
+        name = f"track_step_{first:03d}_{last:03d}"
+        settles.append(settle_within(t, vtrack, target, tolerance, start, end))
+        final = window_level(t, vtrack, end - LEVEL_SPAN, end, flat)
+        direction = 1 if last > first else -1
+        taus.append(time_constant(t, vtrack, start, end, final))
+        slews[direction].append(peak_slope(t, vtrack, start, end, SLOPE_SPAN, direction))
+        print(f"{name}_settle_us = {settles[-1] * 1e6:.3f}")
+        print(f"{name}_tau_ns = {taus[-1] * 1e9:.1f}")
+        print(f"{name}_slew_v_per_us = {slews[direction][-1] * 1e-6:.3f}")
+    print(f"track_fast_settle_us = {worst(*settles) * 1e6:.3f}")
+    print(f"track_fast_tau_ns = {worst(*taus) * 1e9:.1f}")
+    print(f"track_fast_slew_up_v_per_us = {min(slews[1]) * 1e-6:.3f}")
+    print(f"track_fast_slew_down_v_per_us = {min(slews[-1]) * 1e-6:.3f}")
+    print(f"track_fast_slew_v_per_us = {min(slews[1] + slews[-1]) * 1e-6:.3f}")
+
+    # release of preset_on at each code
+    release_levels, released = {}, {}
+    for fall, code in schedule["releases"]:
+        release_levels[code] = level_before(fall)
+        released[code] = window_level(t, vtrack, fall + RELEASE_FROM, fall + RELEASE_TO, RELEASE_FLAT_LSB * step)
+    code_lsb = code_step(release_levels)
+    offsets = []
+    for code in sorted(release_levels):
+        offsets.append(offset_lsb(released[code], release_levels[code], code_lsb))
+        print(f"track_release_{code:03d}_lsb = {offsets[-1]:+.4f}")
+    print(f"track_release_lsb = {worst(*np.abs(offsets)):.4f}")
+
+    # supply of the fast path
+    print(f"track_fast_off_na = {sum(off[:-1]):.3f}")
+    # stop short of the release, whose edge moves the current at once
+    fall = schedule["releases"][0][0]
+    on = window_level(t, dac_vcc, fall - LEVEL_SPAN, fall - CURRENT_GUARD, CURRENT_FLAT)
+    print(f"track_fast_on_ua = {on * 1e6 - off[-1]:.2f}")
 
     # preset into the loop filter
     times = {}

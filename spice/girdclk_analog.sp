@@ -15,7 +15,7 @@ xlevel_clock clock_on clock_on_hv vdd vcc vss level_up
 
 * clock supply and tuning levels
 xregulator vclk clock_on_hv ibias_clk vcc vss clock_regulator
-xtune preset_sel track0 track1 track2 track3 track4 track5 track6 vpreset vtrack win_lo win_hi
+xtune preset_sel preset_on track0 track1 track2 track3 track4 track5 track6 vpreset vtrack win_lo win_hi
 + ibias_tune vdd vcc vss tune_dac
 xwindow vctrl win_lo win_hi window_on below above ibias_win vdd vss vctrl_window
 xdetect ref4 present vdd vss ref_detect

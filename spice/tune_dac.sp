@@ -1,5 +1,5 @@
 * Tuning DAC
-.subckt tune_dac preset_sel track0 track1 track2 track3 track4 track5 track6 vpreset vtrack win_lo win_hi
+.subckt tune_dac preset_sel preset_on track0 track1 track2 track3 track4 track5 track6 vpreset vtrack win_lo win_hi
 + ibias vdd vcc vss
 
 * filter the reference
@@ -262,5 +262,40 @@ xvoutres steer_out vss vss rppd w=0.5u l=49.5u ; 25 kOhm, one step per unit curr
 * low-pass to the tracking varactor
 xrtrack steer_out vtrack vss rppd w=0.5u l=1575u ; 800 kOhm
 xctrack vtrack vss cap_cmim w=115.5u l=115.5u ; 20 pF, 10 kHz with the resistor
+
+* switch levels at vcc
+xbinv preset_on_n preset_on vdd vss sg13g2_inv_1 ; logic only
+xbdown_off gate_off preset_on vss vss sg13_hv_nmos w=4u l=0.5u ; as level_up, beats the latch at the slow corner
+xbdown_on gate_on preset_on_n vss vss sg13_hv_nmos w=4u l=0.5u ; as level_up
+xbup_off gate_off gate_on vcc vcc sg13_hv_pmos w=0.5u l=0.8u ; weak and long so the pull-downs win
+xbup_on gate_on gate_off vcc vcc sg13_hv_pmos w=0.5u l=0.8u ; weak and long so the pull-downs win
+
+* bias the fast path
+* The bias comes from rppd on vcc. A switched copy of sink_gate pulled the DAC's reference
+* each time preset_on moved, and steer_out dipped by up to 23 mV for 0.4 us.
+xbres bias_p bias_r vss rppd w=0.5u l=650u ; 330 kOhm, about 4 uA
+xben bias_r preset_on vss vss sg13_hv_nmos w=2u l=0.5u ; at the foot, so a vdd gate is enough
+xbdiode bias_p bias_p vcc vcc sg13_hv_pmos w=2u l=1u ; unit
+xblift bias_p gate_on vcc vcc sg13_hv_pmos w=1u l=0.45u ; turns every copy hard off with preset_on low
+
+* fast path input stage
+* The feedback is taken ahead of the switch, so the amplifier never rails while the switch is open,
+* and the switch with the 20 pF adds one 30 ns pole outside the loop.
+xbtail fast_tail bias_p vcc vcc sg13_hv_pmos w=2u l=1u m=2 ; 8 uA
+xbin1 fast_mirror fast_out fast_tail vcc sg13_hv_pmos w=20u l=1u ; well at vcc, whose body effect keeps the pair saturated at 0.2 V
+xbin2 fast_stage steer_out fast_tail vcc sg13_hv_pmos w=20u l=1u ; matched to xbin1, only a gate on steer_out
+xbload1 fast_mirror fast_mirror vss vss sg13_hv_nmos w=8u l=2u ; wide for a low drain, long for gain
+xbload2 fast_stage fast_mirror vss vss sg13_hv_nmos w=8u l=2u ; matched to xbload1
+xbhold fast_stage gate_off vss vss sg13_hv_nmos w=1u l=0.5u ; holds the output stage off
+
+* fast path output stage
+xbsource fast_out bias_p vcc vcc sg13_hv_pmos w=2u l=1u m=20 ; 80 uA, slews the 20 pF at 2 to 4 V/us
+xbsink fast_out fast_stage vss vss sg13_hv_nmos w=10u l=0.5u m=4 ; wide and short, about 1 mS with a small gate
+xbcomp fast_zero fast_stage cap_cmim w=15.3u l=15.3u ; 0.35 pF, crossover above the switch's corner, where the load is resistive
+xbnull fast_out fast_zero vss rppd w=0.5u l=2u ; 1.2 kOhm, near 1/gm of the sink
+xbrest fast_out gate_off vss vss sg13_hv_nmos w=1u l=0.5u ; rests the output at vss, not at vcc
+
+* switch onto the tracking capacitor
+xbswitch vtrack gate_on fast_out vss sg13_hv_nmos w=6u l=0.45u ; about 1.5 kOhm, small so its charge moves vtrack by under 0.2 LSB
 
 .ends tune_dac

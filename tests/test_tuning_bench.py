@@ -348,3 +348,209 @@ def test_dnl_of_a_binary_dac_with_a_heavy_msb():
         expected = (1 + 64 * excess) / ((127 + 64 * excess) / 127) - 1
         assert dnl == pytest.approx(expected, rel=1e-9)
         assert mean == pytest.approx((127 + 64 * excess) / 127 * 0.8 / 127)
+
+
+def step_wave(tau, first, last, begin, slew=None, stop=1.5e-6, points=3001):
+    """A first-order step from first to last at begin, slew limited if slew is given (V/s)."""
+    t = np.linspace(0, stop, points)
+    wave = np.full_like(t, first)
+    if slew is None:
+        after = t >= begin
+        wave[after] = last + (first - last) * np.exp(-(t[after] - begin) / tau)
+        return t, wave
+    # ramp until the error is slew * tau, then the exponential
+    size = abs(last - first)
+    sign = np.sign(last - first)
+    ramp = max(size - slew * tau, 0) / slew
+    for i, time in enumerate(t):
+        if time < begin:
+            continue
+        if time < begin + ramp:
+            wave[i] = first + sign * slew * (time - begin)
+        else:
+            wave[i] = last - sign * min(size, slew * tau) * np.exp(-(time - begin - ramp) / tau)
+    return t, wave
+
+
+def test_window_level_weights_by_time():
+    print("a ramp sampled densely in its first half has the mean of its middle")
+    t = np.concatenate([np.linspace(0, 1e-6, 901), np.linspace(1.01e-6, 2e-6, 100)])
+    wave = 0.6 + 1e-3 * t / 2e-6
+    assert bench.window_level(t, wave, 0, 2e-6, 2e-3) == pytest.approx(0.6005, abs=2e-6)
+    assert bench.window_level(t, wave, 1e-6, 2e-6, 2e-3) == pytest.approx(0.60075, abs=2e-6)
+
+
+def test_window_level_refuses_a_moving_or_empty_span():
+    print("a wave that moves 2 mV against 1 mV, a span with no samples and a garbled sample")
+    t = np.linspace(0, 1e-6, 101)
+    wave = 0.6 + 2e-3 * t / 1e-6
+    with pytest.raises(MeasureError):
+        bench.window_level(t, wave, 0, 1e-6, 1e-3)
+    with pytest.raises(MeasureError):
+        bench.window_level(t, wave, 2e-6, 3e-6, 1e-3)
+    wave = np.full_like(t, 0.6)
+    wave[50] = np.nan
+    with pytest.raises(MeasureError):
+        bench.window_level(t, wave, 0, 1e-6, 1e-3)
+    with pytest.raises(MeasureError):
+        bench.window_level(t, wave[:-1], 0, 1e-6, 1e-3)
+
+
+def test_settle_within_a_window():
+    print("a 200 mV step with a 40 ns time constant settles to 1.6 mV in 193 ns, twice that at 80 ns")
+    t, wave = step_wave(40e-9, 0.6, 0.8, 0.2e-6)
+    expected = 40e-9 * np.log(0.2 / 1.6e-3)
+    assert bench.settle_within(t, wave, 0.8, 1.6e-3, 0.2e-6, 1.0e-6) == pytest.approx(expected, rel=0.02)
+    t, wave = step_wave(80e-9, 0.8, 0.6, 0.2e-6)
+    assert bench.settle_within(t, wave, 0.6, 1.6e-3, 0.2e-6, 1.0e-6) == pytest.approx(2 * expected, rel=0.02)
+
+
+def test_settle_within_ignores_what_follows_the_window():
+    print("the next step at 1.2 us lies outside the window that ends at 1.0 us")
+    t, wave = step_wave(40e-9, 0.6, 0.8, 0.2e-6)
+    wave[t > 1.2e-6] = 0.6
+    assert bench.settle_within(t, wave, 0.8, 1.6e-3, 0.2e-6, 1.0e-6) < 0.3e-6
+    with pytest.raises(MeasureError):
+        bench.settle_within(t, wave, 0.8, 1.6e-3, 0.2e-6, 1.4e-6)
+
+
+def test_settle_within_fails_when_the_window_ends_outside():
+    print("a 1 us time constant is still 20 mV away at the end of the window")
+    t, wave = step_wave(1e-6, 0.6, 0.8, 0.2e-6)
+    with pytest.raises(MeasureError):
+        bench.settle_within(t, wave, 0.8, 1.6e-3, 0.2e-6, 1.0e-6)
+
+
+def test_time_constant_of_plain_steps():
+    print("tails of 50 and 100 ns, rising and falling")
+    for tau in (50e-9, 100e-9):
+        t, wave = step_wave(tau, 0.6, 0.8, 0.2e-6)
+        assert bench.time_constant(t, wave, 0.2e-6, 1.5e-6, 0.8) == pytest.approx(tau, rel=0.02)
+        t, wave = step_wave(tau, 0.8, 0.6, 0.2e-6)
+        assert bench.time_constant(t, wave, 0.2e-6, 1.5e-6, 0.6) == pytest.approx(tau, rel=0.02)
+
+
+def test_time_constant_after_a_slew():
+    print("a 2 V/us ramp into a 40 ns tail gives the tail's time constant")
+    t, wave = step_wave(40e-9, 0.6, 0.8, 0.2e-6, slew=2e6)
+    assert bench.time_constant(t, wave, 0.2e-6, 1.5e-6, 0.8) == pytest.approx(40e-9, rel=0.03)
+
+
+def test_time_constant_refuses_a_flat_or_growing_wave():
+    print("a wave already at its level, and one whose error grows")
+    t = np.linspace(0, 1.5e-6, 3001)
+    with pytest.raises(MeasureError):
+        bench.time_constant(t, np.full_like(t, 0.8), 0.2e-6, 1.5e-6, 0.8)
+    t, wave = step_wave(40e-9, 0.6, 0.8, 0.2e-6)
+    with pytest.raises(MeasureError):
+        bench.time_constant(t, wave, 0.2e-6, 1.5e-6, 0.6)
+    with pytest.raises(MeasureError):
+        bench.time_constant(t, wave, 0.2e-6, 1.5e-6, 0.9)
+
+
+def test_peak_slope_reads_the_slew():
+    print("ramps of 2 and 4 V/us, up and down")
+    for slew in (2e6, 4e6):
+        t, wave = step_wave(40e-9, 0.6, 0.8, 0.2e-6, slew=slew)
+        assert bench.peak_slope(t, wave, 0.2e-6, 1.5e-6, 10e-9, 1) == pytest.approx(slew, rel=0.02)
+        t, wave = step_wave(40e-9, 0.8, 0.6, 0.2e-6, slew=slew)
+        assert bench.peak_slope(t, wave, 0.2e-6, 1.5e-6, 10e-9, -1) == pytest.approx(slew, rel=0.02)
+
+
+def test_peak_slope_of_an_exponential_is_its_first_slope():
+    print("a 200 mV step with a 50 ns time constant starts at 4 V/us")
+    t, wave = step_wave(50e-9, 0.6, 0.8, 0.2e-6, points=15001)
+    assert bench.peak_slope(t, wave, 0.2e-6, 1.5e-6, 2e-9, 1) == pytest.approx(4e6, rel=0.03)
+
+
+def test_peak_slope_refuses_the_wrong_direction():
+    print("a rising step read as a fall, and a direction that is not a sign")
+    t, wave = step_wave(40e-9, 0.6, 0.8, 0.2e-6)
+    with pytest.raises(MeasureError):
+        bench.peak_slope(t, wave, 0.2e-6, 1.5e-6, 10e-9, -1)
+    with pytest.raises(MeasureError):
+        bench.peak_slope(t, wave, 0.2e-6, 1.5e-6, 10e-9, 0)
+    with pytest.raises(MeasureError):
+        bench.peak_slope(t, wave, 0.2e-6, 1.5e-6, 2e-6, 1)
+
+
+def test_code_step_from_three_codes():
+    print("codes 0, 64 and 127 at 0.2, 0.6 and 1.0 V, in either order")
+    assert bench.code_step({0: 0.2, 64: 0.6, 127: 1.0}) == pytest.approx(0.8 / 127)
+    assert bench.code_step({127: 1.0, 0: 0.2}) == pytest.approx(0.8 / 127)
+    with pytest.raises(MeasureError):
+        bench.code_step({0: 1.0, 127: 0.2})
+    with pytest.raises(MeasureError):
+        bench.code_step({64: 0.6})
+    with pytest.raises(MeasureError):
+        bench.code_step({0: 0.2, 127: np.nan})
+
+
+def test_offset_lsb_keeps_its_sign():
+    print("vtrack 1.5 steps above and then below the DAC's level")
+    lsb = 0.8 / 127
+    assert bench.offset_lsb(0.6 + 1.5 * lsb, 0.6, lsb) == pytest.approx(1.5)
+    assert bench.offset_lsb(0.6 - 1.5 * lsb, 0.6, lsb) == pytest.approx(-1.5)
+    with pytest.raises(MeasureError):
+        bench.offset_lsb(0.6, 0.6, 0.0)
+    with pytest.raises(MeasureError):
+        bench.offset_lsb(np.nan, 0.6, lsb)
+
+
+def test_worst_release_magnitude_in_both_orders():
+    print("release offsets of -0.4 and +0.3 steps, either way round")
+    assert bench.worst(*np.abs([-0.4, 0.3])) == pytest.approx(0.4)
+    assert bench.worst(*np.abs([0.3, -0.4])) == pytest.approx(0.4)
+
+
+def test_pwl_holds_each_level_until_it_changes():
+    print("a level held, raised at 1 us and lowered at 2 us")
+    text = bench.pwl([(0.0, 0), (0.5e-6, 0), (1e-6, 1.2), (2e-6, 0)], 50e-12)
+    assert text == "pwl(0 0 1.00000e-06 0 1.00005e-06 1.2 2.00000e-06 1.2 2.00005e-06 0)"
+    with pytest.raises(MeasureError):
+        bench.pwl([(1e-9, 0)], 50e-12)
+    with pytest.raises(MeasureError):
+        bench.pwl([(0.0, 0), (1e-6, 1.2), (1.00001e-6, 0)], 50e-12)
+
+
+def test_fast_schedule_steps_and_releases():
+    print("preset_on rises at code 64, the code steps by 32 both ways, and preset_on falls at 0, 64 and 127")
+    schedule = bench.fast_schedule()
+    events = schedule["events"]
+    times = [time for time, _, _ in events]
+    assert times == sorted(times) and times[0] == 0
+    assert events[0] == (0.0, 64, False)
+    assert events[1] == (schedule["powerup"], 64, True)
+    steps = schedule["steps"]
+    assert [abs(last - first) for _, first, last in steps] == [32] * len(steps)
+    assert any(last > first for _, first, last in steps) and any(last < first for _, first, last in steps)
+    assert all(later - earlier >= bench.FAST_WINDOW - 1e-12
+               for (earlier, _, _), (later, _, _) in zip(steps, steps[1:]))
+    assert sorted(code for _, code in schedule["releases"]) == [0, 64, 127]
+    for fall, code in schedule["releases"]:
+        assert (fall, code, False) in events
+        before = [event for event in events if event[0] < fall][-1]
+        assert before[1] == code and before[2] and fall - before[0] >= bench.FAST_WINDOW - 1e-12
+    assert schedule["stop"] >= schedule["releases"][-1][0] + bench.FAST_WATCH
+
+
+def test_fast_sources_set_each_bit():
+    print("code 96 sets bits 5 and 6 at the first step")
+    schedule = bench.fast_schedule()
+    text = bench.fast_sources(schedule["events"], 1.2)
+    first_step = schedule["steps"][0][0]
+    lines = dict(line.split(" ", 1) for line in text.splitlines())
+    for bit in range(7):
+        high = (96 >> bit) & 1
+        was = (64 >> bit) & 1
+        changed = f"{first_step:.5e} {1.2 if was else 0} " in lines[f"vb{bit}"]
+        assert changed == (high != was)
+    assert lines["vpreset_on"].startswith("preset_on_source 0 pwl(0 0 2.00000e-07 0 ")
+
+
+def test_fast_off_lines_name_every_supply_device():
+    print("each vcc device of the fast path is printed")
+    text = bench.fast_off_lines()
+    for name in bench.FAST_SUPPLY:
+        assert f"@n.xdac.{name}.nsg13_hv_pmos[ids]" in text
+    assert text.splitlines()[-1].startswith("print off_xbdiode_na")
