@@ -1111,6 +1111,57 @@ Two mismatch samples stopped at the static run's operating point
    stopped at the static run's operating point, where gmin stepping failed,
    so static_phase has 18 of its 20 samples. The cause is not found.
 
+Tuning
+------
+
+The fast path fed back to the wrong input
+   The first netlist of the vtrack fast path fed its output back to the
+   pair device that drives the second stage, which with an NMOS mirror load
+   is the non-inverting input. The output went to vcc and took vtrack to
+   1.49 V at the slow corner (hand deck, schematic). The feedback now goes to
+   the mirror's diode side. In the same run the output, with preset_on low,
+   floated up to 2.31 V on the leakage of its PMOS source, so an NMOS now
+   rests it at vss.
+
+The fast path's bias pulled the DAC's reference
+   The fast path first took its bias from a thin-oxide copy of sink_gate
+   switched by preset_on. Each time preset_on fell, the copy left saturation
+   and its channel charge pulled sink_gate, so steer_out dipped by 23 mV at
+   code 127 and took about 0.4 us to return (hand deck, slow, schematic). The
+   bias now comes from 330 kOhm of rppd on vcc and touches nothing of the
+   DAC.
+
+The fast path rang after a code step
+   With a 40 uA output stage of long NMOS, a 1.5 pF Miller capacitor and a
+   2 kOhm switch, vtrack overshot a 32-code step by about 50 mV and rang at
+   about 1.5 MHz, and it overshot by 160 mV on its way up from 0 V (hand
+   deck, slow, schematic). The amplifier's output resistance of several
+   kOhm, with the switch and the 20 pF, made a pole near 1 MHz, below the
+   loop's crossover. The output stage now carries 80 uA in a wide, short
+   NMOS, the Miller capacitor is 0.35 pF and the switch about 1.5 kOhm, so
+   the crossover lies above the switch's RC corner, where the load looks
+   resistive. The worst step then settles in 0.356 us at slow (tuning
+   bench, signoff sim, schematic).
+
+The fast path's bias resistor raised the standby power
+   The fast path's bias resistor first hung from the mirror diode to an
+   NMOS switch at its foot. When preset_on fell, the mirror was pulled to
+   vcc and the resistor's own capacitance was recharged from vcc through
+   330 kOhm, so the DAC drew 1.2 uA more from vcc 16 to 29 ns after the
+   fall. The standby bench averages over that span and read 6.8873 mW at
+   typ against 6.8839 mW with the DAC before the fast path (signoff sim and
+   a hand run of the same deck, schematic). A PMOS switch now sits above the
+   resistor, which then drains to vss, and the excess falls to 0.04 uA
+   (hand deck, typ, schematic).
+
+Code 0 lay outside the fast path's input range
+   With the input pair's wells on their sources, vtrack stood 6.7 mV above
+   the DAC's level at code 0 at the slow corner, because the pair's drains
+   at 0.78 V left it in triode with 0.2 V on its gates (hand deck,
+   schematic). The wells are now on vcc, whose body effect lifts the pair's
+   sources, and code 0 is followed within 0.53 mV (hand deck, slow,
+   schematic).
+
 CI time
 -------
 

@@ -68,7 +68,11 @@ clock_on low.
 
 A tracking varactor of three thick-oxide slices takes vtrack from a 7-bit
 current-steering DAC in `tune_dac`, whose unit current is a ladder tap over
-rppd, through a 10 kHz low-pass. The same ladder, fed by the PTAT plus Vbe/R
+rppd, through a 10 kHz low-pass. While preset_on is high, as in the tracking
+search, a two-stage amplifier on vcc follows the DAC's output and drives
+vtrack through a thick-oxide switch, so vtrack settles to each code within
+0.5 us. With preset_on low the amplifier draws no current, its switch is open
+and the low-pass alone drives vtrack. The same ladder, fed by the PTAT plus Vbe/R
 current, gives vpreset (0.625 V, or 0.535 V for the band search) through a
 buffer, and the window edges (0.580 and 0.670 V) for `vctrl_window`, whose
 two comparators watch an RC-isolated copy of vctrl. `ref_detect` pumps on
@@ -147,6 +151,9 @@ from `.noise`, the oscillator's ISF and simulated sensitivities.
 | tuning_track_linearity (LSB) | at most 0.5 | 0.0312 | 0.0479 | 0.0265 | tuning |
 | tuning_kickback (mVpp) | at most 0.1 | 0.0529 | 0.0337 | 0.0731 | tuning |
 | tuning_reference_lost (ns) | at most 500 | 235.5 | 287.6 | 187.7 | tuning |
+| tuning_track_fast_settling (us) | at most 0.5 | 0.278 | 0.356 | 0.223 | tuning |
+| tuning_track_powerup (us) | at most 1 | 0.321 | 0.450 | 0.247 | tuning |
+| tuning_track_release (LSB) | at most 0.5 | 0.112 | 0.038 | 0.193 | tuning |
 | filter_hold_drift (mV) | at most 5 | 0.506 | 1.691 | 1.256 | filter |
 | sampler_weights (%) | at most 15 | **44.69** | **118.5** | **22.81** | sampler |
 | sampler_settling (cycles) | at most 2 | **3** | **4** | **4** | sampler |
@@ -167,7 +174,9 @@ from `.noise`, the oscillator's ISF and simulated sensitivities.
 | logic_reset (unknown outputs) | at most 0 | 0 | | | reset |
 
 Bold figures miss their row, and every miss is listed with its reason in
-`signoff/pending`. Pushing is the worst over dc steps of 50 mV and ripple
+`signoff/pending`. The three tuning_track rows come from `signoff sim` of
+the tuning bench at each corner (schematic), not from a clean-clone run, and
+that run repeated the other tuning rows exactly. Pushing is the worst over dc steps of 50 mV and ripple
 tones, with the real bias block: 4 mVpp at 5, 20, 50 and 200 MHz on vcc and
 20 mVpp at 10, 35, 110 and 185 MHz on vdd, both supplies in one run and again
 with every tone inverted, so that half the difference cancels the settling and
