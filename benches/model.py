@@ -88,6 +88,24 @@ def model_figures(corner, params):
         unlocked += 0 if case["locked"] else 1
         print(f"drift_{name}_worst_ps = {case['worst_error_s'] * 1e12:.2f}")
     printed("drift_unlocked", unlocked, "d", "the model's two drift runs, calibrated at one extreme")
+
+    # close on a frequency error and on a false zero
+    # A close that cannot be measured prints no false_zero_lock, so that row alone fails.
+    try:
+        closes = model.false_zero_cases(params, folder / "false_zero")
+    except MeasureError as failure:
+        print(f"false-zero run failed, so no false_zero_lock is printed: {failure}", flush=True)
+    else:
+        for variant, what in (("step", "a 40 MHz frequency error"), ("late", "a false zero one reference cycle late")):
+            case = closes[variant]
+            run = f"the model fitted at {corner['name']}, closing with the logic on {what}, at its fixed stop"
+            printed(f"false_zero_{variant}_osc32_ps", case["osc32_end_s"] * 1e12, ".1f",
+                    f"{run}, osc/32 after ref/4 over the last {case['cycles']} loop-clock cycles")
+            printed(f"false_zero_{variant}_flagged_cycles", case["flagged_cycles"], "d",
+                    f"{run}, loop-clock cycles of the last {case['cycles']} with a helper flag set")
+            printed(f"false_zero_{variant}_restarts", case["restarts"], "d", f"{run}, restarts after the close")
+        printed("false_zero_lock", int(all(case["locked"] for case in closes.values())), "d",
+                f"the model fitted at {corner['name']}, 1 when lock asserted after both closes and held to the end")
     print(f"model cases took {(time.time() - started) / 60:.1f} min of wall time", flush=True)
 
 

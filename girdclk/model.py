@@ -229,7 +229,12 @@ class Case:
     restart, positive when late. restart_states [(time, s), ...] picks which
     of the four measured restart errors the counter's release follows, and
     phase_start [(time, ps), ...] is the time error to which the oscillator's
-    phase settles while it is off.
+    phase settles while it is off. While late_restarts [(time, level), ...]
+    is high, a restart releases the counter and osc/32 one reference cycle
+    after the measured error, so phase 0 lands on the next crossing and
+    osc/32 rises one reference cycle after ref/4. library replaces the
+    logic's default build, and the digital nodes in watched are listed in
+    the result's watched table.
     """
     stop_s: float
     band: int = None
@@ -259,6 +264,9 @@ class Case:
     restart_offset_s: float = 0.0
     restart_states: list = field(default_factory=lambda: [(0.0, 0)])
     phase_start: list = None
+    late_restarts: list = None
+    library: str = None
+    watched: tuple = ()
     label: str = "model"
 
 
@@ -511,7 +519,19 @@ def deck_text(params, case, stimulus_file):
                 f"arestart_delay{index} run_synced run_late{index} restart_delay{index}",
                 f"arestart_pick{index} [run_late{index} restart{index}] run_picked{index} gate_and",
             ]
-        lines.append("arun [run_picked0 run_picked1 run_picked2 run_picked3] run gate_or")
+        if case.late_restarts:
+            # Hold run back a reference cycle while late_restart is high. Once run has been high
+            # that long, late_restart can change without a glitch on run.
+            lines += [
+                "arun_aligned [run_picked0 run_picked1 run_picked2 run_picked3] run_aligned gate_or",
+                f".model cycle_delay d_buffer(rise_delay={REFERENCE_PERIOD:.6g} fall_delay={GATE_S} input_load=1e-15)",
+                "arun_cycle run_aligned run_cycle cycle_delay",
+                "alate_not late_restart on_time gate_inverter",
+                "arun_allowed [on_time run_cycle] run_allowed gate_or",
+                "arun [run_aligned run_allowed] run gate_and",
+            ]
+        else:
+            lines.append("arun [run_picked0 run_picked1 run_picked2 run_picked3] run gate_or")
     else:
         lines.append("arun run_req run gate_buffer")
     if case.helper_edges:
@@ -576,7 +596,7 @@ def deck_text(params, case, stimulus_file):
     lines.append(f".model stimulus d_source(input_file=\"{stimulus_file}\")")
     lines.append(f"astimulus [{' '.join(stimulus_names(case))}] stimulus")
     if case.logic:
-        lines += logic_lines()
+        lines += logic_lines(case.library)
     lines.append(f"acontrols_bridge [{' '.join(analog_controls + codes)}] "
                  f"[{' '.join(n + '_a' for n in analog_controls + codes)}] to_analog")
 
@@ -663,14 +683,16 @@ SAVED = ("osc_cycles", "ref_cycles", "vctrl", "c1", "offset", "err", "amplitude"
 def stimulus_names(case):
     """Digital nodes that the stimulus file drives."""
     extra = ["scramble"] + [f"restart{index}" for index in range(4)]
+    if case.late_restarts:
+        extra.append("late_restart")
     if case.logic:
         return list(HOST_PINS) + extra
     return list(CONTROLS) + list(CODES) + extra
 
 
-def logic_lines():
+def logic_lines(library=None):
     """girdclk_ctrl through d_cosim, with reg_clk from a pulse source."""
-    library = BUILD / "girdclk_ctrl_cosim.so"
+    library = library or BUILD / "girdclk_ctrl_cosim.so"
     inputs = {"ref16": "ref16", "below": "below_window", "above": "above_window",
               "ref_present": "present", "flag_up": "flag_up", "flag_dn": "flag_dn",
               "reg_clk": "reg_clk"}
@@ -690,6 +712,8 @@ def write_stimulus(path, case):
     """The stimulus file: controls, or the logic's pins with its register writes."""
     levels = {name: list(case.controls.get(name, [(0.0, 0)])) for name in CONTROLS + CODES}
     levels["scramble"] = list(case.controls.get("scramble", [(0.0, 0)]))
+    if case.late_restarts:
+        levels["late_restart"] = list(case.late_restarts)
     for index in range(4):
         levels[f"restart{index}"] = [(when, int(state == index)) for when, state in case.restart_states]
     if case.logic:
@@ -713,6 +737,8 @@ def control_text(case, osdi):
     vectors = " ".join(f"v({name})" for name in SAVED)
     loads = "\n".join(f"pre_osdi {path}" for path in osdi)
     logic = f"eprint {' '.join(LOGIC_EVENTS)} > logic_events.txt" if case.logic else ""
+    if case.watched:
+        logic += f"\neprint {' '.join(case.watched)} > watched_events.txt"
     return f"""
 .options method=trap reltol={RELTOL} interp
 .control
@@ -752,7 +778,8 @@ def run_case(params, case, folder):
     case.controls = controls
     body, band, vctrl = deck_text(params, case, stimulus.name)
     write_stimulus(stimulus, case)
-    text = f"* girdclk model: {case.label}\n{body}\n{control_text(case, osdi_files(case.logic))}\n.end\n"
+    osdi = osdi_files(case.logic and not case.library)
+    text = f"* girdclk model: {case.label}\n{body}\n{control_text(case, osdi)}\n.end\n"
     log = spice.run(text, case.label, folder=folder, timeout_s=1800)
     cpu = cpu_seconds(log)
     data = spice.read_wrdata(folder / "model.txt")
@@ -760,7 +787,9 @@ def run_case(params, case, folder):
         raise ModelError(f"{case.label} ended at {data['time'][-1]:.4e} s, not {case.stop_s:.4e} s")
     events = read_events(folder / "phi0_events.txt")
     logic = read_event_table(folder / "logic_events.txt", LOGIC_EVENTS) if case.logic else None
-    return {"data": data, "events": events, "cpu_s": cpu, "band": band, "vctrl": vctrl, "logic": logic}
+    watched = read_event_table(folder / "watched_events.txt", case.watched) if case.watched else None
+    return {"data": data, "events": events, "cpu_s": cpu, "band": band, "vctrl": vctrl, "logic": logic,
+            "watched": watched}
 
 
 def cpu_seconds(log):
@@ -1306,6 +1335,159 @@ def wake(params, folder, divider_state, standby_s):
     """Worst phase error from 300 ns after one wake, s; see wake_cases, which runs every pair at once."""
     worst, _, _ = wake_cases(params, folder, (divider_state,), (standby_s,))
     return worst[(divider_state, standby_s)]
+
+
+# close with a frequency error, or on a false zero
+FALSE_ZERO_BUILD = {"WINDOW_CYCLES": 16, "PRESET_CYCLES": 16}
+FALSE_ZERO_CLOSE_S = 3.895e-6
+FALSE_ZERO_AFTER_S = 3.5e-6
+CLOSE_STEP_HZ = 5e6
+CLOSE_STEP_BEFORE_S = 40e-9
+LATE_WINDOW_S = (-150e-9, 500e-9)
+HELPER_NODES = ("ref4", "ref16", "osc32", "flag_up", "flag_dn")
+LOOP_CYCLE_S = 16 * REFERENCE_PERIOD
+END_CYCLES = 32
+FALSE_ZERO_VARIANTS = ("step", "late")
+
+
+def rises(table, name, t_from=0.0, t_to=None):
+    """Times of a digital node's rises from an event table."""
+    times, levels = table["time"], table[name]
+    found = times[1:][(levels[1:] == 1) & (levels[:-1] != 1)]
+    found = found[found > t_from]
+    return found if t_to is None else found[found <= t_to]
+
+
+def osc32_offsets(result, t_from=0.0, t_to=None):
+    """Times of osc/32's rises and how far each comes after the nearest rise of ref/4, s.
+
+    Both dividers fire at the first time point after their clock's crossing,
+    so each rise is put back on that crossing: osc/32's on the last fall of
+    phase 0 before it, and ref/4's on the reference's rising crossing. The
+    distance is positive when osc/32 is late.
+    """
+    table = result.get("watched")
+    if table is None or "osc32" not in table or "ref4" not in table:
+        raise ModelError("no osc32 and ref4 events to compare")
+    data = result["data"]
+    t, cycles = data["time"], data["v(ref_cycles)"]
+    osc = rises(table, "osc32", t_from, t_to)
+    ref = rises(table, "ref4")
+    if osc.size == 0 or ref.size < 2:
+        raise ModelError(f"{osc.size} rises of osc/32 and {ref.size} of ref/4 from {t_from:.4e} s")
+    if np.any(np.diff(cycles) <= 0):
+        raise ModelError("the reference's cycle count does not rise")
+    crossings = np.interp(np.floor(np.interp(ref, t, cycles) + 1e-6), cycles, t)
+    instants = sampling_instants(result["events"], data)
+    index = np.searchsorted(instants, osc) - 1
+    if np.any(index < 0):
+        raise ModelError("a rise of osc/32 with no fall of phase 0 before it")
+    falls = instants[index]
+    nearest = crossings[np.argmin(np.abs(falls[:, None] - crossings[None, :]), axis=1)]
+    return osc, falls - nearest
+
+
+def flagged_cycles(table, t_from, t_to):
+    """Whole loop-clock cycles from t_from to t_to, and how many saw flag_up, flag_dn and either set."""
+    edges = rises(table, "ref16", t_from, t_to)
+    if edges.size < 2:
+        raise ModelError(f"{edges.size} loop-clock edges from {t_from:.4e} to {t_to:.4e} s")
+    seen = {}
+    for flag in ("flag_up", "flag_dn"):
+        set_at = rises(table, flag, edges[0], edges[-1])
+        high = np.array([level_at(table, flag, edge) == 1 for edge in edges[:-1]])
+        seen[flag] = high | (np.histogram(set_at, bins=edges)[0] > 0)
+    return {"cycles": edges.size - 1, "flag_up": int(np.count_nonzero(seen["flag_up"])),
+            "flag_dn": int(np.count_nonzero(seen["flag_dn"])),
+            "flagged": int(np.count_nonzero(seen["flag_up"] | seen["flag_dn"]))}
+
+
+def false_zero_case(params, folder, variant, library, delay_s=0.0):
+    """One close with the logic, on a frequency error (step) or on a false zero (late).
+
+    The short build calibrates from reset and closes the loop at
+    FALSE_ZERO_CLOSE_S. For step the reference moves up by CLOSE_STEP_HZ,
+    40 MHz at the oscillator, CLOSE_STEP_BEFORE_S before the pumps turn on,
+    so the loop closes with the oscillator that far below its target. For
+    late the closing restart releases the counter and osc/32 one reference
+    cycle late, so phase 0 lands on a crossing while osc/32 rises one
+    reference cycle after ref/4. The run stops FALSE_ZERO_AFTER_S after the
+    close. A calibration that closes elsewhere, after an end-of-range check
+    window, is run once more with the step or late window moved by delay_s.
+    """
+    close = FALSE_ZERO_CLOSE_S + delay_s
+    stop = close + FALSE_ZERO_AFTER_S
+    fields = {}
+    if variant == "step":
+        fields["ref_step"] = (close - CLOSE_STEP_BEFORE_S, CLOSE_STEP_HZ)
+    elif variant == "late":
+        fields["late_restarts"] = [(0.0, 0), (close + LATE_WINDOW_S[0], 1), (close + LATE_WINDOW_S[1], 0)]
+    else:
+        raise ModelError(f"no false-zero variant {variant!r}")
+    case = logic_case(params, stop, 0, label=f"false_zero_{variant}", watched=HELPER_NODES,
+                      library=str(Path(library).resolve()), **fields)
+    result = run_case(params, case, Path(folder) / variant)
+    table = result["logic"]
+    closed = first_rise(table, "loop_on")
+    if closed is None:
+        raise ModelError(f"the loop never closed in {stop * 1e6:.2f} us")
+    if abs(closed - close) > LOOP_CYCLE_S / 2:
+        if delay_s:
+            raise ModelError(f"the loop closed at {closed * 1e6:.3f} us, not at the moved {close * 1e6:.3f} us")
+        later = closed - FALSE_ZERO_CLOSE_S
+        print(f"the loop closed at {closed * 1e6:.3f} us, so the {variant} case runs again "
+              f"{later * 1e9:.0f} ns later", flush=True)
+        return false_zero_case(params, folder, variant, library, later)
+    return false_zero_summary(result, closed, stop, variant)
+
+
+def false_zero_summary(result, closed, stop, variant):
+    """Lock, restarts, osc/32 against ref/4 and the helper's flags at the end of one close."""
+    table, watched = result["logic"], result["watched"]
+    locked_at = rises(table, "lock", closed)
+    falls = table["time"][1:][(table["lock"][1:] == 0) & (table["lock"][:-1] == 1)]
+    held = locked_at.size > 0 and not np.any(falls > locked_at[0]) and level_at(table, "lock", stop) == 1
+    restarts = table["time"][1:][(table["run_req"][1:] == 0) & (table["run_req"][:-1] == 1)]
+    restarts = restarts[restarts > closed]
+    # judge the last END_CYCLES whole loop-clock cycles
+    edges = rises(watched, "ref16", closed, stop)[-END_CYCLES - 1:]
+    _, offsets = osc32_offsets(result, edges[0], edges[-1])
+    flags = flagged_cycles(watched, edges[0] - LOOP_CYCLE_S / 2, edges[-1])
+    summary = {
+        "locked": bool(held),
+        "lock_after_close_s": float(locked_at[0] - closed) if locked_at.size else None,
+        "restarts": int(restarts.size),
+        "first_restart_after_close_s": float(restarts[0] - closed) if restarts.size else None,
+        "osc32_end_s": float(np.mean(offsets)),
+        "cycles": flags["cycles"],
+        "flagged_cycles": flags["flagged"],
+        "flag_up_cycles": flags["flag_up"],
+        "flag_dn_cycles": flags["flag_dn"],
+        "band": code_at(table, "band", 5, stop),
+        "track": code_at(table, "track", 7, stop),
+        "vctrl_v": float(result["data"]["v(vctrl)"][-1]),
+        "cpu_s": result["cpu_s"],
+    }
+    when = ("never" if summary["lock_after_close_s"] is None
+            else f"{summary['lock_after_close_s'] * 1e6:.2f} us after the close")
+    restart = ("no restart" if not restarts.size else
+               f"{restarts.size} restart(s), the first {summary['first_restart_after_close_s'] * 1e6:.2f} us "
+               "after the close")
+    print(f"false zero, {variant}: {'locked and held' if held else 'not locked'} (lock {when}), {restart}, "
+          f"osc/32 {summary['osc32_end_s'] * 1e12:.0f} ps after ref/4 over the last {flags['cycles']} "
+          f"loop-clock cycles, up flagged in {flags['flag_up']} and down in {flags['flag_dn']} of them, "
+          f"band {summary['band']}, tracking code {summary['track']}, vctrl {summary['vctrl_v']:.3f} V, "
+          f"{result['cpu_s']:.1f} s of CPU", flush=True)
+    return summary
+
+
+def false_zero_cases(params, folder, variants=FALSE_ZERO_VARIANTS):
+    """Both closes of false_zero_case on a short build of the logic made in folder."""
+    from girdclk import logic
+
+    folder = Path(folder)
+    library = logic.build(folder / "build", FALSE_ZERO_BUILD)
+    return {variant: false_zero_case(params, folder, variant, library) for variant in variants}
 
 
 STEP_S = 20e-12

@@ -357,3 +357,104 @@ def test_restart_from_a_stopped_tank_lands_on_the_measured_error(built, tmp_path
     _, errors = model.phase_errors(result, 10e-9)
     print(f"phase 0 lands {errors[0] * 1e12:.2f} ps from its crossing")
     assert errors[0] == pytest.approx(params["restart_error_s"][state], abs=0.5e-12)
+
+
+def event_table(edges, stop):
+    """An event table of digital nodes from {name: [(time, level), ...]}, every node low at 0."""
+    times = sorted({0.0, stop} | {when for points in edges.values() for when, _ in points})
+    table = {"time": np.array(times)}
+    for name, points in edges.items():
+        table[name] = np.array([model.controls_at(points, when) for when in times])
+    return table
+
+
+def divider_run(late_s, osc32_fall):
+    """A synthetic run whose osc/32 rises at every fourth fall of phase 0, from fall osc32_fall on."""
+    run = synthetic_run(late_s, cycles=60)
+    times, levels = run["events"]
+    falls = times[1:][levels[1:] == "0"]
+    crossings = np.arange(60) * PERIOD
+    ref4 = [(when + 12e-12, 1) for when in crossings[::4]] + [(when + 1.6e-9, 0) for when in crossings[::4]]
+    osc32 = [(when + 2e-12, 1) for when in falls[osc32_fall::4]] + [(when + 1.6e-9, 0) for when in falls[osc32_fall::4]]
+    run["watched"] = event_table({"ref4": sorted(ref4), "osc32": sorted(osc32)}, 60 * PERIOD)
+    return run
+
+
+@pytest.mark.parametrize("late_ps, osc32_fall, expected_ps", [
+    (25.0, 0, 825.0), (-30.0, 0, 770.0), (25.0, 3, 25.0), (-30.0, 2, -830.0)])
+def test_osc32_offset_counts_whole_reference_cycles(late_ps, osc32_fall, expected_ps):
+    # the first fall comes one reference cycle after the first ref/4 rise
+    print(f"phase 0 {late_ps} ps late, osc/32 on fall {osc32_fall} of each four")
+    _, offsets = model.osc32_offsets(divider_run(late_ps * 1e-12, osc32_fall), 5e-9)
+    assert offsets.size > 8
+    assert np.all(np.abs(offsets * 1e12 - expected_ps) < 1e-3)
+
+
+def test_osc32_offset_without_its_events_fails():
+    run = divider_run(0.0, 0)
+    with pytest.raises(MeasureError):
+        model.osc32_offsets(dict(run, watched=None))
+    with pytest.raises(MeasureError):
+        model.osc32_offsets(run, 60 * PERIOD)
+    no_ref4 = dict(run["watched"], ref4=np.zeros_like(run["watched"]["ref4"]))
+    with pytest.raises(MeasureError):
+        model.osc32_offsets(dict(run, watched=no_ref4))
+
+
+LOOP_PERIOD = 12.8e-9
+
+
+def loop_clock(cycles):
+    """ref16 rising 1 ns after each whole loop-clock period."""
+    rises = [(1e-9 + k * LOOP_PERIOD, 1) for k in range(cycles + 1)]
+    return sorted(rises + [(when + LOOP_PERIOD / 2, 0) for when, _ in rises])
+
+
+def flag_run(up_cycles, dn_cycles, cycles=6):
+    """Each flag set 3 ns into the listed loop-clock cycles and cleared 8 ns later."""
+    edges = {"ref16": loop_clock(cycles)}
+    for name, chosen in (("flag_up", up_cycles), ("flag_dn", dn_cycles)):
+        starts = [1e-9 + k * LOOP_PERIOD + 3e-9 for k in chosen]
+        edges[name] = sorted([(when, 1) for when in starts] + [(when + 8e-9, 0) for when in starts])
+    return event_table(edges, (cycles + 1) * LOOP_PERIOD + 2e-9)
+
+
+def test_flagged_cycles_counts_each_flag_and_either():
+    print("up flagged in cycles 0, 1 and 4, down in 1 and 3, of five")
+    counts = model.flagged_cycles(flag_run((0, 1, 4), (1, 3)), 0.0, 1e-9 + 5 * LOOP_PERIOD)
+    assert counts == {"cycles": 5, "flag_up": 3, "flag_dn": 2, "flagged": 4}
+    counts = model.flagged_cycles(flag_run((), (2,)), 0.0, 1e-9 + 5 * LOOP_PERIOD)
+    assert counts == {"cycles": 5, "flag_up": 0, "flag_dn": 1, "flagged": 1}
+
+
+def test_flag_held_across_an_edge_counts_in_the_next_cycle():
+    flags = {"flag_up": [(11e-9, 1), (15e-9, 0)], "flag_dn": [(0.0, 0)]}
+    table = event_table(dict(flags, ref16=loop_clock(4)), 5 * LOOP_PERIOD)
+    assert model.flagged_cycles(table, 0.0, 1e-9 + 3 * LOOP_PERIOD)["flag_up"] == 2
+
+
+def test_flagged_cycles_without_loop_clock_fails():
+    with pytest.raises(MeasureError):
+        model.flagged_cycles(flag_run((0,), ()), 20e-9, 24e-9)
+
+
+def test_unknown_false_zero_variant_fails(tmp_path):
+    with pytest.raises(MeasureError, match="variant"):
+        model.false_zero_case(typical(), tmp_path, "sideways", tmp_path / "none.so")
+
+
+@pytest.mark.parametrize("late", [False, True])
+def test_late_restart_moves_osc32_a_reference_cycle(built, tmp_path, late):
+    print(f"restart {'one reference cycle late' if late else 'on time'}")
+    params = typical()
+    on = [(0.0, 1)]
+    controls = {"osc_on": [(0.0, 0), (1e-9, 1)], "clock_on": on, "run_req": [(0.0, 0), (4e-9, 1)]}
+    case = model.Case(stop_s=40e-9, controls=controls, start_error_s=0.0, label="late_restart",
+                      phase_start=[(0.0, model.wake_phase(params, 0))], late_restarts=[(0.0, int(late))],
+                      watched=("ref4", "osc32"))
+    result = model.run_case(params, case, tmp_path)
+    _, errors = model.phase_errors(result, 15e-9)
+    _, offsets = model.osc32_offsets(result, 15e-9)
+    print(f"phase 0 {errors[0] * 1e12:.2f} ps from its crossing, osc/32 {offsets[0] * 1e12:.1f} ps after ref/4")
+    assert errors[0] == pytest.approx(params["restart_error_s"][0], abs=0.5e-12)
+    assert offsets == pytest.approx(errors[0] + (PERIOD if late else 0.0), abs=1e-12)
