@@ -1376,6 +1376,32 @@ The drift cases outran tracking
    but no row gates them, and the oscillator bench's drift_margin row keeps
    the static check.
 
+The loop settled a reference period from the helper's zero
+   The whole deck at slow, closed from band 26 and tracking code 57 with the
+   oscillator 35 to 50 MHz below 10 GHz, pulled phase 0 past the turnover of
+   the zero that the restart aligned, and the pivot captured the next one.
+   osc/32 then settled toward 825 ps after ref/4 with the oscillator at
+   10.0013 GHz, and the helper flagged up in every ref/4 cycle to the end of
+   the run (whole girdclk_analog deck, slow, schematic). A second run, closed
+   on that zero with osc/32 released one phi0 period late, still moved osc/32
+   by 1.2 ps/ns 190 ns on, flags set throughout. The helper pump's 30 uA for
+   0.8 to 0.9 ns of each 3.2 ns averages about 8 uA, which the main detector
+   cancels at a small offset, and the sequencer restarted only after a loss
+   of lock, which needs lock first. The fitted model showed the same state
+   with the logic around it: closed on a zero one reference period late, it
+   held osc/32 737, 791 and 820 ps after ref/4 at slow, typ and fast with a
+   flag in each of the last 32 loop-clock cycles and no lock, and at fast a
+   40 MHz error at the close slipped it to 709 ps (hand runs of
+   ``false_zero_cases`` on the model bench's fits, model). The sequencer now
+   restarts the dividers after 512 flagged cycles without lock and re-zeroes
+   the ac paths, because with a plain restart they held the loop 34 ps from
+   its lock point and the helper kept flagging. With the case's count of 128
+   every close locked within 2.52 us, and the false_zero_lock row gates it.
+   A count of 128 in the RTL itself cut short a long wake's pull-in at fast,
+   which needs about 3.2 us of flagged cycles, so the RTL counts 512. The model does not
+   slip at slow, where its pivot pulls about three times harder than the
+   transistors' at large errors (``doc/model.rst``).
+
 Crossings
 ---------
 

@@ -107,6 +107,27 @@ turn off, ``run`` goes low for one cycle and the pumps turn on again as it
 rises. The helper's PFD and flags keep running when CTRL bit 2 turns the
 helper pump off after lock, so lock and loss of lock are still detected.
 
+The pivot's zeros repeat every reference period (800 ps) and the helper's
+every 3.2 ns. A loop that closes with a frequency error can slip past the
+pivot's turnover and settle on the next zero, where the main detector cancels
+the helper pump's average current at a small phase offset. The helper then
+flags in every cycle and lock never comes, so the sequencer also counts the
+loop-clock cycles in which a flag was set while the loop is closed and not
+locked. The count starts at zero after the close, after every restart and
+wake, and whenever lock is set, and flagged cycles need not be consecutive.
+When it reaches ``RELOCK_FLAGS``, the sequencer restarts the counter and
+osc/32 the same way as after a loss of lock, with C1 kept, and counts again.
+It also raises ``ac_zero`` at that restart and releases it after
+``WAKE_ZERO_CYCLES`` clear cycles, as after a long standby, because the ac
+paths would otherwise hold the old phase through the restart. This restart
+does not set the sticky loss-of-lock bit. ``RELOCK_FLAGS`` must be longer
+than the slowest pull-in that ends in lock. The longest seen is a wake after a
+long standby at the fast corner, where the pivot and the helper alone pulled
+phase 0 in from a restart 371 ps late and the flags stopped about 3.2 us after
+the wake (model, the model bench's fit at fast). A count of 128 cycles cut that
+pull-in short with a restart that landed at the same error again, so the count
+is 512 cycles.
+
 While locked and with tracking enabled, the tracking code steps by one toward
 the centre of the window at most once every ``TRACK_INTERVAL`` cycles: up when
 vctrl is above the window and down when it is below. Both codes count up in
@@ -160,6 +181,8 @@ STARTUP_CYCLES         2        oscillator start-up on wake, at least 20 ns
 LONG_STANDBY_CYCLES    156      the shortest long standby, about 2 us
 AC_ZERO_CYCLES         12       ``ac_zero`` held after a calibration closes the loop
 WAKE_ZERO_CYCLES       40       clear flags before ``ac_zero`` falls after a long wake
+                                or a restart without lock
+RELOCK_FLAGS           512      flagged cycles without lock before a restart, about 6.6 us
 TRACK_INTERVAL         1024     the shortest time between tracking steps
 LOCK_COUNT_LOG2        8        LOCK_CFG's reset value, bits 3 to 0
 LOSS_COUNT_LOG2        4        LOCK_CFG's reset value, bits 7 to 4
@@ -184,10 +207,14 @@ the loop with a 200 ns time constant. Its cases are cold start, targets across
 a whole band step with restarts from -300 and +300 ps, calibration above code
 31 and with no helper edges, the reference stopped while locked, in standby
 and at power-up (read through the register port), short and long standbys,
-the helper pump off and a 40 MHz step, BAND_SET written between 15 and 16, and
-a 100 C temperature ramp over 1 ms carried by tracking. The long standby
-checks that ``ac_zero`` falls no sooner than 40 loop-clock cycles after the
-pumps return.
+the helper pump off and a 40 MHz step, BAND_SET written between 15 and 16, a
+100 C temperature ramp over 1 ms carried by tracking, and a close on a zero
+one reference period from the helper's. The long standby checks that
+``ac_zero`` falls no sooner than 40 loop-clock cycles after the pumps return.
+The false zero must see no lock and no restart for 6 us, then exactly one
+restart 512 to 520 loop-clock cycles after the close, ``ac_zero`` held for 40
+clear cycles from it, lock, and no loss of lock in STATUS. Cold start and
+both standbys must see no restart after the close.
 
 Logic bench
 -----------
@@ -234,8 +261,8 @@ Results
 
 The figures below come from ``signoff sim signoff/girdclk.toml reset`` and
 ``signoff sim signoff/girdclk.toml logic`` at typ on the commit that adds
-``WAKE_ZERO_CYCLES`` (RTL, and the model with the typical parameter file). The
-logic bench took 6.0 CPU minutes.
+``RELOCK_FLAGS`` (RTL, and the model with the typical parameter file). The
+logic bench took 6.9 CPU minutes on a machine shared with other runs.
 
 ======================  ==========  ======  ==============================================
 Figure                  Limit       Value   Notes

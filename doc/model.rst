@@ -91,6 +91,9 @@ divider_state)``                       starting from one of its states.
                                        state and each standby of 1 us, 20 us and 10 ms.
 ``drift_case(params, folder,           Calibration at one temperature and vcc, then a 1 us ramp to
 calibrate, run)``                      another, held 1 us.
+``false_zero_cases(params, folder)``   Two closes with a short build of the logic, one with a
+                                       40 MHz frequency error and one on a false zero, each run
+                                       3.5 us past the close.
 =====================================  ==========================================================
 
 The model bench (``benches/model.py``) runs the whole set at one corner on the
@@ -131,6 +134,83 @@ for lock after 32 clear cycles, which brings lock 2.9 us sooner and changes
 nothing else. The standbys and ramps are timed for a calibration that closes
 the loop by 15.35 us. One that closes later, after an end-of-range check
 window, is run once more with everything after the close moved.
+
+Closing off frequency or on a false zero
+----------------------------------------
+
+The pivot's zeros repeat every reference period (800 ps) and the helper's
+every 3.2 ns, so a loop that slips past the pivot's turnover while it pulls
+in settles on the next zero. There the helper pumps in every ref/4 cycle and
+the main detector cancels its average current at a small phase offset, so
+the flags stay set and lock never comes. ``false_zero_cases`` closes the loop
+twice on a build of the logic with 16-cycle windows and presets and a
+``RELOCK_FLAGS`` of 128, which closes at 3.895 us instead of 15.35 us and
+restarts a close that never locks after 1.6 us instead of 6.6 us:
+
+=======  ====================================================================
+Close    Setup
+=======  ====================================================================
+step     the reference steps up by 5 MHz 40 ns before the pumps turn on, so
+         the oscillator closes 40 MHz below its target
+late     the closing restart releases the counter and osc/32 one reference
+         cycle late (``late_restarts``), so phase 0 lands on a crossing and
+         osc/32 rises one reference period after ref/4
+=======  ====================================================================
+
+Each run stops 3.5 us after the close. It reports lock (set after the close
+and held to the stop), the restarts after the close, where osc/32 rises
+against ref/4 and how many of the last 32 loop-clock cycles saw a helper
+flag. Each rise of osc/32 is put back on the fall of phase 0 that clocked it
+and each rise of ref/4 on its reference crossing, so the distance carries no
+time-step error. The model bench prints these figures, and
+``false_zero_lock`` is 1 when both closes lock.
+
+The table gives hand runs of ``false_zero_cases`` on the parameters that
+the model bench fitted at each corner (model, one thread a run). Before is
+the RTL without ``RELOCK_FLAGS``, after is the RTL with it. osc/32 is its
+mean distance after ref/4 over the last 32 loop-clock cycles, and flagged
+counts those cycles with a flag set.
+
+======  =====  ======================  ================================================
+Corner  Close  Before                  After
+======  =====  ======================  ================================================
+slow    step   lock, -24 ps, 0         the same, no restart
+slow    late   no lock, 737 ps, 32 up  restart at 1.70 us, lock at 2.36 us, -7 ps, 0
+typ     step   lock, 19 ps, 0          the same, no restart
+typ     late   no lock, 791 ps, 32 up  restart at 1.70 us, lock at 2.19 us, -2 ps, 0
+fast    step   no lock, 709 ps, 32 up  restart at 1.71 us, lock at 2.52 us, 0 ps, 0
+fast    late   no lock, 820 ps, 32 up  restart at 1.70 us, lock at 2.44 us, 1 ps, 0
+======  =====  ======================  ================================================
+
+Times are from the close. At fast the restart landed phase 0 353 ps early
+(the fitted restart error), the pull-in carried it through its own crossing
+and past the turnover about 150 ns after the close, and the loop settled on
+the next zero, with osc/32 creeping from 692 to 709 ps over the last 3 us.
+At slow and typ the step close does not slip in the model, although the
+whole transistor deck slipped at slow from band 26 and tracking code 57,
+35 to 50 MHz below 10 GHz. When the preset is released, the model's pump
+current through R lifts vctrl about 120 mV above C1, which corrects about
+37 MHz at once, and phase 0 turned back about 240 ps after the crossing,
+short of the turnover at 400 ps. The model's pivot holds the reference sine
+itself, while the transistors' held output flattens about 100 mV above vcm,
+so at 240 ps the model's pivot gives about three times the transistors'
+current. In a probe with the pivot's held output clipped at ±100 mV (not in
+the model) phase 0 turned back at about 270 ps, still short of the turnover,
+and the loop then held 65 ps late with the helper flagging up in every
+cycle, because ``ac_zero`` fell mid-way through the pull-in. The pump's
+2.7 ns response and the preset that gives way to the pump at slow are not
+modelled either, and which of these lets the transistors slip at slow is not
+found.
+
+A restart alone leaves the ac paths charged to the phase they held, and the
+loop returns to it. With a plain restart the slow late close settled 58 ps
+early, 34 ps from its lock point, where the helper flagged down in nearly
+every cycle and the sequencer restarted again 1.68 us later. The restart
+therefore re-zeroes the ac paths as a long wake does (``doc/logic.rst``).
+
+The two closes took 123, 99 and 105 s of CPU at slow, typ and fast with the
+restart, on a machine shared with other runs, and the short build takes
+about 9 s more.
 
 Figures on the typical parameter file
 -------------------------------------
@@ -194,6 +274,10 @@ Field                       Effect
 ``writes``                  [(time, address, data), ...]: register writes on reg_clk
 ``host``                    levels of rst_n, standby and host_case0..2
 ``states``                  starting state of each divider
+``late_restarts``           [(time, level), ...]: while high, a restart releases the counter and
+                            osc/32 one reference cycle later
+``library``                 a build of the logic in place of ``build/model``'s
+``watched``                 digital nodes listed in the result's watched table
 ==========================  ==============================================================
 
 Limits of the model
@@ -203,6 +287,8 @@ Supply ripple, noise and the samplers' own skews are left out, because the
 budget takes ripple pushing and noise from the benches' sensitivities. The samplers'
 holds are not updated while the pump is off, which the pump cannot see, so a
 calibration costs about half as much. The tank's phase at wake is set, not
-random, and the measured restart errors stand in for its spread. Stimulus events
-earlier than the first time step are lost, so every control changes after
-0.5 ns or at 0.
+random, and the measured restart errors stand in for its spread. Each
+sampler holds the reference sine itself, with no flattening of the held
+output, so the pivot pulls harder at large errors than on transistors.
+Stimulus events earlier than the first time step are lost, so every control
+changes after 0.5 ns or at 0.

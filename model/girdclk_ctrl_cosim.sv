@@ -13,6 +13,7 @@ module girdclk_ctrl_cosim #(
     parameter int LONG_STANDBY_CYCLES = 156,
     parameter int AC_ZERO_CYCLES = 12,
     parameter int WAKE_ZERO_CYCLES = 40,
+    parameter int RELOCK_FLAGS = 512,
     parameter int TRACK_INTERVAL = 1024,
     parameter int LOCK_COUNT_LOG2 = 8,
     parameter int LOSS_COUNT_LOG2 = 4
@@ -126,6 +127,7 @@ module girdclk_ctrl_cosim #(
         .LONG_STANDBY_CYCLES(LONG_STANDBY_CYCLES),
         .AC_ZERO_CYCLES(AC_ZERO_CYCLES),
         .WAKE_ZERO_CYCLES(WAKE_ZERO_CYCLES),
+        .RELOCK_FLAGS(RELOCK_FLAGS),
         .TRACK_INTERVAL(TRACK_INTERVAL),
         .LOCK_COUNT_LOG2(LOCK_COUNT_LOG2),
         .LOSS_COUNT_LOG2(LOSS_COUNT_LOG2)

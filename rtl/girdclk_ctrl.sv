@@ -9,6 +9,7 @@ module girdclk_ctrl #(
     parameter int LONG_STANDBY_CYCLES = 156,
     parameter int AC_ZERO_CYCLES = 12,
     parameter int WAKE_ZERO_CYCLES = 40,
+    parameter int RELOCK_FLAGS = 512,
     parameter int TRACK_INTERVAL = 1024,
     parameter int LOCK_COUNT_LOG2 = 8,
     parameter int LOSS_COUNT_LOG2 = 4
@@ -64,6 +65,7 @@ module girdclk_ctrl #(
     localparam int TIMER_BITS = $clog2(TIMER_LIMIT + 1);
     localparam int TRACK_BITS = $clog2(TRACK_INTERVAL);
     localparam int ZERO_BITS = $clog2(WAKE_ZERO_CYCLES + 1);
+    localparam int RELOCK_BITS = $clog2(RELOCK_FLAGS + 1);
 
     typedef enum logic [4:0] {
         S_RESET,
@@ -196,7 +198,8 @@ module girdclk_ctrl #(
     logic wake_zero;
     logic [ZERO_BITS-1:0] clear_cycles;
 
-    logic window_up, no_edges, lock_reached, loss_reached, calibrating;
+    logic [RELOCK_BITS-1:0] unlocked_flags;
+    logic window_up, no_edges, lock_reached, loss_reached, relock_reached, calibrating;
     logic [6:0] code_kept;
 
     assign calibrating = state == S_PRESET || state == S_SEARCH_RESTART || state == S_WINDOW
@@ -206,6 +209,7 @@ module girdclk_ctrl #(
     assign code_kept = (search_track ? track_code : {2'b00, band_code}) & ~(window_up ? 7'd0 : trial);
     assign lock_reached = run_length == (16'd1 << lock_cfg_loop[3:0]) - 16'd1;
     assign loss_reached = run_length == (16'd1 << lock_cfg_loop[7:4]) - 16'd1;
+    assign relock_reached = unlocked_flags == RELOCK_BITS'(RELOCK_FLAGS - 1);
 
     task automatic go(input state_t target);
         state <= target;
@@ -235,8 +239,12 @@ module girdclk_ctrl #(
             calibrate_request <= 1'b0;
             wake_zero <= 1'b0;
             clear_cycles <= '0;
+            unlocked_flags <= '0;
         end else begin
             if (timer != '1) timer <= timer + 1'b1;
+
+            // count flagged cycles afresh after every close, restart, wake and lock
+            if (state != S_CLOSED || lock_state) unlocked_flags <= '0;
 
             if (clear_command) lock_lost <= 1'b0;
             if (calibrate_command) calibrate_request <= 1'b1;
@@ -345,6 +353,18 @@ module girdclk_ctrl #(
                         go(S_RELOCK_PUMPS);
                     end
 
+                    // The pivot can settle a whole reference cycle from the helper's zero, where
+                    // the two pumps cancel and lock never comes. Restart once the helper has
+                    // flagged in RELOCK_FLAGS cycles without lock. The ac paths would hold the
+                    // old phase through the restart, so they are re-zeroed as after a long wake.
+                    if (!lock_state && flagged) unlocked_flags <= unlocked_flags + 1'b1;
+                    if (!lock_state && flagged && relock_reached) begin
+                        rezero <= 1'b1;
+                        wake_zero <= 1'b1;
+                        clear_cycles <= '0;
+                        go(S_RELOCK_PUMPS);
+                    end
+
                     track_timer <= track_timer + 1'b1;
                     if (lock_state && tracking_enable) begin
                         tracking_end <= (vctrl_above && track_code == 7'd127) || (vctrl_below && track_code == 7'd0);
@@ -371,7 +391,7 @@ module girdclk_ctrl #(
                     end
                 end
 
-                // restart after a loss of lock or of the reference
+                // restart after a loss of lock, of the reference, or of the helper's agreement
                 S_RELOCK_PUMPS:
                     go(S_RELOCK_RUN);
 

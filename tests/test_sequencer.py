@@ -10,7 +10,8 @@ TESTBENCH = rtl.ROOT / "tests" / "cases" / "girdclk_ctrl_sequence_tb.sv"
 FAULT = rtl.ROOT / "tests" / "faults" / "search_reads_flag_up_only.patch"
 
 CASES = ["cold_start", "cal_fail_high", "cal_fail_dead", "reference_locked", "reference_power_up",
-         "standby_short", "standby_long", "standby_reference", "pump_off", "band_set", "temperature_ramp"]
+         "standby_short", "standby_long", "standby_reference", "pump_off", "band_set", "temperature_ramp",
+         "false_zero"]
 
 # targets across a whole band step around band 15 and 16, restarts from both sides
 SWEEP = [(target, restart) for target in (9.974e9, 9.987e9, 10.0e9, 10.013e9, 10.026e9, 10.039e9)

@@ -32,6 +32,7 @@ module girdclk_ctrl_sequence_tb;
     real restart_ps = 0.0;
     real temperature = 0.0;
     bit helper_dead = 1'b0;
+    bit false_zero = 1'b0;
     bit reference_on = 1'b1;
     int checks = 0;
     int failures = 0;
@@ -64,13 +65,24 @@ module girdclk_ctrl_sequence_tb;
     real vctrl = VCTRL_MID;
     real vctrl_wanted = VCTRL_MID;
     real phase_ps = 0.0;
+    real zero_ps = 0.0;
 
     function automatic real frequency(input real control);
         return BAND_ZERO_HZ + BAND_STEP_HZ * band + KVCO_HZ_PER_V * (control - VCTRL_MID)
             + TRACK_HZ_PER_CODE * (track - 64.0) + DRIFT_HZ_PER_C * temperature;
     endfunction
 
-    always @(posedge run) phase_ps = restart_ps;
+    always @(posedge run) begin
+        phase_ps = restart_ps;
+        zero_ps = 0.0;
+    end
+
+    // With false_zero the closing restart lands a reference cycle late, and the loop holds it there.
+    // The step waits 1 ps for the restart above.
+    always @(posedge loop_on) if (false_zero && preset_on) #0.001 begin
+        zero_ps = 800.0;
+        phase_ps = phase_ps + zero_ps;
+    end
 
     always @(posedge ref4) begin
         vctrl_wanted = VCTRL_MID + (target_hz - frequency(VCTRL_MID)) / KVCO_HZ_PER_V;
@@ -84,7 +96,8 @@ module girdclk_ctrl_sequence_tb;
         else if (run) begin
             phase_ps = phase_ps - (frequency(vctrl) - target_hz) / target_hz * REF4_NS * 1e3;
             // the loop pulls the phase in once vctrl has caught up
-            if (loop_on && !preset_on && vctrl > VCTRL_LOW && vctrl < VCTRL_HIGH) phase_ps = phase_ps * 0.98;
+            if (loop_on && !preset_on && vctrl > VCTRL_LOW && vctrl < VCTRL_HIGH)
+                phase_ps = zero_ps + (phase_ps - zero_ps) * 0.98;
         end
         below <= vctrl < WINDOW_LOW;
         above <= vctrl > WINDOW_HIGH;
@@ -181,9 +194,11 @@ module girdclk_ctrl_sequence_tb;
 
     // sequence checks
     real closed_run, closed_loop_on, closed_preset_off;
-    real freeze_high, pumps_low, run_low, osc_low, osc_high, run_high, pumps_high, freeze_low, ac_zero_low;
+    real freeze_high, pumps_low, run_low, osc_low, osc_high, run_high, pumps_high, freeze_low, ac_zero_low, ac_zero_high;
     bit c1_preset_in_standby = 1'b0;
     bit ac_zero_in_wake = 1'b0;
+    int relock_restarts = 0;
+    real relock_run = 0.0;
     int band_changes = 0;
     bit band_mixed = 1'b0;
 
@@ -201,6 +216,11 @@ module girdclk_ctrl_sequence_tb;
     always @(posedge preset_on) if (freeze) c1_preset_in_standby = 1'b1;
     always @(posedge ac_zero) if (freeze) ac_zero_in_wake = 1'b1;
     always @(negedge ac_zero) ac_zero_low = $realtime;
+    always @(posedge ac_zero) ac_zero_high = $realtime;
+    always @(negedge run) if (osc_on === 1'b1 && preset_on === 1'b0 && freeze === 1'b0) begin
+        relock_restarts++;
+        relock_run = $realtime;
+    end
     bit watch_band = 1'b0;
 
     always @(band) if (watch_band) begin
@@ -241,6 +261,7 @@ module girdclk_ctrl_sequence_tb;
             cold_start("cold start");
             check(closed_loop_on == closed_run, "pump on at the closing restart");
             check(closed_preset_off > closed_run, "preset released after the closing restart");
+            check(relock_restarts == 0, "no restart after the close");
         end else if (case_name == "target_sweep") begin
             cold_start($sformatf("target %.4f GHz restart %.0f ps", target_hz / 1e9, restart_ps));
         end else if (case_name == "cal_fail_high") begin
@@ -279,6 +300,7 @@ module girdclk_ctrl_sequence_tb;
             check(!ac_zero_in_wake && ac_zero === 1'b0, "no ac_zero after a short standby");
             #5000;
             check(lock === 1'b1, "lock after a short standby");
+            check(relock_restarts == 0, "no restart after the close or the wake");
         end else if (case_name == "standby_long") begin
             cold_start("before standby");
             standby_cycle(3000.0, 1'b0);
@@ -286,6 +308,7 @@ module girdclk_ctrl_sequence_tb;
             #2000;
             check(ac_zero === 1'b0, "ac_zero released after the wake");
             check(ac_zero_low - pumps_high >= 40 * 12.8, "ac_zero held 40 clear loop-clock cycles after the pumps return");
+            check(relock_restarts == 0, "no restart after the close or the wake");
         end else if (case_name == "standby_reference") begin
             cold_start("before standby");
             standby_cycle(500.0, 1'b1);
@@ -302,6 +325,22 @@ module girdclk_ctrl_sequence_tb;
             #20000;
             check(lock === 1'b1, "lock again after the step");
             check(helper_on === 1'b0, "helper pump off again after the new lock");
+        end else if (case_name == "false_zero") begin
+            false_zero = 1'b1;
+            power_up();
+            wait_closed(40.0);
+            #(closed_loop_on + 6000.0 - $realtime);
+            check(lock === 1'b0 && relock_restarts == 0, "no lock and no restart 6 us after closing on a false zero");
+            #6000;
+            check(relock_restarts == 1, $sformatf("one restart after the close, not %0d", relock_restarts));
+            check(relock_run - closed_loop_on >= 512 * 12.8,
+                  $sformatf("restart %.0f ns after the close, after 512 flagged loop-clock cycles", relock_run - closed_loop_on));
+            check(relock_run - closed_loop_on < 520 * 12.8, "restart within 520 loop-clock cycles of the close");
+            check(lock === 1'b1, "lock after the restart");
+            check(ac_zero_high > closed_loop_on && ac_zero_high <= relock_run && ac_zero_low - relock_run >= 40 * 12.8,
+                  "ac_zero raised at the restart and held for 40 clear loop-clock cycles");
+            check(ac_zero === 1'b0, "ac_zero released after the restart");
+            expect_status(LOST, 1'b0, "STATUS no loss of lock");
         end else if (case_name == "band_set") begin
             target_hz = BAND_ZERO_HZ + 15 * BAND_STEP_HZ;
             power_up();
