@@ -89,10 +89,15 @@ def model_figures(corner, params):
         print(f"drift_{name}_worst_ps = {case['worst_error_s'] * 1e12:.2f}")
     printed("drift_unlocked", unlocked, "d", "the model's two drift runs, calibrated at one extreme")
 
-    # close on a frequency error and on a false zero
+    false_zero_figures(corner, params, folder / "false_zero")
+    print(f"model cases took {(time.time() - started) / 60:.1f} min of wall time", flush=True)
+
+
+def false_zero_figures(corner, params, folder):
+    """Lock after the model closes with a frequency error and on a false zero."""
     # A close that cannot be measured prints no false_zero_lock, so that row alone fails.
     try:
-        closes = model.false_zero_cases(params, folder / "false_zero")
+        closes = model.false_zero_cases(params, folder)
     except MeasureError as failure:
         print(f"false-zero run failed, so no false_zero_lock is printed: {failure}", flush=True)
     else:
@@ -106,7 +111,6 @@ def model_figures(corner, params):
             printed(f"false_zero_{variant}_restarts", case["restarts"], "d", f"{run}, restarts after the close")
         printed("false_zero_lock", int(all(case["locked"] for case in closes.values())), "d",
                 f"the model fitted at {corner['name']}, 1 when lock asserted after both closes and held to the end")
-    print(f"model cases took {(time.time() - started) / 60:.1f} min of wall time", flush=True)
 
 
 def referred(errors, point):
