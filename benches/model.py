@@ -88,7 +88,35 @@ def model_figures(corner, params):
         unlocked += 0 if case["locked"] else 1
         print(f"drift_{name}_worst_ps = {case['worst_error_s'] * 1e12:.2f}")
     printed("drift_unlocked", unlocked, "d", "the model's two drift runs, calibrated at one extreme")
+
+    # power-up and recalibration
+    # A run that fails prints no lock figures, so both rows fail there.
+    try:
+        recalibration_figures(corner, params, folder / "recalibration")
+    except model.ModelError as failure:
+        print(f"recalibration run failed, so no powerup_lock or recal_lock is printed: {failure}", flush=True)
     print(f"model cases took {(time.time() - started) / 60:.1f} min of wall time", flush=True)
+
+
+def recalibration_figures(corner, params, folder):
+    """Lock and code figures of the power-up calibration and of a recalibration from lock."""
+    power_up, recalibration, cpu = model.recalibration_case(params, folder)
+    run = f"the model fitted at {corner['name']}, power-up with vtrack at 0 V and a recalibration from lock"
+    for name, figures in (("powerup", power_up), ("recal", recalibration)):
+        if figures is None:
+            continue
+        for key in ("band", "band_error", "track", "track_error"):
+            printed(f"{name}_{key}", figures[key], "d", run)
+        if figures["vctrl_v"] is not None:
+            printed(f"{name}_lock_vctrl_v", figures["vctrl_v"], ".3f", run)
+    printed("powerup_lock", int(power_up["held"]), "d", run)
+    if recalibration is None:
+        print("no recalibration closed 100 us before the run's end, so no recal_lock is printed", flush=True)
+    else:
+        printed("recal_lock", int(recalibration["held"]), "d", run)
+        worst = model.worst_code_error([power_up["track_error"], recalibration["track_error"]])
+        printed("track_error_codes", worst, "d", run)
+    print(f"recalibration run: {cpu / 60:.1f} CPU minutes", flush=True)
 
 
 def referred(errors, point):

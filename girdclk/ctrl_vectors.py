@@ -79,6 +79,7 @@ HOST_CASES = {
     "status": 1,
     "pump_off": 2,
     "band_set": 3,
+    "recalibrate": 4,
 }
 
 # STATUS bits

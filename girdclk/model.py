@@ -43,6 +43,12 @@ WINDOW_FILTER_S = 20e-9
 VTRACK_CORNER_HZ = 10e3
 PRESET_OHM = 1e3
 
+# tune_dac's vtrack at code 0 and one code's step, slow corner
+VTRACK_CODE0_V = 0.203
+VTRACK_LSB_V = 6.32e-3
+# vtrack at power-up, 0 V, in codes
+VTRACK_POWER_UP = -VTRACK_CODE0_V / VTRACK_LSB_V
+
 # sampler pulses: each track pulse lasts PULSE_S and settles through TRACK_TAU_S
 PULSE_S = 40e-12
 TRACK_TAU_S = 4e-12
@@ -229,7 +235,8 @@ class Case:
     restart, positive when late. restart_states [(time, s), ...] picks which
     of the four measured restart errors the counter's release follows, and
     phase_start [(time, ps), ...] is the time error to which the oscillator's
-    phase settles while it is off.
+    phase settles while it is off. vtrack_start is vtrack at the start in
+    codes (VTRACK_POWER_UP for 0 V), or the case's own code when None.
     """
     stop_s: float
     band: int = None
@@ -259,6 +266,7 @@ class Case:
     restart_offset_s: float = 0.0
     restart_states: list = field(default_factory=lambda: [(0.0, 0)])
     phase_start: list = None
+    vtrack_start: float = None
     label: str = "model"
 
 
@@ -358,6 +366,14 @@ def one_shot(name, trigger, block, lines):
     ]
 
 
+def vtrack_lines():
+    """vtrack in codes, on node track, behind tune_dac's low-pass from the code on track_code."""
+    return [
+        f"btrack 0 track i='(v(track_code) - v(track))*1e-9*{2 * math.pi * VTRACK_CORNER_HZ:.6g}'",
+        "ctrack track 0 1e-9",
+    ]
+
+
 def deck_text(params, case, stimulus_file):
     """The model deck for one case."""
     params = checked(params)
@@ -416,11 +432,10 @@ def deck_text(params, case, stimulus_file):
         f"bclock clock_in 0 v='v(clock_on_a)*(v(tank_p) - v(tank_n)) - (1 - v(clock_on_a))*0.1'",
         "aclock [clock_in] [ck] clock_bridge",
 
-        # band and tracking codes as weighted sums; vtrack's filter is bypassed while presetting
+        # band and tracking codes as weighted sums, and vtrack in codes
         "bband band 0 v='" + " + ".join(f"{1 << i}*v(band{i}_a)" for i in range(5)) + "'",
         "btrack_code track_code 0 v='" + " + ".join(f"{1 << i}*v(track{i}_a)" for i in range(7)) + "'",
-        f"btrack 0 track i='(v(track_code) - v(track))*1e-9*({2 * math.pi * VTRACK_CORNER_HZ:.6g} + v(preset_on_a)*1e9)'",
-        "ctrack track 0 1e-9",
+        *vtrack_lines(),
     ]
 
     lines += ["vlow low_level 0 -1", "alow_bridge [low_level] [low] level_bridge"]
@@ -585,7 +600,8 @@ def deck_text(params, case, stimulus_file):
     running = controls_at(case.controls.get("osc_on", [(0.0, 0)]), 0.0)
     ics = [f"v(amplitude)={running}", f"v(c1)={c1:.6g}", f"v(below)={vctrl:.6g}", f"v(vctrl)={vctrl:.6g}",
            f"v(err)={(case.phase_start or [(0.0, 0.0)])[0][1]:.6g}",
-           f"v(window)={vctrl:.6g}", "v(present_level)=1", f"v(track)={case.track}"]
+           f"v(window)={vctrl:.6g}", "v(present_level)=1",
+           f"v(track)={case.track if case.vtrack_start is None else case.vtrack_start:.6g}"]
     for k in PHASES:
         ics += [f"v(held{k})={held[k]:.6g}", f"v(out{k})={held[k]:.6g}",
                 f"v(charge{k})={held[k] - VCM:.6g}"]
@@ -1306,6 +1322,121 @@ def wake(params, folder, divider_state, standby_s):
     """Worst phase error from 300 ns after one wake, s; see wake_cases, which runs every pair at once."""
     worst, _, _ = wake_cases(params, folder, (divider_state,), (standby_s,))
     return worst[(divider_state, standby_s)]
+
+
+# power-up and recalibration: reset 100 ns after power-up with vtrack at 0 V, then CTRL 0x09 once locked
+POWER_UP_RESET_S = 100e-9
+RECALIBRATION_HOLD_S = 100e-6
+RECALIBRATION_STOP_S = 150e-6
+
+
+def calibration_closes(table):
+    """Times at which a calibration closes the loop: loop_on rising with the preset still held.
+
+    A relock or a wake raises loop_on with the preset off, so neither counts.
+    """
+    for name in ("time", "loop_on", "preset_on"):
+        if name not in table:
+            raise ModelError(f"an event table without {name}")
+    times, loop_on = table["time"], table["loop_on"]
+    if times.size < 2 or np.any(np.diff(times) < 0):
+        raise ModelError("an event table whose times do not rise")
+    rising = np.nonzero((loop_on[1:] == 1) & (loop_on[:-1] != 1))[0] + 1
+    return [float(times[i]) for i in rising if table["preset_on"][i] == 1]
+
+
+def lock_held(table, since, until):
+    """Whether lock is high at until and has stayed high since it first rose after since, and that rise.
+
+    A lock already high at since counts as rising there.
+    """
+    if "lock" not in table or "time" not in table:
+        raise ModelError("an event table without lock")
+    if not until > since:
+        raise ModelError(f"lock judged from {since:.4e} s to {until:.4e} s")
+    rose = since if level_at(table, "lock", since) == 1 else first_rise(table, "lock", since)
+    if rose is None or rose > until:
+        return False, None
+    times, levels = table["time"], table["lock"]
+    falls = times[1:][(levels[1:] == 0) & (levels[:-1] == 1)]
+    held = level_at(table, "lock", until) == 1 and not np.any((falls > rose) & (falls <= until))
+    return bool(held), rose
+
+
+def mid_range_codes(params, band):
+    """Band nearest 10 GHz at mid-range vctrl, and the tracking code that puts band there."""
+    return nearest_band(params), settling_track(params, band)
+
+
+def worst_code_error(errors):
+    """The error of largest magnitude, with its sign."""
+    errors = list(errors)
+    if not errors or not all(isinstance(e, int) for e in errors):
+        raise ModelError(f"code errors {errors!r}")
+    return max(errors, key=abs)
+
+
+def calibration_figures(params, result, closed, until, label):
+    """Codes, vctrl at lock and lock held for one calibration that closed the loop at closed."""
+    table = result["logic"]
+    data = result["data"]
+    band = code_at(table, "band", 5, closed)
+    track = code_at(table, "track", 7, closed)
+    band_mid, track_mid = mid_range_codes(params, band)
+    held, rose = lock_held(table, closed, until)
+    vctrl = None if rose is None else float(np.interp(rose, data["time"], data["v(vctrl)"]))
+    try:
+        expected = f"{lock_vctrl(params, band, track):.3f} V"
+    except ModelError:
+        expected = "no vctrl from 0 to 1.2 V"
+    when = "never" if rose is None else f"at {rose * 1e6:.2f} us, vctrl {vctrl:.3f} V"
+    print(f"{label}: closed at {closed * 1e6:.2f} us on band {band} against {band_mid} and tracking code "
+          f"{track} against {track_mid}, 10 GHz at {expected} on these codes; lock {when}, "
+          f"{'held' if held else 'not held'} to {until * 1e6:.2f} us", flush=True)
+    return {"closed_s": closed, "band": band, "band_error": band - band_mid, "track": track,
+            "track_error": track - track_mid, "lock_s": rose, "vctrl_v": vctrl, "held": held}
+
+
+def recalibration_case(params, folder, stop_s=RECALIBRATION_STOP_S):
+    """Power-up calibration, then a recalibration from lock, and lock 100 us after its close.
+
+    vtrack starts at 0 V and reset is released 100 ns after power-up. The
+    logic runs with its own parameters and reset LOCK_CFG, and its host
+    writes CTRL 0x09 (calibrate, tracking enabled) once STATUS shows lock.
+    The power-up calibration's lock must hold until the recalibration
+    starts, and the recalibration's from its first rise to 100 us after its
+    close. Returns both calibrations' figures, None for a recalibration
+    that never closed, and the run's CPU seconds.
+    """
+    host = {"rst_n": [(0.0, 0), (POWER_UP_RESET_S, 1)]}
+    host.update({f"host_case{bit}": [(0.0, ctrl_vectors.HOST_CASES["recalibrate"] >> bit & 1)]
+                 for bit in range(3)})
+    case = logic_case(params, stop_s, 0, label="recalibration", host=host, writes=[],
+                      vtrack_start=VTRACK_POWER_UP)
+    result = run_case(params, case, folder)
+    table = result["logic"]
+    end = float(result["data"]["time"][-1])
+
+    # power-up calibration, judged up to the recalibration's start
+    closes = calibration_closes(table)
+    if not closes:
+        raise ModelError(f"the power-up calibration never closed the loop in {stop_s * 1e6:.0f} us")
+    restarts = table["time"][1:][(table["osc_on"][1:] == 0) & (table["osc_on"][:-1] == 1)]
+    restarts = restarts[restarts > closes[0]]
+    until = float(restarts[0]) - 1e-9 if restarts.size else end
+    power_up = calibration_figures(params, result, closes[0], until, "power-up calibration")
+
+    # recalibration, judged 100 us after its close
+    recalibration = None
+    if len(closes) > 1 and closes[1] + RECALIBRATION_HOLD_S <= end:
+        recalibration = calibration_figures(params, result, closes[1], closes[1] + RECALIBRATION_HOLD_S,
+                                            "recalibration")
+    else:
+        print(f"no recalibration closed the loop 100 us before the run's end at {end * 1e6:.1f} us", flush=True)
+    vctrl_end = float(result["data"]["v(vctrl)"][-1])
+    print(f"recalibration run: lock {level_at(table, 'lock', end)} and vctrl {vctrl_end:.3f} V at its end, "
+          f"{result['cpu_s']:.1f} s of CPU", flush=True)
+    return power_up, recalibration, result["cpu_s"]
 
 
 STEP_S = 20e-12

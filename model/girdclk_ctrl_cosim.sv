@@ -24,6 +24,7 @@ module girdclk_ctrl_cosim #(
     localparam logic [2:0] HOST_PINS = 3'd0;
     localparam logic [2:0] HOST_PUMP_OFF = 3'd2;
     localparam logic [2:0] HOST_BAND_SET = 3'd3;
+    localparam logic [2:0] HOST_RECALIBRATE = 3'd4;
 
     localparam logic [2:0] ADDR_CTRL = 3'd0;
     localparam logic [2:0] ADDR_BAND_SET = 3'd1;
@@ -44,9 +45,10 @@ module girdclk_ctrl_cosim #(
     logic [2:0] host_addr;
     logic [7:0] host_wdata;
     logic [7:0] reg_rdata;
-    logic calibrated, warm;
+    logic calibrated, locked, warm;
 
     assign calibrated = reg_rdata[1] && !reg_rdata[7];
+    assign locked = reg_rdata[0] && !reg_rdata[7];
 
     always_ff @(posedge reg_clk or negedge rst_n)
         if (!rst_n) begin
@@ -96,6 +98,14 @@ module girdclk_ctrl_cosim #(
                             host_addr <= ADDR_BAND_SET;
                             host_wdata <= 8'd16;
                             step <= 2'd3;
+                        end
+                    HOST_RECALIBRATE:
+                        if (step == 2'd0 && locked) begin
+                            host_en <= 1'b1;
+                            host_we <= 1'b1;
+                            host_addr <= ADDR_CTRL;
+                            host_wdata <= 8'b0000_1001;
+                            step <= 2'd1;
                         end
                     default: ;
                 endcase

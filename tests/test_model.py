@@ -357,3 +357,112 @@ def test_restart_from_a_stopped_tank_lands_on_the_measured_error(built, tmp_path
     _, errors = model.phase_errors(result, 10e-9)
     print(f"phase 0 lands {errors[0] * 1e12:.2f} ps from its crossing")
     assert errors[0] == pytest.approx(params["restart_error_s"][state], abs=0.5e-12)
+
+
+def vtrack_run(tmp_path, codes, preset_on, stop_s, start=64.0):
+    """vtrack, in codes, of the model's own lines for a code stepping as codes [(time, code), ...]."""
+    text = "\n".join([
+        "* vtrack",
+        f"vcode track_code 0 {model.pwl(codes)}",
+        f"vpreset preset_on_a 0 {model.pwl(preset_on)}",
+        *model.vtrack_lines(),
+        f".ic v(track)={start}",
+        ".control",
+        model.spice.WRDATA_SETUP,
+        f"tran 2n {stop_s} 0 2n",
+        "wrdata vtrack.txt v(track)",
+        ".endc",
+        ".end",
+    ])
+    model.spice.run(text, "vtrack", folder=tmp_path)
+    data = model.spice.read_wrdata(tmp_path / "vtrack.txt")
+    return lambda when: float(np.interp(when, data["time"], data["v(track)"]))
+
+
+@pytest.mark.parametrize("preset", [0, 1])
+def test_vtrack_moves_through_the_low_pass_whatever_the_preset(tmp_path, preset):
+    print(f"a 32-code step with preset_on at {preset}")
+    vtrack = vtrack_run(tmp_path, [(0.0, 64), (10e-9, 64), (11e-9, 96)], [(0.0, preset)], 2.01e-6)
+    moved = vtrack(2.01e-6) - 64
+    print(f"vtrack moved {moved:.3f} codes in 2 us")
+    assert moved == pytest.approx(32 * (1 - math.exp(-2e-6 * 2 * math.pi * model.VTRACK_CORNER_HZ)), rel=0.02)
+
+
+def test_power_up_starts_vtrack_at_zero_volts():
+    assert model.VTRACK_POWER_UP == pytest.approx(-32.1, abs=0.1)
+    params = typical()
+    case = model.Case(stop_s=1e-6, vtrack_start=model.VTRACK_POWER_UP)
+    text, _, _ = model.deck_text(params, case, "stimulus.txt")
+    assert "v(track)=-32.12" in text
+    text, _, _ = model.deck_text(params, model.Case(stop_s=1e-6, track=57), "stimulus.txt")
+    assert "v(track)=57 " in text
+
+
+def event_table(rows, names=("lock", "loop_on", "preset_on")):
+    rows = np.array(rows, dtype=float)
+    return {"time": rows[:, 0], **{name: rows[:, i + 1].astype(int) for i, name in enumerate(names)}}
+
+
+def test_calibration_closes_skip_a_relock():
+    table = event_table([(0, 0, 0, 1), (1e-6, 0, 1, 1), (1.1e-6, 0, 1, 0), (2e-6, 0, 0, 0),
+                         (3e-6, 0, 1, 0), (4e-6, 0, 0, 1), (5e-6, 0, 1, 1)])
+    assert model.calibration_closes(table) == [1e-6, 5e-6]
+
+
+@pytest.mark.parametrize("garble", ["no_preset", "backwards", "one_row"])
+def test_calibration_closes_garbled_fail(garble):
+    table = event_table([(0, 0, 0, 1), (1e-6, 0, 1, 1), (2e-6, 0, 0, 0)])
+    if garble == "no_preset":
+        del table["preset_on"]
+    elif garble == "backwards":
+        table["time"] = table["time"][::-1].copy()
+    else:
+        table = {name: values[:1] for name, values in table.items()}
+    with pytest.raises(MeasureError):
+        model.calibration_closes(table)
+
+
+LOCK_ROWS = {
+    "held": ([(0, 0), (2e-6, 1)], True, 2e-6),
+    "dropped": ([(0, 0), (2e-6, 1), (3e-6, 0), (4e-6, 1)], False, 2e-6),
+    "never": ([(0, 0), (9e-6, 0)], False, None),
+    "too_late": ([(0, 0), (11e-6, 1)], False, None),
+    "before_close": ([(0, 0), (0.5e-6, 1), (0.8e-6, 0), (2e-6, 1)], True, 2e-6),
+    "high_at_close": ([(0, 0), (0.5e-6, 1)], True, 1e-6),
+}
+
+
+@pytest.mark.parametrize("name", sorted(LOCK_ROWS))
+def test_lock_held_from_its_first_rise(name):
+    rows, held, rose = LOCK_ROWS[name]
+    table = event_table(rows, names=("lock",))
+    assert model.lock_held(table, 1e-6, 10e-6) == (held, rose)
+
+
+def test_lock_judged_backwards_or_without_lock_fails():
+    table = event_table([(0, 0), (2e-6, 1)], names=("lock",))
+    with pytest.raises(MeasureError):
+        model.lock_held(table, 5e-6, 1e-6)
+    with pytest.raises(MeasureError):
+        model.lock_held({"time": table["time"]}, 1e-6, 5e-6)
+
+
+def test_mid_range_code_counts_down_for_a_fast_band():
+    params = typical()
+    band = model.nearest_band(params)
+    gain = params["track_hz_per_code"]
+    params["band_hz"][band] = 10e9 + 3 * gain
+    assert model.mid_range_codes(params, band) == (band, 61)
+    params["band_hz"][band] = 10e9 - 5 * gain
+    assert model.mid_range_codes(params, band)[1] == 69
+
+
+@pytest.mark.parametrize("errors, worst", [([2, -3], -3), ([-3, 2], -3), ([3, -2], 3), ([-2, 3], 3), ([0], 0)])
+def test_worst_code_error_keeps_its_sign(errors, worst):
+    assert model.worst_code_error(errors) == worst
+
+
+@pytest.mark.parametrize("errors", [[], [1.5], [None, 2]])
+def test_garbled_code_errors_fail(errors):
+    with pytest.raises(MeasureError):
+        model.worst_code_error(errors)
