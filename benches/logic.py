@@ -20,13 +20,15 @@ from girdclk.measure import MeasureError  # noqa: E402
 PARAMETERS = logic.ROOT / "tests" / "cases" / "model_typical.json"
 SUPPLIES = {"vdd_v": 1.2, "vcc_v": 2.5}
 
-# Most cases run a build with shorter windows, presets, lock counts and tracking interval, so that a
-# calibration takes about 4 us of the model. The restarts from -300 and +300 ps need the 1 us window
+# Most cases run a build with shorter windows, presets, settle waits, lock counts and tracking interval,
+# so that a calibration takes about 5 us of the model. The restarts from -300 and +300 ps need the 1 us window
 # itself, so they run the default build.
-SHORT = {"WINDOW_CYCLES": 16, "PRESET_CYCLES": 16, "LONG_STANDBY_CYCLES": 40, "TRACK_INTERVAL": 32,
-         "LOCK_COUNT_LOG2": 6, "LOSS_COUNT_LOG2": 2}
+SHORT = {"WINDOW_CYCLES": 16, "PRESET_CYCLES": 16, "TRACK_SETTLE_CYCLES": 10, "LONG_STANDBY_CYCLES": 40,
+         "TRACK_INTERVAL": 32, "LOCK_COUNT_LOG2": 6, "LOSS_COUNT_LOG2": 2}
 SHORT_LONG_STANDBY_S = 40 * 12.8e-9
 LOOP_CYCLE_S = 12.8e-9
+# the tracking search's seven settle waits, by which every case that calibrates to lock is moved
+TRACK_SETTLE_S = 7 * SHORT["TRACK_SETTLE_CYCLES"] * LOOP_CYCLE_S
 STARTUP_S = 20e-9
 # a frequency step that vctrl cannot follow, so the loop slips and the helper's flags must show it
 STEP_HZ = 150e6
@@ -104,8 +106,10 @@ def check_standby(check, table, start, end, long_standby):
 
 def case_cold(params, builds, folder, check):
     """Cold start to lock, short and long standbys, then the reference lost in standby."""
-    calibrated, short_at, long_at, lost_at = 5.2e-6, (5.3e-6, 5.6e-6), (7.0e-6, 7.8e-6), 9.4e-6
-    stop_at, reference_stop = 10.2e-6, 9.6e-6
+    shift = TRACK_SETTLE_S
+    calibrated, lost_at = 5.2e-6 + shift, 9.4e-6 + shift
+    short_at, long_at = (5.3e-6 + shift, 5.6e-6 + shift), (7.0e-6 + shift, 7.8e-6 + shift)
+    stop_at, reference_stop = 10.2e-6 + shift, 9.6e-6 + shift
     case = model.Case(stop_s=stop_at, vctrl_start=0.0, c1_start=0.0, ref_stop_s=reference_stop, label="cold")
     result = logic.run(params, case, folder / "cold", builds["short"], "status",
                        standby=[short_at, long_at, (lost_at, stop_at + 1e-9)])
@@ -144,7 +148,7 @@ def case_edge(params, builds, folder, check):
     """A target half a band step off a band's centre, to lock."""
     band = model.nearest_band(params)
     offset_hz = 0.5 * band_step(params, band) / 8
-    case = model.Case(stop_s=5.2e-6, ref_offset_hz=offset_hz, label="edge")
+    case = model.Case(stop_s=5.2e-6 + TRACK_SETTLE_S, ref_offset_hz=offset_hz, label="edge")
     result = logic.run(params, case, folder / "edge", builds["short"], "status")
     check_calibrated(check, params, result, offset_hz, case.stop_s, "target half a band step up")
 
@@ -185,7 +189,9 @@ def case_no_reference(params, builds, folder, check):
 
 def case_pump_off(params, builds, folder, check):
     """Helper pump off after lock, a temperature ramp carried by tracking, then a frequency step."""
-    locked, ramp, step_at, stop_at = 5.2e-6, (5.2e-6, 8.2e-6), 8.7e-6, 10.7e-6
+    shift = TRACK_SETTLE_S
+    locked, ramp = 5.2e-6 + shift, (5.2e-6 + shift, 8.2e-6 + shift)
+    step_at, stop_at = 8.7e-6 + shift, 10.7e-6 + shift
     start_c = params["temp_c"]
     rise_c = 30.0
     case = model.Case(stop_s=stop_at, ref_step=(step_at, STEP_HZ / 8), label="pump_off",
@@ -219,7 +225,7 @@ def case_band_set(params, builds, folder, check):
     """BAND_SET written across 15 to 16 with force band, then the reference stopped while locked."""
     bands = params["band_hz"]
     offset_hz = (bands[15] + bands[16]) / 16 - model.REFERENCE_HZ
-    stop_at, reference_stop = 5.4e-6, 4.6e-6
+    stop_at, reference_stop = 5.4e-6 + TRACK_SETTLE_S, 4.6e-6 + TRACK_SETTLE_S
     case = model.Case(stop_s=stop_at, ref_offset_hz=offset_hz, ref_stop_s=reference_stop, label="band_set")
     result = logic.run(params, case, folder / "band_set", builds["short"], "band_set")
     table = result["logic"]

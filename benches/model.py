@@ -115,7 +115,7 @@ def recalibration_figures(corner, params, folder):
     else:
         printed("recal_lock", int(recalibration["held"]), "d", run)
         worst = model.worst_code_error([power_up["track_error"], recalibration["track_error"]])
-        printed("track_error_codes", worst, "d", run)
+        printed("track_error_max_codes", abs(worst), "d", run)
     print(f"recalibration run: {cpu / 60:.1f} CPU minutes", flush=True)
 
 

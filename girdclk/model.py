@@ -48,6 +48,11 @@ VTRACK_CODE0_V = 0.203
 VTRACK_LSB_V = 6.32e-3
 # vtrack at power-up, 0 V, in codes
 VTRACK_POWER_UP = -VTRACK_CODE0_V / VTRACK_LSB_V
+# tune_dac's buffer that drives vtrack while preset_on is high: time constant, slew, and the
+# offset from the DAC's level that it leaves at preset_on's fall
+VTRACK_BUFFER_TAU_S = 100e-9
+VTRACK_BUFFER_SLEW_V_PER_S = 1e6
+VTRACK_RELEASE_OFFSET_LSB = 0.5
 
 # sampler pulses: each track pulse lasts PULSE_S and settles through TRACK_TAU_S
 PULSE_S = 40e-12
@@ -367,9 +372,19 @@ def one_shot(name, trigger, block, lines):
 
 
 def vtrack_lines():
-    """vtrack in codes, on node track, behind tune_dac's low-pass from the code on track_code."""
+    """vtrack in codes, on node track, from the code on track_code.
+
+    While preset_on is high the buffer drives vtrack toward the code plus its
+    release offset, first-order and slew-limited. Otherwise vtrack follows the
+    code through the low-pass alone.
+    """
+    corner = 2 * math.pi * VTRACK_CORNER_HZ
+    slew = VTRACK_BUFFER_SLEW_V_PER_S / VTRACK_LSB_V
+    buffer = (f"min(max((v(track_code) + {VTRACK_RELEASE_OFFSET_LSB:g} - v(track))/{VTRACK_BUFFER_TAU_S:.6g},"
+              f" {-slew:.6g}), {slew:.6g})")
     return [
-        f"btrack 0 track i='(v(track_code) - v(track))*1e-9*{2 * math.pi * VTRACK_CORNER_HZ:.6g}'",
+        f"btrack 0 track i='1e-9*((1 - v(preset_on_a))*(v(track_code) - v(track))*{corner:.6g}"
+        f" + v(preset_on_a)*{buffer})'",
         "ctrack track 0 1e-9",
     ]
 
@@ -754,7 +769,7 @@ def osdi_files(logic=False):
     return paths
 
 
-def run_case(params, case, folder):
+def run_case(params, case, folder, timeout_s=1800):
     """Run one case in folder and return its waveforms, phase 0's events and CPU seconds."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -769,7 +784,7 @@ def run_case(params, case, folder):
     body, band, vctrl = deck_text(params, case, stimulus.name)
     write_stimulus(stimulus, case)
     text = f"* girdclk model: {case.label}\n{body}\n{control_text(case, osdi_files(case.logic))}\n.end\n"
-    log = spice.run(text, case.label, folder=folder, timeout_s=1800)
+    log = spice.run(text, case.label, folder=folder, timeout_s=timeout_s)
     cpu = cpu_seconds(log)
     data = spice.read_wrdata(folder / "model.txt")
     if data["time"][-1] < case.stop_s * (1 - 1e-6):
@@ -1047,7 +1062,9 @@ def settling_run(params, folder, step_s, stop_s=400e-9, sign=None):
 
 # runs with the logic
 RESET_RELEASE_S = 50e-9
-COLD_START_S = 17e-6
+# the tracking search's seven settle waits of 48 loop-clock cycles, which move every close
+TRACK_SETTLE_S = 7 * 48 * 16 / REFERENCE_HZ
+COLD_START_S = 17e-6 + TRACK_SETTLE_S
 LOCK_CFG = 0x45
 LOCK_CFG_AT_S = 200e-9
 
@@ -1130,8 +1147,8 @@ def cold_start(params, folder, divider_state=0, stop_s=COLD_START_S):
 # drift: calibrate at one extreme, ramp to the other after the loop closes
 DRIFT_RAMP_S = 1e-6
 DRIFT_HOLD_S = 1e-6
-DRIFT_START_S = 16.3e-6
-DRIFT_FAST_FORWARD_S = (15.6e-6, 16.2e-6)
+DRIFT_START_S = 16.3e-6 + TRACK_SETTLE_S
+DRIFT_FAST_FORWARD_S = (15.6e-6 + TRACK_SETTLE_S, 16.2e-6 + TRACK_SETTLE_S)
 # ac_zero's release after the loop closes, with room
 CLOSE_MARGIN_S = 0.25e-6
 
@@ -1172,7 +1189,7 @@ def drift_case(params, folder, calibrate, run, delay_s=0.0):
 
 
 # wake: standbys after lock, each followed by a wake and its measurement
-WAKE_FIRST_S = 16.8e-6
+WAKE_FIRST_S = 16.8e-6 + TRACK_SETTLE_S
 WAKE_FROM_S = 300e-9
 WAKE_WINDOW_S = 1.2e-6
 AFTER_RELEASE_S = 300e-9
@@ -1185,7 +1202,7 @@ STANDBYS = (1e-6, 20e-6, 10e-3)
 # wake is judged against is the settled one.
 FAST_FORWARD = 80.0
 FAST_FORWARD_S = 0.25e-6
-FIRST_FAST_FORWARD_S = (15.6e-6, 16.6e-6)
+FIRST_FAST_FORWARD_S = (15.6e-6 + TRACK_SETTLE_S, 16.6e-6 + TRACK_SETTLE_S)
 SETTLE_GAP_S = 50e-9
 
 
@@ -1327,7 +1344,8 @@ def wake(params, folder, divider_state, standby_s):
 # power-up and recalibration: reset 100 ns after power-up with vtrack at 0 V, then CTRL 0x09 once locked
 POWER_UP_RESET_S = 100e-9
 RECALIBRATION_HOLD_S = 100e-6
-RECALIBRATION_STOP_S = 150e-6
+RECALIBRATION_STOP_S = 165e-6
+RECALIBRATION_TIMEOUT_S = 4800
 
 
 def calibration_closes(table):
@@ -1364,8 +1382,15 @@ def lock_held(table, since, until):
 
 
 def mid_range_codes(params, band):
-    """Band nearest 10 GHz at mid-range vctrl, and the tracking code that puts band there."""
-    return nearest_band(params), settling_track(params, band)
+    """Band nearest 10 GHz at mid-range vctrl, and the tracking code that puts band there.
+
+    The code is not clipped to 0 to 127, so that a band too far off still shows its error.
+    """
+    gain = params["track_hz_per_code"]
+    if abs(gain) < 1e3:
+        raise ModelError(f"tracking gain of {gain} Hz a code")
+    error = frequency(params, band, VCTRL_MID) - TARGET_HZ
+    return nearest_band(params), TRACK_MID - round(error / gain)
 
 
 def worst_code_error(errors):
@@ -1413,7 +1438,8 @@ def recalibration_case(params, folder, stop_s=RECALIBRATION_STOP_S):
                  for bit in range(3)})
     case = logic_case(params, stop_s, 0, label="recalibration", host=host, writes=[],
                       vtrack_start=VTRACK_POWER_UP)
-    result = run_case(params, case, folder)
+    # The run takes 22 to 25 CPU minutes, more on a loaded machine.
+    result = run_case(params, case, folder, timeout_s=RECALIBRATION_TIMEOUT_S)
     table = result["logic"]
     end = float(result["data"]["time"][-1])
 

@@ -4,6 +4,7 @@ module girdclk_ctrl #(
     parameter int WINDOW_CYCLES = 78,
     parameter int SETTLE_CYCLES = 4,
     parameter int PRESET_CYCLES = 78,
+    parameter int TRACK_SETTLE_CYCLES = 48,
     parameter int CLOSE_CYCLES = 4,
     parameter int STARTUP_CYCLES = 2,
     parameter int LONG_STANDBY_CYCLES = 156,
@@ -59,8 +60,9 @@ module girdclk_ctrl #(
         return a > b ? a : b;
     endfunction
 
-    localparam int TIMER_LIMIT = largest(largest(SETTLE_CYCLES + WINDOW_CYCLES, PRESET_CYCLES),
-        largest(largest(LONG_STANDBY_CYCLES, AC_ZERO_CYCLES), largest(CLOSE_CYCLES, STARTUP_CYCLES)));
+    localparam int TIMER_LIMIT = largest(largest(largest(SETTLE_CYCLES + WINDOW_CYCLES, PRESET_CYCLES),
+        TRACK_SETTLE_CYCLES), largest(largest(LONG_STANDBY_CYCLES, AC_ZERO_CYCLES),
+        largest(CLOSE_CYCLES, STARTUP_CYCLES)));
     localparam int TIMER_BITS = $clog2(TIMER_LIMIT + 1);
     localparam int TRACK_BITS = $clog2(TRACK_INTERVAL);
     localparam int ZERO_BITS = $clog2(WAKE_ZERO_CYCLES + 1);
@@ -71,6 +73,7 @@ module girdclk_ctrl #(
         S_SEARCH_RESTART,
         S_WINDOW,
         S_DECIDE,
+        S_TRACK_SETTLE,
         S_CLOSE_RESTART,
         S_CLOSE,
         S_CLOSED,
@@ -200,7 +203,7 @@ module girdclk_ctrl #(
     logic [6:0] code_kept;
 
     assign calibrating = state == S_PRESET || state == S_SEARCH_RESTART || state == S_WINDOW
-        || state == S_DECIDE || state == S_CLOSE_RESTART || state == S_CLOSE;
+        || state == S_DECIDE || state == S_TRACK_SETTLE || state == S_CLOSE_RESTART || state == S_CLOSE;
     assign window_up = up_votes >= dn_votes;
     assign no_edges = up_votes == 0 && dn_votes == 0;
     assign code_kept = (search_track ? track_code : {2'b00, band_code}) & ~(window_up ? 7'd0 : trial);
@@ -292,10 +295,11 @@ module girdclk_ctrl #(
                         if (search_track) track_code <= code_kept | (trial >> 1);
                         else band_code <= code_kept[4:0] | trial[5:1];
                         trial <= trial >> 1;
-                        go(S_SEARCH_RESTART);
+                        if (search_track) go(S_TRACK_SETTLE);
+                        else go(S_SEARCH_RESTART);
                         if (trial == 7'd1) begin
                             if (search_track) begin
-                                go(S_CLOSE_RESTART);
+                                go(S_TRACK_SETTLE);
                             end else if (code_kept[4:0] == 5'd0 || code_kept[4:0] == 5'd31) begin
                                 checking_end <= 1'b1;
                             end else begin
@@ -306,6 +310,14 @@ module girdclk_ctrl #(
                         end
                     end
                 end
+
+                // Hold the counter with the preset on while vtrack settles on the new code, because
+                // the next window, or the loop once closed, must not read the code before it.
+                S_TRACK_SETTLE:
+                    if (timer == TIMER_BITS'(TRACK_SETTLE_CYCLES - 1)) begin
+                        if (trial == '0) go(S_CLOSE_RESTART);
+                        else go(S_SEARCH_RESTART);
+                    end
 
                 // restart, then turn the pumps on with the preset still held
                 S_CLOSE_RESTART:
@@ -456,7 +468,7 @@ module girdclk_ctrl #(
         case (state)
             S_RESET:
                 controls = '0;
-            S_PRESET, S_SEARCH_RESTART: begin
+            S_PRESET, S_SEARCH_RESTART, S_TRACK_SETTLE: begin
                 controls.run = 1'b0;
                 controls.preset_on = 1'b1;
                 controls.preset_sel = !search_track;

@@ -379,13 +379,40 @@ def vtrack_run(tmp_path, codes, preset_on, stop_s, start=64.0):
     return lambda when: float(np.interp(when, data["time"], data["v(track)"]))
 
 
-@pytest.mark.parametrize("preset", [0, 1])
-def test_vtrack_moves_through_the_low_pass_whatever_the_preset(tmp_path, preset):
-    print(f"a 32-code step with preset_on at {preset}")
-    vtrack = vtrack_run(tmp_path, [(0.0, 64), (10e-9, 64), (11e-9, 96)], [(0.0, preset)], 2.01e-6)
+def test_vtrack_moves_through_the_low_pass_with_the_preset_off(tmp_path):
+    print("a 32-code step with preset_on low")
+    vtrack = vtrack_run(tmp_path, [(0.0, 64), (10e-9, 64), (11e-9, 96)], [(0.0, 0)], 2.01e-6)
     moved = vtrack(2.01e-6) - 64
     print(f"vtrack moved {moved:.3f} codes in 2 us")
     assert moved == pytest.approx(32 * (1 - math.exp(-2e-6 * 2 * math.pi * model.VTRACK_CORNER_HZ)), rel=0.02)
+
+
+def test_vtrack_follows_the_preset_buffer(tmp_path):
+    print("a 32-code step with preset_on high, then preset_on low")
+    vtrack = vtrack_run(tmp_path, [(0.0, 64), (10e-9, 64), (11e-9, 96)], [(0.0, 1), (2.01e-6, 1), (2.02e-6, 0)],
+                        4e-6, start=64.5)
+    slew = model.VTRACK_BUFFER_SLEW_V_PER_S / model.VTRACK_LSB_V
+    knee = slew * model.VTRACK_BUFFER_TAU_S
+    offset = model.VTRACK_RELEASE_OFFSET_LSB
+    # slew-limited first, then first-order from the knee
+    moved = vtrack(60e-9) - 64.5
+    print(f"moved {moved:.2f} codes in 50 ns, {vtrack(411e-9):.3f} codes 0.4 us after the step")
+    assert moved == pytest.approx(slew * 50e-9, rel=0.05)
+    knee_at = 11e-9 + (32 - knee) / slew
+    assert 96 + offset - vtrack(knee_at + 200e-9) == pytest.approx(knee * math.exp(-2), rel=0.05)
+    assert abs(96 + offset - vtrack(511e-9)) < 0.35
+    # the offset is left at the release and decays through the low-pass
+    assert vtrack(2.01e-6) == pytest.approx(96 + offset, abs=0.01)
+    assert vtrack(4e-6) - 96 == pytest.approx(offset * math.exp(-1.98e-6 * 2 * math.pi * model.VTRACK_CORNER_HZ),
+                                              abs=0.01)
+
+
+def test_vtrack_reaches_the_mid_code_from_zero_volts_within_1_us(tmp_path):
+    vtrack = vtrack_run(tmp_path, [(0.0, 64)], [(0.0, 1)], 1.2e-6, start=model.VTRACK_POWER_UP)
+    print(f"vtrack {vtrack(0.3e-6):.2f} codes at 0.3 us and {vtrack(1e-6):.3f} at 1 us")
+    slew = model.VTRACK_BUFFER_SLEW_V_PER_S / model.VTRACK_LSB_V
+    assert vtrack(0.3e-6) == pytest.approx(model.VTRACK_POWER_UP + slew * 0.3e-6, abs=1)
+    assert abs(vtrack(1e-6) - 64 - model.VTRACK_RELEASE_OFFSET_LSB) < 0.25
 
 
 def test_power_up_starts_vtrack_at_zero_volts():
@@ -455,6 +482,8 @@ def test_mid_range_code_counts_down_for_a_fast_band():
     assert model.mid_range_codes(params, band) == (band, 61)
     params["band_hz"][band] = 10e9 - 5 * gain
     assert model.mid_range_codes(params, band)[1] == 69
+    params["band_hz"][band] = 10e9 + 70 * gain
+    assert model.mid_range_codes(params, band)[1] == -6
 
 
 @pytest.mark.parametrize("errors, worst", [([2, -3], -3), ([-3, 2], -3), ([3, -2], 3), ([-2, 3], 3), ([0], 0)])

@@ -9,7 +9,7 @@ from girdclk.measure import MeasureError
 TESTBENCH = rtl.ROOT / "tests" / "cases" / "girdclk_ctrl_sequence_tb.sv"
 FAULT = rtl.ROOT / "tests" / "faults" / "search_reads_flag_up_only.patch"
 
-CASES = ["cold_start", "cal_fail_high", "cal_fail_dead", "reference_locked", "reference_power_up",
+CASES = ["cold_start", "recalibrate", "cal_fail_high", "cal_fail_dead", "reference_locked", "reference_power_up",
          "standby_short", "standby_long", "standby_reference", "pump_off", "band_set", "temperature_ramp"]
 
 # targets across a whole band step around band 15 and 16, restarts from both sides

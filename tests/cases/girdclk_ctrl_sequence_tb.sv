@@ -3,7 +3,9 @@
 `timescale 1ns / 1ps
 
 // The loop around the logic is a phase and frequency sketch: the preset and the loop set vctrl at
-// once, and the helper flags the phase error against a 50 ps dead zone on every ref/4 edge.
+// once, and the helper flags the phase error against a 50 ps dead zone on every ref/4 edge. vtrack
+// starts at 0 V and follows the tracking code through its 16 us filter, or through the preset's
+// 100 ns buffer while preset_on is high.
 module girdclk_ctrl_sequence_tb;
 
     // oscillator and helper
@@ -20,6 +22,10 @@ module girdclk_ctrl_sequence_tb;
     localparam real WINDOW_HIGH = 0.67;
     localparam real DEAD_ZONE_PS = 50.0;
     localparam real SETTLE_NS = 200.0;
+    localparam real VTRACK_FILTER_NS = 16000.0;
+    localparam real VTRACK_BUFFER_NS = 100.0;
+    localparam real VTRACK_POWER_UP = -32.0;
+    localparam real TRACK_SETTLE_NS = 48 * 12.8;
     localparam real REF4_NS = 3.2;
 
     logic ref4 = 1'b0;
@@ -64,15 +70,17 @@ module girdclk_ctrl_sequence_tb;
     real vctrl = VCTRL_MID;
     real vctrl_wanted = VCTRL_MID;
     real phase_ps = 0.0;
+    real vtrack = VTRACK_POWER_UP;
 
     function automatic real frequency(input real control);
         return BAND_ZERO_HZ + BAND_STEP_HZ * band + KVCO_HZ_PER_V * (control - VCTRL_MID)
-            + TRACK_HZ_PER_CODE * (track - 64.0) + DRIFT_HZ_PER_C * temperature;
+            + TRACK_HZ_PER_CODE * (vtrack - 64.0) + DRIFT_HZ_PER_C * temperature;
     endfunction
 
     always @(posedge run) phase_ps = restart_ps;
 
     always @(posedge ref4) begin
+        vtrack = vtrack + (track - vtrack) * REF4_NS / (preset_on ? VTRACK_BUFFER_NS : VTRACK_FILTER_NS);
         vctrl_wanted = VCTRL_MID + (target_hz - frequency(VCTRL_MID)) / KVCO_HZ_PER_V;
         if (preset_on) vctrl = preset_sel ? VCTRL_SEARCH : VCTRL_MID;
         else if (loop_on) begin
@@ -179,6 +187,14 @@ module girdclk_ctrl_sequence_tb;
         expect_status(DONE, 1'b1, {what, ": STATUS calibration done"});
     endtask
 
+    // the tracking code within one of the code that puts the target at mid-range
+    task automatic check_track(input string what);
+        real ideal;
+        ideal = 64.0 + (target_hz - (BAND_ZERO_HZ + BAND_STEP_HZ * band)) / TRACK_HZ_PER_CODE;
+        check(track >= ideal - 1.0 && track <= ideal + 1.0,
+              $sformatf("%s: tracking code %0d against %.1f", what, track, ideal));
+    endtask
+
     // sequence checks
     real closed_run, closed_loop_on, closed_preset_off;
     real freeze_high, pumps_low, run_low, osc_low, osc_high, run_high, pumps_high, freeze_low, ac_zero_low;
@@ -188,6 +204,14 @@ module girdclk_ctrl_sequence_tb;
     bit band_mixed = 1'b0;
 
     always @(posedge run) if (preset_on && !preset_sel) closed_run = $realtime;
+
+    // every tracking window and the close must wait for vtrack after a new code
+    real track_changed = -1.0e9;
+    real shortest_settle = 1.0e9;
+
+    always @(track) if (preset_on && !preset_sel) track_changed = $realtime;
+    always @(posedge run) if (preset_on && !preset_sel && $realtime - track_changed < shortest_settle)
+        shortest_settle = $realtime - track_changed;
     always @(posedge loop_on) if (preset_on) closed_loop_on = $realtime;
     always @(negedge preset_on) closed_preset_off = $realtime;
     always @(posedge freeze) freeze_high = $realtime;
@@ -241,6 +265,18 @@ module girdclk_ctrl_sequence_tb;
             cold_start("cold start");
             check(closed_loop_on == closed_run, "pump on at the closing restart");
             check(closed_preset_off > closed_run, "preset released after the closing restart");
+        end else if (case_name == "recalibrate") begin
+            cold_start("power-up calibration");
+            check_track("power-up calibration");
+            write_register(CTRL, 8'b0000_1001);
+            #2000;
+            wait_closed(40.0);
+            check_track("recalibration");
+            check(vctrl_wanted > WINDOW_LOW && vctrl_wanted < WINDOW_HIGH,
+                  $sformatf("vctrl %.3f V inside the window after the recalibration", vctrl_wanted));
+            #5000;
+            check(lock === 1'b1, "lock after the recalibration");
+            expect_status(DONE, 1'b1, "STATUS calibration done after the recalibration");
         end else if (case_name == "target_sweep") begin
             cold_start($sformatf("target %.4f GHz restart %.0f ps", target_hz / 1e9, restart_ps));
         end else if (case_name == "cal_fail_high") begin
@@ -333,6 +369,9 @@ module girdclk_ctrl_sequence_tb;
             check(1'b0, {"unknown case ", case_name});
         end
 
+        if (shortest_settle < 1.0e9)
+            check(shortest_settle >= TRACK_SETTLE_NS,
+                  $sformatf("run rises %.1f ns after a tracking code, at least %.1f ns", shortest_settle, TRACK_SETTLE_NS));
         $display("case %s checks = %0d failures = %0d", case_name, checks, failures);
         $display("done");
         $finish;
