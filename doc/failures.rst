@@ -1235,6 +1235,37 @@ Helper PFD stuck in reset after the closing restart
    deck the same step set loss of lock. The model's reset delay now rises and
    falls after 50 ps alike.
 
+The tracking search read the previous code's vtrack
+   tune_dac makes vtrack through an 800 kOhm, 20 pF low-pass (16 us), and
+   the tracking search tried one code a 1 us window with vctrl preset at
+   mid-range, so each window read the oscillator at the previous code's
+   vtrack and the search ran to the end that the old code pointed to. The
+   model bypassed the low-pass while ``preset_on`` was high and hid it. A hand
+   run of the logic in Icarus around a behavioural loop fitted at slow ended
+   a recalibration from lock on code 120 against 57, with vctrl at its 0.30 V
+   end and no lock 100 us after the close. With the low-pass kept, the
+   model's recalibration case at slow (hand run on commit 6336792, model
+   fitted at slow) ended the power-up calibration, which starts with vtrack
+   at 0 V, on band 28 against 26 and tracking code 0, and the recalibration
+   on code 96 against 32 with vctrl at 0.264 V after 100 us. tune_dac is to
+   get a buffer that drives vtrack from the DAC's level while ``preset_on``
+   is high, and the sequencer now holds ``run`` low with the preset on for
+   ``TRACK_SETTLE_CYCLES`` (48, about 0.6 us) after each tracking decision.
+   With the buffer's expected figures in the model, both calibrations found
+   the band nearest 10 GHz and locked at every corner (doc/model.rst).
+
+The tracking search ends on the restart error's side
+   With the settle wait the tracking code still ended 2 to 4 codes from the
+   code that puts 10 GHz at mid-range: 3 and 2 above at slow, 2 below at typ,
+   4 and 3 below at fast (recalibration case, hand runs, models fitted at
+   each corner). Each window starts from the corner's first restart error
+   (+226, -122 and -353 ps), outside the helper's 100 ps dead zone, and one or
+   two codes of frequency error move the phase by only 0.2 to 0.5 ps a ns, so
+   the restart's own flagged cycles outvote the drift's near the target. The
+   loop still locks with vctrl within 40 mV of mid-range. It is not mended
+   yet: the search needs a restart nearer the lock point or a decision that
+   discounts the restart's flags.
+
 Model
 -----
 

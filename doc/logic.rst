@@ -88,7 +88,15 @@ bit is kept when at least as many cycles flagged up as flagged down. If the
 search ends at code 0 or 31, one more window at that code checks the sign.
 
 The tracking code is then searched the same way with vctrl preset at
-mid-range, starting at code 64. Finally the sequencer restarts the counter
+mid-range, starting at code 64. vtrack reaches the tracking varactor through
+a 16 us low-pass, and while ``preset_on`` is high ``tune_dac`` drives it from
+the DAC's level through a buffer instead. After each tracking decision the
+sequencer holds ``run`` low with the preset on for ``TRACK_SETTLE_CYCLES``,
+so that the next window, and the loop once closed, read vtrack settled on the
+new code. Without that wait each window read the previous code's vtrack. The
+band search needs no such wait, and the preset before the first tracking
+window, like the band search's own, also gives the buffer time to take vtrack
+from 0 V to code 64 at power-up. Finally the sequencer restarts the counter
 with the preset held, turns the pump and the helper pump on at that restart,
 and releases the preset ``CLOSE_CYCLES`` later. ``ac_zero`` is released
 ``AC_ZERO_CYCLES`` after the loop closes.
@@ -155,6 +163,7 @@ Parameter              Default  Loop-clock cycles of
 WINDOW_CYCLES          78       a search window, about 1 us
 SETTLE_CYCLES          4        a window's start left out of the count
 PRESET_CYCLES          78       vctrl settling on a new preset level
+TRACK_SETTLE_CYCLES    48       vtrack settling after each tracking decision, about 0.6 us
 CLOSE_CYCLES           4        pump on with the preset still held
 STARTUP_CYCLES         2        oscillator start-up on wake, at least 20 ns
 LONG_STANDBY_CYCLES    156      the shortest long standby, about 2 us
@@ -180,14 +189,18 @@ release or after a STATUS read.
 ``tests/test_sequencer.py`` runs ``tests/cases/girdclk_ctrl_sequence_tb.sv``
 in Icarus around a phase and frequency sketch of the loop: a band table with a
 52 MHz step, a Kvco of 280 MHz/V, a 50 ps dead zone and a vctrl that follows
-the loop with a 200 ns time constant. Its cases are cold start, targets across
+the loop with a 200 ns time constant. vtrack starts at 0 V and follows the tracking code with a 100 ns time
+constant while ``preset_on`` is high and 16 us otherwise. Its cases are cold
+start, a recalibration from lock (CTRL 0x09) whose tracking code must lie
+within one code of the code that puts the target at mid-range, targets across
 a whole band step with restarts from -300 and +300 ps, calibration above code
 31 and with no helper edges, the reference stopped while locked, in standby
 and at power-up (read through the register port), short and long standbys,
 the helper pump off and a 40 MHz step, BAND_SET written between 15 and 16, and
 a 100 C temperature ramp over 1 ms carried by tracking. The long standby
 checks that ``ac_zero`` falls no sooner than 40 loop-clock cycles after the
-pumps return.
+pumps return. Every case checks that ``run`` rises no sooner than
+``TRACK_SETTLE_CYCLES`` after a tracking code changes during a calibration.
 
 Logic bench
 -----------
@@ -202,9 +215,9 @@ judge the logic's decisions, not the analog figures, and it runs one corner.
 The bench builds the logic twice. The restarts from -300 and +300 ps run the
 default build, because the 1 us window is what lets the majority of the
 flagged cycles outvote a restart on the wrong side. Every other case runs a
-build with 16-cycle windows and presets, a 40-cycle long standby, a 32-cycle
-tracking interval and lock and loss-of-lock counts of 64 and 4 cycles, so
-that a calibration takes about 4 us of the model.
+build with 16-cycle windows and presets, 10-cycle settle waits, a 40-cycle
+long standby, a 32-cycle tracking interval and lock and loss-of-lock counts of
+64 and 4 cycles, so that a calibration takes about 5 us of the model.
 
 =================  ==============================================================
 Case               Checks
@@ -234,8 +247,9 @@ Results
 
 The figures below come from ``signoff sim signoff/girdclk.toml reset`` and
 ``signoff sim signoff/girdclk.toml logic`` at typ on the commit that adds
-``WAKE_ZERO_CYCLES`` (RTL, and the model with the typical parameter file). The
-logic bench took 6.0 CPU minutes.
+``TRACK_SETTLE_CYCLES`` (RTL, and the model with the typical parameter file and
+the expected figures of vtrack's buffer). The logic bench took 7.6 CPU
+minutes.
 
 ======================  ==========  ======  ==============================================
 Figure                  Limit       Value   Notes
@@ -268,15 +282,17 @@ non-zero host case (``host_case`` bits) hands the register port to a small
 host on ``reg_clk``, which writes its case's registers and reads STATUS every
 16 cycles:
 
-====  =========  ==============================================================
-Case  Name       Writes
-====  =========  ==============================================================
-0     pins       none, the port follows the input vector
-1     status     none
-2     pump_off   CTRL with the helper pump off after lock and tracking enabled
-3     band_set   BAND_SET 15 and CTRL with force band, then BAND_SET 16 once
-                 STATUS shows calibration done and not busy
-====  =========  ==============================================================
+====  ===========  ==============================================================
+Case  Name         Writes
+====  ===========  ==============================================================
+0     pins         none, the port follows the input vector
+1     status       none
+2     pump_off     CTRL with the helper pump off after lock and tracking enabled
+3     band_set     BAND_SET 15 and CTRL with force band, then BAND_SET 16 once
+                   STATUS shows calibration done and not busy
+4     recalibrate  CTRL 0x09 (calibrate, tracking enabled) once STATUS shows lock
+                   and not busy
+====  ===========  ==============================================================
 
 The host writes every fourth cycle, starting four cycles after ``rst_n``
 rises, because the logic's own reset synchroniser ignores the port for its

@@ -18,6 +18,8 @@ restart and helper     ``restart_sync`` on ref/4, tri-state PFD with a 100 ps de
                        cleared by run, flags as latches, a 30 uA helper pump below R
 samplers and pump      behavioural sources: six held paths with the hold delay, settling,
                        ac coupling and ``ac_zero``, the pivot's own dc gain, saturation, offset
+vtrack                 behavioural source in codes: ``tune_dac``'s 16 us low-pass, and its
+                       buffer while ``preset_on`` is high
 logic                  ``girdclk_ctrl`` through ``d_cosim``, built by ``make cosim``
 =====================  =====================================================================
 
@@ -62,9 +64,27 @@ helper pump                            30 uA
 reference-lost time                    235 ns
 vctrl window                           0.625 V ± 45 mV
 vpreset levels                         0.625 and 0.535 V
-vtrack filter corner                   10 kHz, bypassed while presetting
+vtrack filter corner                   10 kHz
 preset switch                          1 kOhm
 =====================================  ========
+
+vtrack is held in codes. At power-up it starts from 0 V, about -32 codes,
+from tune_dac's level at code 0 (0.203 V) and its step (6.32 mV) at the slow
+corner. While ``preset_on`` is high, tune_dac's buffer drives vtrack toward
+the DAC's level, and at its release it leaves an offset that the low-pass
+then removes. The buffer's figures below are the expected ones, each one
+constant in ``girdclk/model.py`` that the measured figure will replace:
+
+=====================================  ==========  ==============================
+Figure                                 Value       Constant
+=====================================  ==========  ==============================
+buffer time constant                   100 ns      ``VTRACK_BUFFER_TAU_S``
+buffer slew limit                      1 V/us      ``VTRACK_BUFFER_SLEW_V_PER_S``
+release offset                         0.5 LSB     ``VTRACK_RELEASE_OFFSET_LSB``
+=====================================  ==========  ==============================
+
+With these figures vtrack comes within 0.3 LSB of a 32-code step in 0.5 us and
+within 0.25 LSB of code 64 from 0 V in 1 us.
 
 ``tests/cases/model_typical.json`` holds plausible typical values for the
 tests. No bench reads it.
@@ -91,6 +111,9 @@ divider_state)``                       starting from one of its states.
                                        state and each standby of 1 us, 20 us and 10 ms.
 ``drift_case(params, folder,           Calibration at one temperature and vcc, then a 1 us ramp to
 calibrate, run)``                      another, held 1 us.
+``recalibration_case(params,           Power-up with vtrack at 0 V and reset 100 ns later, the
+folder)``                              calibration to lock, CTRL 0x09 once STATUS shows lock, and
+                                       165 us in all, at least 100 us after the recalibration closes.
 =====================================  ==========================================================
 
 The model bench (``benches/model.py``) runs the whole set at one corner on the
@@ -129,44 +152,107 @@ before a drift case's ramp, the same speed-up fast-forwards that settling 80
 times over 0.25 us (1 us for the first). Runs with the logic write LOCK_CFG
 for lock after 32 clear cycles, which brings lock 2.9 us sooner and changes
 nothing else. The standbys and ramps are timed for a calibration that closes
-the loop by 15.35 us. One that closes later, after an end-of-range check
+the loop by 19.65 us. One that closes later, after an end-of-range check
 window, is run once more with everything after the close moved.
+
+Power-up and recalibration
+--------------------------
+
+``recalibration_case`` powers up with vtrack at 0 V and releases reset
+100 ns later, while vtrack is still charging. The logic keeps its own
+parameters and LOCK_CFG's reset value, and its host (case 4) writes CTRL
+0x09 once STATUS shows lock. The run lasts 165 us, so a recalibration that
+closes the loop by 65 us is judged 100 us after its close. The model bench
+prints, for each calibration, the band against the band nearest 10 GHz at
+mid-range vctrl, the tracking code against the code that puts 10 GHz at
+mid-range on the band found (not clipped to 0 to 127), and vctrl when lock
+first rises. Its rows read:
+
+=========================  =======================  ==========================================
+Figure                     Row                      Meaning
+=========================  =======================  ==========================================
+``powerup_lock``           powerup_lock             lock rose after the power-up calibration
+                                                    closed and held until the recalibration
+                                                    began
+``recal_lock``             recalibration_lock       lock rose after the recalibration closed
+                                                    and held to 100 us after the close
+``track_error_max_codes``  calibration_track_error  the larger distance of the two tracking
+                                                    codes from their mid-range codes
+=========================  =======================  ==========================================
+
+A run that fails prints none of them, and a recalibration that closes after
+65 us prints no ``recal_lock`` or ``track_error_max_codes``, so those rows fail.
+
+The figures below come from hand runs of ``recalibration_case`` on the
+parameters that ``signoff sim`` of the model bench fitted at each corner
+(model, schematic). Before is the tree of commit 6336792, with vtrack's
+low-pass kept, no buffer and no settle wait. After is the tree with the
+buffer's expected figures and ``TRACK_SETTLE_CYCLES`` of 48. The after runs at
+slow and typ lasted 150 us, the others 165 us. Codes read as found against
+wanted, and lock as the time from the close to its first rise.
+
+======  ======  ==================================  ====================================  =========
+Corner  Run     Power-up calibration                Recalibration                         CPU (min)
+======  ======  ==================================  ====================================  =========
+slow    before  band 28 against 26, code 0 against  band 27 against 26, code 96 against   21.8
+                -1, lock after 3.5 us at 0.578 V,   32, lock after 26.0 us at 0.281 V,
+                held                                held, vctrl 0.264 V at the end
+slow    after   band 26 against 26, code 67         band 26 against 26, code 66 against   21.7
+                against 64, lock after 3.5 us at    64, lock after 9.9 us at 0.614 V,
+                0.607 V, held                       held
+typ     after   band 20 against 20, code 67         band 20 against 20, code 67 against   23.2
+                against 69, lock after 3.4 us at    69, lock after 3.4 us at 0.636 V,
+                0.636 V, held                       held
+fast    after   band 14 against 14, code 58         band 14 against 14, code 59 against   25.1
+                against 62, lock after 14.5 us at   62, lock after 15.9 us at 0.654 V,
+                0.664 V, held                       held
+======  ======  ==================================  ====================================  =========
+
+With the settle wait both calibrations find the band nearest 10 GHz and
+lock, but the tracking code still ends 2 to 4 codes from its mid-range code,
+on the side of the corner's first restart error (+226 ps at slow, -122 ps at
+typ and -353 ps at fast). A window starts with that error outside the
+helper's 100 ps dead zone, and one or two codes of frequency error move the
+phase by only 0.2 to 0.5 ps a ns, so near the target the flagged cycles of the
+restart's own sign outvote those of the drift. calibration_track_error
+therefore misses at every corner (``signoff/pending``). The slow lock at fast
+follows the restart errors of about 370 ps there, which slip cycles after the
+close (helper_restart).
 
 Figures on the typical parameter file
 -------------------------------------
 
-These come from one hand run of every case on
-``tests/cases/model_typical.json`` (``python -m girdclk.model``, model, vdd
-1.2 V, vcc 2.5 V, 27 C), on a machine shared with other runs, where the CPU
-times of repeated runs varied by up to 7%. Its gains are plausible figures, not fits, so the
-figures show what the model does, not what the design does.
+These come from one hand run of every case except the recalibration on
+``tests/cases/model_typical.json`` (model, vdd 1.2 V, vcc 2.5 V, 27 C, two
+runs at a time), on a machine shared with other runs, where the CPU times of
+repeated runs varied by up to 7%. Its gains are plausible figures, not fits,
+so the figures show what the model does, not what the design does.
 
 =======================================  ===========================================  ========
 Case                                     Figures                                      CPU (s)
 =======================================  ===========================================  ========
-20 ps step, 600 ns                       25.82 MHz bandwidth, 0.83 dB peaking         4.5
-settling run, 95 ps step                 -95 ps start (94.14 ps from lock), 0.012 ps  3.4
+20 ps step, 600 ns                       25.82 MHz bandwidth, 0.83 dB peaking         6.5
+settling run, 95 ps step                 -95 ps start (94.27 ps from lock), 0.012 ps  6.2
                                          drift over the last 20 cycles
-cold start and 12 wakes                  lock at 15.52 us on band 20, tracking code   227.2
-                                         71
-drift, -40 C and 2.375 V to 105 C and    stays locked, band 20, code 57, vctrl        97.7
-2.625 V                                  0.881 V, worst error 5.24 ps
-drift, 105 C and 2.625 V to -40 C and    stays locked, band 21, code 67, vctrl        105.1
-2.375 V                                  0.383 V, worst error 4.92 ps
-all cases                                                                             438
+cold start and 12 wakes                  lock at 19.82 us on band 20, tracking code   394.4
+                                         70
+drift, -40 C and 2.375 V to 105 C and    stays locked, band 20, code 56, vctrl        141.5
+2.625 V                                  0.886 V, worst error 5.29 ps
+drift, 105 C and 2.625 V to -40 C and    stays locked, band 21, code 65, vctrl        134.1
+2.375 V                                  0.396 V, worst error 4.88 ps
+all cases                                                                             683
 =======================================  ===========================================  ========
 
 Worst error from 300 ns to 1.5 us after wake, ps, for each divider state
-(restart errors -85.9, -60, -35 and -10 ps), from a later hand run of
-``wake_cases`` alone on the same file (model, 326 s of CPU), with ac_zero
-released 600 to 690 ns after a long standby's wake:
+(restart errors -85.9, -60, -35 and -10 ps), from the same run, with ac_zero
+released 605 to 685 ns after a long standby's wake:
 
 =========  =====  =====  =====  =====
 Standby    0      1      2      3
 =========  =====  =====  =====  =====
 1 us       0.65   0.43   0.23   0.06
-20 us      11.56  7.46   3.88   0.85
-10 ms      2.46   2.11   3.87   5.24
+20 us      11.57  7.47   3.88   0.85
+10 ms      2.44   2.13   3.85   5.25
 =========  =====  =====  =====  =====
 
 The 20 us and 10 ms errors come from the pivot's own pull-in before the
@@ -194,6 +280,7 @@ Field                       Effect
 ``writes``                  [(time, address, data), ...]: register writes on reg_clk
 ``host``                    levels of rst_n, standby and host_case0..2
 ``states``                  starting state of each divider
+``vtrack_start``            vtrack at the start in codes (``VTRACK_POWER_UP`` for 0 V)
 ==========================  ==============================================================
 
 Limits of the model

@@ -220,8 +220,9 @@ bandwidth and peaking, `girdclk/budget.py` turns the closed-loop response
 and the measured sensitivities into the jitter and periodic-jitter rows, one
 run calibrates from reset and wakes twelve times (four divider states after
 standbys of 1 us, 20 us and 10 ms, the long ones shortened with their
-leakage scaled), and two runs calibrate at one temperature and vcc extreme
-and ramp to the other. Random jitter is an estimate from `.noise` and
+leakage scaled), two runs calibrate at one temperature and vcc extreme
+and ramp to the other, and one powers up with vtrack at 0 V, calibrates and
+recalibrates from lock (about 23 CPU minutes a corner). Random jitter is an estimate from `.noise` and
 simulated sensitivities, because ngspice's devices are silent in transient.
 
 The loop bench runs the same script with `--loop`: the same fit beside the
