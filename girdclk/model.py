@@ -43,6 +43,19 @@ WINDOW_FILTER_S = 20e-9
 VTRACK_CORNER_HZ = 10e3
 PRESET_OHM = 1e3
 
+# tune_dac's vtrack at code 0 and one code's step, slow corner
+VTRACK_CODE0_V = 0.203
+VTRACK_LSB_V = 6.32e-3
+# vtrack at power-up, 0 V, in codes
+VTRACK_POWER_UP = -VTRACK_CODE0_V / VTRACK_LSB_V
+# tune_dac's buffer that drives vtrack while preset_on is high: time constant, slew, and the
+# offset from the DAC's level that it leaves at preset_on's fall
+# The slow corner's settling and the fast corner's larger offset are taken at every corner
+# (tuning bench, signoff sim, schematic).
+VTRACK_BUFFER_TAU_S = 72.6e-9
+VTRACK_BUFFER_SLEW_V_PER_S = 2.27e6
+VTRACK_RELEASE_OFFSET_LSB = -0.19
+
 # sampler pulses: each track pulse lasts PULSE_S and settles through TRACK_TAU_S
 PULSE_S = 40e-12
 TRACK_TAU_S = 4e-12
@@ -234,7 +247,8 @@ class Case:
     after the measured error, so phase 0 lands on the next crossing and
     osc/32 rises one reference cycle after ref/4. library replaces the
     logic's default build, and the digital nodes in watched are listed in
-    the result's watched table.
+    the result's watched table. vtrack_start is vtrack at the start in
+    codes (VTRACK_POWER_UP for 0 V), or the case's own code when None.
     """
     stop_s: float
     band: int = None
@@ -267,6 +281,7 @@ class Case:
     late_restarts: list = None
     library: str = None
     watched: tuple = ()
+    vtrack_start: float = None
     label: str = "model"
 
 
@@ -366,6 +381,24 @@ def one_shot(name, trigger, block, lines):
     ]
 
 
+def vtrack_lines():
+    """vtrack in codes, on node track, from the code on track_code.
+
+    While preset_on is high the buffer drives vtrack toward the code plus its
+    release offset, first-order and slew-limited. Otherwise vtrack follows the
+    code through the low-pass alone.
+    """
+    corner = 2 * math.pi * VTRACK_CORNER_HZ
+    slew = VTRACK_BUFFER_SLEW_V_PER_S / VTRACK_LSB_V
+    buffer = (f"min(max((v(track_code) + {VTRACK_RELEASE_OFFSET_LSB:g} - v(track))/{VTRACK_BUFFER_TAU_S:.6g},"
+              f" {-slew:.6g}), {slew:.6g})")
+    return [
+        f"btrack 0 track i='1e-9*((1 - v(preset_on_a))*(v(track_code) - v(track))*{corner:.6g}"
+        f" + v(preset_on_a)*{buffer})'",
+        "ctrack track 0 1e-9",
+    ]
+
+
 def deck_text(params, case, stimulus_file):
     """The model deck for one case."""
     params = checked(params)
@@ -424,11 +457,10 @@ def deck_text(params, case, stimulus_file):
         f"bclock clock_in 0 v='v(clock_on_a)*(v(tank_p) - v(tank_n)) - (1 - v(clock_on_a))*0.1'",
         "aclock [clock_in] [ck] clock_bridge",
 
-        # band and tracking codes as weighted sums; vtrack's filter is bypassed while presetting
+        # band and tracking codes as weighted sums, and vtrack in codes
         "bband band 0 v='" + " + ".join(f"{1 << i}*v(band{i}_a)" for i in range(5)) + "'",
         "btrack_code track_code 0 v='" + " + ".join(f"{1 << i}*v(track{i}_a)" for i in range(7)) + "'",
-        f"btrack 0 track i='(v(track_code) - v(track))*1e-9*({2 * math.pi * VTRACK_CORNER_HZ:.6g} + v(preset_on_a)*1e9)'",
-        "ctrack track 0 1e-9",
+        *vtrack_lines(),
     ]
 
     lines += ["vlow low_level 0 -1", "alow_bridge [low_level] [low] level_bridge"]
@@ -605,7 +637,8 @@ def deck_text(params, case, stimulus_file):
     running = controls_at(case.controls.get("osc_on", [(0.0, 0)]), 0.0)
     ics = [f"v(amplitude)={running}", f"v(c1)={c1:.6g}", f"v(below)={vctrl:.6g}", f"v(vctrl)={vctrl:.6g}",
            f"v(err)={(case.phase_start or [(0.0, 0.0)])[0][1]:.6g}",
-           f"v(window)={vctrl:.6g}", "v(present_level)=1", f"v(track)={case.track}"]
+           f"v(window)={vctrl:.6g}", "v(present_level)=1",
+           f"v(track)={case.track if case.vtrack_start is None else case.vtrack_start:.6g}"]
     for k in PHASES:
         ics += [f"v(held{k})={held[k]:.6g}", f"v(out{k})={held[k]:.6g}",
                 f"v(charge{k})={held[k] - VCM:.6g}"]
@@ -764,7 +797,7 @@ def osdi_files(logic=False):
     return paths
 
 
-def run_case(params, case, folder):
+def run_case(params, case, folder, timeout_s=1800):
     """Run one case in folder and return its waveforms, phase 0's events and CPU seconds."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -780,7 +813,7 @@ def run_case(params, case, folder):
     write_stimulus(stimulus, case)
     osdi = osdi_files(case.logic and not case.library)
     text = f"* girdclk model: {case.label}\n{body}\n{control_text(case, osdi)}\n.end\n"
-    log = spice.run(text, case.label, folder=folder, timeout_s=1800)
+    log = spice.run(text, case.label, folder=folder, timeout_s=timeout_s)
     cpu = cpu_seconds(log)
     data = spice.read_wrdata(folder / "model.txt")
     if data["time"][-1] < case.stop_s * (1 - 1e-6):
@@ -1060,7 +1093,9 @@ def settling_run(params, folder, step_s, stop_s=400e-9, sign=None):
 
 # runs with the logic
 RESET_RELEASE_S = 50e-9
-COLD_START_S = 17e-6
+# the tracking search's seven settle waits of 48 loop-clock cycles, which move every close
+TRACK_SETTLE_S = 7 * 48 * 16 / REFERENCE_HZ
+COLD_START_S = 17e-6 + TRACK_SETTLE_S
 LOCK_CFG = 0x45
 LOCK_CFG_AT_S = 200e-9
 
@@ -1143,8 +1178,8 @@ def cold_start(params, folder, divider_state=0, stop_s=COLD_START_S):
 # drift: calibrate at one extreme, ramp to the other after the loop closes
 DRIFT_RAMP_S = 1e-6
 DRIFT_HOLD_S = 1e-6
-DRIFT_START_S = 16.3e-6
-DRIFT_FAST_FORWARD_S = (15.6e-6, 16.2e-6)
+DRIFT_START_S = 16.3e-6 + TRACK_SETTLE_S
+DRIFT_FAST_FORWARD_S = (15.6e-6 + TRACK_SETTLE_S, 16.2e-6 + TRACK_SETTLE_S)
 # ac_zero's release after the loop closes, with room
 CLOSE_MARGIN_S = 0.25e-6
 
@@ -1185,7 +1220,7 @@ def drift_case(params, folder, calibrate, run, delay_s=0.0):
 
 
 # wake: standbys after lock, each followed by a wake and its measurement
-WAKE_FIRST_S = 16.8e-6
+WAKE_FIRST_S = 16.8e-6 + TRACK_SETTLE_S
 WAKE_FROM_S = 300e-9
 WAKE_WINDOW_S = 1.2e-6
 AFTER_RELEASE_S = 300e-9
@@ -1198,7 +1233,7 @@ STANDBYS = (1e-6, 20e-6, 10e-3)
 # wake is judged against is the settled one.
 FAST_FORWARD = 80.0
 FAST_FORWARD_S = 0.25e-6
-FIRST_FAST_FORWARD_S = (15.6e-6, 16.6e-6)
+FIRST_FAST_FORWARD_S = (15.6e-6 + TRACK_SETTLE_S, 16.6e-6 + TRACK_SETTLE_S)
 SETTLE_GAP_S = 50e-9
 
 
@@ -1338,7 +1373,7 @@ def wake(params, folder, divider_state, standby_s):
 
 
 # close with a frequency error, or on a false zero
-FALSE_ZERO_BUILD = {"WINDOW_CYCLES": 16, "PRESET_CYCLES": 16, "RELOCK_FLAGS": 128}
+FALSE_ZERO_BUILD = {"WINDOW_CYCLES": 16, "PRESET_CYCLES": 16, "TRACK_SETTLE_CYCLES": 10, "RELOCK_FLAGS": 128}
 FALSE_ZERO_CLOSE_S = 3.895e-6
 FALSE_ZERO_AFTER_S = 3.5e-6
 CLOSE_STEP_HZ = 5e6
@@ -1488,6 +1523,128 @@ def false_zero_cases(params, folder, variants=FALSE_ZERO_VARIANTS):
     folder = Path(folder)
     library = logic.build(folder / "build", FALSE_ZERO_BUILD)
     return {variant: false_zero_case(params, folder, variant, library) for variant in variants}
+# power-up and recalibration: reset 100 ns after power-up with vtrack at 0 V, then CTRL 0x09 once locked
+POWER_UP_RESET_S = 100e-9
+RECALIBRATION_HOLD_S = 100e-6
+RECALIBRATION_STOP_S = 165e-6
+RECALIBRATION_TIMEOUT_S = 4800
+
+
+def calibration_closes(table):
+    """Times at which a calibration closes the loop: loop_on rising with the preset still held.
+
+    A relock or a wake raises loop_on with the preset off, so neither counts.
+    """
+    for name in ("time", "loop_on", "preset_on"):
+        if name not in table:
+            raise ModelError(f"an event table without {name}")
+    times, loop_on = table["time"], table["loop_on"]
+    if times.size < 2 or np.any(np.diff(times) < 0):
+        raise ModelError("an event table whose times do not rise")
+    rising = np.nonzero((loop_on[1:] == 1) & (loop_on[:-1] != 1))[0] + 1
+    return [float(times[i]) for i in rising if table["preset_on"][i] == 1]
+
+
+def lock_held(table, since, until):
+    """Whether lock is high at until and has stayed high since it first rose after since, and that rise.
+
+    A lock already high at since counts as rising there.
+    """
+    if "lock" not in table or "time" not in table:
+        raise ModelError("an event table without lock")
+    if not until > since:
+        raise ModelError(f"lock judged from {since:.4e} s to {until:.4e} s")
+    rose = since if level_at(table, "lock", since) == 1 else first_rise(table, "lock", since)
+    if rose is None or rose > until:
+        return False, None
+    times, levels = table["time"], table["lock"]
+    falls = times[1:][(levels[1:] == 0) & (levels[:-1] == 1)]
+    held = level_at(table, "lock", until) == 1 and not np.any((falls > rose) & (falls <= until))
+    return bool(held), rose
+
+
+def mid_range_codes(params, band):
+    """Band nearest 10 GHz at mid-range vctrl, and the tracking code that puts band there.
+
+    The code is not clipped to 0 to 127, so that a band too far off still shows its error.
+    """
+    gain = params["track_hz_per_code"]
+    if abs(gain) < 1e3:
+        raise ModelError(f"tracking gain of {gain} Hz a code")
+    error = frequency(params, band, VCTRL_MID) - TARGET_HZ
+    return nearest_band(params), TRACK_MID - round(error / gain)
+
+
+def worst_code_error(errors):
+    """The error of largest magnitude, with its sign."""
+    errors = list(errors)
+    if not errors or not all(isinstance(e, int) for e in errors):
+        raise ModelError(f"code errors {errors!r}")
+    return max(errors, key=abs)
+
+
+def calibration_figures(params, result, closed, until, label):
+    """Codes, vctrl at lock and lock held for one calibration that closed the loop at closed."""
+    table = result["logic"]
+    data = result["data"]
+    band = code_at(table, "band", 5, closed)
+    track = code_at(table, "track", 7, closed)
+    band_mid, track_mid = mid_range_codes(params, band)
+    held, rose = lock_held(table, closed, until)
+    vctrl = None if rose is None else float(np.interp(rose, data["time"], data["v(vctrl)"]))
+    try:
+        expected = f"{lock_vctrl(params, band, track):.3f} V"
+    except ModelError:
+        expected = "no vctrl from 0 to 1.2 V"
+    when = "never" if rose is None else f"at {rose * 1e6:.2f} us, vctrl {vctrl:.3f} V"
+    print(f"{label}: closed at {closed * 1e6:.2f} us on band {band} against {band_mid} and tracking code "
+          f"{track} against {track_mid}, 10 GHz at {expected} on these codes; lock {when}, "
+          f"{'held' if held else 'not held'} to {until * 1e6:.2f} us", flush=True)
+    return {"closed_s": closed, "band": band, "band_error": band - band_mid, "track": track,
+            "track_error": track - track_mid, "lock_s": rose, "vctrl_v": vctrl, "held": held}
+
+
+def recalibration_case(params, folder, stop_s=RECALIBRATION_STOP_S):
+    """Power-up calibration, then a recalibration from lock, and lock 100 us after its close.
+
+    vtrack starts at 0 V and reset is released 100 ns after power-up. The
+    logic runs with its own parameters and reset LOCK_CFG, and its host
+    writes CTRL 0x09 (calibrate, tracking enabled) once STATUS shows lock.
+    The power-up calibration's lock must hold until the recalibration
+    starts, and the recalibration's from its first rise to 100 us after its
+    close. Returns both calibrations' figures, None for a recalibration
+    that never closed, and the run's CPU seconds.
+    """
+    host = {"rst_n": [(0.0, 0), (POWER_UP_RESET_S, 1)]}
+    host.update({f"host_case{bit}": [(0.0, ctrl_vectors.HOST_CASES["recalibrate"] >> bit & 1)]
+                 for bit in range(3)})
+    case = logic_case(params, stop_s, 0, label="recalibration", host=host, writes=[],
+                      vtrack_start=VTRACK_POWER_UP)
+    # The run takes 22 to 25 CPU minutes, more on a loaded machine.
+    result = run_case(params, case, folder, timeout_s=RECALIBRATION_TIMEOUT_S)
+    table = result["logic"]
+    end = float(result["data"]["time"][-1])
+
+    # power-up calibration, judged up to the recalibration's start
+    closes = calibration_closes(table)
+    if not closes:
+        raise ModelError(f"the power-up calibration never closed the loop in {stop_s * 1e6:.0f} us")
+    restarts = table["time"][1:][(table["osc_on"][1:] == 0) & (table["osc_on"][:-1] == 1)]
+    restarts = restarts[restarts > closes[0]]
+    until = float(restarts[0]) - 1e-9 if restarts.size else end
+    power_up = calibration_figures(params, result, closes[0], until, "power-up calibration")
+
+    # recalibration, judged 100 us after its close
+    recalibration = None
+    if len(closes) > 1 and closes[1] + RECALIBRATION_HOLD_S <= end:
+        recalibration = calibration_figures(params, result, closes[1], closes[1] + RECALIBRATION_HOLD_S,
+                                            "recalibration")
+    else:
+        print(f"no recalibration closed the loop 100 us before the run's end at {end * 1e6:.1f} us", flush=True)
+    vctrl_end = float(result["data"]["v(vctrl)"][-1])
+    print(f"recalibration run: lock {level_at(table, 'lock', end)} and vctrl {vctrl_end:.3f} V at its end, "
+          f"{result['cpu_s']:.1f} s of CPU", flush=True)
+    return power_up, recalibration, result["cpu_s"]
 
 
 STEP_S = 20e-12
