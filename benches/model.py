@@ -44,6 +44,11 @@ def model_figures(corner, params):
     folder = Path(corner["dir"]) / "model"
     started = time.time()
 
+    # The power-up and recalibration run is the longest, so it runs beside the other cases.
+    side = ThreadPoolExecutor(max_workers=1)
+    recalibrating = side.submit(model.recalibration_case, params, folder / "recalibration")
+    side.shutdown(wait=False)
+
     # closed-loop transfer
     times, errors = model.step_response(params, folder / "step", model.STEP_S, model.STEP_STOP_S)
     f_hz, h = model.closed_loop(times, errors, model.STEP_S)
@@ -94,7 +99,7 @@ def model_figures(corner, params):
     # power-up and recalibration
     # A run that fails prints no lock figures, so both rows fail there.
     try:
-        recalibration_figures(corner, params, folder / "recalibration")
+        recalibration_figures(corner, *recalibrating.result())
     except model.ModelError as failure:
         print(f"recalibration run failed, so no powerup_lock or recal_lock is printed: {failure}", flush=True)
     print(f"model cases took {(time.time() - started) / 60:.1f} min of wall time", flush=True)
@@ -120,9 +125,8 @@ def false_zero_figures(corner, params, folder):
                 f"the model fitted at {corner['name']}, 1 when lock asserted after both closes and held to the end")
 
 
-def recalibration_figures(corner, params, folder):
+def recalibration_figures(corner, power_up, recalibration, cpu):
     """Lock and code figures of the power-up calibration and of a recalibration from lock."""
-    power_up, recalibration, cpu = model.recalibration_case(params, folder)
     run = f"the model fitted at {corner['name']}, power-up with vtrack at 0 V and a recalibration from lock"
     for name, figures in (("powerup", power_up), ("recal", recalibration)):
         if figures is None:

@@ -719,3 +719,80 @@ schematic.
        worst over the tones and the dc steps. No circuit fix is in yet.
      - Oscillator bench ``pushing_vdd`` and ``pushing_vcc``; ``pushing_vcc`` is
        not met and listed.
+
+Review of the calibration's settle wait and the restart without lock
+--------------------------------------------------------------------
+
+The calibrated model showed two faults. The tracking search read the previous
+code's vtrack through its 16 us low-pass, and a loop that closed with a
+frequency error could hold on a zero one reference period from the helper's.
+tune_dac now drives vtrack through a buffer while ``preset_on`` is high, the
+tracking search waits ``TRACK_SETTLE_CYCLES`` after each decision, and the
+sequencer restarts the dividers when the helper has flagged in
+``RELOCK_FLAGS`` cycles without lock. One reviewer who saw only the
+specification and the plan, with the change stated in numbers (a count of
+128 then), worked it by hand. The cases that held were a genuine pull-in of
+40 to 60 MHz, a close on a false zero at typ and slow, the wake's pull-in
+after a long standby, sporadic flags in lock, tracking and loss of lock, the
+search near a code boundary, the release error, supply rejection and
+standby.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Each 1 us tracking window read the oscillator at the previous code's
+       vtrack, so a recalibration at slow ended on code 96 against 32.
+     - high
+     - Buffer on vtrack while presetting, and a 48-cycle wait after each
+       tracking decision.
+     - Tuning bench fast-path rows, model bench ``powerup_lock`` and
+       ``recalibration_lock`` at every corner.
+   * - V2
+     - After a close with a frequency error the loop held a zero one
+       reference period from the helper's, with the flags set in every cycle,
+       so lock never asserted.
+     - high
+     - Restart the dividers and re-zero the ac paths after ``RELOCK_FLAGS``
+       flagged cycles without lock.
+     - Model bench ``false_zero_lock`` at every corner, sequence testbench
+       ``false_zero``.
+   * - V3
+     - At a false zero the helper's mean current stands across R, so C1 is 20
+       to 45 mV off the true lock voltage. After the restart the loop starts
+       5 to 13 MHz off, and with the fast corner's 395 ps restart error it can
+       slip once more and need a second restart.
+     - medium
+     - None beyond the restart. The fast corner's restart error is the
+       helper_restart row, listed.
+     - Model bench ``false_zero_lock`` at fast, which locked after one
+       restart in hand runs.
+   * - V4
+     - A loop whose lock vctrl lies outside the varactor's range, after a
+       long standby across the temperature range, restarts every
+       ``RELOCK_FLAGS`` cycles without end.
+     - low
+     - None. STATUS shows no lock, and the host recalibrates.
+     - No bench.
+   * - V5
+     - With ``run`` low during the settle wait, osc/32 stops, so the helper
+       sets flag_up in every cycle. Votes counted from the decision would
+       take 48 false up votes.
+     - low
+     - The votes are cleared at the window's restart, and its first
+       ``SETTLE_CYCLES`` are not counted.
+     - Logic bench restarts from -300 and +300 ps, sequence testbench
+       target sweep.
+   * - V6
+     - The buffer and its switch turn off on the same edge. Each ns that
+       the switch stays closed while the buffer's output falls moves vtrack
+       by up to 0.6 code.
+     - low
+     - None needed: the measured release error is 0.04 to 0.19 code.
+     - Tuning bench ``tuning_track_release`` at every corner.

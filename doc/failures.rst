@@ -1298,12 +1298,14 @@ The tracking search read the previous code's vtrack
    model's recalibration case at slow (hand run on commit 6336792, model
    fitted at slow) ended the power-up calibration, which starts with vtrack
    at 0 V, on band 28 against 26 and tracking code 0, and the recalibration
-   on code 96 against 32 with vctrl at 0.264 V after 100 us. tune_dac is to
-   get a buffer that drives vtrack from the DAC's level while ``preset_on``
-   is high, and the sequencer now holds ``run`` low with the preset on for
-   ``TRACK_SETTLE_CYCLES`` (48, about 0.6 us) after each tracking decision.
-   With the buffer's expected figures in the model, both calibrations found
-   the band nearest 10 GHz and locked at every corner (doc/model.rst).
+   on code 96 against 32 with vctrl at 0.264 V after 100 us. tune_dac now
+   drives vtrack from the DAC's level through a buffer while ``preset_on`` is
+   high, which settles a 32-code step within 0.36 us at every corner (tuning
+   bench, ``signoff sim``, schematic), and the sequencer holds ``run`` low with
+   the preset on for ``TRACK_SETTLE_CYCLES`` (48, about 0.6 us) after each
+   tracking decision. With the buffer's figures as expected before they were
+   measured (100 ns, 1 V/us) in the model, both calibrations found the band
+   nearest 10 GHz and locked at every corner (doc/model.rst).
 
 The tracking search ends on the restart error's side
    With the settle wait the tracking code still ended 2 to 4 codes from the

@@ -166,8 +166,8 @@ every 3.2 ns, so a loop that slips past the pivot's turnover while it pulls
 in settles on the next zero. There the helper pumps in every ref/4 cycle and
 the main detector cancels its average current at a small phase offset, so
 the flags stay set and lock never comes. ``false_zero_cases`` closes the loop
-twice on a build of the logic with 16-cycle windows and presets and a
-``RELOCK_FLAGS`` of 128, which closes at 3.895 us instead of 15.35 us and
+twice on a build of the logic with 16-cycle windows and presets, 10-cycle
+settle waits and a ``RELOCK_FLAGS`` of 128, which closes at 4.788 us instead of 19.65 us and
 restarts a close that never locks after 1.6 us instead of 6.6 us:
 
 =======  ====================================================================
@@ -189,7 +189,8 @@ time-step error. The model bench prints these figures, and
 ``false_zero_lock`` is 1 when both closes lock.
 
 The table gives hand runs of ``false_zero_cases`` on the parameters that
-the model bench fitted at each corner (model, one thread a run). Before is
+the model bench fitted at each corner (model, one thread a run), made before
+the tracking search's settle wait and vtrack's buffer were in the model. Before is
 the RTL without ``RELOCK_FLAGS``, after is the RTL with it. osc/32 is its
 mean distance after ref/4 over the last 32 loop-clock cycles, and flagged
 counts those cycles with a flag set.

@@ -1374,7 +1374,7 @@ def wake(params, folder, divider_state, standby_s):
 
 # close with a frequency error, or on a false zero
 FALSE_ZERO_BUILD = {"WINDOW_CYCLES": 16, "PRESET_CYCLES": 16, "TRACK_SETTLE_CYCLES": 10, "RELOCK_FLAGS": 128}
-FALSE_ZERO_CLOSE_S = 3.895e-6
+FALSE_ZERO_CLOSE_S = 4.788e-6
 FALSE_ZERO_AFTER_S = 3.5e-6
 CLOSE_STEP_HZ = 5e6
 CLOSE_STEP_BEFORE_S = 40e-9

@@ -24,11 +24,9 @@ def printed_figures(capsys):
 
 
 @pytest.mark.parametrize("errors, worst", [((2, -3), 3), ((-3, 2), 3), ((0, 1), 1)])
-def test_recalibration_rows_are_printed(monkeypatch, capsys, errors, worst):
+def test_recalibration_rows_are_printed(capsys, errors, worst):
     print(f"tracking errors {errors}")
-    monkeypatch.setattr(bench.model, "recalibration_case",
-                        lambda params, folder: (figures(errors[0]), figures(errors[1], held=False), 60.0))
-    bench.recalibration_figures({"name": "typ"}, {}, Path("unused"))
+    bench.recalibration_figures({"name": "typ"}, figures(errors[0]), figures(errors[1], held=False), 60.0)
     found = printed_figures(capsys)
     assert found["powerup_lock"] == "1"
     assert found["recal_lock"] == "0"
@@ -36,18 +34,9 @@ def test_recalibration_rows_are_printed(monkeypatch, capsys, errors, worst):
     assert found["recal_track_error"] == str(errors[1])
 
 
-def test_no_recalibration_prints_no_recal_rows(monkeypatch, capsys):
-    monkeypatch.setattr(bench.model, "recalibration_case", lambda params, folder: (figures(0), None, 60.0))
-    bench.recalibration_figures({"name": "slow"}, {}, Path("unused"))
+def test_no_recalibration_prints_no_recal_rows(capsys):
+    bench.recalibration_figures({"name": "slow"}, figures(0), None, 60.0)
     found = printed_figures(capsys)
     assert found["powerup_lock"] == "1"
     assert "recal_lock" not in found and "track_error_max_codes" not in found
 
-
-def test_a_failed_run_prints_no_rows(monkeypatch, capsys, tmp_path):
-    def fail(params, folder):
-        raise bench.model.ModelError("the power-up calibration never closed the loop")
-    monkeypatch.setattr(bench.model, "recalibration_case", fail)
-    with pytest.raises(bench.model.ModelError):
-        bench.recalibration_figures({"name": "fast"}, {}, tmp_path)
-    assert "powerup_lock" not in printed_figures(capsys)

@@ -231,8 +231,9 @@ run calibrates from reset and wakes twelve times (four divider states after
 standbys of 1 us, 20 us and 10 ms, the long ones shortened with their
 leakage scaled), two runs calibrate at one temperature and vcc extreme
 and ramp to the other, and one powers up with vtrack at 0 V, calibrates and
-recalibrates from lock (about 23 CPU minutes a corner). Random jitter is an estimate from `.noise` and
-simulated sensitivities, because ngspice's devices are silent in transient.
+recalibrates from lock (about 23 CPU minutes a corner), and two close the
+loop with a 40 MHz error and on a false zero. Random jitter is an estimate
+from `.noise` and simulated sensitivities, because ngspice's devices are silent in transient.
 
 The loop bench runs the same script with `--loop`: the same fit beside the
 transistor run, then the model's repeat of that run. At the typical corner
@@ -347,7 +348,8 @@ then `signoff run` whole on every configuration in `signoff/`, prints
 everything it ran. Each bench runs one ngspice run at a time unless
 `GIRDCLK_WORKERS` says more, because `signoff run` already runs every bench
 at every corner side by side. The loop bench runs two: its fit beside the
-transistor run. signoff starts the runs in the order of the rows, so the loop
+transistor run. The model bench also runs two: its power-up and recalibration
+run beside its other cases. signoff starts the runs in the order of the rows, so the loop
 bench starts only after the oscillator, model and spur benches have taken
 their slots.
 
