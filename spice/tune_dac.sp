@@ -271,10 +271,8 @@ xbup_off gate_off gate_on vcc vcc sg13_hv_pmos w=0.5u l=0.8u ; weak and long so 
 xbup_on gate_on gate_off vcc vcc sg13_hv_pmos w=0.5u l=0.8u ; weak and long so the pull-downs win
 
 * bias the fast path
-* The bias comes from rppd on vcc. A switched copy of sink_gate pulled the DAC's reference
-* each time preset_on moved, and steer_out dipped by up to 23 mV for 0.4 us. The switch sits
-* above the resistor, so that the resistor's own capacitance drains to vss when it opens.
-* At its foot it was recharged from vcc for about 40 ns after each fall of preset_on.
+* The bias comes from its own rppd on vcc, because a switched copy of sink_gate kicked the
+* DAC's reference. The switch sits above the resistor, so the resistor drains to vss when off.
 xben bias_p gate_off bias_r vcc sg13_hv_pmos w=2u l=0.5u ; opens with preset_on low
 xbres bias_r vss vss rppd w=0.5u l=650u ; 330 kOhm, about 4 uA
 xbdiode bias_p bias_p vcc vcc sg13_hv_pmos w=2u l=1u ; unit
