@@ -402,20 +402,11 @@ def worst(*values):
 
 def window_level(t, wave, start, end, flat):
     """Time-weighted mean of wave from start to end, failing if it moves by more than flat there."""
-    t = np.asarray(t, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if t.shape != wave.shape:
-        raise MeasureError("time and wave differ in length")
-    inside = (t >= start) & (t <= end)
-    if np.count_nonzero(inside) < 3:
-        raise MeasureError(f"fewer than three samples from {start * 1e6:.3f} to {end * 1e6:.3f} us")
-    if not np.all(np.isfinite(wave[inside])):
-        raise MeasureError("samples that are not finite")
-    if np.ptp(wave[inside]) > flat:
-        raise MeasureError(f"the wave moves by {np.ptp(wave[inside]):.4g}, more than {flat:.4g}, "
+    span, values = samples_between(t, wave, start, end, 3)
+    if np.ptp(values) > flat:
+        raise MeasureError(f"the wave moves by {np.ptp(values):.4g}, more than {flat:.4g}, "
                            f"from {start * 1e6:.3f} to {end * 1e6:.3f} us")
-    span = t[inside]
-    return float(np.trapezoid(wave[inside], span) / (span[-1] - span[0]))
+    return float(np.trapezoid(values, span) / (span[-1] - span[0]))
 
 
 def settle_within(t, wave, final, tolerance, start, end):
@@ -428,17 +419,22 @@ def settle_within(t, wave, final, tolerance, start, end):
     return settling_time(t[keep], wave[keep], final, tolerance, start)
 
 
-def step_samples(t, wave, start, end):
+def samples_between(t, wave, start, end, least):
+    """Times and finite values of wave from start to end, at least least of them."""
     t = np.asarray(t, dtype=float)
     wave = np.asarray(wave, dtype=float)
     if t.shape != wave.shape:
         raise MeasureError("time and wave differ in length")
     inside = (t >= start) & (t <= end)
-    if np.count_nonzero(inside) < 10:
-        raise MeasureError(f"fewer than ten samples from {start * 1e6:.3f} to {end * 1e6:.3f} us")
+    if np.count_nonzero(inside) < least:
+        raise MeasureError(f"fewer than {least} samples from {start * 1e6:.3f} to {end * 1e6:.3f} us")
     if not np.all(np.isfinite(wave[inside])):
         raise MeasureError("samples that are not finite")
     return t[inside], wave[inside]
+
+
+def step_samples(t, wave, start, end):
+    return samples_between(t, wave, start, end, 10)
 
 
 def time_constant(t, wave, start, end, final, upper=TAU_UPPER, lower=TAU_LOWER):
