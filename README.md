@@ -168,6 +168,10 @@ from `.noise`, the oscillator's ISF and simulated sensitivities.
 | supply_pj_vdd (ps pp) | at most 3 | 0.463 | 0.933 | 0.397 | model |
 | supply_pj_vcc (ps pp) | at most 3 | **6.743** | **5.382** | **9.526** | model |
 | wake (ps) | at most 5 | **15.34** | **23.06** | **75.07** | model |
+| powerup_lock (locked) | at least 1 | 1 | 1 | 1 | model |
+| recalibration_lock (locked) | at least 1 | 1 | 1 | 1 | model |
+| calibration_track_error (codes) | at most 1 | **2** | **3** | **3** | model |
+| false_zero_lock (locked) | at least 1 | 1 | 1 | 1 | model |
 | reference_spur (dBc) | at most -45 | -94.20 | -95.88 | -93.73 | spur |
 | logic_bench (failures) | at most 0 | 0 | | | logic |
 | logic_cal_fail (flagged) | at least 1 | 1 | | | logic |
@@ -175,8 +179,10 @@ from `.noise`, the oscillator's ISF and simulated sensitivities.
 
 Bold figures miss their row, and every miss is listed with its reason in
 `signoff/pending`. The three tuning_track rows come from `signoff sim` of
-the tuning bench at each corner (schematic), not from a clean-clone run, and
-that run repeated the other tuning rows exactly. Pushing is the worst over dc steps of 50 mV and ripple
+the tuning bench at each corner (schematic), and that run repeated the other
+tuning rows exactly. powerup_lock, recalibration_lock,
+calibration_track_error and false_zero_lock come from the model bench in the
+clean-clone run of b5abd84 (model fitted on the schematic in the same run). Pushing is the worst over dc steps of 50 mV and ripple
 tones, with the real bias block: 4 mVpp at 5, 20, 50 and 200 MHz on vcc and
 20 mVpp at 10, 35, 110 and 185 MHz on vdd, both supplies in one run and again
 with every tone inverted, so that half the difference cancels the settling and
@@ -353,10 +359,9 @@ run beside its other cases. signoff starts the runs in the order of the rows, so
 bench starts only after the oscillator, model and spur benches have taken
 their slots.
 
-The clean-clone run of d2ba463 had run for 81 minutes on 8 cores, its
-typical loop run still going, when these figures were taken, so its total
-wall and CPU time are not recorded here. It is over the 60-minute aim and far
-over the 200 CPU minutes that a 2-core machine gives CI in 120 minutes
-(`signoff/pending`, ci_cpu).
-The fit of the model takes about 16 minutes a corner and runs in both the
-model and the loop bench.
+The clean-clone run of b5abd84 took 97 minutes of wall time on 8 cores and
+676 CPU minutes. That is over the 30-minute aim and far over the 200 CPU
+minutes that a 2-core machine gives CI in 120 minutes (`signoff/pending`,
+ci_cpu). The fit of the model takes 14 to 28 minutes a corner on the loaded
+machine and runs in both the model and the loop bench, and the model bench's
+power-up and recalibration run takes 29 to 32 CPU minutes a corner.
