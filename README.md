@@ -284,30 +284,27 @@ that solution (`doc/failures.rst`).
 | Figure | Limit | typ | slow | fast |
 |---|---|---|---|---|
 | run that the lock rows read |  | transistors, 100 ns | model settling run | model settling run |
-| lock_drift_ps, last 20 cycles | at most 2 | 1.422 | 0.027 | 0.003 |
-| start_error_ps | at least 50 | 88.54 | 92.71 | 94.47 |
-| model_error_pct | at most 20 | **27.3** | **26.9** | 18.0 |
+| lock_drift_ps, last 20 cycles | at most 2 | 1.452 | 0.027 | 0.003 |
+| start_error_ps | at least 50 | 88.64 | 92.66 | 94.40 |
+| model_error_pct | at most 20 | **27.2** | **45.6** | 18.6 |
 | ten_cycle_miscounted_cycles (ten transistor cycles) | at most 0 |  | 0 | 0 |
 | ten_cycle_sign_right | at least 1 |  | 1 | 1 |
-| error from the lock point, first to tenth cycle (ps) |  |  | 32.8 to 26.7 | 29.0 to 21.3 |
-| power_mw | at most 55 (typ) | 54.33 | 48.10 | 61.61 |
+| error from the lock point, first to tenth cycle (ps) |  |  | 25.6 to 25.2 | 28.9 to 21.5 |
+| power_mw | at most 55 (typ) | 54.33 | 48.16 | 61.66 |
 | band |  | 20 | 26 | 14 |
 | tracking code |  | 71 | 61 | 66 |
-| lock point at the end (ps) |  | -7.58 |  |  |
+| lock point at the end (ps) |  | -7.47 |  |  |
 | nominal static phase, sampler bench's static run (ps) |  | -15.01 | -35.25 | -4.61 |
 | largest npn13G2 Vce (V) | 1.6 | 1.325 | 1.238 | 1.482 |
 | largest npn13G2v Vce (V) | 2.2 | 1.986 | 1.830 | 2.124 |
 
-The typical transistor figures are those of the clean-clone run of 541a47d,
-whose deck the typical run keeps. At slow and fast the ten transistor cycles
-are from `signoff sim` of the loop bench before it moved into
-`benches/model.py`, with the same deck, and the model's figures at slow from
-`signoff sim` of the loop bench on the merged tree (schematic, and the model
-fitted to it). The power at slow and fast is the mean over the ten cycles.
-The slow and fast model figures come from the clean-clone run of d2ba463,
-and the typical model_error_pct from the typical run of `signoff sim` with the
-model's settling run repeated by hand with the transistor step's sign. The model
-settles faster than the transistors at both corners where they were compared
+Every figure in the table comes from the clean-clone run of b5abd84
+(schematic, and the model fitted to it in the same run). The power at slow
+and fast is the mean over the ten cycles. The model settles faster than the
+transistors at every corner. At slow the ten transistor cycles barely correct
+the 25.6 ps start, and a hand run of the same deck with `tune_dac` as it was
+before its vtrack buffer gave the same errors within 0.11 ps, so the slow
+figure's rise from 26.9% in the run of d2ba463 is not explained yet
 (`doc/failures.rst`).
 
 ![Lock transient at the typical corner](doc/lock_transient_typ.png)
