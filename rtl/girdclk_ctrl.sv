@@ -305,10 +305,8 @@ module girdclk_ctrl #(
                         trial <= trial >> 1;
                         if (search_track) go(S_TRACK_SETTLE);
                         else go(S_SEARCH_RESTART);
-                        if (trial == 7'd1) begin
-                            if (search_track) begin
-                                go(S_TRACK_SETTLE);
-                            end else if (code_kept[4:0] == 5'd0 || code_kept[4:0] == 5'd31) begin
+                        if (trial == 7'd1 && !search_track) begin
+                            if (code_kept[4:0] == 5'd0 || code_kept[4:0] == 5'd31) begin
                                 checking_end <= 1'b1;
                             end else begin
                                 search_track <= 1'b1;
