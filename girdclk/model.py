@@ -1122,12 +1122,18 @@ def logic_case(params, stop_s, state=0, label="logic", **fields):
                 vctrl_start=0.0, c1_start=0.0, start_error_s=0.0, label=label, **fields)
 
 
+def rises(table, name, t_from=0.0, t_to=None):
+    """Times of a digital node's rises from an event table."""
+    times, levels = table["time"], table[name]
+    found = times[1:][(levels[1:] == 1) & (levels[:-1] != 1)]
+    found = found[found > t_from]
+    return found if t_to is None else found[found <= t_to]
+
+
 def first_rise(table, name, after=0.0):
     """Time of the first rise of a digital node after a time, or None."""
-    times, levels = table["time"], table[name]
-    rises = times[1:][(levels[1:] == 1) & (levels[:-1] != 1)]
-    rises = rises[rises > after]
-    return float(rises[0]) if rises.size else None
+    found = rises(table, name, after)
+    return float(found[0]) if found.size else None
 
 
 def lock_summary(result, t_from, label, t_to=None):
@@ -1383,14 +1389,6 @@ HELPER_NODES = ("ref4", "ref16", "osc32", "flag_up", "flag_dn")
 LOOP_CYCLE_S = 16 * REFERENCE_PERIOD
 END_CYCLES = 32
 FALSE_ZERO_VARIANTS = ("step", "late")
-
-
-def rises(table, name, t_from=0.0, t_to=None):
-    """Times of a digital node's rises from an event table."""
-    times, levels = table["time"], table[name]
-    found = times[1:][(levels[1:] == 1) & (levels[:-1] != 1)]
-    found = found[found > t_from]
-    return found if t_to is None else found[found <= t_to]
 
 
 def osc32_offsets(result, t_from=0.0, t_to=None):
